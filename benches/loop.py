@@ -1,5 +1,6 @@
 """Closed-loop bench at N = 16: the settling run, then ten reference cycles on transistors alone."""
 import argparse
+import concurrent.futures
 import math
 import os
 import sys
@@ -17,14 +18,15 @@ FREF = 250e6
 PERIOD = 1 / FREF
 N_FIRST, N_SECOND = 16, 17
 ICP_UNIT = 6e-6
+NOMINAL_VDD = 0.7
 R1 = 4e3
 FC_AIM = 12e6
 BLOCKS = ["refbuf", "pfd", "bias", "cp", "ugb", "lpf", "vforce"]
 
 # settling run
 PHASE_ERROR = 200e-12
-STEP_AT = 600e-9
-SETTLE_END = 1200e-9
+STEP_AT = 400e-9
+SETTLE_END = 800e-9
 LOCK_WINDOW = 40
 LOCK_PHASE_TOL = 50e-12
 LOCK_FREQ_TOL = 1e-3
@@ -34,6 +36,7 @@ SPUR_CYCLES = 32
 # transistor runs
 TEN_CYCLES = 10
 TEN_CYCLE_LEAD = 20e-12
+SIGN_THRESHOLD = 5e-12
 WHOLE_CYCLES = 100
 WHOLE_PHASE_ERROR = 100e-12
 
@@ -76,7 +79,7 @@ def choose_band(env, folder):
     table = vco_sweep.sweep(env, list(range(16)), [low, middle, high], folder / "bands")
     best = None
     for band in range(16):
-        bottom, centre, top = (table[(band, value)][0] * 1e9 for value in (low, middle, high))
+        bottom, centre, top = (table[(band, round(value, 6))][0] * 1e9 for value in (low, middle, high))
         if not bottom < N_FIRST * FREF and N_SECOND * FREF < top:
             continue
         target = (N_FIRST + N_SECOND) / 2 * FREF
@@ -95,7 +98,7 @@ def fit_band(env, band, folder):
     points = list(numpy.linspace(low - 0.05, high + 0.05, 9))
     table = vco_sweep.sweep(env, [band], points, folder / "fit")
     volts = numpy.array(points)
-    hertz = numpy.array([table[(band, value)][0] * 1e9 for value in points])
+    hertz = numpy.array([table[(band, round(float(value), 6))][0] * 1e9 for value in points])
     v0 = (low + high) / 2
     k2, k1, f0 = numpy.polyfit(volts - v0, hertz, 2)
     worst = max(abs(numpy.polyval([k2, k1, f0], volts - v0) - hertz) / hertz)
@@ -120,8 +123,11 @@ def local_gain(fit, volts):
 
 
 def trim_code(env, kvco):
-    """Pump code for the aimed bandwidth, fc = Icp R1 Kvco / (2 pi N), as the gain trim sets it."""
-    code = round(FC_AIM * 2 * math.pi * N_FIRST / (ICP_UNIT * R1 * kvco))
+    """Pump code for the aimed bandwidth, fc = Icp R1 Kvco / (2 pi N), as the gain trim sets it.
+
+    The bias makes the unit current times R1 follow VDD, 24.3 mV a unit at 0.7 V in the pump bench."""
+    unit_volts = ICP_UNIT * R1 * env.get("vdd", NOMINAL_VDD) / NOMINAL_VDD
+    code = round(FC_AIM * 2 * math.pi * N_FIRST / (unit_volts * kvco))
     return min(max(code, 1), 31)
 
 
@@ -141,12 +147,18 @@ def header(env, behavioural=()):
         lines.append(loop)
     else:
         lines.append(f".include {ROOT / 'spice' / 'pll.sp'}")
-    return "\n".join(lines + [".option method=trap"])
+    # chgtol well below the default: with the default, the pump's switching stalls the time step at 4 ps
+    return "\n".join(lines + [".option method=trap chgtol=1e-16"])
 
 
 def lpf_inner_node():
     """The filter's R1-C1 node, which .ic presets with vctrl."""
     return "mid"
+
+
+# One ring node is held low while the operating point is found, so the ring starts at once instead of
+# resting at its mid-supply point, where the buffers and latches behind it have no clean DC state.
+RING_START = "v(xloop.xvco.ring0)=0"
 
 
 def settle_deck(env, fit, code, vlock, behavioural=()):
@@ -187,22 +199,27 @@ def analyse_settle(env, folder, fit):
     half = env["vdd"] / 2
     ref_edges = measure.crossings(time, columns["ref"], half, "rise")
     fb_edges = measure.crossings(time, columns["fb"], half, "rise")
-    before = [edge for edge in ref_edges if edge < STEP_AT - PERIOD / 2]
-    fb_before = [edge for edge in fb_edges if edge < STEP_AT - PERIOD / 4]
-    locked_first, info_first = measure.lock_state(before, fb_before, LOCK_WINDOW, LOCK_PHASE_TOL, LOCK_FREQ_TOL)
-    locked_second, info_second = measure.lock_state(ref_edges, fb_edges, LOCK_WINDOW, LOCK_PHASE_TOL,
-                                                    LOCK_FREQ_TOL)
-    static = measure.static_phase(before, fb_before, LOCK_WINDOW)
+    first_end = STEP_AT - PERIOD / 4
+    before = [edge for edge in ref_edges if edge < first_end]
+    fb_before = [edge for edge in fb_edges if edge < first_end]
+
+    # phase-error case, judged on the cycles just before the N step
+    locked_first, info_first = measure.lock_state(before, fb_before, LOCK_WINDOW, LOCK_PHASE_TOL, LOCK_FREQ_TOL,
+                                                  stop=first_end)
+    static = measure.static_phase(before, fb_before, LOCK_WINDOW, stop=first_end)
+    settle_phase = measure.settling_time(before, [edge - static for edge in fb_before], SETTLE_TOL, 0.0,
+                                         stop=first_end)
     vlock = time_average(time, columns["vctrl"], STEP_AT - 20 * PERIOD, STEP_AT)
     kvco = local_gain(fit, vlock)
     spur = measure.spur_dbc(time, columns["vctrl"], FREF, kvco, STEP_AT - (SPUR_CYCLES + 2) * PERIOD, SPUR_CYCLES)
-    shifted = [edge - static for edge in fb_before]
-    settle_phase = measure.settling_time(before, shifted, SETTLE_TOL, 0.0)
-    final = measure.static_phase(ref_edges, fb_edges, LOCK_WINDOW)
-    shifted_after = [edge - final for edge in fb_edges]
+
+    # N from 16 to 17, judged at the end of the record
+    locked_second, info_second = measure.lock_state(ref_edges, fb_edges, LOCK_WINDOW, LOCK_PHASE_TOL,
+                                                    LOCK_FREQ_TOL, stop=time[-1])
+    final = measure.static_phase(ref_edges, fb_edges, LOCK_WINDOW, stop=time[-1])
     after = [edge for edge in ref_edges if edge > STEP_AT]
-    settle_freq = measure.settling_time(after, [e for e in shifted_after if e > STEP_AT - PERIOD / 4], SETTLE_TOL,
-                                        STEP_AT)
+    settle_freq = measure.settling_time(after, [edge - final for edge in fb_edges], SETTLE_TOL, STEP_AT,
+                                        stop=time[-1])
     return {
         "locked": int(locked_first and locked_second),
         "static_phase_ps": static * 1e12,
@@ -219,7 +236,10 @@ def analyse_settle(env, folder, fit):
 
 def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name):
     """The whole loop on transistors. ref_delay None holds the reference low (the pre-run)."""
-    body = [f"* loop on transistors at {env['corner']}", header(env), "vdd vdd 0 {vdd}"]
+    # The divider's TSPC outputs float at DC with the clock low, so every node gets 1 Gohm to ground for the
+    # operating point. It leaks 0.35 nA from vctrl, 4e-6 of the pump current.
+    body = [f"* loop on transistors at {env['corner']}", header(env), ".option rshunt=1e9 noopiter",
+            "vdd vdd 0 {vdd}"]
     if ref_delay is None:
         body.append("vref ref_src 0 0")
     else:
@@ -241,12 +261,12 @@ def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name):
     body += ["vforce_mid force_mid 0 0", "vforce_lo force_lo 0 0", "vforce_hi force_hi 0 0", "voe oe 0 {vdd}"]
     body.append("xloop ref_in clk_out b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 i4 i3 i2 i1 i0"
                 " m3 m2 m1 m0 s cp_en force_mid force_lo force_hi oe vdd 0 pll")
-    body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f}")
+    body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f} {RING_START}")
     body += [
-        f".tran 1p {stop:.6g} 0 1p",
+        f".tran 2p {stop:.6g} 0 2p",
         ".control",
         "run",
-        f"wrdata {name}.dat v(xloop.ref) v(xloop.fb) v(xloop.vctrl) i(vdd) v(xloop.osc) v(xloop.clk_out)",
+        f"wrdata {name}.dat v(xloop.ref) v(xloop.fb) v(xloop.vctrl) i(vdd) v(xloop.osc) v(clk_out)",
         ".endc",
         ".end",
     ]
@@ -256,43 +276,55 @@ def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name):
 def align(env, band, code, vlock, folder, lead, cycles, name):
     """Pre-run with the reference held low to find the divider's own fb edges, then place the reference on them.
 
-    The pump is held off until the detector has seen two aligned pairs, so start-up edges leave vctrl alone."""
-    pre_stop = 3 * PERIOD
+    The pump is held off until the detector has seen one aligned pair, so start-up edges leave vctrl alone."""
+    pre_stop = 2.2 * PERIOD
     text, cpu_pre = spicerun.run(transistor_deck(env, band, code, vlock, pre_stop, None, None, "prerun"),
                                  folder, "prerun")
     time, columns = read_run(folder / "prerun.dat", ["ref", "fb", "vctrl", "supply", "osc", "clk"])
-    fb_edges = [edge for edge in measure.crossings(time, columns["fb"], env["vdd"] / 2, "rise") if edge > PERIOD / 2]
-    if len(fb_edges) < 2:
-        raise spicerun.SimulationError("the divider gave fewer than two fb edges in the pre-run")
+    fb_edges = [edge for edge in measure.crossings(time, columns["fb"], env["vdd"] / 2, "rise") if edge > 0.3e-9]
+    if not fb_edges:
+        raise spicerun.SimulationError("the divider gave no fb edge in the pre-run")
     first = fb_edges[0]
-    while first - PERIOD > 0.3e-9:
-        first -= PERIOD
-    # reference edges at the detector lag the source by refbuf; measured at ref, corrected below
+    if first - lead - 20e-12 < 0.1e-9:
+        if len(fb_edges) < 2:
+            raise spicerun.SimulationError("the divider gave one early fb edge only in the pre-run")
+        first = fb_edges[1]
+    # 20 ps for refbuf between the source and the detector's ref input
     ref_delay = first - lead - 20e-12
-    enable_at = ref_delay + 2 * PERIOD + PERIOD / 2
+    enable_at = ref_delay + PERIOD + PERIOD / 2
     stop = enable_at + cycles * PERIOD + PERIOD / 4
     deck = transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name)
     text, cpu = spicerun.run(deck, folder, name)
     return enable_at, stop, cpu_pre + cpu
 
 
-def analyse_transistors(env, folder, name, enable_at, expect_lead):
+def analyse_transistors(env, folder, name, enable_at):
+    """Count of oscillator edges in each fb period, and whether each cycle's pump charge has the sign of its
+    phase error: fb late (positive offset) must raise vctrl, fb early must lower it."""
+    import numpy
     time, columns = read_run(folder / f"{name}.dat", ["ref", "fb", "vctrl", "supply", "osc", "clk"])
     half = env["vdd"] / 2
     ref_edges = measure.crossings(time, columns["ref"], half, "rise")
     fb_edges = measure.crossings(time, columns["fb"], half, "rise")
     osc_edges = measure.crossings(time, columns["osc"], half, "rise")
     window_fb = [edge for edge in fb_edges if edge > enable_at]
-    counts = []
-    for first, second in zip(window_fb, window_fb[1:]):
-        counts.append(sum(1 for edge in osc_edges if first <= edge < second))
-    pairs, missing = measure.pair_edges([e for e in ref_edges if e > enable_at], window_fb)
-    offsets = [fb - ref for ref, fb in pairs]
-    start_v = float(columns["vctrl"][time >= enable_at][0])
-    end_v = float(columns["vctrl"][-1])
+    counts = [sum(1 for edge in osc_edges if first <= edge < second)
+              for first, second in zip(window_fb, window_fb[1:])]
+    pairs, missing = measure.pair_edges([e for e in ref_edges if e > enable_at], window_fb, stop=time[-1])
+
+    # vctrl just before each pair, where the filter has settled from the last pump pulse
+    samples = [float(numpy.interp(min(ref, fb) - PERIOD / 10, time, columns["vctrl"])) for ref, fb in pairs]
+    agree, judged = 0, 0
+    for (ref, fb), before, after in zip(pairs, samples, samples[1:]):
+        offset = fb - ref
+        if abs(offset) < SIGN_THRESHOLD:
+            continue
+        judged += 1
+        agree += int((after - before) * offset > 0)
     power = measure.average_power(time, -columns["supply"], env["vdd"], enable_at, time[-1])
-    return {"counts": counts, "offsets": offsets, "missing": len(missing), "vctrl_change": end_v - start_v,
-            "power_mw": power * 1e3, "osc_ghz": measure.frequency([e for e in osc_edges if e > enable_at]) / 1e9}
+    return {"counts": counts, "offsets": [fb - ref for ref, fb in pairs], "missing": len(missing),
+            "sign_agree": agree, "sign_judged": judged, "power_mw": power * 1e3,
+            "osc_ghz": measure.frequency([e for e in osc_edges if e > enable_at]) / 1e9}
 
 
 def main():
@@ -321,33 +353,45 @@ def main():
         return
 
     behavioural = [block for block in arguments.behavioural.split(",") if block]
-    settle_folder = folder / "settle"
-    deck = settle_deck(env, fit, code, vlock, behavioural)
-    text, cpu = spicerun.run(deck, settle_folder, "settle")
-    result = analyse_settle(env, settle_folder, fit)
-    say(f"settling run: CPU {cpu:.0f} s, lock info {result['lock_info']}")
-    print(f"locked = {result['locked']}")
+
+    def settle():
+        settle_folder = folder / "settle"
+        text, cpu = spicerun.run(settle_deck(env, fit, code, vlock, behavioural), settle_folder, "settle")
+        return analyse_settle(env, settle_folder, fit), cpu
+
+    def ten_cycles():
+        ten_folder = folder / "ten"
+        enable_at, stop, cpu = align(env, band, code, vlock, ten_folder, TEN_CYCLE_LEAD, TEN_CYCLES, "ten")
+        return analyse_transistors(env, ten_folder, "ten", enable_at), cpu
+
+    # the two runs are independent, one ngspice thread each
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settle)
+        ten = None if arguments.skip_ten else pool.submit(ten_cycles)
+        result, settle_cpu = settling.result()
+        ten, ten_cpu = ten.result() if ten else (None, 0.0)
+
+    say(f"settling run: CPU {settle_cpu:.0f} s, lock info {result['lock_info']}")
     print(f"static_phase_ps = {result['static_phase_ps']:.3f}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"settle_phase_ns = {result['settle_phase_ns']:.2f}")
     print(f"settle_freq_ns = {result['settle_freq_ns']:.2f}")
-    print(f"settle_cpu_s = {cpu:.1f}")
-    if arguments.skip_ten:
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
+    if ten is None:
+        print(f"locked = {result['locked']}")
         return
 
-    ten_folder = folder / "ten"
-    enable_at, stop, cpu = align(env, band, code, vlock, ten_folder, TEN_CYCLE_LEAD, TEN_CYCLES, "ten")
-    ten = analyse_transistors(env, ten_folder, "ten", enable_at, TEN_CYCLE_LEAD)
-    right_count = int(len(ten["counts"]) >= TEN_CYCLES - 1 and all(c == N_FIRST for c in ten["counts"]))
-    right_sign = int(ten["vctrl_change"] > 0)
+    right_count = int(len(ten["counts"]) >= TEN_CYCLES - 1 and all(count == N_FIRST for count in ten["counts"]))
+    right_sign = int(ten["sign_judged"] > 0 and ten["sign_agree"] == ten["sign_judged"] and not ten["missing"])
     say(f"ten cycles: counts {ten['counts']}, offsets {[round(o * 1e12, 1) for o in ten['offsets']]} ps,"
-        f" vctrl moved {ten['vctrl_change'] * 1e3:.2f} mV, CPU {cpu:.0f} s")
+        f" correction sign right in {ten['sign_agree']} of {ten['sign_judged']} cycles, CPU {ten_cpu:.0f} s")
     print(f"ten_count_ok = {right_count}")
     print(f"ten_sign_ok = {right_sign}")
-    print(f"ten_cpu_s = {cpu:.1f}")
+    print(f"ten_cpu_s = {ten_cpu:.1f}")
     print(f"power_mw = {ten['power_mw']:.3f}")
-    if not (right_count and right_sign):
-        print(f"locked = 0")
+
+    # lock on transistors needs the settling run locked and the ten cycles right in count and sign
+    print(f"locked = {int(result['locked'] and right_count and right_sign)}")
 
 
 def run_whole(env, folder, band, code, vlock, kvco):
@@ -358,8 +402,8 @@ def run_whole(env, folder, band, code, vlock, kvco):
     ref_edges = [e for e in measure.crossings(time, columns["ref"], half, "rise") if e > enable_at]
     fb_edges = [e for e in measure.crossings(time, columns["fb"], half, "rise") if e > enable_at - PERIOD / 4]
     osc_edges = [e for e in measure.crossings(time, columns["osc"], half, "rise") if e > stop - 20 * PERIOD]
-    locked, info = measure.lock_state(ref_edges, fb_edges, 20, LOCK_PHASE_TOL, LOCK_FREQ_TOL)
-    static = measure.static_phase(ref_edges, fb_edges, 20)
+    locked, info = measure.lock_state(ref_edges, fb_edges, 20, LOCK_PHASE_TOL, LOCK_FREQ_TOL, stop=time[-1])
+    static = measure.static_phase(ref_edges, fb_edges, 20, stop=time[-1])
     spur = measure.spur_dbc(time, columns["vctrl"], FREF, kvco, stop - 18 * PERIOD, 16)
     power = measure.average_power(time, -columns["supply"], env["vdd"], stop - 20 * PERIOD, time[-1])
     say(f"whole loop: CPU {cpu:.0f} s for {stop * 1e9:.0f} ns, lock info {info}")

@@ -3,13 +3,13 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
-FAILURES = re.compile(r"(^|\n)\s*(error|fatal|.*\bsingular matrix|.*timestep too small|.*no convergence"
-                      r"|.*simulation interrupted|.*measure .* failed|.*doAnalyses: .*)",
-                      re.IGNORECASE)
+# A singular-matrix warning that gmin stepping recovers from is not a failure; what follows it is.
+FAILURES = re.compile(r"^\s*(error\b.*|fatal.*|.*timestep too small.*|.*simulation\(s\) aborted.*"
+                      r"|.*operating point could not be simulated.*|.*transient op failed.*|.*no convergence.*"
+                      r"|.*simulation interrupted.*|.*doAnalyses:.*)$", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -39,7 +39,7 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def run(deck_text, folder, name, timeout=None):
+def run(deck_text, folder, name):
     """Run one deck in folder. Returns (log text, CPU seconds). Raises on any sign of a failed run.
 
     ASAP7 runs can stop with exit code 0, so the log is read as well."""
@@ -49,13 +49,13 @@ def run(deck_text, folder, name, timeout=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    started = time.process_time()
-    before = os.times()
+    # rusage of this child alone, so runs in parallel threads keep their own CPU time
     with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                               timeout=timeout)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    code = process.returncode
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     bad = FAILURES.search(text)
     if code != 0 or bad:
@@ -73,16 +73,6 @@ def read_values(text, names):
             raise SimulationError(f"the run printed no value for {name}")
         found[name] = float(hits[-1])
     return found
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file: the x vector once, then each y vector. Returns a list of columns."""
-    import numpy
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.size == 0:
-        raise SimulationError(f"{path} holds no data")
-    columns = [data[:, 0]] + [data[:, index] for index in range(1, data.shape[1], 2)]
-    return columns
 
 
 def figure(name, value, unit_note=None):

@@ -54,11 +54,12 @@ bforce vctrl vss i = 1e-3*((v(force_mid)>vdd/2)*(v(vctrl)-0.5*vdd) + (v(force_lo
 * vco bench around v0 at this corner. We integrate only the phase error against fref, psi' = f(v)/N - fref,
 * so the integrator holds a fraction of a cycle and the simulator's relative tolerance stays meaningful.
 * N steps from nfirst to nsecond at tstep. psi0 sets the starting phase error in fb cycles (positive: fb early).
+* The clamp and the step are smooth on purpose, because a kink in a B-source stalls the time step.
 .subckt osc_div_fitted vctrl fb vdd vss f0=4e9 k1=3e9 k2=0 v0=0.35 vlow=0.15 vhigh=0.55 fref=250e6
 + nfirst=16 nsecond=16 tstep=1 psi0=0
-bclamp vc vss v = min(max(v(vctrl,vss), vlow), vhigh)
+bclamp vc vss v = v(vctrl,vss) - 5m*ln(1 + exp((v(vctrl,vss) - vhigh)/5m)) + 5m*ln(1 + exp((vlow - v(vctrl,vss))/5m))
 rclamp vc vss 1meg
-bdivide nmod vss v = nfirst + (nsecond - nfirst)*(time >= tstep)
+bdivide nmod vss v = nfirst + 0.5*(nsecond - nfirst)*(1 + tanh((time - tstep)/5e-12))
 rdivide nmod vss 1meg
 bphase vss psi i = (f0 + k1*(v(vc)-v0) + k2*(v(vc)-v0)*(v(vc)-v0))/v(nmod) - fref
 cphase psi vss 1 ic={psi0}

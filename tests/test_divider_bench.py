@@ -1,0 +1,171 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import divider  # noqa: E402
+from divider import MeasureError  # noqa: E402
+
+PERIOD = 200e-12
+
+
+def square(period, cycles, points=40):
+    """Sampled 0.7 V square wave with 10 ps ramps, rising at k * period."""
+    time = numpy.linspace(0.0, (cycles + 1) * period, points * (cycles + 1) + 1)
+    phase = numpy.mod(time, period)
+    rise = numpy.clip(phase / 10e-12, 0.0, 1.0)
+    fall = numpy.clip((phase - period / 2) / 10e-12, 0.0, 1.0)
+    return time, 0.7 * (rise - fall)
+
+
+def clock_and_fb(divide, periods, delay=40e-12):
+    clock = PERIOD * numpy.arange(0, divide * (periods + 1) + 1) + 50e-12
+    fb = clock[::divide] + delay
+    return clock, fb
+
+
+# counting
+
+def test_each_period_counts_exactly_n():
+    clock, fb = clock_and_fb(13, 3)
+    assert divider.cycles_per_period(clock, fb) == [13, 13, 13, 13]
+
+
+def test_fb_edge_on_a_clock_edge_counts_once():
+    clock, fb = clock_and_fb(16, 2, delay=0.0)
+    assert divider.cycles_per_period(clock, fb) == [16, 16, 16]
+
+
+def test_counts_from_waveforms():
+    time, clock = square(PERIOD, 60)
+    fb = numpy.zeros_like(time)
+    for start in 50e-12 + PERIOD * numpy.array([0, 17, 34, 51]):
+        fb[(time >= start) & (time < start + PERIOD)] = 0.7
+    clock_edges = divider.crossings(time, clock, 0.35)
+    fb_edges = divider.crossings(time, fb, 0.35)
+    assert divider.cycles_per_period(clock_edges, fb_edges) == [17, 17, 17]
+
+
+def test_one_cycle_short_is_caught():
+    clock, fb = clock_and_fb(12, 3)
+    fb[2:] -= PERIOD
+    counts = divider.cycles_per_period(clock, fb)
+    assert counts == [12, 11, 12, 12]
+    assert divider.divide_errors(counts, 12, 3) == 1
+
+
+def test_one_cycle_long_is_caught():
+    assert divider.divide_errors([20, 21, 20], 20, 3) == 1
+
+
+def test_only_the_first_periods_are_judged():
+    assert divider.divide_errors([15, 15, 15, 9], 15, 3) == 0
+
+
+def test_missing_periods_count_as_wrong():
+    assert divider.divide_errors([18], 18, 3) == 2
+    assert divider.divide_errors([], 18, 3) == 3
+
+
+def test_codes_give_n():
+    for divide in range(10, 21):
+        main, swallow = divider.codes(divide)
+        assert 2 * main + swallow == divide and swallow <= 1 and 5 <= main <= 10
+
+
+def test_deck_sets_code_bits_msb_first():
+    text = divider.deck("header.spice", "cells.spice", 13, 5.0, 3)
+    assert "xmcounter p 0 vdda vdda 0 tc fb vdda 0 mcounter" in text
+    assert "xscounter p tc vdda mc vdda 0 scounter" in text
+    text = divider.deck("header.spice", "cells.spice", 20, 5.0, 3)
+    assert "xmcounter p vdda 0 vdda 0 tc fb vdda 0 mcounter" in text
+    assert "xscounter p tc 0 mc vdda 0 scounter" in text
+
+
+def test_stop_time_covers_the_periods():
+    text = divider.deck("header.spice", "cells.spice", 20, 2.5, 3)
+    stop = float(text.split("tran 0.5p ")[1].split()[0])
+    assert stop == pytest.approx((divider.START_CYCLES + 3 * 20 + 2) * 400e-12, rel=1e-3)
+
+
+# picking the highest frequency and the worst delay
+
+def test_highest_passing_in_either_order():
+    rising = {2.5: 0, 5.0: 0, 7.0: 0, 8.0: 0, 9.0: 2}
+    falling = dict(reversed(list(rising.items())))
+    assert divider.highest_passing(rising) == 8.0
+    assert divider.highest_passing(falling) == 8.0
+
+
+def test_highest_passing_stops_at_the_first_failure():
+    assert divider.highest_passing({2.5: 0, 5.0: 1, 7.0: 0}) == 2.5
+    assert divider.highest_passing({7.0: 0, 5.0: 1, 2.5: 0}) == 2.5
+    assert divider.highest_passing({2.5: 3, 5.0: 0}) == 0.0
+
+
+def test_worst_in_either_order():
+    assert divider.worst([31e-12, 47e-12, 38e-12]) == 47e-12
+    assert divider.worst([47e-12, 38e-12, 31e-12]) == 47e-12
+
+
+def test_chained_delay_known_answer():
+    clock = 250e-12 * numpy.arange(40)
+    prescaled = clock[1::2] + 13e-12
+    fb = prescaled[::8] + 26e-12
+    delays = divider.chained_delays(clock, prescaled, fb)
+    assert delays == pytest.approx([39e-12] * len(fb), abs=1e-15)
+
+
+def test_chained_delay_longer_than_a_period():
+    clock = 100e-12 * numpy.arange(60)
+    prescaled = clock[::3] + 70e-12
+    fb = prescaled[::5] + 60e-12
+    assert divider.chained_delays(clock, prescaled, fb) == pytest.approx([130e-12] * len(fb), abs=1e-15)
+
+
+# garbled or missing input
+
+def test_unsorted_edges_fail():
+    with pytest.raises(MeasureError):
+        divider.cycles_per_period([0.0, 2e-10, 1e-10], [0.0, 3e-10])
+
+
+def test_nan_edges_fail():
+    with pytest.raises(MeasureError):
+        divider.cycles_per_period([0.0, numpy.nan, 2e-10], [0.0, 3e-10])
+
+
+def test_text_edges_fail():
+    with pytest.raises(MeasureError):
+        divider.chained_delays(["a", "b"], [1e-10], [2e-10])
+
+
+def test_non_integer_counts_fail():
+    with pytest.raises(MeasureError):
+        divider.divide_errors([13.0, 13, 13], 13, 3)
+    with pytest.raises(MeasureError):
+        divider.divide_errors([13, 13, 13], 13, 0)
+
+
+def test_nothing_tested_fails():
+    with pytest.raises(MeasureError):
+        divider.highest_passing({})
+    with pytest.raises(MeasureError):
+        divider.highest_passing({2.5: None})
+
+
+def test_empty_worst_fails():
+    with pytest.raises(MeasureError):
+        divider.worst([])
+    with pytest.raises(MeasureError):
+        divider.worst([1e-12, float("nan")])
+
+
+def test_n_out_of_range_fails():
+    with pytest.raises(ValueError):
+        divider.codes(21)
+    with pytest.raises(ValueError):
+        divider.codes(9)

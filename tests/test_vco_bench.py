@@ -1,0 +1,117 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+vco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vco)
+
+
+def two_bands(lower_top, upper_bottom):
+    return {(0, 0.2): 1.0, (0, 0.5): lower_top, (1, 0.2): upper_bottom, (1, 0.5): 3.0}
+
+
+# overlap
+def test_overlap_known_answer():
+    (lower, upper, value), = vco.overlaps(two_bands(2.2, 2.0), [0, 1], 0.2, 0.5)
+    assert (lower, upper) == (0, 1)
+    assert value == pytest.approx(10.0, abs=1e-9)
+
+
+def test_overlap_gap_is_negative():
+    (_, _, value), = vco.overlaps(two_bands(2.0, 2.5), [0, 1], 0.2, 0.5)
+    assert value == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_overlap_pairs_follow_band_order_whatever_the_input_order():
+    table = two_bands(2.2, 2.0)
+    table.update({(2, 0.2): 2.5, (2, 0.5): 4.0})
+    forward = vco.overlaps(table, [0, 1, 2], 0.2, 0.5)
+    backward = vco.overlaps(table, [2, 1, 0], 0.2, 0.5)
+    assert forward == backward
+    assert [round(value, 6) for _, _, value in forward] == [10.0, 20.0]
+
+
+def test_overlap_missing_point_fails():
+    table = two_bands(2.2, 2.0)
+    del table[(1, 0.2)]
+    with pytest.raises(ValueError):
+        vco.overlaps(table, [0, 1], 0.2, 0.5)
+
+
+def test_overlap_garbled_frequency_fails():
+    for bad in (float("nan"), 0.0, -2.0, "2.0"):
+        with pytest.raises(ValueError):
+            vco.overlaps(two_bands(2.2, bad), [0, 1], 0.2, 0.5)
+
+
+# local gain
+def test_local_gain_of_a_straight_line():
+    vctrls = [0.19, 0.215, 0.24, 0.465, 0.475]
+    slopes = vco.local_gain(vctrls, [1.0 + 2.5 * v for v in vctrls])
+    assert slopes == pytest.approx([2.5] * 5, rel=1e-9)
+
+
+def test_local_gain_of_a_parabola_inside_and_at_the_uneven_end():
+    vctrls = [0.2, 0.225, 0.25, 0.275, 0.285]
+    slopes = vco.local_gain(vctrls, [3 * v * v for v in vctrls])
+    assert slopes[1:-1] == pytest.approx([6 * v for v in vctrls[1:-1]], rel=1e-9)
+    assert slopes[0] == pytest.approx(3 * (0.225 + 0.2), rel=1e-9)
+    assert slopes[-1] == pytest.approx(3 * (0.285 + 0.275), rel=1e-9)
+
+
+def test_local_gain_sign_follows_the_curve():
+    vctrls = [0.2, 0.3, 0.4]
+    assert all(slope < 0 for slope in vco.local_gain(vctrls, [3.0, 2.0, 1.0]))
+
+
+def test_local_gain_rejects_bad_input():
+    with pytest.raises(ValueError):
+        vco.local_gain([0.2, 0.3, 0.4], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        vco.local_gain([0.2, 0.3, 0.4], [1.0, math.nan, 2.0])
+    with pytest.raises(ValueError):
+        vco.local_gain([0.2, 0.4, 0.3], [1.0, 2.0, 3.0])
+
+
+# vctrl grid
+def test_grid_ends_exactly_at_two_and_five_sevenths():
+    grid = vco.vctrl_grid(0.665)
+    assert grid[0] == pytest.approx(0.19) and grid[-1] == pytest.approx(0.475)
+    assert all(later - earlier <= 0.025 + 1e-9 for earlier, later in zip(grid, grid[1:]))
+    assert len(vco.vctrl_grid(0.7)) == 13
+
+
+# edge times to frequency, and the thermometer lines
+sweep_spec = importlib.util.spec_from_file_location("vco_sweep", ROOT / "scripts" / "vco_sweep.py")
+vco_sweep = importlib.util.module_from_spec(sweep_spec)
+sweep_spec.loader.exec_module(vco_sweep)
+
+
+def test_edge_times_give_frequency_and_current():
+    cycles = vco_sweep.AVERAGE_CYCLES
+    log = f"point 0.200000 1.0e-09 {1e-9 + cycles * 250e-12:.6e} -0.0005\npoint 0.350000 2e-10 {2e-10 + cycles * 200e-12:.6e} -6e-4\n"
+    points = vco_sweep.parse_points(log, [0.2, 0.35])
+    assert points[0.2] == pytest.approx((4.0, 0.5), rel=1e-6)
+    assert points[0.35] == pytest.approx((5.0, 0.6), rel=1e-6)
+
+
+def test_edge_times_missing_or_garbled_fail():
+    with pytest.raises(vco_sweep.spicerun.SimulationError):
+        vco_sweep.parse_points("point 0.200000 1e-9 2e-9 -1e-4\n", [0.2, 0.35])
+    with pytest.raises(vco_sweep.spicerun.SimulationError):
+        vco_sweep.parse_points("point 0.200000 2e-9 1e-9 -1e-4\n", [0.2])
+    with pytest.raises(vco_sweep.spicerun.SimulationError):
+        vco_sweep.parse_points("point 0.200000   \n", [0.2])
+
+
+def test_band_code_zero_switches_every_element_on():
+    assert vco_sweep.band_levels(0, 0.7) == [0.7] * 15
+    assert vco_sweep.band_levels(15, 0.7) == [0.0] * 15
+    levels = vco_sweep.band_levels(4, 0.7)
+    assert levels[:4] == [0.0] * 4 and levels[4:] == [0.7] * 11
+    with pytest.raises(ValueError):
+        vco_sweep.band_levels(16, 0.7)

@@ -1,0 +1,58 @@
+# awake-tile
+
+awake-tile is the clock PLL of an accelerator's compute tile. It is an integer-N charge-pump PLL that multiplies a
+250 MHz reference by N = 10 to 20, so the tile clock runs from 2.5 to 5.0 GHz in 250 MHz steps. The design is on the
+ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C, pre-layout. What sets it apart is the divider, a
+pulse-swallow chain on transistors: a ÷2/3 TSPC prescaler at the oscillator frequency, a main counter M from 5 to 10
+and a one-bit swallow counter S, giving N = 2M + S.
+
+```
+ ref_in ─► refbuf ─► pfd ══► cp ──┬── vctrl ──► vco (3-stage ring, 15 band lines) ──► outbuf (oe) ─► clock-tree stub
+                       ▲         │    │                     │
+                       │      dump ◄ ugb   lpf   vforce     └──► prescaler ÷2/3 ──► mcounter (M) ──► fb
+                       └─────────────────────────────────────────── fb ◄── scounter (S) ─► mc
+ bias ─► icp_ref ─► cp
+```
+
+Each leaf block is an xschem schematic in `xschem/`, netlisted at build time. The loop above them is hand-written
+SPICE in `spice/pll.sp`. The logic (register block, sequencer, band search and gain trim, lock detection) and the
+real-number model are not built yet, so the loop runs here from preset band and trim codes.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Python 3.11 with numpy and pytest, the
+ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command that judges every row of the specification.
+`.ci/run` installs the Python packages and checks that the rest is there.
+
+On a fresh machine, the two commands are:
+
+```
+make loop CORNER=tt    # the whole loop on transistors at N = 16: frequency, static phase error, reference spur
+make test              # unit tests, then signoff run signoff/pll.toml on every corner
+```
+
+`make loop` takes about an hour of CPU time at tt. `make sim BENCH=vco CORNER=ss` runs one bench at one corner
+(vco, loop, pfd, pump, divider, outbuf), and leaves its decks and logs in `build/run/`.
+
+## Sign-off
+
+`signoff run signoff/pll.toml` runs the benches at the typical, slow and fast corners and at the slow corner with
+doubled wire loads, and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, cell and
+fault that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `xschem/` | leaf cells, one schematic each, and the device symbols |
+| `spice/` | the loop, the clock-tree stub and the behavioural blocks of the settling run |
+| `benches/` | the benches (plain ngspice decks written by Python command benches) |
+| `scripts/` | measurement code, the ngspice runner, the local corner runner, plot generators |
+| `tests/` | unit tests of the measurement code |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, block notes and design failure notes |

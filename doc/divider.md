@@ -1,0 +1,73 @@
+# Pulse-swallow divider
+
+The divider turns the VCO clock into `fb` for the detector, dividing by N = 2M + S with M from 5 to 10 and S of 0 or 1, so N runs from 10 to 20. It is three cells of transistors. `prescaler` is a ÷2/3 TSPC stage that runs at the VCO frequency. `mcounter` is a loadable 4-bit down counter on the prescaler output, and it also holds the flip-flop that retimes `fb`. `scounter` is the one-bit swallow counter that asks the prescaler for a ÷3 cycle. In each `fb` period the prescaler divides by 3 for S of its output cycles and by 2 for the other M − S, which gives 3S + 2(M − S) = 2M + S input cycles.
+
+For example, N = 13 is M = 6 and S = 1. The prescaler makes one ÷3 cycle and five ÷2 cycles, so 3 + 10 = 13 input cycles pass between two `fb` rising edges.
+
+## Prescaler
+
+The prescaler is two positive-edge TSPC flip-flops with states q1 and q2. The first flip-flop has the swallow gate merged into its input stage, so its next state is q1 = not (q1 or (q2 and mc)), and the second one copies q1. With `mc` low this reduces to q1 toggling, and the output divides by 2. With `mc` high the state walks 10, 01, 00 and back to 10, which takes three input cycles. The output `out` is q1 through a 4-fin inverter, so it is high for exactly one input cycle in either mode.
+
+`mc` is only looked at in state 01, which is the second input edge after `out` rises. The swallow counter launches `mc` on that same `out` edge, so `mc` has two input cycles to settle (286 ps at 7 GHz) against a path of a few gate delays. In every other state the merged gate ignores `mc`, so `mc` can change freely there.
+
+## Counters
+
+The main counter counts M, M − 1, down to 1 and then reloads M. The reload mux is an AOI22 per bit, selected directly by the registered terminal count `tc`. To keep a decoder out of that path, `tc` is registered one cycle early by decoding count 2, so it is high during count 1. The decrement uses the borrow terms nor(c1, c0) and nor(c2, c1, c0) with their complements from separate NAND gates, so every next-state bit is at most four gates from a flip-flop output.
+
+`fb` is `tc` retimed by one more flip-flop on the prescaler clock, so it is high for one prescaler cycle in each period and its rising edge follows a prescaler edge by a fixed delay. The swallow counter registers `tc` and `s`, so `mc` is high in the first prescaler cycle after each reload when S = 1.
+
+Every flip-flop is the 9-transistor TSPC type, whose output is the inverse of its input at the rising edge. We feed each one the inverted next state, so the stored node carries the true value, and add an inverter where the complement is needed. These nodes are dynamic while the clock is low. The longest hold in normal use is the low phase of the prescaler output in a ÷3 cycle at 2.5 GHz (0.8 ns), which the 2.5 GHz cases of the bench cover at every corner.
+
+## Start-up
+
+There is no reset. Every prescaler state joins its ÷2 or ÷3 loop within two input cycles (state 11 goes to 01). A main counter that wakes up at 0 or 1 without `tc` wraps to 15 and counts down, so any state reaches count 2 within 15 prescaler cycles and then reloads. `tc`, `fb` and `mc` are single flip-flops that follow the counter. From the DC operating point the first `fb` edge came within two input cycles in every case of the bench, and every period after it was exact.
+
+## Ports
+
+| Cell | Port | Direction | Description |
+| --- | --- | --- | --- |
+| `prescaler` | `clk` | in | VCO clock (`osc`), up to 7 GHz |
+| `prescaler` | `mc` | in | high for ÷3 |
+| `prescaler` | `out` | out | prescaler output, high for one input cycle |
+| `mcounter` | `clk` | in | prescaler output, up to 3.5 GHz |
+| `mcounter` | `m[3:0]` | in | M, static code from 5 to 10 |
+| `mcounter` | `tc` | out | terminal count, to `scounter` |
+| `mcounter` | `fb` | out | retimed feedback, to the detector over the long fb net |
+| `scounter` | `clk` | in | prescaler output |
+| `scounter` | `tc` | in | terminal count from `mcounter` |
+| `scounter` | `s` | in | S, static code 0 or 1 |
+| `scounter` | `mc` | out | modulus control, to `prescaler` |
+| all | `vdd`, `vss` | supply | |
+
+Every driven net carries `cwire` to vss, including the internal nodes of stacked devices. All devices are lvt at 20 nm.
+
+## Bench
+
+`benches/divider.py` builds the chain with the real cells between them. The input clock is a pulse source with 15 ps edges through 50 Ω and two lvt inverters (3 and 8 fins), which stand in for the VCO's osc buffer and drive `clk` with 10·`cwire`. `fb` carries 10·`cwire` and a NAND2 input of the detector (one 2-fin n device and one 2-fin p device). The codes are tied to the rails.
+
+Each case starts from the DC operating point, with no initial conditions. The bench counts the rising edges of `clk` in each `fb` period (from one `fb` rising edge to the next, at half the supply) and judges the first two periods after the first `fb` edge. A period that does not end inside the run counts as wrong. Every N from 10 to 20 is run at 2.5, 5.0 and 7.0 GHz, and `divide_errors` is the number of wrong periods over those 33 cases. If all of them pass, the input steps to 8.5 and then 10 GHz until some N fails, and `fmax_ghz` is the highest step at which every N divided right. A value of 10 means the chain passed the top step. Power and the delay from a `clk` rising edge to the `fb` rising edge that it causes are taken at 4.0 GHz and N = 16, over the two settled periods.
+
+The decks use a 3 ps maximum step. At 4 ps and above, the ff runs stop on a time step too small in the BSIM-CMG evaluation, so a case that stops that way at 3 ps runs again at 1 ps. They also set `.option rshunt=1e9 noopiter`, because the dynamic nodes give the solver no DC path (see the notes on the mcounter operating point and on the divider time step).
+
+## Results
+
+From the schematic, bench `divider`:
+
+| Corner | divide_errors | fmax_ghz | power_uw_4ghz | clk_to_fb_ps | CPU (s) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0 | 10 | 19.6 | 40.7 | 1005 |
+| ss | 0 | 10 | 17.3 | 52.6 | 733 |
+| ff | 0 | 10 | 23.5 | 31.5 | 781 |
+
+The ff row comes from the bench as it stands. The tt and ss rows come from earlier versions of it with a 5 ps maximum step. The tt run also judged three periods a case and stepped through 8, 9 and 10 GHz. Every case at every corner divided right, and the first `fb` edge came within two input cycles of the start. The chain still divided right at 10 GHz at all three corners, so the real limit lies above the top step.
+
+We also ran a shortened bench once at two crossings of the specification's ranges, outside the corner list. It checks every N at 7.0 GHz, steps to 10 GHz, and measures power and delay at 4.0 GHz, with the same decks as the ff row.
+
+| Crossing | divide_errors at 7 GHz | fmax_ghz | power_uw_4ghz | clk_to_fb_ps |
+| --- | --- | --- | --- | --- |
+| ss devices, 0.665 V, −40 °C, passives +20% | 0 | 10 | 15.4 | 45.0 |
+| ff devices, 0.665 V, 125 °C, passives −20% | 0 | 10 | 20.9 | 38.9 |
+
+The divider has no ideal resistor or capacitor of its own, so a crossing of passives against devices only moves the bench's 50 Ω source resistor, and we did not run it.
+
+The bench takes longer than the 8 CPU minutes a corner that it was planned for. One case costs about 0.3 s of CPU a simulated input cycle at 5 GHz and 0.5 s at 2.5 GHz, which the BSIM-CMG evaluation of about 215 devices sets, and the step cannot be made longer.
