@@ -35,7 +35,7 @@ def main():
         sys.exit("usage: run_local.py BENCH CORNER [bench options]")
     bench, name, options = sys.argv[1], sys.argv[2], sys.argv[3:]
     chosen = corner(name)
-    folder = ROOT / "build" / "run" / bench / name
+    folder = ROOT / "build" / "run" / bench / "".join([name] + [option.replace("-", "_") for option in options])
     folder.mkdir(parents=True, exist_ok=True)
     params = chosen.get("params", {})
     model = Path(os.environ["PDK_ROOT"]) / "asap7/models/ngspice" / MODELS[chosen["process"]]
