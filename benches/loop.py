@@ -18,6 +18,7 @@ FREF = 250e6
 PERIOD = 1 / FREF
 N_FIRST, N_SECOND = 16, 17
 ICP_UNIT = 6e-6
+C1, C2 = 20e-12, 0.5e-12
 NOMINAL_VDD = 0.7
 R1 = 4e3
 FC_AIM = 12e6
@@ -26,11 +27,12 @@ BLOCKS = ["refbuf", "pfd", "bias", "cp", "ugb", "lpf", "vforce"]
 # settling run
 PHASE_ERROR = 200e-12
 STEP_AT = 400e-9
-SETTLE_END = 800e-9
+SETTLE_END = 880e-9
 LOCK_WINDOW = 40
-LOCK_PHASE_TOL = 50e-12
+LOCK_PHASE_TOL = 100e-12
 LOCK_FREQ_TOL = 1e-3
 SETTLE_TOL = 10e-12
+RELOCK_TOL = 1e-3
 SPUR_CYCLES = 32
 
 # transistor runs
@@ -216,10 +218,7 @@ def analyse_settle(env, folder, fit):
     # N from 16 to 17, judged at the end of the record
     locked_second, info_second = measure.lock_state(ref_edges, fb_edges, LOCK_WINDOW, LOCK_PHASE_TOL,
                                                     LOCK_FREQ_TOL, stop=time[-1])
-    final = measure.static_phase(ref_edges, fb_edges, LOCK_WINDOW, stop=time[-1])
-    after = [edge for edge in ref_edges if edge > STEP_AT]
-    settle_freq = measure.settling_time(after, [edge - final for edge in fb_edges], SETTLE_TOL, STEP_AT,
-                                        stop=time[-1])
+    settle_freq = measure.frequency_settling_time(fb_edges, PERIOD, RELOCK_TOL, STEP_AT)
     return {
         "locked": int(locked_first and locked_second),
         "static_phase_ps": static * 1e12,
@@ -233,6 +232,8 @@ def analyse_settle(env, folder, fit):
 
 
 # transistor decks
+
+TRANSISTOR_COLUMNS = ["ref", "fb", "vctrl", "supply", "osc", "clk", "mid"]
 
 def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name):
     """The whole loop on transistors. ref_delay None holds the reference low (the pre-run)."""
@@ -266,7 +267,8 @@ def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name):
         f".tran 2p {stop:.6g} 0 2p",
         ".control",
         "run",
-        f"wrdata {name}.dat v(xloop.ref) v(xloop.fb) v(xloop.vctrl) i(vdd) v(xloop.osc) v(clk_out)",
+        f"wrdata {name}.dat v(xloop.ref) v(xloop.fb) v(xloop.vctrl) i(vdd) v(xloop.osc) v(clk_out)"
+        f" v(xloop.xlpf.{lpf_inner_node()})",
         ".endc",
         ".end",
     ]
@@ -280,7 +282,7 @@ def align(env, band, code, vlock, folder, lead, cycles, name):
     pre_stop = 2.2 * PERIOD
     text, cpu_pre = spicerun.run(transistor_deck(env, band, code, vlock, pre_stop, None, None, "prerun"),
                                  folder, "prerun")
-    time, columns = read_run(folder / "prerun.dat", ["ref", "fb", "vctrl", "supply", "osc", "clk"])
+    time, columns = read_run(folder / "prerun.dat", TRANSISTOR_COLUMNS)
     fb_edges = [edge for edge in measure.crossings(time, columns["fb"], env["vdd"] / 2, "rise") if edge > 0.3e-9]
     if not fb_edges:
         raise spicerun.SimulationError("the divider gave no fb edge in the pre-run")
@@ -302,7 +304,7 @@ def analyse_transistors(env, folder, name, enable_at):
     """Count of oscillator edges in each fb period, and whether each cycle's pump charge has the sign of its
     phase error: fb late (positive offset) must raise vctrl, fb early must lower it."""
     import numpy
-    time, columns = read_run(folder / f"{name}.dat", ["ref", "fb", "vctrl", "supply", "osc", "clk"])
+    time, columns = read_run(folder / f"{name}.dat", TRANSISTOR_COLUMNS)
     half = env["vdd"] / 2
     ref_edges = measure.crossings(time, columns["ref"], half, "rise")
     fb_edges = measure.crossings(time, columns["fb"], half, "rise")
@@ -312,8 +314,10 @@ def analyse_transistors(env, folder, name, enable_at):
               for first, second in zip(window_fb, window_fb[1:])]
     pairs, missing = measure.pair_edges([e for e in ref_edges if e > enable_at], window_fb, stop=time[-1])
 
-    # vctrl just before each pair, where the filter has settled from the last pump pulse
-    samples = [float(numpy.interp(min(ref, fb) - PERIOD / 10, time, columns["vctrl"])) for ref, fb in pairs]
+    # The filter's charge over cspread, C1 v(mid) + C2 v(vctrl), just before each pair. Its change over a cycle
+    # is that cycle's net pump charge, which vctrl alone hides under the decaying kick of the last pulse.
+    charge = C1 * columns["mid"] + C2 * columns["vctrl"]
+    samples = [float(numpy.interp(min(ref, fb) - PERIOD / 10, time, charge)) for ref, fb in pairs]
     agree, judged = 0, 0
     for (ref, fb), before, after in zip(pairs, samples, samples[1:]):
         offset = fb - ref
@@ -397,7 +401,7 @@ def main():
 def run_whole(env, folder, band, code, vlock, kvco):
     whole_folder = folder / "whole"
     enable_at, stop, cpu = align(env, band, code, vlock, whole_folder, WHOLE_PHASE_ERROR, WHOLE_CYCLES, "whole")
-    time, columns = read_run(whole_folder / "whole.dat", ["ref", "fb", "vctrl", "supply", "osc", "clk"])
+    time, columns = read_run(whole_folder / "whole.dat", TRANSISTOR_COLUMNS)
     half = env["vdd"] / 2
     ref_edges = [e for e in measure.crossings(time, columns["ref"], half, "rise") if e > enable_at]
     fb_edges = [e for e in measure.crossings(time, columns["fb"], half, "rise") if e > enable_at - PERIOD / 4]

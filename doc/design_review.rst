@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed by reading, before any circuit was drawn, against the specification and the budgets. Each
-finding below has a failing case that was worked through by hand or with an event-driven loop model, never with a
+finding below has a failing case that was worked through in arithmetic or with an event-driven loop model, never with a
 circuit simulation. The plan was fixed for every finding, and no limit of the specification was eased. The last
 column names the bench or run that covers the finding. Where that bench belongs to work not built yet (the logic,
 the real-number model, the duty and mismatch run, the corner crossings), the row says so, and the item stands in

@@ -203,6 +203,30 @@ def settling_time(ref_edges, fb_edges, tolerance, start, *, stop=None):
     return float(ref[last] - start)
 
 
+def frequency_settling_time(edges, period, tolerance, start):
+    """Time from start to the last edge that ends a period off period by more than tolerance (relative).
+
+    Every later period up to the end of the record is within tolerance, and there must be at least 5 of them.
+    This is relock to a fraction of the target frequency, taken cycle by cycle."""
+    period = _number(period, "period")
+    tolerance = _number(tolerance, "tolerance")
+    start = _number(start, "start", positive=False)
+    edges = _edges(edges, 2)
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise MeasureError(f"fewer than two edges after start {start:g} s")
+
+    error = numpy.abs(numpy.diff(edges) / period - 1)
+    outside = numpy.flatnonzero(~(error < tolerance))
+    if outside.size == 0:
+        raise MeasureError("every period is within tolerance from start on, so there is no settling to measure")
+    last = outside[-1]
+    settled = error.size - 1 - last
+    if settled < SETTLED_CYCLES:
+        raise MeasureError(f"the record ends settled for {settled} periods, fewer than {SETTLED_CYCLES}")
+    return float(edges[last + 1] - start)
+
+
 # spectrum and power
 
 def _integral(time, value, at):

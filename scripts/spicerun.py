@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
-# A singular-matrix warning that gmin stepping recovers from is not a failure; what follows it is.
-FAILURES = re.compile(r"^\s*(error\b.*|fatal.*|.*timestep too small.*|.*simulation\(s\) aborted.*"
+# A singular matrix counts even when gmin stepping recovers from it, because it points at a floating node.
+FAILURES = re.compile(r"^\s*(error\b.*|fatal.*|.*singular matrix.*|.*timestep too small.*|.*simulation\(s\) aborted.*"
                       r"|.*operating point could not be simulated.*|.*transient op failed.*|.*no convergence.*"
                       r"|.*simulation interrupted.*|.*doAnalyses:.*)$", re.IGNORECASE | re.MULTILINE)
 

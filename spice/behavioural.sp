@@ -2,6 +2,8 @@
 
 * Used to close the loop before the transistor cells, and kept for the settling run: osc_div_fitted is the
 * fitted oscillator and divider chain that the specification's settling run asks for.
+* The 1k outputs, 1meg loads and the 1 F phase integrator are parts of the models, not circuit elements, so they
+* take no rspread or cspread. lpf_beh is the real filter network and does.
 
 * reference buffer
 .subckt refbuf_beh ref_in ref vdd vss

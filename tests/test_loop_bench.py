@@ -72,8 +72,13 @@ def test_failed_run_lines_are_caught(line):
     assert spicerun.FAILURES.search("Circuit: * deck\n" + line + "\n")
 
 
-def test_recovered_warning_is_not_a_failure():
-    text = "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n    sh_warn   0\n"
+def test_singular_matrix_fails_even_when_recovered():
+    text = "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n"
+    assert spicerun.FAILURES.search(text)
+
+
+def test_model_chatter_is_not_a_failure():
+    text = "Note: Starting dynamic gmin stepping\n    sh_warn   0\nunrecognized parameter (version) - ignored\n"
     assert not spicerun.FAILURES.search(text)
 
 
@@ -99,9 +104,9 @@ def test_trim_code_follows_the_supply():
 
 # ten-cycle analysis on a synthetic record
 
-def write_record(path, offsets, vctrl_steps, per_fb=16, vdd=0.7):
+def write_record(path, offsets, vctrl_steps, per_fb=16, vdd=0.7, mid_steps=None):
     """ref edges every 4 ns from 1 ns, fb edges offset from them, osc with per_fb edges in each fb period,
-    and vctrl moving by vctrl_steps[k] in the middle of cycle k."""
+    and vctrl (and the filter's inner node, by mid_steps or the same steps) moving in the middle of cycle k."""
     import numpy
     period = 4e-9
     time = numpy.arange(0, 1e-9 + period * (len(offsets) + 0.5), 1e-12)
@@ -118,10 +123,12 @@ def write_record(path, offsets, vctrl_steps, per_fb=16, vdd=0.7):
     for first, second in zip(fb_edges, fb_edges[1:]):
         osc_edges += list(numpy.linspace(first, second, per_fb, endpoint=False) + 5e-12)
     vctrl = numpy.full_like(time, 0.35)
-    for k, step in enumerate(vctrl_steps):
+    mid = numpy.full_like(time, 0.35)
+    for k, (step, inner) in enumerate(zip(vctrl_steps, mid_steps or vctrl_steps)):
         vctrl[time >= ref_edges[k] + period / 2] += step
+        mid[time >= ref_edges[k] + period / 2] += inner
     columns = [square(ref_edges, 2e-9), square(fb_edges, 2e-9), vctrl, numpy.full_like(time, -1e-3),
-               square(osc_edges, 100e-12), square(osc_edges, 100e-12)]
+               square(osc_edges, 100e-12), square(osc_edges, 100e-12), mid]
     with open(path, "w") as out:
         for index, moment in enumerate(time):
             out.write(" ".join(f"{moment:.6e} {column[index]:.6e}" for column in columns) + "\n")
@@ -145,6 +152,14 @@ def test_ten_cycles_wrong_sign_and_count_are_seen(tmp_path):
     # the last pair has no later sample, so three cycles are judged and only the second agrees
     assert result["sign_agree"] == 1
     assert result["sign_judged"] == 3
+
+
+def test_ten_cycles_sign_comes_from_the_filter_charge(tmp_path):
+    # vctrl falls by a decaying kick while the integrating node rises: the charge rose, so the sign is right
+    offsets = [20e-12, 15e-12, 12e-12]
+    write_record(tmp_path / "ten.dat", offsets, [-0.2e-3, -0.2e-3, 0.0], mid_steps=[0.1e-3, 0.1e-3, 0.0])
+    result = loop.analyse_transistors({"vdd": 0.7}, tmp_path, "ten", 0.5e-9)
+    assert result["sign_agree"] == result["sign_judged"] == 2
 
 
 def test_ten_cycles_missing_record_fails(tmp_path):

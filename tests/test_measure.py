@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
+import measure  # noqa: E402
 from measure import (MeasureError, average_power, crossings, frequency, lock_state, pair_edges,  # noqa: E402
                      settling_time, spur_dbc, static_phase, tone_amplitude)
 
@@ -433,3 +434,48 @@ def test_garbled_reference_raises(use, case):
 def test_garbled_feedback_raises(use, case):
     with pytest.raises(MeasureError):
         EDGE_USES[use](GOOD_REF, garbled_edges()[case])
+
+
+# frequency settling
+
+def relock_edges(start, period, error, decay, count):
+    """Edges whose period error starts at error (relative) and halves every decay periods."""
+    edges = [start]
+    for index in range(count):
+        edges.append(edges[-1] + period * (1 + error * 0.5 ** (index / decay)))
+    return edges
+
+
+@pytest.mark.parametrize("error", [0.06, -0.06])
+def test_frequency_settling_time_known_answer(error):
+    period = 4e-9
+    edges = relock_edges(100e-9, period, error, 4, 80)
+    # 0.06 halves to below 1e-3 after log2(60) * 4 = 23.6 periods, so the 24th period is the last one out
+    settle = measure.frequency_settling_time(edges, period, 1e-3, 100e-9)
+    assert settle == pytest.approx(edges[24] - 100e-9, rel=1e-9)
+    assert 90e-9 < settle < 100e-9
+
+
+def test_frequency_settling_time_slower_decay_takes_longer():
+    period = 4e-9
+    fast = measure.frequency_settling_time(relock_edges(0.0, period, 0.06, 4, 80), period, 1e-3, 0.0)
+    slow = measure.frequency_settling_time(relock_edges(0.0, period, 0.06, 8, 120), period, 1e-3, 0.0)
+    assert slow == pytest.approx(2 * fast, rel=0.1)
+
+
+def test_frequency_settling_time_unsettled_record_fails():
+    period = 4e-9
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_settling_time(relock_edges(0.0, period, 0.06, 40, 30), period, 1e-3, 0.0)
+
+
+def test_frequency_settling_time_nothing_to_settle_fails():
+    period = 4e-9
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_settling_time([index * period for index in range(20)], period, 1e-3, 0.0)
+
+
+@pytest.mark.parametrize("edges", [None, [], [1e-9], [2e-9, 1e-9, 3e-9], [1e-9, float("nan"), 3e-9]])
+def test_frequency_settling_time_garbled_input_fails(edges):
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_settling_time(edges, 4e-9, 1e-3, 0.0)

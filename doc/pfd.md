@@ -36,15 +36,15 @@ A short first run measures how far the two input paths differ at the detector (0
 
 | Figure | Meaning |
 | --- | --- |
-| `reset_ps` | mean width of `up` and `dn` at zero offset | 112.90 |
-| `reset_delay_ps` | falling `reset` to falling `reset_late`, at zero offset (40 to 80 ps wanted) | 77.67 |
+| `reset_ps` | mean width of `up` and `dn` at zero offset |
+| `reset_delay_ps` | falling `reset` to falling `reset_late`, at zero offset (40 to 80 ps wanted) |
 | `updn_mismatch_ps` | `up` width minus `dn` width at zero offset | −0.159 |
 | `gain_error_pct` | worst \|(up − dn) − offset\| over \|offset\| from 10 to 200 ps, in percent of the offset | 2.24 |
-| `skew_ps` | worst crossing mismatch of `up` against `upb` and `dn` against `dnb`, over the whole sweep | 2.76 |
-| `power_uw` | `pfd` and `refbuf` supply power at zero offset | 3.63 |
-| `freq_detect_ok` | 1 when, with `fb` at 240 MHz, `up` is high at least 25% of the run longer than `dn` | 1 |
+| `skew_ps` | worst crossing mismatch of `up` against `upb` and `dn` against `dnb`, over the whole sweep |
+| `power_uw` | `pfd` and `refbuf` supply power at zero offset |
+| `freq_detect_ok` | 1 when, with `fb` at 240 MHz, `up` is high at least 25% of the run longer than `dn` |
 
-The simulation starts from zero node voltages (`uic`). The operating point with the load devices reports a singular matrix, which ngspice recovers from by gmin stepping, but the run checker counts the warning as a failure.
+The simulation starts from zero node voltages (`uic`), because the operating point with the load devices reports a singular matrix before gmin stepping recovers it.
 
 ## Results
 
