@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -34,6 +33,7 @@ LOCK_FREQ_TOL = 1e-3
 SETTLE_TOL = 10e-12
 RELOCK_TOL = 1e-3
 SPUR_CYCLES = 32
+FIT_LIMIT = 0.02
 
 # transistor runs
 TEN_CYCLES = 10
@@ -82,7 +82,7 @@ def choose_band(env, folder):
     best = None
     for band in range(16):
         bottom, centre, top = (table[(band, round(value, 6))][0] * 1e9 for value in (low, middle, high))
-        if not bottom < N_FIRST * FREF and N_SECOND * FREF < top:
+        if not (bottom < N_FIRST * FREF and N_SECOND * FREF < top):
             continue
         target = (N_FIRST + N_SECOND) / 2 * FREF
         score = abs(target - centre) / centre
@@ -104,6 +104,8 @@ def fit_band(env, band, folder):
     v0 = (low + high) / 2
     k2, k1, f0 = numpy.polyfit(volts - v0, hertz, 2)
     worst = max(abs(numpy.polyval([k2, k1, f0], volts - v0) - hertz) / hertz)
+    if worst > FIT_LIMIT:
+        raise spicerun.SimulationError(f"the quadratic fit of band {band} is off by {worst * 100:.2f}%")
     return {"f0": f0, "k1": k1, "k2": k2, "v0": v0, "fit_error": worst, "low": low, "high": high}
 
 
@@ -117,7 +119,10 @@ def lock_voltage(fit, target):
         if root < 0:
             raise spicerun.SimulationError(f"the fitted band never reaches {target / 1e9:.3f} GHz")
         dv = min(((-b + math.sqrt(root)) / (2 * a), (-b - math.sqrt(root)) / (2 * a)), key=abs)
-    return fit["v0"] + dv
+    volts = fit["v0"] + dv
+    if "low" in fit and not fit["low"] <= volts <= fit["high"]:
+        raise spicerun.SimulationError(f"{target / 1e9:.3f} GHz needs vctrl {volts:.3f} V, outside the band's range")
+    return volts
 
 
 def local_gain(fit, volts):
@@ -128,7 +133,7 @@ def trim_code(env, kvco):
     """Pump code for the aimed bandwidth, fc = Icp R1 Kvco / (2 pi N), as the gain trim sets it.
 
     The bias makes the unit current times R1 follow VDD, 24.3 mV a unit at 0.7 V in the pump bench."""
-    unit_volts = ICP_UNIT * R1 * env.get("vdd", NOMINAL_VDD) / NOMINAL_VDD
+    unit_volts = ICP_UNIT * R1 * env["vdd"] / NOMINAL_VDD
     code = round(FC_AIM * 2 * math.pi * N_FIRST / (unit_volts * kvco))
     return min(max(code, 1), 31)
 
@@ -376,19 +381,23 @@ def main():
         ten, ten_cpu = ten.result() if ten else (None, 0.0)
 
     say(f"settling run: CPU {settle_cpu:.0f} s, lock info {result['lock_info']}")
+    say("from the settling run (refbuf, pfd, bias, cp, ugb, lpf, vforce on transistors, fitted oscillator and"
+        " divider): static_phase_ps, spur_dbc, settle_phase_ns, settle_freq_ns")
     print(f"static_phase_ps = {result['static_phase_ps']:.3f}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"settle_phase_ns = {result['settle_phase_ns']:.2f}")
     print(f"settle_freq_ns = {result['settle_freq_ns']:.2f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     if ten is None:
-        print(f"locked = {result['locked']}")
+        say("locked is not printed without the ten-cycle run")
         return
 
     right_count = int(len(ten["counts"]) >= TEN_CYCLES - 1 and all(count == N_FIRST for count in ten["counts"]))
     right_sign = int(ten["sign_judged"] > 0 and ten["sign_agree"] == ten["sign_judged"] and not ten["missing"])
     say(f"ten cycles: counts {ten['counts']}, offsets {[round(o * 1e12, 1) for o in ten['offsets']]} ps,"
         f" correction sign right in {ten['sign_agree']} of {ten['sign_judged']} cycles, CPU {ten_cpu:.0f} s")
+    say("from the ten-cycle run (every cell on transistors): ten_count_ok, ten_sign_ok, power_mw;"
+        " locked needs both runs")
     print(f"ten_count_ok = {right_count}")
     print(f"ten_sign_ok = {right_sign}")
     print(f"ten_cpu_s = {ten_cpu:.1f}")

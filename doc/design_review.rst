@@ -78,7 +78,7 @@ the real-number model, the duty and mismatch run, the corner crossings), the row
      - Static phase error and spur come from the settling run, whose detector and pump are transistors. The
        ten-cycle run gives the count, the sign of the correction and the power, from the vco bench's vctrl for
        4.0 GHz.
-     - Bench ``loop``: each figure names its run in ``doc/datasheet.rst``.
+     - Bench ``loop``: each figure names its run in the datasheet, section "The closed loop".
    * - 9
      - Calibrated at N = 16 with the target 2% above band centre, N = 17 asks for 4.25 GHz where the band tops out
        at 4.08 GHz, and vctrl pins at the rail with nothing to recover it.
@@ -118,6 +118,6 @@ the real-number model, the duty and mismatch run, the corner crossings), the row
        logic bench (n = 9, 21, 31, an unreachable target) and the Icarus reset test come with the logic.
 
 The review also worked through the pulse-swallow arithmetic and the modulus-control timing, the trim's
-independence of VDD, jitter (about 1 ps against 4 ps), spur (below −60 dBc), static phase error (14 ps against
+independence of VDD, jitter (an estimate of about 1 ps from its arithmetic, against 4 ps), spur (below −60 dBc), static phase error (14 ps against
 ±30 ps) and power (about 6 mW against 20 mW), and found that they close at its own numbers. The transistor figures
-that replace those numbers are in ``doc/datasheet.rst``.
+that replace those numbers are in the datasheet.

@@ -28,7 +28,6 @@ def corner_environment():
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "corner": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
     }
 
 
@@ -49,6 +48,10 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
+    # a run that writes nothing must not be read from an earlier run's files
+    for stale in folder.glob(f"{name}.*"):
+        if stale.suffix not in (".sp",):
+            stale.unlink()
     # rusage of this child alone, so runs in parallel threads keep their own CPU time
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -64,18 +67,7 @@ def run(deck_text, folder, name):
     return text, cpu
 
 
-def read_values(text, names):
-    """Values that .meas or print wrote as 'name = number'. A missing name is an error."""
-    found = {}
-    for name in names:
-        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE)
-        if not hits:
-            raise SimulationError(f"the run printed no value for {name}")
-        found[name] = float(hits[-1])
-    return found
-
-
-def figure(name, value, unit_note=None):
+def figure(name, value):
     """Print one figure as signoff reads it."""
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()

@@ -70,7 +70,7 @@ rout fb_raw fb 1k
 cout fb vss {cwire}
 .ends osc_div_fitted
 
-* transistor-level stand-in for the output node when only fb is modelled
+* resistive stand-in for the output buffer, for the first behavioural closure only
 .subckt outbuf_beh in oe out vdd vss
 rout in out 1k
 .ends outbuf_beh

@@ -31,6 +31,13 @@ def test_lock_voltage_quadratic_takes_the_root_inside_the_band():
     assert abs(dv) < 0.2
 
 
+def test_lock_voltage_outside_the_band_fails():
+    bounded = dict(fit(), low=0.2, high=0.5)
+    assert loop.lock_voltage(bounded, 4.3e9) == pytest.approx(0.45, abs=1e-9)
+    with pytest.raises(spicerun.SimulationError):
+        loop.lock_voltage(bounded, 4.6e9)
+
+
 def test_lock_voltage_out_of_reach_fails():
     with pytest.raises(spicerun.SimulationError):
         loop.lock_voltage(fit(k2=-2.0e9), 9.0e9)
@@ -46,13 +53,15 @@ def test_local_gain_is_the_slope_not_the_secant():
 
 def test_trim_code_for_the_aimed_bandwidth():
     # fc = Icp R1 Kvco / (2 pi N): 17 units at 3 GHz/V give 11.9 MHz
-    assert loop.trim_code({}, 3.0e9) == 17
-    assert loop.trim_code({}, 6.0e9) == 8
+    assert loop.trim_code({"vdd": 0.7}, 3.0e9) == 17
+    assert loop.trim_code({"vdd": 0.7}, 6.0e9) == 8
 
 
 def test_trim_code_clamps_to_the_pump_range():
-    assert loop.trim_code({}, 0.1e9) == 31
-    assert loop.trim_code({}, 1.0e12) == 1
+    assert loop.trim_code({"vdd": 0.7}, 0.1e9) == 31
+    assert loop.trim_code({"vdd": 0.7}, 1.0e12) == 1
+    with pytest.raises(KeyError):
+        loop.trim_code({}, 3.0e9)
 
 
 def test_bits_msb_first():
@@ -80,12 +89,6 @@ def test_singular_matrix_fails_even_when_recovered():
 def test_model_chatter_is_not_a_failure():
     text = "Note: Starting dynamic gmin stepping\n    sh_warn   0\nunrecognized parameter (version) - ignored\n"
     assert not spicerun.FAILURES.search(text)
-
-
-def test_read_values_missing_name_fails():
-    with pytest.raises(spicerun.SimulationError):
-        spicerun.read_values("t1 = 1.0e-9\n", ["t2"])
-    assert spicerun.read_values("t1 = 1.0e-9\nt1 = 2.0e-9\n", ["t1"])["t1"] == pytest.approx(2.0e-9)
 
 
 def test_time_average_window():
@@ -163,5 +166,41 @@ def test_ten_cycles_sign_comes_from_the_filter_charge(tmp_path):
 
 
 def test_ten_cycles_missing_record_fails(tmp_path):
-    with pytest.raises(Exception):
+    import measure
+    with pytest.raises(measure.MeasureError):
         loop.analyse_transistors({"vdd": 0.7}, tmp_path, "ten", 0.5e-9)
+
+
+# preset band
+
+def fake_sweep(edges):
+    """A stand-in for the oscillator sweep: band b runs from edges[b][0] at the lowest vctrl to edges[b][2]."""
+    def sweep(env, bands, vctrls, folder):
+        return {(band, round(value, 6)): (edges[band][index], 0.5) for band in bands
+                for index, value in enumerate(sorted(vctrls))}
+    return sweep
+
+
+def bands_around(centres):
+    return [(centre / 1.12, centre, centre * 1.12) for centre in centres]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_band_picks_the_best_centred_band(monkeypatch, tmp_path, order):
+    centres = [3.6, 4.0, 4.1, 4.6][::order] + [9.0] * 12
+    monkeypatch.setattr(loop.vco_sweep, "sweep", fake_sweep(bands_around(centres)))
+    expected = centres.index(4.1)
+    assert loop.choose_band({"vdd": 0.7}, tmp_path) == expected
+
+
+def test_choose_band_skips_a_band_that_misses_4_25_ghz(monkeypatch, tmp_path):
+    # centred on 4.125 GHz but topping out at 4.2 GHz, so only the wider band qualifies
+    edges = [(3.9, 4.125, 4.2), (3.7, 4.2, 4.5)] + [(9.0, 9.5, 10.0)] * 14
+    monkeypatch.setattr(loop.vco_sweep, "sweep", fake_sweep(edges))
+    assert loop.choose_band({"vdd": 0.7}, tmp_path) == 1
+
+
+def test_choose_band_with_no_band_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.vco_sweep, "sweep", fake_sweep([(1.0, 1.1, 1.2)] * 16))
+    with pytest.raises(spicerun.SimulationError):
+        loop.choose_band({"vdd": 0.7}, tmp_path)

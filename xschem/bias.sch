@@ -97,3 +97,4 @@ C {devices/lab_pin.sym} 300 1210 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 1180 0 0 {name=C7 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 600 1150 0 0 {name=l61 sig_type=std_logic lab=icp_ref}
 C {devices/lab_pin.sym} 600 1210 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {4 fins 40n mirror: OTA load, matched pair} 660 700 0 0 0.2 0.2 {}

@@ -18,3 +18,6 @@ C {devices/lab_pin.sym} 600 430 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 900 400 0 0 {name=C3 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l7 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {R1 4k: sets the zero with C1; Icp*R1 fixes fc} 30 390 0 0 0.2 0.2 {}
+T {C1 20p: zero at 2 MHz, 57 deg over 8-16 MHz} 330 390 0 0 0.2 0.2 {}
+T {C2 0.5p: pole at 80 MHz, trims ripple} 630 390 0 0 0.2 0.2 {}

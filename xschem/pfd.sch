@@ -453,147 +453,147 @@ C {devices/lab_pin.sym} 180 4570 0 0 {name=l341 sig_type=std_logic lab=reset_lat
 C {devices/lab_pin.sym} 140 4600 0 0 {name=l342 sig_type=std_logic lab=reset_d3}
 C {devices/lab_pin.sym} 180 4630 0 0 {name=l343 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 4600 0 0 {name=l344 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 4800 0 0 {name=C1 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 4800 0 0 {name=C1 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 0 4770 0 0 {name=l345 sig_type=std_logic lab=ref_inv}
 C {devices/lab_pin.sym} 0 4830 0 0 {name=l346 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 160 4800 0 0 {name=C2 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 160 4800 0 0 {name=C2 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 160 4770 0 0 {name=l347 sig_type=std_logic lab=up_trig}
 C {devices/lab_pin.sym} 160 4830 0 0 {name=l348 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 4800 0 0 {name=C3 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 320 4800 0 0 {name=C3 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 320 4770 0 0 {name=l349 sig_type=std_logic lab=up_trig_s1}
 C {devices/lab_pin.sym} 320 4830 0 0 {name=l350 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 480 4800 0 0 {name=C4 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 480 4800 0 0 {name=C4 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 480 4770 0 0 {name=l351 sig_type=std_logic lab=up_hold}
 C {devices/lab_pin.sym} 480 4830 0 0 {name=l352 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 640 4800 0 0 {name=C5 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 640 4800 0 0 {name=C5 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 640 4770 0 0 {name=l353 sig_type=std_logic lab=up_hold_s1}
 C {devices/lab_pin.sym} 640 4830 0 0 {name=l354 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 4800 0 0 {name=C6 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 800 4800 0 0 {name=C6 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 800 4770 0 0 {name=l355 sig_type=std_logic lab=up_clear}
 C {devices/lab_pin.sym} 800 4830 0 0 {name=l356 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 4800 0 0 {name=C7 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 960 4800 0 0 {name=C7 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 960 4770 0 0 {name=l357 sig_type=std_logic lab=up_clear_s1}
 C {devices/lab_pin.sym} 960 4830 0 0 {name=l358 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1120 4800 0 0 {name=C8 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1120 4800 0 0 {name=C8 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 1120 4770 0 0 {name=l359 sig_type=std_logic lab=up_low}
 C {devices/lab_pin.sym} 1120 4830 0 0 {name=l360 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1280 4800 0 0 {name=C9 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1280 4800 0 0 {name=C9 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 1280 4770 0 0 {name=l361 sig_type=std_logic lab=up_low_s1}
 C {devices/lab_pin.sym} 1280 4830 0 0 {name=l362 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1440 4800 0 0 {name=C10 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1440 4800 0 0 {name=C10 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 1440 4770 0 0 {name=l363 sig_type=std_logic lab=up_low_s2}
 C {devices/lab_pin.sym} 1440 4830 0 0 {name=l364 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 4800 0 0 {name=C11 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1600 4800 0 0 {name=C11 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 1600 4770 0 0 {name=l365 sig_type=std_logic lab=up_pass}
 C {devices/lab_pin.sym} 1600 4830 0 0 {name=l366 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1760 4800 0 0 {name=C12 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1760 4800 0 0 {name=C12 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 1760 4770 0 0 {name=l367 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 1760 4830 0 0 {name=l368 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1920 4800 0 0 {name=C13 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1920 4800 0 0 {name=C13 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 1920 4770 0 0 {name=l369 sig_type=std_logic lab=upb_mid}
 C {devices/lab_pin.sym} 1920 4830 0 0 {name=l370 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2080 4800 0 0 {name=C14 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2080 4800 0 0 {name=C14 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2080 4770 0 0 {name=l371 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 2080 4830 0 0 {name=l372 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2240 4800 0 0 {name=C15 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2240 4800 0 0 {name=C15 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2240 4770 0 0 {name=l373 sig_type=std_logic lab=fb_inv}
 C {devices/lab_pin.sym} 2240 4830 0 0 {name=l374 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2400 4800 0 0 {name=C16 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2400 4800 0 0 {name=C16 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2400 4770 0 0 {name=l375 sig_type=std_logic lab=dn_trig}
 C {devices/lab_pin.sym} 2400 4830 0 0 {name=l376 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2560 4800 0 0 {name=C17 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2560 4800 0 0 {name=C17 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2560 4770 0 0 {name=l377 sig_type=std_logic lab=dn_trig_s1}
 C {devices/lab_pin.sym} 2560 4830 0 0 {name=l378 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2720 4800 0 0 {name=C18 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2720 4800 0 0 {name=C18 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2720 4770 0 0 {name=l379 sig_type=std_logic lab=dn_hold}
 C {devices/lab_pin.sym} 2720 4830 0 0 {name=l380 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2880 4800 0 0 {name=C19 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2880 4800 0 0 {name=C19 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2880 4770 0 0 {name=l381 sig_type=std_logic lab=dn_hold_s1}
 C {devices/lab_pin.sym} 2880 4830 0 0 {name=l382 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3040 4800 0 0 {name=C20 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 3040 4800 0 0 {name=C20 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 3040 4770 0 0 {name=l383 sig_type=std_logic lab=dn_clear}
 C {devices/lab_pin.sym} 3040 4830 0 0 {name=l384 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3200 4800 0 0 {name=C21 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 3200 4800 0 0 {name=C21 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 3200 4770 0 0 {name=l385 sig_type=std_logic lab=dn_clear_s1}
 C {devices/lab_pin.sym} 3200 4830 0 0 {name=l386 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3360 4800 0 0 {name=C22 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 3360 4800 0 0 {name=C22 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 3360 4770 0 0 {name=l387 sig_type=std_logic lab=dn_low}
 C {devices/lab_pin.sym} 3360 4830 0 0 {name=l388 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3520 4800 0 0 {name=C23 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 3520 4800 0 0 {name=C23 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 3520 4770 0 0 {name=l389 sig_type=std_logic lab=dn_low_s1}
 C {devices/lab_pin.sym} 3520 4830 0 0 {name=l390 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3680 4800 0 0 {name=C24 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 3680 4800 0 0 {name=C24 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 3680 4770 0 0 {name=l391 sig_type=std_logic lab=dn_low_s2}
 C {devices/lab_pin.sym} 3680 4830 0 0 {name=l392 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3840 4800 0 0 {name=C25 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 3840 4800 0 0 {name=C25 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 3840 4770 0 0 {name=l393 sig_type=std_logic lab=dn_pass}
 C {devices/lab_pin.sym} 3840 4830 0 0 {name=l394 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4000 4800 0 0 {name=C26 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4000 4800 0 0 {name=C26 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 4000 4770 0 0 {name=l395 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 4000 4830 0 0 {name=l396 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4160 4800 0 0 {name=C27 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4160 4800 0 0 {name=C27 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 4160 4770 0 0 {name=l397 sig_type=std_logic lab=dnb_mid}
 C {devices/lab_pin.sym} 4160 4830 0 0 {name=l398 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4320 4800 0 0 {name=C28 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4320 4800 0 0 {name=C28 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 4320 4770 0 0 {name=l399 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 4320 4830 0 0 {name=l400 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4480 4800 0 0 {name=C29 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4480 4800 0 0 {name=C29 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 4480 4770 0 0 {name=l401 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 4480 4830 0 0 {name=l402 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4640 4800 0 0 {name=C30 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4640 4800 0 0 {name=C30 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 4640 4770 0 0 {name=l403 sig_type=std_logic lab=reset_s1}
 C {devices/lab_pin.sym} 4640 4830 0 0 {name=l404 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4800 4800 0 0 {name=C31 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4800 4800 0 0 {name=C31 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 4800 4770 0 0 {name=l405 sig_type=std_logic lab=reset_s2}
 C {devices/lab_pin.sym} 4800 4830 0 0 {name=l406 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4960 4800 0 0 {name=C32 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4960 4800 0 0 {name=C32 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 4960 4770 0 0 {name=l407 sig_type=std_logic lab=reset_s3}
 C {devices/lab_pin.sym} 4960 4830 0 0 {name=l408 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 5120 4800 0 0 {name=C33 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 5120 4800 0 0 {name=C33 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 5120 4770 0 0 {name=l409 sig_type=std_logic lab=reset_d1_p1}
 C {devices/lab_pin.sym} 5120 4830 0 0 {name=l410 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 5280 4800 0 0 {name=C34 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 5280 4800 0 0 {name=C34 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 5280 4770 0 0 {name=l411 sig_type=std_logic lab=reset_d1_p2}
 C {devices/lab_pin.sym} 5280 4830 0 0 {name=l412 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 5440 4800 0 0 {name=C35 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 5440 4800 0 0 {name=C35 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 5440 4770 0 0 {name=l413 sig_type=std_logic lab=reset_d1}
 C {devices/lab_pin.sym} 5440 4830 0 0 {name=l414 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 5600 4800 0 0 {name=C36 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 5600 4800 0 0 {name=C36 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 5600 4770 0 0 {name=l415 sig_type=std_logic lab=reset_d1_n1}
 C {devices/lab_pin.sym} 5600 4830 0 0 {name=l416 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 5760 4800 0 0 {name=C37 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 5760 4800 0 0 {name=C37 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 5760 4770 0 0 {name=l417 sig_type=std_logic lab=reset_d1_n2}
 C {devices/lab_pin.sym} 5760 4830 0 0 {name=l418 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 5920 4800 0 0 {name=C38 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 5920 4800 0 0 {name=C38 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 5920 4770 0 0 {name=l419 sig_type=std_logic lab=reset_d2_p1}
 C {devices/lab_pin.sym} 5920 4830 0 0 {name=l420 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 6080 4800 0 0 {name=C39 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 6080 4800 0 0 {name=C39 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 6080 4770 0 0 {name=l421 sig_type=std_logic lab=reset_d2_p2}
 C {devices/lab_pin.sym} 6080 4830 0 0 {name=l422 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 6240 4800 0 0 {name=C40 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 6240 4800 0 0 {name=C40 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 6240 4770 0 0 {name=l423 sig_type=std_logic lab=reset_d2}
 C {devices/lab_pin.sym} 6240 4830 0 0 {name=l424 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 6400 4800 0 0 {name=C41 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 6400 4800 0 0 {name=C41 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 6400 4770 0 0 {name=l425 sig_type=std_logic lab=reset_d2_n1}
 C {devices/lab_pin.sym} 6400 4830 0 0 {name=l426 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 6560 4800 0 0 {name=C42 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 6560 4800 0 0 {name=C42 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 6560 4770 0 0 {name=l427 sig_type=std_logic lab=reset_d2_n2}
 C {devices/lab_pin.sym} 6560 4830 0 0 {name=l428 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 6720 4800 0 0 {name=C43 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 6720 4800 0 0 {name=C43 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 6720 4770 0 0 {name=l429 sig_type=std_logic lab=reset_d3_p1}
 C {devices/lab_pin.sym} 6720 4830 0 0 {name=l430 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 6880 4800 0 0 {name=C44 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 6880 4800 0 0 {name=C44 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 6880 4770 0 0 {name=l431 sig_type=std_logic lab=reset_d3_p2}
 C {devices/lab_pin.sym} 6880 4830 0 0 {name=l432 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 7040 4800 0 0 {name=C45 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 7040 4800 0 0 {name=C45 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 7040 4770 0 0 {name=l433 sig_type=std_logic lab=reset_d3}
 C {devices/lab_pin.sym} 7040 4830 0 0 {name=l434 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 7200 4800 0 0 {name=C46 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 7200 4800 0 0 {name=C46 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 7200 4770 0 0 {name=l435 sig_type=std_logic lab=reset_d3_n1}
 C {devices/lab_pin.sym} 7200 4830 0 0 {name=l436 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 7360 4800 0 0 {name=C47 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 7360 4800 0 0 {name=C47 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 7360 4770 0 0 {name=l437 sig_type=std_logic lab=reset_d3_n2}
 C {devices/lab_pin.sym} 7360 4830 0 0 {name=l438 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 7520 4800 0 0 {name=C48 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 7520 4800 0 0 {name=C48 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 7520 4770 0 0 {name=l439 sig_type=std_logic lab=reset_late}
 C {devices/lab_pin.sym} 7520 4830 0 0 {name=l440 sig_type=std_logic lab=vss}

@@ -34,9 +34,9 @@ C {devices/lab_pin.sym} 180 370 0 0 {name=l17 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 140 400 0 0 {name=l18 sig_type=std_logic lab=ref_mid}
 C {devices/lab_pin.sym} 180 430 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 600 0 0 {name=C1 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 600 0 0 {name=C1 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l21 sig_type=std_logic lab=ref_mid}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 160 600 0 0 {name=C2 m=1 value="\{cwire\}" footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 160 600 0 0 {name=C2 m=1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 160 570 0 0 {name=l23 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 160 630 0 0 {name=l24 sig_type=std_logic lab=vss}

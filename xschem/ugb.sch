@@ -111,7 +111,7 @@ T {moves the zero off the right half plane} 360 1220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 1180 0 0 {name=C1 value=\{100f*cspread\} m=1}
 C {devices/lab_pin.sym} 600 1150 0 0 {name=l77 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 600 1210 0 0 {name=l78 sig_type=std_logic lab=out}
-T {Miller capacitor} 660 1220 0 0 0.2 0.2 {}
+T {Miller 100f: output pole with the dump load, 60 deg} 660 1220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 1180 0 0 {name=C2 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 900 1150 0 0 {name=l79 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 900 1210 0 0 {name=l80 sig_type=std_logic lab=vss}
@@ -127,3 +127,4 @@ C {devices/lab_pin.sym} 0 1470 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 300 1440 0 0 {name=C6 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 300 1410 0 0 {name=l87 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 300 1470 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {4 x 6 fins 80n mirror: matches the pair current} 960 700 0 0 0.2 0.2 {}

@@ -105,3 +105,6 @@ C {devices/lab_pin.sym} 900 1210 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 1180 0 0 {name=C7 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1200 1150 0 0 {name=l69 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1200 1210 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {1-fin inverters: drive four TG gates only} 1260 440 0 0 0.2 0.2 {}
+T {1-fin inverter: TG gate load only} 660 700 0 0 0.2 0.2 {}
+T {1-fin inverter: TG gate load only} 60 960 0 0 0.2 0.2 {}

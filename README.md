@@ -14,13 +14,31 @@ and a one-bit swallow counter S, giving N = 2M + S.
  bias ─► icp_ref ─► cp
 ```
 
-Each leaf block is an xschem schematic in `xschem/`, netlisted at build time. The loop above them is hand-written
-SPICE in `spice/pll.sp`. The logic (register block, sequencer, band search and gain trim, lock detection) and the
+Each leaf block is an xschem schematic in `xschem/`, netlisted at build time. The loop above them is written
+directly in SPICE, in `spice/pll.sp`. The logic (register block, sequencer, band search and gain trim, lock detection) and the
 real-number model are not built yet, so the loop runs here from preset band and trim codes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the transistor schematics in ngspice (nothing is drawn or extracted), from the sign-off run in
+CI unless the table says otherwise. The datasheet in `doc/` gives every figure with its run.
+
+| Row | Limit | tt | ss | ff | Bench and run |
+| --- | --- | --- | --- | --- | --- |
+| lowest band (GHz) | at most 2.5 | 1.489 | 1.087 | 2.201 | vco, schematic |
+| highest band (GHz) | at least 5.0 | 8.932 | 7.844 | 10.275 | vco, schematic |
+| worst adjacent overlap (%) | at least 8 | 13.35 | 9.83 | 16.16 | vco, schematic |
+| locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs, schematic |
+| static phase error (ps) | ±30 | −1.25 | +1.82 | −2.22 | loop, settling run, schematic |
+| reference spur at 4.0 GHz (dBc) | at most −32 | −74.8 | −67.5 | −92.9 | loop, settling run, schematic |
+| power at 4.0 GHz (mW) | at most 20 at tt | 0.82 | | | loop, ten-cycle run, schematic |
+| whole loop on transistors | | locked, 3.99998 GHz, +0.21 ps, −89.3 dBc, 0.82 mW | | | `make loop CORNER=tt`, outside CI, 2692 CPU s |
+| duty, bandwidth, phase margin, relock, jitter, model agreement, logic | see limits | pending | pending | pending | not built yet, listed in `signoff/pending` |
+
+The settling run keeps the detector, pump, buffer, bias, filter and forcing switches on transistors and uses an
+oscillator and divider fitted to the corner's own oscillator sweep. The ten-cycle run has every cell on transistors.
+The real-number model, the jitter budget, the duty bench and the logic are not built yet, so no figure here comes
+from a model.
 
 ## Getting started
 
@@ -35,8 +53,9 @@ make loop CORNER=tt    # the whole loop on transistors at N = 16: frequency, sta
 make test              # unit tests, then signoff run signoff/pll.toml on every corner
 ```
 
-`make loop` takes about an hour of CPU time at tt. `make sim BENCH=vco CORNER=ss` runs one bench at one corner
-(vco, loop, pfd, pump, divider, outbuf), and leaves its decks and logs in `build/run/`.
+`make loop` takes about 45 CPU minutes at tt. `make sim BENCH=vco CORNER=ss` runs one bench at one corner (vco,
+loop, pfd, pump, divider, outbuf), and leaves its decks and logs in `build/run/`. Only vco and loop are in the
+sign-off configuration, so CI runs those two. The block benches run with `make sim`.
 
 ## Sign-off
 

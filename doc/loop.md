@@ -9,9 +9,10 @@ with 30 ps edges through 200 Ω into `refbuf`.
 
 ## Why two runs
 
-The whole loop on transistors costs 11.2 CPU seconds a simulated nanosecond at tt with a 2 ps maximum step (a 10 ns
-run of `pll` from its operating point, about 630 devices). A settling run of 400 ns would take about 75 minutes a
-corner, well over 30 minutes, so the loop bench uses the two runs that the specification allows:
+The whole loop on transistors (about 630 devices) costs 10.2 CPU seconds a simulated nanosecond at tt with a 2 ps
+maximum step: 2692 s for 263 ns in `make loop CORNER=tt`. A first 10 ns run of `pll` from its operating point gave
+11.2 s/ns. A settling run of 400 ns on transistors alone would therefore take about 70 minutes a corner, well over 30
+minutes, so the loop bench uses the two runs that the specification allows:
 
 | Run | What is on transistors | Length | What it gives |
 | --- | --- | --- | --- |
@@ -33,6 +34,9 @@ until the detector has seen one aligned pair. Each cycle then counts the oscilla
 every time) and checks that the filter's charge, C1·v(mid) + C2·v(vctrl), moved with the sign of that cycle's phase
 error wherever the error exceeds 5 ps. vctrl alone is not enough, because the decaying kick of the last pulse on C2
 can outweigh one cycle's integral step.
+
+The transistor runs use a 2 ps maximum step. Over a 6 ns run of `pll` at tt from the same start, 1 ps and 2 ps
+steps gave the same oscillator frequency within 0.02% and the same fb edges within 1 ps, at 0.54 of the CPU time.
 
 ## Lock criteria
 
@@ -65,11 +69,18 @@ stayed within 10 ps of its final value, the settling figure the bench printed th
 
 No swap moved the static phase error by more than 2 ps or the spur by more than 1 dB. The transistor pump is what
 makes the run slow. It also made the run stop on "timestep too small" at the eighth reference edge until the deck
-set `chgtol=1e-16` (see `doc/notes/loop-pump-time-step.md`). With the buffer on transistors the phase settling time
+set `chgtol=1e-16` (see the design note "loop: settling run stops at the eighth reference edge"). With the buffer on transistors the phase settling time
 grew from 120 to 128 ns. We have not looked into why.
 
 ## Running it
 
 `make sim BENCH=loop CORNER=tt` runs the bench as signoff does. `make loop CORNER=tt` runs the whole loop on
 transistors from a 100 ps phase error for 64 reference cycles and prints the output frequency, static phase error,
-reference spur, power and CPU time. Its results are in `doc/datasheet.rst`.
+reference spur, power and CPU time. Its results are in the datasheet, section "The whole loop on transistors".
+
+## CPU time
+
+In the sign-off run in CI, each corner's settling run took 888 to 916 CPU seconds and its ten-cycle run 493 to
+547, with about 3 minutes of oscillator sweeps for the presets before them. The whole sign-off run (vco and loop
+at four corners) took 136 CPU minutes, 20.7 minutes on 8 cores, which is over the plan's 90 CPU minutes. It is kept
+in `signoff/pending`.

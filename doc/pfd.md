@@ -38,8 +38,8 @@ A short first run measures how far the two input paths differ at the detector (0
 | --- | --- |
 | `reset_ps` | mean width of `up` and `dn` at zero offset |
 | `reset_delay_ps` | falling `reset` to falling `reset_late`, at zero offset (40 to 80 ps wanted) |
-| `updn_mismatch_ps` | `up` width minus `dn` width at zero offset | −0.159 |
-| `gain_error_pct` | worst \|(up − dn) − offset\| over \|offset\| from 10 to 200 ps, in percent of the offset | 2.24 |
+| `updn_mismatch_ps` | `up` width minus `dn` width at zero offset |
+| `gain_error_pct` | worst \|(up − dn) − offset\| over \|offset\| from 10 to 200 ps, in percent of the offset |
 | `skew_ps` | worst crossing mismatch of `up` against `upb` and `dn` against `dnb`, over the whole sweep |
 | `power_uw` | `pfd` and `refbuf` supply power at zero offset |
 | `freq_detect_ok` | 1 when, with `fb` at 240 MHz, `up` is high at least 25% of the run longer than `dn` |

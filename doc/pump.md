@@ -112,7 +112,7 @@ From the schematic, bench `pump`, each column one corner.
 
 Icp·R1 divided by VDD is 0.590 at tt, 0.591 at ss and 0.592 at ff, so the product tracks the supply and not the resistor spread.
 
-The same bench was also run by hand, outside CI, at three crossings of the specification's ranges: ss at −40 °C and 0.665 V with rspread 0.8, ff at 125 °C and 0.665 V with rspread 1.2, and ss at −40 °C and 0.735 V with rspread 1.2. Every figure stayed within its target there. The worst were ugb_offset_mv = 3.8 and static_phase_ps_est = 1.4 (ss, −40 °C, 0.665 V), and icp_r1_mv ranged from 380 to 433.
+The same bench was also run once outside signoff, with private corner headers, at three crossings of the specification's ranges: ss at −40 °C and 0.665 V with rspread 0.8, ff at 125 °C and 0.665 V with rspread 1.2, and ss at −40 °C and 0.735 V with rspread 1.2. Every figure stayed within its target there. The worst were ugb_offset_mv = 3.8 and static_phase_ps_est = 1.4 (ss, −40 °C, 0.665 V), and icp_r1_mv ranged from 380 to 433.
 
 ## Limits and open points
 

@@ -10,4 +10,4 @@ The bench compared vctrl just before consecutive reference edges. After each pum
 
 ## Fix
 
-The bench now takes the filter's charge, C1·v(mid) + C2·v(vctrl), before each pair. Its change over a cycle is the net pump charge of that cycle, whatever the split between the two capacitors. A unit test holds a record in which vctrl falls while the charge rises.
+The bench now takes the filter's charge, C1·v(mid) + C2·v(vctrl), before each pair. Its change over a cycle is the net pump charge of that cycle, whatever the split between the two capacitors. A unit test holds a record in which vctrl falls while the charge rises. With this change the ten-cycle run at ff gave the right sign in 3 of 3 judged cycles, in `make sim BENCH=loop CORNER=ff` and in the sign-off run in CI.

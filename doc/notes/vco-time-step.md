@@ -10,4 +10,4 @@ We did not find one in the circuit. The named nodes are the bias diodes, which b
 
 ## Fix
 
-The sweep runs each band at a 2 ps maximum step and, only when that run stops on a time step too small, runs the band again at 1 ps. In the bench runs at tt, ss, ff and ss_wire2 no band needed the second run. Any other failure, or a failure at 1 ps, stops the bench. A 1 ps step throughout would have doubled the sweep's CPU time. Decks that put this cell in a larger circuit should use a 1 ps maximum step.
+The sweep runs each band at a 2 ps maximum step and, only when that run stops on a time step too small, runs the band again at 1 ps. In the bench runs at tt, ss, ff and ss_wire2 no band needed the second run. Any other failure, or a failure at 1 ps, stops the bench. A 1 ps step throughout would have doubled the sweep's CPU time. Decks that put this cell in a larger circuit should use a 1 ps maximum step, or show that 2 ps agrees with it, as the loop document does for the transistor loop.
