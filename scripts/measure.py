@@ -193,14 +193,19 @@ def settling_time(ref_edges, fb_edges, tolerance, start, *, stop=None):
         raise MeasureError(f"no reference edge after start {start:g} s")
 
     # NaN (a missing edge) compares False, so it counts as out of tolerance
-    outside = numpy.flatnonzero(~(numpy.abs(matched - ref) < tolerance))
-    if outside.size == 0:
-        raise MeasureError("the offset is within tolerance from start on, so there is no settling to measure")
-    last = outside[-1]
-    settled = ref.size - 1 - last
-    if settled < SETTLED_CYCLES:
-        raise MeasureError(f"the record ends settled for {settled} cycles, fewer than {SETTLED_CYCLES}")
+    last = _last_outside(numpy.abs(matched - ref) < tolerance, "cycles")
     return float(ref[last] - start)
+
+
+def _last_outside(inside, what):
+    """Index of the last entry out of tolerance, with at least SETTLED_CYCLES inside after it."""
+    outside = numpy.flatnonzero(~inside)
+    if outside.size == 0:
+        raise MeasureError("within tolerance from start on, so there is no settling to measure")
+    settled = inside.size - 1 - outside[-1]
+    if settled < SETTLED_CYCLES:
+        raise MeasureError(f"the record ends settled for {settled} {what}, fewer than {SETTLED_CYCLES}")
+    return outside[-1]
 
 
 def frequency_settling_time(edges, period, tolerance, start):
@@ -216,14 +221,7 @@ def frequency_settling_time(edges, period, tolerance, start):
     if edges.size < 2:
         raise MeasureError(f"fewer than two edges after start {start:g} s")
 
-    error = numpy.abs(numpy.diff(edges) / period - 1)
-    outside = numpy.flatnonzero(~(error < tolerance))
-    if outside.size == 0:
-        raise MeasureError("every period is within tolerance from start on, so there is no settling to measure")
-    last = outside[-1]
-    settled = error.size - 1 - last
-    if settled < SETTLED_CYCLES:
-        raise MeasureError(f"the record ends settled for {settled} periods, fewer than {SETTLED_CYCLES}")
+    last = _last_outside(numpy.abs(numpy.diff(edges) / period - 1) < tolerance, "periods")
     return float(edges[last + 1] - start)
 
 
