@@ -52,7 +52,8 @@ Specification table
 -------------------
 
 Figures from the sign-off run ``signoff run signoff/pll.toml`` (benches ``vco`` and ``loop``) in CI on a clean
-clone. Rows that no bench measures yet are listed as pending, with the reason in ``signoff/pending``.
+clone. Two such runs of the final benches gave the same figures, and only their CPU times differ with the load on
+the machine. Rows that no bench measures yet are listed as pending, with the reason in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -269,10 +270,10 @@ clock-tree stub). The two runs and the lock criteria are described in ``loop.md`
      - 0.679
    * - CPU time, settling run / ten-cycle run (s)
      - 
-     - 897 / 493
-     - 888 / 525
-     - 916 / 547
-     - 891 / 508
+     - 787 / 460
+     - 783 / 473
+     - 799 / 465
+     - 761 / 460
 
 The ten-cycle run judges only cycles whose phase error exceeds 5 ps, which at ff leaves three, because the loop
 there pulls the 20 ps start in within three cycles.

@@ -80,7 +80,7 @@ reference spur, power and CPU time. Its results are in the datasheet, section "T
 
 ## CPU time
 
-In the sign-off run in CI, each corner's settling run took 888 to 916 CPU seconds and its ten-cycle run 493 to
-547, with about 3 minutes of oscillator sweeps for the presets before them. The whole sign-off run (vco and loop
-at four corners) took 136 CPU minutes, 20.7 minutes on 8 cores, which is over the plan's 90 CPU minutes. It is kept
+In the sign-off run in CI, each corner's settling run took 761 to 799 CPU seconds and its ten-cycle run 460 to
+473, with about 3 minutes of oscillator sweeps for the presets before them. The whole sign-off run (vco and loop
+at four corners) took 118 CPU minutes, 17.9 minutes on 8 cores, which is over the plan's 90 CPU minutes. It is kept
 in `signoff/pending`.
