@@ -43,14 +43,6 @@ WHOLE_CYCLES = 64
 WHOLE_PHASE_ERROR = 100e-12
 
 
-def read_run(path, names):
-    """Waveforms of a run. ngspice repeats a time point at breakpoints, and the later sample is kept."""
-    import numpy
-    time, columns = waves.read_wrdata(path, names)
-    keep = numpy.append(numpy.diff(time) > 0, True)
-    return time[keep], {name: column[keep] for name, column in columns.items()}
-
-
 def time_average(time, value, start, stop):
     import numpy
     window = (time >= start) & (time <= stop)
@@ -202,7 +194,7 @@ def settle_deck(env, fit, code, vlock, behavioural=()):
 
 
 def analyse_settle(env, folder, fit):
-    time, columns = read_run(folder / "settle.dat", ["ref", "fb", "vctrl", "supply"])
+    time, columns = waves.read_unique(folder / "settle.dat", ["ref", "fb", "vctrl", "supply"])
     half = env["vdd"] / 2
     ref_edges = measure.crossings(time, columns["ref"], half, "rise")
     fb_edges = measure.crossings(time, columns["fb"], half, "rise")
@@ -287,7 +279,7 @@ def align(env, band, code, vlock, folder, lead, cycles, name):
     pre_stop = 2.2 * PERIOD
     text, cpu_pre = spicerun.run(transistor_deck(env, band, code, vlock, pre_stop, None, None, "prerun"),
                                  folder, "prerun")
-    time, columns = read_run(folder / "prerun.dat", TRANSISTOR_COLUMNS)
+    time, columns = waves.read_unique(folder / "prerun.dat", TRANSISTOR_COLUMNS)
     fb_edges = [edge for edge in measure.crossings(time, columns["fb"], env["vdd"] / 2, "rise") if edge > 0.3e-9]
     if not fb_edges:
         raise spicerun.SimulationError("the divider gave no fb edge in the pre-run")
@@ -309,7 +301,7 @@ def analyse_transistors(env, folder, name, enable_at):
     """Count of oscillator edges in each fb period, and whether each cycle's pump charge has the sign of its
     phase error: fb late (positive offset) must raise vctrl, fb early must lower it."""
     import numpy
-    time, columns = read_run(folder / f"{name}.dat", TRANSISTOR_COLUMNS)
+    time, columns = waves.read_unique(folder / f"{name}.dat", TRANSISTOR_COLUMNS)
     half = env["vdd"] / 2
     ref_edges = measure.crossings(time, columns["ref"], half, "rise")
     fb_edges = measure.crossings(time, columns["fb"], half, "rise")
@@ -410,7 +402,7 @@ def main():
 def run_whole(env, folder, band, code, vlock, kvco):
     whole_folder = folder / "whole"
     enable_at, stop, cpu = align(env, band, code, vlock, whole_folder, WHOLE_PHASE_ERROR, WHOLE_CYCLES, "whole")
-    time, columns = read_run(whole_folder / "whole.dat", TRANSISTOR_COLUMNS)
+    time, columns = waves.read_unique(whole_folder / "whole.dat", TRANSISTOR_COLUMNS)
     half = env["vdd"] / 2
     ref_edges = [e for e in measure.crossings(time, columns["ref"], half, "rise") if e > enable_at]
     fb_edges = [e for e in measure.crossings(time, columns["fb"], half, "rise") if e > enable_at - PERIOD / 4]

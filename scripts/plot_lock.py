@@ -15,10 +15,7 @@ import waves  # noqa: E402
 def main():
     if len(sys.argv) not in (3, 4):
         raise SystemExit("usage: plot_lock.py SETTLE_DAT PNG [TITLE]")
-    time, columns = waves.read_wrdata(sys.argv[1], ["ref", "fb", "vctrl", "supply"])
-    keep = [index for index in range(len(time) - 1) if time[index + 1] > time[index]] + [len(time) - 1]
-    time = time[keep]
-    columns = {name: column[keep] for name, column in columns.items()}
+    time, columns = waves.read_unique(sys.argv[1], ["ref", "fb", "vctrl", "supply"])
     half = max(columns["ref"]) / 2
     pairs, _ = measure.pair_edges(measure.crossings(time, columns["ref"], half, "rise"),
                                   measure.crossings(time, columns["fb"], half, "rise"), stop=time[-1])

@@ -9,7 +9,7 @@ OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # A singular matrix counts even when gmin stepping recovers from it, because it points at a floating node.
 FAILURES = re.compile(r"^\s*(error\b.*|fatal.*|.*singular matrix.*|.*timestep too small.*|.*simulation\(s\) aborted.*"
                       r"|.*operating point could not be simulated.*|.*transient op failed.*|.*no convergence.*"
-                      r"|.*simulation interrupted.*|.*doAnalyses:.*)$", re.IGNORECASE | re.MULTILINE)
+                      r"|.*simulation interrupted.*|.*measure .* failed.*|.*doAnalyses:.*)$", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -56,8 +56,7 @@ def run(deck_text, folder, name):
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    code = process.returncode
+        code = process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     bad = FAILURES.search(text)

@@ -45,3 +45,10 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path}: the time column of {names[index]} differs from that of {names[0]}")
 
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def read_unique(path, names):
+    """read_wrdata with repeated time points dropped. ngspice writes a breakpoint twice, and the later sample is kept."""
+    time, columns = read_wrdata(path, names)
+    keep = numpy.append(numpy.diff(time) > 0, True)
+    return time[keep], {name: column[keep] for name, column in columns.items()}

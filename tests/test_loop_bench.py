@@ -75,6 +75,8 @@ def test_bits_msb_first():
     "Error: no such vector xloop.clk_out",
     "doAnalyses: TRAN:  Timestep too small; time = 3.1985e-08, timestep = 5e-24",
     "run simulation(s) aborted",
+    "Error: measure  t1  failed",
+    "meas tran t2 when v(a)=0.35 rise=6: measure t2 failed!",
     "Error: The operating point could not be simulated successfully.",
 ])
 def test_failed_run_lines_are_caught(line):

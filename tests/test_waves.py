@@ -99,3 +99,13 @@ def test_returns_arrays(tmp_path):
     time, columns = read_wrdata(write_rows(tmp_path / "loop.data", rows), ["vctrl"])
     assert isinstance(time, numpy.ndarray)
     assert isinstance(columns["vctrl"], numpy.ndarray)
+
+
+def test_read_unique_keeps_the_later_sample_of_a_repeated_time(tmp_path):
+    import waves
+    path = tmp_path / "run.dat"
+    path.write_text("0 0.1 0 1.0\n1e-12 0.2 1e-12 2.0\n1e-12 0.3 1e-12 3.0\n2e-12 0.4 2e-12 4.0\n")
+    time, columns = waves.read_unique(path, ["a", "b"])
+    assert list(time) == [0.0, 1e-12, 2e-12]
+    assert list(columns["a"]) == [0.1, 0.3, 0.4]
+    assert list(columns["b"]) == [1.0, 3.0, 4.0]
