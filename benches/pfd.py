@@ -188,10 +188,10 @@ cfb fb 0 {{10*cwire}}
 
 xpfd ref fb up upb dn dnb vdd_dut 0 pfd
 
-* pump steering switches
+* the real pump at code 31 as the load, on its own supply
 {load_lines()}
 
-* Start from zero node voltages (uic): the operating point with the load gates warns of a singular matrix,
+* Start from zero node voltages (uic): the operating point with the pump attached warns of a singular matrix,
 * which the run checker treats as a failure. The warm-up cycles settle the latches.
 .tran 1p {stop:.6e} 0 1p uic
 .control
@@ -203,11 +203,13 @@ wrdata {data_file} {probes}
 
 
 def load_lines():
-    lines = []
+    lines = ["vcode code 0 {vdd}", "vhold hold 0 {vdd/2}", "rhold hold vctrl 10"]
     for net in ("up", "upb", "dn", "dnb"):
-        for index in (1, 2):
-            lines.append(f"Nload_{net}{index} 0 {net} 0 0 nmos_lvt l=20n nfin=4")
         lines.append(f"cload_{net} {net} 0 {{cwire}}")
+    lines += ["xbias icp_ref vdd_aux 0 bias",
+              "xcp up upb dn dnb vdd_aux code code code code code icp_ref vctrl dump vdd_aux 0 cp",
+              "xugb vctrl dump vdd_aux 0 ugb",
+              "cvctrl vctrl 0 {10*cwire}"]
     return "\n".join(lines)
 
 

@@ -30,7 +30,7 @@ Every driven net in both cells carries `cwire` to vss, including the internal no
 
 ## Testbench
 
-The bench `pfd` drives `ref_in` from a 250 MHz pulse source with 30 ps edges through 200 Ω, with 10·`cwire` on `ref_in` and on `ref`. The feedback comes from a PWL source with 30 ps edges through 200 Ω and two lvt inverters (2 and 4 fins), which stand in for the divider's output flip-flop and give `fb` a 7.6 ps edge (20 to 80%), with 10·`cwire` on `fb`. Each of `up`, `upb`, `dn` and `dnb` is loaded with the gates of two 4-fin nmos devices and `cwire`, the input of the pump's steering switches. The detector and buffer have their own supply, which gives their power.
+The bench `pfd` drives `ref_in` from a 250 MHz pulse source with 30 ps edges through 200 Ω, with 10·`cwire` on `ref_in` and on `ref`. The feedback comes from a PWL source with 30 ps edges through 200 Ω and two lvt inverters (2 and 4 fins), which stand in for the divider's output flip-flop and give `fb` a 7.6 ps edge (20 to 80%), with 10·`cwire` on `fb`. The outputs drive the real pump: `cp` at code 31 with cp_en high, with `bias` and `ugb` beside it, vctrl held at VDD/2 through 10 Ω, and `cwire` on each of `up`, `upb`, `dn` and `dnb` for the wire between the cells. The pump has its own supply, so the detector's power stays separate. The detector and buffer have their own supply, which gives their power.
 
 A short first run measures how far the two input paths differ at the detector (0.4 ps at tt), and the sweep shifts `fb` by that amount, so every offset is referred to the 50% crossings of `ref` and `fb` at the detector inputs. The sweep then holds each fb-minus-ref offset of −200, −100, −50, −20, −10, −5, 0, 5, 10, 20, 50, 100 and 200 ps for two cycles after one warm-up cycle. Widths are taken at VDD/2. A last run puts `fb` at 240 MHz, starting 2.5 ns behind ref and slipping past a whole period, and checks that `up` stays dominant.
 
@@ -44,22 +44,24 @@ A short first run measures how far the two input paths differ at the detector (0
 | `power_uw` | `pfd` and `refbuf` supply power at zero offset |
 | `freq_detect_ok` | 1 when, with `fb` at 240 MHz, `up` is high at least 25% of the run longer than `dn` |
 
-The simulation starts from zero node voltages (`uic`), because the operating point with the load devices reports a singular matrix before gmin stepping recovers it.
+The simulation starts from zero node voltages (`uic`), because the operating point with the pump attached reports a singular matrix before gmin stepping recovers it.
 
 ## Results
 
-From the schematic, bench `pfd`, one run per corner. The ss_wire2 column is the stretch case with every wire load doubled, where the reset delay keeps 2.3 ps of margin to 80 ps.
+From the schematic, bench `pfd` (`make sim BENCH=pfd CORNER=C`), one run per corner, with the outputs loading a real `cp` at code 31. The ss_wire2 column is from an earlier run with the lighter load of two 4-fin nmos gates on each output and has not been rerun. It is the stretch case with every wire load doubled, where the reset delay kept 2.3 ps of margin to 80 ps.
 
-| Figure | tt | ss | ff | ss_wire2 |
+| Figure | tt | ss | ff | ss_wire2 (lighter load) |
 | --- | --- | --- | --- | --- |
-| `reset_ps` | 76.07 | 100.08 | 61.23 | 112.90 |
-| `reset_delay_ps` | 53.29 | 69.91 | 43.01 | 77.67 |
-| `updn_mismatch_ps` | 0.045 | −0.020 | 0.072 | −0.159 |
-| `gain_error_pct` | 3.60 | 2.26 | 2.87 | 2.24 |
-| `skew_ps` | 1.15 | 1.99 | 1.22 | 2.76 |
-| `power_uw` | 3.11 | 2.82 | 3.80 | 3.63 |
+| `reset_ps` | 74.41 | 98.08 | 59.84 | 112.90 |
+| `reset_delay_ps` | 53.29 | 69.92 | 43.01 | 77.67 |
+| `updn_mismatch_ps` | −0.206 | −0.402 | −0.144 | −0.159 |
+| `gain_error_pct` | 2.63 | 1.11 | 1.29 | 2.24 |
+| `skew_ps` | 2.13 | 2.89 | 1.73 | 2.76 |
+| `power_uw` | 3.79 | 3.37 | 4.67 | 3.63 |
 | `freq_detect_ok` | 1 | 1 | 1 | 1 |
 
-The gain error is largest at +10 ps, where the two pulses still overlap and the difference of the widths comes out 0.36 ps larger than the offset at tt. There is no dead zone: 5 ps of offset still gives 5.3 ps of difference at tt.
+With the lighter load the same bench gave reset_ps 76.07, 100.08 and 61.23 and skew_ps 1.15, 1.99 and 1.22 at tt, ss and ff. The real pump's steering gates slow the outputs a little, so the pulses are about 2 ps shorter at the pump and the complements about 1 ps further apart.
+
+In the run with the lighter load the gain error was largest at +10 ps, where the two pulses still overlap and the difference of the widths came out 0.36 ps larger than the offset at tt, and there was no dead zone: 5 ps of offset still gave 5.3 ps of difference. With the pump as the load the worst gain error at tt is 2.6% of the offset.
 
 The mismatch figure is close to zero because the feedback stand-in matches `refbuf` stage for stage, so both detector inputs see the same edge. Mismatch between devices (10 mV sigma per device) is not simulated here, and neither are the crossings of the corner ranges (slow and cold, fast and hot at low supply). Both are still to be run.

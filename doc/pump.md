@@ -13,7 +13,7 @@ The important point is that up and down currents are matched by a replica loop a
 
 A divider of two 100 kΩ resistors gives vref = VDD/2. A five-transistor OTA (slvt pair, lvt mirror, 50 kΩ tail resistor) drives the gate of a PMOS pair, N5 and N6, and forces the top of R3 (29.17 kΩ) to vref. The current is therefore VDD/(2·R3), 12 µA at tt, and N6 sends a copy of it out of icp_ref. Because R3 and the filter's R1 are the same kind of resistor, Icp·R1 follows VDD and ignores rspread. A 200 fF capacitor on the PMOS gate is the loop's dominant pole.
 
-The circuit has no zero-current state, so it needs no start-up path. The divider and the tail are resistors and always conduct, and with vset at 0 V the OTA pulls the PMOS gate low. In a separate transient with bias, cp and ugb (not part of the bench), a 1 µs supply ramp at ss and at ff brought the pump current up to its DC value.
+The bias cell itself has no zero-current state. The divider and the tail are resistors and always conduct, and with vset at 0 V the OTA pulls the PMOS gate low. In a separate transient with bias, cp and ugb (not part of the bench), a 1 µs supply ramp at ss and at ff brought the pump current up to its DC value.
 
 ## Charge pump (`cp`)
 
@@ -42,6 +42,10 @@ With 12 and 16 fin gates the switch gates move in about 8 ps, and the up and dow
 
 The replica is two unit sources and two unit sinks joined through always-on switch copies at node rep. An OTA (4 × 2 slvt fins per side, 40 kΩ tail resistor) compares rep with vctrl and drives pbias. A 2 pF capacitor on pbias sets the dominant pole, and 1 pF holds nbias against switching kickback. In the same separate transient, the currents settled within about 20 ns after a 0.3 V vctrl step in 1 ns.
 
+The replica loop alone has a zero-current state. With vctrl at 0 V the replica sink has no drain voltage, the amplifier's NMOS pair is off and pbias rests near VDD, so the sources deliver almost nothing and vctrl cannot rise (doc note "cp: no up current with vctrl at 0 V"). A start path removes it. N16 (8 slvt fins) against a 1 MΩ load raises `start` while vctrl is below about 0.12 V at tt (0.07 V at ss, 0.15 V at ff). While `start` is high, a two-unit mirror of the master pulls 12 µA through a two-unit PMOS that N36 closes as a diode onto pbias, so pbias sits at the gate voltage of two units at 12 µA and the pump delivers close to its normal current. Above the trip the path is off and draws only the 0.7 µA of the load.
+
+The enable inverter that makes `enb` is 8 PMOS and 6 NMOS fins, because `enb` drives 64 fins of steering gates. In a transient of bias, cp (code 31) and ugb at tt, with cp_en stepped in 25 ps through 200 Ω, the `enb` edges are 10 ps falling and 8 ps rising (20 to 80%). With the earlier 1-fin inverter they were 48 and 56 ps.
+
 ## Unity-gain buffer (`ugb`)
 
 | Port | Direction | Meaning |
@@ -50,7 +54,7 @@ The replica is two unit sources and two unit sinks joined through always-on swit
 | out | out | dump |
 | vdd, vss | supply | |
 
-The first stage is an slvt NMOS pair (4 × 4 fins, 80 nm) with a 15 kΩ tail resistor and an lvt PMOS mirror (4 × 6 fins, 80 nm). The slvt pair with a resistor tail still works at 0.19 V input at ss and at 0.21 V at ff. The output stage is an inverter of 96 slvt PMOS and 18 lvt NMOS fins, class AB, so it can source or sink the full code-31 current (up to 255 µA at ff). Compensation is a 100 fF Miller capacitor with a 2 kΩ nulling resistor. The circuit has no off state, so it starts by itself. With the pump as its load, a 10 mV step on vctrl settled in about 5 ns at ff without overshoot in that transient. Its quiescent current is about 250 µA at tt, and this is most of the pump's power.
+The first stage is an slvt NMOS pair (4 × 4 fins, 80 nm) with a 15 kΩ tail resistor and an lvt PMOS mirror (4 × 6 fins, 80 nm). The slvt pair with a resistor tail still works at 0.19 V input at ss and at 0.21 V at ff. The output stage is an inverter of 96 slvt PMOS and 18 lvt NMOS fins, class AB, so it can source or sink the full code-31 current (up to 255 µA at ff). Compensation is a 100 fF Miller capacitor with a 2 kΩ nulling resistor. With vctrl at 0 V its pair is off and dump rests near 0 V, but this is not a trap, because dump only follows vctrl. The buffer wakes as soon as vctrl rises (dump within 5 mV of vctrl 12 ns after the first up edge at tt, 22 ns at ss and 7 ns at ff, bench `startup`). With the pump as its load, a 10 mV step on vctrl settled in about 5 ns at ff without overshoot in that transient. Its quiescent current is about 250 µA at tt, and this is most of the pump's power.
 
 ## Loop filter (`lpf`)
 
@@ -90,9 +94,30 @@ The ladder is 20, 5, 5 and 20 kΩ, which draws 14 µA at tt and leaves 12.5 kΩ 
 
 Every deck starts its operating point with gmin stepping, and the first run is a ramp rather than `.dc`, because a plain Newton start reports a singular matrix at -40 °C. The held vctrl source has 10 Ω in series in the pulse run, which stops trapezoidal ringing in its current.
 
+## Start-up testbench (`startup`)
+
+`benches/startup.py` builds refbuf, pfd, bias, cp (code 16), ugb, lpf and vforce (every force line low) with vctrl and the filter's inner node preset to 0 V and cp_en high from t = 0. The reference runs at 250 MHz through 200 Ω into refbuf, and fb is held low through 200 Ω, so the detector asserts up from the first reference edge on. The run lasts 250 ns. Its measurement is also importable (`startup.measure(env, folder)`).
+
+| Figure | Meaning |
+| --- | --- |
+| startup_rise_ns | time for vctrl to pass 2/7 VDD, the bottom of the compliance range |
+| startup_ok | 1 when that happens within 200 ns |
+| vctrl_200ns_mv | vctrl at 200 ns |
+
+The 200 ns bound comes from the filter. At half the code-16 current, C1 and C2 reach 2/7 VDD in 85 ns at tt and 125 ns at ss with the capacitors 20% high. The deck needs `.option rshunt=1e12`, because at ff (−40 °C) the operating point with vctrl at 0 V fails in every mode without it.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| startup_rise_ns | 2.70 | 3.55 | 2.08 |
+| startup_ok | 1 | 1 | 1 |
+| vctrl_200ns_mv | 683 | 625 | 731 |
+| ngspice CPU (s) | 67 | 66 | 70 |
+
+Without the start path the same bench gave startup_ok = 0 at all three corners, with vctrl at 0.5, 7.8 and 0.5 mV at 200 ns.
+
 ## Results
 
-From the schematic, bench `pump`, each column one corner.
+From the schematic with the start path, bench `pump`, each column one corner. The tt, ss and ff columns were rerun after the start path and the larger enable inverter were added, and every figure matched the earlier run of the same bench within its last digit, except power_uw (+0.5 µW at tt) and the net charge, which moved by under 0.01 fC. The ss_wire2 column is from the earlier run.
 
 | Figure | tt | ss | ff | ss_wire2 |
 | --- | --- | --- | --- | --- |
