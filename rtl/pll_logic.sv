@@ -1,0 +1,242 @@
+// PLL control logic, clocked by the reference.
+// The register block, the sequencer and its measurement blocks share one
+// feedback edge count taken through a Gray counter. The divider codes m and s
+// leave a single register on the falling reference edge, half a cycle away from
+// the divider's reload, so they always change together.
+module pll_logic #(
+  parameter int SETTLE         = 512,
+  parameter int SEARCH_WINDOW  = 256,
+  parameter int BAND_WAIT      = 8,
+  parameter int GAIN_WINDOW    = 1024,
+  parameter int LOCK_WINDOW    = 256,
+  parameter int RELOCK_WINDOWS = 8,
+  parameter int RETRIES        = 3,
+  parameter int TRIM_K         = 1780,
+  parameter int P_MIN_PERCENT  = -35,
+  parameter int P_MAX_PERCENT  = 135
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        fb,
+  input  logic        reg_wr,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [14:0] band_th,
+  output logic [4:0]  icp,
+  output logic        cp_en,
+  output logic        force_mid,
+  output logic        force_lo,
+  output logic        force_hi,
+  output logic        oe,
+  output logic [3:0]  m,
+  output logic        s
+);
+
+  localparam int COUNT_WIDTH = 12;
+
+  logic [1:0]             reset_sync;
+  logic                   ref_rst_n;
+  logic [COUNT_WIDTH-1:0] fb_count;
+
+  logic [4:0]  n_target;
+  logic        start_request;
+  logic [3:0]  band;
+  logic [4:0]  trim;
+  logic [10:0] count_lo;
+  logic [10:0] count_hi;
+
+  logic        cancel;
+  logic        search_start;
+  logic        search_done;
+  logic        search_fail;
+  logic        search_band_load;
+  logic [3:0]  search_band_value;
+  logic        gain_start;
+  logic        gain_done;
+  logic [10:0] gain_lo_value;
+  logic [10:0] gain_hi_value;
+  logic        trim_start_calibrate;
+  logic        trim_start_rescale;
+  logic        trim_done;
+  logic [4:0]  trim_code;
+  logic        lock_restart;
+  logic        locked;
+  logic        lock_lost;
+  logic        lock_timeout;
+
+  logic        sequencer_band_load;
+  logic [3:0]  sequencer_band_value;
+  logic        trim_load;
+  logic        lost_lock_set;
+  logic [4:0]  n_calibrated;
+  logic [4:0]  trim_calibrated;
+  logic [4:0]  divider_code;
+  logic        calibrated;
+  logic        err_range;
+  logic        busy;
+  logic        fast;
+
+  // reset: asynchronous assert, release on the reference
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign ref_rst_n = reset_sync[1];
+
+  pll_fb_counter #(.WIDTH(COUNT_WIDTH)) fb_counter (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .fb        (fb),
+    .rst_n     (rst_n),
+    .count     (fb_count)
+  );
+
+  pll_regs regs (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .reg_wr        (reg_wr),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_rdata     (reg_rdata),
+    .n_target      (n_target),
+    .start_request (start_request),
+    .band          (band),
+    .trim          (trim),
+    .count_lo      (count_lo),
+    .count_hi      (count_hi),
+    .band_load     (sequencer_band_load || search_band_load),
+    .band_value    (sequencer_band_load ? sequencer_band_value : search_band_value),
+    .trim_load     (trim_load),
+    .trim_value    (trim_code),
+    .gain_load     (gain_done),
+    .gain_lo_value (gain_lo_value),
+    .gain_hi_value (gain_hi_value),
+    .lost_lock_set (lost_lock_set),
+    .calibrated    (calibrated),
+    .locked        (locked),
+    .err_range     (err_range),
+    .busy          (busy),
+    .fast          (fast)
+  );
+
+  pll_sequencer #(
+    .SETTLE        (SETTLE),
+    .GAIN_WINDOW   (GAIN_WINDOW),
+    .RETRIES       (RETRIES),
+    .P_MIN_PERCENT (P_MIN_PERCENT),
+    .P_MAX_PERCENT (P_MAX_PERCENT)
+  ) sequencer (
+    .clk                  (ref_clk),
+    .rst_n                (ref_rst_n),
+    .start_request        (start_request),
+    .n_target             (n_target),
+    .band                 (band),
+    .count_lo             (count_lo),
+    .count_hi             (count_hi),
+    .search_done          (search_done),
+    .search_fail          (search_fail),
+    .gain_done            (gain_done),
+    .trim_done            (trim_done),
+    .trim_code            (trim_code),
+    .locked               (locked),
+    .lock_lost            (lock_lost),
+    .lock_timeout         (lock_timeout),
+    .cancel               (cancel),
+    .search_start         (search_start),
+    .gain_start           (gain_start),
+    .trim_start_calibrate (trim_start_calibrate),
+    .trim_start_rescale   (trim_start_rescale),
+    .lock_restart         (lock_restart),
+    .band_load            (sequencer_band_load),
+    .band_value           (sequencer_band_value),
+    .trim_load            (trim_load),
+    .lost_lock_set        (lost_lock_set),
+    .n_calibrated         (n_calibrated),
+    .trim_calibrated      (trim_calibrated),
+    .divider_code         (divider_code),
+    .force_mid            (force_mid),
+    .cp_en                (cp_en),
+    .oe                   (oe),
+    .calibrated           (calibrated),
+    .err_range            (err_range),
+    .busy                 (busy),
+    .fast                 (fast)
+  );
+
+  pll_band_search #(
+    .WIDTH     (COUNT_WIDTH),
+    .WINDOW    (SEARCH_WINDOW),
+    .BAND_WAIT (BAND_WAIT)
+  ) band_search (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .start      (search_start),
+    .cancel     (cancel),
+    .fb_count   (fb_count),
+    .band_load  (search_band_load),
+    .band_value (search_band_value),
+    .done       (search_done),
+    .fail       (search_fail)
+  );
+
+  pll_gain_measure #(
+    .WIDTH  (COUNT_WIDTH),
+    .SETTLE (SETTLE),
+    .WINDOW (GAIN_WINDOW)
+  ) gain_measure (
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .start    (gain_start),
+    .cancel   (cancel),
+    .fb_count (fb_count),
+    .force_lo (force_lo),
+    .force_hi (force_hi),
+    .count_lo (gain_lo_value),
+    .count_hi (gain_hi_value),
+    .done     (gain_done)
+  );
+
+  pll_trim #(.TRIM_K(TRIM_K)) trim_unit (
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .start_calibrate (trim_start_calibrate),
+    .start_rescale   (trim_start_rescale),
+    .cancel          (cancel && !trim_start_rescale),
+    .count_lo        (count_lo),
+    .count_hi        (count_hi),
+    .code_calibrated (trim_calibrated),
+    .n_new           (n_target),
+    .n_calibrated    (n_calibrated),
+    .code            (trim_code),
+    .done            (trim_done)
+  );
+
+  pll_lock_detect #(
+    .WIDTH          (COUNT_WIDTH),
+    .WINDOW         (LOCK_WINDOW),
+    .RELOCK_WINDOWS (RELOCK_WINDOWS)
+  ) lock_detect (
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .enable   (cp_en),
+    .restart  (lock_restart),
+    .fb_count (fb_count),
+    .locked   (locked),
+    .lost     (lock_lost),
+    .timeout  (lock_timeout)
+  );
+
+  pll_band_decoder band_decoder (
+    .band    (band),
+    .band_th (band_th)
+  );
+
+  assign icp = trim;
+
+  // divider codes on the falling edge
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) {m, s} <= {4'd8, 1'b0};
+    else            {m, s} <= divider_code;
+
+endmodule
