@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Divider chain bench: prescaler, mcounter and scounter from the input clock to fb."""
+import concurrent.futures
 import math
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import spicerun  # noqa: E402
 from measure import MeasureError, average_power, crossings  # noqa: E402
-from waves import read_wrdata  # noqa: E402
+from waves import read_unique  # noqa: E402
 
 DIVIDES = range(10, 21)
 CHECKED_GHZ = (2.5, 5.0, 7.0)
@@ -17,6 +18,9 @@ STEP_GHZ = (8.5, 10.0)
 PERIODS = 2
 POWER_GHZ = 4.0
 POWER_DIVIDE = 16
+LONG_STEP_GHZ = 3.0
+WORKERS = 3
+LONG_STEP_MAX = 20e-12
 
 # input cycles allowed before the first fb edge
 START_CYCLES = 6
@@ -29,15 +33,59 @@ def codes(divide):
     return divide // 2, divide % 2
 
 
-def deck(header, netlist, divide, ghz, periods, max_step="3p"):
+CODE_EDGE = 25e-12
+CHANGE_NETS = ("m3", "m2", "m1", "m0", "s")
+
+
+def deck(header, netlist, divide, ghz, periods, max_step="3p", charge_tolerance=None):
     main, swallow = codes(divide)
     period = 1e-9 / ghz
     stop = (START_CYCLES + periods * divide + 2) * period
     bits = " ".join("vdda" if (main >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
-    return f"""* divider N={divide} at {ghz} GHz
+    return _chain(header, netlist, f"divider N={divide} at {ghz} GHz", ghz, stop, max_step, charge_tolerance,
+                  bits, "vdda" if swallow else "0", [], ["v(clk)", "v(p)", "v(fb)", "i(vchain)"])
+
+
+def code_levels(divide):
+    """Levels of m3, m2, m1, m0 and s for N, 1 for high."""
+    main, swallow = codes(divide)
+    return [(main >> bit) & 1 for bit in (3, 2, 1, 0)] + [swallow]
+
+
+def change_deck(header, netlist, old, new, ghz, change_at, stop, max_step="3p"):
+    """The chain with its codes from the rails through 200 ohm and two inverters, as the logic drives them.
+
+    The codes switch from old to new at change_at (seconds), or stay at old when change_at is None."""
+    before, after = code_levels(old), code_levels(new)
+    drivers = ["* code drivers"]
+    for net, first, second in zip(CHANGE_NETS, before, after):
+        levels = [f"0 {first}*vdd"]
+        if change_at is not None:
+            levels += [f"{change_at:.6e} {first}*vdd", f"{change_at + CODE_EDGE:.6e} {second}*vdd"]
+        points = " ".join(f"{time} {{{level}}}" for time, level in (item.split() for item in levels))
+        drivers += [f"vcode_{net} code_{net} 0 pwl({points})",
+                    f"rcode_{net} code_{net} code_{net}_r {{200*rspread}}",
+                    f"Ncode_{net}1 code_{net}_b code_{net}_r vdrive vdrive pmos_lvt l=20n nfin=2",
+                    f"Ncode_{net}2 code_{net}_b code_{net}_r 0 0 nmos_lvt l=20n nfin=2",
+                    f"Ncode_{net}3 {net} code_{net}_b vdrive vdrive pmos_lvt l=20n nfin=2",
+                    f"Ncode_{net}4 {net} code_{net}_b 0 0 nmos_lvt l=20n nfin=2",
+                    f"ccode_{net}_r code_{net}_r 0 {{cwire}}",
+                    f"ccode_{net}_b code_{net}_b 0 {{cwire}}",
+                    f"ccode_{net} {net} 0 {{cwire}}"]
+    when = "held" if change_at is None else f"at {change_at * 1e9:.3f} ns"
+    return _chain(header, netlist, f"divider code change {old} to {new} at {ghz} GHz, {when}", ghz, stop,
+                  max_step, None, "m3 m2 m1 m0", "s", drivers,
+                  ["v(clk)", "v(p)", "v(fb)", "i(vchain)"] + [f"v({net})" for net in CHANGE_NETS])
+
+
+def _chain(header, netlist, title, ghz, stop, max_step, charge_tolerance, bits, swallow, extra, saved):
+    period = 1e-9 / ghz
+    options = "method=trap" if charge_tolerance is None else f"method=trap chgtol={charge_tolerance}"
+    lines = "\n".join(extra)
+    return f"""* {title}
 .include {header}
 .include {netlist}
-.option method=trap
+.option {options}
 * 1 Gohm on every node gives the dynamic TSPC nodes a DC path, so the operating point converges.
 * It moves a held node by about 1 mV over the longest clock phase here.
 .option rshunt=1e9 noopiter
@@ -56,9 +104,11 @@ cdrive_in drive_in 0 {{cwire}}
 cdrive_mid drive_mid 0 {{cwire}}
 cclk clk 0 {{10*cwire}}
 
+{lines}
+
 xprescaler clk mc p vdda 0 prescaler
 xmcounter p {bits} tc fb vdda 0 mcounter
-xscounter p tc {"vdda" if swallow else "0"} mc vdda 0 scounter
+xscounter p tc {swallow} mc vdda 0 scounter
 
 * fb long net and the detector's NAND2 input
 cfb fb 0 {{10*cwire}}
@@ -70,7 +120,7 @@ cload_out load_out 0 {{cwire}}
 
 .control
 tran 0.5p {stop:.4g} 0 {max_step}
-wrdata waves.txt v(clk) v(p) v(fb) i(vchain)
+wrdata waves.txt {" ".join(saved)}
 .endc
 .end
 """
@@ -143,26 +193,61 @@ def worst(values):
     return max(values)
 
 
-def simulate(corner, divide, ghz):
-    folder = corner["dir"] / f"n{divide}_{ghz:g}ghz"
+def max_steps(ghz):
+    """Maximum time steps to try in turn, each after a time step too small at the one before.
 
-    # A 4 ps step already stops on "timestep too small" at ff, in the model rather than the circuit,
-    # so a run that stops that way at 3 ps is run again at 1 ps.
-    cpu = 0.0
-    for max_step in ("3p", "1p"):
+    Below LONG_STEP_GHZ the step grows with the period, because between edges the chain only holds its
+    nodes. The charge tolerance is tightened with it, which a 10 ps step needs to pass the clock edges."""
+    if ghz < LONG_STEP_GHZ:
+        step = min(LONG_STEP_MAX, 1e-9 / ghz / 50)
+        return [(f"{step * 1e12:.0f}p", 1e-16), ("3p", None), ("1p", None)]
+    return [("3p", None), ("1p", None)]
+
+
+def _run_steps(corner, build, folder, name, what):
+    """Runs build(max_step, charge_tolerance) at each step of max_steps until one finishes. Returns its CPU."""
+    steps = max_steps(corner["ghz"])
+    for index, (max_step, tolerance) in enumerate(steps):
         try:
-            _, spent = spicerun.run(deck(corner["header"], corner["netlist"], divide, ghz, PERIODS, max_step),
-                                    folder, "divider")
-            cpu += spent
-            break
+            _, spent = spicerun.run(build(max_step, tolerance), folder, name)
+            return spent
         except spicerun.SimulationError as error:
-            if max_step == "1p" or "timestep too small" not in str(error).lower():
+            if index == len(steps) - 1 or "timestep too small" not in str(error).lower():
                 raise
-            print(f"N={divide} at {ghz} GHz: time step too small at {max_step}, again at 1p", file=sys.stderr)
-    time, waves = read_wrdata(folder / "waves.txt", ["clk", "p", "fb", "supply"])
+            print(f"{what}: time step too small at {max_step}, again at {steps[index + 1][0]}", file=sys.stderr)
+
+
+def _edges(corner, folder, names):
+    time, waves = read_unique(folder / "waves.txt", names)
     half = corner["vdd"] / 2
     edges = {name: crossings(time, waves[name], half) for name in ("clk", "p", "fb")}
+    return edges, time, waves
+
+
+def simulate(corner, divide, ghz, folder=None):
+    """One case from the DC point. Returns the edges of clk, p and fb, the time, the supply current and CPU s.
+
+    A 4 ps step already stops on "timestep too small" at ff, in the model rather than the circuit,
+    so a run that stops that way at 3 ps is run again at 1 ps."""
+    folder = Path(folder) if folder else corner["dir"] / f"n{divide}_{ghz:g}ghz"
+    cpu = _run_steps(dict(corner, ghz=ghz),
+                     lambda step, tolerance: deck(corner["header"], corner["netlist"], divide, ghz, PERIODS,
+                                                  step, tolerance),
+                     folder, "divider", f"N={divide} at {ghz} GHz")
+    edges, time, waves = _edges(corner, folder, ["clk", "p", "fb", "supply"])
     return edges, time, -waves["supply"], cpu
+
+
+def simulate_change(corner, old, new, ghz, change_at, stop, folder):
+    """The chain with its codes switched from old to new at change_at (None holds them). Returns the edges,
+    the time, the code nets' waves and the CPU s."""
+    names = ["clk", "p", "fb", "supply"] + list(CHANGE_NETS)
+    cpu = _run_steps(dict(corner, ghz=ghz),
+                     lambda step, _: change_deck(corner["header"], corner["netlist"], old, new, ghz, change_at,
+                                                 stop, step),
+                     Path(folder), "divider", f"N={old} to {new} at {ghz} GHz")
+    edges, time, waves = _edges(corner, Path(folder), names)
+    return edges, time, {net: waves[net] for net in CHANGE_NETS}, cpu
 
 
 def check_case(corner, divide, ghz):
@@ -179,27 +264,18 @@ def main():
     corner = spicerun.corner_environment()
     cpu_total = 0.0
 
-    # every N at the checked frequencies
+    # every N at the checked frequencies, then step upward until some N fails
     errors_by_ghz = {}
-    for ghz in CHECKED_GHZ:
-        errors_by_ghz[ghz] = 0
-        for divide in DIVIDES:
-            wrong, cpu = check_case(corner, divide, ghz)
-            errors_by_ghz[ghz] += wrong
-            cpu_total += cpu
-    divide_total = sum(errors_by_ghz.values())
-
-    # step upward until some N fails
-    for ghz in STEP_GHZ if divide_total == 0 else ():
-        errors_by_ghz[ghz] = 0
-        for divide in DIVIDES:
-            wrong, cpu = check_case(corner, divide, ghz)
-            errors_by_ghz[ghz] += wrong
-            cpu_total += cpu
-            if wrong:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for steps in [CHECKED_GHZ] + [[ghz] for ghz in STEP_GHZ]:
+            cases = [(ghz, divide) for ghz in steps for divide in DIVIDES]
+            for (ghz, _), (wrong, cpu) in zip(cases, pool.map(lambda case: check_case(corner, case[1], case[0]),
+                                                               cases)):
+                errors_by_ghz[ghz] = errors_by_ghz.get(ghz, 0) + wrong
+                cpu_total += cpu
+            if any(errors_by_ghz.values()):
                 break
-        if errors_by_ghz[ghz]:
-            break
+    divide_total = sum(errors_by_ghz[ghz] for ghz in CHECKED_GHZ)
 
     # power and delay at 4.0 GHz, over whole fb periods after the first
     edges, time, current, cpu = simulate(corner, POWER_DIVIDE, POWER_GHZ)

@@ -169,3 +169,40 @@ def test_n_out_of_range_fails():
         divider.codes(21)
     with pytest.raises(ValueError):
         divider.codes(9)
+
+
+# time steps and the code-change deck
+
+def test_long_periods_take_a_longer_step_first():
+    steps = divider.max_steps(1.4)
+    assert steps[0] == ("14p", 1e-16)
+    assert [step for step, _ in steps[1:]] == ["3p", "1p"]
+    assert divider.max_steps(0.5)[0][0] == "20p"
+    assert divider.max_steps(7.0) == [("3p", None), ("1p", None)]
+
+
+def test_deck_tightens_the_charge_tolerance_only_when_asked():
+    assert "chgtol" not in divider.deck("header.spice", "cells.spice", 13, 5.0, 2)
+    assert ".option method=trap chgtol=1e-16" in divider.deck("header.spice", "cells.spice", 13, 1.4, 2, "14p",
+                                                               1e-16)
+
+
+def test_code_levels_msb_first_then_s():
+    assert divider.code_levels(15) == [0, 1, 1, 1, 1]
+    assert divider.code_levels(16) == [1, 0, 0, 0, 0]
+
+
+def test_change_deck_switches_every_code_at_the_given_time():
+    text = divider.change_deck("header.spice", "cells.spice", 15, 16, 4.0, 6e-9, 20e-9)
+    assert "vcode_m3 code_m3 0 pwl(0 {0*vdd} 6.000000e-09 {0*vdd} 6.025000e-09 {1*vdd})" in text
+    assert "vcode_s code_s 0 pwl(0 {1*vdd} 6.000000e-09 {1*vdd} 6.025000e-09 {0*vdd})" in text
+    assert "xmcounter p m3 m2 m1 m0 tc fb vdda 0 mcounter" in text
+    assert "xscounter p tc s mc vdda 0 scounter" in text
+    assert "rcode_m0 code_m0 code_m0_r {200*rspread}" in text
+    assert "wrdata waves.txt v(clk) v(p) v(fb) i(vchain) v(m3) v(m2) v(m1) v(m0) v(s)" in text
+
+
+def test_held_change_deck_keeps_the_old_code():
+    text = divider.change_deck("header.spice", "cells.spice", 16, 15, 4.0, None, 20e-9)
+    assert "vcode_m3 code_m3 0 pwl(0 {1*vdd})" in text
+    assert "vcode_s code_s 0 pwl(0 {0*vdd})" in text

@@ -1,0 +1,597 @@
+"""Logic bench: the logic's loops closed around the loop model at tt, ss and ff, and the Icarus reset test."""
+import argparse
+import concurrent.futures
+import copy
+import os
+import resource
+import sys
+import time
+from fractions import Fraction
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import logic_reset  # noqa: E402
+import model  # noqa: E402
+
+SETS = ("tt", "ss", "ff")
+PARAMS_DIR = ROOT / "model" / "params"
+PERIOD = model.PERIOD
+FREF = model.FREF
+CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI = range(6)
+START = model.START
+
+# status bits
+CALIBRATED, LOCKED, LOST_LOCK, ERR_RANGE, BUSY, FAST = (1 << k for k in range(6))
+
+# the logic's parameters, as pll_logic sets them
+SETTLE = 512
+LOCK_WINDOW = 256
+TRIM_K = 1780
+
+FREQ_TOL = 1e-3
+LOCK_TOL = 4e-3
+FINAL_CYCLES = 16
+AFTER_LOCK = 1e-6
+LOCK_BUDGET = model.LOCK_BUDGET
+RESET_WIDTH = model.RESET_WIDTH
+
+# special cases
+BAD_N = (9, 21, 31)
+ERROR_HOLD = 2e-6
+UNREACHABLE_SCALE = 0.5
+UNREACHABLE_MARGIN = 0.9
+UNREACHABLE_N = 20
+UNREACHABLE_STOP = 40e-6
+RESET_AT = 6e-6
+DRIFTS = (-0.01, 0.01, -0.003)
+DRIFT_RAMP = 100e-9
+DRIFT_SETTLE = 5e-6
+IDLE_BEFORE_START = 4e-6
+HOME_N = 16
+
+
+# trace reading
+
+def value_at(trace, name, t):
+    """The last value of a logged signal at or before t (None if it was never logged)."""
+    value = None
+    for when, event, data in trace.events:
+        if when > t + 1e-15:
+            break
+        if event == name:
+            value = data
+    return value
+
+
+def changes(trace, name, start=0.0, stop=float("inf")):
+    return [(t, v) for t, n, v in trace.events if n == name and start <= t <= stop]
+
+
+def rises(trace, name, bit=None):
+    """Times at which a logged signal (or one bit of it) goes from low to high."""
+    times, last = [], 0
+    for t, n, v in trace.events:
+        if n != name:
+            continue
+        level = int(bool(v & bit)) if bit else int(bool(v))
+        if level and not last:
+            times.append(t)
+        last = level
+    return times
+
+
+def write_times(trace, address, data=None):
+    return [t for t, n, v in trace.events if n == "write" and v[0] == address and (data is None or v[1] == data)]
+
+
+def end_time(trace):
+    stops = trace.event_times("stop")
+    if not stops:
+        raise model.ModelError("trace has no stop event")
+    return stops[-1]
+
+
+def frequency_error(trace, n, before=None, cycles=FINAL_CYCLES):
+    """Relative error of the mean VCO frequency over the last cycles that end by `before` (the run's end)."""
+    ends = trace.cycle_t + PERIOD
+    chosen = trace.cycle_freq_hz if before is None else trace.cycle_freq_hz[ends <= before + 1e-15]
+    if chosen.size < cycles:
+        raise model.ModelError(f"only {chosen.size} reference cycles in the trace before {before}")
+    return float(numpy.mean(chosen[-cycles:]) / (n * FREF) - 1)
+
+
+def lock_rise_errors(trace):
+    """Frequency error of the last whole reference cycle at every rise of status.locked, against the divider code
+    in force then."""
+    errors = []
+    ends = trace.cycle_t + PERIOD
+    for t in rises(trace, "status", LOCKED):
+        done = numpy.flatnonzero(ends <= t + 1e-15)
+        n = value_at(trace, "n_code", t)
+        if done.size == 0 or not n:
+            raise model.ModelError(f"no cycle record or divider code before the lock at {t:g} s")
+        errors.append(float(trace.cycle_freq_hz[done[-1]] / (n * FREF) - 1))
+    return errors
+
+
+def mid_before_close(trace):
+    """For every rise of cp_en: how long force_mid had been high, 0 when it was not high or did not fall there."""
+    held = []
+    for t in rises(trace, "cp_en"):
+        mid = changes(trace, "force_mid", stop=t)
+        if len(mid) >= 2 and mid[-1][1] == 0 and abs(mid[-1][0] - t) <= 1e-12 and mid[-2][1] == 1:
+            held.append(mid[-1][0] - mid[-2][0])
+        else:
+            held.append(0.0)
+    return held
+
+
+def unforced_time(trace, start, stop):
+    """Time within start..stop with no force line high."""
+    lines = ("force_mid", "force_lo", "force_hi")
+    level = {name: value_at(trace, name, start) or 0 for name in lines}
+    total, last = 0.0, start
+    for t, n, v in trace.events:
+        if n not in lines or t <= start:
+            continue
+        if t >= stop:
+            break
+        if not any(level.values()):
+            total += t - last
+        level[n], last = v, t
+    if not any(level.values()):
+        total += stop - last
+    return total
+
+
+# logic rules
+
+def calibration_trim(count_lo, count_hi):
+    """round(TRIM_K / (count_hi - count_lo)), halves up, clamped to 1..31."""
+    difference = count_hi - count_lo
+    if difference <= 0:
+        return None
+    return min(max((2 * TRIM_K + difference) // (2 * difference), 1), 31)
+
+
+def rescaled_trim(trim_cal, n_cal, n_new):
+    """round(trim_cal * n_new / n_cal), halves up, clamped to 1..31."""
+    return min(max((2 * trim_cal * n_new + n_cal) // (2 * n_cal), 1), 31)
+
+
+# checks
+
+class Tally:
+    """Every check result, one line each on stderr; bench_failures counts the failed ones."""
+
+    def __init__(self, stream=sys.stderr):
+        self.results = []
+        self.stream = stream
+
+    def add(self, case, check, passed, value):
+        passed = bool(passed)
+        self.results.append((case, check, passed, value))
+        print(f"{'PASS' if passed else 'FAIL'}  {case}  {check}  {value}", file=self.stream, flush=True)
+
+    def extend(self, case, checks):
+        for check, passed, value in checks:
+            self.add(case, check, passed, value)
+
+    @property
+    def failures(self):
+        return sum(1 for result in self.results if not result[2])
+
+
+def _pct(error):
+    return f"{error * 100:+.4f}%"
+
+
+def health_checks(trace):
+    """Checks on every run: the model's two counted violations and the lock bit's accuracy."""
+    if "pump_below_compliance" not in trace.violations or "locked_off_target" not in trace.violations:
+        raise model.ModelError("trace lacks the violation counts")
+    below = trace.violations["pump_below_compliance"]
+    off = trace.violations["locked_off_target"]
+    errors = lock_rise_errors(trace)
+    worst = max((abs(e) for e in errors), default=0.0)
+    return [("pump_below_compliance", below == 0, below),
+            ("locked_off_target", off == 0, off),
+            ("lock_rise_error", worst <= LOCK_TOL, f"{worst * 100:.4f}% worst of {len(errors)} rises")]
+
+
+def locked_at_target(trace, n, prefix=""):
+    status = trace.registers[STATUS]
+    error = frequency_error(trace, n)
+    return [(prefix + "locked", status & LOCKED and status & CALIBRATED, f"status {status:#04x}"),
+            (prefix + "frequency", abs(error) <= FREQ_TOL, _pct(error)),
+            (prefix + "divider_code", value_at(trace, "n_code", end_time(trace)) == n,
+             value_at(trace, "n_code", end_time(trace)))]
+
+
+def cold_start_checks(trace, n):
+    registers = trace.registers
+    trim, count_lo, count_hi = registers[TRIM], registers[GAIN_LO], registers[GAIN_HI]
+    position = model.lock_position(count_lo, count_hi, n)
+    expected_trim = calibration_trim(count_lo, count_hi)
+    held = mid_before_close(trace)
+    checks = locked_at_target(trace, n)
+    checks += [
+        ("trim_range", 2 <= trim <= 30, trim),
+        ("trim_calibration", trim == expected_trim, f"{trim} (expected {expected_trim} from {count_lo}, {count_hi})"),
+        ("lock_position", model.inside_guard(position), "none" if position is None else f"{float(position):.3f}"),
+        ("oe", value_at(trace, "oe", end_time(trace)) == 1, value_at(trace, "oe", end_time(trace))),
+        ("mid_before_close", held and min(held) >= SETTLE * PERIOD - 1e-12,
+         ", ".join(f"{h / PERIOD:.0f}" for h in held) + " cycles" if held else "cp_en never rose"),
+    ]
+    return checks + health_checks(trace)
+
+
+def calibration_facts(trace, n):
+    registers = trace.registers
+    return {"n": n, "band": registers[BAND], "trim": registers[TRIM], "count_lo": registers[GAIN_LO],
+            "count_hi": registers[GAIN_HI], "status": registers[STATUS],
+            "position": model.lock_position(registers[GAIN_LO], registers[GAIN_HI], n)}
+
+
+def n_change_checks(trace, calibration, n_new):
+    """calibration: the cold start's facts at n_cal, the same run up to the write."""
+    n_cal = calibration["n"]
+    written = write_times(trace, CTRL, START | n_new)
+    if len(written) != 1:
+        raise model.ModelError(f"expected one write of n = {n_new}, found {len(written)}")
+    at = written[0]
+    band_then, trim_then = value_at(trace, "band", at), value_at(trace, "icp", at)
+    position = model.lock_position(calibration["count_lo"], calibration["count_hi"], n_cal, n_new)
+    expected_fast = model.inside_guard(position)
+    fast = bool(trace.registers[STATUS] & FAST)
+    checks = [("calibration", (band_then, trim_then) == (calibration["band"], calibration["trim"]),
+               f"band {band_then}, trim {trim_then}")]
+    checks += locked_at_target(trace, n_new)
+    checks.append(("fast_path", fast == expected_fast,
+                   f"fast {int(fast)}, p_new {float(position):.3f}" if position is not None else f"fast {int(fast)}"))
+    if fast:
+        expected = rescaled_trim(calibration["trim"], n_cal, n_new)
+        trim = trace.registers[TRIM]
+        drops = [t for t, v in changes(trace, "oe", start=at) if v == 0]
+        checks += [("fast_trim", trim == expected, f"{trim} (expected {expected})"),
+                   ("oe_held", not drops, f"{len(drops)} drops")]
+    return checks + health_checks(trace)
+
+
+def err_range_checks(trace, bad_write, n_held):
+    """The error state ERROR_HOLD - one cycle after a write of an invalid n."""
+    at = bad_write + ERROR_HOLD - PERIOD
+    status = value_at(trace, "status", at)
+    return [("err_range", status is not None and status & ERR_RANGE, f"status {status:#04x}"),
+            ("band_0", value_at(trace, "band", at) == 0, value_at(trace, "band", at)),
+            ("cp_en_0", value_at(trace, "cp_en", at) == 0, value_at(trace, "cp_en", at)),
+            ("oe_0", value_at(trace, "oe", at) == 0, value_at(trace, "oe", at)),
+            ("force_mid", value_at(trace, "force_mid", at) == 1, value_at(trace, "force_mid", at)),
+            ("divider_held", value_at(trace, "n_code", at) == n_held, value_at(trace, "n_code", at))]
+
+
+def recovery_checks(trace, valid_write, until, n):
+    """After a valid write: err_range cleared at once and the loop locked at n again by `until`."""
+    status = value_at(trace, "status", valid_write + 4 * PERIOD)
+    locks = [t for t in rises(trace, "status", LOCKED) if valid_write < t <= until]
+    error = frequency_error(trace, n, before=until)
+    return [("err_range_cleared", status is not None and not status & ERR_RANGE, f"status {status:#04x}"),
+            ("relocked", bool(locks), f"{(locks[0] - valid_write) * 1e6:.2f} us" if locks else "no lock"),
+            ("frequency", abs(error) <= FREQ_TOL, _pct(error))]
+
+
+def unreachable_checks(trace):
+    status = trace.registers[STATUS]
+    end = end_time(trace)
+    return [("err_range", status & ERR_RANGE, f"status {status:#04x}"),
+            ("never_locked", not rises(trace, "status", LOCKED), f"{len(rises(trace, 'status', LOCKED))} locks"),
+            ("oe_never_high", not rises(trace, "oe"), f"{len(rises(trace, 'oe'))} rises"),
+            ("pump_off", value_at(trace, "cp_en", end) == 0, value_at(trace, "cp_en", end)),
+            ("band_0", value_at(trace, "band", end) == 0, value_at(trace, "band", end))] + health_checks(trace)
+
+
+def reset_checks(trace, clean, n):
+    """A reset in the band search, then a new start; clean is the cold start's facts at n."""
+    releases = [t for t, name, v in trace.events if name == "reset" and v == 0]
+    if len(releases) != 2:
+        raise model.ModelError(f"expected two resets, found {len(releases)}")
+    hit = releases[1] - RESET_WIDTH - PERIOD
+    restart = write_times(trace, CTRL)[-1]
+    status_hit = value_at(trace, "status", hit)
+    after = {name: value_at(trace, name, restart - PERIOD) for name in ("status", "band", "cp_en", "oe", "force_mid")}
+    final = calibration_facts(trace, n)
+
+    # The gain counts are analog measurements that start from another vctrl here, so they may move by a count.
+    same = (final["status"] == clean["status"] and final["band"] == clean["band"]
+            and abs(final["count_lo"] - clean["count_lo"]) <= 1 and abs(final["count_hi"] - clean["count_hi"]) <= 1
+            and final["trim"] == calibration_trim(final["count_lo"], final["count_hi"]))
+    keys = ("status", "band", "trim", "count_lo", "count_hi")
+    checks = [("reset_in_search", status_hit is not None and status_hit & BUSY, f"status {status_hit:#04x}"),
+              ("cleared_by_reset", after == {"status": 0, "band": 0, "cp_en": 0, "oe": 0, "force_mid": 1},
+               " ".join(f"{k} {v}" for k, v in after.items())),
+              ("as_clean_start", same, " ".join(f"{k} {final[k]}/{clean[k]}" for k in keys))]
+    return checks + locked_at_target(trace, n) + health_checks(trace)
+
+
+def drift_checks(trace, n, fraction):
+    """A drift after lock with the pump parked: a 1% drift is lost lock and a rerun, 0.3% is neither."""
+    parked = write_times(trace, TRIM, 0)
+    if len(parked) != 1:
+        raise model.ModelError("the drift run has no trim write")
+    clears = write_times(trace, STATUS, LOST_LOCK)
+    if len(clears) != 1:
+        raise model.ModelError("the drift run has no lost_lock clear")
+    # the drift command follows the end of the trim write, half a cycle after its logged edge
+    start = parked[0] + PERIOD / 2 + AFTER_LOCK
+    lost = [t for t in rises(trace, "status", LOST_LOCK) if t > parked[0]]
+    unlocked = [t for t, v in changes(trace, "status", start=parked[0]) if not v & LOCKED]
+    if abs(fraction) * LOCK_WINDOW < 2:
+        return [("no_lost_lock", not lost, f"{len(lost)} rises"),
+                ("stays_locked", not unlocked, f"{len(unlocked)} unlocks")] + health_checks(trace)
+    searched = [t for t in rises(trace, "status", BUSY) if t > start]
+    before_clear = value_at(trace, "status", clears[0] - PERIOD)
+    dropped = [t for t, v in changes(trace, "status", lost[0], clears[0] - PERIOD) if not v & LOST_LOCK] if lost else []
+    final = trace.registers[STATUS]
+    checks = [("lost_lock", bool(lost), f"{(lost[0] - start) * 1e6:.2f} us" if lost else "never"),
+              ("search_rerun", bool(searched), f"{len(searched)} searches"),
+              ("sticky", before_clear is not None and before_clear & LOST_LOCK and not dropped,
+               f"status {before_clear:#04x} before the clear, {len(dropped)} drops"),
+              ("cleared", not final & LOST_LOCK, f"status {final:#04x}")]
+    checks += locked_at_target(trace, n)
+    return checks + health_checks(trace)
+
+
+def startup_checks(trace, n, params):
+    """Reset from vctrl = 0 V, an idle wait, then a start."""
+    release = [t for t, name, v in trace.events if name == "reset" and v == 0][0]
+    start = write_times(trace, CTRL)[0]
+    moved = [(t, name, v) for t, name, v in trace.events
+             if release < t < start and name in ("band", "icp", "cp_en", "oe", "n_code", "force_lo", "force_hi",
+                                                   "force_mid", "status")]
+    closes = rises(trace, "cp_en")
+    close = closes[0] if closes else end_time(trace)
+    gains = len(rises(trace, "force_lo", None))
+    gap = unforced_time(trace, release, close)
+    ends = trace.cycle_t + PERIOD
+    done = numpy.flatnonzero(ends <= close + 1e-15)
+    vctrl = float(trace.cycle_vctrl[done[-1]]) if done.size else 0.0
+    floor = 2 / 7 * params["vdd"]
+    mid_low = [t for t, v in changes(trace, "force_mid", release, close) if v == 0]
+    first_gain = rises(trace, "force_lo")[0] if gains else close
+    checks = [("idle_until_start", value_at(trace, "force_mid", release) == 1 and not moved,
+               f"force_mid {value_at(trace, 'force_mid', release)}, {len(moved)} changes"),
+              ("mid_until_gain", not mid_low or mid_low[0] >= first_gain - 1e-12,
+               f"{(mid_low[0] - release) * 1e6:.3f} us" if mid_low else "held"),
+              ("forced_until_close", bool(closes) and gap <= gains * PERIOD + 1e-12,
+               f"{gap / PERIOD:.0f} cycles unforced over {gains} gain counts"),
+              ("vctrl_at_close", vctrl >= floor, f"{vctrl:.4f} V (floor {floor:.4f} V)")]
+    return checks + locked_at_target(trace, n) + health_checks(trace)
+
+
+# case files
+
+def start_lines(n):
+    return model._start_lines(n)
+
+
+def cold_lines(n):
+    return start_lines(n) + [f"stop {AFTER_LOCK:.6g}"]
+
+
+def n_change_lines(n_cal, n_new):
+    return start_lines(n_cal) + [f"write {16 * PERIOD:.6g} {CTRL} {START | n_new}",
+                                 f"wait_locked {8 * PERIOD:.6g} {LOCK_BUDGET:.6g}", f"stop {AFTER_LOCK:.6g}"]
+
+
+def err_range_lines():
+    lines = start_lines(HOME_N)
+    for n in BAD_N:
+        lines += [f"write {AFTER_LOCK:.6g} {CTRL} {START | n}", f"write {ERROR_HOLD:.6g} {CTRL} {START | HOME_N}",
+                  f"wait_locked {8 * PERIOD:.6g} {LOCK_BUDGET:.6g}"]
+    return lines + [f"stop {AFTER_LOCK:.6g}"]
+
+
+def unreachable_lines():
+    return ["vctrl 0 0", f"reset 0 {RESET_WIDTH:.6g}", f"write {RESET_WIDTH:.6g} {CTRL} {START | UNREACHABLE_N}",
+            f"stop {UNREACHABLE_STOP:.6g}"]
+
+
+def reset_lines():
+    return ["vctrl 0 0", f"reset 0 {RESET_WIDTH:.6g}", f"write {RESET_WIDTH:.6g} {CTRL} {START | HOME_N}",
+            f"reset {RESET_AT:.6g} {RESET_WIDTH:.6g}", f"write {RESET_WIDTH:.6g} {CTRL} {START | HOME_N}",
+            f"wait_locked 0 {LOCK_BUDGET:.6g}", f"stop {AFTER_LOCK:.6g}"]
+
+
+def drift_lines(fraction):
+    # The loop follows a 1% drift with vctrl well inside its range, so the pump is parked at code 0 first
+    # (a test write of trim), which holds vctrl as a loop at its limit would.
+    return start_lines(HOME_N) + [f"write {AFTER_LOCK:.6g} {TRIM} 0", f"drift {AFTER_LOCK:.6g} {fraction} {DRIFT_RAMP}",
+                                  f"write {DRIFT_SETTLE:.6g} {STATUS} 0", f"wait_locked 0 {LOCK_BUDGET:.6g}",
+                                  f"write {AFTER_LOCK:.6g} {STATUS} 0", f"write {AFTER_LOCK:.6g} {STATUS} {LOST_LOCK}",
+                                  f"stop {AFTER_LOCK:.6g}"]
+
+
+def startup_lines():
+    return ["vctrl 0 0", f"reset 0 {RESET_WIDTH:.6g}", f"write {IDLE_BEFORE_START:.6g} {CTRL} {START | HOME_N}",
+            f"wait_locked 0 {LOCK_BUDGET:.6g}", f"stop {AFTER_LOCK:.6g}"]
+
+
+# derived parameter sets
+
+def unreachable_params(params, target_hz):
+    """The VCO table scaled so that no band reaches target_hz anywhere in the table."""
+    top = max(max(row) for row in params["vco"]["freq_hz"])
+    scale = min(UNREACHABLE_SCALE, UNREACHABLE_MARGIN * target_hz / top)
+    slow = copy.deepcopy(params)
+    slow["vco"]["freq_hz"] = [[f * scale for f in row] for row in params["vco"]["freq_hz"]]
+    return model.check_params(slow), scale, top * scale
+
+
+# jobs (run in the pool)
+
+def job(kind, params, argument, folder):
+    """One model run and its checks: (checks, facts)."""
+    if kind == "cold":
+        trace = model.run(params, cold_lines(argument), folder)
+        return cold_start_checks(trace, argument), calibration_facts(trace, argument)
+    if kind == "change":
+        calibration, n_new = argument
+        trace = model.run(params, n_change_lines(calibration["n"], n_new), folder)
+        return n_change_checks(trace, calibration, n_new), None
+    if kind == "err_range":
+        trace = model.run(params, err_range_lines(), folder)
+        writes = write_times(trace, CTRL)
+        if len(writes) != 1 + 2 * len(BAD_N):
+            raise model.ModelError(f"err_range run has {len(writes)} ctrl writes")
+        checks = []
+        for index, n in enumerate(BAD_N):
+            bad, valid = writes[1 + 2 * index], writes[2 + 2 * index]
+            until = writes[3 + 2 * index] if index + 1 < len(BAD_N) else end_time(trace)
+            checks += [(f"n{n}_{name}", ok, value) for name, ok, value in err_range_checks(trace, bad, HOME_N)]
+            checks += [(f"n{n}_{name}", ok, value) for name, ok, value in recovery_checks(trace, valid, until, HOME_N)]
+        return checks + health_checks(trace), None
+    if kind == "unreachable":
+        return unreachable_checks(model.run(params, unreachable_lines(), folder)), None
+    if kind == "reset":
+        return reset_checks(model.run(params, reset_lines(), folder), argument, HOME_N), None
+    if kind == "drift":
+        trace = model.run(params, drift_lines(argument), folder)
+        return drift_checks(trace, HOME_N, argument), None
+    if kind == "startup":
+        return startup_checks(model.run(params, startup_lines(), folder), HOME_N, params), None
+    raise ValueError(kind)
+
+
+def change_pairs(starts):
+    """N +-1 from the cold starts that sit lowest, nearest the middle and highest in their band, then
+    10 -> 11, 19 -> 20 and the out-of-band 10 -> 20."""
+    placed = [s for s in starts if s["position"] is not None]
+    pairs = []
+    if placed:
+        bottom = min(placed, key=lambda s: s["position"])["n"]
+        middle = min(placed, key=lambda s: abs(s["position"] - Fraction(1, 2)))["n"]
+        top = max(placed, key=lambda s: s["position"])["n"]
+        for n in (bottom, middle, top):
+            pairs += [(n, n + step) for step in (-1, 1) if n + step in model.N_RANGE]
+    pairs += [(10, 11), (19, 20), (10, 20)]
+    return list(dict.fromkeys(pairs))
+
+
+class Runner:
+    """A pool of model runs (or inline runs with one process)."""
+
+    def __init__(self, processes):
+        self.pool = concurrent.futures.ProcessPoolExecutor(processes) if processes > 1 else None
+
+    def submit(self, *arguments):
+        if self.pool:
+            return self.pool.submit(job, *arguments)
+        future = concurrent.futures.Future()
+        future.set_result(job(*arguments))
+        return future
+
+    def close(self):
+        if self.pool:
+            self.pool.shutdown()
+
+
+def load_sets(directory, names):
+    sets = {}
+    for name in names:
+        path = Path(directory) / f"{name}.json"
+        sets[name] = model.load_params(path)
+        origin = sets[name].get("generated_by", "no generated_by entry")
+        print(f"set {name}: {path} ({origin})", file=sys.stderr)
+    return sets
+
+
+def run_bench(sets, folder, processes, tally):
+    """Every case at every parameter set; returns the number of cases run."""
+    runner = Runner(processes)
+    cases = 0
+    try:
+        pending = []
+        cold = {}
+        for name, params in sets.items():
+            cold[name] = [(n, runner.submit("cold", params, n, folder / name / f"cold_{n}")) for n in model.N_RANGE]
+        for name, params in sets.items():
+            slow, scale, top = unreachable_params(params, UNREACHABLE_N * FREF)
+            print(f"set {name}_slow: {name} with every VCO frequency x {scale:.4f}, fastest table point"
+                  f" {top / 1e9:.3f} GHz, for the unreachable target at N = {UNREACHABLE_N}", file=sys.stderr)
+            pending.append((f"{name} unreachable_n{UNREACHABLE_N}",
+                            runner.submit("unreachable", slow, None, folder / name / "unreachable")))
+            pending.append((f"{name} err_range", runner.submit("err_range", params, None, folder / name / "err_range")))
+            for fraction in DRIFTS:
+                label = f"drift_{fraction * 100:+.1f}pct"
+                pending.append((f"{name} {label}", runner.submit("drift", params, fraction, folder / name / label)))
+            pending.append((f"{name} startup", runner.submit("startup", params, None, folder / name / "startup")))
+
+        for name, params in sets.items():
+            starts = []
+            for n, future in cold[name]:
+                checks, facts = future.result()
+                tally.extend(f"{name} cold_n{n}", checks)
+                starts.append(facts)
+                cases += 1
+            summary = ", ".join(f"{s['n']}:b{s['band']}/p{float(s['position']):.2f}" if s["position"] is not None
+                                else f"{s['n']}:b{s['band']}/p-" for s in starts)
+            print(f"set {name}: cold-start band and lock position by N: {summary}", file=sys.stderr)
+            by_n = {s["n"]: s for s in starts}
+            pending.append((f"{name} reset_in_search",
+                            runner.submit("reset", params, by_n[HOME_N], folder / name / "reset_in_search")))
+            for n_cal, n_new in change_pairs(starts):
+                pending.append((f"{name} change_{n_cal}_to_{n_new}",
+                                runner.submit("change", params, (by_n[n_cal], n_new),
+                                              folder / name / f"change_{n_cal}_{n_new}")))
+
+        for case, future in pending:
+            checks, _ = future.result()
+            tally.extend(case, checks)
+            cases += 1
+    finally:
+        runner.close()
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/run/logic)")
+    parser.add_argument("--params-dir", default=str(PARAMS_DIR), help="folder of the parameter sets")
+    parser.add_argument("--sets", default=",".join(SETS), help="parameter sets to run, comma separated")
+    parser.add_argument("--processes", type=int, default=model.POOL)
+    options = parser.parse_args(argv)
+    folder = Path(options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic").resolve()
+    tally = Tally()
+    began = time.monotonic()
+    try:
+        sets = load_sets(options.params_dir, [name for name in options.sets.split(",") if name])
+        if not sets:
+            raise model.ModelError("no parameter sets")
+        model.check_binary()
+        cases = run_bench(sets, folder, max(1, options.processes), tally)
+        unknown = logic_reset.run(ROOT / "rtl", folder / "reset_test")
+    except (model.ModelError, logic_reset.ResetTestError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    failed = [result for result in tally.results if not result[2]]
+    print(f"{len(tally.results)} checks over {cases} cases, {len(failed)} failed, {cpu:.1f} CPU s,"
+          f" {time.monotonic() - began:.1f} s", file=sys.stderr)
+    for case, check, _, value in failed:
+        print(f"failed: {case} {check} ({value})", file=sys.stderr)
+    print(f"bench_failures = {tally.failures}")
+    print(f"reset_unknown_bits = {unknown}")
+    print(f"cases_run = {cases}")
+    print(f"checks_run = {len(tally.results)}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+"""Model bench: measure every block at the corner, then run the loop model on those parameters."""
+import argparse
+import concurrent.futures
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.append(str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+import spicerun  # noqa: E402
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def parameters(arguments):
+    """The corner's block parameters: measured on transistors, or read from --params while designing."""
+    if arguments.params:
+        say(f"parameters from {arguments.params} (no block measurement)")
+        return model.load_params(arguments.params), Path(arguments.folder or ROOT / "build" / "run" / "model_bench")
+    import blocks
+    import startup
+    env = blocks.corner_environment()
+    folder = env["dir"]
+
+    # the start-up run beside the block measurements, one more ngspice process
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        started = pool.submit(startup.measure, env, folder / "startup")
+        params = blocks.measure_all(env, folder)
+        rise = started.result()
+    say(f"parameters measured at {env['corner']} and written to {folder / 'params.json'}")
+    block_figures(params, rise)
+    return model.check_params(params), folder
+
+
+def block_figures(params, rise):
+    """Figures of the block runs that the model's own rows do not show."""
+    import blocks
+    divider = params["divider"]
+    wrong = blocks.miscounts(divider["tested_hz"], divider["counts"])
+    for divide, frequency, count in wrong:
+        say(f"  transistor divider: N = {divide} at {frequency / 1e9:g} GHz counted {count}")
+    change = params["code_change"]
+    say("block runs on transistors: divide_errors (every N from 10 to 20 at each tested input), divider_fmax_ghz,"
+        " code_change_errors (codes 15 to 16 and 16 to 15 at the logic's launch time), startup_ok and"
+        " startup_rise_ns (from vctrl = 0 with cp_en high)")
+    print(f"divide_errors = {len(wrong)}")
+    print(f"divider_fmax_ghz = {divider['fmax_hz'] / 1e9:.3f}")
+    print(f"code_change_errors = {change['errors']}")
+    print(f"startup_ok = {rise['startup_ok']}")
+    if math.isfinite(rise["startup_rise_ns"]):
+        print(f"startup_rise_ns = {rise['startup_rise_ns']:.2f}")
+    else:
+        say("  start-up: vctrl never reached 2/7 VDD in the run")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", help="parameter file to use instead of measuring the blocks")
+    parser.add_argument("--folder", help="run folder with --params")
+    arguments = parser.parse_args()
+    params, folder = parameters(arguments)
+    folder = Path(folder) / "model"
+    model.check_binary()
+
+    # The settling run's two cases. Their figures are informative here (the loop bench compares them with
+    # transistors), so a case that gives no settling figure, as with a divider that ignores the N step, is
+    # reported and the rows below still run.
+    try:
+        chosen, settle = model.preset_case(params, folder / "preset")
+    except measure.MeasureError as error:
+        say(f"model preset run gave no settling figures: {error}")
+    else:
+        say(f"model preset run (band {chosen['band']}, code {chosen['code']}, vctrl {chosen['vctrl']:.4f} V, as"
+            " the transistor settling run): model_static_phase_ps, model_settle_phase_ns, model_settle_freq_ns")
+        print(f"model_static_phase_ps = {settle['static_phase_ps']:.3f}")
+        print(f"model_settle_phase_ns = {settle['settle_phase_ns']:.2f}")
+        print(f"model_settle_freq_ns = {settle['settle_freq_ns']:.2f}")
+
+    # cold start at every N, bandwidth at the logic's band and trim
+    starts = model.cold_starts(params, folder)
+    say("model cold start at each N from 10 to 20 (logic RTL in the loop): band, trim_code, cold_start_us;"
+        " bw_mhz and pm_deg from the open loop at that band, trim and the model's lock vctrl")
+    failed = []
+    for start in starts:
+        if not start["locked"]:
+            failed.append(f"N = {start['n']} never locked (status {start['status']})")
+            continue
+        print(f"band = {start['band']}")
+        print(f"trim_code = {start['trim']}")
+        print(f"cold_start_us = {start['lock_time_s'] * 1e6:.3f}")
+        print(f"bw_mhz = {start['fc_hz'] / 1e6:.3f}")
+        print(f"pm_deg = {start['pm_deg']:.2f}")
+        say(f"  N = {start['n']}: lock vctrl {start['lock_vctrl']:.4f} V, band {start['band']}, trim"
+            f" {start['trim']}, {start['fc_hz'] / 1e6:.2f} MHz, {start['pm_deg']:.1f} deg")
+
+    # A lock off target means the divider counted wrong on transistors, which no other figure of a cold start shows.
+    off_target = sum(max(start["off_target_locks"], 0) for start in starts)
+    below = sum(max(start["compliance_violations"], 0) for start in starts)
+    if any(start["off_target_locks"] < 0 or start["compliance_violations"] < 0 for start in starts):
+        failed.append("a cold start's trace has no violation counts")
+    say("model cold starts: off_target_locks (locked while the VCO was over 0.4% from N x 250 MHz),"
+        " pump_below_compliance (pump enabled with vctrl under 2/7 VDD), summed over N = 10 to 20")
+    print(f"off_target_locks = {off_target}")
+    print(f"pump_below_compliance = {below}")
+
+    # N changes from a cold calibration
+    cases = model.relock_cases(params, folder, starts)
+    say("model relock cases: relock_ns for every N change inside the calibrated band (the logic's fast path),"
+        " from the register write to 0.1% of N_new x 250 MHz")
+    for case in cases:
+        if not case["calibrated_locked"]:
+            failed.append(f"calibration at N = {case['n_cal']} never locked")
+        elif not case["fast"]:
+            failed.append(f"{case['n_cal']} -> {case['n_new']} lies inside the band by the gain counts, but the"
+                          " logic reran the search")
+        else:
+            print(f"relock_ns = {case['relock_ns']:.2f}")
+            print(f"bw_mhz = {case['fc_hz'] / 1e6:.3f}")
+            print(f"pm_deg = {case['pm_deg']:.2f}")
+            note = "" if case["settled"] else ", not settled in the window"
+            say(f"  {case['n_cal']} -> {case['n_new']}: {case['relock_ns']:.1f} ns{note}, trim {case['trim']},"
+                f" {case['fc_hz'] / 1e6:.2f} MHz, {case['pm_deg']:.1f} deg after the change")
+    say(f"  {sum(1 for c in cases if c.get('fast'))} N changes took the fast path; bw_mhz and pm_deg are printed"
+        " for each of them too, with the rescaled trim and the new lock voltage")
+    if failed:
+        raise model.ModelError("; ".join(sorted(set(failed))))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, measure.MeasureError, spicerun.SimulationError, ValueError, OSError, KeyError) as error:
+        say(f"model bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,670 @@
+#!/usr/bin/env python3
+"""Block measurements on transistors at one corner, written as the parameters of the real-number model."""
+import argparse
+import concurrent.futures
+import json
+import math
+import numbers
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import divider  # noqa: E402
+import measure  # noqa: E402
+import outbuf as outbuf_bench  # noqa: E402
+import pfd as pfd_bench  # noqa: E402
+import pump as pump_bench  # noqa: E402
+import spicerun  # noqa: E402
+import vco_sweep  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from waves import read_unique  # noqa: E402
+
+PARTS = ("vco", "pump", "filter", "vforce", "divider", "outbuf", "code_change")
+CORNER_KEYS = ("RSPREAD", "CSPREAD", "CWIRE", "TEMP")
+
+# oscillator
+VCO_CHAINS = 3
+FIRST_GUESS_GHZ = 0.8
+
+# pump
+BIT_CODES = (1, 2, 4, 8, 16)
+CHECK_CODE = 31
+COMPLIANCE_CODE = 17
+COMPLIANCE_POINTS = 15
+RAMP_START = 0.2e-6
+RAMP_STOP = 4.2e-6
+RAMP_STEP = 5e-9
+HELD_AVERAGE = 10
+PFD_CYCLES = 4
+PFD_WARMUP = 1
+FORCE_CURRENT = 1e-6
+FORCE_TIME = 40e-9
+
+# divider
+DIVIDES = tuple(range(10, 21))
+FAST_HZ = (7e9, 11e9)
+LOW_STEP_HZ = 0.1e9
+CHANGE_HZ = 4e9
+CHANGES = ((15, 16), (16, 15))
+CHANGE_AFTER_FB = 2e-9
+CHANGE_FB_EDGE = 1
+OLD_PERIODS = 2
+NEW_PERIODS = 2
+
+# output buffer
+OUTBUF_HZ = 5e9
+
+
+# corner
+
+def corner_environment(environ=None):
+    """spicerun's corner plus the passive spread, wire load and temperature, which must all be set."""
+    environ = os.environ if environ is None else environ
+    env = spicerun.corner_environment()
+    missing = [key for key in CORNER_KEYS if not environ.get(f"SIGNOFF_{key}")]
+    if missing:
+        raise spicerun.SimulationError("not set: " + ", ".join(f"SIGNOFF_{key}" for key in missing))
+    for key in CORNER_KEYS:
+        env[key.lower()] = float(environ[f"SIGNOFF_{key}"])
+    return env
+
+
+# oscillator
+
+def vco_points(vdd):
+    """Control voltages: the tuning range's ends with 30 mV beyond, the three force taps and 0.3 VDD,
+    where the V-to-I bends most."""
+    points = [2 * vdd / 7 - 0.03, 0.3 * vdd, 0.4 * vdd, 0.5 * vdd, 0.6 * vdd, 5 * vdd / 7 + 0.03]
+    return sorted(round(point, 6) for point in points)
+
+
+def vco_chains(bands=range(vco_sweep.BANDS), chains=VCO_CHAINS):
+    """Bands dealt into chains, each ascending, so every run after a chain's first one takes its length
+    from a slower band."""
+    return [list(bands)[index::chains] for index in range(chains)]
+
+
+def run_vco_chain(env, bands, vctrls, folder):
+    """{band: [freq_hz at each vctrl]} for a chain of bands, and the CPU seconds."""
+    table, cpu = {}, 0.0
+    period = 1 / (FIRST_GUESS_GHZ * 1e9)
+    for band in bands:
+        text, spent = vco_sweep.run_band(env, band, vctrls, period, folder)
+        cpu += spent
+        points = vco_sweep.parse_points(text, vctrls)
+        table[band] = [points[round(vctrl, 6)][0] * 1e9 for vctrl in vctrls]
+        period = 1 / table[band][0]
+    return table, cpu
+
+
+def vco_table(chains, vctrls):
+    """Merge chain results into freq_hz[band][i]. Every band must be there, rising with vctrl."""
+    merged = {}
+    for table in chains:
+        for band, row in table.items():
+            if band in merged:
+                raise MeasureError(f"band {band} measured twice")
+            merged[band] = row
+    missing = [band for band in range(vco_sweep.BANDS) if band not in merged]
+    if missing:
+        raise MeasureError(f"no result for bands {missing}")
+    rows = []
+    for band in range(vco_sweep.BANDS):
+        row = [_finite(value, f"band {band} frequency") for value in merged[band]]
+        if len(row) != len(vctrls):
+            raise MeasureError(f"band {band} has {len(row)} points for {len(vctrls)} control voltages")
+        if any(value <= 0 for value in row) or numpy.any(numpy.diff(row) <= 0):
+            raise MeasureError(f"band {band} does not rise with vctrl: {row}")
+        rows.append(row)
+    return rows
+
+
+def local_gain(vctrls, row, at):
+    """Slope in Hz/V of a band's table at vctrl = at: of the segment that holds it, or across both neighbours
+    when it falls on an inner table point."""
+    vctrls = numpy.asarray(vctrls, dtype=float)
+    row = numpy.asarray(row, dtype=float)
+    if vctrls.size != row.size or vctrls.size < 2 or numpy.any(numpy.diff(vctrls) <= 0):
+        raise MeasureError("a gain needs an ascending vctrl list of two or more points and one value each")
+    if not vctrls[0] <= at <= vctrls[-1]:
+        raise MeasureError(f"vctrl {at} lies outside the table")
+    on_point = numpy.flatnonzero(numpy.abs(vctrls[1:-1] - at) < 1e-9)
+    if on_point.size:
+        index = int(on_point[0]) + 1
+        return float((row[index + 1] - row[index - 1]) / (vctrls[index + 1] - vctrls[index - 1]))
+    index = min(max(int(numpy.searchsorted(vctrls, at)), 1), vctrls.size - 1)
+    return float((row[index] - row[index - 1]) / (vctrls[index] - vctrls[index - 1]))
+
+
+def slowest_input(freq_hz, step=LOW_STEP_HZ):
+    """Band 0's lowest frequency rounded down to step, the slowest clock the divider can see."""
+    lowest = min(_finite(value, "band 0 frequency") for value in freq_hz[0])
+    if lowest <= step:
+        raise MeasureError(f"band 0 starts at {lowest} Hz")
+    return math.floor(lowest / step + 1e-9) * step
+
+
+# pump
+
+def pump_deck(env):
+    """Bit currents held at VDD/2 and code 17 on a slow vctrl ramp from 0 to VDD, one copy of bias, cp,
+    ugb and vforce each. A ramp stands in for a DC sweep for the reason given in the pump bench."""
+    vdd = env["vdd"]
+    lines = pump_bench.header(env)
+    lines += ["* the pump starts from vctrl = 0, where the operating point at -40 C needs a leak on every node",
+              ".option rshunt=1e12",
+              "vpwr vpwr 0 {vdd}",
+              "vheld vheld 0 {vdd/2}",
+              f"vsw vsweep 0 pwl(0 0 {RAMP_START} 0 {RAMP_STOP} {vdd})"]
+    saves = ["v(vsweep)"]
+    for code in BIT_CODES + (CHECK_CODE,):
+        for sense, (up, down) in (("u", (1, 0)), ("d", (0, 1))):
+            tag = f"{sense}{code}h"
+            lines += [line.replace(" vsweep ", " vheld ") for line in pump_bench.pump_copy(tag, code, up, down)]
+            saves.append(f"i(vm{tag})")
+    for sense, (up, down) in (("u", (1, 0)), ("d", (0, 1))):
+        tag = f"{sense}{COMPLIANCE_CODE}r"
+        lines += pump_bench.pump_copy(tag, COMPLIANCE_CODE, up, down)
+        saves.append(f"i(vm{tag})")
+    held = [line for line in lines if line.startswith("vm") and line.split()[0].endswith("h")]
+    if len(held) != 2 * len(BIT_CODES + (CHECK_CODE,)) or not all(line.split()[1] == "vheld" for line in held):
+        raise MeasureError("the pump copy no longer ties its vctrl through vsweep")
+    step = f"{RAMP_STEP:.3g}"
+    lines += [".control", f"tran {step} {RAMP_STOP} 0 {step}", "wrdata pump.txt " + " ".join(saves),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", saves
+
+
+def held_current(current, count=HELD_AVERAGE):
+    """Mean of the last count samples of a held current."""
+    current = _vector(current, "held current")
+    if current.size < count:
+        raise MeasureError(f"{current.size} samples of a held current, need {count}")
+    return float(numpy.mean(current[-count:]))
+
+
+def code_table(bits):
+    """Current of every code 0..31 as the sum of its bit currents. bits maps 1, 2, 4, 8, 16 to amperes."""
+    missing = [bit for bit in BIT_CODES if bit not in bits]
+    if missing:
+        raise MeasureError(f"no current for bits {missing}")
+    values = {bit: _finite(bits[bit], f"bit {bit} current") for bit in BIT_CODES}
+    if any(value <= 0 for value in values.values()):
+        raise MeasureError(f"a bit current is zero or flows the wrong way: {values}")
+    return [float(sum(values[bit] for bit in BIT_CODES if code & bit)) for code in range(32)]
+
+
+def compliance_curve(vctrl, current, points, vdd):
+    """Current at each point over the current at VDD/2, both interpolated on a ramp."""
+    vctrl = _vector(vctrl, "vctrl")
+    current = _vector(current, "current")
+    if vctrl.size != current.size:
+        raise MeasureError(f"{vctrl.size} vctrl samples but {current.size} current samples")
+    if numpy.any(numpy.diff(vctrl) <= 0):
+        raise MeasureError("vctrl does not rise over the ramp")
+    points = _vector(points, "points")
+    if points.min() < vctrl[0] - 1e-9 or points.max() > vctrl[-1] + 1e-9:
+        raise MeasureError("a compliance point lies outside the ramp")
+    mid = float(numpy.interp(vdd / 2, vctrl, current))
+    if not mid > 0:
+        raise MeasureError(f"current at VDD/2 is {mid}")
+    return [float(value) for value in numpy.interp(points, vctrl, current) / mid]
+
+
+def both_on(time, up, dn, level, start, stop):
+    """Widths of the stretches inside [start, stop] where up and dn are both above level."""
+    time, up = measure._series(time, up)
+    time, dn = measure._series(time, dn)
+    both = numpy.minimum(up, dn)
+    rises = measure.crossings(time, both, level, "rise")
+    falls = measure.crossings(time, both, level, "fall")
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size and later[0] <= stop:
+            widths.append(float(later[0] - rise))
+    return widths
+
+
+def reset_width(widths, expected):
+    """Mean width of the reset pulses, one a reference cycle."""
+    if len(widths) != expected:
+        raise MeasureError(f"{len(widths)} reset pulses where {expected} were expected")
+    widths = [_finite(value, "reset width") for value in widths]
+    if any(value <= 0 for value in widths):
+        raise MeasureError(f"reset widths must be positive: {widths}")
+    return float(numpy.mean(widths))
+
+
+def vforce_deck(env):
+    """Each tap through its own gate, at zero, +FORCE_CURRENT and -FORCE_CURRENT into vctrl."""
+    lines = pump_bench.header(env)
+    lines += [".option rshunt=1e12", "vpwr vpwr 0 {vdd}", "von on_source 0 {vdd}", "ron on_source on {200*rspread}",
+              "voff off 0 0"]
+    saves = []
+    for tap in ("mid", "lo", "hi"):
+        gates = " ".join("on" if name == tap else "off" for name in ("mid", "lo", "hi"))
+        for sign, name in ((0, "zero"), (1, "into"), (-1, "out")):
+            node = f"vc_{tap}_{name}"
+            lines += [f"xvf_{tap}_{name} {node} {gates} vpwr 0 vforce",
+                      f"c_{tap}_{name} {node} 0 {{10*cwire}}",
+                      f"i_{tap}_{name} 0 {node} dc {sign * FORCE_CURRENT:.3e}"]
+            saves.append(f"v({node})")
+    lines += [".control", f"tran 0.1n {FORCE_TIME} 0 0.1n", "wrdata vforce.txt " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n", saves
+
+
+def thevenin(zero, into, out, current=FORCE_CURRENT):
+    """Open voltage and resistance of a tap from its voltage at zero, +current and -current into it."""
+    zero, into, out = (_finite(value, "tap voltage") for value in (zero, into, out))
+    resistance = (into - out) / (2 * current)
+    if not resistance > 0:
+        raise MeasureError(f"tap resistance {resistance} from {into} and {out}")
+    return zero, resistance
+
+
+def worst_resistance(resistances):
+    """Highest of the tap resistances, which settles slowest."""
+    values = [_finite(value, "tap resistance") for value in resistances]
+    if not values:
+        raise MeasureError("no tap resistance")
+    return max(values)
+
+
+# filter
+
+FILTER_PARTS = {"R1": ("r1_ohm", "rspread"), "C1": ("c1_f", "cspread"), "C2": ("c2_f", "cspread")}
+SCALE = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+ELEMENT = re.compile(r"^(R1|C1|C2)\s+(\S+)\s+(\S+)\s+\{([0-9.]+)(meg|[kmunpf]?)\*(rspread|cspread)\}", re.IGNORECASE)
+
+
+def filter_values(netlist_text, env, vctrl_wire=11):
+    """R1, C1 and C2 of the lpf cell at the corner's spread. c2 adds the vctrl net's wire: ten local loads
+    in the loop and one in vforce."""
+    body = re.search(r"^\.subckt lpf .*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise MeasureError("no lpf subcircuit in the netlist")
+    found = {}
+    for line in body.group(0).splitlines():
+        match = ELEMENT.match(line.strip())
+        if match:
+            name, _, _, value, unit, spread = match.groups()
+            key, wanted = FILTER_PARTS[name.upper()]
+            if spread.lower() != wanted:
+                raise MeasureError(f"{name} scales with {spread}, expected {wanted}")
+            found[key] = float(value) * SCALE[unit.lower()] * env[wanted]
+    missing = [key for key, _ in FILTER_PARTS.values() if key not in found]
+    if missing:
+        raise MeasureError(f"lpf netlist has no {missing}")
+    found["c2_f"] += vctrl_wire * env["cwire"]
+    return found
+
+
+# divider
+
+def period_count(clock_edges, fb_edges, divide, periods=divider.PERIODS):
+    """Input cycles in each of the first fb periods when they all equal divide, else the first wrong value,
+    and -1 when fb made too few edges to close them."""
+    counts = divider.cycles_per_period(clock_edges, fb_edges)[:periods]
+    for count in counts:
+        if count != divide:
+            return count
+    return divide if len(counts) == periods else -1
+
+
+def highest_divided(tested_hz, counts):
+    """Highest tested frequency up to which every N divided right, 0 when the lowest already fails."""
+    if not tested_hz or sorted(tested_hz) != list(tested_hz) or len(set(tested_hz)) != len(tested_hz):
+        raise MeasureError(f"tested frequencies must ascend: {tested_hz}")
+    if not counts:
+        raise MeasureError("no divide counts")
+    best = 0.0
+    for index, frequency in enumerate(tested_hz):
+        for key, row in counts.items():
+            if len(row) != len(tested_hz):
+                raise MeasureError(f"N = {key} has {len(row)} counts for {len(tested_hz)} frequencies")
+        if any(row[index] != int(key) for key, row in counts.items()):
+            break
+        best = frequency
+    return best
+
+
+def miscounts(tested_hz, counts):
+    """(N, frequency, count) of every case that did not divide right."""
+    return [(int(key), tested_hz[index], value) for key, row in sorted(counts.items(), key=lambda item: int(item[0]))
+            for index, value in enumerate(row) if value != int(key)]
+
+
+def change_counts(clock_edges, fb_edges, change_at, old, new, before=OLD_PERIODS, after=NEW_PERIODS):
+    """Counts of the fb periods that start before and after a code change, and the errors among them:
+    every period before must count old and every one after must count new. A missing period is an error."""
+    counts = divider.cycles_per_period(clock_edges, fb_edges)
+    starts = numpy.asarray(fb_edges, dtype=float)[:len(counts)]
+    early = [count for count, start in zip(counts, starts) if start < change_at]
+    late = [count for count, start in zip(counts, starts) if start >= change_at][:after]
+    errors = sum(1 for count in early if count != old) + sum(1 for count in late if count != new)
+    errors += max(0, before - len(early)) + (after - len(late))
+    return errors, early, late
+
+
+def change_time(fb_edges, index=CHANGE_FB_EDGE, delay=CHANGE_AFTER_FB):
+    """When the codes switch: delay after the fb rising edge of the given index, as the logic launches them
+    on the falling reference edge."""
+    fb_edges = numpy.asarray(fb_edges, dtype=float)
+    if fb_edges.size <= index:
+        raise MeasureError(f"the held run gave {fb_edges.size} fb edges, the change needs edge {index}")
+    return float(fb_edges[index] + delay)
+
+
+def launch_delay(time, nets, level, after):
+    """Latest crossing of a changing code net after the given time, measured from it."""
+    latest = None
+    for name, wave in nets.items():
+        edges = numpy.concatenate([measure.crossings(time, wave, level, "rise"),
+                                   measure.crossings(time, wave, level, "fall")])
+        edges = edges[edges > after]
+        if edges.size:
+            latest = max(latest or 0.0, float(edges.max()))
+    if latest is None:
+        raise MeasureError("no code net switched")
+    return latest - after
+
+
+# the parameter file
+
+def check_params(params):
+    """Every part there, and no NaN or infinity anywhere."""
+    missing = [part for part in PARTS if part not in params]
+    if missing:
+        raise MeasureError(f"parameters lack {missing}")
+
+    def walk(value, where):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                walk(item, f"{where}.{key}")
+        elif isinstance(value, (list, tuple)):
+            for index, item in enumerate(value):
+                walk(item, f"{where}[{index}]")
+        elif isinstance(value, numbers.Real) and not isinstance(value, bool) and not math.isfinite(value):
+            raise MeasureError(f"{where} is {value}")
+        elif value is None:
+            raise MeasureError(f"{where} is missing")
+
+    walk(params, "params")
+
+
+def write_params(params, path):
+    check_params(params)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(params, indent=1, allow_nan=False) + "\n")
+
+
+def commit_name(root=ROOT):
+    """Short commit of the tree, with +changes when it differs from that commit."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if head.returncode != 0 or not head.stdout.strip():
+        raise RuntimeError(f"git rev-parse failed: {head.stderr.strip()}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True)
+    if dirty.returncode != 0:
+        raise RuntimeError(f"git status failed: {dirty.stderr.strip()}")
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def stamped(params, commit):
+    """The parameters with generated_by first."""
+    corner = params.get("corner")
+    if not corner or not commit:
+        raise MeasureError("a stamp needs the corner and the commit")
+    return {"generated_by": f"scripts/blocks.py at commit {commit} (schematic, corner {corner})",
+            **{key: value for key, value in params.items() if key != "generated_by"}}
+
+
+# helpers
+
+def _finite(value, what):
+    if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{what} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} is {value}")
+    return value
+
+
+def _vector(values, what):
+    if values is None:
+        raise MeasureError(f"missing {what}")
+    try:
+        array = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not numeric") from None
+    if array.ndim != 1 or array.size == 0 or not numpy.all(numpy.isfinite(array)):
+        raise MeasureError(f"{what} must be a non-empty finite list")
+    return array
+
+
+def _columns(path, saves):
+    time, columns = read_unique(path, [re.sub(r"\W", "_", name) for name in saves])
+    return time, [columns[re.sub(r"\W", "_", name)] for name in saves]
+
+
+# runs, each one ngspice process
+
+def run_pump(env, folder):
+    vdd = env["vdd"]
+    text, saves = pump_deck(env)
+    _, cpu = spicerun.run(text, folder, "pump")
+    time, columns = _columns(folder / "pump.txt", saves)
+    by_name = dict(zip(saves, columns))
+    up = {code: -held_current(by_name[f"i(vmu{code}h)"]) for code in BIT_CODES + (CHECK_CODE,)}
+    down = {code: held_current(by_name[f"i(vmd{code}h)"]) for code in BIT_CODES + (CHECK_CODE,)}
+    ramp = time >= RAMP_START
+    points = numpy.linspace(0.0, vdd, COMPLIANCE_POINTS)
+    vctrl = by_name["v(vsweep)"][ramp]
+    result = {
+        "code_up_a": code_table(up), "code_dn_a": code_table(down),
+        "code_rule": "codes from the sum of the bit currents 1, 2, 4, 8 and 16, each measured at VDD/2",
+        "code31_measured_up_a": up[CHECK_CODE], "code31_measured_dn_a": down[CHECK_CODE],
+        "compliance_code": COMPLIANCE_CODE,
+        "compliance_v": [float(point) for point in points],
+        "compliance_up": compliance_curve(vctrl, -by_name[f"i(vmu{COMPLIANCE_CODE}r)"][ramp], points, vdd),
+        "compliance_dn": compliance_curve(vctrl, by_name[f"i(vmd{COMPLIANCE_CODE}r)"][ramp], points, vdd),
+        "compliance_run": f"vctrl ramp 0 to VDD over {(RAMP_STOP - RAMP_START) * 1e6:.0f} us",
+    }
+    return result, cpu
+
+
+def run_reset(env, folder):
+    cycles = PFD_CYCLES
+    corner = dict(env, dir=folder)
+    text = pfd_bench.deck(corner, pfd_bench.ref_edges(cycles), cycles, ["v(up)", "v(dn)"], "reset.dat")
+    _, cpu = spicerun.run(text, folder, "reset")
+    time, columns = _columns(folder / "reset.dat", ["v(up)", "v(dn)"])
+    start = PFD_WARMUP * pfd_bench.PERIOD
+    widths = both_on(time, columns[0], columns[1], env["vdd"] / 2, start, cycles * pfd_bench.PERIOD)
+    return {"reset_s": reset_width(widths, cycles - PFD_WARMUP)}, cpu
+
+
+def run_vforce(env, folder):
+    text, saves = vforce_deck(env)
+    _, cpu = spicerun.run(text, folder, "vforce")
+    _, columns = _columns(folder / "vforce.txt", saves)
+    result, resistances = {}, {}
+    for index, tap in enumerate(("mid", "lo", "hi")):
+        zero, into, out = (float(column[-1]) for column in columns[3 * index:3 * index + 3])
+        result[f"{tap}_v"], resistances[tap] = thevenin(zero, into, out)
+        result[f"r_{tap}_ohm"] = resistances[tap]
+    result["r_ohm"] = worst_resistance(resistances.values())
+    result["r_rule"] = "highest of the three taps, each through its own gate"
+    return result, cpu
+
+
+def run_divide(env, folder, divide, frequency):
+    ghz = frequency / 1e9
+    edges, _, _, cpu = divider.simulate(env, divide, ghz, folder / f"n{divide}_{ghz:g}ghz")
+    return period_count(edges["clk"], edges["fb"], divide), cpu
+
+
+def run_change(env, folder, old, new):
+    """A held run at the old code finds the fb edges, then the same deck switches the codes after one of them.
+    Both runs are the same circuit up to the switch, so the fb edges agree there."""
+    ghz = CHANGE_HZ / 1e9
+    period = 1 / CHANGE_HZ
+    held_stop = (divider.START_CYCLES + (CHANGE_FB_EDGE + 1) * old + 2) * period
+    edges, _, _, cpu = divider.simulate_change(env, old, new, ghz, None, held_stop, folder / f"held_{old}")
+    at = change_time(edges["fb"])
+    stop = at + (old + NEW_PERIODS * new + 2) * period
+    edges, time, nets, spent = divider.simulate_change(env, old, new, ghz, at, stop, folder / f"change_{old}_{new}")
+    cpu += spent
+    errors, early, late = change_counts(edges["clk"], edges["fb"], at, old, new)
+    before = [index for index, edge in enumerate(edges["fb"]) if edge < at]
+    fb_before = float(edges["fb"][before[-1]]) if before else math.nan
+    delay = launch_delay(time, nets, env["vdd"] / 2, at)
+    return {"errors": errors, "counts_before": early, "counts_after": late,
+            "change_after_fb_s": at - fb_before, "codes_settled_s": delay}, cpu
+
+
+def run_outbuf(env, folder):
+    corner = dict(env, dir=folder, header=Path(env["header"]).resolve(), netlist=Path(env["netlist"]).resolve())
+    time, waves, cpu = outbuf_bench.simulate(corner, "outbuf_5g0", OUTBUF_HZ)
+    start, cycles = outbuf_bench.SETTLE_TIME, outbuf_bench.MEASURED_CYCLES
+    vdd = env["vdd"]
+    duty = outbuf_bench.duty_cycle(time, waves["sink"], vdd / 2, start, cycles)
+    rises = measure.crossings(time, waves["in"], vdd / 2, "rise")
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"buffer run has {rises.size} input cycles after settling, need {cycles + 1}")
+    power = measure.average_power(time, waves["current"], vdd, rises[0], rises[cycles])
+    return {"frequency_hz": OUTBUF_HZ, "duty_pct": duty, "power_w": power,
+            "load": "clock-tree stub with its four sink inverters"}, cpu
+
+
+# all parts
+
+def measure_all(env, folder, workers=3):
+    """Every block at the corner of env, run in a pool of workers ngspice processes. Returns the parameters
+    and writes them to folder/params.json."""
+    folder = Path(folder)
+    vdd = env["vdd"]
+    vctrls = vco_points(vdd)
+    cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf")}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        # longest first: the oscillator chains, then the runs that need nothing else
+        # one folder a chain, because every run rewrites its folder's .spiceinit
+        vco_jobs = [pool.submit(run_vco_chain, env, chain, vctrls, folder / "vco" / f"chain{index}")
+                    for index, chain in enumerate(vco_chains())]
+        pump_job = pool.submit(run_pump, env, folder / "pump")
+        reset_job = pool.submit(run_reset, env, folder / "reset")
+        vforce_job = pool.submit(run_vforce, env, folder / "vforce")
+        change_jobs = [pool.submit(run_change, env, folder / "code_change", old, new) for old, new in CHANGES]
+        fast_jobs = {(divide, frequency): pool.submit(run_divide, env, folder / "divider", divide, frequency)
+                     for frequency in FAST_HZ for divide in DIVIDES}
+        outbuf_job = pool.submit(run_outbuf, env, folder / "outbuf")
+
+        # the divider's slowest input comes from band 0
+        chains = []
+        for job in vco_jobs:
+            table, spent = job.result()
+            chains.append(table)
+            cpu["vco"] += spent
+        freq_hz = vco_table(chains, vctrls)
+        slowest = slowest_input(freq_hz)
+        slow_jobs = {(divide, slowest): pool.submit(run_divide, env, folder / "divider", divide, slowest)
+                     for divide in DIVIDES}
+
+        pump, spent = pump_job.result()
+        cpu["pump"] += spent
+        reset, spent = reset_job.result()
+        cpu["pump"] += spent
+        pump.update(reset)
+        vforce, spent = vforce_job.result()
+        cpu["pump"] += spent
+
+        tested = [slowest] + list(FAST_HZ)
+        counts = {str(divide): [] for divide in DIVIDES}
+        jobs = {**slow_jobs, **fast_jobs}
+        for frequency in tested:
+            for divide in DIVIDES:
+                count, spent = jobs[(divide, frequency)].result()
+                counts[str(divide)].append(count)
+                cpu["divider"] += spent
+
+        code_change = {"input_hz": CHANGE_HZ, "change_after_fb_s": CHANGE_AFTER_FB,
+                       "drive": "codes from the rails through 200 ohm and two inverters"}
+        for (old, new), job in zip(CHANGES, change_jobs):
+            result, spent = job.result()
+            code_change[f"{old}_to_{new}"] = result
+            cpu["code_change"] += spent
+        code_change["errors"] = sum(code_change[f"{old}_to_{new}"]["errors"] for old, new in CHANGES)
+
+        outbuf, spent = outbuf_job.result()
+        cpu["outbuf"] += spent
+
+    netlist_text = Path(env["netlist"]).read_text()
+    params = {
+        "corner": env["corner"], "vdd": vdd, "temp": env["temp"], "rspread": env["rspread"],
+        "cspread": env["cspread"], "cwire": env["cwire"],
+        "vco": {"vctrl_v": vctrls, "freq_hz": freq_hz},
+        "pump": pump,
+        "filter": filter_values(netlist_text, env),
+        "vforce": vforce,
+        "divider": {"tested_hz": tested, "counts": counts, "fmax_hz": highest_divided(tested, counts),
+                    "periods_judged": divider.PERIODS},
+        "outbuf": outbuf,
+        "code_change": code_change,
+        "cpu_s": {part: round(value, 1) for part, value in cpu.items()},
+    }
+    for part, value in cpu.items():
+        print(f"{part}: {value:.1f} CPU s", file=sys.stderr)
+    write_params(params, folder / "params.json")
+    return params
+
+
+def publish(source, target, commit=None):
+    """Copy a run's params.json to the model's parameter file, stamped with its generator and commit."""
+    params = json.loads(Path(source).read_text())
+    params = stamped(params, commit or commit_name())
+    write_params(params, target)
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run the blocks bench at CORNER through scripts/run_local.py")
+    parser.add_argument("--write-params", action="store_true",
+                        help="then copy build/run/blocks/CORNER/params.json to model/params/CORNER.json")
+    parser.add_argument("--no-run", action="store_true", help="with --write-params, copy the last run only")
+    arguments = parser.parse_args()
+    if not arguments.corner:
+        if arguments.write_params or arguments.no_run:
+            parser.error("--write-params and --no-run need --corner")
+        env = corner_environment()
+        measure_all(env, env["dir"])
+        return
+
+    corner = arguments.corner
+    if arguments.no_run and not arguments.write_params:
+        parser.error("--no-run only makes sense with --write-params")
+    if not arguments.no_run:
+        status = subprocess.call([sys.executable, str(ROOT / "scripts/run_local.py"), "blocks", corner], cwd=ROOT)
+        if status:
+            sys.exit(status)
+    if arguments.write_params:
+        publish(ROOT / "build/run/blocks" / corner / "params.json", ROOT / "model/params" / f"{corner}.json")
+        print(f"wrote model/params/{corner}.json", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, MeasureError, RuntimeError, OSError, ValueError) as error:
+        print(f"blocks failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -47,21 +47,31 @@ Every driven net carries `cwire` to vss, including the internal nodes of stacked
 
 Each case starts from the DC operating point, with no initial conditions. The bench counts the rising edges of `clk` in each `fb` period (from one `fb` rising edge to the next, at half the supply) and judges the first two periods after the first `fb` edge. A period that does not end inside the run counts as wrong. Every N from 10 to 20 is run at 2.5, 5.0 and 7.0 GHz, and `divide_errors` is the number of wrong periods over those 33 cases. If all of them pass, the input steps to 8.5 and then 10 GHz until some N fails, and `fmax_ghz` is the highest step at which every N divided right. A value of 10 means the chain passed the top step. Power and the delay from a `clk` rising edge to the `fb` rising edge that it causes are taken at 4.0 GHz and N = 16, over the two settled periods.
 
-The decks use a 3 ps maximum step. At 4 ps and above, the ff runs stop on a time step too small in the BSIM-CMG evaluation, so a case that stops that way at 3 ps runs again at 1 ps. They also set `.option rshunt=1e9 noopiter`, because the dynamic nodes give the solver no DC path (see the notes on the mcounter operating point and on the divider time step).
+From 3 GHz up, the decks use a 3 ps maximum step. At 4 ps and above, the ff runs stop on a time step too small in the BSIM-CMG evaluation, so a case that stops that way at 3 ps runs again at 1 ps. Below 3 GHz the chain spends most of each cycle holding its nodes, so the maximum step grows with the period (period/50, at most 20 ps). Those runs tighten the charge tolerance to 1e-16 s (`chgtol`, as the oscillator sweep does), which is what lets a 10 or 20 ps step pass the first clock edge. Without it the run stops there with the same time step too small. A long-step run that stops anyway falls back to 3 ps and then 1 ps. At 1.4 GHz and N = 20 this takes 12 s of CPU against 23 s at 3 ps. The decks also set `.option rshunt=1e9 noopiter`, because the dynamic nodes give the solver no DC path (see the notes on the mcounter operating point and on the divider time step).
+
+The cases run in three ngspice processes at a time. A frequency step is run for every N before the bench decides whether to go on to the next step.
 
 ## Results
 
-From the schematic, bench `divider`:
+From the schematic, bench `divider` as it stands (tt, ss and ff, one run each):
 
 | Corner | divide_errors | fmax_ghz | power_uw_4ghz | clk_to_fb_ps | CPU (s) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 10 | 19.6 | 40.7 | 1005 |
-| ss | 0 | 10 | 17.3 | 52.6 | 733 |
-| ff | 0 | 10 | 23.5 | 31.5 | 781 |
+| tt | 0 | 10 | 19.4 | 39.6 | 527 |
+| ss | 0 | 10 | 17.2 | 51.8 | 590 |
+| ff | 0 | 10 | 23.5 | 31.5 | 513 |
 
-The ff row comes from the bench as it stands. The tt and ss rows come from earlier versions of it with a 5 ps maximum step. The tt run also judged three periods a case and stepped through 8, 9 and 10 GHz. Every case at every corner divided right, and the first `fb` edge came within two input cycles of the start. The chain still divided right at 10 GHz at all three corners, so the real limit lies above the top step.
+Every case at every corner divided right, and the first `fb` edge came within two input cycles of the start. The chain still divided right at 10 GHz at all three corners, so the real limit lies above the top step. At ff, 10 of the 11 cases at 2.5 GHz stopped at the 8 ps step and ran again at 3 ps. The CPU time of a run that stops that way is not counted.
 
-We also ran a shortened bench once at two crossings of the specification's ranges, outside the corner list. It checks every N at 7.0 GHz, steps to 10 GHz, and measures power and delay at 4.0 GHz, with the same decks as the ff row.
+### Counts to 11 GHz and code changes
+
+`make blocks` (bench `blocks`, the same decks) runs every N at three inputs: band 0's lowest frequency at the corner rounded down (1.4, 1.0 and 2.1 GHz at tt, ss and ff), 7 GHz and 11 GHz, which lies above the fastest band at ff (10.49 GHz). Every N counted right at all three inputs at tt, ss and ff, so the model's divider has no frequency limit below 11 GHz at any corner.
+
+The same runs change the codes while the chain runs at 4.0 GHz, as the logic does. M and S come from the rails through 200 Ω and two inverters and switch together 2 ns after an `fb` rising edge. From 15 to 16 (M 0111, S 1 to M 1000, S 0) the two periods before the switch counted 15, 15 and the two after the next reload counted 16, 16, and from 16 to 15 they counted 16, 16 and then 15, 15 at every corner. The codes crossed mid-supply 21 to 25 ps after their source switched, so the reload sees settled codes with more than 1.7 ns to spare.
+
+A planted fault shows that odd N is covered. The patch in `tests/faults/scounter_mc_stuck_low.patch` wires the input of the mc driver to vdd, so mc is held low. With it applied to a copy of the project, every odd N counted N − 1 at ff (2.1, 7 and 11 GHz), while every even N still counted right, and no run failed. An earlier form of the patch left mc floating (the pull-up's gate on vdd), and its operating point warned of a singular matrix, so the bench stopped instead of giving counts. A fault must move a figure, not stop the run, so the driver's input is the slip we plant.
+
+We also ran a shortened bench once at two crossings of the specification's ranges, outside the corner list. It checks every N at 7.0 GHz, steps to 10 GHz, and measures power and delay at 4.0 GHz. Those decks are the same as the ones the rows above used at 4 GHz and above.
 
 | Crossing | divide_errors at 7 GHz | fmax_ghz | power_uw_4ghz | clk_to_fb_ps |
 | --- | --- | --- | --- | --- |
@@ -70,4 +80,4 @@ We also ran a shortened bench once at two crossings of the specification's range
 
 The divider has no ideal resistor or capacitor of its own, so a crossing of passives against devices only moves the bench's 50 Ω source resistor, and we did not run it.
 
-The bench takes longer than the 8 CPU minutes a corner that it was planned for. One case costs about 0.3 s of CPU a simulated input cycle at 5 GHz and 0.5 s at 2.5 GHz, which the BSIM-CMG evaluation of about 215 devices sets, and the step cannot be made longer.
+The bench takes longer than the 8 CPU minutes a corner that it was planned for (510 to 590 s). One case costs about 0.2 s of CPU a simulated input cycle at 7 GHz and 0.3 s at 1.4 GHz with the longer step. The BSIM-CMG evaluation of about 215 devices sets this, and the 3 ps step cannot be made longer above 3 GHz.

@@ -1,0 +1,70 @@
+# Block parameters for the model
+
+The real-number model in `model/` describes every analog block by an equation, and the numbers in those equations come from the transistor schematics at one corner. `make blocks CORNER=x` runs the benches below on the corner's netlists and writes `model/params/x.json`. The first key of that file, `generated_by`, names the generator and the commit it ran from, with `+changes` when the tree differed from that commit.
+
+```
+make blocks CORNER=tt
+```
+
+runs `scripts/blocks.py --corner tt --write-params`. That runs the command bench `benches/blocks.py` through `scripts/run_local.py`, so the corner reaches it exactly as signoff would hand it over, and then copies `build/run/blocks/tt/params.json` into `model/params/tt.json` with the stamp. Inside signoff the model bench calls `measure_all` itself and leaves the same file in `$SIGNOFF_DIR`.
+
+## What is measured
+
+Every measurement is a run of ngspice on the transistor cells. The runs go to a pool of three ngspice processes, longest first, and the CPU time of each part is printed at the end.
+
+The oscillator is run band by band from 0 to 15 with its real load on `osc` (prescaler, output buffer and the clock-tree stub), using the vco bench's sweep. Each band is measured at six control voltages: 30 mV outside both ends of the tuning range (2/7 and 5/7 of VDD), the three force taps (0.4, 0.5 and 0.6 of VDD) and 0.3 of VDD, where the V-to-I bends most. The bands are dealt into three chains (0, 3, 6 and so on), so each run takes its length from a slower band that ran before it.
+
+The pump is one transient with a copy of bias, cp, ugb and vforce for each case. Bits 1, 2, 4, 8 and 16 and code 31 are held at vctrl = VDD/2, up and down separately, and the current is the mean of the last ten samples. The current of every code 0 to 31 is then the sum of its bit currents, and code 31 is also measured directly as a check on that sum. The compliance curve at code 17 comes from a vctrl ramp from 0 to VDD over 4 µs, which stands in for a DC sweep because a `.dc` start at ff (−40 °C) reports a singular matrix. The curve is given at 15 points as the current over its value at VDD/2.
+
+The reset time is the overlap of `up` and `dn` in lock, taken from the pfd bench's deck with `fb` on the reference edges over three cycles after one cycle of warm-up. The detector sees the same steering-switch load as in the pfd bench.
+
+Each `vforce` tap is measured through its own gate, with 0, +1 µA and −1 µA driven into vctrl. The open voltage gives the tap, and the difference over 2 µA gives its Thevenin resistance. `r_ohm` is the highest of the three, which settles slowest.
+
+The filter is not simulated. Its values are read from the `lpf` netlist at the corner's spread, and `c2_f` adds the wire on vctrl (ten local loads in the loop and one inside `vforce`).
+
+The divider chain (prescaler, mcounter and scounter with the real loads, as in the divider bench) is run for every N from 10 to 20 at three input frequencies: band 0's lowest frequency at the corner rounded down to 0.1 GHz, 7 GHz and 11 GHz. Each case starts from the DC point and is judged on the first two `fb` periods. Below 3 GHz the maximum step grows with the period (period/50, at most 20 ps) with the charge tolerance tightened to 1e-16 s, because between edges the chain only holds its nodes. `counts[N][i]` is N when both periods counted N, else the first wrong count, and −1 when `fb` did not close both periods. `fmax_hz` is the highest tested frequency up to which every N divided right.
+
+The code change runs the same chain at 4.0 GHz with M and S driven from the rails through 200 Ω and two inverters, as the logic drives them. A first run holds the old code and finds the `fb` edges. The second run is the same deck with every code bit switched 2 ns after the second `fb` rising edge, where the logic launches the codes on the falling reference edge. Both runs are the same circuit up to the switch, so the edges agree there. Every `fb` period that starts before the switch must count the old N, and the two periods after it must count the new N. Runs go from 15 to 16 (M 0111, S 1 to M 1000, S 0) and back.
+
+The output buffer is run once at 5 GHz with the clock-tree stub, giving the duty cycle at the sink and the buffer's supply power.
+
+## Parameters
+
+| Key | Contents |
+| --- | --- |
+| `corner`, `vdd`, `temp`, `rspread`, `cspread`, `cwire` | the corner as the run saw it |
+| `vco.vctrl_v` | the six control voltages, ascending |
+| `vco.freq_hz[band][i]` | oscillator frequency at `vctrl_v[i]`, band 0 slowest |
+| `pump.code_up_a`, `pump.code_dn_a` | current at VDD/2 per code 0 to 31, as the sum of the bit currents |
+| `pump.code31_measured_up_a`, `pump.code31_measured_dn_a` | code 31 measured as a whole |
+| `pump.compliance_v`, `pump.compliance_up`, `pump.compliance_dn` | code 17 current over its value at VDD/2, vctrl from 0 to VDD |
+| `pump.reset_s` | time with `up` and `dn` both on, in lock |
+| `filter.r1_ohm`, `filter.c1_f`, `filter.c2_f` | loop filter at the corner, `c2_f` with the vctrl wire |
+| `vforce.mid_v`, `vforce.lo_v`, `vforce.hi_v` | open tap voltages through their gates |
+| `vforce.r_ohm` | highest Thevenin resistance of the three taps, each also given as `r_mid_ohm`, `r_lo_ohm`, `r_hi_ohm` |
+| `divider.tested_hz`, `divider.counts`, `divider.fmax_hz` | input cycles per `fb` period for each N and frequency, and the highest frequency every N divided at |
+| `outbuf` | duty (percent) at the stub's sink and buffer power at 5 GHz |
+| `code_change` | counts before and after each switch, its errors, and the time the codes took to cross mid-supply |
+| `cpu_s` | CPU seconds of each part |
+
+## Results
+
+From the schematic, `make blocks` at tt, ss and ff (bench `blocks`, `model/params/*.json`):
+
+| Corner | Band 0 low (GHz) | Band 15 high (GHz) | Kvco/f at VDD/2, bands 0, 8, 15 (1/V, slope from 0.4 to 0.6 VDD) | Icp code 17 up / dn (µA) | Code 31 sum / measured, up (µA) | reset (ps) | vforce r (kΩ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.456 | 9.12 | 0.78, 0.82, 0.79 | 103.3 / 103.4 | 188.4 / 188.4 | 74.0 | 13.9 |
+| ss | 1.063 | 7.99 | 0.74, 0.79, 0.74 | 82.1 / 82.0 | 150.1 / 149.0 | 97.5 | 17.0 |
+| ff | 2.152 | 10.49 | 0.79, 0.81, 0.80 | 136.1 / 136.1 | 248.2 / 248.2 | 59.6 | 10.9 |
+
+| Corner | Divider input (GHz) | fmax (GHz) | Miscounts | Code change 15 to 16, 16 to 15 (counts before, then after) | Outbuf duty (%) | Outbuf power (µW) | CPU vco, pump, divider, code change, outbuf (total), s |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.4, 7, 11 | 11 | 0 | [15, 15] then [16, 16], [16, 16] then [15, 15] | 50.1 | 86 | 420, 77, 262, 59, 13 (831) |
+| ss | 1, 7, 11 | 11 | 0 | [15, 15] then [16, 16], [16, 16] then [15, 15] | 50.0 | 84 | 568, 78, 337, 73, 15 (1071) |
+| ff | 2.1, 7, 11 | 11 | 0 | [15, 15] then [16, 16], [16, 16] then [15, 15] | 50.3 | 91 | 424, 100, 312, 68, 12 (915) |
+
+Every N divided right at every tested frequency and corner, and both code changes counted the old N up to the reload after the switch and the new N from there on. At 11 GHz the chain still divided right, so its real limit lies above the highest band at ff (10.49 GHz). The codes crossed mid-supply 21 to 25 ps after the source switched.
+
+The compliance curves at code 17 hold within 10% of their VDD/2 value from 0.15 to 0.55 V at tt. The up current drops to 0.58 at 0.65 V and to zero at VDD, and the down current to 0.59 at 0.05 V and to zero at 0 V. At vctrl = 0 the up current is 0.94 of its mid value (0.91 at ss, 0.94 at ff), where the design review's start-up finding (R4 in the review of the first closed loop) had measured 0.03 µA.
+
+The whole measurement costs 14 to 18 CPU minutes a corner, against the 8 planned, and takes 5 to 6 minutes on three processes. Most of it is the oscillator. The sweep runs 11 cycles a point at a 2 ps maximum step, so six points in 16 bands cost 420 s at tt and 570 s at ss. The divider at ff tries a 10 ps step at 2.1 GHz first, which stops on a time step too small in most cases there and falls back to 3 ps. The CPU time of a run that stops that way is not counted.

@@ -1,0 +1,107 @@
+# Loop model
+
+The model is the loop in real-number SystemVerilog around the real logic RTL, built with Verilator. Each analog block is a small package in `model/` that reads like its equation, and the top module `pll_model` steps them at a fixed analog step (5 ps, 800 a reference period) while the logic runs on its own ref_clk and fb. Every block takes its numbers from the parameter file that `make blocks` writes at the same corner, so a block that moves on transistors moves the model.
+
+We use it for everything that is too long for ngspice: cold start and calibration, the relock after every N change, and the bandwidth and phase margin rows. It also runs the transistor settling run's two cases from the same presets, for the agreement rows.
+
+## Blocks
+
+| File | Block | Equation |
+| --- | --- | --- |
+| `ring_vco.sv` | VCO | f = F(band, vctrl), linear in vctrl between table points, held at the table's ends |
+| `divider.sv` | divider | fb period = N_eff VCO cycles, N_eff = counts[N] at the tested frequency nearest f; 2N above fmax_hz |
+| `pfd_pump.sv` | detector and pump | up from ref, dn from fb, both cleared reset_s after the later one; I = code_up_a[code]·c_up(vctrl) − code_dn_a[code]·c_dn(vctrl), zero while cp_en is low |
+| `loop_filter.sv` | filter | exact two-state update of vctrl (C2) and the C1 node for a constant current and a constant conductance |
+| `vforce.sv` | forcing switches | r_ohm from vctrl to the tap of the line that is high |
+
+The VCO phase advances linearly within a step at the frequency of vctrl at the step's start. An fb edge is placed where the divider phase crosses N_eff, interpolated inside the step, so the ref and fb edge times in the trace are exact reals. The detector and pump act on those exact times: each step is split at the ref edge, the fb edge and the end of the reset pulse, and the filter is solved in closed form over each piece. Only the fb and ref_clk that the logic sees move on step boundaries.
+
+Without forcing, the filter's charge-weighted mean ramps by I·h/(C1 + C2) and the difference vctrl − v(C1) settles towards I·R1·C1/(C1 + C2) with τ = R1·C1·C2/(C1 + C2). With a force line high, the two-by-two system has two real poles and is solved with its matrix exponential.
+
+The divider loads N = 2m + s at each fb edge, so a new code takes effect at the first reload after the logic launches it. A miscounting transistor divider moves the model directly: with counts["17"] = 16 the loop locks at 4.0 GHz when told 17, its relock never reaches 0.1% of 4.25 GHz, and the trace counts a lock off target.
+
+## Parameters
+
+| Parameter | Source |
+| --- | --- |
+| vco.vctrl_v, vco.freq_hz | vco bench on transistors, every band |
+| pump.code_up_a, code_dn_a | pump bench, current at vctrl = VDD/2 for each code |
+| pump.compliance_* | pump bench at code 17, current over vctrl as a fraction of its mid-range value |
+| pump.reset_s | pfd bench, the time up and dn are both on |
+| filter.r1_ohm, c1_f, c2_f | the lpf cell's values at the corner's spread; c2 includes the vctrl wire |
+| vforce.* | vforce bench, tap voltages and the Thevenin resistance through a gate |
+| divider.* | divider bench, counts per N at each tested frequency, and fmax_hz |
+
+The driver checks every key and value of the JSON and writes the numbers to a plain text file in a fixed order, which the model reads with `$fscanf`. A missing or unreadable number stops the run.
+
+## Case files
+
+A case file is a list of commands, one a line. The first number of each is a delay in seconds from the end of the command before it. The model stops at `stop` and writes the final registers.
+
+| Command | Arguments | Action |
+| --- | --- | --- |
+| `preset` | delay band code vctrl phase_error n | preset mode: no logic, band and pump code fixed, pump on, vctrl and C1 at vctrl, first fb edge phase_error before the first ref edge (4 ns) |
+| `nstep` | delay n | preset mode: n loads at the next divider reload |
+| `vctrl` | delay volts | both filter nodes set (0 V at start-up by default) |
+| `reset` | delay width | rst_n low for width |
+| `write` | delay address data | one register write, reg_wr for one ref cycle from a falling edge |
+| `drift` | delay fraction ramp | VCO frequency scaled by 1 + fraction, reached linearly over ramp |
+| `wait_locked` | delay budget | waits until status.locked reads 1, or budget has passed |
+| `stop` | delay | final registers to the trace, end of run |
+
+For example, a cold start at N = 16:
+
+```
+vctrl 0 0
+reset 0 20e-9
+write 20e-9 0 272
+wait_locked 0 100e-6
+stop 1e-6
+```
+
+The trace has the ref and fb rising edges, the mean VCO frequency and mean vctrl of every reference cycle, the logic's outputs and status when they change, the register writes, and the final registers.
+
+## Checks in the model
+
+These stop the run with an error:
+
+- vctrl outside 0 to VDD;
+- two force lines high together;
+- m or s changing anywhere but on a falling ref_clk edge.
+
+Two more are counted in the trace instead, because a faulty circuit rather than a faulty model can cause them and the figures must show it: status.locked rising while the last reference cycle's mean VCO frequency is more than 0.4% from N × 250 MHz (`locked_off_target`, which a divider that miscounts on transistors causes), and the pump enabled (cp_en rising) with vctrl below 2/7 VDD, the start of its compliance range (`pump_below_compliance`). A dip of vctrl under 2/7 VDD while the closed loop acquires is counted apart (`dip_below_compliance`) and judges nothing, because the pump still conducts there since its start path was added.
+
+## Figures
+
+Relock is measured from the per-cycle mean VCO frequency: the time from the register write to the end of the last reference cycle that is more than 0.1% from N_new × 250 MHz, inside a 2 µs window. A run that has not been within 0.1% for its last five cycles gives the whole window and a flag, never a smaller number. Bandwidth and phase margin come from
+
+L(s) = Icp · Kvco · Z(s) · e^(−sT/2) / (N · s),  Z(s) = (R1 + 1/sC1) ∥ 1/sC2,  T = 4 ns,
+
+with Kvco in Hz/V as the local slope of the VCO table at the model's lock vctrl, Icp the mean of the up and down currents at the logic's trim code and that vctrl, and the band and trim that the logic chose. With Kvco in Hz/V no 2π appears in L(s). The model bench takes them after the cold calibration at every N from 10 to 20 and again after every fast-path N change.
+
+The half step (1600 a period) was run against the normal step on the preset case with the synthetic parameters: the N 16 to 17 settling time agreed to better than 1e-6.
+
+## Results at the corners
+
+These figures come from the model with the logic RTL, run by `python3 benches/model.py --params model/params/C.json`
+on the block parameters that `make blocks` measured on the transistor schematics at each corner (the files name
+their commit). The sign-off run measures the blocks afresh and its figures are in `doc/signoff_figures.md`.
+Bandwidth and phase margin are given after the cold calibration at each N and after every fast-path N change (with
+the rescaled code at the new lock voltage).
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| Band chosen, N = 10 to 20 | 4 to 10 | 6 to 12 | 0 to 7 |
+| Trim code | 14 to 16 | 15 to 18 | 14 to 15 |
+| Bandwidth (MHz) | 10.71 to 12.31 | 10.61 to 12.10 | 10.71 to 12.72 |
+| Phase margin (°) | 63.4 or more | 62.7 or more | 61.3 or more |
+| Cold start, write to locked (µs) | 23.7 to 31.1 | 26.9 to 32.2 | 19.5 to 28.0 |
+| Fast-path N changes | 20 | 15 | 23 |
+| Relock (ns) | 184 to 248 | 228 to 316 | 140 to 168 |
+| Settling run's case: phase, N 16 to 17 (ns) | 120, 196 | 112, 244 | 104, 144 |
+
+The synthetic parameter set in `tests/cases/params_synthetic.json` serves the unit tests only.
+
+## Not modelled
+
+Noise and jitter, the VCO's response within a cycle to the pump pulse (frequency follows vctrl at the start of each step), the detector's dead zone and its skew, the UGB's offset, the divider's retiming delay, and the logic's clock-domain delays beyond those that the RTL itself contains.
