@@ -1,13 +1,17 @@
-"""Closed-loop bench at N = 16: the settling run, then ten reference cycles on transistors alone."""
+"""Closed-loop bench at N = 16: the settling run, ten cycles on transistors alone, and an odd-N divider check."""
 import argparse
 import concurrent.futures
+import importlib.util
 import math
+import numbers
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import divider  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 import vco_sweep  # noqa: E402
@@ -33,14 +37,32 @@ LOCK_FREQ_TOL = 1e-3
 SETTLE_TOL = 10e-12
 RELOCK_TOL = 1e-3
 SPUR_CYCLES = 32
+MODEL_GRID_POINTS = 41
 FIT_LIMIT = 0.02
 
 # transistor runs
 TEN_CYCLES = 10
 TEN_CYCLE_LEAD = 20e-12
 SIGN_THRESHOLD = 5e-12
+OSC_TOL = 5e-3
+TEN_OFFSET_LIMIT = 100e-12
+
+# divider chain on transistors: N = 17 exercises the swallow counter and the divide-by-3 path
+# Both N at both targets and at 5.0 GHz, above any overshoot of the N step, so that the model's divider has
+# counts measured here for every frequency the preset case reaches.
+DIVIDER_CHECKS = tuple((divide, hertz) for hertz in (N_FIRST * FREF, N_SECOND * FREF, 5.0e9)
+                       for divide in (N_SECOND, N_FIRST))
+
+# whole loop
 WHOLE_CYCLES = 64
 WHOLE_PHASE_ERROR = 100e-12
+WHOLE_LOCK_WINDOW = 20
+WHOLE_SPUR_CYCLES = 16
+TAIL_SKIP = 16
+TAIL_TAU_LOW = PERIOD
+TAIL_ITERATIONS = 60
+TAIL_RESIDUAL = 3e-12
+TAIL_FLAT = 3e-12
 
 
 def time_average(time, value, start, stop):
@@ -66,11 +88,18 @@ def bits(value, width):
 
 # preset band and fit
 
-def choose_band(env, folder):
+def sweep_bands(env, folder):
+    """Every band at the bottom, middle and top of the vctrl range."""
+    low, high = codes(env)
+    return vco_sweep.sweep(env, list(range(16)), [low, (low + high) / 2, high], folder / "bands")
+
+
+def choose_band(env, folder, table=None):
     """The band whose range holds both 4.0 and 4.25 GHz with their mid-point nearest the middle of vctrl."""
     low, high = codes(env)
     middle = (low + high) / 2
-    table = vco_sweep.sweep(env, list(range(16)), [low, middle, high], folder / "bands")
+    if table is None:
+        table = sweep_bands(env, folder)
     best = None
     for band in range(16):
         bottom, centre, top = (table[(band, round(value, 6))][0] * 1e9 for value in (low, middle, high))
@@ -98,7 +127,8 @@ def fit_band(env, band, folder):
     worst = max(abs(numpy.polyval([k2, k1, f0], volts - v0) - hertz) / hertz)
     if worst > FIT_LIMIT:
         raise spicerun.SimulationError(f"the quadratic fit of band {band} is off by {worst * 100:.2f}%")
-    return {"f0": f0, "k1": k1, "k2": k2, "v0": v0, "fit_error": worst, "low": low, "high": high}
+    return {"f0": f0, "k1": k1, "k2": k2, "v0": v0, "fit_error": worst, "low": low, "high": high,
+            "table": {float(volt): float(value) for volt, value in zip(volts, hertz)}}
 
 
 def lock_voltage(fit, target):
@@ -193,12 +223,14 @@ def settle_deck(env, fit, code, vlock, behavioural=()):
     return "\n".join(body) + "\n"
 
 
-def analyse_settle(env, folder, fit):
-    time, columns = waves.read_unique(folder / "settle.dat", ["ref", "fb", "vctrl", "supply"])
-    half = env["vdd"] / 2
-    ref_edges = measure.crossings(time, columns["ref"], half, "rise")
-    fb_edges = measure.crossings(time, columns["fb"], half, "rise")
-    first_end = STEP_AT - PERIOD / 4
+def settle_timing(ref_edges, fb_edges, stop, step_at=STEP_AT):
+    """Lock, static phase and settling times from the ref and fb edges of a settling record.
+
+    The transistor run and the model's preset run both go through here. The static phase comes from the cycles
+    before the N step only, and the lock after the step from a window that lies wholly after it."""
+    ref_edges = [float(edge) for edge in ref_edges]
+    fb_edges = [float(edge) for edge in fb_edges]
+    first_end = step_at - PERIOD / 4
     before = [edge for edge in ref_edges if edge < first_end]
     fb_before = [edge for edge in fb_edges if edge < first_end]
 
@@ -208,24 +240,223 @@ def analyse_settle(env, folder, fit):
     static = measure.static_phase(before, fb_before, LOCK_WINDOW, stop=first_end)
     settle_phase = measure.settling_time(before, [edge - static for edge in fb_before], SETTLE_TOL, 0.0,
                                          stop=first_end)
-    vlock = time_average(time, columns["vctrl"], STEP_AT - 20 * PERIOD, STEP_AT)
-    kvco = local_gain(fit, vlock)
-    spur = measure.spur_dbc(time, columns["vctrl"], FREF, kvco, STEP_AT - (SPUR_CYCLES + 2) * PERIOD, SPUR_CYCLES)
 
     # N from 16 to 17, judged at the end of the record
+    judged = [edge for edge in ref_edges if edge < stop - PERIOD / 2]
+    if len(judged) < LOCK_WINDOW or judged[-LOCK_WINDOW] < step_at:
+        raise measure.MeasureError(f"the last {LOCK_WINDOW} reference cycles before {stop:.4g} s do not all lie"
+                                   f" after the N step at {step_at:.4g} s")
     locked_second, info_second = measure.lock_state(ref_edges, fb_edges, LOCK_WINDOW, LOCK_PHASE_TOL,
-                                                    LOCK_FREQ_TOL, stop=time[-1])
-    settle_freq = measure.frequency_settling_time(fb_edges, PERIOD, RELOCK_TOL, STEP_AT)
+                                                    LOCK_FREQ_TOL, stop=stop)
+    settle_freq = measure.frequency_settling_time(fb_edges, PERIOD, RELOCK_TOL, step_at)
     return {
         "locked": int(locked_first and locked_second),
+        "locked_first": int(locked_first),
+        "locked_second": int(locked_second),
         "static_phase_ps": static * 1e12,
-        "spur_dbc": spur,
         "settle_phase_ns": settle_phase * 1e9,
         "settle_freq_ns": settle_freq * 1e9,
-        "vctrl_lock_v": vlock,
-        "kvco_ghz_per_v": kvco / 1e9,
         "lock_info": (info_first, info_second),
     }
+
+
+def settle_spur(time, vctrl, fit, step_at=STEP_AT):
+    """Lock voltage, local gain and reference spur over the cycles just before the N step."""
+    vlock = time_average(time, vctrl, step_at - 20 * PERIOD, step_at)
+    kvco = local_gain(fit, vlock)
+    spur = measure.spur_dbc(time, vctrl, FREF, kvco, step_at - (SPUR_CYCLES + 2) * PERIOD, SPUR_CYCLES)
+    return {"spur_dbc": spur, "vctrl_lock_v": vlock, "kvco_ghz_per_v": kvco / 1e9}
+
+
+def analyse_settle(env, folder, fit):
+    time, columns = waves.read_unique(folder / "settle.dat", ["ref", "fb", "vctrl", "supply"])
+    half = env["vdd"] / 2
+    ref_edges = measure.crossings(time, columns["ref"], half, "rise")
+    fb_edges = measure.crossings(time, columns["fb"], half, "rise")
+    result = settle_timing(ref_edges, fb_edges, time[-1])
+    result.update(settle_spur(time, columns["vctrl"], fit))
+    result["first_offset_s"] = first_offset(ref_edges, fb_edges)
+    return result
+
+
+def first_offset(ref_edges, fb_edges):
+    """fb - ref of the first pair: the phase error that the detector sees at the start, refbuf's delay included."""
+    pairs, _ = measure.pair_edges(ref_edges, fb_edges)
+    if not pairs:
+        raise measure.MeasureError("no reference edge has a feedback edge")
+    return pairs[0][1] - pairs[0][0]
+
+
+def agreement(model, transistors):
+    """agree_phase_pct and agree_freq_pct: |model - transistors| / transistors of the two settling times."""
+    result = {}
+    for key, name in (("settle_phase_ns", "agree_phase_pct"), ("settle_freq_ns", "agree_freq_pct")):
+        values = []
+        for source, record in (("model", model), ("transistors", transistors)):
+            value = record.get(key) if isinstance(record, dict) else None
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise measure.MeasureError(f"{source} gives no {key}: {value!r}")
+            values.append(float(value))
+        if values[1] <= 0:
+            raise measure.MeasureError(f"the transistor {key} is {values[1]}, not a settling time")
+        result[name] = abs(values[0] - values[1]) / values[1] * 100
+    return result
+
+
+class ModelUnavailable(RuntimeError):
+    pass
+
+
+def model_parts():
+    """Paths the model comparison needs, and the ones that are missing."""
+    parts = {"driver": ROOT / "scripts" / "model.py", "blocks": ROOT / "scripts" / "blocks.py",
+             "binary": ROOT / "build" / "model" / "Vpll_model"}
+    return parts, [str(path.relative_to(ROOT)) for path in parts.values() if not path.exists()]
+
+
+def script_module(name, path):
+    """A file of scripts/ loaded by its path. A bench's own folder comes first on its import path, and there
+    benches/model.py and benches/blocks.py are benches, not the driver and the block characterisation."""
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        sys.modules[name] = module
+    return sys.modules[name]
+
+
+def model_driver(path):
+    return script_module("model_driver", path)
+
+
+def model_blocks(env, folder):
+    """The pump (current per code and compliance), the detector's reset width and the forcing taps at this
+    corner, measured the way make blocks measures them."""
+    parts, missing = model_parts()
+    if missing:
+        raise ModelUnavailable("missing " + ", ".join(missing))
+    blocks = script_module("blocks_script", parts["blocks"])
+    corner = blocks.corner_environment()
+    pump, cpu_pump = blocks.run_pump(corner, folder / "pump")
+    reset, cpu_reset = blocks.run_reset(corner, folder / "reset")
+    vforce, cpu_vforce = blocks.run_vforce(corner, folder / "vforce")
+    pump.update(reset)
+    return {"corner": corner, "pump": pump, "vforce": vforce}, cpu_pump + cpu_reset + cpu_vforce
+
+
+def divider_params(divided):
+    """The model's divider from this bench's own counts: N = 16 and 17 at each checked input. The other N are
+    not counted here and hold -1, which the preset case never reaches."""
+    tested = sorted({hertz for _, hertz, _ in divided})
+    counts = {str(divide): [-1] * len(tested) for divide in range(10, 21)}
+    for divide, hertz, periods in divided:
+        wrong = [count for count in periods if count != divide]
+        counts[str(divide)][tested.index(hertz)] = (divide if len(periods) >= divider.PERIODS and not wrong
+                                                    else wrong[0] if wrong else -1)
+    right = [hertz for hertz in tested
+             if all(counts[str(divide)][tested.index(hertz)] == divide for divide in (N_FIRST, N_SECOND))]
+    fmax = 0.0
+    for hertz in tested:
+        if hertz not in right:
+            break
+        fmax = hertz
+    return {"tested_hz": tested, "counts": counts, "fmax_hz": fmax,
+            "rule": f"counted on transistors in the loop bench for N = {N_FIRST} and {N_SECOND} only"}
+
+
+def model_settling(env, band, code, vlock, phase_error, fit, bands, measured, divided, folder):
+    """The model's preset run from the same start as the settling run, through settle_timing.
+
+    Every parameter comes from this bench's own runs at the corner: the chosen band is the settling run's own
+    quadratic fit on a 10 mV grid (a coarser table would put the model's lock voltage a millivolt away from the
+    preset, a 0.1% frequency error at the start), the other bands come from the three-point band sweep (held
+    flat beyond it, and never reached by the preset case), the pump, reset and forcing taps from model_blocks,
+    the divider from the divider check, and the filter from the netlist's values at the corner's spread.
+    phase_error is the offset that the transistor run's detector saw at its first edge pair (fb early is
+    positive), which includes refbuf's delay."""
+    import numpy
+    parts, missing = model_parts()
+    if missing:
+        raise ModelUnavailable("missing " + ", ".join(missing))
+    model = model_driver(parts["driver"])
+    blocks = script_module("blocks_script", parts["blocks"])
+    corner = measured["corner"]
+
+    low, high = codes(env)
+    volts = [float(value) for value in numpy.linspace(low - 0.05, high + 0.05, MODEL_GRID_POINTS)]
+    points = [low, (low + high) / 2, high]
+    freq = []
+    for index in range(16):
+        row = [bands[(index, round(value, 6))][0] * 1e9 for value in points]
+        freq.append([float(value) for value in numpy.interp(volts, points, row)])
+    freq[band] = [float(numpy.polyval([fit["k2"], fit["k1"], fit["f0"]], value - fit["v0"])) for value in volts]
+    params = {
+        "corner": env["corner"], "vdd": env["vdd"], "temp": corner["temp"], "rspread": corner["rspread"],
+        "cspread": corner["cspread"], "cwire": corner["cwire"],
+        "vco": {"vctrl_v": volts, "freq_hz": freq},
+        "pump": measured["pump"],
+        "filter": blocks.filter_values(Path(env["netlist"]).read_text(), corner),
+        "vforce": measured["vforce"],
+        "divider": divider_params(divided),
+    }
+    params = model.check_params(params)
+    say(f"model preset: pump code {code} gives {params['pump']['code_up_a'][code] * 1e6:.2f} uA up and"
+        f" {params['pump']['code_dn_a'][code] * 1e6:.2f} uA down at VDD/2, reset"
+        f" {params['pump']['reset_s'] * 1e12:.1f} ps")
+    trace = model.run_preset(params, band, code, vlock, phase_error, N_FIRST, N_SECOND, STEP_AT, SETTLE_END,
+                             folder)
+    return settle_timing(trace.ref_edges, trace.fb_edges, SETTLE_END)
+
+
+def lock_gate(settled, count_ok, sign_ok, bounds_ok, divider_ok):
+    """locked: every input must be 1. Anything but 0 or 1 is an error, not a pass."""
+    gates = {"settled": settled, "count": count_ok, "sign": sign_ok, "bounds": bounds_ok, "divider": divider_ok}
+    for name, value in gates.items():
+        if isinstance(value, bool):
+            value = int(value)
+        if value not in (0, 1) or not isinstance(value, numbers.Integral):
+            raise measure.MeasureError(f"lock input {name} is {value!r}, not 0 or 1")
+    return int(all(int(value) == 1 for value in gates.values()))
+
+
+def ten_verdict(ten):
+    """Count, sign and bounds of the ten-cycle run: 16 oscillator edges per fb period, the pump charge with the
+    sign of each phase error, the oscillator within OSC_TOL of 4.0 GHz and every offset within TEN_OFFSET_LIMIT."""
+    counts, offsets = list(ten["counts"]), list(ten["offsets"])
+    if not offsets:
+        raise measure.MeasureError("the ten-cycle run paired no reference and fb edges")
+    osc = float(ten["osc_ghz"]) * 1e9
+    worst = max(abs(float(offset)) for offset in offsets)
+    right_count = int(len(counts) >= TEN_CYCLES - 1 and all(count == N_FIRST for count in counts))
+    right_sign = int(ten["sign_judged"] > 0 and ten["sign_agree"] == ten["sign_judged"] and not ten["missing"])
+    bounded = int(abs(osc / (N_FIRST * FREF) - 1) <= OSC_TOL and worst <= TEN_OFFSET_LIMIT
+                  and len(offsets) >= TEN_CYCLES and not ten["missing"])
+    return {"ten_count_ok": right_count, "ten_sign_ok": right_sign, "ten_bounds_ok": bounded,
+            "osc_ghz_ten": osc / 1e9, "ten_offset_ps": worst * 1e12}
+
+
+# divider check
+
+def divider_check(env, folder):
+    """Input cycles per fb period of the transistor divider chain at each of DIVIDER_CHECKS."""
+    corner = dict(env, dir=folder)
+    results, cpu = [], 0.0
+    for divide, hertz in DIVIDER_CHECKS:
+        edges, _, _, spent = divider.simulate(corner, divide, hertz / 1e9)
+        cpu += spent
+        results.append((divide, hertz, divider.cycles_per_period(edges["clk"], edges["fb"])))
+    return results, cpu
+
+
+def divider_verdict(results):
+    """1 when every checked N divided right over divider.PERIODS fb periods and N = 17 was among them."""
+    if not results:
+        raise measure.MeasureError("no divider case was run")
+    checked = {divide for divide, _, _ in results}
+    if N_SECOND not in checked:
+        raise measure.MeasureError(f"the divider check has no case at N = {N_SECOND}")
+    wrong = sum(divider.divide_errors(counts, divide, divider.PERIODS) for divide, _, counts in results)
+    return int(wrong == 0)
 
 
 # transistor decks
@@ -332,14 +563,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--whole", action="store_true",
                         help="the whole loop on transistors, settling from a phase error (make loop)")
+    parser.add_argument("--whole-cycles", type=int, default=WHOLE_CYCLES,
+                        help="reference cycles of the whole-loop run after the pump is enabled")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks of the settling run to take from spice/behavioural.sp")
     parser.add_argument("--skip-ten", action="store_true", help="settling run only")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (settling, ten cycles, divider)")
     arguments = parser.parse_args()
+    # two cycles of margin over the fit's need, for the cycle that the last pair loses to the record's end
+    if arguments.jobs < 1 or arguments.whole_cycles < TAIL_SKIP + WHOLE_LOCK_WINDOW + 2:
+        parser.error("--jobs must be at least 1 and --whole-cycles at least"
+                     f" {TAIL_SKIP + WHOLE_LOCK_WINDOW + 2}")
     env = spicerun.corner_environment()
     folder = env["dir"]
 
-    band = choose_band(env, folder)
+    bands = sweep_bands(env, folder)
+    band = choose_band(env, folder, bands)
     fit = fit_band(env, band, folder)
     vlock = lock_voltage(fit, N_FIRST * FREF)
     kvco = local_gain(fit, vlock)
@@ -350,7 +589,7 @@ def main():
     print(f"preset_code = {code}")
 
     if arguments.whole:
-        run_whole(env, folder, band, code, vlock, kvco)
+        run_whole(env, folder, band, code, vlock, kvco, arguments.whole_cycles)
         return
 
     behavioural = [block for block in arguments.behavioural.split(",") if block]
@@ -365,14 +604,23 @@ def main():
         enable_at, stop, cpu = align(env, band, code, vlock, ten_folder, TEN_CYCLE_LEAD, TEN_CYCLES, "ten")
         return analyse_transistors(env, ten_folder, "ten", enable_at), cpu
 
-    # the two runs are independent, one ngspice thread each
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # independent runs, one ngspice thread each; the short divider runs go first so that two jobs do not
+    # leave them behind the long ones
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        dividing = None if arguments.skip_ten else pool.submit(divider_check, env, folder / "divider")
         settling = pool.submit(settle)
         ten = None if arguments.skip_ten else pool.submit(ten_cycles)
+        measuring = pool.submit(model_blocks, env, folder / "model_blocks")
         result, settle_cpu = settling.result()
         ten, ten_cpu = ten.result() if ten else (None, 0.0)
+        divided, divider_cpu = dividing.result() if dividing else (None, 0.0)
+        try:
+            measuring.result()
+        except (RuntimeError, ValueError, OSError) as error:
+            say(f"the model's block runs failed: {error}")
 
-    say(f"settling run: CPU {settle_cpu:.0f} s, lock info {result['lock_info']}")
+    say(f"settling run: CPU {settle_cpu:.0f} s, lock before and after the N step"
+        f" {result['locked_first']} {result['locked_second']}, lock info {result['lock_info']}")
     say("from the settling run (refbuf, pfd, bias, cp, ugb, lpf, vforce on transistors, fitted oscillator and"
         " divider): static_phase_ps, spur_dbc, settle_phase_ns, settle_freq_ns")
     print(f"static_phase_ps = {result['static_phase_ps']:.3f}")
@@ -381,41 +629,118 @@ def main():
     print(f"settle_freq_ns = {result['settle_freq_ns']:.2f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     if ten is None:
-        say("locked is not printed without the ten-cycle run")
+        say("locked is not printed without the ten-cycle run and the divider check")
+        compare_model(env, band, code, vlock, fit, bands, measuring, divided, folder, result)
         return
 
-    right_count = int(len(ten["counts"]) >= TEN_CYCLES - 1 and all(count == N_FIRST for count in ten["counts"]))
-    right_sign = int(ten["sign_judged"] > 0 and ten["sign_agree"] == ten["sign_judged"] and not ten["missing"])
+    verdict = ten_verdict(ten)
     say(f"ten cycles: counts {ten['counts']}, offsets {[round(o * 1e12, 1) for o in ten['offsets']]} ps,"
-        f" correction sign right in {ten['sign_agree']} of {ten['sign_judged']} cycles, CPU {ten_cpu:.0f} s")
-    say("from the ten-cycle run (every cell on transistors): ten_count_ok, ten_sign_ok, power_mw;"
-        " locked needs both runs")
-    print(f"ten_count_ok = {right_count}")
-    print(f"ten_sign_ok = {right_sign}")
+        f" correction sign right in {ten['sign_agree']} of {ten['sign_judged']} cycles, oscillator"
+        f" {verdict['osc_ghz_ten']:.4f} GHz, CPU {ten_cpu:.0f} s")
+    say("from the ten-cycle run (every cell on transistors): ten_count_ok, ten_sign_ok, ten_bounds_ok,"
+        " osc_ghz_ten, ten_offset_ps, power_mw")
+    print(f"ten_count_ok = {verdict['ten_count_ok']}")
+    print(f"ten_sign_ok = {verdict['ten_sign_ok']}")
+    print(f"ten_bounds_ok = {verdict['ten_bounds_ok']}")
+    print(f"osc_ghz_ten = {verdict['osc_ghz_ten']:.5f}")
+    print(f"ten_offset_ps = {verdict['ten_offset_ps']:.2f}")
     print(f"ten_cpu_s = {ten_cpu:.1f}")
     print(f"power_mw = {ten['power_mw']:.3f}")
 
-    # lock on transistors needs the settling run locked and the ten cycles right in count and sign
-    print(f"locked = {int(result['locked'] and right_count and right_sign)}")
+    divided_right = divider_verdict(divided)
+    for divide, hertz, counts in divided:
+        say(f"divider N = {divide} at {hertz / 1e9:.2f} GHz: input cycles per fb period {counts}")
+    print(f"divider_counts_ok = {divided_right}")
+    print(f"divider_cpu_s = {divider_cpu:.1f}")
+
+    locked = lock_gate(result["locked"], verdict["ten_count_ok"], verdict["ten_sign_ok"],
+                       verdict["ten_bounds_ok"], divided_right)
+    print(f"locked = {locked}")
+
+    # last, so that a failing model run still leaves the transistor figures printed
+    compare_model(env, band, code, vlock, fit, bands, measuring, divided, folder, result)
 
 
-def run_whole(env, folder, band, code, vlock, kvco):
+def compare_model(env, band, code, vlock, fit, bands, measuring, divided, folder, transistors):
+    """agree_phase_pct and agree_freq_pct against the model's preset run, when the model is there.
+    measuring is the future of model_blocks, divided the divider check's results.
+
+    Without them the two rows have no value and fail, so a missing or failing model never passes."""
+    try:
+        if divided is None:
+            raise ModelUnavailable("the divider check did not run, and the model's divider comes from it")
+        measured, cpu = measuring.result()
+        say(f"model blocks (pump, reset, forcing taps): CPU {cpu:.0f} s")
+        model = model_settling(env, band, code, vlock, -transistors["first_offset_s"], fit, bands, measured,
+                               divided, folder / "model")
+        figures = agreement(model, transistors)
+    except ModelUnavailable as error:
+        say(f"agree_phase_pct and agree_freq_pct are not printed, the model comparison cannot run: {error}")
+        return
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
+        say(f"agree_phase_pct and agree_freq_pct are not printed, the model comparison failed: {error}")
+        return
+    say(f"model preset run: settle_phase_ns {model['settle_phase_ns']:.2f},"
+        f" settle_freq_ns {model['settle_freq_ns']:.2f}, static_phase_ps {model['static_phase_ps']:.2f},"
+        f" locked {model['locked']}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+
+
+def tail_figures(ref_edges, fb_edges, stop, time, vctrl, kvco, skip=TAIL_SKIP):
+    """Static phase and spur of a record whose phase is still drifting toward its settled value.
+
+    The per-cycle offset after the first skip cycles is fitted to a + b exp(-t/tau), and a is the static phase.
+    The fitted tail, with the same tau, is then taken out of vctrl before the spur over the last cycles."""
+    import numpy
+    pairs, missing = measure.pair_edges(ref_edges, fb_edges, stop=stop)
+    if missing:
+        raise measure.MeasureError(f"{len(missing)} reference edges have no fb edge, first at {missing[0]:.4g} s")
+    pairs = pairs[skip:]
+    if len(pairs) < WHOLE_LOCK_WINDOW:
+        raise measure.MeasureError(f"{len(pairs)} cycles after the first {skip}, fewer than {WHOLE_LOCK_WINDOW}")
+    ref = numpy.array([pair[0] for pair in pairs])
+    offsets = numpy.array([pair[1] - pair[0] for pair in pairs])
+    origin = ref[0]
+    tail = measure.exponential_tail(ref - origin, offsets, TAIL_TAU_LOW, ref[-1] - origin, TAIL_ITERATIONS,
+                                    flat=TAIL_FLAT)
+    if tail["residual"] > TAIL_RESIDUAL:
+        raise measure.MeasureError(f"the exponential tail leaves {tail['residual'] * 1e12:.2f} ps rms,"
+                                   f" over {TAIL_RESIDUAL * 1e12:.1f} ps")
+
+    # vctrl's drift: cycle means against the same exponential
+    middles = (ref[:-1] + ref[1:]) / 2
+    means = numpy.array([time_average(time, vctrl, first, second) for first, second in zip(ref[:-1], ref[1:])])
+    level, drift = measure.exponential_fixed(middles - origin, means, tail["tau"])
+    settled = vctrl - drift * numpy.exp(-(time - origin) / tail["tau"])
+    spur = measure.spur_dbc(time, settled, FREF, kvco, ref[-1] - WHOLE_SPUR_CYCLES * PERIOD, WHOLE_SPUR_CYCLES)
+    return {"static_phase_ps": tail["a"] * 1e12, "tail_ps": tail["b"] * 1e12, "tail_tau_ns": tail["tau"] * 1e9,
+            "tail_residual_ps": tail["residual"] * 1e12, "spur_dbc": spur, "vctrl_settled_v": level,
+            "last_offset_ps": offsets[-1] * 1e12}
+
+
+def run_whole(env, folder, band, code, vlock, kvco, cycles=WHOLE_CYCLES):
     whole_folder = folder / "whole"
-    enable_at, stop, cpu = align(env, band, code, vlock, whole_folder, WHOLE_PHASE_ERROR, WHOLE_CYCLES, "whole")
+    enable_at, stop, cpu = align(env, band, code, vlock, whole_folder, WHOLE_PHASE_ERROR, cycles, "whole")
     time, columns = waves.read_unique(whole_folder / "whole.dat", TRANSISTOR_COLUMNS)
     half = env["vdd"] / 2
     ref_edges = [e for e in measure.crossings(time, columns["ref"], half, "rise") if e > enable_at]
     fb_edges = [e for e in measure.crossings(time, columns["fb"], half, "rise") if e > enable_at - PERIOD / 4]
     osc_edges = [e for e in measure.crossings(time, columns["osc"], half, "rise") if e > stop - 20 * PERIOD]
-    locked, info = measure.lock_state(ref_edges, fb_edges, 20, LOCK_PHASE_TOL, LOCK_FREQ_TOL, stop=time[-1])
-    static = measure.static_phase(ref_edges, fb_edges, 20, stop=time[-1])
-    spur = measure.spur_dbc(time, columns["vctrl"], FREF, kvco, stop - 18 * PERIOD, 16)
+    locked, info = measure.lock_state(ref_edges, fb_edges, WHOLE_LOCK_WINDOW, LOCK_PHASE_TOL, LOCK_FREQ_TOL,
+                                      stop=time[-1])
+    figures = tail_figures(ref_edges, fb_edges, time[-1], time, columns["vctrl"], kvco)
     power = measure.average_power(time, -columns["supply"], env["vdd"], stop - 20 * PERIOD, time[-1])
-    say(f"whole loop: CPU {cpu:.0f} s for {stop * 1e9:.0f} ns, lock info {info}")
+    say(f"whole loop: CPU {cpu:.0f} s for {stop * 1e9:.0f} ns, lock info {info}, last cycle's offset"
+        f" {figures['last_offset_ps']:.2f} ps")
+    say(f"static phase from a + b exp(-t/tau) over cycles {TAIL_SKIP} on: b {figures['tail_ps']:.2f} ps;"
+        f" spur over the last {WHOLE_SPUR_CYCLES} cycles with the fitted tail taken out of vctrl")
     print(f"locked = {int(locked)}")
     print(f"frequency_ghz = {measure.frequency(osc_edges) / 1e9:.5f}")
-    print(f"static_phase_ps = {static * 1e12:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
+    print(f"static_phase_ps = {figures['static_phase_ps']:.3f}")
+    print(f"static_fit_tau_ns = {figures['tail_tau_ns']:.1f}")
+    print(f"static_fit_residual_ps = {figures['tail_residual_ps']:.3f}")
+    print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"whole_cpu_s = {cpu:.1f}")
     print(f"whole_cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")

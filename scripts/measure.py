@@ -299,3 +299,61 @@ def average_power(time, current, vdd, start, stop):
     if mean_current <= 0:
         raise MeasureError(f"mean supply current is {mean_current:g} A, pass the current drawn (-i(vdd))")
     return float(vdd * mean_current)
+
+
+# settling tails
+
+def exponential_fixed(times, values, tau):
+    """Least-squares (a, b) of values = a + b exp(-t/tau) for a given tau."""
+    times = _edges(times, 3, "fit times")
+    values = numpy.asarray(values, dtype=float)
+    if values.shape != times.shape or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError(f"{times.size} fit times but values of shape {values.shape}, or values not finite")
+    tau = _number(tau, "tau")
+    basis = numpy.column_stack((numpy.ones_like(times), numpy.exp(-(times - times[0]) / tau)))
+    (a, b), *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+    return float(a), float(b * math.exp(times[0] / tau))
+
+
+def _tail_residual(times, values, tau):
+    a, b = exponential_fixed(times, values, tau)
+    return float(numpy.sqrt(numpy.mean((values - a - b * numpy.exp(-times / tau)) ** 2))), a, b
+
+
+def exponential_tail(times, values, tau_low, tau_high, iterations, *, flat):
+    """Fit values = a + b exp(-t/tau) with tau in [tau_low, tau_high]; returns a, b, tau and the rms residual.
+
+    tau is found on a log grid and then by golden-section search, both bounded by count. A fit that wants tau
+    at the upper bound has not seen the record settle, and fails unless the fitted tail moves by less than flat
+    over the record."""
+    times = _edges(times, 6, "fit times")
+    values = numpy.asarray(values, dtype=float)
+    if values.shape != times.shape or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError(f"{times.size} fit times but values of shape {values.shape}, or values not finite")
+    tau_low, tau_high = _number(tau_low, "tau_low"), _number(tau_high, "tau_high")
+    if tau_high <= tau_low:
+        raise MeasureError(f"tau range {tau_low:g} to {tau_high:g} is empty")
+    iterations = _count(iterations, "iterations")
+    flat = _number(flat, "flat")
+
+    # coarse grid, then golden section in log tau around its best point
+    grid = numpy.geomspace(tau_low, tau_high, 25)
+    errors = [_tail_residual(times, values, tau)[0] for tau in grid]
+    best = int(numpy.argmin(errors))
+    low, high = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, grid.size - 1)])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _tail_residual(times, values, math.exp(left))[0] <= _tail_residual(times, values, math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    residual, a, b = _tail_residual(times, values, tau)
+
+    span = times[-1] - times[0]
+    moved = abs(b) * (math.exp(-times[0] / tau) - math.exp(-times[-1] / tau))
+    if tau > tau_high * 0.99 and moved > flat:
+        raise MeasureError(f"the record has not settled: the fit wants tau at its bound {tau_high:g} s, and the"
+                           f" tail moves {moved:g} over a record of {span:g} s")
+    return {"a": a, "b": b, "tau": tau, "residual": residual}

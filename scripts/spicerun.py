@@ -9,7 +9,8 @@ OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # A singular matrix counts even when gmin stepping recovers from it, because it points at a floating node.
 FAILURES = re.compile(r"^\s*(error\b.*|fatal.*|.*singular matrix.*|.*timestep too small.*|.*simulation\(s\) aborted.*"
                       r"|.*operating point could not be simulated.*|.*transient op failed.*|.*no convergence.*"
-                      r"|.*simulation interrupted.*|.*measure .* failed.*|.*doAnalyses:.*)$", re.IGNORECASE | re.MULTILINE)
+                      r"|.*simulation interrupted.*|.*\bmeas(ure)?\b.*\bfailed\b.*|.*doAnalyses:.*)$",
+                      re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):

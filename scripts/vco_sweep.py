@@ -3,7 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
 import spicerun  # noqa: E402
 
 SKIP_CYCLES = 3
@@ -26,11 +27,13 @@ def deck(env, band, vctrls, first_period, max_step):
     half = vdd / 2
 
     # ASAP7 stops early here unless the charge tolerance is tightened, and the plain Newton start at the
-    # operating point reports a singular thermal node, so gmin stepping goes first.
+    # operating point reports a singular thermal node, so gmin stepping goes first. The prescaler's TSPC nodes
+    # float at DC, so every node gets 1 Gohm to ground, as in the divider and loop decks.
     lines = [f"* vco band {band} over vctrl",
              f".include {env['header']}",
              f".include {env['netlist']}",
-             ".option method=trap chgtol=1e-16 noopiter",
+             f".include {ROOT / 'spice' / 'clock_stub.sp'}",
+             ".option method=trap chgtol=1e-16 noopiter rshunt=1e9",
              "",
              "* supplies, the load inverters on their own",
              f"Vdd vdd 0 {vdd}",
@@ -44,14 +47,13 @@ def deck(env, band, vctrls, first_period, max_step):
     lines += ["",
               "Xvco vctrl " + " ".join(f"band{k}" for k in range(LINES - 1, -1, -1)) + " osc vdd vss vco",
               "",
-              "* prescaler and output buffer inputs, and the long osc net",
-              "Nload1p loadout1 osc vload vload pmos_lvt l=20n nfin=3",
-              "Nload1n loadout1 osc 0 0 nmos_lvt l=20n nfin=3",
-              "Nload2p loadout2 osc vload vload pmos_lvt l=20n nfin=3",
-              "Nload2n loadout2 osc 0 0 nmos_lvt l=20n nfin=3",
+              "* the loop's own osc load: prescaler, output buffer with its stub, and the long osc net",
+              "* The load cells sit on their own supply so the ring's current stays apart.",
+              "Xprescaler osc 0 pout vload 0 prescaler",
+              "Cpout pout 0 {cwire}",
+              "Xoutbuf osc vload clk_out vload 0 outbuf",
+              "Xstub clk_out vload 0 clock_stub",
               "Cosc osc 0 {10*cwire}",
-              "Cload1 loadout1 0 {cwire}",
-              "Cload2 loadout2 0 {cwire}",
               "",
               "* break the ring's symmetry at the operating point",
               f".ic v(xvco.ring0)=0 v(xvco.ring1)={vdd}",

@@ -78,6 +78,9 @@ def test_bits_msb_first():
     "Error: measure  t1  failed",
     "meas tran t2 when v(a)=0.35 rise=6: measure t2 failed!",
     "Error: The operating point could not be simulated successfully.",
+    # ngspice 45, both lines of one failed .meas
+    "Error: measure  tx  when(WHEN) : out of interval",
+    " .meas tran tx when v(a)=2 rise=1 failed!",
 ])
 def test_failed_run_lines_are_caught(line):
     assert spicerun.FAILURES.search("Circuit: * deck\n" + line + "\n")
@@ -86,6 +89,12 @@ def test_failed_run_lines_are_caught(line):
 def test_singular_matrix_fails_even_when_recovered():
     text = "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n"
     assert spicerun.FAILURES.search(text)
+
+
+def test_failed_meas_line_alone_is_caught():
+    # the second line of ngspice 45's message, without the error line before it
+    assert spicerun.FAILURES.search("Circuit: * deck\n .meas tran tx when v(a)=2 rise=1 failed!\n")
+    assert not spicerun.FAILURES.search("Circuit: * deck\ntx                  =  1.234000e-09\n")
 
 
 def test_model_chatter_is_not_a_failure():
@@ -206,3 +215,351 @@ def test_choose_band_with_no_band_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.vco_sweep, "sweep", fake_sweep([(1.0, 1.1, 1.2)] * 16))
     with pytest.raises(spicerun.SimulationError):
         loop.choose_band({"vdd": 0.7}, tmp_path)
+
+
+# settling analysis on written edge lists
+
+def settle_record(before=lambda t: 2e-12 - 200e-12 * math.exp(-t / 25e-9),
+                  after=lambda t: 2e-12 + 300e-12 * math.exp(-(t - 400e-9) / 40e-9), end=880e-9):
+    """ref every 4 ns from 4 ns up to end, fb offset by before(t) until the N step at 400 ns, after(t) from it."""
+    ref = [4e-9 * k for k in range(1, round(end / 4e-9))]
+    fb = [edge + (before(edge) if edge < loop.STEP_AT else after(edge)) for edge in ref]
+    return ref, fb
+
+
+def test_settle_timing_known_answer():
+    ref, fb = settle_record()
+    result = loop.settle_timing(ref, fb, 880e-9)
+    assert result["locked"] == result["locked_first"] == result["locked_second"] == 1
+    assert result["static_phase_ps"] == pytest.approx(2.0, abs=0.01)
+    # 200 ps exp(-t / 25 ns) stays above 10 ps until 74.9 ns: the last such edge is at 72 ns
+    assert result["settle_phase_ns"] == pytest.approx(72.0, abs=1e-6)
+    # fb periods are off by 28.5 ps exp(-(t - 400 ns) / 40 ns): more than 4 ps up to the period ending at the
+    # fb edge of 480 ns, which is 42.6 ps late
+    assert result["settle_freq_ns"] == pytest.approx(80.0 + 0.002 + 0.3 * math.exp(-2), abs=1e-6)
+
+
+def test_settle_timing_locked_before_the_step_only():
+    ref, fb = settle_record(after=lambda t: 150e-12 + 300e-12 * math.exp(-(t - 400e-9) / 40e-9))
+    result = loop.settle_timing(ref, fb, 880e-9)
+    assert (result["locked_first"], result["locked_second"], result["locked"]) == (1, 0, 0)
+
+
+def test_settle_timing_locked_after_the_step_only():
+    ref, fb = settle_record(before=lambda t: 150e-12 - 200e-12 * math.exp(-t / 25e-9))
+    result = loop.settle_timing(ref, fb, 880e-9)
+    assert (result["locked_first"], result["locked_second"], result["locked"]) == (0, 1, 0)
+    assert result["static_phase_ps"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_static_phase_window_past_the_step_fails():
+    # Every cycle from the step at 400 ns on is 300 ps late or more. Told that the step comes one cycle later,
+    # the window takes in the 400 ns cycle and the phase never settles at its end.
+    ref, fb = settle_record()
+    assert loop.settle_timing(ref, fb, 880e-9)["static_phase_ps"] == pytest.approx(2.0, abs=0.01)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.settle_timing(ref, fb, 880e-9, step_at=404e-9)
+
+
+def test_settle_timing_with_nothing_to_settle_fails():
+    ref, fb = settle_record(before=lambda t: -5e-12)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.settle_timing(ref, fb, 880e-9)
+
+
+def test_settle_timing_lock_window_reaching_before_the_step_fails():
+    # the record ends 20 cycles after the step, so the last 40 cycles straddle it
+    ref, fb = settle_record(end=480e-9)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.settle_timing(ref, fb, 480e-9)
+
+
+def test_settle_timing_missing_fb_edge_fails():
+    ref, fb = settle_record()
+    for moment in (380e-9, 860e-9):
+        gap = fb.index(min(fb, key=lambda edge: abs(edge - moment)))
+        with pytest.raises(loop.measure.MeasureError):
+            loop.settle_timing(ref, fb[:gap] + fb[gap + 1:], 880e-9)
+
+
+# spur window
+
+def spur_record(inside, outside):
+    """vctrl with a 250 MHz tone of amplitude inside over 264 to 400 ns and outside everywhere else."""
+    import numpy
+    time = numpy.arange(0, 880e-9, 2e-12)
+    amplitude = numpy.where((time >= 264e-9) & (time < 400e-9), inside, outside)
+    return time, 0.35 + amplitude * numpy.sin(2 * math.pi * loop.FREF * time)
+
+
+@pytest.mark.parametrize("inside, outside", [(1e-4, 1e-2), (1e-2, 1e-4)])
+def test_spur_is_taken_inside_its_window(inside, outside):
+    time, vctrl = spur_record(inside, outside)
+    result = loop.settle_spur(time, vctrl, fit())
+    assert result["vctrl_lock_v"] == pytest.approx(0.35, abs=1e-7)
+    assert result["kvco_ghz_per_v"] == pytest.approx(3.0)
+    expected = 20 * math.log10(3.0e9 * inside / (2 * loop.FREF))
+    assert result["spur_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+# lock gating
+
+def test_lock_gate_all_right():
+    assert loop.lock_gate(1, 1, 1, 1, 1) == 1
+    assert loop.lock_gate(True, 1, True, 1, 1) == 1
+
+
+@pytest.mark.parametrize("failing", range(5))
+def test_lock_gate_any_single_failure_unlocks(failing):
+    gates = [1] * 5
+    gates[failing] = 0
+    assert loop.lock_gate(*gates) == 0
+
+
+@pytest.mark.parametrize("bad", [2, 0.5, None, "1"])
+def test_lock_gate_garbled_input_fails(bad):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.lock_gate(1, 1, bad, 1, 1)
+
+
+# ten-cycle verdict
+
+def ten(osc_ghz=4.0, offsets=None, counts=None, missing=0, agree=5, judged=5):
+    return {"osc_ghz": osc_ghz, "offsets": offsets or [20e-12, 12e-12, 6e-12, -6e-12, -4e-12] * 2,
+            "counts": counts or [16] * 9, "missing": missing, "sign_agree": agree, "sign_judged": judged}
+
+
+def test_ten_verdict_all_right():
+    verdict = loop.ten_verdict(ten())
+    assert (verdict["ten_count_ok"], verdict["ten_sign_ok"], verdict["ten_bounds_ok"]) == (1, 1, 1)
+    assert verdict["osc_ghz_ten"] == pytest.approx(4.0)
+    assert verdict["ten_offset_ps"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("ghz, bounded", [(4.019, 1), (3.981, 1), (4.021, 0), (3.979, 0), (3.92, 0), (8.0, 0)])
+def test_ten_verdict_bounds_the_oscillator(ghz, bounded):
+    assert loop.ten_verdict(ten(osc_ghz=ghz))["ten_bounds_ok"] == bounded
+
+
+@pytest.mark.parametrize("offsets", [[-120e-12] + [10e-12] * 9, [10e-12] * 9 + [-120e-12],
+                                     [120e-12] + [-10e-12] * 9, [-10e-12] * 9 + [120e-12]])
+def test_ten_verdict_bounds_every_offset_either_sign(offsets):
+    verdict = loop.ten_verdict(ten(offsets=offsets))
+    assert verdict["ten_offset_ps"] == pytest.approx(120.0)
+    assert verdict["ten_bounds_ok"] == 0
+    assert verdict["ten_count_ok"] == verdict["ten_sign_ok"] == 1
+
+
+def test_ten_verdict_count_sign_and_missing():
+    assert loop.ten_verdict(ten(counts=[16] * 8 + [17]))["ten_count_ok"] == 0
+    assert loop.ten_verdict(ten(counts=[16] * 5))["ten_count_ok"] == 0
+    assert loop.ten_verdict(ten(agree=4))["ten_sign_ok"] == 0
+    missing = loop.ten_verdict(ten(missing=1))
+    assert missing["ten_sign_ok"] == missing["ten_bounds_ok"] == 0
+    assert loop.ten_verdict(ten(offsets=[10e-12] * 5))["ten_bounds_ok"] == 0
+
+
+def test_ten_verdict_without_pairs_fails():
+    record = ten()
+    record["offsets"] = []
+    with pytest.raises(loop.measure.MeasureError):
+        loop.ten_verdict(record)
+
+
+# divider check
+
+def test_divider_verdict():
+    right = [(17, 4.25e9, [17, 17]), (16, 4.0e9, [16, 16])]
+    assert loop.divider_verdict(right) == 1
+    # a dead divide-by-3 path or mc stuck low: N = 17 divides by 16
+    assert loop.divider_verdict([(17, 4.25e9, [16, 16]), (16, 4.0e9, [16, 16])]) == 0
+    assert loop.divider_verdict([(17, 4.25e9, [17, 17]), (16, 4.0e9, [16, 17])]) == 0
+    assert loop.divider_verdict([(17, 4.25e9, [17]), (16, 4.0e9, [16, 16])]) == 0
+    assert loop.divider_verdict([(17, 4.25e9, []), (16, 4.0e9, [16, 16])]) == 0
+
+
+def test_divider_verdict_needs_the_odd_case():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.divider_verdict([(16, 4.0e9, [16, 16])])
+    with pytest.raises(loop.measure.MeasureError):
+        loop.divider_verdict([])
+
+
+@pytest.mark.parametrize("swallow_works", [True, False])
+def test_divider_check_runs_each_case(monkeypatch, tmp_path, swallow_works):
+    import numpy
+    seen = []
+
+    def simulate(corner, divide, ghz):
+        seen.append((corner["dir"], divide, ghz))
+        clock = numpy.arange(1, 60) / (ghz * 1e9)
+        step = divide if swallow_works or divide % 2 == 0 else divide - 1
+        return {"clk": clock, "fb": clock[5::step] + 1e-12}, None, None, 2.0
+
+    monkeypatch.setattr(loop.divider, "simulate", simulate)
+    results, cpu = loop.divider_check({"vdd": 0.7, "dir": tmp_path}, tmp_path / "divider")
+    assert [(divide, ghz) for _, divide, ghz in seen] == [
+        (divide, pytest.approx(ghz)) for ghz in (4.0, 4.25, 5.0) for divide in (17, 16)]
+    assert all(folder == tmp_path / "divider" for folder, _, _ in seen)
+    assert cpu == 12.0
+    assert loop.divider_verdict(results) == int(swallow_works)
+
+
+# model agreement
+
+def test_agreement_known_answer_both_ways():
+    transistors = {"settle_phase_ns": 200.0, "settle_freq_ns": 240.0}
+    assert loop.agreement({"settle_phase_ns": 220.0, "settle_freq_ns": 228.0}, transistors) == {
+        "agree_phase_pct": pytest.approx(10.0), "agree_freq_pct": pytest.approx(5.0)}
+    assert loop.agreement({"settle_phase_ns": 180.0, "settle_freq_ns": 252.0}, transistors) == {
+        "agree_phase_pct": pytest.approx(10.0), "agree_freq_pct": pytest.approx(5.0)}
+    # the transistor run is the reference, so swapping the two changes the answer
+    assert loop.agreement(transistors, {"settle_phase_ns": 100.0, "settle_freq_ns": 240.0})["agree_phase_pct"] \
+        == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ({"settle_phase_ns": 1.0}, {"settle_phase_ns": 1.0, "settle_freq_ns": 1.0}),
+    ({"settle_phase_ns": 1.0, "settle_freq_ns": float("nan")}, {"settle_phase_ns": 1.0, "settle_freq_ns": 1.0}),
+    ({"settle_phase_ns": 1.0, "settle_freq_ns": 1.0}, {"settle_phase_ns": 0.0, "settle_freq_ns": 1.0}),
+    (None, {"settle_phase_ns": 1.0, "settle_freq_ns": 1.0}),
+])
+def test_agreement_garbled_input_fails(model, transistors):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.agreement(model, transistors)
+
+
+LINE_FIT = {"f0": 4.0e9, "k1": 3.0e9, "k2": 0.0, "v0": 0.35}
+DIVIDED = [(16, 4.0e9, [16, 16]), (17, 4.0e9, [17, 17]), (16, 4.25e9, [16, 16]), (17, 4.25e9, [17, 17]),
+           (16, 5.0e9, [16, 16]), (17, 5.0e9, [17, 17])]
+
+
+def three_point_bands(vdd=0.7):
+    low, high = loop.codes({"vdd": vdd})
+    points = [low, (low + high) / 2, high]
+    return {(band, round(value, 6)): ((1.0 + 0.1 * band) * (1 + value), 0.5) for band in range(16)
+            for value in points}
+
+
+def test_model_settling_without_the_model_says_what_is_missing(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.ModelUnavailable, match="Vpll_model"):
+        loop.model_settling({"corner": "tt", "vdd": 0.7}, 8, 17, 0.35, 2e-10, LINE_FIT, three_point_bands(), {},
+                            DIVIDED, tmp_path / "model")
+
+
+def test_model_settling_goes_through_the_same_analysis(monkeypatch, tmp_path):
+    import types
+    for part in ("scripts/model.py", "scripts/blocks.py", "build/model/Vpll_model"):
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / part).write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    ref, fb = settle_record()
+    calls = []
+
+    def run_preset(params, band, code, vctrl, phase_error, n_first, n_second, step_at, stop, folder):
+        calls.append((params, band, code, vctrl, phase_error, n_first, n_second, step_at, stop))
+        return types.SimpleNamespace(ref_edges=ref, fb_edges=fb)
+
+    fake_model = types.SimpleNamespace(check_params=lambda params: params, run_preset=run_preset)
+    fake_blocks = types.SimpleNamespace(filter_values=lambda text, corner: {"r1_ohm": 4e3, "c1_f": 2e-11,
+                                                                           "c2_f": 5e-13})
+    monkeypatch.setattr(loop, "model_driver", lambda path: fake_model)
+    monkeypatch.setattr(loop, "script_module", lambda name, path: fake_blocks)
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    measured = {"corner": {"temp": 25, "rspread": 1.0, "cspread": 1.0, "cwire": 1.5e-16},
+                "pump": {"code_up_a": [6e-6 * code for code in range(32)],
+                         "code_dn_a": [6e-6 * code for code in range(32)], "reset_s": 7e-11},
+                "vforce": {"r_ohm": 1.4e4}}
+    env = {"corner": "tt", "vdd": 0.7, "netlist": tmp_path / "cells.spice"}
+    result = loop.model_settling(env, 8, 17, 0.35, 2.1e-10, LINE_FIT, three_point_bands(), measured, DIVIDED,
+                                 tmp_path / "out")
+    assert result == loop.settle_timing(ref, fb, loop.SETTLE_END)
+    sent = calls[0][0]
+
+    # a 10 mV grid from 50 mV below the range to 50 mV above it, the chosen band from the fit itself
+    volts = sent["vco"]["vctrl_v"]
+    assert len(volts) == loop.MODEL_GRID_POINTS
+    assert volts[0] == pytest.approx(0.15) and volts[-1] == pytest.approx(0.55)
+    assert volts[1] - volts[0] == pytest.approx(0.01)
+    assert sent["vco"]["freq_hz"][8][0] == pytest.approx(4.0e9 + 3.0e9 * (0.15 - 0.35))
+    assert sent["vco"]["freq_hz"][8][20] == pytest.approx(4.0e9)
+
+    # band 2 from the three-point sweep (1.2 GHz x (1 + v)), interpolated, held flat beyond it
+    assert sent["vco"]["freq_hz"][2][5] == pytest.approx(1.2e9 * 1.2)
+    assert sent["vco"]["freq_hz"][2][0] == pytest.approx(1.2e9 * 1.2)
+    assert sent["pump"] is measured["pump"]
+    assert sent["divider"]["counts"]["17"] == [17, 17, 17]
+    assert calls[0][1:] == (8, 17, 0.35, 2.1e-10, 16, 17, loop.STEP_AT, loop.SETTLE_END)
+
+
+def test_first_offset_is_the_first_pair_with_its_sign():
+    ref = [4e-9 + k * 4e-9 for k in range(5)]
+    assert loop.first_offset(ref, [edge - 213e-12 for edge in ref]) == pytest.approx(-213e-12)
+    assert loop.first_offset(ref, [edge + 20e-12 for edge in ref[1:]]) == pytest.approx(20e-12)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.first_offset(ref, [])
+
+
+def test_divider_params_known_answer_and_unmeasured_n():
+    params = loop.divider_params(DIVIDED)
+    assert params["tested_hz"] == [4.0e9, 4.25e9, 5.0e9]
+    assert params["counts"]["16"] == [16, 16, 16]
+    assert params["counts"]["12"] == [-1, -1, -1]
+    assert params["fmax_hz"] == 5.0e9
+
+
+@pytest.mark.parametrize("wrong_at, fmax", [(4.25e9, 4.0e9), (4.0e9, 0.0)])
+def test_divider_params_miscount_stops_fmax(wrong_at, fmax):
+    divided = [(divide, hertz, [divide - 1, divide - 1] if (divide, hertz) == (17, wrong_at) else counts)
+               for divide, hertz, counts in DIVIDED]
+    params = loop.divider_params(divided)
+    assert params["counts"]["17"][params["tested_hz"].index(wrong_at)] == 16
+    assert params["fmax_hz"] == fmax
+
+
+def test_divider_params_short_record_counts_as_missing():
+    params = loop.divider_params([(16, 4.0e9, [16]), (17, 4.0e9, [])])
+    assert params["counts"]["16"] == [-1] and params["counts"]["17"] == [-1]
+    assert params["fmax_hz"] == 0.0
+
+
+def test_model_driver_is_the_script_not_the_bench():
+    driver = loop.model_driver(ROOT / "scripts" / "model.py")
+    assert Path(driver.__file__) == ROOT / "scripts" / "model.py"
+    assert hasattr(driver, "run_preset")
+
+
+def test_compare_model_prints_only_real_figures(monkeypatch, capsys, tmp_path):
+    import types
+    transistors = {"settle_phase_ns": 200.0, "settle_freq_ns": 240.0, "first_offset_s": -2e-10}
+    model = dict(transistors, settle_phase_ns=210.0, static_phase_ps=1.0, locked=1)
+    measuring = types.SimpleNamespace(result=lambda: ({}, 1.0))
+    monkeypatch.setattr(loop, "model_settling", lambda *arguments: model)
+    loop.compare_model({"corner": "tt"}, 8, 16, 0.35, {"table": {}}, {}, measuring, DIVIDED, tmp_path,
+                       dict(transistors, first_offset_s=-2e-10))
+    assert capsys.readouterr().out.split("\n")[:2] == ["agree_phase_pct = 5.00", "agree_freq_pct = 0.00"]
+
+    # without the divider check there is no model divider
+    loop.compare_model({"corner": "tt"}, 8, 16, 0.35, {"table": {}}, {}, measuring, None, tmp_path, transistors)
+    captured = capsys.readouterr()
+    assert captured.out == "" and "divider check" in captured.err
+
+    for error in (loop.ModelUnavailable("missing build/model/Vpll_model"), RuntimeError("model run failed"),
+                  loop.measure.MeasureError("no fb edge")):
+        def failing(*arguments, error=error):
+            raise error
+        monkeypatch.setattr(loop, "model_settling", failing)
+        loop.compare_model({"corner": "tt"}, 8, 16, 0.35, {"table": {}}, {}, measuring, DIVIDED, tmp_path,
+                           transistors)
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        assert str(error) in captured.err
+
+    # a failed block run of the model's own comes out the same way
+    def broken():
+        raise loop.spicerun.SimulationError("pump run stopped")
+    loop.compare_model({"corner": "tt"}, 8, 16, 0.35, {"table": {}}, {}, types.SimpleNamespace(result=broken),
+                       DIVIDED, tmp_path, transistors)
+    captured = capsys.readouterr()
+    assert captured.out == "" and "pump run stopped" in captured.err

@@ -479,3 +479,67 @@ def test_frequency_settling_time_nothing_to_settle_fails():
 def test_frequency_settling_time_garbled_input_fails(edges):
     with pytest.raises(measure.MeasureError):
         measure.frequency_settling_time(edges, 4e-9, 1e-3, 0.0)
+
+
+# exponential tail
+
+TAIL_TIMES = numpy.arange(0, 224e-9, 4e-9)
+
+
+@pytest.mark.parametrize("static, tail, tau", [(8e-12, 100e-12, 115e-9), (-3e-12, -60e-12, 40e-9),
+                                               (20e-12, -20e-12, 15e-9)])
+def test_exponential_tail_known_answer(static, tail, tau):
+    values = static + tail * numpy.exp(-TAIL_TIMES / tau)
+    fit = measure.exponential_tail(TAIL_TIMES, values, 4e-9, TAIL_TIMES[-1], 60, flat=1e-12)
+    assert fit["a"] == pytest.approx(static, abs=1e-15)
+    assert fit["b"] == pytest.approx(tail, rel=1e-4)
+    assert fit["tau"] == pytest.approx(tau, rel=1e-4)
+    assert fit["residual"] < 1e-16
+
+
+def test_exponential_tail_with_noise_and_a_later_origin():
+    noise = numpy.random.default_rng(3).normal(0, 0.5e-12, TAIL_TIMES.size)
+    times = TAIL_TIMES + 40e-9
+    values = 8e-12 + 100e-12 * numpy.exp(-times / 115e-9) + noise
+    fit = measure.exponential_tail(times, values, 4e-9, 300e-9, 60, flat=1e-12)
+    assert fit["a"] == pytest.approx(8e-12, abs=1e-12)
+    assert fit["tau"] == pytest.approx(115e-9, rel=0.05)
+    assert fit["residual"] == pytest.approx(0.5e-12, rel=0.3)
+
+
+def test_exponential_tail_settled_record():
+    fit = measure.exponential_tail(TAIL_TIMES, numpy.full(TAIL_TIMES.size, 5e-12), 4e-9, 224e-9, 60, flat=1e-12)
+    assert fit["a"] == pytest.approx(5e-12, abs=1e-18)
+    assert fit["residual"] < 1e-18
+
+
+@pytest.mark.parametrize("values", [
+    50e-12 - TAIL_TIMES * 0.2e-3,
+    8e-12 + 100e-12 * numpy.exp(-TAIL_TIMES / 2e-6),
+])
+def test_exponential_tail_that_never_settles_fails(values):
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.exponential_tail(TAIL_TIMES, values, 4e-9, TAIL_TIMES[-1], 60, flat=1e-12)
+
+
+@pytest.mark.parametrize("times, values, low, high, iterations", [
+    (TAIL_TIMES[:4], TAIL_TIMES[:4], 4e-9, 1e-7, 60),
+    (TAIL_TIMES, TAIL_TIMES[:-1], 4e-9, 1e-7, 60),
+    (TAIL_TIMES[::-1], TAIL_TIMES, 4e-9, 1e-7, 60),
+    (TAIL_TIMES, numpy.where(TAIL_TIMES > 1e-7, numpy.nan, 0.0), 4e-9, 1e-7, 60),
+    (TAIL_TIMES, TAIL_TIMES, 1e-7, 4e-9, 60),
+    (TAIL_TIMES, TAIL_TIMES, 4e-9, 1e-7, 0),
+    (None, TAIL_TIMES, 4e-9, 1e-7, 60),
+])
+def test_exponential_tail_garbled_input_fails(times, values, low, high, iterations):
+    with pytest.raises(MeasureError):
+        measure.exponential_tail(times, values, low, high, iterations, flat=1e-12)
+
+
+def test_exponential_fixed_known_answer():
+    times = TAIL_TIMES + 100e-9
+    level, drift = measure.exponential_fixed(times, 0.3 + 0.01 * numpy.exp(-times / 50e-9), 50e-9)
+    assert level == pytest.approx(0.3, abs=1e-12)
+    assert drift == pytest.approx(0.01, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.exponential_fixed(times, times, 0.0)

@@ -7,23 +7,46 @@ forcing switches on transistors and puts the fitted oscillator and divider of `s
 loads, and the output drives the clock-tree stub of `spice/clock_stub.sp`. The reference comes from a pulse source
 with 30 ps edges through 200 Ω into `refbuf`.
 
-## Why two runs
+## Why three runs
 
 The whole loop on transistors (about 630 devices) costs 10.2 CPU seconds a simulated nanosecond at tt with a 2 ps
 maximum step: 2692 s for 263 ns in `make loop CORNER=tt`. A first 10 ns run of `pll` from its operating point gave
 11.2 s/ns. A settling run of 400 ns on transistors alone would therefore take about 70 minutes a corner, well over 30
-minutes, so the loop bench uses the two runs that the specification allows:
+minutes, so the loop bench splits the work the way the specification allows, and adds a short check of the divider
+at an odd N:
 
 | Run | What is on transistors | Length | What it gives |
 | --- | --- | --- | --- |
-| settling | refbuf, pfd, bias, cp, ugb, lpf, vforce | 400 ns from a 200 ps phase error, then 480 ns after N steps from 16 to 17 | `locked`, `static_phase_ps`, `spur_dbc`, `settle_phase_ns`, `settle_freq_ns` |
-| ten cycles | every cell, with the stub | a pre-run to find the divider's own fb edges, then one aligned cycle and ten cycles with the pump on | `ten_count_ok`, `ten_sign_ok`, `power_mw` |
+| settling | refbuf, pfd, bias, cp, ugb, lpf, vforce | 400 ns from a 200 ps phase error, then 480 ns after N steps from 16 to 17 | `static_phase_ps`, `spur_dbc`, `settle_phase_ns`, `settle_freq_ns`, its part of `locked` |
+| ten cycles | every cell, with the stub | a pre-run to find the divider's own fb edges, then one aligned cycle and ten cycles with the pump on | `ten_count_ok`, `ten_sign_ok`, `ten_bounds_ok`, `osc_ghz_ten`, `ten_offset_ps`, `power_mw` |
+| divider | prescaler, mcounter, scounter | two fb periods at N = 17 from 4.25 GHz and at N = 16 from 4.0 GHz | `divider_counts_ok` |
 
-`locked` is 1 only when the settling run holds lock before and after the N step and the ten cycles show the right
-count and the right sign. Both runs start from the same presets, which the bench derives from the corner's own
-oscillator the way the calibration will: the band whose range holds 4.0 and 4.25 GHz nearest the middle of vctrl,
-the vctrl that gives 4.0 GHz in a quadratic fit of that band, and the pump code that gives 12 MHz from the local
-slope of the fit at that vctrl.
+The three runs are independent and run in parallel threads, one ngspice process each (option `--jobs` sets how many
+at once, 3 by default). The divider runs are short and are queued first, so even with two jobs they finish before
+the ten-cycle run starts, and the settling run still sets the wall time.
+
+`locked` is 1 only when every one of these holds:
+
+| Input | Run | Condition |
+| --- | --- | --- |
+| settled | settling | locked over the 40 cycles before the N step and over the last 40 cycles of the record |
+| `ten_count_ok` | ten cycles | 16 oscillator edges in every fb period, at least nine periods |
+| `ten_sign_ok` | ten cycles | the filter's charge moved with the sign of the phase error in every judged cycle, no fb edge missing |
+| `ten_bounds_ok` | ten cycles | oscillator within 0.5% of 4.0 GHz, every \|t_fb − t_ref\| within 100 ps, ten pairs |
+| `divider_counts_ok` | divider | every counted period right at both N, and N = 17 among them |
+
+An input that is not exactly 0 or 1 stops the bench instead of counting as either. The settling and ten-cycle runs
+start from the same presets, which the bench derives from the corner's own oscillator the way the calibration will:
+the band whose range holds 4.0 and 4.25 GHz nearest the middle of vctrl, the vctrl that gives 4.0 GHz in a quadratic
+fit of that band, and the pump code that gives 12 MHz from the local slope of the fit at that vctrl. The sweeps load
+the oscillator with the real prescaler, output buffer and clock-tree stub, as the loop does, so the preset vctrl
+should put the ring of the ten-cycle run at 4.0 GHz. `ten_bounds_ok` checks that it does, because a ring 2% slow
+would still count 16 edges a period and show the right sign in ten cycles.
+
+The divider check reuses the decks and counting of the divider bench (`benches/divider.py`). Its input is the rate
+the oscillator runs at for that N in lock. N = 17 is the only case in the bench where S = 1, so a dead divide-by-3
+path in the prescaler or a mode control stuck low shows there and nowhere else. The settling run has a fitted
+divider, and the ten-cycle run divides by 16.
 
 The fitted oscillator and divider integrate only the phase error against the reference, ψ' = f(vctrl)/N − fref, and
 emit fb as a smooth square of sin(2π(fref·t + ψ)). Integrating the whole phase would leave ngspice's relative
@@ -47,7 +70,65 @@ the record. Its static phase error is the mean offset over the 40 cycles before 
 `settle_phase_ns` is the time to the last cycle whose offset from that static phase exceeds 10 ps. After the N
 step, `settle_freq_ns` is the time to the last fb period that is off the reference period by more than 0.1%, which
 is the relock of the specification taken cycle by cycle. The spur is the narrow-band FM sideband
-of the ripple on vctrl at 250 MHz, 20·log10(Kvco·A/(2·fref)), with Kvco the local slope at the lock voltage.
+of the ripple on vctrl at 250 MHz, 20·log10(Kvco·A/(2·fref)), with Kvco the local slope at the lock voltage, taken
+over 32 cycles that end two cycles before the step.
+
+Only edges before the step (less a quarter period) go into the static phase, the first lock window and the phase
+settling, and the second lock window must lie wholly after the step. A record too short for that, a missing fb
+edge inside a window, or a phase that never leaves or never returns to its 10 ps band stops the bench with an error
+instead of printing a figure.
+
+The analysis takes plain lists of ref and fb edges (`settle_timing`) and the vctrl waveform (`settle_spur`), so
+the same code serves the transistor record and the model's preset run, and the unit tests feed it written records
+with known answers.
+
+## Results at tt
+
+These figures are from one run of the loop bench at tt on the schematics (`scripts/run_local.py loop tt --jobs 2`),
+with the presets band 8, vctrl 0.368 V (Kvco 3.16 GHz/V) and pump code 16.
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| `static_phase_ps` | −1.25 | settling |
+| `spur_dbc` | −74.8 | settling |
+| `settle_phase_ns` | 132.0 | settling |
+| `settle_freq_ns` | 196.1 | settling |
+| `osc_ghz_ten` | 3.99967 | ten cycles |
+| `ten_offset_ps` | 11.9 | ten cycles |
+| `ten_count_ok`, `ten_sign_ok`, `ten_bounds_ok` | 1, 1, 1 | ten cycles |
+| `power_mw` | 0.819 | ten cycles |
+| `divider_counts_ok` | 1 (17, 17 and 16, 16 input cycles a period) | divider |
+| `locked` | 1 | all |
+
+The ring of the ten-cycle run ran 0.008% below 4.0 GHz, so the sweep with the real load now predicts the loop's
+oscillator well inside the 0.5% bound. The fb offsets of the ten cycles rose from 8.4 to 11.9 ps and fell back to
+11.1 ps.
+
+To check that the divider check sees a broken swallow path, the N = 17 deck of the divider bench was run at tt
+with the prescaler's mode control tied to ground. It counted 16 and 16 input cycles a period, which gives
+`divider_counts_ok` = 0.
+
+The model comparison did not run, because the tt block parameters were not there yet.
+
+## Agreement with the model
+
+`agree_phase_pct` and `agree_freq_pct` are |model − transistors| / transistors × 100 of `settle_phase_ns` and
+`settle_freq_ns`, the transistor settling run being the reference. The model's preset run starts from the same
+band, pump code, vctrl and 200 ps phase error, steps N from 16 to 17 at 400 ns and stops at 880 ns. Its ref and fb
+edges go through `settle_timing` unchanged. The model is given three things from the bench's own corner:
+
+| Part | Source |
+| --- | --- |
+| oscillator | the chosen band's table from the band-fit sweep (nine points across vctrl), with the other bands of the corner's block parameters moved onto the same vctrl grid |
+| pump | up and down current at the preset code with vctrl held at VDD/2, from a 200 ns run of one pump copy a direction as the block characterisation builds it, scaled across vctrl by the compliance curves of the block parameters |
+| filter and the rest | the corner's block parameters |
+
+At tt the held pump run at code 16 gave 97.24 µA up and 97.29 µA down in 0.7 CPU seconds. The held copies sit at
+their operating point from the first step (a 2 µs run gave the same currents within 0.01%).
+
+The comparison runs only when the model driver, the block characterisation script, the built model and the corner's
+block parameters are all present. Otherwise the bench says which are missing and prints neither figure, so the two
+rows have no value and fail. A model run that fails is reported and treated the same way.
 
 ## Swapping the blocks in
 
@@ -75,8 +156,45 @@ grew from 120 to 128 ns. We have not looked into why.
 ## Running it
 
 `make sim BENCH=loop CORNER=tt` runs the bench as signoff does. `make loop CORNER=tt` runs the whole loop on
-transistors from a 100 ps phase error for 64 reference cycles and prints the output frequency, static phase error,
-reference spur, power and CPU time. Its results are in the datasheet, section "The whole loop on transistors".
+transistors from a 100 ps phase error for 64 reference cycles (option `--whole-cycles` of `benches/loop.py` sets
+another count, at least 38) and prints the output frequency, static phase error, reference spur, power and CPU time.
+Its results are in the datasheet, section "The whole loop on transistors".
+
+Sixty-four cycles are not enough for the filter's slow tail to die out. At ss, R1·C1 is 115 ns, and fb − ref was
+still falling at the end of the record, from 110 ps at 20 ns to 8.1 ps at 264 ns, so a mean over the last cycles
+would report the tail, not the static phase. The whole-loop run therefore fits the per-cycle offset, from the 17th
+cycle on, to a + b·exp(−t/τ) and prints a as `static_phase_ps`, with τ as `static_fit_tau_ns` and the rms residual
+as `static_fit_residual_ps`. τ is searched between 4 ns and the span of the fitted cycles, on a 25-point logarithmic
+grid and then by 60 golden-section steps, with a and b by least squares at each τ. The run fails when the residual
+exceeds 3 ps rms, or when the fit wants τ at its upper bound while the tail still moves by more than 3 ps over the
+record, because then the record does not say where the phase settles.
+
+The first 16 cycles (64 ns, five times 1/(2π·12 MHz)) are left out because the loop's fast response still shows in
+them, and a single exponential cannot follow its undershoot. We checked the choice on a linear model of the loop
+(pump, filter and oscillator gain of the presets, with a 100 ps start and frequency offsets of 0 and ±0.5 MHz, at
+the tt and ss values of R1, C1 and C2). Fitted from the 17th cycle, a came within 0.5 ps of the model's static
+phase in every case. From the ninth cycle it was up to 5.2 ps off, and at tt with no offset the fit failed.
+
+A 30-cycle whole-loop run at tt (`scripts/run_local.py loop tt --whole --whole-cycles 30`, 127 ns, 674 CPU
+seconds, fitted then from the ninth cycle) showed the same shape on transistors. The offset fell from 88.5 ps in
+the first cycle to −1.3 ps by the 16th and then rose slowly to −0.5 ps at the end. Fitted from the ninth cycle, the
+fit followed the fast decay (τ 8.5 ns) and gave −1.06 ps, missing the slow return. The same record fitted from the
+17th cycle gave −0.12 ps with τ 52 ns and 0.08 ps rms. That is why the fit now starts at the 17th cycle and the
+run needs at least 38 cycles.
+
+A 40-cycle run at tt (`--whole-cycles 40`, 167 ns, about 900 CPU seconds) followed the same path and was still
+rising at −0.05 ps in its last cycle. Its fit from the 17th cycle wanted τ at the 92 ns bound with 1.4 ps of tail
+left over the record, which an earlier limit of 1 ps rejected. With the limit at 3 ps, the value of the residual
+limit, the record gives a static phase of +0.76 ps (0.06 ps rms) and a spur of −71.4 dBc, and it was locked over
+its last 20 cycles. The 64 cycles of `make loop` give the fit twice that span.
+
+For the spur we remove the fitted tail from vctrl rather than take the last cycles as they are. With the offset
+settling as b·exp(−t/τ), the fb frequency error, and with it vctrl's distance from its lock value, decays with the
+same τ. The bench fits the per-cycle means of vctrl to v + c·exp(−t/τ) with τ from the phase fit, subtracts
+c·exp(−t/τ) from the waveform and takes the spur over the last 16 cycles. A drift left in the waveform has a slope
+across the window, and a slope projects onto the 250 MHz bin, so the last cycles alone would still mix the drift
+into the spur. Removing it costs no simulation, where running until the tail has gone would cost about 10 CPU
+seconds a nanosecond.
 
 ## CPU time
 
@@ -84,3 +202,7 @@ In the sign-off run in CI, each corner's settling run took 761 to 799 CPU second
 473, with about 3 minutes of oscillator sweeps for the presets before them. The whole sign-off run (vco and loop
 at four corners) took 118 CPU minutes, 17.9 minutes on 8 cores, which is over the plan's 90 CPU minutes. It is kept
 in `signoff/pending`.
+
+In the tt run of the section "Results at tt", the settling run took 584 CPU seconds, the ten-cycle run with its
+pre-run 266 and the two divider runs 22 together. With two jobs the divider runs went ahead of the ten-cycle run,
+and the two together still ended well before the settling run, so the bench's wall time did not grow.
