@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist loop test unit signoff clean sim
+.PHONY: all netlist loop test unit signoff clean sim blocks model model-bin logic rtl-check figures
 
-all: netlist
+all: netlist model-bin
 
 netlist: $(NETLISTS)
 
@@ -22,20 +22,51 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/sym/nfet.sym xschem/sym/pfet.sym
 	  else echo "xschem gave no .subckt $* for $<"; rm -f $(@D)/$*.tmp$$$$.spice; exit 1; fi
 
 # one bench at one corner, outside signoff: make sim BENCH=vco CORNER=tt
-sim: $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(wildcard xschem/*.sch))
+sim: $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(wildcard xschem/*.sch)) model-bin
 	$(PYTHON) scripts/run_local.py $(BENCH) $(CORNER)
 
 # the whole loop on transistors at N = 16, settling from a phase error
 loop: netlist
 	$(PYTHON) scripts/run_local.py loop $(CORNER) --whole
 
-unit:
+# block benches at one corner, writing the model's parameters to model/params/$(CORNER).json
+blocks: netlist
+	$(PYTHON) scripts/blocks.py --corner $(CORNER) --write-params
+
+# the real-number model around the logic RTL; the packages come before pll_model.sv, so the files are listed.
+# touch, because Verilator may leave an unchanged binary with its old time.
+MODEL_SOURCES := $(wildcard rtl/*.sv) $(wildcard model/*.sv)
+model-bin: $(BUILD)/model/Vpll_model
+
+$(BUILD)/model/Vpll_model: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing --assert -O2 --timescale 1ps/1fs --top-module pll_model -Mdir $(BUILD)/model \
+	  -o Vpll_model model/ring_vco.sv model/divider.sv model/pfd_pump.sv model/loop_filter.sv model/vforce.sv \
+	  model/pll_model.sv $(wildcard rtl/*.sv)
+	@touch $@
+
+model: model-bin
+	$(PYTHON) scripts/model.py --corner $(CORNER)
+
+# the logic's self-checking bench around the model and the Icarus reset test
+logic: model-bin
+	$(PYTHON) benches/logic.py
+
+# synthesis with no latch and no warning that check reports
+rtl-check:
+	yosys -q -p 'read_slang rtl/*.sv; synth -top pll_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch t:$$sr'
+
+unit: model-bin
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist model-bin
 	signoff run signoff/pll.toml
 
-test: unit signoff
+test: unit rtl-check signoff
+
+# doc/signoff_figures.md from the values of the last sign-off run
+figures:
+	$(PYTHON) scripts/figures_table.py
 
 clean:
 	rm -rf $(BUILD)

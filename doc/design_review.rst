@@ -4,9 +4,9 @@ Design review
 The plan was reviewed by reading, before any circuit was drawn, against the specification and the budgets. Each
 finding below has a failing case that was worked through in arithmetic or with an event-driven loop model, never with a
 circuit simulation. The plan was fixed for every finding, and no limit of the specification was eased. The last
-column names the bench or run that covers the finding. Where that bench belongs to work not built yet (the logic,
-the real-number model, the duty and mismatch run, the corner crossings), the row says so, and the item stands in
-``signoff/pending`` until it is built.
+column names the bench or run that covers the finding. Where that bench belongs to work not built yet (the duty and
+mismatch run, the corner crossings, the jitter budget), the row says so, and the item stands in ``signoff/pending``
+until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -36,14 +36,14 @@ the real-number model, the duty and mismatch run, the corner crossings), the row
      - With a 4 µA unit and R1 = 3 kΩ, code 31 reaches only 4.4 to 7.9 MHz, below the 8 MHz floor.
      - blocking
      - 6 µA unit, R1 = 4 kΩ, about 100 µA at mid-code for Kvco/f near 0.75 per volt.
-     - Bench ``pump`` (``make sim BENCH=pump``) measures the current per code at each corner. The bandwidth by N
-       and corner comes with the model bench, which is not built yet.
+     - Bench ``model`` measures the current per code at each corner and prints the trim code beside bw_mhz for
+       every N from 10 to 20 (rows bandwidth_low, bandwidth_high). The logic bench fails on a code of 1 or 31.
    * - 4
      - The first filter gave 55.1° at tt but 50.0° at ss at 13.5 MHz and 45.7° at 16 MHz, because the trim holds
        fc but not the RC products (×1.44 at ss).
      - major
      - R1 = 4 kΩ, C1 = 20 pF, C2 = 0.5 pF, giving 57.8° or more over 8 to 16 MHz at all three RC corners.
-     - Cell ``lpf`` carries these values. Rows phase_margin and relock come with the model bench, not built yet.
+     - Cell ``lpf`` carries these values. Bench ``model``, rows phase_margin and relock at every corner.
    * - 5
      - The gain is a secant between fixed taps while the loop locks anywhere in the range. With I ∝ (V − Vt)^α the
        local slope is 0.25 to 1.75 of the secant, so fc lands anywhere from 2.8 to 19.8 MHz, and a model built on
@@ -52,16 +52,17 @@ the real-number model, the duty and mismatch run, the corner crossings), the row
      - Resistor-degenerated V-to-I, linear within ±15%. Bandwidth and margin use the local slope at the lock
        voltage. The gain is counted over 1024 cycles a tap.
      - Bench ``vco`` prints the local gain every 25 mV of every band. Bench ``loop`` sets its trim and its spur
-       estimate from the local slope at the lock voltage. The model rows with lock points near both ends come
-       with the model bench, not built yet.
+       estimate from the local slope at the lock voltage. Bench ``model`` takes Kvco as the local slope of its
+       table at each N's lock voltage, which lands from the bottom to the top of the bands.
    * - 6
      - Search overshoot puts 3.1 GHz on counters specified to 2.5 GHz, and a binary search visits the top band
        (8.3 GHz at ff). A counter that drops edges walks the search to the top band.
      - major
      - The search runs from the slowest band upward. The whole divider chain works to 7 GHz at its input at every
        corner. The model's divider drops counts above its measured limit.
-     - Bench ``divider`` (``make sim BENCH=divider``) checks every N from 10 to 20 at 7 GHz and finds the highest
-       working input at tt, ss and ff. The search and the model's divider come with the logic and the model.
+     - Bench ``model`` counts every N from 10 to 20 on the transistor chain at band 0's lowest frequency, 7 and
+       11 GHz at every corner (goals divide_errors and divider_fmax_ghz), and the model's divider drops counts
+       above the highest input that worked. The search runs upward in ``rtl/pll_band_search.sv``.
    * - 7
      - The loop bench had no frequency step, and the all-transistor loop takes one to two hours a corner (about 400
        devices at 12 ms a 1 ps step for 300 to 400 ns), so agree_frequency has nothing to compare.
@@ -69,8 +70,8 @@ the real-number model, the duty and mismatch run, the corner crossings), the row
      - The loop runs the phase-error case and N from 16 to 17. CPU time per simulated nanosecond is measured first.
        Over 30 minutes a corner, CI uses the specification's two runs. ``make loop`` keeps the whole transistor
        loop, and its result is recorded.
-     - Bench ``loop`` prints the settling times of both cases and the CPU time of each run at every corner. The
-       comparison with the model (agree_phase, agree_frequency) comes with the model, not built yet.
+     - Bench ``loop`` prints the settling times of both cases, the CPU time of each run, and the comparison with
+       the model from the same presets (rows agree_phase, agree_frequency) at every corner.
    * - 8
      - A 0.1% gap between a fitted oscillator and the ring moves fb by 4 ps a cycle, 40 ps over ten cycles, so the
        ten-cycle run cannot give the static phase error against ±30 ps.
@@ -85,14 +86,15 @@ the real-number model, the duty and mismatch run, the corner crossings), the row
      - major
      - The fast path is taken only when the predicted lock voltage lies inside the band with an overshoot guard.
        Otherwise, or when a count error persists, the search reruns. The model clamps the VCO table.
-     - The logic bench (N ± 1 at the bottom, middle and top of a band, 10 to 11, 19 to 20, a forced out-of-band
-       fast path) comes with the logic, not built yet. Bench ``loop`` presets a band that holds both 4.0 and
-       4.25 GHz.
+     - Bench ``logic``: N ± 1 at the bottom, middle and top of a band, 10 to 11, 19 to 20 and 10 to 20, each
+       ending locked at the new target, with the fast path taken exactly where the rule predicts it.
    * - 10
      - The band's Kvco stays put while N moves, so N from 16 to 20 without a new trim drops fc by 20%.
      - major
      - The fast path rescales the pump code by N_new/N_cal.
-     - Model row bw_mhz for in-band N changes, with the model, not built yet.
+     - Bench ``logic`` checks the rescaled code on every fast-path change. Bench ``model`` prints relock,
+       bw_mhz and pm_deg for every in-band change, with the rescaled code at the new lock voltage, beside the
+       cold calibration at each N.
    * - 11
      - σ_duty ≈ 0.2·σ_delay, and a 10 mV offset on a starving device moves its delay by 10 to 15%, so one of ten
        seeds misses 45 to 55% with a chance of 12 to 68%.
@@ -106,18 +108,137 @@ the real-number model, the duty and mismatch run, the corner crossings), the row
      - minor
      - No change to the row, which the model measures from frequency. The locked bit is defined as within one
        count over 256 cycles twice, with its latency stated.
-     - Model cases that check locked never rises while the error exceeds 0.4%, with the logic and model, not built
-       yet.
+     - The model checks the frequency at every rise of locked, and the logic bench fails a rise with the error
+       over 0.4% (model.off_target_locks counts it in bench ``model``).
    * - 13
      - N = 10 at ff parks at 2.88 GHz, 15% above the lowest operating point, and n = 31 asks for M = 15, while an
        error leaves an unlocked clock running.
      - minor
      - The output is gated until lock and on error. The ring parks in its slowest band with the pump off. N outside
        10 to 20 is an error that leaves the divider codes unchanged.
-     - The glitch-free gate is in cell ``outbuf`` and bench ``outbuf`` counts runt pulses while oe toggles. The
-       logic bench (n = 9, 21, 31, an unreachable target) and the Icarus reset test come with the logic.
+     - The glitch-free gate is in cell ``outbuf`` and bench ``outbuf`` counts runt pulses while oe toggles. Bench
+       ``logic`` runs n = 9, 21, 31 and an unreachable target, and its Icarus reset test checks every output after
+       reset (rows logic_bench, logic_reset).
 
 The review also worked through the pulse-swallow arithmetic and the modulus-control timing, the trim's
 independence of VDD, jitter (an estimate of about 1 ps from its arithmetic, against 4 ps), spur (below −60 dBc), static phase error (14 ps against
 ±30 ps) and power (about 6 mW against 20 mW), and found that they close at its own numbers. The transistor figures
 that replace those numbers are in the datasheet.
+
+Review of the first closed loop
+-------------------------------
+
+The landed loop was reviewed by reading its netlists, benches and tests and the waveforms of a sign-off run. The
+mismatch cases (R1 to R3) were measured on copies of the netlists with a 10 mV sigma ``delvtrand`` on every device.
+The table keeps the failing case, the fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Pump current rests on two-instance mirrors near moderate inversion. Over 30 seeds at code 16, σ(Icp) was 29%
+       at tt and 23% at ss, so many parts leave 8 to 16 MHz, and a trim that sees only Kvco cannot correct it.
+     - major
+     - Not built yet. More repeated instances at longer L, or a trim on Icp·Kvco, comes with the mismatch work.
+     - Listed in ``signoff/pending`` (mismatch). The model's bandwidth rows are without seeds so far.
+   * - R2
+     - Up/down mismatch of the replica copies gives a zero-net-charge offset of 20 to 23 ps σ, 57 ps in the worst of
+       30 seeds (the same case as case 3 of the second plan review below).
+     - major
+     - Not built yet, with R1.
+     - Listed in ``signoff/pending`` (mismatch). loop.static_phase_ps is still without seeds.
+   * - R3
+     - The ring's V-to-I copy is one device a side in weak inversion. At ss, 15 of 40 seeds fell under 8% overlap.
+     - major
+     - Not built yet, with R1.
+     - Listed in ``signoff/pending`` (mismatch).
+   * - R4
+     - The pump had a zero-current state. At vctrl = 0 the replica loop sets the source current to zero, because the
+       replica sink has no drain voltage, and vctrl stayed under 8 mV for 200 ns with up asserted every cycle at tt,
+       ss and ff.
+     - major
+     - A start path in ``cp`` holds pbias at its working level while vctrl is under about 0.1 V, and the sequencer
+       holds force_mid from reset until the loop closes (note "pump: no current from vctrl = 0").
+     - Bench ``startup`` inside bench ``model`` at every corner (goal model.startup_ok). The model counts any pump
+       enable below 2/7 VDD in every cold start (model.pump_below_compliance).
+   * - R5
+     - With S = 0 in every transistor run, a dead ÷3 path or mc stuck low kept locked = 1 at every corner.
+     - major
+     - The model's divider takes the counts of every N from 10 to 20 measured on the transistor chain at the
+       corner, and the loop bench counts N = 16 and 17 on transistors.
+     - Goal model.divide_errors, row relock (the fault ``scounter_mc_stuck_low`` must fail it), and
+       loop.divider_counts_ok inside loop.locked.
+   * - R6
+     - The ten-cycle run never bounded the oscillator, and the sweep loaded osc more lightly than the loop.
+     - major
+     - The ten-cycle run requires its frequency within 0.5% of 4.0 GHz and every offset within 100 ps. The
+       oscillator sweep is loaded with the real prescaler, output buffer and clock-tree stub.
+     - loop.ten_bounds_ok inside loop.locked, with osc_ghz_ten and ten_offset_ps printed. Bench ``vco``.
+   * - R7
+     - The loop bench's glue (settling analysis and lock gating) had no tests.
+     - major
+     - The analysis takes edge lists, and the gate is a function of its own.
+     - Unit tests in ``tests/test_loop_bench.py`` on written records.
+   * - R8
+     - Figures could not be traced to a run, and the divider's tt and ss rows came from an earlier bench.
+     - minor
+     - Every figure names its run. The sign-off figures are committed with their generator and commit.
+     - ``doc/signoff_figures.md``. Divider bench rerun at tt and ss (``doc/divider.md``).
+   * - R9
+     - ``make loop CORNER=ss`` printed the filter's slow tail as its static phase error.
+     - major
+     - The whole-loop run fits the per-cycle offset to a + b·exp(−t/τ) and reports a.
+     - ``make loop`` at tt, ss and ff, recorded in the datasheet.
+
+Lesser points of the same review: the failed-measure pattern now matches ngspice 45's own line (a unit test uses
+it); the requirements ask for numpy 2 or later; the pfd bench loads its outputs with a real pump at code 31; the
+enable inverter in ``cp`` was enlarged from one fin to 8 and 6 fins (edges of 10 ps instead of about 50 ps).
+
+Second review of the plan
+-------------------------
+
+Four cases were found by reading the plan and the specification. Each was checked with the shortest run that shows
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With mc falling one prescaler cycle late, N = 17 divides by 18, yet every row passed: the ten cycles run at
+       S = 0, the step to 17 uses a behavioural divider, and the model's divider was an ideal counter.
+     - major
+     - The model divides by the counts measured on the transistor chain for every N at the corner, so a wrong
+       count moves relock. The loop bench counts N = 17 on transistors and folds it, with the ten-cycle count and
+       sign, into loop.locked.
+     - Same as R5.
+   * - 2
+     - A 64-cycle loss-of-lock window cannot see an error below 1/64, so a loop slipping 1% low keeps locked = 1.
+     - major
+     - The 256-cycle comparison keeps running after lock. A window two or more counts off clears locked, sets
+       lost_lock and reruns the search.
+     - Bench ``logic``, drift cases of ±1% (and −0.3%, which must not trip). The fault
+       ``lock_loss_upper_bound_only`` must fail row logic_bench.
+   * - 3
+     - Static phase error is judged without device mismatch.
+     - major
+     - Not built yet. It comes with the mismatch work, with R2.
+     - Listed in ``signoff/pending`` (mismatch).
+   * - 4
+     - New divider codes launched on the rising reference edge can meet the counter's reload and capture 0000 or
+       1111, or pair the old M with the new S.
+     - major
+     - M and S are one register, launched on the falling reference edge, half a period from the reload.
+     - The model checks that m and s move only on a falling edge. Bench ``model`` runs the transistor divider at
+       4.0 GHz with the codes changing 15 to 16 and 16 to 15 at that time (goal model.code_change_errors).

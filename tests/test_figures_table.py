@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import figures_table  # noqa: E402
+
+GOOD = """row,where,value,unit,netlist
+band_low,tt,1.489,GHz,configured
+band_low,ss,1.087,GHz,configured
+band_overlap,tt,13.35,%,configured
+band_overlap,tt,16.07,%,configured
+relock,ss,316.0,ns,configured
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_rows_by_corner_known_answer(tmp_path):
+    rows = figures_table.read_values(write(tmp_path, GOOD))
+    assert list(rows) == ["band_low", "band_overlap", "relock"]
+    assert rows["band_low"]["corners"] == {"tt": [1.489], "ss": [1.087]}
+    assert rows["band_overlap"]["unit"] == "%"
+
+
+def test_table_shows_least_and_greatest_whatever_the_order(tmp_path):
+    forward = figures_table.read_values(write(tmp_path, GOOD))
+    swapped = GOOD.replace("band_overlap,tt,13.35", "band_overlap,tt,TMP").replace(
+        "band_overlap,tt,16.07", "band_overlap,tt,13.35").replace("band_overlap,tt,TMP", "band_overlap,tt,16.07")
+    backward = figures_table.read_values(write(tmp_path, swapped))
+    for rows in (forward, backward):
+        text = figures_table.table(rows, ["tt", "ss"])
+        assert "| band_overlap | % | 13.35 to 16.07 (2 values) |  |" in text
+        assert "| band_low | GHz | 1.489 | 1.087 |" in text
+
+
+def test_document_names_its_source_and_commit(tmp_path):
+    rows = figures_table.read_values(write(tmp_path, GOOD))
+    text = figures_table.document(rows, "build/signoff/pll/spec/values.csv", "abc1234", "signoff run")
+    assert "abc1234" in text and "build/signoff/pll/spec/values.csv" in text
+    assert text.splitlines()[0] == "# Sign-off figures"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value\nband_low,tt,1.0\n",
+    GOOD + "relock,tt,fast,ns,configured\n",
+    GOOD + "relock,tt,nan,ns,configured\n",
+    GOOD + "relock,tt,1.0,ns\n",
+    "row,where,value,unit,netlist\n",
+])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(figures_table.TableError):
+        figures_table.read_values(write(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(figures_table.TableError):
+        figures_table.read_values(tmp_path / "none.csv")
