@@ -521,7 +521,7 @@ def run_bench(sets, folder, processes, tally):
         for name, params in sets.items():
             slow, scale, top = unreachable_params(params, UNREACHABLE_N * FREF)
             print(f"set {name}_slow: {name} with every VCO frequency x {scale:.4f}, fastest table point"
-                  f" {top / 1e9:.3f} GHz, for the unreachable target at N = {UNREACHABLE_N}", file=sys.stderr)
+                  f" {top / 1e9:.3f} GHz, for the unreachable target at N {UNREACHABLE_N}", file=sys.stderr)
             pending.append((f"{name} unreachable_n{UNREACHABLE_N}",
                             runner.submit("unreachable", slow, None, folder / name / "unreachable")))
             pending.append((f"{name} err_range", runner.submit("err_range", params, None, folder / name / "err_range")))

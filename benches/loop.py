@@ -454,7 +454,7 @@ def divider_verdict(results):
         raise measure.MeasureError("no divider case was run")
     checked = {divide for divide, _, _ in results}
     if N_SECOND not in checked:
-        raise measure.MeasureError(f"the divider check has no case at N = {N_SECOND}")
+        raise measure.MeasureError(f"the divider check has no case at N {N_SECOND}")
     wrong = sum(divider.divide_errors(counts, divide, divider.PERIODS) for divide, _, counts in results)
     return int(wrong == 0)
 
@@ -649,7 +649,7 @@ def main():
 
     divided_right = divider_verdict(divided)
     for divide, hertz, counts in divided:
-        say(f"divider N = {divide} at {hertz / 1e9:.2f} GHz: input cycles per fb period {counts}")
+        say(f"divider N {divide} at {hertz / 1e9:.2f} GHz: input cycles per fb period {counts}")
     print(f"divider_counts_ok = {divided_right}")
     print(f"divider_cpu_s = {divider_cpu:.1f}")
 

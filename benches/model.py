@@ -44,7 +44,7 @@ def block_figures(params, rise):
     divider = params["divider"]
     wrong = blocks.miscounts(divider["tested_hz"], divider["counts"])
     for divide, frequency, count in wrong:
-        say(f"  transistor divider: N = {divide} at {frequency / 1e9:g} GHz counted {count}")
+        say(f"  transistor divider: N {divide} at {frequency / 1e9:g} GHz counted {count}")
     change = params["code_change"]
     say("block runs on transistors: divide_errors (every N from 10 to 20 at each tested input), divider_fmax_ghz,"
         " code_change_errors (codes 15 to 16 and 16 to 15 at the logic's launch time), startup_ok and"
@@ -89,14 +89,14 @@ def main():
     failed = []
     for start in starts:
         if not start["locked"]:
-            failed.append(f"N = {start['n']} never locked (status {start['status']})")
+            failed.append(f"N {start['n']} never locked (status {start['status']})")
             continue
         print(f"band = {start['band']}")
         print(f"trim_code = {start['trim']}")
         print(f"cold_start_us = {start['lock_time_s'] * 1e6:.3f}")
         print(f"bw_mhz = {start['fc_hz'] / 1e6:.3f}")
         print(f"pm_deg = {start['pm_deg']:.2f}")
-        say(f"  N = {start['n']}: lock vctrl {start['lock_vctrl']:.4f} V, band {start['band']}, trim"
+        say(f"  N {start['n']}: lock vctrl {start['lock_vctrl']:.4f} V, band {start['band']}, trim"
             f" {start['trim']}, {start['fc_hz'] / 1e6:.2f} MHz, {start['pm_deg']:.1f} deg")
 
     # A lock off target means the divider counted wrong on transistors, which no other figure of a cold start shows.
@@ -115,7 +115,7 @@ def main():
         " from the register write to 0.1% of N_new x 250 MHz")
     for case in cases:
         if not case["calibrated_locked"]:
-            failed.append(f"calibration at N = {case['n_cal']} never locked")
+            failed.append(f"calibration at N {case['n_cal']} never locked")
         elif not case["fast"]:
             failed.append(f"{case['n_cal']} -> {case['n_new']} lies inside the band by the gain counts, but the"
                           " logic reran the search")
