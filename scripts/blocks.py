@@ -412,8 +412,9 @@ def commit_name(root=ROOT):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if head.returncode != 0 or not head.stdout.strip():
         raise RuntimeError(f"git rev-parse failed: {head.stderr.strip()}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True)
+    # the parameter files themselves are left out, so corners written one after another keep a clean stamp
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!model/params"],
+                           cwd=root, capture_output=True, text=True)
     if dirty.returncode != 0:
         raise RuntimeError(f"git status failed: {dirty.stderr.strip()}")
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
