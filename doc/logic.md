@@ -66,16 +66,23 @@ The loop follows a 1% drift easily with vctrl inside its range, so the loss-of-l
 
 ## Results
 
-The corner files were not yet written when the bench was brought up, so these figures come from the logic bench with the synthetic set `tests/cases/params_synthetic.json` standing in for tt, ss and ff (75 cases, 795 checks, 204 CPU s on a pool of three).
+From `make logic` (`python3 benches/logic.py`) on the block parameters that `make blocks` measured on the transistor
+schematics at commit 2bb9747 (`model/params/tt.json`, `ss.json`, `ff.json`), logic RTL in the model:
 
 | Figure | Value |
 | --- | --- |
-| bench_failures | 27 |
+| bench_failures | 0 of 821 checks |
 | reset_unknown_bits | 0 |
-| Cold start, write to locked | 29.0 µs at N = 16 |
-| N changes that took the fast path | 13 to 14, 11 to 10, 19 to 20 |
-| Loss of lock at ±1% | 1.07 µs from the drift |
+| Cases | 77 (25 a parameter set, and two built from them) |
+| CPU | 189 s, 64 s on a pool of three |
 
-Every failure is pump_below_compliance. The loop closes at mid-supply (0.35 V), and where the band's lock point sits low (p below 0.25 at N = 13, 15, 17 and 19, vctrl near 0.27 V) the first pump pulses pull vctrl under 2/7 VDD = 0.2 V for about 35 ns (cycle-mean vctrl down to 0.202 V at N = 13). The N changes that start from those calibrations or land near the bottom of a band count the same events. Every other check passes at all three sets.
+An earlier run on the synthetic set counted 27 failures, all of them pump_below_compliance. At that time the model
+counted every reference cycle in which vctrl sat under 2/7 VDD with the pump enabled, and the loop, closed from
+mid-supply toward a lock point low in its band, dipped under 0.2 V for about 35 ns. The rule is that the pump is
+never enabled under its compliance, which the zero-current state of the pump made a hazard. The pump now has a start
+path, and the model counts an enable under 2/7 VDD as a violation and a dip while the loop acquires apart, for
+information.
 
-With the fault `tests/faults/lock_loss_upper_bound_only.patch` applied (tt only), the −1% drift is never reported: lost_lock, the rerun, the sticky bit and the final frequency (−1.00%) fail, giving 13 failures against 9.
+With the fault `tests/faults/lock_loss_upper_bound_only.patch` applied to a copy (the loss-of-lock test keeps only
+its upper bound), the −1% drift is never reported at any of the three sets: lost_lock, the rerun of the search, the
+sticky bit and the final frequency (−1.00%) fail, 12 failures in all.
