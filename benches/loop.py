@@ -189,6 +189,24 @@ def lpf_inner_node():
 # resting at its mid-supply point, where the buffers and latches behind it have no clean DC state.
 RING_START = "v(xloop.xvco.ring0)=0"
 
+# The output buffer's master latch is bistable at DC. An operating point that reports a singular matrix is
+# found again once with the latch held in one state (see run_transistors).
+LATCH_START = "v(xloop.xoutbuf.mb)=0"
+
+
+def run_transistors(build, folder, name):
+    """spicerun.run of build(latch) with latch False, and once more with it True when the first run's operating
+    point reports a singular matrix; the second run must be clean too. A singular matrix at a thermal node of
+    mcounter at ss_wire2 went away with the latch held, and the loop starts the same way either way, because
+    the latch follows oe within two cycles of the oscillator."""
+    try:
+        return spicerun.run(build(False), folder, name)
+    except spicerun.SimulationError as error:
+        if "singular matrix" not in str(error).lower():
+            raise
+        say(f"{name}: singular matrix at the operating point, rerun with the output buffer's latch held")
+    return spicerun.run(build(True), folder, name)
+
 
 def settle_deck(env, fit, code, vlock, behavioural=()):
     low, high = codes(env)
@@ -463,7 +481,7 @@ def divider_verdict(results):
 
 TRANSISTOR_COLUMNS = ["ref", "fb", "vctrl", "supply", "osc", "clk", "mid"]
 
-def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name):
+def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name, latch=False):
     """The whole loop on transistors. ref_delay None holds the reference low (the pre-run)."""
     # The divider's TSPC outputs float at DC with the clock low, so every node gets 1 Gohm to ground for the
     # operating point. It leaks 0.35 nA from vctrl, 4e-6 of the pump current.
@@ -490,7 +508,8 @@ def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name):
     body += ["vforce_mid force_mid 0 0", "vforce_lo force_lo 0 0", "vforce_hi force_hi 0 0", "voe oe 0 {vdd}"]
     body.append("xloop ref_in clk_out b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 i4 i3 i2 i1 i0"
                 " m3 m2 m1 m0 s cp_en force_mid force_lo force_hi oe vdd 0 pll")
-    body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f} {RING_START}")
+    body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f} {RING_START}"
+                + (f" {LATCH_START}" if latch else ""))
     body += [
         f".tran 2p {stop:.6g} 0 2p",
         ".control",
@@ -508,7 +527,8 @@ def align(env, band, code, vlock, folder, lead, cycles, name):
 
     The pump is held off until the detector has seen one aligned pair, so start-up edges leave vctrl alone."""
     pre_stop = 2.2 * PERIOD
-    text, cpu_pre = spicerun.run(transistor_deck(env, band, code, vlock, pre_stop, None, None, "prerun"),
+    text, cpu_pre = run_transistors(lambda latch: transistor_deck(env, band, code, vlock, pre_stop, None, None,
+                                                                 "prerun", latch),
                                  folder, "prerun")
     time, columns = waves.read_unique(folder / "prerun.dat", TRANSISTOR_COLUMNS)
     fb_edges = [edge for edge in measure.crossings(time, columns["fb"], env["vdd"] / 2, "rise") if edge > 0.3e-9]
@@ -523,8 +543,9 @@ def align(env, band, code, vlock, folder, lead, cycles, name):
     ref_delay = first - lead - 20e-12
     enable_at = ref_delay + PERIOD + PERIOD / 2
     stop = enable_at + cycles * PERIOD + PERIOD / 4
-    deck = transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name)
-    text, cpu = spicerun.run(deck, folder, name)
+    text, cpu = run_transistors(lambda latch: transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at,
+                                                             name, latch),
+                                folder, name)
     return enable_at, stop, cpu_pre + cpu
 
 

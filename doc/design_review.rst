@@ -61,7 +61,7 @@ until it is built.
      - The search runs from the slowest band upward. The whole divider chain works to 7 GHz at its input at every
        corner. The model's divider drops counts above its measured limit.
      - Bench ``model`` counts every N from 10 to 20 on the transistor chain at band 0's lowest frequency, 7 and
-       11 GHz at every corner (goals divide_errors and divider_fmax_ghz), and the model's divider drops counts
+       11 GHz at every corner (rows divider_counts and divider_fmax of our own), and the model's divider drops counts
        above the highest input that worked. The search runs upward in ``rtl/pll_band_search.sv``.
    * - 7
      - The loop bench had no frequency step, and the all-transistor loop takes one to two hours a corner (about 400
@@ -165,14 +165,14 @@ The table keeps the failing case, the fix and the run that now covers it.
      - major
      - A start path in ``cp`` holds pbias at its working level while vctrl is under about 0.1 V, and the sequencer
        holds force_mid from reset until the loop closes (note "pump: no current from vctrl = 0").
-     - Bench ``startup`` inside bench ``model`` at every corner (goal model.startup_ok). The model counts any pump
+     - Bench ``startup`` inside bench ``model`` at every corner (row pump_startup of our own). The model counts any pump
        enable below 2/7 VDD in every cold start (model.pump_below_compliance).
    * - R5
      - With S = 0 in every transistor run, a dead ÷3 path or mc stuck low kept locked = 1 at every corner.
      - major
      - The model's divider takes the counts of every N from 10 to 20 measured on the transistor chain at the
        corner, and the loop bench counts N = 16 and 17 on transistors.
-     - Goal model.divide_errors, row relock (the fault ``scounter_mc_stuck_low`` must fail it), and
+     - Rows divider_counts and lock_on_target of our own, row relock (the fault ``scounter_mc_stuck_low`` must fail it), and
        loop.divider_counts_ok inside loop.locked.
    * - R6
      - The ten-cycle run never bounded the oscillator, and the sweep loaded osc more lightly than the loop.
@@ -241,4 +241,4 @@ it.
      - major
      - M and S are one register, launched on the falling reference edge, half a period from the reload.
      - The model checks that m and s move only on a falling edge. Bench ``model`` runs the transistor divider at
-       4.0 GHz with the codes changing 15 to 16 and 16 to 15 at that time (goal model.code_change_errors).
+       4.0 GHz with the codes changing 15 to 16 and 16 to 15 at that time (row divider_code_change of our own).

@@ -22,7 +22,7 @@ def band_levels(band, vdd):
     return [vdd if k >= band else 0.0 for k in range(LINES)]
 
 
-def deck(env, band, vctrls, first_period, max_step):
+def deck(env, band, vctrls, first_period, max_step, latch=False):
     vdd = env["vdd"]
     half = vdd / 2
 
@@ -55,9 +55,8 @@ def deck(env, band, vctrls, first_period, max_step):
               "Xstub clk_out vload 0 clock_stub",
               "Cosc osc 0 {10*cwire}",
               "",
-              "* Break the ring's symmetry at the operating point, and pick a state for the output buffer's",
-              "* master latch, which is bistable at DC and gave a singular matrix at ff without it.",
-              f".ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xoutbuf.mb)=0",
+              "* break the ring's symmetry at the operating point",
+              f".ic v(xvco.ring0)=0 v(xvco.ring1)={vdd}" + (" v(xoutbuf.mb)=0" if latch else ""),
               ".save v(osc) vdd#branch",
               "",
               ".control",
@@ -100,15 +99,27 @@ def run_band(env, band, vctrls, period, folder):
 
     Runs of this cell stop on a time step too small at a bias node once the maximum step reaches 5 ps.
     2 ps has held so far and 1 ps always has, so a run that stops at 2 ps is repeated once at 1 ps, which
-    throughout would double the sweep's CPU time. Any other failure, or a failure at 1 ps, raises."""
-    for attempt, max_step in enumerate(MAX_STEPS):
-        try:
-            return spicerun.run(deck(env, band, vctrls, period, max_step), folder, f"vco_band{band:02d}")
-        except spicerun.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(MAX_STEPS) - 1:
-                raise
-            print(f"band {band}: time step too small at {max_step}, rerun at {MAX_STEPS[attempt + 1]}",
-                  file=sys.stderr)
+    throughout would double the sweep's CPU time. Any other failure, or a failure at 1 ps, raises.
+
+    The output buffer's master latch is bistable at DC. Its operating point can report a singular matrix
+    (at ff, at one point of band 5), and holding the latch in one state at the operating point can instead
+    move the same warning to one of the ring's thermal nodes (at ss, in band 0). So a run that reports a
+    singular matrix is repeated once with the latch held, and that run must be clean as well."""
+    for latch in (False, True):
+        for attempt, max_step in enumerate(MAX_STEPS):
+            try:
+                return spicerun.run(deck(env, band, vctrls, period, max_step, latch), folder,
+                                    f"vco_band{band:02d}")
+            except spicerun.SimulationError as error:
+                message = str(error).lower()
+                if "singular matrix" in message and not latch:
+                    print(f"band {band}: singular matrix at the operating point, rerun with the buffer's latch held",
+                          file=sys.stderr)
+                    break
+                if "timestep too small" not in message or attempt == len(MAX_STEPS) - 1:
+                    raise
+                print(f"band {band}: time step too small at {max_step}, rerun at {MAX_STEPS[attempt + 1]}",
+                      file=sys.stderr)
 
 
 def sweep(env, bands, vctrls, folder):

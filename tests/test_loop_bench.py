@@ -563,3 +563,52 @@ def test_compare_model_prints_only_real_figures(monkeypatch, capsys, tmp_path):
                        DIVIDED, tmp_path, transistors)
     captured = capsys.readouterr()
     assert captured.out == "" and "pump run stopped" in captured.err
+
+
+# operating point of the transistor decks
+
+def test_transistor_run_holds_the_latch_only_after_a_singular_matrix(monkeypatch, tmp_path):
+    outcomes = ["Warning: singular matrix:  check node n.xloop.xmcounter.n78#t", None]
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if outcomes[len(decks) - 1]:
+            raise loop.spicerun.SimulationError(outcomes[len(decks) - 1])
+        return "log", 2.0
+
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    build = lambda latch: "deck" + (" " + loop.LATCH_START if latch else "")  # noqa: E731
+    assert loop.run_transistors(build, tmp_path, "prerun") == ("log", 2.0)
+    assert decks == ["deck", "deck " + loop.LATCH_START]
+
+    decks.clear()
+    outcomes[:] = [None]
+    loop.run_transistors(build, tmp_path, "ten")
+    assert decks == ["deck"]
+
+
+@pytest.mark.parametrize("first, second", [("singular matrix: node a", "singular matrix: node b"),
+                                           ("timestep too small", None)])
+def test_transistor_run_fails_on_a_second_singular_matrix_or_another_error(monkeypatch, tmp_path, first, second):
+    outcomes = [first, second]
+    seen = []
+
+    def run(text, folder, name):
+        seen.append(text)
+        if outcomes[len(seen) - 1]:
+            raise loop.spicerun.SimulationError(outcomes[len(seen) - 1])
+        return "log", 1.0
+
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.run_transistors(lambda latch: str(latch), tmp_path, "ten")
+
+
+def test_transistor_deck_holds_the_latch_when_asked():
+    env = {"corner": "tt", "vdd": 0.7, "header": "h", "netlist": "n"}
+    plain = loop.transistor_deck(env, 8, 16, 0.35, 10e-9, None, None, "prerun")
+    held = loop.transistor_deck(env, 8, 16, 0.35, 10e-9, None, None, "prerun", latch=True)
+    assert loop.LATCH_START not in plain
+    ic = [line for line in held.splitlines() if line.startswith(".ic")]
+    assert len(ic) == 1 and ic[0].endswith(loop.LATCH_START)

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import spicerun  # noqa: E402
+import vco_sweep  # noqa: E402
+
+ENV = {"vdd": 0.7, "header": Path("h.spice"), "netlist": Path("n.spice")}
+
+
+def scripted(monkeypatch, outcomes):
+    """spicerun.run replaced by a list of outcomes, one a call: an error text to raise, or None to pass."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        outcome = outcomes[len(calls) - 1]
+        if outcome:
+            raise spicerun.SimulationError(outcome)
+        return "log", 1.0
+
+    monkeypatch.setattr(spicerun, "run", run)
+    return calls
+
+
+def held(text):
+    return "v(xoutbuf.mb)=0" in text
+
+
+def test_clean_run_holds_nothing(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, [None])
+    assert vco_sweep.run_band(ENV, 3, [0.2, 0.5], 1e-9, tmp_path) == ("log", 1.0)
+    assert len(calls) == 1 and not held(calls[0]) and "tran 2p" in calls[0]
+
+
+def test_singular_matrix_reruns_once_with_the_latch_held(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["Warning: singular matrix: check node n.xoutbuf.n18#di", None])
+    vco_sweep.run_band(ENV, 5, [0.2, 0.5], 1e-9, tmp_path)
+    assert [held(text) for text in calls] == [False, True]
+
+
+def test_singular_matrix_twice_fails(monkeypatch, tmp_path):
+    scripted(monkeypatch, ["singular matrix: check node a", "singular matrix: check node b"])
+    with pytest.raises(spicerun.SimulationError, match="node b"):
+        vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+
+
+def test_time_step_falls_back_within_each_start(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["singular matrix", "timestep too small", None])
+    vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+    assert [(held(text), "tran 1p" in text) for text in calls] == [(False, False), (True, False), (True, True)]
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["Error: unknown subckt", None])
+    with pytest.raises(spicerun.SimulationError):
+        vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+    assert len(calls) == 1
