@@ -204,17 +204,37 @@ def max_steps(ghz):
     return [("3p", None), ("1p", None)]
 
 
+# The operating point can report a singular matrix at a thermal node of mcounter on the way through dynamic
+# gmin stepping, which then recovers. Such a run is repeated once with spice3 gmin stepping in 20 steps, and
+# that run must be clean.
+GMIN_RETRY = (".option rshunt=1e9 noopiter\n", ".option rshunt=1e9 noopiter gminsteps=20\n")
+
+
 def _run_steps(corner, build, folder, name, what):
     """Runs build(max_step, charge_tolerance) at each step of max_steps until one finishes. Returns its CPU."""
     steps = max_steps(corner["ghz"])
-    for index, (max_step, tolerance) in enumerate(steps):
+    index, stepped = 0, False
+    while True:
+        max_step, tolerance = steps[index]
+        text = build(max_step, tolerance)
+        if stepped:
+            if GMIN_RETRY[0] not in text:
+                raise spicerun.SimulationError(f"{what}: the deck has no operating-point option line to change")
+            text = text.replace(*GMIN_RETRY)
         try:
-            _, spent = spicerun.run(build(max_step, tolerance), folder, name)
+            _, spent = spicerun.run(text, folder, name)
             return spent
         except spicerun.SimulationError as error:
-            if index == len(steps) - 1 or "timestep too small" not in str(error).lower():
+            message = str(error).lower()
+            if "singular matrix" in message and not stepped:
+                print(f"{what}: singular matrix at the operating point, again with spice3 gmin stepping",
+                      file=sys.stderr)
+                stepped = True
+                continue
+            if index == len(steps) - 1 or "timestep too small" not in message:
                 raise
             print(f"{what}: time step too small at {max_step}, again at {steps[index + 1][0]}", file=sys.stderr)
+            index += 1
 
 
 def _edges(corner, folder, names):

@@ -320,17 +320,21 @@ def period_count(clock_edges, fb_edges, divide, periods=divider.PERIODS):
 
 
 def highest_divided(tested_hz, counts):
-    """Highest tested frequency up to which every N divided right, 0 when the lowest already fails."""
+    """The chain's speed limit: the highest tested frequency up to which every N that divided right at the lowest
+    tested input still divides right. An N that is wrong at the lowest input too miscounts rather than runs out
+    of speed, and the model takes its own counts for it, so it does not pull the limit down. 0 when no N divides
+    right at the lowest input."""
     if not tested_hz or sorted(tested_hz) != list(tested_hz) or len(set(tested_hz)) != len(tested_hz):
         raise MeasureError(f"tested frequencies must ascend: {tested_hz}")
     if not counts:
         raise MeasureError("no divide counts")
+    for key, row in counts.items():
+        if len(row) != len(tested_hz):
+            raise MeasureError(f"N = {key} has {len(row)} counts for {len(tested_hz)} frequencies")
+    working = {key: row for key, row in counts.items() if row[0] == int(key)}
     best = 0.0
     for index, frequency in enumerate(tested_hz):
-        for key, row in counts.items():
-            if len(row) != len(tested_hz):
-                raise MeasureError(f"N = {key} has {len(row)} counts for {len(tested_hz)} frequencies")
-        if any(row[index] != int(key) for key, row in counts.items()):
+        if not working or any(row[index] != int(key) for key, row in working.items()):
             break
         best = frequency
     return best

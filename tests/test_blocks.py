@@ -249,8 +249,15 @@ def test_highest_divided():
     assert blocks.highest_divided(tested, bad) == 7e9
     bad = dict(good, **{"11": [11, 10, 11]})
     assert blocks.highest_divided(tested, bad) == 1.4e9
+
+    # an N wrong at every input miscounts; it is no speed limit for the others
+    odd_wrong = dict(good, **{str(n): [n - 1] * 3 for n in range(11, 21, 2)})
+    assert blocks.highest_divided(tested, odd_wrong) == 11e9
+    odd_wrong["12"] = [12, 12, 13]
+    assert blocks.highest_divided(tested, odd_wrong) == 7e9
     bad = dict(good, **{"20": [-1, 20, 20]})
-    assert blocks.highest_divided(tested, bad) == 0.0
+    assert blocks.highest_divided(tested, bad) == 11e9
+    assert blocks.highest_divided(tested, {str(n): [-1, n, n] for n in range(10, 21)}) == 0.0
 
 
 def test_highest_divided_bad_input_fails():

@@ -206,3 +206,49 @@ def test_held_change_deck_keeps_the_old_code():
     text = divider.change_deck("header.spice", "cells.spice", 16, 15, 4.0, None, 20e-9)
     assert "vcode_m3 code_m3 0 pwl(0 {1*vdd})" in text
     assert "vcode_s code_s 0 pwl(0 {0*vdd})" in text
+
+
+# operating point retries
+
+def scripted_runs(monkeypatch, outcomes):
+    texts = []
+
+    def run(text, folder, name):
+        texts.append(text)
+        if outcomes[len(texts) - 1]:
+            raise divider.spicerun.SimulationError(outcomes[len(texts) - 1])
+        return "log", 1.0
+
+    monkeypatch.setattr(divider.spicerun, "run", run)
+    return texts
+
+
+def build(step, tolerance):
+    return f"* deck at {step}\n.option rshunt=1e9 noopiter\n.end\n"
+
+
+def test_singular_matrix_reruns_once_with_spice3_gmin_stepping(monkeypatch, tmp_path):
+    texts = scripted_runs(monkeypatch, ["Warning: singular matrix:  check nodes n.xmcounter.n77#t and vchain", None])
+    assert divider._run_steps({"ghz": 5.0}, build, tmp_path, "divider", "N=11") == 1.0
+    assert [("gminsteps=20" in text) for text in texts] == [False, True]
+
+
+def test_second_singular_matrix_fails(monkeypatch, tmp_path):
+    scripted_runs(monkeypatch, ["singular matrix a", "singular matrix b"])
+    with pytest.raises(divider.spicerun.SimulationError, match="matrix b"):
+        divider._run_steps({"ghz": 5.0}, build, tmp_path, "divider", "N=11")
+
+
+def test_time_step_fallback_keeps_the_gmin_change(monkeypatch, tmp_path):
+    texts = scripted_runs(monkeypatch, ["singular matrix", "timestep too small", None])
+    divider._run_steps({"ghz": 5.0}, build, tmp_path, "divider", "N=11")
+    steps = divider.max_steps(5.0)
+    assert [("gminsteps=20" in text, f"at {steps[0][0]}" in text) for text in texts] == [
+        (False, True), (True, True), (True, False)]
+
+
+def test_other_errors_are_not_retried(monkeypatch, tmp_path):
+    texts = scripted_runs(monkeypatch, ["Error: unknown subckt", None])
+    with pytest.raises(divider.spicerun.SimulationError):
+        divider._run_steps({"ghz": 5.0}, build, tmp_path, "divider", "N=11")
+    assert len(texts) == 1

@@ -22,7 +22,7 @@ Each `vforce` tap is measured through its own gate, with 0, +1 µA and −1 µA 
 
 The filter is not simulated. Its values are read from the `lpf` netlist at the corner's spread, and `c2_f` adds the wire on vctrl (ten local loads in the loop and one inside `vforce`).
 
-The divider chain (prescaler, mcounter and scounter with the real loads, as in the divider bench) is run for every N from 10 to 20 at three input frequencies: band 0's lowest frequency at the corner rounded down to 0.1 GHz, 7 GHz and 11 GHz. Each case starts from the DC point and is judged on the first two `fb` periods. Below 3 GHz the maximum step grows with the period (period/50, at most 20 ps) with the charge tolerance tightened to 1e-16 s, because between edges the chain only holds its nodes. `counts[N][i]` is N when both periods counted N, else the first wrong count, and −1 when `fb` did not close both periods. `fmax_hz` is the highest tested frequency up to which every N divided right.
+The divider chain (prescaler, mcounter and scounter with the real loads, as in the divider bench) is run for every N from 10 to 20 at three input frequencies: band 0's lowest frequency at the corner rounded down to 0.1 GHz, 7 GHz and 11 GHz. Each case starts from the DC point and is judged on the first two `fb` periods. Below 3 GHz the maximum step grows with the period (period/50, at most 20 ps) with the charge tolerance tightened to 1e-16 s, because between edges the chain only holds its nodes. `counts[N][i]` is N when both periods counted N, else the first wrong count, and −1 when `fb` did not close both periods. `fmax_hz` is the chain's speed limit: the highest tested frequency up to which every N that divided right at the lowest input still divides right. An N that is wrong at every input miscounts rather than runs out of speed, and the model divides by its measured count, so with mc stuck low the odd N lock one step off while fmax stays at 11 GHz. Operating points that report a singular matrix are run once more with spice3 gmin stepping (20 steps), and that run must be clean.
 
 The code change runs the same chain at 4.0 GHz with M and S driven from the rails through 200 Ω and two inverters, as the logic drives them. A first run holds the old code and finds the `fb` edges. The second run is the same deck with every code bit switched 2 ns after the second `fb` rising edge, where the logic launches the codes on the falling reference edge. Both runs are the same circuit up to the switch, so the edges agree there. Every `fb` period that starts before the switch must count the old N, and the two periods after it must count the new N. Runs go from 15 to 16 (M 0111, S 1 to M 1000, S 0) and back.
 
@@ -42,7 +42,7 @@ The output buffer is run once at 5 GHz with the clock-tree stub, giving the duty
 | `filter.r1_ohm`, `filter.c1_f`, `filter.c2_f` | loop filter at the corner, `c2_f` with the vctrl wire |
 | `vforce.mid_v`, `vforce.lo_v`, `vforce.hi_v` | open tap voltages through their gates |
 | `vforce.r_ohm` | highest Thevenin resistance of the three taps, each also given as `r_mid_ohm`, `r_lo_ohm`, `r_hi_ohm` |
-| `divider.tested_hz`, `divider.counts`, `divider.fmax_hz` | input cycles per `fb` period for each N and frequency, and the highest frequency every N divided at |
+| `divider.tested_hz`, `divider.counts`, `divider.fmax_hz` | input cycles per `fb` period for each N and frequency, and the chain's speed limit |
 | `outbuf` | duty (percent) at the stub's sink and buffer power at 5 GHz |
 | `code_change` | counts before and after each switch, its errors, and the time the codes took to cross mid-supply |
 | `cpu_s` | CPU seconds of each part |
