@@ -119,15 +119,19 @@ def main():
         elif not case["fast"]:
             failed.append(f"{case['n_cal']} -> {case['n_new']} lies inside the band by the gain counts, but the"
                           " logic reran the search")
+        elif not case["settled"]:
+            print(f"relock_ns = {case['relock_ns']:.2f}")
+            say(f"  {case['n_cal']} -> {case['n_new']}: not within 0.1% for the last cycles of the"
+                f" {case['relock_ns']:.0f} ns window (vctrl {case['lock_vctrl']:.3f} V at the end), so relock_ns"
+                " is the whole window and no bandwidth is printed for it")
         else:
             print(f"relock_ns = {case['relock_ns']:.2f}")
             print(f"bw_mhz = {case['fc_hz'] / 1e6:.3f}")
             print(f"pm_deg = {case['pm_deg']:.2f}")
-            note = "" if case["settled"] else ", not settled in the window"
-            say(f"  {case['n_cal']} -> {case['n_new']}: {case['relock_ns']:.1f} ns{note}, trim {case['trim']},"
+            say(f"  {case['n_cal']} -> {case['n_new']}: {case['relock_ns']:.1f} ns, trim {case['trim']},"
                 f" {case['fc_hz'] / 1e6:.2f} MHz, {case['pm_deg']:.1f} deg after the change")
     say(f"  {sum(1 for c in cases if c.get('fast'))} N changes took the fast path; bw_mhz and pm_deg are printed"
-        " for each of them too, with the rescaled trim and the new lock voltage")
+        " for each one that relocked, with the rescaled trim and the new lock voltage")
     if failed:
         raise model.ModelError("; ".join(sorted(set(failed))))
 

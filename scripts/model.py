@@ -462,12 +462,16 @@ def relock_case(params, n_cal, n_new, folder):
         seconds, settled = relock_time(trace.cycle_t, trace.cycle_freq_hz, n_new * FREF, write_at, RELOCK_WINDOW)
         result["relock_ns"], result["settled"] = seconds * 1e9, settled
 
-        # the loop after the change, for its bandwidth: the band kept, the rescaled trim, the new lock voltage
+        # The loop after the change, for its bandwidth: the band kept, the rescaled trim, the new lock voltage.
+        # A loop that never relocked has no lock voltage (vctrl sits at a rail), so it gets no bandwidth, and its
+        # relock figure, the whole window, is what fails.
         tail = trace.cycle_t >= trace.cycle_t[-1] - LOCK_AVERAGE_CYCLES * PERIOD
         result["band"], result["trim"] = trace.registers[BAND], trace.registers[TRIM]
         result["lock_vctrl"] = float(numpy.mean(trace.cycle_vctrl[tail]))
-        result["fc_hz"], result["pm_deg"] = open_loop(params, result["band"], result["trim"], result["lock_vctrl"],
-                                                      n_new)
+        result["fc_hz"], result["pm_deg"] = None, None
+        if settled:
+            result["fc_hz"], result["pm_deg"] = open_loop(params, result["band"], result["trim"],
+                                                          result["lock_vctrl"], n_new)
     result["locked_at_end"] = bool(trace.registers[STATUS] & LOCKED)
     return result
 

@@ -80,3 +80,13 @@ def test_miscounting_divider_locks_off_target(params, tmp_path):
     assert start["locked"]
     assert start["off_target_locks"] >= 1
     assert start["freq_error"] == pytest.approx(16 / 17 - 1, abs=1e-3)
+
+
+def test_a_change_that_never_relocks_gives_the_window_and_no_bandwidth(params, tmp_path):
+    broken = copy.deepcopy(params)
+    broken["divider"]["counts"]["17"] = [16] * len(broken["divider"]["tested_hz"])
+    case = model.relock_case(broken, 18, 17, tmp_path)
+    assert case["fast"]
+    assert not case["settled"]
+    assert case["relock_ns"] == pytest.approx(model.RELOCK_WINDOW * 1e9)
+    assert case["fc_hz"] is None and case["pm_deg"] is None
