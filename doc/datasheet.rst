@@ -5,11 +5,15 @@ awake-tile is an integer-N charge-pump PLL for one compute tile. It multiplies a
 (10 to 20) through a pulse-swallow divider on transistors, so the tile clock runs from 2.5 to 5.0 GHz in 250 MHz
 steps. The oscillator is a three-stage current-starved ring with a 16-band switched-capacitor bank, the pump steers
 a binary-weighted current (code 1 to 31 of a 6 µA unit) between the filter and a dump node held by a unity-gain
-buffer, and the filter is a second-order passive network (4 kΩ, 20 pF, 0.5 pF).
+buffer, and the filter is a second-order passive network (4 kΩ, 20 pF, 0.5 pF). The logic, clocked by the
+reference, searches the band from the slowest up, counts the chosen band's gain at two forced control voltages,
+sets the pump code from it, and watches lock.
 
-Every figure below comes from the transistor schematics in ngspice on the ASAP7 models, with ideal resistors and
-capacitors spread by the corner and estimated wire loads. Nothing is extracted, because nothing is drawn. No figure
-comes from the real-number model, which is not built yet. Each figure names its bench and run.
+The analog figures below come from the transistor schematics in ngspice on the ASAP7 models, with ideal resistors
+and capacitors spread by the corner and estimated wire loads. Nothing is extracted, because nothing is drawn. The
+loop dynamics (relock, bandwidth, phase margin) come from the real-number model around the logic RTL, on block
+parameters simulated at the same corner. Each figure names its bench and run, and says whether it comes from the
+schematic or the model.
 
 Operating conditions
 --------------------
@@ -51,9 +55,10 @@ Operating conditions
 Specification table
 -------------------
 
-Figures from the sign-off run ``signoff run signoff/pll.toml`` (benches ``vco`` and ``loop``) in CI on a clean
-clone. Two such runs of the final benches gave the same figures, and only their CPU times differ with the load on
-the machine. Rows that no bench measures yet are listed as pending, with the reason in ``signoff/pending``.
+Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit 401f33e. Every
+distinct value that the run judged is in ``signoff_figures.md``, generated from the run's values. Where a row prints several
+values (one per band pair, per N or per N change), the table gives the worst. Rows that no bench measures yet are
+listed as pending, with the reason, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -63,93 +68,217 @@ the machine. Rows that no bench measures yet are listed as pending, with the rea
      - tt
      - ss
      - ff
-     - Bench and run
+     - Bench, run and source
    * - band_low (GHz)
      - at most 2.5
      - 1.489
      - 1.087
      - 2.201
-     - vco
+     - vco, schematic
    * - band_high (GHz)
      - at least 5.0
      - 8.932
-     - 7.844
-     - 10.275
-     - vco
+     - 7.846
+     - 10.278
+     - vco, schematic
    * - band_overlap, worst pair (%)
      - at least 8
      - 13.35
      - 9.83
-     - 16.16
-     - vco
+     - 16.17
+     - vco, schematic
+   * - relock, worst in-band N change (ns)
+     - at most 500
+     - 248
+     - 316
+     - 168
+     - model, on blocks simulated at the corner
+   * - bandwidth_low, bandwidth_high (MHz)
+     - 8 to 16
+     - 10.71 to 12.31
+     - 10.61 to 12.10
+     - 10.71 to 12.72
+     - model, each N from 10 to 20 and each fast-path change
+   * - phase_margin, worst (°)
+     - at least 50
+     - 63.4
+     - 62.7
+     - 61.3
+     - model, same cases
    * - lock_tt and lock
      - locked = 1
      - 1
      - 1
      - 1
-     - loop, both runs
+     - loop, settling run, ten-cycle run and divider check, schematic
    * - spur (dBc)
      - at most −32
-     - −74.79
+     - −74.81
      - −67.47
-     - −92.91
-     - loop, settling run
+     - −90.82
+     - loop, settling run, schematic
    * - static_phase (ps)
      - −30 to 30
      - −1.25
      - +1.82
-     - −2.22
-     - loop, settling run
+     - −2.04
+     - loop, settling run, schematic, no device mismatch
    * - power (mW)
      - at most 20, tt
-     - 0.819
-     - (0.660)
-     - (1.101)
-     - loop, ten-cycle run
+     - 0.820
+     - (0.661)
+     - (1.102)
+     - loop, ten-cycle run, schematic
+   * - agree_phase (%)
+     - at most 20
+     - 9.10
+     - 9.39
+     - 3.58
+     - loop, model against the settling run
+   * - agree_frequency (%)
+     - at most 20
+     - 2.05
+     - 1.67
+     - 0.01
+     - loop, model against the settling run
+   * - logic_bench, failed checks
+     - 0
+     - 0 of 821
+     - 
+     - 
+     - logic, model around the RTL on the tt, ss and ff block parameters
+   * - logic_reset, unknown output bits
+     - 0
+     - 0
+     - 
+     - 
+     - logic, Icarus
    * - duty_low, duty_high
      - 45 to 55%
      - pending
      - pending
      - pending
      - duty bench not built
-   * - relock, bandwidth, phase_margin
-     - see limits
-     - pending
-     - pending
-     - pending
-     - model not built
    * - jitter
      - at most 4 ps
      - pending
      - pending
      - pending
      - noise budget not built
-   * - agree_phase, agree_frequency
-     - at most 20%
-     - pending
-     - pending
-     - pending
-     - model not built
-   * - logic_bench, logic_reset, logic_setup, logic_hold, logic_route
+   * - logic_setup, logic_hold, logic_route
      - see limits
      - pending
      - 
      - 
-     - logic not built
+     - the logic's OpenROAD flow is not built
 
-Power is judged at tt only; the ss and ff values are given for reference.
+Power is judged at tt only; the ss and ff values are given for reference. The static phase error and the
+bandwidth rows are nominal: no run carries the specification's 10 mV threshold offset per device yet, which
+``signoff/pending`` lists (mismatch).
+
+The configuration also holds five rows of our own from the design reviews, each at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, ss, ff, ss_wire2
+     - Bench and source
+   * - divider_counts: fb periods off N, every N from 10 to 20 at band 0's lowest frequency, 7 and 11 GHz
+     - 0
+     - 0, 0, 0, 0
+     - model (block runs), schematic
+   * - divider_fmax: the chain's speed limit (GHz)
+     - at least 7
+     - 11, 11, 11, 11 (the highest tested)
+     - model (block runs), schematic
+   * - divider_code_change: periods off N_old or N_new with the codes changing at the logic's launch time
+     - 0
+     - 0, 0, 0, 0
+     - model (block runs), schematic
+   * - pump_startup: vctrl from 0 V past 2/7 VDD within 200 ns, cp_en high
+     - 1
+     - 1 (2.70 ns), 1 (3.55 ns), 1 (2.08 ns), 1 (3.59 ns)
+     - model (start-up run), schematic
+   * - lock_on_target: cold starts locked more than 0.4% off N × 250 MHz
+     - 0
+     - 0, 0, 0, 0
+     - model
+
+Calibration and the loop dynamics
+---------------------------------
+
+Bench ``model`` measures every block at the corner (``doc/blocks.md``) and runs the real-number model around the
+logic RTL on those parameters (``doc/model.md``). A cold start at each N from 10 to 20 runs from reset with vctrl at
+0 V: the sequencer holds vctrl at mid-supply, searches from band 0 upward, counts the chosen band at 0.4 and 0.6 of
+VDD, sets the pump code from the difference of the two counts, and closes the loop. Every N change whose predicted
+lock voltage lies inside the band then takes the fast path (divider reload and the code rescaled by N_new/N_cal),
+and its relock is the time from the register write to the last reference cycle more than 0.1% off the new target.
+Bandwidth and phase margin come from the open loop with Kvco as the local slope of the corner's table at the lock
+voltage, at the band and code that the logic chose, after each cold start and after each fast-path change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, sign-off run)
+     - tt
+     - ss
+     - ff
+     - ss_wire2
+   * - band chosen, N = 10 to 20
+     - 4 to 10
+     - 6 to 12
+     - 0 to 7
+     - 6 to 12
+   * - pump code after the gain trim
+     - 14 to 16
+     - 15 to 18
+     - 14 to 15
+     - 16 to 18
+   * - cold start, write to locked (µs)
+     - 23.7 to 31.1
+     - 26.9 to 32.2
+     - 19.5 to 28.0
+     - 26.9 to 33.2
+   * - in-band N changes (fast path)
+     - 20
+     - 15
+     - 23
+     - 16
+   * - relock (ns)
+     - 184 to 248
+     - 228 to 316
+     - 140 to 168
+     - 224 to 312
+   * - bandwidth (MHz)
+     - 10.71 to 12.31
+     - 10.61 to 12.10
+     - 10.71 to 12.72
+     - 10.50 to 12.03
+   * - phase margin (°)
+     - 63.4 to 64.3
+     - 62.7 to 64.3
+     - 61.3 to 61.4
+     - 62.7 to 64.4
+
+The cold start is longer than the plan's 30 µs budget at some N, because the search spends 264 reference cycles on
+each band below the chosen one. The logic bench (``doc/logic.md``) closes the same loops at tt, ss and ff on the
+committed block parameters, with N changes at the ends of bands, out-of-range and unreachable targets, a reset in
+mid-calibration and loss of lock at ±1%: 0 of 821 checks failed.
 
 Oscillator bands
 ----------------
 
 Bench ``vco`` sweeps every band from 2/7 to 5/7 of VDD (the pump's compliance range) every 25 mV on the transistor
-schematic. The band code c switches in the 15 − c thermometer elements, so band 0 is the slowest. Overlap is
-(top of the lower band − bottom of the upper band) / bottom of the upper band.
+schematic, with the ring loaded by the real prescaler, output buffer and clock-tree stub as in the loop. The band
+code c switches in the 15 − c thermometer elements, so band 0 is the slowest. Overlap is (top of the lower band −
+bottom of the upper band) / bottom of the upper band.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (vco, sign-off run)
      - tt
      - ss
      - ff
@@ -161,48 +290,35 @@ schematic. The band code c switches in the 15 − c thermometer elements, so ban
      - 1.086
    * - band 15 at the highest vctrl (GHz)
      - 8.932
-     - 7.844
-     - 10.275
-     - 7.545
+     - 7.846
+     - 10.278
+     - 7.547
    * - adjacent overlap, 15 pairs (%)
-     - 13.35 to 16.07
-     - 9.83 to 12.13
-     - 16.16 to 20.29
-     - 10.04 to 12.49
-   * - local gain over the band's secant
-     - 0.91 to 1.03
-     - 0.93 to 1.02
-     - 0.91 to 1.03
-     - 0.94 to 1.02
-   * - local gain over frequency (1/V)
-     - 0.70 to 0.85
-     - 0.64 to 0.84
-     - 0.70 to 0.85
-     - 0.64 to 0.83
-   * - band for 4.0 GHz, vctrl there (V)
-     - 8, 0.368
-     - 10, 0.341
-     - 5, 0.362
-     - 10, 0.362
+     - 13.35 to 16.08
+     - 9.83 to 12.14
+     - 16.17 to 20.30
+     - 10.04 to 12.50
 
-The local gain is the slope every 25 mV printed by the bench, divided by the band's secant over the whole range
-or by the frequency at that point. The band and vctrl for 4.0 GHz are the loop bench's presets at that corner.
-
-The tuning curves at tt are in ``vco_tuning_tt.png``, drawn by ``scripts/plot_vco.py`` from the bench's
-``vco_table.csv``.
+The earlier sweep, with two inverters standing in for the load, gave the same band edges to within 0.1%. The tuning
+curves at tt are in ``vco_tuning_tt.png``, drawn by ``scripts/plot_vco.py`` from an earlier run of the bench's
+``vco_table.csv`` with the lighter load.
 
 The closed loop
 ---------------
 
 Bench ``loop`` presets the band, the lock voltage and the pump code from the corner's own oscillator, then runs the
 settling run (detector, pump, buffer, bias, filter and forcing switches on transistors, with the oscillator and
-divider fitted to that corner's oscillator sweep) and the ten-cycle run (every cell on transistors, with the
-clock-tree stub). The two runs and the lock criteria are described in ``loop.md``.
+divider fitted to that corner's oscillator sweep), the ten-cycle run (every cell on transistors, with the clock-tree
+stub), and a count of the transistor divider at N = 16 and 17 from 4.0, 4.25 and 5.0 GHz. locked is 1 only when the
+settling run holds lock before and after N steps from 16 to 17, the ten cycles count 16 with corrections of the right
+sign, the ten-cycle oscillator is within 0.5% of 4.0 GHz with every offset within 100 ps, and the divider counts
+right. The model then runs the settling run's two cases from the same presets, with the pump, detector and divider
+measured in the same bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (loop, sign-off run)
      - Run
      - tt
      - ss
@@ -214,14 +330,8 @@ clock-tree stub). The two runs and the lock criteria are described in ``loop.md`
      - 10, 17
      - 5, 15
      - 10, 17
-   * - local Kvco at the lock voltage (GHz/V)
-     - presets
-     - 3.158
-     - 3.128
-     - 3.152
-     - 3.081
    * - locked
-     - both
+     - all
      - 1
      - 1
      - 1
@@ -230,170 +340,216 @@ clock-tree stub). The two runs and the lock criteria are described in ``loop.md`
      - settling
      - −1.25
      - +1.82
-     - −2.22
-     - +3.25
+     - −2.04
+     - +3.26
    * - spur_dbc
      - settling
-     - −74.79
+     - −74.81
      - −67.47
-     - −92.91
+     - −90.82
      - −67.35
    * - settle_phase_ns (200 ps error to within 10 ps)
      - settling
-     - 132
-     - 128
-     - 112
-     - 132
+     - 132.0
+     - 128.0
+     - 112.0
+     - 132.0
    * - settle_freq_ns (N 16 to 17, to 0.1%)
      - settling
-     - 196
-     - 240
-     - 144
-     - 244
-   * - oscillator edges in each fb period
+     - 196.1
+     - 240.1
+     - 144.0
+     - 244.1
+   * - osc_ghz_ten
      - ten-cycle
-     - 16 (9 of 9)
-     - 16 (9 of 9)
-     - 16 (9 of 9)
-     - 16 (9 of 9)
-   * - cycles with the right correction sign
+     - 3.99967
+     - 3.99746
+     - 4.00119
+     - 3.99664
+   * - ten_offset_ps, worst
      - ten-cycle
-     - 9 of 9
-     - 9 of 9
-     - 3 of 3
-     - 9 of 9
+     - 11.95
+     - 73.24
+     - 11.21
+     - 67.48
    * - power_mw
      - ten-cycle
-     - 0.819
-     - 0.660
-     - 1.101
+     - 0.820
+     - 0.661
+     - 1.102
      - 0.679
-   * - CPU time, settling run / ten-cycle run (s)
+   * - divider counts at N = 16 and 17
+     - divider check
+     - right
+     - right
+     - right
+     - right
+   * - model settle_phase_ns, settle_freq_ns
+     - model preset
+     - 120.0, 192.1
+     - 116.0, 236.1
+     - 108.0, 144.0
+     - 120.0, 236.1
+   * - CPU, settling / ten-cycle (s)
      - 
-     - 787 / 460
-     - 783 / 473
-     - 799 / 465
-     - 761 / 460
+     - 714 / 331
+     - 678 / 345
+     - 723 / 382
+     - 719 / 380
 
-The ten-cycle run judges only cycles whose phase error exceeds 5 ps, which at ff leaves three, because the loop
-there pulls the 20 ps start in within three cycles.
-
-The lock transient at tt is in ``lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from the settling run of
-the same sign-off run.
+At ss the ten-cycle offset walks to 73 ps over the ten cycles, because the fitted oscillator's vctrl for 4.0 GHz
+leaves the real ring 0.06% slow. The lock transient at tt is in ``lock_transient_tt.png``, drawn by
+``scripts/plot_lock.py`` from an earlier settling run with the same presets.
 
 The whole loop on transistors
 -----------------------------
 
-``make loop CORNER=tt`` runs every cell on transistors, from the preset band 8, vctrl 0.368 V and pump code 16, with
-the reference placed 100 ps ahead of the divider's own fb edge, for 64 reference cycles (263 ns). It ran once,
-outside CI, and gave:
+``make loop CORNER=C`` runs every cell on transistors from the loop bench's presets, with the reference placed 100 ps
+ahead of the divider's own fb edge, for 64 reference cycles. Its static phase error is the asymptote a of a fit of
+the per-cycle offset to a + b·exp(−t/τ) from the 17th cycle on, and the spur is taken over the last 16 cycles with
+that fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI: tt and ss on the tree of commit 416d74f, ff on that of commit 2bb9747 (the same loop, with the sweep's fix for the output buffer's latch at ff).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
+   * - Figure (make loop, schematic)
+     - tt
+     - ss
+     - ff
    * - locked (last 20 cycles within 100 ps and 0.1%)
      - 1
-   * - output frequency (oscillator, last 20 cycles)
-     - 3.99998 GHz
-   * - static phase error (mean fb − ref, last 20 cycles)
-     - +0.21 ps
-   * - reference spur (from vctrl ripple, last 16 cycles)
-     - −89.3 dBc
-   * - supply power (last 20 cycles)
-     - 0.820 mW
-   * - CPU time
-     - 2692 s for 263 ns, 10.2 s a simulated ns (one thread)
+     - 1
+     - 1
+   * - output frequency (GHz)
+     - 3.99999
+     - 4.00034
+     - 3.99999
+   * - static phase error, fitted asymptote (ps)
+     - +0.76
+     - +4.11
+     - +0.13
+   * - fitted τ (ns), residual (ps rms)
+     - 92.4, 0.04
+     - 88.6, 0.14
+     - 37.5, 0.30
+   * - reference spur (dBc)
+     - −88.2
+     - −53.5
+     - −83.8
+   * - supply power (mW)
+     - 0.820
+     - 0.660
+     - 1.102
+   * - CPU (s), simulated time (ns)
+     - 1494, 263
+     - 1462, 267
+     - 1891, 263
+
+The earlier ``make loop CORNER=ss`` printed +10.9 ps, the value of the still-falling tail at the end of the record,
+against +4.1 ps for the fitted asymptote here. The spur at ss is 20 dB above the settling run's, because the real
+ring and divider add their own ripple on vctrl.
 
 Blocks
 ------
 
-Each block has its own bench, run with ``make sim BENCH=NAME CORNER=C`` outside signoff. These benches are not in
-the sign-off configuration, so CI does not run them. Their figures, from the schematic:
+Each block has its own bench, run with ``make sim BENCH=NAME CORNER=C`` outside signoff; bench ``model`` runs the
+block measurements of ``make blocks`` and the start-up run at every corner in CI.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench and run
      - Figure
      - tt
      - ss
      - ff
-   * - pfd
+   * - pfd, make sim, real pump as the load
      - reset pulse width (ps)
-     - 76.1
-     - 100.1
-     - 61.2
-   * - pfd
+     - 74.4
+     - 98.1
+     - 59.8
+   * - pfd, make sim
      - reset delay, 40 to 80 ps wanted (ps)
      - 53.3
      - 69.9
      - 43.0
-   * - pfd
+   * - pfd, make sim
      - up/dn width mismatch at zero offset (ps)
-     - 0.045
-     - −0.020
-     - 0.072
-   * - pump
+     - −0.21
+     - −0.40
+     - −0.14
+   * - pump, make sim
      - pump current at code 17 (µA)
      - 103.3
      - 81.8
      - 136.1
-   * - pump
+   * - pump, make sim
      - up/down mismatch over the vctrl range, code 17 (%)
      - 0.19
      - 0.70
      - 0.07
-   * - pump
+   * - pump, make sim
      - Icp·R1 at code 17 (mV)
-     - 413.3
-     - 392.7
-     - 435.5
-   * - pump
+     - 413
+     - 393
+     - 435
+   * - pump, make sim
      - buffer offset, worst over the range (mV)
      - 2.15
      - 3.30
      - 1.60
-   * - divider
+   * - startup, in model
+     - vctrl from 0 V to 2/7 VDD (ns)
+     - 2.70
+     - 3.55
+     - 2.08
+   * - divider, make sim
      - wrong fb periods, N = 10 to 20 at 2.5, 5.0 and 7.0 GHz
      - 0
      - 0
      - 0
-   * - divider
-     - highest input that divides right, of 8.5 and 10 GHz steps (GHz)
-     - 10
-     - 10
-     - 10
-   * - outbuf
+   * - divider, in model
+     - wrong fb periods, N = 10 to 20 at band 0's lowest, 7 and 11 GHz
+     - 0
+     - 0
+     - 0
+   * - divider, in model
+     - codes 15 to 16 and 16 to 15 at the launch time: periods off
+     - 0
+     - 0
+     - 0
+   * - outbuf, make sim
      - duty cycle at the stub end, 5.0 GHz (%)
      - 50.15
      - 49.96
      - 50.29
-   * - outbuf
-     - runt pulses while oe toggles at 16 phases
-     - 0
-     - 0
-     - 0
 
-The divider's tt and ss figures come from an earlier version of its bench (5 ps maximum step, three periods a
-case). The block documents (``pfd.md``, ``pump.md``, ``divider.md``, ``outbuf.md``) give every figure of these
+The pump figures are from the runs after the start path was added (``pump.md``), which left them unchanged. The
+block documents (``pfd.md``, ``pump.md``, ``divider.md``, ``outbuf.md``, ``blocks.md``) give every figure of these
 benches and the runs at the crossings.
 
 Doubled wire loads
 ------------------
 
 Doubling every wire load at the slow corner (ss_wire2 against ss, same sign-off run) moves the margins as follows.
-The top band falls from 7.844 to 7.545 GHz (margin over 5.0 GHz from 57% to 51%), the worst overlap rises from 9.83
-to 10.04% (the bands shift together), and the lowest band stays at 1.09 GHz. The static phase error moves from
-+1.82 to +3.25 ps (margin to 30 ps from 28.2 to 26.8 ps), the spur from −67.47 to −67.35 dBc, and the relock from
-240 to 244 ns. The loop stays locked, and the power rises from 0.660 to 0.679 mW. The rows that come with the model,
-the duty bench and the noise budget have no ss_wire2 figure yet.
+The top band falls from 7.846 to 7.547 GHz (its margin over 5.0 GHz from 57% to 51%), the lowest band stays at 1.09 GHz, and the worst overlap rises from 9.83 to 10.04% because the bands move together. The static phase error moves from +1.82 to +3.26 ps (margin to 30 ps from 28.2 to 26.7 ps), the spur from −67.47 to −67.35 dBc and the settling run's relock from 240 to 244 ns. The loop stays locked, the ten-cycle oscillator moves from 3.99746 to 3.99664 GHz, and the power rises from 0.661 to 0.679 mW. In the model the worst relock moves from 316 to 312 ns, the bandwidth from 10.61 to 12.10 MHz to 10.50 to 12.03 MHz, the worst phase margin stays at 62.7°, and the agreement with transistors from 9.4 to 9.1% (phase) and 1.7 to 3.3% (frequency). Every row of our own holds there too. Duty and jitter have no figure at any corner yet. At ss_wire2 the ten-cycle run's operating point reported a singular matrix first and ran clean with the output buffer's latch held (``loop.md``, section Operating points).
+
+CPU time
+--------
+
+The whole of ``.ci/run`` on a clean clone at commit 401f33e took 3229 s (54 minutes) on 8 cores and about 345 CPU
+minutes, read as the machine's busy time in ``/proc/stat`` over the run, with nothing else running. The benches'
+own counts of their ngspice CPU time give the split: bench ``vco`` 73 CPU minutes (916 to 1256 s a corner, twice
+what it took with the lighter load, because the prescaler, buffer and stub add 119 devices to the ring's 55),
+bench ``loop`` about 105 (the settling runs 678 to 723 s and the ten-cycle runs 331 to 382 s a corner), bench
+``model`` about 85 (its block runs 1006 to 1219 s a corner), the circuit fault, which reruns bench ``model`` at tt,
+ss and ff, about 63, and bench ``logic`` and its fault about 7. This is over the 30 minutes that CI aims at, and
+``signoff/pending`` keeps it (cpu_budget).
 
 Not measured yet
 ----------------
 
-Bandwidth, phase margin, relock time and the agreement with transistors come with the real-number model, and
-jitter with the noise budget, which will be an estimate from simulated sensitivities and device noise. The duty
-cycle over fixed mismatch seeds comes with the duty bench. The logic, its bench and its flow come with the RTL. The
-block benches have not been run at every crossing of the corners yet.
+Jitter comes with the noise budget, which will be an estimate from simulated sensitivities and device noise. The
+duty cycle over fixed mismatch seeds comes with the duty bench, and the mismatch seeds of the pump, the up/down match
+and the ring's V-to-I copy with it. The logic's OpenROAD flow is not built. The block benches have not been run at
+every crossing of the corners yet.

@@ -179,7 +179,8 @@ The table keeps the failing case, the fix and the run that now covers it.
      - major
      - The ten-cycle run requires its frequency within 0.5% of 4.0 GHz and every offset within 100 ps. The
        oscillator sweep is loaded with the real prescaler, output buffer and clock-tree stub.
-     - loop.ten_bounds_ok inside loop.locked, with osc_ghz_ten and ten_offset_ps printed. Bench ``vco``.
+     - loop.ten_bounds_ok inside loop.locked, with osc_ghz_ten and ten_offset_ps printed (3.99746 GHz and
+       73 ps at ss, the worst). Bench ``vco`` with the real load.
    * - R7
      - The loop bench's glue (settling analysis and lock gating) had no tests.
      - major
@@ -194,7 +195,8 @@ The table keeps the failing case, the fix and the run that now covers it.
      - ``make loop CORNER=ss`` printed the filter's slow tail as its static phase error.
      - major
      - The whole-loop run fits the per-cycle offset to a + b·exp(−t/τ) and reports a.
-     - ``make loop`` at tt, ss and ff, recorded in the datasheet.
+     - ``make loop`` at tt, ss and ff, recorded in the datasheet: locked at every corner, fitted static phase
+       +0.76, +4.11 and +0.13 ps.
 
 Lesser points of the same review: the failed-measure pattern now matches ngspice 45's own line (a unit test uses
 it); the requirements ask for numpy 2 or later; the pfd bench loads its outputs with a real pump at code 31; the

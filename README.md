@@ -24,25 +24,28 @@ band and trim codes; cold start, calibration and relock run in the model.
 
 ## Results
 
-Every figure is from the transistor schematics in ngspice (nothing is drawn or extracted), from the sign-off run in
-CI unless the table says otherwise. The datasheet in `doc/` gives every figure with its run.
+Figures from the sign-off run in CI on a clean clone (commit 401f33e). The analog rows come from the transistor
+schematics in ngspice, the loop dynamics from the real-number model around the logic RTL on blocks simulated at the
+same corner. Nothing is drawn or extracted. The datasheet in `doc/` gives every figure with its run, and
+`doc/signoff_figures.md` every judged value.
 
-| Row | Limit | tt | ss | ff | Bench and run |
+| Row | Limit | tt | ss | ff | Bench and source |
 | --- | --- | --- | --- | --- | --- |
 | lowest band (GHz) | at most 2.5 | 1.489 | 1.087 | 2.201 | vco, schematic |
-| highest band (GHz) | at least 5.0 | 8.932 | 7.844 | 10.275 | vco, schematic |
-| worst adjacent overlap (%) | at least 8 | 13.35 | 9.83 | 16.16 | vco, schematic |
-| locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs, schematic |
-| static phase error (ps) | ±30 | −1.25 | +1.82 | −2.22 | loop, settling run, schematic |
-| reference spur at 4.0 GHz (dBc) | at most −32 | −74.8 | −67.5 | −92.9 | loop, settling run, schematic |
+| highest band (GHz) | at least 5.0 | 8.932 | 7.846 | 10.278 | vco, schematic |
+| worst adjacent overlap (%) | at least 8 | 13.35 | 9.83 | 16.17 | vco, schematic |
+| relock, worst in-band N change (ns) | at most 500 | 248 | 316 | 168 | model |
+| bandwidth (MHz) | 8 to 16 | 10.71 to 12.31 | 10.61 to 12.10 | 10.71 to 12.72 | model, every N and in-band change |
+| phase margin, worst (°) | at least 50 | 63.4 | 62.7 | 61.3 | model |
+| locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs and divider check, schematic |
+| static phase error (ps) | ±30 | −1.25 | +1.82 | −2.04 | loop, settling run, schematic, no mismatch |
+| reference spur at 4.0 GHz (dBc) | at most −32 | −74.8 | −67.5 | −90.8 | loop, settling run, schematic |
 | power at 4.0 GHz (mW) | at most 20 at tt | 0.82 | | | loop, ten-cycle run, schematic |
-| whole loop on transistors | | locked, 3.99998 GHz, +0.21 ps, −89.3 dBc, 0.82 mW | | | `make loop CORNER=tt`, outside CI, 2692 CPU s |
-| duty, bandwidth, phase margin, relock, jitter, model agreement, logic | see limits | pending | pending | pending | not built yet, listed in `signoff/pending` |
-
-The settling run keeps the detector, pump, buffer, bias, filter and forcing switches on transistors and uses an
-oscillator and divider fitted to the corner's own oscillator sweep. The ten-cycle run has every cell on transistors.
-The real-number model, the jitter budget, the duty bench and the logic are not built yet, so no figure here comes
-from a model.
+| model against transistors, phase step (%) | at most 20 | 9.1 | 9.4 | 3.6 | loop |
+| model against transistors, frequency step (%) | at most 20 | 2.1 | 1.7 | 0.0 | loop |
+| logic bench failures, unknown bits after reset | 0, 0 | 0 of 821, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
+| whole loop on transistors | | locked, +0.76 ps, −88.2 dBc | locked, +4.11 ps, −53.5 dBc | locked, +0.13 ps, −83.8 dBc | `make loop`, outside CI, fitted static phase |
+| duty, jitter, logic timing and routing | see limits | pending | pending | pending | not built yet, listed in `signoff/pending` |
 
 ## Getting started
 
@@ -53,7 +56,7 @@ and checks that the rest is there.
 
 | Command | What it does |
 | --- | --- |
-| `make loop CORNER=tt` | the whole loop on transistors at N = 16 from a phase error: frequency, static phase error, reference spur (45 to 70 CPU minutes) |
+| `make loop CORNER=tt` | the whole loop on transistors at N = 16 from a phase error: frequency, static phase error, reference spur (about 30 CPU minutes) |
 | `make blocks CORNER=ff` | benches the oscillator bands and gain, the pump, the detector, the forcing taps, the divider and the buffer, and writes `model/params/ff.json` |
 | `make model CORNER=ff` | the model on those parameters: the settling run's phase and frequency steps, a cold start at every N from 10 to 20, and every in-band N change |
 | `make logic` | the logic's self-checking bench around the model at tt, ss and ff, and the Icarus reset test |

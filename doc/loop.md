@@ -108,27 +108,38 @@ To check that the divider check sees a broken swallow path, the N = 17 deck of t
 with the prescaler's mode control tied to ground. It counted 16 and 16 input cycles a period, which gives
 `divider_counts_ok` = 0.
 
-The model comparison did not run, because the tt block parameters were not there yet.
+The same run then compared the model with the settling run: agree_phase_pct 9.10 and agree_freq_pct 2.05 (the model settled the phase step in 120 ns against 132 ns, and the N step in 192 ns against 196 ns).
 
 ## Agreement with the model
 
 `agree_phase_pct` and `agree_freq_pct` are |model − transistors| / transistors × 100 of `settle_phase_ns` and
 `settle_freq_ns`, the transistor settling run being the reference. The model's preset run starts from the same
-band, pump code, vctrl and 200 ps phase error, steps N from 16 to 17 at 400 ns and stops at 880 ns. Its ref and fb
-edges go through `settle_timing` unchanged. The model is given three things from the bench's own corner:
+band, pump code and vctrl, steps N from 16 to 17 at 400 ns and stops at 880 ns. Its ref and fb edges go through
+`settle_timing` unchanged. Every parameter comes from the bench's own runs at the corner, so the comparison needs
+no file from elsewhere and runs at ss_wire2 too:
 
 | Part | Source |
 | --- | --- |
-| oscillator | the chosen band's table from the band-fit sweep (nine points across vctrl), with the other bands of the corner's block parameters moved onto the same vctrl grid |
-| pump | up and down current at the preset code with vctrl held at VDD/2, from a 200 ns run of one pump copy a direction as the block characterisation builds it, scaled across vctrl by the compliance curves of the block parameters |
-| filter and the rest | the corner's block parameters |
+| oscillator | the settling run's own quadratic fit of the chosen band on a 10 mV grid, and the other bands from the three-point band sweep (never reached by the preset case) |
+| pump, detector, forcing taps | the pump, reset and vforce runs of `make blocks` (`scripts/blocks.py`), in a fourth job beside the settling run |
+| divider | the divider check's counts of N = 16 and 17 at 4.0, 4.25 and 5.0 GHz; the other N hold −1, which the preset case never uses |
+| filter | the lpf cell's values at the corner's spread, with the vctrl wire |
+| start | the phase error that the transistor run's detector saw at its first edge pair (213.7 ps at tt, with refbuf's delay) |
 
-At tt the held pump run at code 16 gave 97.24 µA up and 97.29 µA down in 0.7 CPU seconds. The held copies sit at
-their operating point from the first step (a 2 µs run gave the same currents within 0.01%).
+A first version took the band from the nine sweep points by linear interpolation and started from 200 ps. That put
+the model 0.8 mV above its own lock voltage and gave agree_phase_pct 30.3 at tt (see the note "Model against the
+settling run").
 
-The comparison runs only when the model driver, the block characterisation script, the built model and the corner's
-block parameters are all present. Otherwise the bench says which are missing and prints neither figure, so the two
-rows have no value and fail. A model run that fails is reported and treated the same way.
+The comparison runs only when the model driver, the block script and the built model are present. Otherwise the
+bench says which are missing and prints neither figure, so the two rows have no value and fail. A model run that
+fails is reported and treated the same way.
+
+## Operating points
+
+The transistor decks can report a singular matrix at their operating point, at a thermal node of mcounter (ss_wire2)
+or in the output buffer's master latch, which is bistable at DC. Such a run is repeated once with the latch held at
+0 V in the `.ic` line (`run_transistors`), and the second run must be clean. The latch follows oe within two
+oscillator cycles, so the loop starts the same way.
 
 ## Swapping the blocks in
 
@@ -198,11 +209,8 @@ seconds a nanosecond.
 
 ## CPU time
 
-In the sign-off run in CI, each corner's settling run took 761 to 799 CPU seconds and its ten-cycle run 460 to
-473, with about 3 minutes of oscillator sweeps for the presets before them. The whole sign-off run (vco and loop
-at four corners) took 118 CPU minutes, 17.9 minutes on 8 cores, which is over the plan's 90 CPU minutes. It is kept
-in `signoff/pending`.
-
-In the tt run of the section "Results at tt", the settling run took 584 CPU seconds, the ten-cycle run with its
-pre-run 266 and the two divider runs 22 together. With two jobs the divider runs went ahead of the ten-cycle run,
-and the two together still ended well before the settling run, so the bench's wall time did not grow.
+In the sign-off run of `.ci/run` on a clean clone at commit 401f33e, each corner's settling run took 678 to 723 CPU
+seconds, its ten-cycle run 331 to 382, the six divider cases 70 to 88 and the model's pump, reset and forcing runs
+84 to 115, with the oscillator sweeps for the presets before them. The divider cases and the model's block runs
+share the pool with the settling and ten-cycle runs, so they end well before the settling run, and the bench's wall
+time is the settling run's. The whole sign-off run and its CPU time are in the datasheet, section CPU time.
