@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist loop test unit signoff clean sim blocks model model-bin logic rtl-check figures
+.PHONY: all netlist loop test unit signoff clean sim crossings blocks model model-bin logic rtl-check figures
 
 all: netlist model-bin
 
@@ -24,6 +24,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/sym/nfet.sym xschem/sym/pfet.sym
 # one bench at one corner, outside signoff: make sim BENCH=vco CORNER=tt
 sim: $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(wildcard xschem/*.sch)) model-bin
 	$(PYTHON) scripts/run_local.py $(BENCH) $(CORNER)
+
+# one bench at every crossing of the corners, outside signoff: make crossings BENCH=pump
+crossings: netlist model-bin
+	$(PYTHON) scripts/crossings.py $(BENCH) all
 
 # the whole loop on transistors at N = 16, settling from a phase error
 loop: netlist

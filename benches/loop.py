@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
+import pump_seeds  # noqa: E402
 import spicerun  # noqa: E402
 import vco_sweep  # noqa: E402
 import waves  # noqa: E402
@@ -168,6 +170,9 @@ def header(env, behavioural=()):
     lines = [f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT / 'spice' / 'behavioural.sp'}", f".include {ROOT / 'spice' / 'clock_stub.sp'}"]
     loop = (ROOT / "spice" / "pll.sp").read_text()
+    # icp_ref is a current for cp_beh but the sink gate voltage for the transistor cp
+    if ("bias" in behavioural) != ("cp" in behavioural):
+        raise spicerun.SimulationError("bias and cp must be swapped together")
     for block in behavioural:
         if f" {block}\n" not in loop:
             raise spicerun.SimulationError(f"the loop has no instance of {block}")
@@ -426,6 +431,30 @@ def model_settling(env, band, code, vlock, phase_error, fit, bands, measured, di
     return settle_timing(trace.ref_edges, trace.fb_edges, SETTLE_END)
 
 
+def seed_phase(env, seed, code, vlock, kvco, folder):
+    """Zero-charge phase offset and spur of one mismatch seed's detector and pump, at the preset code and vctrl."""
+    seed_folder = Path(folder) / f"seed{seed:02d}"
+    seed_folder.mkdir(parents=True, exist_ok=True)
+    netlist = seed_folder / "cells.spice"
+    mismatch.write(env["netlist"], seed, netlist)
+    return pump_seeds.zero_charge(env, netlist, seed_folder, code, vlock, kvco)
+
+
+def seed_figures(seeded):
+    """Print each seed's static phase and spur under the rows' own names, after the nominal settling run's."""
+    if not seeded:
+        return
+    say("static_phase_ps and spur_dbc again for each fixed mismatch seed (10 mV sigma threshold offset on every"
+        " device): refbuf, pfd, bias, cp, ugb, lpf and vforce on transistors at the preset code and vctrl, the"
+        " feedback offset that gives zero net charge per reference cycle, and the spur from the ripple there")
+    for seed, job in seeded:
+        figures = job.result()
+        print(f"static_phase_ps = {figures['offset_ps']:.3f}")
+        print(f"spur_dbc = {figures['spur_dbc']:.2f}")
+        say(f"  seed {seed}: {figures['offset_ps']:+.2f} ps, {figures['spur_dbc']:.2f} dBc,"
+            f" CPU {figures['cpu_s']:.0f} s")
+
+
 def lock_gate(settled, count_ok, sign_ok, bounds_ok, divider_ok):
     """locked: every input must be 1. Anything but 0 or 1 is an error, not a pass."""
     gates = {"settled": settled, "count": count_ok, "sign": sign_ok, "bounds": bounds_ok, "divider": divider_ok}
@@ -632,6 +661,8 @@ def main():
         settling = pool.submit(settle)
         ten = None if arguments.skip_ten else pool.submit(ten_cycles)
         measuring = pool.submit(model_blocks, env, folder / "model_blocks")
+        seeded = [(seed, pool.submit(seed_phase, env, seed, code, vlock, kvco, folder / "seeds"))
+                  for seed in ([] if arguments.skip_ten else mismatch.SEEDS)]
         result, settle_cpu = settling.result()
         ten, ten_cpu = ten.result() if ten else (None, 0.0)
         divided, divider_cpu = dividing.result() if dividing else (None, 0.0)
@@ -649,6 +680,7 @@ def main():
     print(f"settle_phase_ns = {result['settle_phase_ns']:.2f}")
     print(f"settle_freq_ns = {result['settle_freq_ns']:.2f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
+    seed_figures(seeded)
     if ten is None:
         say("locked is not printed without the ten-cycle run and the divider check")
         compare_model(env, band, code, vlock, fit, bands, measuring, divided, folder, result)

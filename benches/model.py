@@ -21,21 +21,38 @@ def say(text):
 def parameters(arguments):
     """The corner's block parameters: measured on transistors, or read from --params while designing."""
     if arguments.params:
-        say(f"parameters from {arguments.params} (no block measurement)")
-        return model.load_params(arguments.params), Path(arguments.folder or ROOT / "build" / "run" / "model_bench")
+        say(f"parameters from {arguments.params} (no block measurement, so no mismatch seeds)")
+        return (model.load_params(arguments.params), Path(arguments.folder or ROOT / "build" / "run" / "model_bench"),
+                None)
     import blocks
     import startup
     env = blocks.corner_environment()
     folder = env["dir"]
 
-    # the start-up run beside the block measurements, one more ngspice process
+    # the start-up run and the seeded pumps beside the block measurements, one more ngspice process
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         started = pool.submit(startup.measure, env, folder / "startup")
+        seeded = pool.submit(seeded_pumps, env, folder / "seeds")
         params = blocks.measure_all(env, folder)
         rise = started.result()
+        tables = seeded.result()
     say(f"parameters measured at {env['corner']} and written to {folder / 'params.json'}")
     block_figures(params, rise)
-    return model.check_params(params), folder
+    return model.check_params(params), folder, tables
+
+
+def seeded_pumps(env, folder):
+    """{seed: code table} of the pump on every fixed mismatch seed, at VDD/2."""
+    import mismatch
+    import pump_seeds
+    tables = {}
+    for seed in mismatch.SEEDS:
+        seed_folder = Path(folder) / f"seed{seed:02d}"
+        seed_folder.mkdir(parents=True, exist_ok=True)
+        netlist = seed_folder / "cells.spice"
+        mismatch.write(env["netlist"], seed, netlist)
+        tables[seed] = pump_seeds.code_currents(env, netlist, seed_folder)
+    return tables
 
 
 def block_figures(params, rise):
@@ -64,7 +81,7 @@ def main():
     parser.add_argument("--params", help="parameter file to use instead of measuring the blocks")
     parser.add_argument("--folder", help="run folder with --params")
     arguments = parser.parse_args()
-    params, folder = parameters(arguments)
+    params, folder, tables = parameters(arguments)
     folder = Path(folder) / "model"
     model.check_binary()
 
@@ -98,6 +115,22 @@ def main():
         print(f"pm_deg = {start['pm_deg']:.2f}")
         say(f"  N {start['n']}: lock vctrl {start['lock_vctrl']:.4f} V, band {start['band']}, trim"
             f" {start['trim']}, {start['fc_hz'] / 1e6:.2f} MHz, {start['pm_deg']:.1f} deg")
+
+    # the same band, trim and lock voltage with each seed's pump
+    if tables is not None:
+        say("bw_mhz and pm_deg again for each fixed mismatch seed (10 mV sigma threshold offset on every device of"
+            " the pump and its bias, pump currents measured on transistors at VDD/2), at each N's band, trim and"
+            " lock vctrl")
+        for seed, table in tables.items():
+            loops = model.seeded_loops(params, starts, table)
+            for n, fc, pm in loops:
+                print(f"bw_mhz = {fc / 1e6:.3f}")
+                print(f"pm_deg = {pm:.2f}")
+            low, high = min(loops, key=lambda item: item[1]), max(loops, key=lambda item: item[1])
+            code16 = 0.5 * (table[16][0] + table[16][1])
+            say(f"  seed {seed}: code 16 {code16 * 1e6:.1f} uA (up/down {table[16][0] / table[16][1] - 1:+.3f}),"
+                f" {low[1] / 1e6:.2f} MHz at N {low[0]} to {high[1] / 1e6:.2f} MHz at N {high[0]},"
+                f" margin {min(pm for _, _, pm in loops):.1f} deg or more")
 
     # A lock off target means the divider counted wrong on transistors, which no other figure of a cold start shows.
     off_target = sum(max(start["off_target_locks"], 0) for start in starts)

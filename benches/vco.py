@@ -1,14 +1,19 @@
-"""Oscillator bench: band edges, adjacent overlaps and local gain of every band, on transistors."""
+"""Oscillator bench: band edges, adjacent overlaps and local gain of every band, on transistors; then the band edges
+and overlaps again on each fixed mismatch seed."""
+import concurrent.futures
 import csv
 import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import mismatch  # noqa: E402
 import spicerun  # noqa: E402
+import vco_seeds  # noqa: E402
 import vco_sweep  # noqa: E402
 
 STEP_V = 0.025
+SEED_JOBS = 3  # seeded runs beside the nominal sweep, one ngspice thread each
 
 
 def vctrl_grid(vdd):
@@ -58,11 +63,60 @@ def local_gain(vctrls, freqs):
     return slopes
 
 
-def main():
+def seed_edges(env, seed, folder, guess):
+    """Band edges of one mismatch seed's ring, from vco_seeds' stepped transient on a seeded copy of every cell."""
+    seed_folder = Path(folder) / f"seed{seed:02d}"
+    seed_folder.mkdir(parents=True, exist_ok=True)
+    netlist = seed_folder / "cells.spice"
+    mismatch.write(env["netlist"], seed, netlist)
+    return vco_seeds.band_edges(env, netlist, seed_folder, guess)
+
+
+def seed_figures(seeded):
+    """Print each seed's band_low_ghz, band_high_ghz and overlap_pct under the rows' own names. A seed whose run
+    failed has raised in its job, which stops the bench here after the seeds before it have printed."""
+    if not seeded:
+        print("no mismatch seeds in this run (--nominal)", file=sys.stderr)
+        return
+    print(f"band edges and overlaps again for each fixed mismatch seed ({mismatch.SIGMA_V * 1000:.0f} mV sigma"
+          " threshold offset on every device), from one stepped transient a seed at 2/7 and 5/7 of VDD",
+          file=sys.stderr)
+    for seed, job in seeded:
+        edges = job.result()
+        pairs = vco_seeds.overlaps(edges)
+        bands = sorted(edges["low"])
+        spicerun.figure("band_low_ghz", edges["low"][bands[0]])
+        spicerun.figure("band_high_ghz", edges["high"][bands[-1]])
+        for _, _, value in pairs:
+            spicerun.figure("overlap_pct", value)
+        lower, upper, least = vco_seeds.worst(pairs)
+        print(f"  seed {seed}: {edges['low'][bands[0]]:.3f} to {edges['high'][bands[-1]]:.3f} GHz, least overlap"
+              f" {least:.2f}% (bands {lower}-{upper}), CPU {edges['cpu_s']:.0f} s", file=sys.stderr)
+
+
+def seeds_given(argv):
+    """The fixed sign-off seeds, or none with --nominal (the crossings' short run of the nominal part only)."""
+    if argv == ["--nominal"]:
+        return []
+    if argv:
+        raise ValueError(f"unknown options {argv}: only --nominal")
+    return list(mismatch.SEEDS)
+
+
+def main(argv=None):
+    seeds = seeds_given(sys.argv[1:] if argv is None else argv)
     env = spicerun.corner_environment()
     vctrls = vctrl_grid(env["vdd"])
     bands = list(range(vco_sweep.BANDS))
-    results = vco_sweep.sweep(env, bands, vctrls, env["dir"] / "vco")
+    guess = vco_seeds.operating_point(env, env["netlist"], env["dir"] / "seeds" / "nominal") if seeds else None
+    with concurrent.futures.ThreadPoolExecutor(SEED_JOBS) as pool:
+        seeded = [(seed, pool.submit(seed_edges, env, seed, env["dir"] / "seeds", guess)) for seed in seeds]
+        try:
+            results = vco_sweep.sweep(env, bands, vctrls, env["dir"] / "vco")
+        except BaseException:
+            for _, job in seeded:
+                job.cancel()
+            raise
     table = {key: value[0] for key, value in results.items()}
 
     spicerun.figure("band_low_ghz", frequency(table, bands[0], vctrls[0]))
@@ -80,6 +134,7 @@ def main():
         for (band, vctrl), (freq, current) in sorted(results.items()):
             writer.writerow([band, f"{vctrl:.6f}", f"{freq:.6f}", f"{current:.6f}"])
     print(f"vco sweep: {vco_sweep.sweep.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
+    seed_figures(seeded)
 
 
 if __name__ == "__main__":

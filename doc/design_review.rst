@@ -145,19 +145,28 @@ The table keeps the failing case, the fix and the run that now covers it.
      - Pump current rests on two-instance mirrors near moderate inversion. Over 30 seeds at code 16, σ(Icp) was 29%
        at tt and 23% at ss, so many parts leave 8 to 16 MHz, and a trim that sees only Kvco cannot correct it.
      - major
-     - Not built yet. More repeated instances at longer L, or a trim on Icp·Kvco, comes with the mismatch work.
-     - Listed in ``signoff/pending`` (mismatch). The model's bandwidth rows are without seeds so far.
+     - The bias sets the sink's gate voltage through an OTA around a 64-device master, and the pump's replica and
+       units are repeated two-fin copies (note "pump: source headroom"). σ(Icp) over seeds 1 to 10 is now 9.1%,
+       8.0% and 9.9% at tt, ss and ff (``scripts/pump_seeds.py``, schematic), above the 7% aimed for.
+     - Bench ``model`` measures the code currents of seeds 1 to 10 at every corner and prints bw_mhz and pm_deg of
+       each seed and N. Three sigma (27%) would still reach 7.7 or 16.1 MHz, so the spread stays listed in
+       ``signoff/pending`` (mismatch).
    * - R2
      - Up/down mismatch of the replica copies gives a zero-net-charge offset of 20 to 23 ps σ, 57 ps in the worst of
        30 seeds (the same case as case 3 of the second plan review below).
      - major
-     - Not built yet, with R1.
-     - Listed in ``signoff/pending`` (mismatch). loop.static_phase_ps is still without seeds.
+     - The same redesign. σ(Iup/Idn − 1) is 5.0%, 4.1% and 6.0% at tt, ss and ff, and the zero-charge offset has a
+       σ of 4.6 to 5.6 ps, worst 11.5 ps (seeds 1 to 10, ``scripts/pump_seeds.py``).
+     - Bench ``loop`` prints static_phase_ps and spur_dbc of seeds 1 to 10 at every corner, from refbuf, pfd, bias,
+       cp, ugb, lpf and vforce on the seeded netlist at the preset code and vctrl.
    * - R3
      - The ring's V-to-I copy is one device a side in weak inversion. At ss, 15 of 40 seeds fell under 8% overlap.
      - major
-     - Not built yet, with R1.
-     - Listed in ``signoff/pending`` (mismatch).
+     - Still open. A split of the fixed current through the mirror, with repeated bias devices, was tried and not
+       adopted: one seed in 39 at ss still fell under 8%, three seeded runs lost their operating point and Kvco/f
+       rose by 12 to 15% (note "vco: band overlap lost to offsets in the ring's bias").
+     - Bench ``vco`` prints band edges and overlaps of seeds 1 to 10 at every corner. Rows band_overlap and
+       band_overlap_wire2 are listed in ``signoff/pending`` with the seeds' figures.
    * - R4
      - The pump had a zero-current state. At vctrl = 0 the replica loop sets the source current to zero, because the
        replica sink has no drain voltage, and vctrl stayed under 8 mV for 200 ns with up asserted every cycle at tt,
@@ -235,8 +244,9 @@ it.
    * - 3
      - Static phase error is judged without device mismatch.
      - major
-     - Not built yet. It comes with the mismatch work, with R2.
-     - Listed in ``signoff/pending`` (mismatch).
+     - The pump redesign of R2. For each seed the detector offset that gives zero net filter charge per cycle is
+       found with the detector, pump, bias and UGB all seeded.
+     - Same as R2. Each seed's value is printed as loop.static_phase_ps and judged by row static_phase.
    * - 4
      - New divider codes launched on the rising reference edge can meet the counter's reload and capture 0000 or
        1111, or pair the old M with the new S.

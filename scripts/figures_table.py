@@ -4,11 +4,14 @@ import csv
 import math
 import subprocess
 import sys
+import tomllib
 from collections import OrderedDict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+LIMITS = ROOT / "signoff/pll.limits.toml"
+STRETCH_SUFFIX = "_wire2"
 
 
 class TableError(ValueError):
@@ -60,6 +63,58 @@ def table(rows, corners):
     return "\n".join(lines)
 
 
+def limits(path=LIMITS):
+    """{row: (min or None, max or None)} of every [[spec]] row of the limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no limits file {path}")
+    bounds = {}
+    for spec in tomllib.loads(path.read_text()).get("spec", []):
+        low, high = spec.get("min"), spec.get("max")
+        if low is None and high is None:
+            raise TableError(f"row {spec.get('name')} has neither min nor max")
+        bounds[spec["name"]] = (low, high)
+    if not bounds:
+        raise TableError(f"{path} has no [[spec]] row")
+    return bounds
+
+
+def margin(values, low, high):
+    """(worst value, margin to the nearer limit): the value that comes closest to a limit, and its distance,
+    negative when it is outside."""
+    if not values:
+        raise TableError("no values to judge")
+    distances = []
+    for value in values:
+        if low is not None:
+            distances.append((value - low, value))
+        if high is not None:
+            distances.append((high - value, value))
+    distance, worst = min(distances)
+    return worst, distance
+
+
+def wire_table(rows, bounds, base="ss", stretch="ss_wire2"):
+    """Each binding row against its doubled-wire stretch row: worst value and margin at both, and the move."""
+    lines = [f"| Row | Limit | Unit | {base} worst | {base} margin | {stretch} worst | {stretch} margin | Margin moved |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row, entry in rows.items():
+        twin = row + STRETCH_SUFFIX
+        if row.endswith(STRETCH_SUFFIX) or twin not in rows or base not in entry["corners"]:
+            continue
+        if stretch not in rows[twin]["corners"]:
+            continue
+        if row not in bounds or twin not in bounds:
+            raise TableError(f"row {row} or {twin} has no limit")
+        low, high = bounds[row]
+        worst, room = margin(entry["corners"][base], low, high)
+        worst2, room2 = margin(rows[twin]["corners"][stretch], *bounds[twin])
+        limit = f">= {low:g}" if high is None else f"<= {high:g}" if low is None else f"{low:g} to {high:g}"
+        lines.append(f"| {row} | {limit} | {entry['unit']} | {worst:.6g} | {room:.4g} | {worst2:.6g} | {room2:.4g}"
+                     f" | {room2 - room:+.4g} |")
+    return "\n".join(lines)
+
+
 def commit_name():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
@@ -68,7 +123,7 @@ def commit_name():
     return head.stdout.strip() + ("+changes" if dirty.strip() else "")
 
 
-def document(rows, source, commit, run):
+def document(rows, source, commit, run, bounds=None):
     corners = []
     for entry in rows.values():
         for corner in entry["corners"]:
@@ -84,7 +139,16 @@ def document(rows, source, commit, run):
         "",
         table(rows, corners),
         "",
-    ])
+    ] + ([] if bounds is None else [
+        "## Doubled wire loads",
+        "",
+        "Each row printed at ss and again, as its stretch row, at ss_wire2 (the slow corner with every wire load"
+        " doubled, the clock-tree stub's route included). The worst value is the one nearest a limit, and the"
+        " margin is its distance to that limit, negative when outside.",
+        "",
+        wire_table(rows, bounds),
+        "",
+    ]))
 
 
 def main():
@@ -100,7 +164,7 @@ def main():
         source = source.resolve().relative_to(ROOT)
     except ValueError:
         pass
-    text = document(rows, source.as_posix(), arguments.commit or commit_name(), arguments.run)
+    text = document(rows, source.as_posix(), arguments.commit or commit_name(), arguments.run, limits())
     Path(arguments.output).write_text(text)
 
 

@@ -2,6 +2,7 @@
 import argparse
 import cmath
 import concurrent.futures
+import copy
 import json
 import math
 import numbers
@@ -377,6 +378,41 @@ def open_loop(params, band, code, vctrl, n, *, delay_s=PERIOD / 2):
     phase = -90 + math.degrees(cmath.phase(impedance(omega))) - math.degrees(omega * delay_s)
     return omega / (2 * math.pi), 180 + phase
 
+
+
+def seeded_pump(params, table):
+    """A copy of params with the pump's code currents of one mismatch seed. table maps every code 1..31 to
+    (up_A, dn_A) at VDD/2; the compliance shape over vctrl stays the nominal one."""
+    up, down = [0.0], [0.0]
+    for code in range(1, CODES):
+        if code not in table:
+            raise ModelError(f"the seeded pump table has no code {code}")
+        pair = table[code]
+        if len(pair) != 2:
+            raise ModelError(f"code {code} needs an up and a down current, not {pair!r}")
+        for value in pair:
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ModelError(f"code {code} current {value!r} is not a positive number")
+        up.append(float(pair[0]))
+        down.append(float(pair[1]))
+    seeded = copy.deepcopy(params)
+    seeded["pump"]["code_up_a"], seeded["pump"]["code_dn_a"] = up, down
+    return seeded
+
+
+def seeded_loops(params, starts, table):
+    """[(n, fc_hz, pm_deg)] of every locked cold start with one seed's pump. The band, trim and lock voltage stay
+    those of the nominal start, because the logic's trim follows the gain counts and never sees the pump."""
+    seeded = seeded_pump(params, table)
+    result = []
+    for start in starts:
+        if not start.get("locked"):
+            continue
+        fc, pm = open_loop(seeded, start["band"], start["trim"], start["lock_vctrl"], start["n"])
+        result.append((start["n"], fc, pm))
+    if not result:
+        raise ModelError("no locked cold start to judge a seed on")
+    return result
 
 # relock
 

@@ -22,7 +22,17 @@ def band_levels(band, vdd):
     return [vdd if k >= band else 0.0 for k in range(LINES)]
 
 
-def deck(env, band, vctrls, first_period, max_step, latch=False):
+# Starts of the operating point, tried in turn while it reports a singular matrix: gmin stepping first; then with
+# the output buffer's latch held; then with the latch held and the plain Newton iteration first.
+STARTS = ((False, False), (True, False), (True, True))
+
+
+def options(direct=False):
+    text = "method=trap chgtol=1e-16 noopiter rshunt=1e9"
+    return ".option " + (text.replace(" noopiter", "") if direct else text)
+
+
+def deck(env, band, vctrls, first_period, max_step, latch=False, direct=False):
     vdd = env["vdd"]
     half = vdd / 2
 
@@ -33,7 +43,7 @@ def deck(env, band, vctrls, first_period, max_step, latch=False):
              f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {ROOT / 'spice' / 'clock_stub.sp'}",
-             ".option method=trap chgtol=1e-16 noopiter rshunt=1e9",
+             options(direct),
              "",
              "* supplies, the load inverters on their own",
              f"Vdd vdd 0 {vdd}",
@@ -103,18 +113,19 @@ def run_band(env, band, vctrls, period, folder):
 
     The output buffer's master latch is bistable at DC. Its operating point can report a singular matrix
     (at ff, at one point of band 5), and holding the latch in one state at the operating point can instead
-    move the same warning to one of the ring's thermal nodes (at ss, in band 0). So a run that reports a
-    singular matrix is repeated once with the latch held, and that run must be clean as well."""
-    for latch in (False, True):
+    move the same warning to one of the ring's thermal nodes (at ss, in band 0, and at ff with 0.665 V and
+    125 C). There the plain Newton start goes through clean. So a run that reports a singular matrix is
+    repeated with the next of STARTS, and the last must be clean as well."""
+    for index, (latch, direct) in enumerate(STARTS):
         for attempt, max_step in enumerate(MAX_STEPS):
             try:
-                return spicerun.run(deck(env, band, vctrls, period, max_step, latch), folder,
+                return spicerun.run(deck(env, band, vctrls, period, max_step, latch, direct), folder,
                                     f"vco_band{band:02d}")
             except spicerun.SimulationError as error:
                 message = str(error).lower()
-                if "singular matrix" in message and not latch:
-                    print(f"band {band}: singular matrix at the operating point, rerun with the buffer's latch held",
-                          file=sys.stderr)
+                if "singular matrix" in message and index < len(STARTS) - 1:
+                    print(f"band {band}: singular matrix at the operating point, rerun with the buffer's latch held"
+                          + (" and the plain Newton start" if STARTS[index + 1][1] else ""), file=sys.stderr)
                     break
                 if "timestep too small" not in message or attempt == len(MAX_STEPS) - 1:
                     raise

@@ -27,7 +27,7 @@ aout [dup dupb ddn ddnb] [up upb dn dnb] pfd_beh_out
 .model pfd_beh_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10e-12 t_fall=10e-12)
 .ends pfd_beh
 
-* unit current source
+* unit current, for cp_beh only: the transistor cp takes icp_ref as its sink gate voltage
 .subckt bias_beh icp_ref vdd vss
 iref vdd icp_ref 6u
 rload icp_ref vss 50k

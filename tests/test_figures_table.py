@@ -64,3 +64,69 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(figures_table.TableError):
         figures_table.read_values(tmp_path / "none.csv")
+
+
+LIMITS = """
+[[spec]]
+name = "band_overlap"
+figure = "vco.overlap_pct"
+min = 8
+
+[[spec]]
+name = "band_overlap_wire2"
+figure = "vco.overlap_pct"
+min = 8
+
+[[spec]]
+name = "static_phase"
+figure = "loop.static_phase_ps"
+min = -30
+max = 30
+
+[[spec]]
+name = "static_phase_wire2"
+figure = "loop.static_phase_ps"
+min = -30
+max = 30
+"""
+
+WIRE = """row,where,value,unit,netlist
+band_overlap,ss,9.8,%,configured
+band_overlap,ss,12.1,%,configured
+band_overlap_wire2,ss_wire2,10.0,%,configured
+band_overlap_wire2,ss_wire2,12.5,%,configured
+static_phase,ss,1.8,ps,configured
+static_phase,ss,-25.0,ps,configured
+static_phase_wire2,ss_wire2,28.0,ps,configured
+"""
+
+
+def test_margin_picks_the_value_nearest_a_limit_in_either_order():
+    assert figures_table.margin([9.8, 12.1], 8, None) == pytest.approx((9.8, 1.8))
+    assert figures_table.margin([12.1, 9.8], 8, None) == pytest.approx((9.8, 1.8))
+    assert figures_table.margin([1.8, -25.0], -30, 30) == pytest.approx((-25.0, 5.0))
+    assert figures_table.margin([-25.0, 1.8], -30, 30) == pytest.approx((-25.0, 5.0))
+    assert figures_table.margin([-80.0], None, -32) == pytest.approx((-80.0, 48.0))
+    assert figures_table.margin([31.0], -30, 30) == pytest.approx((31.0, -1.0))
+    with pytest.raises(figures_table.TableError):
+        figures_table.margin([], 8, None)
+
+
+def test_wire_table_sets_ss_beside_ss_wire2(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    bounds = figures_table.limits(limits)
+    rows = figures_table.read_values(write(tmp_path, WIRE))
+    text = figures_table.wire_table(rows, bounds)
+    assert "| band_overlap | >= 8 | % | 9.8 | 1.8 | 10 | 2 | +0.2 |" in text
+    assert "| static_phase | -30 to 30 | ps | -25 | 5 | 28 | 2 | -3 |" in text
+    assert "band_overlap_wire2 |" not in text
+
+
+def test_limits_must_be_there_and_bounded(tmp_path):
+    with pytest.raises(figures_table.TableError):
+        figures_table.limits(tmp_path / "missing.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text('[[spec]]\nname = "x"\nfigure = "a.b"\n')
+    with pytest.raises(figures_table.TableError):
+        figures_table.limits(bad)

@@ -612,3 +612,32 @@ def test_transistor_deck_holds_the_latch_when_asked():
     assert loop.LATCH_START not in plain
     ic = [line for line in held.splitlines() if line.startswith(".ic")]
     assert len(ic) == 1 and ic[0].endswith(loop.LATCH_START)
+
+
+# each seed's static phase and spur
+class Done:
+    def __init__(self, value=None, error=None):
+        self.value, self.error = value, error
+
+    def result(self):
+        if self.error:
+            raise self.error
+        return self.value
+
+
+def test_seed_figures_print_both_rows_for_each_seed_in_order(capsys):
+    loop.seed_figures([(1, Done({"offset_ps": -4.25, "spur_dbc": -61.5, "cpu_s": 20.0})),
+                       (2, Done({"offset_ps": 11.5, "spur_dbc": -70.25, "cpu_s": 22.0}))])
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    assert [name for name, _ in lines] == ["static_phase_ps", "spur_dbc"] * 2
+    assert [float(value) for _, value in lines] == pytest.approx([-4.25, -61.5, 11.5, -70.25])
+
+
+def test_seed_figures_without_seeds_print_nothing(capsys):
+    loop.seed_figures([])
+    assert capsys.readouterr().out == ""
+
+
+def test_seed_figures_failed_seed_stops_the_bench():
+    with pytest.raises(spicerun.SimulationError):
+        loop.seed_figures([(1, Done(error=spicerun.SimulationError("no operating point")))])

@@ -199,3 +199,43 @@ def test_trace_cut_short_fails(tmp_path):
     path.write_text("S 5e-12 800\nR 4e-9\nF 3.8e-9\n")
     with pytest.raises(model.ModelError):
         model.read_trace(path)
+
+
+# seeded pump
+
+def nominal_table(params, scale_up=1.0, scale_dn=1.0):
+    pump = params["pump"]
+    return {code: (pump["code_up_a"][code] * scale_up, pump["code_dn_a"][code] * scale_dn)
+            for code in range(1, model.CODES)}
+
+
+def test_seeded_pump_with_the_nominal_table_changes_nothing(params):
+    start = {"n": 16, "band": 9, "trim": 17, "lock_vctrl": 0.3125, "locked": True}
+    nominal = model.open_loop(params, 9, 17, 0.3125, 16)
+    [(n, fc, pm)] = model.seeded_loops(params, [start], nominal_table(params))
+    assert n == 16 and fc == pytest.approx(nominal[0], rel=1e-9) and pm == pytest.approx(nominal[1], rel=1e-9)
+
+
+def test_seeded_pump_twice_the_current_raises_the_bandwidth_and_skips_unlocked_starts(params):
+    flat = pure_r(params, c1=1.0)
+    starts = [{"n": 16, "band": 9, "trim": 17, "lock_vctrl": 0.3125, "locked": True},
+              {"n": 12, "locked": False}]
+    [(_, low, _)] = model.seeded_loops(flat, starts, nominal_table(flat))
+    [(_, high, _)] = model.seeded_loops(flat, starts, nominal_table(flat, 2.0, 2.0))
+    [(_, up_only, _)] = model.seeded_loops(flat, starts, nominal_table(flat, 3.0, 1.0))
+    assert high / low == pytest.approx(2.0, rel=1e-6)
+    # the mean of up and down: only up would give 3, only down 1 (their compliance shapes differ a little)
+    assert 1.95 < up_only / low < 2.05
+    assert flat["pump"]["code_up_a"][17] == params["pump"]["code_up_a"][17]
+
+
+def test_seeded_pump_bad_tables_fail(params):
+    start = [{"n": 16, "band": 9, "trim": 17, "lock_vctrl": 0.3125, "locked": True}]
+    table = nominal_table(params)
+    missing = dict(table)
+    del missing[5]
+    for bad in (missing, {**table, 3: (1e-6,)}, {**table, 3: (1e-6, float("nan"))}, {**table, 3: (-1e-6, 1e-6)}):
+        with pytest.raises(model.ModelError):
+            model.seeded_loops(params, start, bad)
+    with pytest.raises(model.ModelError):
+        model.seeded_loops(params, [{"n": 16, "locked": False}], table)

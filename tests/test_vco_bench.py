@@ -115,3 +115,62 @@ def test_band_code_zero_switches_every_element_on():
     assert levels[:4] == [0.0] * 4 and levels[4:] == [0.7] * 11
     with pytest.raises(ValueError):
         vco_sweep.band_levels(16, 0.7)
+
+
+# seeded band edges
+class Done:
+    def __init__(self, value=None, error=None):
+        self.value, self.error = value, error
+
+    def result(self):
+        if self.error:
+            raise self.error
+        return self.value
+
+
+def edges(low0, high1, low1, high0):
+    return {"low": {0: low0, 1: low1}, "high": {0: high0, 1: high1}, "cpu_s": 5.0}
+
+
+def printed(text):
+    return [(line.split(" = ")[0], float(line.split(" = ")[1])) for line in text.splitlines()]
+
+
+def test_seed_figures_print_each_seed_in_seed_order(capsys):
+    # seed 1: overlap (2.2 - 2.0) / 2.0 = +10%; seed 2: (1.8 - 2.0) / 2.0 = -10%
+    vco.seed_figures([(1, Done(edges(1.0, 3.0, 2.0, 2.2))), (2, Done(edges(1.1, 3.1, 2.0, 1.8)))])
+    lines = printed(capsys.readouterr().out)
+    assert [name for name, _ in lines] == ["band_low_ghz", "band_high_ghz", "overlap_pct"] * 2
+    assert [value for _, value in lines] == pytest.approx([1.0, 3.0, 10.0, 1.1, 3.1, -10.0])
+
+
+def test_seed_figures_take_band_ends_not_swapped():
+    # the lowest band's low end and the highest band's high end, not the other way round
+    import io
+    import contextlib
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        vco.seed_figures([(3, Done(edges(1.5, 9.0, 2.0, 2.4)))])
+    lines = dict(printed(out.getvalue()))
+    assert lines["band_low_ghz"] == pytest.approx(1.5)
+    assert lines["band_high_ghz"] == pytest.approx(9.0)
+
+
+def test_seed_figures_stop_on_a_failed_seed(capsys):
+    failed = vco.spicerun.SimulationError("singular matrix")
+    with pytest.raises(vco.spicerun.SimulationError):
+        vco.seed_figures([(1, Done(edges(1.0, 3.0, 2.0, 2.2))), (2, Done(error=failed))])
+    assert len(printed(capsys.readouterr().out)) == 3
+
+
+def test_seed_figures_garbled_edges_fail():
+    with pytest.raises(ValueError):
+        vco.seed_figures([(1, Done({"low": {0: 1.0}, "high": {0: 2.0, 1: 3.0}, "cpu_s": 1.0}))])
+
+
+def test_seeds_are_the_sign_off_seeds_unless_nominal():
+    assert vco.seeds_given([]) == list(vco.mismatch.SEEDS)
+    assert len(vco.seeds_given([])) >= 10
+    assert vco.seeds_given(["--nominal"]) == []
+    with pytest.raises(ValueError):
+        vco.seeds_given(["--seeds", "3"])

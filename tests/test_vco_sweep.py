@@ -43,9 +43,16 @@ def test_singular_matrix_reruns_once_with_the_latch_held(monkeypatch, tmp_path):
     assert [held(text) for text in calls] == [False, True]
 
 
-def test_singular_matrix_twice_fails(monkeypatch, tmp_path):
-    scripted(monkeypatch, ["singular matrix: check node a", "singular matrix: check node b"])
-    with pytest.raises(spicerun.SimulationError, match="node b"):
+def test_singular_matrix_twice_takes_the_plain_newton_start(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["singular matrix: check node a", "singular matrix: check node b", None])
+    vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+    assert [(held(text), "noopiter" in text) for text in calls] == [(False, True), (True, True), (True, False)]
+
+
+def test_singular_matrix_three_times_fails(monkeypatch, tmp_path):
+    scripted(monkeypatch, ["singular matrix: check node a", "singular matrix: check node b",
+                           "singular matrix: check node c"])
+    with pytest.raises(spicerun.SimulationError, match="node c"):
         vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
 
 

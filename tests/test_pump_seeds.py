@@ -1,0 +1,198 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import pump_seeds  # noqa: E402
+from pump_seeds import MeasureError  # noqa: E402
+
+PERIOD = 4e-9
+
+
+# sum rule
+
+def bit_readings(leak=(0.1e-6, 0.2e-6)):
+    """Single-bit readings of a pump whose unit is 6 uA up and 5 uA down, with the code-0 leakage on top."""
+    readings = {0: leak}
+    for bit in pump_seeds.BITS:
+        readings[bit] = (bit * 6e-6 + leak[0], bit * 5e-6 + leak[1])
+    return readings
+
+
+def test_sum_rule_gives_every_code():
+    codes = pump_seeds.sum_rule(bit_readings())
+    assert sorted(codes) == list(range(1, 32))
+    assert codes[1] == pytest.approx((6.1e-6, 5.2e-6))
+    assert codes[17] == pytest.approx((102.1e-6, 85.2e-6))
+    assert codes[31] == pytest.approx((186.1e-6, 155.2e-6))
+
+
+def test_sum_rule_counts_the_leakage_once():
+    codes = pump_seeds.sum_rule(bit_readings(leak=(1e-6, 0.0)))
+    assert codes[3][0] == pytest.approx(19e-6)
+
+
+def test_sum_rule_needs_every_bit():
+    readings = bit_readings()
+    del readings[8]
+    with pytest.raises(MeasureError):
+        pump_seeds.sum_rule(readings)
+
+
+def test_sum_rule_rejects_a_reversed_current():
+    readings = bit_readings()
+    readings[4] = (24e-6, -20e-6)
+    with pytest.raises(MeasureError):
+        pump_seeds.sum_rule(readings)
+
+
+def test_sum_rule_rejects_text():
+    readings = bit_readings()
+    readings[2] = ("12u", 10e-6)
+    with pytest.raises(MeasureError):
+        pump_seeds.sum_rule(readings)
+
+
+# reading the log
+
+def test_printed_values_are_read():
+    log = "i(vmu16) = -9.72442e-05\n  i(vmd16) = 9.728619e-05\n"
+    values = pump_seeds.read_printed(log, ["i(vmu16)", "i(vmd16)"])
+    assert values == {"i(vmu16)": pytest.approx(-9.72442e-05), "i(vmd16)": pytest.approx(9.728619e-05)}
+
+
+def test_missing_printed_value_fails():
+    with pytest.raises(MeasureError):
+        pump_seeds.read_printed("i(vmu16) = -9.7e-05\n", ["i(vmu16)", "i(vmd16)"])
+
+
+def test_garbled_printed_value_fails():
+    with pytest.raises(MeasureError):
+        pump_seeds.read_printed("i(vmu16) = nan\n", ["i(vmu16)"])
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pump_seeds.read_columns(tmp_path / "charge.dat", 4)
+
+
+def test_garbled_data_file_fails(tmp_path):
+    path = tmp_path / "charge.dat"
+    path.write_text("0 1 0 2\n1e-12 x 1e-12 3\n")
+    with pytest.raises(MeasureError):
+        pump_seeds.read_columns(path, 2)
+
+
+# zero crossing
+
+def test_zero_between_the_bracketing_offsets():
+    offset, ripple, extrapolated = pump_seeds.zero_crossing([-40e-12, 0.0, 40e-12], [-4e-15, -1e-15, 3e-15],
+                                                            [1e-6, 2e-6, 6e-6])
+    assert offset == pytest.approx(10e-12)
+    assert ripple == pytest.approx(3e-6)
+    assert not extrapolated
+
+
+def test_zero_does_not_depend_on_the_order_of_the_blocks():
+    forward = pump_seeds.zero_crossing([-40e-12, 0.0, 40e-12], [-3e-15, 1e-15, 5e-15], [1e-6, 2e-6, 3e-6])
+    backward = pump_seeds.zero_crossing([40e-12, 0.0, -40e-12], [5e-15, 1e-15, -3e-15], [3e-6, 2e-6, 1e-6])
+    assert forward[0] == pytest.approx(-10e-12)
+    assert backward[0] == pytest.approx(forward[0])
+    assert backward[1] == pytest.approx(forward[1])
+
+
+def test_zero_outside_the_offsets_is_flagged():
+    offset, _, extrapolated = pump_seeds.zero_crossing([-40e-12, 0.0, 40e-12], [2e-15, 4e-15, 6e-15],
+                                                       [1e-6, 1e-6, 1e-6])
+    assert offset == pytest.approx(-80e-12)
+    assert extrapolated
+
+
+def test_charge_that_falls_with_delay_fails():
+    with pytest.raises(MeasureError):
+        pump_seeds.zero_crossing([-40e-12, 0.0, 40e-12], [4e-15, 0.0, -4e-15], [1e-6, 1e-6, 1e-6])
+
+
+def test_ripple_is_interpolated_as_a_phasor():
+    _, ripple, _ = pump_seeds.zero_crossing([0.0, 10e-12], [-1e-15, 1e-15], [1e-6, 1e-6j])
+    assert abs(ripple) == pytest.approx(math.sqrt(0.5) * 1e-6)
+
+
+# waveform pieces
+
+def test_fundamental_of_a_sine():
+    time = numpy.linspace(0.0, PERIOD, 4001)
+    values = 0.35 + 2e-3 * numpy.sin(2 * math.pi * time / PERIOD)
+    value = pump_seeds.fundamental(time, values, 0.0, PERIOD)
+    assert abs(value) == pytest.approx(2e-3, rel=1e-4)
+    assert cmath.phase(value) == pytest.approx(-math.pi / 2, abs=1e-3)
+
+
+def test_cycle_charge_of_a_pulse():
+    time = numpy.array([0.0, 1e-9, 1e-9 + 1e-15, 1.1e-9, 1.1e-9 + 1e-15, 4e-9])
+    current = numpy.array([0.0, 0.0, 100e-6, 100e-6, 0.0, 0.0])
+    assert pump_seeds.cycle_charge(time, current, 0.0, 4e-9) == pytest.approx(10e-15, rel=1e-4)
+
+
+def test_edges_are_interpolated():
+    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
+    values = numpy.array([0.0, 0.2, 0.6, 0.7])
+    assert pump_seeds.edge_times(time, values, 0.35) == pytest.approx([1.375e-9])
+
+
+def test_spur_from_ripple():
+    # 100 uV at 3.1 GHz/V: beta/2 = 3.1e9 * 1e-4 / 5e8 = 6.2e-4
+    assert pump_seeds.spur_from_ripple(1e-4, 3.1e9) == pytest.approx(20 * math.log10(6.2e-4))
+
+
+def test_spur_needs_a_ripple():
+    with pytest.raises(MeasureError):
+        pump_seeds.spur_from_ripple(0.0, 3.1e9)
+
+
+def synthetic_run(unit_up, unit_dn, reset, skew=0.0):
+    """ref and fb square waves at the detector and the filter current of an ideal pump, one block per offset."""
+    step = 1e-12
+    edges, stop = pump_seeds.schedule()
+    time = numpy.arange(0.0, stop, step)
+    vdd = 0.7
+    ref_rises = PERIOD / 4 + numpy.arange(len(edges) + 1) * PERIOD
+    fb_rises = numpy.array(edges) + skew
+    ref = numpy.where(((time - PERIOD / 4) % PERIOD) < PERIOD / 2, vdd, 0.0) * (time >= PERIOD / 4)
+    fb = numpy.zeros_like(time)
+    for rise in fb_rises:
+        fb[(time >= rise) & (time < rise + PERIOD / 2)] = vdd
+    current = numpy.zeros_like(time)
+    for ref_rise, fb_rise in zip(ref_rises, fb_rises):
+        first = min(ref_rise, fb_rise)
+        end = max(ref_rise, fb_rise) + reset
+        current[(time >= ref_rise) & (time < end)] += unit_up
+        current[(time >= fb_rise) & (time < end)] -= unit_dn
+    vctrl = 0.35 + numpy.cumsum(current) * step / 20e-12
+    return time, ref, fb, current, vctrl
+
+
+def test_judge_finds_the_offset_of_a_strong_up_current():
+    # up 10% strong with a 75 ps reset: zero charge where fb leads by 7.5 ps
+    time, ref, fb, current, vctrl = synthetic_run(110e-6, 100e-6, 75e-12)
+    result = pump_seeds.judge(time, ref, fb, current, vctrl, 0.7)
+    assert result["offset_ps"] == pytest.approx(-7.5, abs=0.3)
+    assert not result["extrapolated"]
+
+
+def test_judge_finds_the_offset_of_a_strong_down_current():
+    time, ref, fb, current, vctrl = synthetic_run(100e-6, 110e-6, 75e-12)
+    result = pump_seeds.judge(time, ref, fb, current, vctrl, 0.7)
+    assert result["offset_ps"] == pytest.approx(7.5, abs=0.3)
+
+
+def test_judge_fails_on_a_short_run():
+    time, ref, fb, current, vctrl = synthetic_run(100e-6, 100e-6, 75e-12)
+    keep = time < 12e-9
+    with pytest.raises(MeasureError):
+        pump_seeds.judge(time[keep], ref[keep], fb[keep], current[keep], vctrl[keep], 0.7)

@@ -1,6 +1,6 @@
 # Charge pump, bias, buffer, filter and vctrl forcing
 
-The pump side of the loop is five leaf cells. `bias` makes a 12 µA reference that is proportional to VDD/R, `cp` copies it into binary source and sink arrays and steers them between vctrl and a dump node, `ugb` holds the dump node at vctrl, `lpf` is the loop filter and `vforce` clamps vctrl to a ladder tap while the loop is open. The unit current is 6 µA at tt, so code 17 gives about 100 µA.
+The pump side of the loop is five leaf cells. `bias` sets the sink gate voltage for a current proportional to VDD/R, `cp` copies it into binary source and sink arrays and steers them between vctrl and a dump node, `ugb` holds the dump node at vctrl, `lpf` is the loop filter and `vforce` clamps vctrl to a ladder tap while the loop is open. The unit current is 6 µA at tt, so code 17 gives about 100 µA.
 
 The important point is that up and down currents are matched by a replica loop and not by mirror accuracy. In ASAP7 a unit source of 8 fins at 80 nm loses 5 to 6% between 0.33 V and 0.18 V of Vds and gains 4% towards 0.5 V. With plain mirrors the source and sink would be about 10% apart at each end of the vctrl range. The replica loop sets the PMOS gate so that a copy of the source and a copy of the sink agree at the present vctrl. Then only the sinks set the absolute current, and the up/down mismatch stays below 1% over the whole range at every corner.
 
@@ -8,12 +8,14 @@ The important point is that up and down currents are matched by a replica loop a
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
-| icp_ref | out | 12 µA sourced into the pump's master diode |
+| icp_ref | out | gate voltage of the pump's sink units |
 | vdd, vss | supply | |
 
-A divider of two 100 kΩ resistors gives vref = VDD/2. A five-transistor OTA (slvt pair, lvt mirror, 50 kΩ tail resistor) drives the gate of a PMOS pair, N5 and N6, and forces the top of R3 (29.17 kΩ) to vref. The current is therefore VDD/(2·R3), 12 µA at tt, and N6 sends a copy of it out of icp_ref. Because R3 and the filter's R1 are the same kind of resistor, Icp·R1 follows VDD and ignores rspread. A 200 fF capacitor on the PMOS gate is the loop's dominant pole.
+A divider of two 100 kΩ resistors gives vref = VDD/2. R3 (7.29 kΩ) runs from vdd to vset, and a master of 64 one-fin lvt NMOS copies (80 nm) pulls vset down. A five-transistor OTA (4 + 4 slvt pair devices, 2 + 2 lvt mirror devices, 50 kΩ tail resistor) drives the master's gate so that vset equals vref. The master current is therefore VDD/(2·R3), 48 µA at tt, and its gate voltage leaves the cell as icp_ref. The master runs at 0.75 µA a fin, the density of the sink units, so a unit carries 1/8 of the master current. Because R3 and the filter's R1 are the same kind of resistor, Icp·R1 follows VDD and ignores rspread. A 200 fF capacitor on icp_ref is the loop's dominant pole.
 
-The bias cell itself has no zero-current state. The divider and the tail are resistors and always conduct, and with vset at 0 V the OTA pulls the PMOS gate low. In a separate transient with bias, cp and ugb (not part of the bench), a 1 µs supply ramp at ss and at ff brought the pump current up to its DC value.
+Earlier the OTA drove a PMOS pair that sourced 12 µA into a diode in `cp`. Each threshold offset in that chain (PMOS mirror of 2 + 2 devices, diode of 2 devices) moved Icp by 9 to 11% at tt, see the section Mismatch. With the OTA driving the master gate directly the PMOS copy is gone, and the master's own offset is averaged over 64 devices.
+
+The bias cell has no zero-current state. The divider and the tail are resistors and always conduct, and with no master current vset sits at VDD, so the OTA pulls icp_ref high.
 
 ## Charge pump (`cp`)
 
@@ -22,12 +24,12 @@ The bias cell itself has no zero-current state. The divider and the tail are res
 | up, upb, dn, dnb | in | detector outputs and their complements |
 | cp_en | in | low steers every current to dump |
 | icp[4:0] | in | bit k enables 2^k units of source and of sink |
-| icp_ref | in | reference current from `bias` (master diode inside) |
+| icp_ref | in | sink gate voltage from `bias` |
 | vctrl | inout | loop filter node |
 | dump | inout | held at vctrl by `ugb` |
 | vdd, vss | supply | |
 
-Each unit is one lvt device of 8 fins at 80 nm, repeated (16 instances for bit 4) so that their threshold offsets average. A bit is enabled by connecting its source and sink gates to pbias and nbias through small transmission gates. A disabled bit has its gates pulled to the rails, so no series enable switch eats headroom. Every bit has its own pair of steering switches (2 fins a unit, scaled with the bit), so the switch drop is the same for every code and for the replica.
+Each unit is two lvt devices of 4 fins at 80 nm for the source and two for the sink, repeated (32 of each for bit 4) so that their threshold offsets average. Fins do not help here, because every device carries the same 10 mV offset sigma whatever its size. A bit is enabled by connecting its source and sink gates to pbias and icp_ref through small transmission gates. A disabled bit has its gates pulled to the rails, so no series enable switch eats headroom. Every bit has its own pair of steering switches (2 fins a unit, scaled with the bit), so the switch drop is the same for every code and for the replica.
 
 The steering gates are one CMOS gate per switch, each a single stage from the detector's complementary outputs:
 
@@ -40,9 +42,9 @@ The steering gates are one CMOS gate per switch, each a single stage from the de
 
 With 12 and 16 fin gates the switch gates move in about 8 ps, and the up and down paths line up within a few ps at tt. Sources and sinks never turn off, so their drains stay put and a 50 ps pulse moves only the switches.
 
-The replica is two unit sources and two unit sinks joined through always-on switch copies at node rep. An OTA (4 × 2 slvt fins per side, 40 kΩ tail resistor) compares rep with vctrl and drives pbias. A 2 pF capacitor on pbias sets the dominant pole, and 1 pF holds nbias against switching kickback. In the same separate transient, the currents settled within about 20 ns after a 0.3 V vctrl step in 1 ns.
+The replica carries eight units' current (48 µA) as 32 two-fin source copies and 32 two-fin sink copies, joined through always-on switch copies at node rep. Its offsets would otherwise set the up/down match, because every unit is compared with it. An OTA (4 × 2 slvt fins per side, 40 kΩ tail resistor) compares rep with vctrl and drives pbias. A 2 pF capacitor on pbias sets the dominant pole, and 1 pF holds icp_ref against switching kickback. The settling after a vctrl step has not been rerun since the replica grew to eight units.
 
-The replica loop alone has a zero-current state. With vctrl at 0 V the replica sink has no drain voltage, the amplifier's NMOS pair is off and pbias rests near VDD, so the sources deliver almost nothing and vctrl cannot rise (doc note "cp: no up current with vctrl at 0 V"). A start path removes it. N16 (8 slvt fins) against a 1 MΩ load raises `start` while vctrl is below about 0.12 V at tt (0.07 V at ss, 0.15 V at ff). While `start` is high, a two-unit mirror of the master pulls 12 µA through a two-unit PMOS that N36 closes as a diode onto pbias, so pbias sits at the gate voltage of two units at 12 µA and the pump delivers close to its normal current. Above the trip the path is off and draws only the 0.7 µA of the load.
+The replica loop alone has a zero-current state. With vctrl at 0 V the replica sink has no drain voltage, the amplifier's NMOS pair is off and pbias rests near VDD, so the sources deliver almost nothing and vctrl cannot rise (doc note "cp: no up current with vctrl at 0 V"). A start path removes it. N16 (8 slvt fins) against a 1 MΩ load raises `start` while vctrl is below about 0.12 V at tt (0.07 V at ss, 0.15 V at ff). While `start` is high, a 16-fin copy of the sink (two units) pulls 12 µA through a 16-fin PMOS that N36 closes as a diode onto pbias, so pbias sits at the gate voltage of two units at 12 µA and the pump delivers close to its normal current. Above the trip the path is off and draws only the 0.7 µA of the load.
 
 The enable inverter that makes `enb` is 8 PMOS and 6 NMOS fins, because `enb` drives 64 fins of steering gates. In a transient of bias, cp (code 31) and ugb at tt, with cp_en stepped in 25 ps through 200 Ω, the `enb` edges are 10 ps falling and 8 ps rising (20 to 80%). With the earlier 1-fin inverter they were 48 and 56 ps.
 
@@ -115,29 +117,109 @@ The 200 ns bound comes from the filter. At half the code-16 current, C1 and C2 r
 
 Without the start path the same bench gave startup_ok = 0 at all three corners, with vctrl at 0.5, 7.8 and 0.5 mV at 200 ns.
 
+## Mismatch
+
+Every device carries a 10 mV sigma threshold offset (`delvtrand`) whatever its size, so only repeated devices average. The table gives the change of the code-16 down current (Icp) and of Iup/Idn when one device is raised by 10 mV, from DC operating points of bias, cp and ugb with vctrl held at VDD/2 (`scripts/pump_seeds.py`, corner tt unless marked). The group sigma is the single-device figure times the square root of the group's count.
+
+| Device group | Copies | Icp, one device | Iup/Idn, one device | Group sigma |
+| --- | --- | --- | --- | --- |
+| old bias PMOS mirror (N5, N6) | 2 + 2 | ±8.5 to 9.0% | | 17.5% (Icp) |
+| old master diode in cp | 2 | −11.1% | | 15.7% (Icp) |
+| old replica source / sink | 2 / 2 | | −8.6% / +12.2% | 21% (up/down) |
+| old unit sink, bit 4 | 16 | +1.5% | −1.5% | 6.1% |
+| new bias OTA pair, each side | 4 | ±0.85% | | 2.4% (Icp) |
+| new bias OTA mirror, each side | 2 | ±1.2% | | 2.3% (Icp) |
+| new master | 64 | | | see seeds |
+| new replica source / sink | 32 / 32 | | | see seeds |
+| new unit source / sink, bit 4 | 32 / 32 | | | see seeds |
+
+The unity-gain buffer and the replica amplifier move neither figure by more than 0.2% a device.
+
+The seeded figures come from `scripts/pump_seeds.py` on the schematic netlist: `code_currents` (DC, codes 0, 1, 2, 4, 8 and 16 with up only and down only, other codes by the sum rule, which matches direct runs of codes 3, 15, 17 and 31 within 0.001% at tt, ss and ff) and `zero_charge` (refbuf, pfd, bias, cp, ugb, lpf and vforce at 250 MHz, fb offsets of −40, 0 and +40 ps for two cycles each, the zero of net filter charge interpolated, and the spur from the 250 MHz ripple there with Kvco = 3.1 GHz/V). The zero-charge offset is fb minus ref at the detector inputs, positive when fb lags, at the loop's preset code (16 at tt, 17 at ss, 15 at ff) and vctrl = VDD/2.
+
+Seeds 1 to 10 at tt (run `pump_seeds`, tt, schematic netlist after the redesign). Icp is the code-16 down current and the up/down figure is Iup/Idn − 1 at code 16.
+
+| Seed | Icp (µA) | Iup/Idn − 1 (%) | zero-charge offset (ps) | spur (dBc) |
+| --- | --- | --- | --- | --- |
+| 1 | 89.0 | +0.6 | -1.6 | -65.3 |
+| 2 | 96.0 | -4.5 | +4.4 | -64.1 |
+| 3 | 85.2 | +10.5 | -8.8 | -69.1 |
+| 4 | 98.7 | +3.9 | -9.7 | -68.0 |
+| 5 | 106.4 | -4.1 | +0.2 | -63.5 |
+| 6 | 105.9 | +9.6 | -2.8 | -65.7 |
+| 7 | 93.8 | +1.2 | +0.7 | -64.5 |
+| 8 | 80.4 | +0.9 | +0.5 | -66.6 |
+| 9 | 100.7 | +2.2 | +3.3 | -63.9 |
+| 10 | 89.7 | +5.8 | -2.4 | -66.9 |
+
+| Figure (tt, 10 seeds) | Value |
+| --- | --- |
+| Icp mean, sigma, worst | 94.6 µA, 9.1%, −15.0% |
+| Icp sigma at code 8 and 31 | 9.0%, 8.1% |
+| Iup/Idn − 1 sigma, worst | 5.0%, +10.5% |
+| zero-charge offset sigma, worst | 4.6 ps, −9.7 ps |
+| spur, worst | −63.5 dBc |
+
+Seeds 1 to 10 at ss (run `pump_seeds`, ss, code 17 for the zero-charge offset, schematic netlist after the redesign).
+
+| Seed | Icp (µA) | Iup/Idn − 1 (%) | zero-charge offset (ps) | spur (dBc) |
+| --- | --- | --- | --- | --- |
+| 1 | 72.6 | +0.4 | +0.8 | -59.6 |
+| 2 | 77.6 | -3.7 | +6.6 | -58.9 |
+| 3 | 70.1 | +8.5 | -8.3 | -64.0 |
+| 4 | 79.1 | +3.0 | -10.3 | -63.8 |
+| 5 | 85.0 | -3.3 | +1.8 | -58.4 |
+| 6 | 85.0 | +7.8 | -1.2 | -59.1 |
+| 7 | 75.9 | +1.0 | +1.9 | -59.4 |
+| 8 | 66.6 | +0.7 | +3.4 | -60.5 |
+| 9 | 80.8 | +1.4 | +4.1 | -58.9 |
+| 10 | 73.1 | +4.7 | -0.6 | -60.1 |
+
+At ss the code-16 Icp has a mean of 76.6 µA, a sigma of 8.0% and a worst seed at -13.0%. Iup/Idn − 1 has a sigma of 4.1% (worst +8.5%), the zero-charge offset a sigma of 5.3 ps (worst -10.3 ps), and the worst spur is -58.4 dBc.
+
+Seeds 1 to 10 at ff (run `pump_seeds`, ff, code 15 for the zero-charge offset, schematic netlist after the redesign).
+
+| Seed | Icp (µA) | Iup/Idn − 1 (%) | zero-charge offset (ps) | spur (dBc) |
+| --- | --- | --- | --- | --- |
+| 1 | 115.9 | +0.6 | +7.5 | -71.4 |
+| 2 | 125.1 | -5.4 | +2.4 | -74.4 |
+| 3 | 109.5 | +12.3 | -5.3 | -72.8 |
+| 4 | 129.7 | +4.8 | -4.9 | -74.9 |
+| 5 | 139.9 | -4.9 | -3.3 | -72.6 |
+| 6 | 138.5 | +11.4 | +1.0 | -73.3 |
+| 7 | 122.6 | +1.3 | -0.1 | -74.3 |
+| 8 | 102.5 | +1.0 | +11.5 | -73.1 |
+| 9 | 132.0 | +3.2 | -0.9 | -76.6 |
+| 10 | 116.6 | +6.8 | -4.9 | -74.0 |
+
+At ff the code-16 Icp has a mean of 123.2 µA, a sigma of 9.9% and a worst seed at -16.8%. Iup/Idn − 1 has a sigma of 6.0% (worst +12.3%), the zero-charge offset a sigma of 5.6 ps (worst +11.5 ps), and the worst spur is -71.4 dBc.
+
+The Icp spread is 8 to 10% over ten seeds at the three corners, above the 7% aimed for. The device table predicts about 6%, and ten seeds give a sigma only to about ±25%. With the nominal bandwidth of 10.5 to 12.7 MHz, a part 27% low or high (three sigma of 9%) would reach 7.7 or 16.1 MHz, just outside 8 to 16 MHz, so the bandwidth rows hold over the fixed seeds but not yet at three sigma. Halving the spread again needs about twice the unit copies, which costs CPU in every loop deck. The static phase error is well inside ±30 ps at every seed, because the reset overlap is short (60 to 100 ps) and the up/down spread is now 4 to 6%.
+
 ## Results
 
-From the schematic with the start path, bench `pump`, each column one corner. The tt, ss and ff columns were rerun after the start path and the larger enable inverter were added, and every figure matched the earlier run of the same bench within its last digit, except power_uw (+0.5 µW at tt) and the net charge, which moved by under 0.01 fC. The ss_wire2 column is from the earlier run.
+From the schematic after the mismatch redesign, bench `pump` (scripts/run_local.py pump at each corner).
 
-| Figure | tt | ss | ff | ss_wire2 |
-| --- | --- | --- | --- | --- |
-| icp_ua_code1 | 6.08 | 5.08 | 8.00 | 5.08 |
-| icp_ua_code17 | 103.3 | 81.8 | 136.1 | 81.8 |
-| icp_ua_code31 | 188.4 | 149.0 | 248.2 | 149.0 |
-| updn_mismatch_pct | 0.19 | 0.70 | 0.07 | 0.70 |
-| compliance_ok | 1 | 1 | 1 | 1 |
-| code 17 current at the range ends, % of mid | −5.4, +1.9 | −6.5, +2.1 | −5.2, +1.9 | −6.5, +2.1 |
-| ugb_offset_mv | 2.1 | 3.3 | 1.6 | 3.3 |
-| icp_r1_mv | 413 | 393 | 435 | 393 |
-| power_uw | 306 | 234 | 437 | 234 |
-| net_charge_fc | 0.025 | 0.076 | −0.024 | 0.086 |
-| static_phase_ps_est | 0.24 | 0.93 | −0.17 | 1.05 |
-| vforce_mid_error_mv | 0.002 | 0.06 | 0.001 | 0.06 |
-| vforce_settle_ns | 1476 | 2134 | 946 | 2134 |
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| icp_ua_code1 | 6.02 | 5.11 | 7.87 |
+| icp_ua_code17 | 102.2 | 82.3 | 133.9 |
+| icp_ua_code31 | 186.4 | 149.9 | 244.1 |
+| updn_mismatch_pct | 0.18 | 0.72 | 0.07 |
+| compliance_ok | 1 | 1 | 1 |
+| ugb_offset_mv | 2.1 | 3.3 | 1.6 |
+| icp_r1_mv | 409 | 395 | 428 |
+| power_uw | 349 | 267 | 494 |
+| net_charge_fc | 0.024 | 0.078 | −0.026 |
+| static_phase_ps_est | 0.24 | 0.94 | −0.19 |
+| vforce_mid_error_mv | 0.002 | 0.06 | 0.001 |
+| vforce_settle_ns | 1476 | 2134 | 946 |
 
-Icp·R1 divided by VDD is 0.590 at tt, 0.591 at ss and 0.592 at ff, so the product tracks the supply and not the resistor spread.
+The power rose by about 43 µW at tt over the earlier circuit, from the 48 µA master and the 48 µA replica. The bias and pump cells now hold 76 and 285 devices (10 and 167 before), so a loop deck carries about 180 more devices.
 
-The same bench was also run once outside signoff, with private corner headers, at three crossings of the specification's ranges: ss at −40 °C and 0.665 V with rspread 0.8, ff at 125 °C and 0.665 V with rspread 1.2, and ss at −40 °C and 0.735 V with rspread 1.2. Every figure stayed within its target there. The worst were ugb_offset_mv = 3.8 and static_phase_ps_est = 1.4 (ss, −40 °C, 0.665 V), and icp_r1_mv ranged from 380 to 433.
+Icp·R1 divided by VDD is 0.584 at tt, 0.594 at ss and 0.583 at ff, so the product tracks the supply and not the resistor spread.
+
+Before the redesign, the same bench was also run once outside signoff, with private corner headers, at three crossings of the specification's ranges: ss at −40 °C and 0.665 V with rspread 0.8, ff at 125 °C and 0.665 V with rspread 1.2, and ss at −40 °C and 0.735 V with rspread 1.2. Every figure stayed within its target there. The worst were ugb_offset_mv = 3.8 and static_phase_ps_est = 1.4 (ss, −40 °C, 0.665 V), and icp_r1_mv ranged from 380 to 433.
 
 ## Limits and open points
 
@@ -145,4 +227,4 @@ The same bench was also run once outside signoff, with private corner headers, a
 - The buffer's class-AB output draws about 250 µA at tt and up to 390 µA at ff, most of power_uw.
 - At ss the code-1 up and down currents differ by 3.4% (5.04 and 4.87 µA at mid-range), because the leakage of the 30 disabled units no longer cancels. Code 17 stays within 0.7%.
 - The static phase figure covers the pump alone. Detector skew and the buffer offset in lock come on top of it.
-- The pump has not been run with device mismatch (`delvtrand`). The unit devices and the amplifier pairs are repeated instances for that reason, but the effect of a 10 mV offset per device on the static phase error has not been measured.
+- With mismatch, the Icp sigma at tt is 9.1% over seeds 1 to 10, above the 7% aimed for. The seeds at ss and ff, and the start-up bench on the new circuit, have not been run yet.

@@ -1,0 +1,24 @@
+# vco: band overlap lost to offsets in the ring's bias
+
+## What was seen
+
+With a 10 mV sigma threshold offset on every device (scripts/mismatch.py, seeds 1 to 40), the oscillator's band edges at ss fell well short of the 8% overlap in several seeds, although every seed still covered 2.5 to 5.0 GHz. The worst seed lost about 9 points of overlap against the nominal part. A DC screen of the same seeds, which only compares the starving currents at vctrl = 2/7 and 5/7 of VDD, showed the tuning span moving by 3.2% (sigma) at ss, 4.9% at tt and 6.8% at ff, and it tracked the transient overlaps closely.
+
+## Cause
+
+Two things added up.
+
+- The PMOS mirror of the V-to-I (Npvd0, Npvm0, one device each in weak inversion) copied only the part of the current that follows vctrl, while Rrf fed the fixed part straight into vn. An offset between the two devices changed the gain of the variable part alone, which is the span itself. A 10 mV offset moved the span by about 2% at ss and 3% at tt.
+- Every device that scales the whole starving current also moves the span, by about a fifth of its own relative change at ss, because the ring's frequency is not proportional to its current. Nnnd, Nnm and Nppd were single 8-fin devices in moderate inversion, each worth 5 to 7% of current per 10 mV.
+
+The same single devices set the p/n current ratio of all three stages (about 11% sigma at tt), which is most of the duty spread at osc.
+
+## Attempted fix, not adopted
+
+The fixed current was split between Rrf, hung on vpv so that it flows through the mirror together with the V-to-I current, and Rrd, feeding vn directly. A mirror offset then scales most of the current rather than the variable part alone. The mirror and the bias diodes were built from repeated instances with the same total fins: Npvd and Npvm 4 x 8, Nnnd and Nnm 8 x 1, Nppd 4 x 2 (78 devices in the cell instead of 55). In the DC screen the span sigma fell to 0.75% at ss, 0.92% at tt and 1.14% at ff.
+
+The transient figures did not follow as far. Seeds 1 to 40 at ss (39 ran) still gave one seed at 7.97% (seed 18), and the duty spread at osc stayed at about 1.8% sigma at tt, because the stage sources, ring inverters and the first buffer inverter now set most of it. Worse, 3 of 61 seeded runs (tt seed 7 and ff seed 10 at node vpv, ss seed 32 at a starving source) failed their operating point even with the buffer's latch held, which stopped the vco bench at tt. Kvco/f also rose by 12 to 15%. So the committed schematic keeps the earlier bias, and the seeded overlap stays on the pending list.
+
+Seeded transients of the committed ring (scripts/vco_seeds.py band_edges, schematic): at tt, seeds 1 to 10 gave a worst pair of 4.78% (one seed under 8%, mean worst pair 14.48%); at ss, 4.26% (two seeds under 8%, mean 10.35%). band_low stayed under 1.65 GHz and band_high over 7.2 GHz at every seed, so the range is covered.
+
+Next, the span has to lose its dependence on the mirror without new operating-point trouble, for example by degenerating the mirror with resistors (which carry no offset) instead of splitting it into instances, and the stage sources need the same treatment for the duty.
