@@ -55,10 +55,11 @@ Operating conditions
 Specification table
 -------------------
 
-Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit 401f33e. Every
+Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit 7e72dd7. Every
 distinct value that the run judged is in ``signoff_figures.md``, generated from the run's values. Where a row prints several
-values (one per band pair, per N or per N change), the table gives the worst. Rows that no bench measures yet are
-listed as pending, with the reason, in ``signoff/pending``.
+values (one per band pair, per N, per N change or per mismatch seed), the table gives the worst, and where the fixed
+mismatch seeds 1 to 10 are judged too, the nominal part's figure comes first and the seeds' worst second. Rows that
+are not met or that no bench measures yet are listed, with the reason, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -71,39 +72,39 @@ listed as pending, with the reason, in ``signoff/pending``.
      - Bench, run and source
    * - band_low (GHz)
      - at most 2.5
-     - 1.489
-     - 1.087
-     - 2.201
-     - vco, schematic
+     - 1.489; 1.646
+     - 1.087; 1.174
+     - 2.201; 2.477
+     - vco, schematic, nominal; seeds
    * - band_high (GHz)
      - at least 5.0
-     - 8.932
-     - 7.846
-     - 10.278
-     - vco, schematic
+     - 8.932; 8.142
+     - 7.846; 7.229
+     - 10.278; 9.198
+     - vco, schematic, nominal; seeds
    * - band_overlap, worst pair (%)
      - at least 8
-     - 13.35
-     - 9.83
-     - 16.17
-     - vco, schematic
+     - 13.35; **4.78**
+     - 9.83; **4.26**
+     - 16.17; **4.88**
+     - vco, schematic, nominal; seeds (not met, pending)
    * - relock, worst in-band N change (ns)
      - at most 500
-     - 248
+     - 252
      - 316
      - 168
      - model, on blocks simulated at the corner
    * - bandwidth_low, bandwidth_high (MHz)
      - 8 to 16
-     - 10.71 to 12.31
-     - 10.61 to 12.10
-     - 10.71 to 12.72
-     - model, each N from 10 to 20 and each fast-path change
+     - 10.89 to 12.07; 9.87 to 13.82
+     - 10.61 to 12.17; 9.65 to 13.77
+     - 11.16 to 12.46; 10.17 to 14.41
+     - model, each N from 10 to 20 and each fast-path change; each N with each seed's pump
    * - phase_margin, worst (°)
      - at least 50
-     - 63.4
-     - 62.7
-     - 61.3
+     - 63.5; 62.2
+     - 62.6; 60.7
+     - 61.4; 61.0
      - model, same cases
    * - lock_tt and lock
      - locked = 1
@@ -113,26 +114,26 @@ listed as pending, with the reason, in ``signoff/pending``.
      - loop, settling run, ten-cycle run and divider check, schematic
    * - spur (dBc)
      - at most −32
-     - −74.81
-     - −67.47
-     - −90.82
-     - loop, settling run, schematic
+     - −74.85; −63.01
+     - −67.47; −58.29
+     - −90.81; −70.97
+     - loop, settling run; zero-charge run of each seed; schematic
    * - static_phase (ps)
      - −30 to 30
-     - −1.25
-     - +1.82
-     - −2.04
-     - loop, settling run, schematic, no device mismatch
+     - −1.27; −10.04
+     - +1.84; −10.43
+     - −2.11; +11.53
+     - loop, settling run; zero-charge offset of each seed; schematic
    * - power (mW)
      - at most 20, tt
-     - 0.820
-     - (0.661)
-     - (1.102)
+     - 0.862
+     - (0.694)
+     - (1.159)
      - loop, ten-cycle run, schematic
    * - agree_phase (%)
      - at most 20
      - 9.10
-     - 9.39
+     - 6.47
      - 3.58
      - loop, model against the settling run
    * - agree_frequency (%)
@@ -153,12 +154,12 @@ listed as pending, with the reason, in ``signoff/pending``.
      - 
      - 
      - logic, Icarus
-   * - duty_low, duty_high
-     - 45 to 55%
-     - pending
-     - pending
-     - pending
-     - duty bench not built
+   * - duty_low, duty_high (%)
+     - 45 to 55
+     - 48.66 to 52.67
+     - 48.15 to 52.29
+     - 48.67 to 53.19
+     - duty, schematic, seeds 1 to 10 at 5.0 GHz
    * - jitter
      - at most 4 ps
      - pending
@@ -172,9 +173,9 @@ listed as pending, with the reason, in ``signoff/pending``.
      - 
      - the logic's OpenROAD flow is not built
 
-Power is judged at tt only; the ss and ff values are given for reference. The static phase error and the
-bandwidth rows are nominal: no run carries the specification's 10 mV threshold offset per device yet, which
-``signoff/pending`` lists (mismatch).
+Power is judged at tt only; the ss and ff values are given for reference. Band overlap is the one row that the
+mismatch seeds fail: seed 10 falls to 4.3 to 4.9% at every corner, and 14 to 22 of the 150 seeded pairs of a corner
+lie under 8%, while every seed still covers 2.5 to 5.0 GHz (section Mismatch).
 
 The configuration also holds five rows of our own from the design reviews, each at every corner:
 
@@ -199,7 +200,7 @@ The configuration also holds five rows of our own from the design reviews, each 
      - model (block runs), schematic
    * - pump_startup: vctrl from 0 V past 2/7 VDD within 200 ns, cp_en high
      - 1
-     - 1 (2.70 ns), 1 (3.55 ns), 1 (2.08 ns), 1 (3.59 ns)
+     - 1 (2.73 ns), 1 (3.53 ns), 1 (2.11 ns), 1 (3.56 ns)
      - model (start-up run), schematic
    * - lock_on_target: cold starts locked more than 0.4% off N × 250 MHz
      - 0
@@ -247,25 +248,41 @@ voltage, at the band and code that the logic chose, after each cold start and af
      - 23
      - 16
    * - relock (ns)
-     - 184 to 248
+     - 184 to 252
      - 228 to 316
-     - 140 to 168
-     - 224 to 312
+     - 144 to 168
+     - 220 to 312
    * - bandwidth (MHz)
-     - 10.71 to 12.31
-     - 10.61 to 12.10
-     - 10.71 to 12.72
-     - 10.50 to 12.03
+     - 10.89 to 12.07
+     - 10.61 to 12.17
+     - 11.16 to 12.46
+     - 10.68 to 12.10
    * - phase margin (°)
-     - 63.4 to 64.3
-     - 62.7 to 64.3
-     - 61.3 to 61.4
-     - 62.7 to 64.4
+     - 63.5 to 64.2
+     - 62.6 to 64.3
+     - 61.4
+     - 62.6 to 64.2
+   * - bandwidth with each seed's pump (MHz)
+     - 9.87 to 13.82
+     - 9.65 to 13.77
+     - 10.17 to 14.41
+     - 9.82 to 13.71
+   * - phase margin with each seed's pump (°)
+     - 62.2 to 64.6
+     - 60.7 to 65.2
+     - 61.0 to 61.4
+     - 60.7 to 65.0
 
 The cold start is longer than the plan's 30 µs budget at some N, because the search spends 264 reference cycles on
 each band below the chosen one. The logic bench (``doc/logic.md``) closes the same loops at tt, ss and ff on the
 committed block parameters, with N changes at the ends of bands, out-of-range and unreachable targets, a reset in
 mid-calibration and loss of lock at ±1%: 0 of 821 checks failed.
+
+The seeded rows keep each N's band, trim code and lock voltage from the nominal cold start and replace the pump's
+code currents by those of the seed, measured on transistors at VDD/2 (``scripts/pump_seeds.py``). The trim sees
+only the oscillator's gain, so a seed's pump current moves its bandwidth in proportion. Over seeds 1 to 10 the
+code-16 current has a sigma of 9.1%, 8.0% and 10.0% at tt, ss and ff, and every seed's bandwidth stays inside
+8 to 16 MHz. Three sigma would reach about 7.7 and 16.1 MHz, so the spread stays on the pending list (mismatch).
 
 Oscillator bands
 ----------------
@@ -298,6 +315,34 @@ bottom of the upper band) / bottom of the upper band.
      - 9.83 to 12.14
      - 16.17 to 20.30
      - 10.04 to 12.50
+   * - band 0 at the lowest vctrl, seeds 1 to 10 (GHz)
+     - 1.357 to 1.646
+     - 1.018 to 1.174
+     - 1.962 to 2.477
+     - 1.017 to 1.174
+   * - band 15 at the highest vctrl, seeds 1 to 10 (GHz)
+     - 8.142 to 10.142
+     - 7.229 to 8.431
+     - 9.198 to 12.288
+     - 6.964 to 8.121
+   * - adjacent overlap, seeds 1 to 10 (%)
+     - 4.78 to 26.55
+     - 4.26 to 17.97
+     - 4.88 to 34.70
+     - 4.44 to 18.21
+   * - seeded pairs under 8%
+     - 15 of 150
+     - 22 of 150
+     - 14 of 150
+     - 19 of 150
+
+Each seed's band edges come from one stepped transient of the seeded ring with its real load, which visits both ends
+of every band (``scripts/vco_seeds.py``). Every seed covers 2.5 to 5.0 GHz at every corner, but the offsets move the
+band edges by −11% to +20% against the nominal part, and the bands by different amounts, so adjacent bands no longer meet on some parts.
+The worst seed is the same at every corner (seed 10, 4.3 to 4.9%), and seeds 4 and 8 come next at ss (7.5% and
+8.2%). At ff, band 0 of seed 4 starts at 2.477 GHz, 1% under the 2.5 GHz limit. The ring's V-to-I mirror and its
+single bias devices set this spread (note "vco: band overlap lost to offsets in the ring's bias"). Rows band_overlap
+and band_overlap_wire2 stay on the pending list.
 
 The earlier sweep, with two inverters standing in for the load, gave the same band edges to within 0.1%. The tuning
 curves at tt are in ``vco_tuning_tt.png``, drawn by ``scripts/plot_vco.py`` from an earlier run of the bench's
@@ -338,20 +383,32 @@ measured in the same bench.
      - 1
    * - static_phase_ps
      - settling
-     - −1.25
-     - +1.82
-     - −2.04
-     - +3.26
+     - −1.27
+     - +1.84
+     - −2.11
+     - +3.28
+   * - static_phase_ps, seeds 1 to 10
+     - zero-charge runs
+     - −10.04 to +4.49
+     - −10.43 to +6.61
+     - −5.12 to +11.53
+     - −11.61 to +8.19
    * - spur_dbc
      - settling
-     - −74.81
+     - −74.85
      - −67.47
-     - −90.82
-     - −67.35
+     - −90.81
+     - −67.36
+   * - spur_dbc, seeds 1 to 10, worst
+     - zero-charge runs
+     - −63.01
+     - −58.29
+     - −70.97
+     - −58.47
    * - settle_phase_ns (200 ps error to within 10 ps)
      - settling
      - 132.0
-     - 128.0
+     - 124.0
      - 112.0
      - 132.0
    * - settle_freq_ns (N 16 to 17, to 0.1%)
@@ -359,25 +416,25 @@ measured in the same bench.
      - 196.1
      - 240.1
      - 144.0
-     - 244.1
+     - 240.1
    * - osc_ghz_ten
      - ten-cycle
      - 3.99967
-     - 3.99746
+     - 3.99750
      - 4.00119
-     - 3.99664
+     - 3.99667
    * - ten_offset_ps, worst
      - ten-cycle
-     - 11.95
-     - 73.24
+     - 12.03
+     - 72.95
      - 11.21
-     - 67.48
+     - 67.16
    * - power_mw
      - ten-cycle
-     - 0.820
-     - 0.661
-     - 1.102
-     - 0.679
+     - 0.862
+     - 0.694
+     - 1.159
+     - 0.738
    * - divider counts at N = 16 and 17
      - divider check
      - right
@@ -390,16 +447,18 @@ measured in the same bench.
      - 116.0, 236.1
      - 108.0, 144.0
      - 120.0, 236.1
-   * - CPU, settling / ten-cycle (s)
+   * - CPU, settling / ten-cycle / seeds (s)
      - 
-     - 714 / 331
-     - 678 / 345
-     - 723 / 382
-     - 719 / 380
+     - 1187 / 438 / 260
+     - 1179 / 497 / 243
+     - 1186 / 506 / 269
+     - 1135 / 429 / 220
 
 At ss the ten-cycle offset walks to 73 ps over the ten cycles, because the fitted oscillator's vctrl for 4.0 GHz
 leaves the real ring 0.06% slow. The lock transient at tt is in ``lock_transient_tt.png``, drawn by
-``scripts/plot_lock.py`` from an earlier settling run with the same presets.
+``scripts/plot_lock.py`` from an earlier settling run with the same presets, before the pump's mismatch redesign.
+The settling run costs about 60% more CPU than before that redesign, because the pump and bias cells now hold 361
+devices instead of 177.
 
 The whole loop on transistors
 -----------------------------
@@ -407,7 +466,7 @@ The whole loop on transistors
 ``make loop CORNER=C`` runs every cell on transistors from the loop bench's presets, with the reference placed 100 ps
 ahead of the divider's own fb edge, for 64 reference cycles. Its static phase error is the asymptote a of a fit of
 the per-cycle offset to a + b·exp(−t/τ) from the 17th cycle on, and the spur is taken over the last 16 cycles with
-that fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI: tt and ss on the tree of commit 416d74f, ff on that of commit 2bb9747 (the same loop, with the sweep's fix for the output buffer's latch at ff).
+that fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI: tt and ss on the tree of commit 416d74f, ff on that of commit 2bb9747 (the same loop, with the sweep's fix for the output buffer's latch at ff). These runs predate the pump's mismatch redesign and were not repeated on it.
 
 .. list-table::
    :header-rows: 1
@@ -480,29 +539,29 @@ block measurements of ``make blocks`` and the start-up run at every corner in CI
      - −0.14
    * - pump, make sim
      - pump current at code 17 (µA)
-     - 103.3
-     - 81.8
-     - 136.1
+     - 102.2
+     - 82.3
+     - 133.9
    * - pump, make sim
      - up/down mismatch over the vctrl range, code 17 (%)
-     - 0.19
-     - 0.70
+     - 0.18
+     - 0.72
      - 0.07
    * - pump, make sim
      - Icp·R1 at code 17 (mV)
-     - 413
-     - 393
-     - 435
+     - 409
+     - 395
+     - 428
    * - pump, make sim
      - buffer offset, worst over the range (mV)
-     - 2.15
-     - 3.30
-     - 1.60
+     - 2.1
+     - 3.3
+     - 1.6
    * - startup, in model
      - vctrl from 0 V to 2/7 VDD (ns)
-     - 2.70
-     - 3.55
-     - 2.08
+     - 2.73
+     - 3.53
+     - 2.11
    * - divider, make sim
      - wrong fb periods, N = 10 to 20 at 2.5, 5.0 and 7.0 GHz
      - 0
@@ -524,9 +583,83 @@ block measurements of ``make blocks`` and the start-up run at every corner in CI
      - 49.96
      - 50.29
 
-The pump figures are from the runs after the start path was added (``pump.md``), which left them unchanged. The
-block documents (``pfd.md``, ``pump.md``, ``divider.md``, ``outbuf.md``, ``blocks.md``) give every figure of these
-benches and the runs at the crossings.
+The pump figures are from the redesigned pump, ``make sim BENCH=pump`` at commit 538800c's cells, and the start-up
+figures from the sign-off run. The block documents (``pfd.md``, ``pump.md``, ``divider.md``, ``outbuf.md``,
+``blocks.md``) give every figure of these benches.
+
+Each block's shortest bench also ran once, outside CI, at the four crossings of the specification's ranges: ss
+devices at −40 °C, ff devices at 125 °C with 0.665 V, and ff and ss with the passives at +20% and −20% against
+their corner (``crossings.md``). Every block works at every crossing and every row that these benches see holds.
+Three figures miss the plan's own aims there: the UGB offset reaches 7.6 mV against 5 mV (ss devices, 125 °C,
+passives −20%), vforce settles in 2.1 µs against 1 µs (as at ss), and at ss and −40 °C the ring's local gain at the
+bottom of the vctrl range falls to 0.83 of the band's secant against ±15%. Band 0 at ff, 125 °C and 0.665 V starts
+at 2.27 GHz, the least margin to 2.5 GHz of any run.
+
+Mismatch
+--------
+
+The specification gives every device a 10 mV sigma threshold offset. The benches set it with ``delvtrand`` on every
+device of every cell, drawn from fixed seeds 1 to 10 (``scripts/mismatch.py``, one numpy generator for each seed and
+cell), and print each seed's value under the row's own name, so that every seed is judged. The figures below are
+from the same sign-off run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, seeds 1 to 10 (bench)
+     - tt
+     - ss
+     - ff
+     - ss_wire2
+   * - pump current at code 16, mean and sigma (model)
+     - 95.8 µA, 9.1%
+     - 77.3 µA, 8.0%
+     - 125.1 µA, 10.0%
+     - 77.3 µA, 8.0%
+   * - up/down match at code 16, sigma and worst (model)
+     - 5.0%, +10.5%
+     - 4.1%, +8.5%
+     - 6.0%, +12.3%
+     - 4.1%, +8.5%
+   * - bandwidth over N = 10 to 20 (model)
+     - 9.87 to 13.82 MHz
+     - 9.65 to 13.77 MHz
+     - 10.17 to 14.41 MHz
+     - 9.82 to 13.71 MHz
+   * - static phase error, zero-charge offset (loop)
+     - −10.04 to +4.49 ps
+     - −10.43 to +6.61 ps
+     - −5.12 to +11.53 ps
+     - −11.61 to +8.19 ps
+   * - reference spur at that offset, worst (loop)
+     - −63.01 dBc
+     - −58.29 dBc
+     - −70.97 dBc
+     - −58.47 dBc
+   * - least band overlap (vco)
+     - 4.78%
+     - 4.26%
+     - 4.88%
+     - 4.44%
+   * - duty at clk_out, 5.0 GHz (duty)
+     - 48.66 to 52.67%
+     - 48.15 to 52.29%
+     - 48.67 to 53.19%
+     - 48.11 to 51.94%
+
+The static phase error of a seed is the offset of fb against ref at the detector inputs that gives zero net charge
+on the filter over a reference cycle, found from three short runs of refbuf, pfd, bias, cp, ugb, lpf and vforce on
+the seeded netlist at the preset code and vctrl, so the detector's, pump's and buffer's offsets are all in it. The
+spur is taken from the vctrl ripple at that offset. The pump holds its match because its replica and units are
+repeated two-fin copies and an OTA sets the sink's gate from a 64-device master (``pump.md``, section Mismatch).
+The duty spread comes from the ring's single stage and bias devices, and it is the same seeds that sit lowest and
+highest at every corner.
+
+A longer duty run over seeds 1 to 100 was made outside sign-off at tt and ss, on the netlists of commit 538800c
+(``scripts/run_local.py duty tt --seeds 100``). It measured 92 seeds at tt and 90 at ss, all inside 45 to 55%:
+mean 50.10% and sigma 1.40% at tt (46.61 to 53.43%), mean 49.89% and sigma 1.27% at ss (46.72 to 53.05%). The other
+seeds were not measured, because the bench allows one band step where 9 seeds need two, and 9 seeds at ss found no
+operating point at a thermal node of the ring (``duty.md``, section 100 seeds).
 
 Doubled wire loads
 ------------------

@@ -62,7 +62,9 @@ and checks that the rest is there.
 | `make logic` | the logic's self-checking bench around the model at tt, ss and ff, and the Icarus reset test |
 | `make rtl-check` | Yosys synthesis of `rtl/` with no latch |
 | `make test` | unit tests, `make rtl-check`, then `signoff run signoff/pll.toml` on every corner |
-| `make sim BENCH=vco CORNER=ss` | one bench at one corner (vco, loop, model, blocks, startup, pfd, pump, divider, outbuf), with its decks and logs in `build/run/` |
+| `make sim BENCH=vco CORNER=ss` | one bench at one corner (vco, duty, loop, model, blocks, startup, pfd, pump, divider, outbuf), with its decks and logs in `build/run/` |
+| `make crossings BENCH=pump` | one bench at the four crossings of the corners (slow and cold, fast and hot at low supply, passives against the devices), outside sign-off; `doc/crossings.md` has the results |
+| `python3 scripts/run_local.py duty tt --seeds 100` | the duty bench over seeds 1 to 100 instead of the ten sign-off seeds (about 30 CPU minutes) |
 | `make figures` | `doc/signoff_figures.md` from the last sign-off run |
 
 ## Sign-off

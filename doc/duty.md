@@ -20,7 +20,9 @@ The stub's four sink inverters are in `spice/clock_stub.sp`, outside the signoff
 
 ### Band
 
-The band is chosen once per corner on the nominal (unseeded) netlist. A bisection over the 16 band codes at vctrl = VDD/2 finds the lowest band running at or above 5.0 GHz, and the bench takes whichever of it and the band below is nearer to 5.0 GHz. The stderr log names the band, its frequency at VDD/2, and whether it lies below or above 5.0 GHz. That takes four or five short runs. The chosen band must reach 5.0 GHz inside its tuning range, which the searches below check.
+The band is chosen once per corner on the nominal (unseeded) netlist. A bisection over the 16 band codes at vctrl = VDD/2 finds the lowest band running at or above 5.0 GHz, and the bench takes whichever of it and the band below is nearer to 5.0 GHz. The stderr log names the band, its frequency at VDD/2, and whether it lies below or above 5.0 GHz. That takes four or five short runs.
+
+Offsets move a seeded ring's frequency by several percent, so a seed may not reach 5.0 GHz inside the tuning range of the nominal band. The loop's band search would pick the next band for such a part, and the bench does the same once: when the search below ends at a rail of the tuning range, the seed moves one band towards 5.0 GHz (up when it stayed below, down when above) and searches again. A seed that misses in that band as well fails.
 
 ### Holding 5.0 GHz
 
@@ -32,7 +34,7 @@ A search run counts as on target within 0.2%, and the duty run at that vctrl mus
 
 The duty run lasts 22 cycles of 5.0 GHz (4.4 ns). Duty and frequency are taken at VDD/2 over the 12 whole cycles from the first rising edge after 8 cycles (1.6 ns): duty at `clk_out` and at the stub's sink node, frequency at osc. Each cycle must hold exactly one falling edge between its two rising edges. Edges are the interpolated crossings of `scripts/measure.py`.
 
-The output buffer's input stage is AC-coupled with a 2 ns bias time constant, and from a cold start it needs about 8 ns to centre on the clock (see the output buffer document, section Input stage). To avoid that cost on every run, the deck starts the coupling capacitor near its running charge. The ring's kick (ring0 low, ring1 high) leaves osc low at the operating point, and the buffer's input node a is held low with it by `.ic`. When the clock runs, osc and a both centre near mid-supply, so the capacitor's charge barely moves. With this start the duty at `clk_out` is within 0.1% of its settled value from the fifth cycle on, and drifts by about 0.05% across the measured window (tt, nominal part). Holding osc itself at mid-supply gave the same settling, but then the operating point failed on four of the first 23 seeded parts at tt and ff, once even with the latch held. With a held low none has failed so far.
+The output buffer's input stage is AC-coupled with a 2 ns bias time constant, and from a cold start it needs about 8 ns to centre on the clock (see the output buffer document, section Input stage). To avoid that cost on every run, the deck starts the coupling capacitor near its running charge. The ring's kick (ring0 low, ring1 high) leaves osc low at the operating point, and the buffer's input node a is held low with it by `.ic`. When the clock runs, osc and a both centre near mid-supply, so the capacitor's charge barely moves. With this start the duty at `clk_out` is within 0.1% of its settled value from the fifth cycle on, and drifts by about 0.05% across the measured window (tt, nominal part). Holding osc itself at mid-supply gave the same settling, but then the operating point failed on four of the first 23 seeded parts at tt and ff, once even with the latch held. With a held low, the failures left are those at the ring's thermal nodes (section 100 seeds).
 
 ### Time step and reruns
 
@@ -53,114 +55,82 @@ The seed, band, number of runs and CPU time of each seed, the nominal search and
 
 ## Results
 
-All figures below come from the schematic netlists, bench `duty` run through `scripts/run_local.py`, one ngspice thread per run, with two benches sharing the machine. The `vco` netlist changed while the bench was developed, so every run names the sha256 of the `build/netlist/vco.spice` it used (the `vco` subcircuit in the run's concatenated netlist). Every run below used vco netlist c9779430fa7c (c9779430fa7caa705d8e177cf55b61f0989b5e9d5860916a3045f4e8879d66c4), with outbuf f81e75b2babb, prescaler dca8569ebb18 and `spice/clock_stub.sp` d65b23b2418d.
-
-| Run | Folder | Seeds |
-| --- | --- | --- |
-| `run_local.py duty tt` | `build/run/duty/tt` | 1 to 10 |
-| `run_local.py duty ss` | `build/run/duty/ss` | 1 to 10 |
-| `run_local.py duty ff` | `build/run/duty/ff` | 1 to 10 |
-| `run_local.py duty ss_wire2` | `build/run/duty/ss_wire2` | 1 to 10 |
-| `run_local.py duty tt --seeds 100` | `build/run/duty/tt__seeds100` | 1 to 100 |
-| `run_local.py duty ss --seeds 100` | `build/run/duty/ss__seeds100` | 1 to 100 |
+The sign-off figures come from the clean-clone CI run of `signoff run signoff/pll.toml` at commit 7e72dd7 (bench `duty`, schematic, vco netlist 8bc4b3f5, outbuf f81e75b2, prescaler dca8569e). The 100-seed runs were made outside sign-off on the same netlists with `scripts/run_local.py duty tt --seeds 100` and `... ss --seeds 100` at commit 538800c, whose cells and bench are those of the CI run. Every figure is from the schematic.
 
 ### Band and nominal part
 
 | Corner | Band | At VDD/2 (GHz) | Nominal vctrl (V) | Nominal duty at clk_out (%) | At the sink (%) | Short runs aim at (GHz) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 10 | 5.228, above | 0.3019 | 50.16 | 49.95 | 5.0034 |
-| ss | 11 | 4.966, below | 0.3409 | 49.43 | 48.94 | 5.0081 |
-| ff | 7 | 5.065, above | 0.3539 | 50.30 | 50.18 | 5.0008 |
-| ss_wire2 | 11 | 4.865, below | 0.3672 | 49.23 | 47.39 | 5.0080 |
+| tt | 10 | 4.869, below | 0.3836 | 50.14 | 49.94 | 5.0036 |
+| ss | 12 | 5.027, above | 0.3258 | 49.94 | 49.45 | 5.0107 |
+| ff | 7 | 4.815, below | 0.4157 | 50.30 | 50.18 | 5.0009 |
+| ss_wire2 | 12 | 4.910, below | 0.3555 | 49.71 | 48.11 | 5.0103 |
 
 ### Sign-off seeds
 
-`duty_pct`, the duty at `clk_out` (%):
+`duty_pct`, the duty at `clk_out`, with `duty_sink_pct` at the stub's sink in brackets (%):
 
 | Seed | tt | ss | ff | ss_wire2 |
 | --- | --- | --- | --- | --- |
-| 1 | 51.61 | 50.90 | 51.80 | 50.54 |
-| 2 | 51.47 | 50.77 | 51.75 | 50.44 |
-| 3 | 49.81 | 48.85 | 50.06 | 48.62 |
-| 4 | no 5.0 GHz | 49.00 | 49.69 | 48.78 |
-| 5 | 47.39 | 46.93 | 47.35 | 46.90 |
-| 6 | 48.85 | 48.05 | 48.88 | 48.00 |
-| 7 | 51.19 | 50.75 | 51.36 | 50.61 |
-| 8 | no 5.0 GHz | no 5.0 GHz | no 5.0 GHz | no 5.0 GHz |
-| 9 | 48.41 | 48.10 | 48.38 | 48.09 |
-| 10 | 48.28 | 47.54 | 48.13 | 47.56 |
+| 1 | 49.22 (49.02) | 49.23 (48.73) | 48.99 (48.86) | 48.99 (47.06) |
+| 2 | 52.67 (52.47) | 52.29 (51.83) | 53.19 (53.05) | 51.94 (51.39) |
+| 3 | 51.36 (51.16) | 50.88 (50.39) | 51.66 (51.54) | 50.61 (49.39) |
+| 4 | 50.87 (50.66) | 50.12 (49.63) | 51.09 (50.97) | 49.79 (48.24) |
+| 5 | 51.34 (51.14) | 51.24 (50.74) | 51.21 (51.09) | 51.02 (49.94) |
+| 6 | 51.11 (50.90) | 51.11 (50.59) | 51.14 (51.02) | 50.95 (49.86) |
+| 7 | 49.46 (49.25) | 49.35 (48.85) | 49.69 (49.58) | 49.20 (47.37) |
+| 8 | 51.88 (51.66) | 51.19 (50.70) | 52.19 (52.07) | 50.90 (49.80) |
+| 9 | 48.66 (48.44) | 48.15 (47.67) | 48.67 (48.55) | 48.11 (45.79) |
+| 10 | 49.21 (48.99) | 49.30 (48.83) | 49.45 (49.34) | 49.28 (47.54) |
 
-`duty_sink_pct`, the duty at the stub's sink (%):
-
-| Seed | tt | ss | ff | ss_wire2 |
-| --- | --- | --- | --- | --- |
-| 1 | 51.42 | 50.43 | 51.67 | 49.34 |
-| 2 | 51.29 | 50.30 | 51.62 | 49.24 |
-| 3 | 49.59 | 48.34 | 49.95 | 46.49 |
-| 4 | no 5.0 GHz | 48.53 | 49.57 | 46.77 |
-| 5 | 47.19 | 46.40 | 47.24 | 43.89 |
-| 6 | 48.62 | 47.53 | 48.77 | 45.52 |
-| 7 | 51.00 | 50.29 | 51.24 | 49.45 |
-| 8 | no 5.0 GHz | no 5.0 GHz | no 5.0 GHz | no 5.0 GHz |
-| 9 | 48.21 | 47.62 | 48.27 | 45.72 |
-| 10 | 48.08 | 47.07 | 48.00 | 44.98 |
-
-`vctrl_v` and `freq_ghz` of the duty run:
+Band, `vctrl_v` and `freq_ghz` (GHz) of the duty run:
 
 | Seed | tt | ss | ff | ss_wire2 |
 | --- | --- | --- | --- | --- |
-| 1 | 0.2340 V, 5.0000 | 0.2877 V, 4.9991 | 0.2753 V, 5.0005 | 0.3139 V, 4.9992 |
-| 2 | 0.4260 V, 5.0001 | 0.4452 V, 5.0069 | 0.5088 V, 4.9970 | 0.4723 V, 5.0039 |
-| 3 | 0.4167 V, 5.0016 | 0.4402 V, 5.0050 | 0.4926 V, 5.0002 | 0.4674 V, 5.0043 |
-| 4 | no 5.0 GHz | 0.2625 V, 5.0007 | 0.2304 V, 5.0043 | 0.2877 V, 5.0006 |
-| 5 | 0.2468 V, 5.0008 | 0.2942 V, 5.0043 | 0.2932 V, 5.0004 | 0.3190 V, 5.0039 |
-| 6 | 0.3184 V, 5.0000 | 0.3553 V, 5.0003 | 0.3750 V, 4.9981 | 0.3811 V, 5.0002 |
-| 7 | 0.2395 V, 5.0001 | 0.2945 V, 5.0044 | 0.2721 V, 5.0005 | 0.3197 V, 5.0041 |
-| 8 | no 5.0 GHz | no 5.0 GHz | no 5.0 GHz | no 5.0 GHz |
-| 9 | 0.2336 V, 5.0007 | 0.2837 V, 5.0004 | 0.2763 V, 5.0007 | 0.3119 V, 5.0103 |
-| 10 | 0.3547 V, 4.9992 | 0.3782 V, 4.9975 | 0.4236 V, 4.9948 | 0.4049 V, 4.9974 |
+| 1 | band 10, 0.4609 V, 5.0008 | band 12, 0.3928 V, 5.0015 | band 7, 0.5080 V, 5.0006 | band 12, 0.4214 V, 5.0015 |
+| 2 | band 10, 0.2822 V, 4.9999 | band 12, 0.2424 V, 4.9995 | band 7, 0.2964 V, 5.0010 | band 12, 0.2683 V, 4.9997 |
+| 3 | band 10, 0.4100 V, 4.9999 | band 12, 0.3693 V, 4.9995 | band 7, 0.4253 V, 4.9999 | band 12, 0.3949 V, 4.9998 |
+| 4 | band 10, 0.2613 V, 5.0014 | band 12, 0.2281 V, 5.0005 | band 7, 0.2727 V, 5.0016 | band 12, 0.2597 V, 4.9997 |
+| 5 | band 10, 0.2920 V, 5.0001 | band 12, 0.2517 V, 4.9982 | band 7, 0.3091 V, 5.0000 | band 12, 0.2795 V, 4.9986 |
+| 6 | band 10, 0.4334 V, 5.0047 | band 12, 0.3719 V, 5.0033 | band 7, 0.4718 V, 5.0053 | band 12, 0.4017 V, 5.0032 |
+| 7 | band 10, 0.3163 V, 5.0032 | band 12, 0.2778 V, 5.0033 | band 7, 0.3358 V, 4.9997 | band 12, 0.3070 V, 5.0027 |
+| 8 | band 10, 0.4843 V, 4.9998 | band 12, 0.4154 V, 4.9987 | band 7, 0.5250 V, 4.9927 | band 12, 0.4484 V, 4.9986 |
+| 9 | band 10, 0.2735 V, 5.0078 | band 12, 0.2459 V, 5.0009 | band 7, 0.2798 V, 5.0007 | band 12, 0.2679 V, 5.0016 |
+| 10 | band 10, 0.4933 V, 5.0026 | band 12, 0.3995 V, 5.0008 | band 8, 0.3888 V, 5.0003 | band 12, 0.4380 V, 5.0005 |
 
-Every duty that was measured lies inside 45 to 55%, from 46.90% (seed 5 at ss_wire2) to 51.80% (seed 1 at ff). The seeds move the duty together at every corner, so the spread comes from the devices' offsets and not from the corner, and seed 5 is the lowest everywhere. At ss_wire2 the doubled stub pulls the sink a further 1 to 3 points below `clk_out`, down to 43.89% on seed 5. The sink is not judged, but it shows that the tree would see less margin than the pin.
+| Corner | duty_pct, min to max (%) | Mean, sigma (%) | duty_sink_pct, min to max (%) | CPU per seed (s) | Bench CPU (s) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 48.66 to 52.67 | 50.58, 1.34 | 48.44 to 52.47 | 14.8 to 23.9 | 209 |
+| ss | 48.15 to 52.29 | 50.29, 1.26 | 47.67 to 51.83 | 16.3 to 23.7 | 221 |
+| ff | 48.67 to 53.19 | 50.73, 1.47 | 48.55 to 53.05 | 16.6 to 41.7 | 268 |
+| ss_wire2 | 48.11 to 51.94 | 50.08, 1.18 | 45.79 to 51.39 | 13.0 to 25.8 | 189 |
 
-Seed 8 found no vctrl for 5.0 GHz in the nominal band at any corner, and seed 4 none at tt, so every one of the four runs exits non-zero. At the nominal vctrl seed 8 runs 14 to 22% below the nominal part (4.096 GHz at tt, 4.288 at ss, 3.969 at ff, 4.306 at ss_wire2), which the band's tuning range cannot make up (4.964, 4.817, 4.696 and 4.721 GHz at 5/7 of VDD). Seed 4 at tt runs 10% fast and still reaches 5.021 GHz at 2/7 of VDD. In the loop the band logic would move such a part to the next band, so these failures come from holding the band fixed per corner, and they show how far the ring's frequency moves with offsets.
-
-### CPU time
-
-| Corner | Nominal search (s) | Per seed, mean (s) | Per seed, range (s) | Runs per seed | Bench (s) | Wall time |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 32 | 16.0 | 7.4 to 20.7 | 2 to 4 | 192 | 3 min 13 s |
-| ss | 30 | 15.7 | 7.8 to 26.3 | 2 to 4 | 186 | 3 min 11 s |
-| ff | 40 | 21.0 | 8.3 to 28.4 | 2 to 4 | 249 | 4 min 15 s |
-| ss_wire2 | 26 | 15.6 | 7.3 to 18.9 | 2 to 4 | 181 | 3 min 3 s |
-
-A short run takes 3 to 5 s and a duty run 6 to 8 s. The failing seeds stop after two runs, so a corner where every seed passes takes about 4 minutes of CPU.
+Every seed holds 5.0 GHz and lies inside 45 to 55% at every corner, so rows duty_low and duty_high and their stretch rows are met. The least margin is 1.81 points (seed 2 at ff, 53.19%). The seeds move the duty together at every corner, which shows that the spread comes from the devices' offsets and not from the corner. Seed 10 at ff needed the band above the nominal one. At ss_wire2 the doubled stub pulls the sink 0.5 to 2.3 points below `clk_out`, down to 45.79% on seed 9. The sink is not judged, but the tree would see less margin than the pin.
 
 ### 100 seeds
 
-Seeds 1 to 100, same netlists as above. The first ten seeds gave the same figures as the sign-off runs.
-
 | Figure | tt | ss |
 | --- | --- | --- |
-| Seeds with a 5.0 GHz run | 89 | 91 |
-| `duty_pct` mean (%) | 50.02 | 49.28 |
-| `duty_pct` sigma (%) | 1.22 | 1.22 |
-| `duty_pct` min (%) | 47.04 (seed 92) | 45.79 (seed 92) |
-| `duty_pct` max (%) | 52.29 (seed 15) | 51.69 (seed 75) |
-| `duty_sink_pct` mean, sigma (%) | 49.81, 1.22 | 48.79, 1.23 |
-| `duty_sink_pct` min to max (%) | 46.83 to 52.08 | 45.26 to 51.21 |
-| `freq_ghz` range | 4.9916 to 5.0104 | 4.9904 to 5.0103 |
-| No vctrl for 5.0 GHz in the band | 4, 8, 11, 18, 30, 51, 53, 55, 61, 80, 84 | 8, 11, 25, 80, 84 |
-| Singular matrix in both runs | none | 37, 53, 63, 91 |
-| CPU per seed, mean (range) (s) | 19.0 (7.9 to 54.2) | 19.6 (7.2 to 49.1) |
-| Bench CPU (s), wall time | 1931, 32 min | 1983, 33 min |
+| Seeds with a 5.0 GHz run | 92 | 90 |
+| `duty_pct` mean, sigma (%) | 50.10, 1.40 | 49.89, 1.27 |
+| `duty_pct` min (%) | 46.61 (seed 56) | 46.72 (seed 30) |
+| `duty_pct` max (%) | 53.43 (seed 64) | 53.05 (seed 83) |
+| `duty_sink_pct` mean, sigma (%) | 49.89, 1.40 | 49.39, 1.28 |
+| `duty_sink_pct` min to max (%) | 46.40 to 53.21 | 46.23 to 52.58 |
+| `freq_ghz` range | 4.9920 to 5.0097 | 4.9874 to 5.0096 |
+| Seeds that needed the next band | 24 | 17 |
+| Seeds that needed two bands, not measured | 13, 29, 37, 41, 57, 78, 90, 92 | 78 |
+| Seeds without an operating point, not measured | none | 16, 23, 38, 45, 63, 72, 79, 82, 93 |
+| CPU per seed, mean (range) (s) | 17.4 (10.8 to 31.7) | 17.9 (6.6 to 32.6) |
+| Bench CPU (s) | 1770 | 1812 |
 
-Every measured seed is inside 45 to 55% at `clk_out`. At ss the lowest is seed 92 with 45.79%, 0.79 points from the limit. That is 2.8 sigma below the mean, so the ss margin is thin for a part count much beyond the sign-off seeds. Of the seeds without a 5.0 GHz run at tt, nine run too fast at 2/7 of VDD (up to 5.71 GHz) and two too slow at 5/7.
+The first ten seeds gave the same figures as the sign-off run. Every measured seed is inside 45 to 55%. The lowest, 46.61% at tt, is 2.5 sigma below the mean, and the limits lie 3.6 to 3.9 sigma from the mean at tt and ss. That is a thin margin for a part count far beyond a few hundred, and the plan's aim of 1% sigma is not met.
 
-At ss, four seeds stopped on a singular matrix at a thermal node of one of the ring's p starving devices (`n.xvco.nsp0_3#t` or `nsp0_2#t`). The plain run reported no operating point, and the rerun with the latch held then reported this node, as the oscillator sweep had seen at ss in band 0. Over both runs 25 runs needed the latch held (5 at tt, 20 at ss), which is where the longest seeds' CPU time went.
+Eight seeds at tt and one at ss run so far from the nominal part (up to 17% slow at the top of the nominal band) that they reach 5.0 GHz only two bands away, and the bench allows one step. In the loop the band search would simply choose that band. At ss, nine seeds stopped on a singular matrix at a thermal node of a p starving device (`n.xvco.nsp0_*#t`, once at osc) in both of their starts. The oscillator sweep now has a third start for that case, with the plain Newton iteration first (note "vco: operating points of seeded parts and of the hot, low-supply crossing"), which the duty bench does not have yet.
 
 ## Open points
 
-- The band is fixed per corner from the nominal part. With the present ring, 1 in 10 seeds at each corner (2 at tt) cannot reach 5.0 GHz in that band, so the bench fails at every corner on those seeds while every duty it measures passes. Choosing the band per seed, as the loop's band logic does, would measure them.
-- At ss about 1 run in 50 finds no operating point either way and fails its seed (4 of 100 seeds). None of the sign-off seeds is affected, but a third fallback for the operating point is still missing.
+- The bench allows one band step per seed, where the loop's band search has no such limit. About 8% of the seeds at tt need two.
+- The duty runs have the latch-held start but not the sweep's third start, so about 9% of the seeds at ss go unmeasured for lack of an operating point.
 - The stub's sink inverters carry no offsets, because the stub is outside the signoff netlist.
-- The figures are from one `vco` netlist (c9779430fa7c). The ring's bias devices were being reworked for mismatch while these runs were made, so the bench must be run again on the final netlist.
+- The duty sigma of 1.3 to 1.4% is above the 1% the plan aims at. The stage sources and ring inverters, single devices, set most of it (note "vco: band overlap lost to offsets in the ring's bias").

@@ -219,7 +219,7 @@ The power rose by about 43 µW at tt over the earlier circuit, from the 48 µA m
 
 Icp·R1 divided by VDD is 0.584 at tt, 0.594 at ss and 0.583 at ff, so the product tracks the supply and not the resistor spread.
 
-Before the redesign, the same bench was also run once outside signoff, with private corner headers, at three crossings of the specification's ranges: ss at −40 °C and 0.665 V with rspread 0.8, ff at 125 °C and 0.665 V with rspread 1.2, and ss at −40 °C and 0.735 V with rspread 1.2. Every figure stayed within its target there. The worst were ugb_offset_mv = 3.8 and static_phase_ps_est = 1.4 (ss, −40 °C, 0.665 V), and icp_r1_mv ranged from 380 to 433.
+The same bench was run on these cells at the four crossings of the specification's ranges (Corner crossings, section Charge pump). Every code stays compliant there, and the static phase estimate stays within ±1.4 ps. The buffer offset reaches 7.6 mV at ss devices with 0.665 V, 125 °C and the passives 20% low, where the sources run 1.5 times their ss current, against the 5 mV aimed for.
 
 ## Limits and open points
 
@@ -227,4 +227,5 @@ Before the redesign, the same bench was also run once outside signoff, with priv
 - The buffer's class-AB output draws about 250 µA at tt and up to 390 µA at ff, most of power_uw.
 - At ss the code-1 up and down currents differ by 3.4% (5.04 and 4.87 µA at mid-range), because the leakage of the 30 disabled units no longer cancels. Code 17 stays within 0.7%.
 - The static phase figure covers the pump alone. Detector skew and the buffer offset in lock come on top of it.
-- With mismatch, the Icp sigma at tt is 9.1% over seeds 1 to 10, above the 7% aimed for. The seeds at ss and ff, and the start-up bench on the new circuit, have not been run yet.
+- With mismatch, the Icp sigma over seeds 1 to 10 is 9.1% at tt, 8.0% at ss and 9.9% at ff, above the 7% aimed for (section Mismatch).
+- The buffer offset misses 5 mV at the crossing with ss devices and passives 20% low (7.6 mV).
