@@ -55,7 +55,8 @@ Operating conditions
 Specification table
 -------------------
 
-Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit 7e72dd7. Every
+Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit 7e72dd7, repeated at
+commit 7a4f98d with every judged value the same. Every
 distinct value that the run judged is in ``signoff_figures.md``, generated from the run's values. Where a row prints several
 values (one per band pair, per N, per N change or per mismatch seed), the table gives the worst, and where the fixed
 mismatch seeds 1 to 10 are judged too, the nominal part's figure comes first and the seeds' worst second. Rows that
@@ -664,25 +665,145 @@ operating point at a thermal node of the ring (``duty.md``, section 100 seeds).
 Doubled wire loads
 ------------------
 
-Doubling every wire load at the slow corner (ss_wire2 against ss, same sign-off run) moves the margins as follows.
-The top band falls from 7.846 to 7.547 GHz (its margin over 5.0 GHz from 57% to 51%), the lowest band stays at 1.09 GHz, and the worst overlap rises from 9.83 to 10.04% because the bands move together. The static phase error moves from +1.82 to +3.26 ps (margin to 30 ps from 28.2 to 26.7 ps), the spur from −67.47 to −67.35 dBc and the settling run's relock from 240 to 244 ns. The loop stays locked, the ten-cycle oscillator moves from 3.99746 to 3.99664 GHz, and the power rises from 0.661 to 0.679 mW. In the model the worst relock moves from 316 to 312 ns, the bandwidth from 10.61 to 12.10 MHz to 10.50 to 12.03 MHz, the worst phase margin stays at 62.7°, and the agreement with transistors from 9.4 to 9.1% (phase) and 1.7 to 3.3% (frequency). Every row of our own holds there too. Duty and jitter have no figure at any corner yet. At ss_wire2 the ten-cycle run's operating point reported a singular matrix first and ran clean with the output buffer's latch held (``loop.md``, section Operating points).
+Nothing analog is drawn, so the design's layout step is the slow corner with every wire load doubled (ss_wire2),
+the clock-tree stub's route included. Every row that the benches print at ss is printed there again as its stretch
+row. The table compares the two in the clean-clone sign-off run at commit 7e72dd7 (schematic, model rows from the
+model on blocks simulated at the corner). The worst value is the one nearest the limit over the nominal part and
+the mismatch seeds, the margin is its distance to the limit (negative when outside), and the last column is how far
+doubling the wires moved that margin. ``signoff_figures.md`` holds the same table with every value. Power is judged
+at tt only (0.694 mW at ss, 0.738 mW at ss_wire2), and jitter has no figure at any corner yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, worst
+     - ss, margin
+     - ss_wire2, worst
+     - ss_wire2, margin
+     - Margin moved
+   * - band_low
+     - at most 2.5 GHz
+     - 1.17439
+     - 1.326
+     - 1.17354
+     - 1.326
+     - +0.00085
+   * - band_high
+     - at least 5 GHz
+     - 7.22857
+     - 2.229
+     - 6.96355
+     - 1.964
+     - −0.265
+   * - band_overlap
+     - at least 8 %
+     - 4.26007
+     - −3.74
+     - 4.4435
+     - −3.556
+     - +0.1834
+   * - duty_low
+     - at least 45 %
+     - 48.1549
+     - 3.155
+     - 48.1128
+     - 3.113
+     - −0.0421
+   * - duty_high
+     - at most 55 %
+     - 52.2909
+     - 2.709
+     - 51.9366
+     - 3.063
+     - +0.3543
+   * - relock
+     - at most 500 ns
+     - 316
+     - 184
+     - 312
+     - 188
+     - +4
+   * - bandwidth_low
+     - at least 8 MHz
+     - 9.647
+     - 1.647
+     - 9.822
+     - 1.822
+     - +0.175
+   * - bandwidth_high
+     - at most 16 MHz
+     - 13.767
+     - 2.233
+     - 13.707
+     - 2.293
+     - +0.06
+   * - phase_margin
+     - at least 50 deg
+     - 60.66
+     - 10.66
+     - 60.7
+     - 10.7
+     - +0.04
+   * - lock
+     - at least 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - +0
+   * - spur
+     - at most -32 dBc
+     - −58.29
+     - 26.29
+     - −58.47
+     - 26.47
+     - +0.18
+   * - static_phase
+     - −30 to 30 ps
+     - −10.428
+     - 19.57
+     - −11.614
+     - 18.39
+     - −1.186
+   * - agree_phase
+     - at most 20 %
+     - 6.47
+     - 13.53
+     - 9.11
+     - 10.89
+     - −2.64
+   * - agree_frequency
+     - at most 20 %
+     - 1.67
+     - 18.33
+     - 1.68
+     - 18.32
+     - −0.01
+
+Doubling the wire loads moves no margin by much. The top band falls from 7.23 to 6.96 GHz on the slowest seed (7.85
+to 7.55 GHz on the nominal part), so the range keeps 1.96 GHz over 5.0 GHz. Band overlap stays unmet on the seeds,
+4.44% against 4.26% at ss, because the bands move together. The worst static phase error grows by 1.2 ps, to
+−11.6 ps on seed 4, and the model's phase-step agreement moves from 6.5 to 9.1%. The loop stays locked, the worst
+relock gains 4 ns, and every other margin moves by less than 0.4 in its unit. At the stub's sink, which no row judges, the duty of seed 9 falls to
+45.79% at ss_wire2 against 47.67% at ss (``duty.md``).
 
 CPU time
 --------
 
-The whole of ``.ci/run`` on a clean clone at commit 401f33e took 3229 s (54 minutes) on 8 cores and about 345 CPU
-minutes, read as the machine's busy time in ``/proc/stat`` over the run, with nothing else running. The benches'
-own counts of their ngspice CPU time give the split: bench ``vco`` 73 CPU minutes (916 to 1256 s a corner, twice
-what it took with the lighter load, because the prescaler, buffer and stub add 119 devices to the ring's 55),
-bench ``loop`` about 105 (the settling runs 678 to 723 s and the ten-cycle runs 331 to 382 s a corner), bench
-``model`` about 85 (its block runs 1006 to 1219 s a corner), the circuit fault, which reruns bench ``model`` at tt,
-ss and ff, about 63, and bench ``logic`` and its fault about 7. This is over the 30 minutes that CI aims at, and
-``signoff/pending`` keeps it (cpu_budget).
+The whole of ``.ci/run`` on a clean clone at commit 7e72dd7 took 4904 s (82 minutes) on 8 cores and about 540 CPU
+minutes, read as the machine's busy time in ``/proc/stat`` over the run. One ngspice run of a crossing shared the
+machine for the first 20 minutes, which accounts for about 20 of those CPU minutes. The benches' own counts of their
+ngspice CPU time give the split: bench ``vco`` 165 CPU minutes (the sweeps 931 to 1279 s a corner, the ten seeds
+1142 to 1557 s a corner), bench ``loop`` about 145 (the settling runs 1135 to 1187 s a corner, the ten-cycle runs 429
+to 506 s, the seeds 220 to 269 s), bench ``model`` about 85 (its block runs 1094 to 1382 s a corner), the circuit
+fault, which reruns bench ``model`` at tt, ss and ff, about 60, bench ``duty`` 15 and bench ``logic`` and its fault
+about 7. The run was then repeated at commit 7a4f98d, which only removes a pending row and gives bench ``vco`` 90 minutes: it passed in 5494 s (92 minutes) with every judged value the same, while an exploratory oscillator run of two ngspice processes shared the machine, so its CPU count is not used here. This is well over the 30 minutes that CI aims at, and ``signoff/pending`` keeps it (cpu_budget).
 
 Not measured yet
 ----------------
 
 Jitter comes with the noise budget, which will be an estimate from simulated sensitivities and device noise. The
-duty cycle over fixed mismatch seeds comes with the duty bench, and the mismatch seeds of the pump, the up/down match
-and the ring's V-to-I copy with it. The logic's OpenROAD flow is not built. The block benches have not been run at
-every crossing of the corners yet.
+logic's OpenROAD flow is not built. The oscillator's mismatch seeds were not run at the crossings of the corners,
+and the whole loop on transistors (``make loop``) has not been repeated on the redesigned pump.

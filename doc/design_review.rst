@@ -4,9 +4,8 @@ Design review
 The plan was reviewed by reading, before any circuit was drawn, against the specification and the budgets. Each
 finding below has a failing case that was worked through in arithmetic or with an event-driven loop model, never with a
 circuit simulation. The plan was fixed for every finding, and no limit of the specification was eased. The last
-column names the bench or run that covers the finding. Where that bench belongs to work not built yet (the duty and
-mismatch run, the corner crossings, the jitter budget), the row says so, and the item stands in ``signoff/pending``
-until it is built.
+column names the bench or run that covers the finding. Where that bench belongs to work not built yet (the jitter
+budget), the row says so, and the item stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +22,8 @@ until it is built.
      - blocking
      - The bank is planned against the corner spread: 1.45 GHz or lower to 7.5 GHz or higher at tt, with the top
        band loaded mostly by devices and wire.
-     - Bench ``vco`` at tt, ss, ff and ss_wire2 (rows band_low, band_high and their stretch rows). The crossings
-       (slow and cold, fast and hot at low supply) are not run yet.
+     - Bench ``vco`` at tt, ss, ff and ss_wire2 (rows band_low, band_high and their stretch rows), with seeds 1 to
+       10. At the crossings (``crossings.md``) band 0 reaches 0.95 to 2.27 GHz and band 15 7.52 to 9.99 GHz.
    * - 2
      - Reading the overlap as "span = 1.08 × step" gives 0.56% overlap, against 8% as a frequency ratio. A binary
        bank also leaves a 26% step at the top.
@@ -102,7 +101,9 @@ until it is built.
      - Each device whose offset matters is built from four or more repeated instances. The output buffer's first
        stage is AC-coupled and self-biased. σ_duty is aimed at 1% or less.
      - Bench ``outbuf`` (``make sim BENCH=outbuf``) shows the buffer passes 45% and 55% input duty at tt, ss and
-       ff. The fixed-seed duty bench (rows duty_low, duty_high) and the 100-seed target are not built yet.
+       ff. Bench ``duty`` (rows duty_low, duty_high) holds seeds 1 to 10 at 5.0 GHz at every corner: 48.1 to
+       53.2%. Over 100 seeds outside CI σ_duty is 1.40% at tt and 1.27% at ss, above the 1% aimed for
+       (``duty.md``); the stage sources are repeated, but the bias devices that set their p/n ratio are not.
    * - 12
      - A count comparison resolves 1/W, so showing a 0.1% relock needs about 1000 cycles (4 µs).
      - minor
@@ -149,8 +150,8 @@ The table keeps the failing case, the fix and the run that now covers it.
        units are repeated two-fin copies (note "pump: source headroom"). σ(Icp) over seeds 1 to 10 is now 9.1%,
        8.0% and 9.9% at tt, ss and ff (``scripts/pump_seeds.py``, schematic), above the 7% aimed for.
      - Bench ``model`` measures the code currents of seeds 1 to 10 at every corner and prints bw_mhz and pm_deg of
-       each seed and N. Three sigma (27%) would still reach 7.7 or 16.1 MHz, so the spread stays listed in
-       ``signoff/pending`` (mismatch).
+       each seed and N: 9.65 to 14.41 MHz over the corners. Three sigma (27%) would still reach 7.7 or 16.1 MHz,
+       so the spread stays listed in ``signoff/pending`` (mismatch).
    * - R2
      - Up/down mismatch of the replica copies gives a zero-net-charge offset of 20 to 23 ps σ, 57 ps in the worst of
        30 seeds (the same case as case 3 of the second plan review below).
@@ -158,15 +159,17 @@ The table keeps the failing case, the fix and the run that now covers it.
      - The same redesign. σ(Iup/Idn − 1) is 5.0%, 4.1% and 6.0% at tt, ss and ff, and the zero-charge offset has a
        σ of 4.6 to 5.6 ps, worst 11.5 ps (seeds 1 to 10, ``scripts/pump_seeds.py``).
      - Bench ``loop`` prints static_phase_ps and spur_dbc of seeds 1 to 10 at every corner, from refbuf, pfd, bias,
-       cp, ugb, lpf and vforce on the seeded netlist at the preset code and vctrl.
+       cp, ugb, lpf and vforce on the seeded netlist at the preset code and vctrl: −11.6 to +11.5 ps and −58.3 dBc
+       at worst over the four corners.
    * - R3
      - The ring's V-to-I copy is one device a side in weak inversion. At ss, 15 of 40 seeds fell under 8% overlap.
      - major
      - Still open. A split of the fixed current through the mirror, with repeated bias devices, was tried and not
        adopted: one seed in 39 at ss still fell under 8%, three seeded runs lost their operating point and Kvco/f
        rose by 12 to 15% (note "vco: band overlap lost to offsets in the ring's bias").
-     - Bench ``vco`` prints band edges and overlaps of seeds 1 to 10 at every corner. Rows band_overlap and
-       band_overlap_wire2 are listed in ``signoff/pending`` with the seeds' figures.
+     - Bench ``vco`` prints band edges and overlaps of seeds 1 to 10 at every corner. The least overlap is 4.78,
+       4.26 and 4.88% at tt, ss and ff and 4.44% at ss_wire2 (seed 10 at each), so row band_overlap is listed in
+       ``signoff/pending`` with those figures.
    * - R4
      - The pump had a zero-current state. At vctrl = 0 the replica loop sets the source current to zero, because the
        replica sink has no drain voltage, and vctrl stayed under 8 mV for 200 ns with up asserted every cycle at tt,

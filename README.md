@@ -24,28 +24,33 @@ band and trim codes; cold start, calibration and relock run in the model.
 
 ## Results
 
-Figures from the sign-off run in CI on a clean clone (commit 401f33e). The analog rows come from the transistor
+Figures from the sign-off run in CI on a clean clone (commit 7e72dd7, repeated at 7a4f98d with the same values). The analog rows come from the transistor
 schematics in ngspice, the loop dynamics from the real-number model around the logic RTL on blocks simulated at the
-same corner. Nothing is drawn or extracted. The datasheet in `doc/` gives every figure with its run, and
-`doc/signoff_figures.md` every judged value.
+same corner. Where the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset on every device) are judged too,
+the nominal figure comes first and the worst seed second. Nothing is drawn or extracted. The datasheet in `doc/`
+gives every figure with its run, and `doc/signoff_figures.md` every judged value.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 | --- | --- | --- | --- | --- | --- |
-| lowest band (GHz) | at most 2.5 | 1.489 | 1.087 | 2.201 | vco, schematic |
-| highest band (GHz) | at least 5.0 | 8.932 | 7.846 | 10.278 | vco, schematic |
-| worst adjacent overlap (%) | at least 8 | 13.35 | 9.83 | 16.17 | vco, schematic |
-| relock, worst in-band N change (ns) | at most 500 | 248 | 316 | 168 | model |
-| bandwidth (MHz) | 8 to 16 | 10.71 to 12.31 | 10.61 to 12.10 | 10.71 to 12.72 | model, every N and in-band change |
-| phase margin, worst (°) | at least 50 | 63.4 | 62.7 | 61.3 | model |
+| lowest band (GHz) | at most 2.5 | 1.489; 1.646 | 1.087; 1.174 | 2.201; 2.477 | vco, schematic |
+| highest band (GHz) | at least 5.0 | 8.932; 8.142 | 7.846; 7.229 | 10.278; 9.198 | vco, schematic |
+| worst adjacent overlap (%) | at least 8 | 13.35; **4.78** | 9.83; **4.26** | 16.17; **4.88** | vco, schematic; not met on the seeds, pending |
+| relock, worst in-band N change (ns) | at most 500 | 252 | 316 | 168 | model |
+| bandwidth (MHz) | 8 to 16 | 10.89 to 12.07; 9.87 to 13.82 | 10.61 to 12.17; 9.65 to 13.77 | 11.16 to 12.46; 10.17 to 14.41 | model, every N and in-band change; every N with each seed's pump |
+| phase margin, worst (°) | at least 50 | 63.5; 62.2 | 62.6; 60.7 | 61.4; 61.0 | model |
 | locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs and divider check, schematic |
-| static phase error (ps) | ±30 | −1.25 | +1.82 | −2.04 | loop, settling run, schematic, no mismatch |
-| reference spur at 4.0 GHz (dBc) | at most −32 | −74.8 | −67.5 | −90.8 | loop, settling run, schematic |
-| power at 4.0 GHz (mW) | at most 20 at tt | 0.82 | | | loop, ten-cycle run, schematic |
-| model against transistors, phase step (%) | at most 20 | 9.1 | 9.4 | 3.6 | loop |
+| static phase error (ps) | ±30 | −1.27; −10.04 | +1.84; −10.43 | −2.11; +11.53 | loop, settling run; zero-charge offset of each seed; schematic |
+| reference spur at 4.0 GHz (dBc) | at most −32 | −74.9; −63.0 | −67.5; −58.3 | −90.8; −71.0 | loop, schematic |
+| duty at 5.0 GHz (%) | 45 to 55 | 48.66 to 52.67 | 48.15 to 52.29 | 48.67 to 53.19 | duty, seeds 1 to 10, schematic |
+| power at 4.0 GHz (mW) | at most 20 at tt | 0.86 | | | loop, ten-cycle run, schematic |
+| model against transistors, phase step (%) | at most 20 | 9.1 | 6.5 | 3.6 | loop |
 | model against transistors, frequency step (%) | at most 20 | 2.1 | 1.7 | 0.0 | loop |
 | logic bench failures, unknown bits after reset | 0, 0 | 0 of 821, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
-| whole loop on transistors | | locked, +0.76 ps, −88.2 dBc | locked, +4.11 ps, −53.5 dBc | locked, +0.13 ps, −83.8 dBc | `make loop`, outside CI, fitted static phase |
-| duty, jitter, logic timing and routing | see limits | pending | pending | pending | not built yet, listed in `signoff/pending` |
+| whole loop on transistors | | locked, +0.76 ps, −88.2 dBc | locked, +4.11 ps, −53.5 dBc | locked, +0.13 ps, −83.8 dBc | `make loop`, outside CI, fitted static phase, before the pump's mismatch redesign |
+| jitter, logic timing and routing | see limits | pending | pending | pending | not built yet, listed in `signoff/pending` |
+
+At the slow corner with every wire load doubled (ss_wire2) every row holds as at ss except the seeded overlap
+(4.44%), and the datasheet gives each margin at ss and ss_wire2 side by side.
 
 ## Getting started
 

@@ -82,31 +82,32 @@ The analysis takes plain lists of ref and fb edges (`settle_timing`) and the vct
 the same code serves the transistor record and the model's preset run, and the unit tests feed it written records
 with known answers.
 
+## Mismatch seeds
+
+After the nominal runs the bench takes each fixed seed in turn (seeds 1 to 10, 10 mV sigma `delvtrand` on every device, `scripts/mismatch.py`) and finds the static phase error that the seeded part would settle to. A locked loop holds the fb offset at which the filter gets no net charge over a reference cycle. `pump_seeds.zero_charge` runs refbuf, pfd, bias, cp, ugb, lpf and vforce of the seeded netlist at the preset code and vctrl for fb offsets of −40, 0 and +40 ps, two cycles each, and interpolates the zero of the net charge. The detector's, pump's and buffer's offsets are all in that figure. The spur comes from the 250 MHz ripple of vctrl at that offset, with the preset Kvco. Each seed prints `static_phase_ps` and `spur_dbc` under the rows' own names after the settling run's, so every seed is judged. A seed takes 20 to 32 CPU seconds.
+
 ## Results at tt
 
-These figures are from one run of the loop bench at tt on the schematics (`scripts/run_local.py loop tt --jobs 2`),
-with the presets band 8, vctrl 0.368 V (Kvco 3.16 GHz/V) and pump code 16.
+These figures are from the clean-clone sign-off run at commit 7e72dd7 (bench `loop` at tt, schematic), with the presets band 8, vctrl 0.368 V (Kvco 3.16 GHz/V) and pump code 16.
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| `static_phase_ps` | −1.25 | settling |
-| `spur_dbc` | −74.8 | settling |
+| `static_phase_ps` | −1.27 | settling |
+| `spur_dbc` | −74.85 | settling |
 | `settle_phase_ns` | 132.0 | settling |
 | `settle_freq_ns` | 196.1 | settling |
+| `static_phase_ps`, seeds 1 to 10 | −1.47, +4.49, −8.97, −10.04, +0.03, −3.27, +0.47, −0.11, +2.72, −2.82 | zero-charge runs |
+| `spur_dbc`, seeds 1 to 10 | −63.01 to −68.83 | zero-charge runs |
 | `osc_ghz_ten` | 3.99967 | ten cycles |
-| `ten_offset_ps` | 11.9 | ten cycles |
+| `ten_offset_ps` | 12.0 | ten cycles |
 | `ten_count_ok`, `ten_sign_ok`, `ten_bounds_ok` | 1, 1, 1 | ten cycles |
-| `power_mw` | 0.819 | ten cycles |
+| `power_mw` | 0.862 | ten cycles |
 | `divider_counts_ok` | 1 (17, 17 and 16, 16 input cycles a period) | divider |
 | `locked` | 1 | all |
 
-The ring of the ten-cycle run ran 0.008% below 4.0 GHz, so the sweep with the real load now predicts the loop's
-oscillator well inside the 0.5% bound. The fb offsets of the ten cycles rose from 8.4 to 11.9 ps and fell back to
-11.1 ps.
+The ring of the ten-cycle run ran 0.008% below 4.0 GHz, so the sweep with the real load predicts the loop's oscillator well inside the 0.5% bound. The fb offsets of the ten cycles rose from 8.4 to 12.0 ps and fell back to 11.2 ps. The seeds' spurs are 6 to 12 dB above the nominal part's, because a seeded pump's up and down pulses no longer cancel in time at the zero-charge offset.
 
-To check that the divider check sees a broken swallow path, the N = 17 deck of the divider bench was run at tt
-with the prescaler's mode control tied to ground. It counted 16 and 16 input cycles a period, which gives
-`divider_counts_ok` = 0.
+To check that the divider check sees a broken swallow path, the N = 17 deck of the divider bench was run at tt with the prescaler's mode control tied to ground. It counted 16 and 16 input cycles a period, which gives `divider_counts_ok` = 0.
 
 The same run then compared the model with the settling run: agree_phase_pct 9.10 and agree_freq_pct 2.05 (the model settled the phase step in 120 ns against 132 ns, and the N step in 192 ns against 196 ns).
 
@@ -209,8 +210,4 @@ seconds a nanosecond.
 
 ## CPU time
 
-In the sign-off run of `.ci/run` on a clean clone at commit 401f33e, each corner's settling run took 678 to 723 CPU
-seconds, its ten-cycle run 331 to 382, the six divider cases 70 to 88 and the model's pump, reset and forcing runs
-84 to 115, with the oscillator sweeps for the presets before them. The divider cases and the model's block runs
-share the pool with the settling and ten-cycle runs, so they end well before the settling run, and the bench's wall
-time is the settling run's. The whole sign-off run and its CPU time are in the datasheet, section CPU time.
+In the sign-off run of `.ci/run` on a clean clone at commit 7e72dd7, each corner's settling run took 1135 to 1187 CPU seconds (678 to 723 before the pump's mismatch redesign added about 180 devices), its ten-cycle run 429 to 506, the six divider cases 65 to 80, and the ten seeds 220 to 269 together, with the oscillator sweeps for the presets before them. The divider cases, the model's block runs and the seeds share the pool with the settling and ten-cycle runs, so they end before the settling run, and the bench's wall time is the settling run's. The whole sign-off run and its CPU time are in the datasheet, section CPU time.

@@ -81,24 +81,25 @@ with Kvco in Hz/V as the local slope of the VCO table at the model's lock vctrl,
 
 The half step (1600 a period) was run against the normal step on the preset case with the synthetic parameters: the N 16 to 17 settling time agreed to better than 1e-6.
 
+## Mismatch seeds
+
+The model bench also measures the pump of each fixed mismatch seed (seeds 1 to 10, 10 mV sigma `delvtrand` on every device of every cell): `pump_seeds.code_currents` finds the up and down current of every code at VDD/2 from DC runs of bias, cp and ugb on the seeded netlist. For each seed and each N from 10 to 20 it then takes the band, trim code and lock vctrl of the nominal cold start, puts in the seed's currents at that code, and prints bw_mhz and pm_deg from L(s) above, under the rows' own names. The trim sees only the oscillator's gain, so this is the bandwidth that a part with that pump would have.
+
 ## Results at the corners
 
-These figures come from the model with the logic RTL, run by `python3 benches/model.py --params model/params/C.json`
-on the block parameters that `make blocks` measured on the transistor schematics at each corner (the files name
-their commit). The sign-off run measures the blocks afresh and its figures are in `doc/signoff_figures.md`.
-Bandwidth and phase margin are given after the cold calibration at each N and after every fast-path N change (with
-the rescaled code at the new lock voltage).
+These figures come from bench `model` in the clean-clone sign-off run at commit 7e72dd7, which measures the blocks on the transistor schematics at each corner and runs the model with the logic RTL on them. `python3 benches/model.py --params model/params/C.json` gives the same model run on the committed parameter files (made by `make blocks` at commit 538800c, the same cells) without the block runs or the seeds. Bandwidth and phase margin are given after the cold calibration at each N and after every fast-path N change (with the rescaled code at the new lock voltage).
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | Band chosen, N = 10 to 20 | 4 to 10 | 6 to 12 | 0 to 7 |
 | Trim code | 14 to 16 | 15 to 18 | 14 to 15 |
-| Bandwidth (MHz) | 10.71 to 12.31 | 10.61 to 12.10 | 10.71 to 12.72 |
-| Phase margin (°) | 63.4 or more | 62.7 or more | 61.3 or more |
+| Bandwidth (MHz) | 10.89 to 12.07 | 10.61 to 12.17 | 11.16 to 12.46 |
+| Phase margin (°) | 63.5 or more | 62.6 or more | 61.4 |
+| Bandwidth over seeds 1 to 10 (MHz) | 9.87 to 13.82 | 9.65 to 13.77 | 10.17 to 14.41 |
+| Phase margin over seeds 1 to 10 (°) | 62.2 or more | 60.7 or more | 61.0 or more |
 | Cold start, write to locked (µs) | 23.7 to 31.1 | 26.9 to 32.2 | 19.5 to 28.0 |
 | Fast-path N changes | 20 | 15 | 23 |
-| Relock (ns) | 184 to 248 | 228 to 316 | 140 to 168 |
-| Settling run's case: phase, N 16 to 17 (ns) | 120, 196 | 112, 244 | 104, 144 |
+| Relock (ns) | 184 to 252 | 228 to 316 | 144 to 168 |
 
 The synthetic parameter set in `tests/cases/params_synthetic.json` serves the unit tests only.
 
