@@ -23,6 +23,6 @@ Seeded transients of the committed ring (scripts/vco_seeds.py band_edges, schema
 
 ## Degenerated mirror, under way
 
-The next change degenerates the V-to-I mirror with source resistors, which carry no offset, instead of splitting it. Scratch runs outside the tree (schematic netlist edited by hand, not committed) first measured each device's effect on the DC span of the starving current, which predicts the seeded transient overlap to about 0.5 point over seeds 1 to 10. With 4 kΩ on each mirror device (64 fins) the mirror's effect fell from 2.3% to 0.3% of span per 10 mV at tt, and Nnnd then dominated. The best candidate so far adds the 4 kΩ sources, splits Nnnd, Nnm and Nppd into 4, 4 and 2 instances and trims the V-to-I resistor to 13.5 kΩ to restore the span. On the DC screen its span sigma over 200 seeds is 0.64% at ss (2.17% for the committed ring), and the predicted worst overlap of seeds 1 to 10 is 9.0% at ss and 12.7% at tt. Its nominal band edges from transients are 1.495 to 8.966 GHz at tt, 1.092 to 7.754 GHz at ss and 2.207 to 10.378 GHz at ff, with least overlaps of 14.40, 10.15 and 17.42%, and Kvco/f rises by 2 to 5%. Every ss band of its sweep needed the latch-held start. The seeded transients of this candidate were still running when this was written, so it is not adopted yet.
+The next change degenerates the V-to-I mirror with source resistors, which carry no offset, instead of splitting it. Scratch runs outside the tree (schematic netlist edited by hand, not committed) first measured each device's effect on the DC span of the starving current, which predicts the seeded transient overlap to about 0.5 point over seeds 1 to 10. With 4 kΩ on each mirror device (64 fins) the mirror's effect fell from 2.3% to 0.3% of span per 10 mV at tt, and Nnnd then dominated. The best candidate so far adds the 4 kΩ sources, splits Nnnd, Nnm and Nppd into 4, 4 and 2 instances and trims the V-to-I resistor to 13.5 kΩ to restore the span. On the DC screen its span sigma over 200 seeds is 0.64% at ss (2.17% for the committed ring), and the predicted worst overlap of seeds 1 to 10 is 9.0% at ss and 12.7% at tt. Its nominal band edges from transients are 1.495 to 8.966 GHz at tt, 1.092 to 7.754 GHz at ss and 2.207 to 10.378 GHz at ff, with least overlaps of 14.40, 10.15 and 17.42%, and Kvco/f rises by 2 to 5%. Every ss band of its sweep needed the latch-held start. Seeded transients of this candidate (scratch runs, seeds 1 to 10) gave a worst overlap of 9.09% at ss and 12.53% at tt, against 4.26% and 4.78% for the committed ring, with every seed covering 2.5 to 5.0 GHz. It is not adopted yet for two reasons. Seed 7 at tt lost its operating point at `vpv` both from the plain start and from the nominal guess, and it converges only with the latch held or the plain Newton start, which the bench tries after a singular matrix but not after a failed operating point. Kvco/f also rises by 2 to 5%. Its seeds at ff and ss_wire2, the duty bench and the full oscillator bench were not run. An operating-point check of seeds 1 to 40 found the same kind of failure on the committed ring (tt seed 30), so the bench's order of starts needs the fix either way.
 
 Next, the span has to lose its dependence on the mirror without new operating-point trouble, for example by degenerating the mirror with resistors (which carry no offset) instead of splitting it into instances, and the stage sources need the same treatment for the duty.
