@@ -66,7 +66,7 @@ unit: model-bin
 signoff: netlist model-bin
 	signoff run signoff/pll.toml
 
-test: unit rtl-check signoff
+test: unit rtl-check bringup signoff
 
 # doc/signoff_figures.md from the values of the last sign-off run
 figures:
@@ -74,3 +74,28 @@ figures:
 
 clean:
 	rm -rf $(BUILD)
+
+# the logic through the stock ORFS flow, timed at the slow and fast corners, outside signoff
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py --folder $(BUILD)/flow
+
+# the C bring-up code against the model on model/params/$(CORNER).json, in build/run/bringup/$(CORNER)
+.PHONY: bringup
+BRINGUP_RUN := $(BUILD)/run/bringup/$(CORNER)
+
+$(BUILD)/sw/bringup: $(wildcard sw/*.c sw/*.h)
+	@mkdir -p $(@D)
+	gcc -std=c11 -O2 -Wall -Wextra -Werror -o $@ $(filter %.c,$^)
+
+bringup: model-bin $(BUILD)/sw/bringup
+	@mkdir -p $(BRINGUP_RUN)
+	$(PYTHON) sw/params_text.py model/params/$(CORNER).json $(BRINGUP_RUN)/params.txt
+	$(BUILD)/sw/bringup --model $(BUILD)/model/Vpll_model --params $(BRINGUP_RUN)/params.txt --folder $(BRINGUP_RUN)
+
+.PHONY: noise
+
+# the jitter budget at one corner outside sign-off, with its plot doc/phase_noise_$(CORNER).png
+NOISE_RUN ?= $(BUILD)/run/noise/$(CORNER)
+noise: netlist model-bin
+	$(PYTHON) -m noise --corner $(CORNER) --folder $(NOISE_RUN)

@@ -102,6 +102,25 @@ def neighbour(band, reached, target, bands=vco_sweep.BANDS):
     return following
 
 
+def step_bands(locked, band, tried, bands=vco_sweep.BANDS):
+    """locked(band) from band on, one band further towards 5.0 GHz each time the target lies beyond a band's tuning
+    range, as the loop's band search goes on for such a part. tried gets every band in the order run. Raises when
+    the target falls in the gap between two bands or beyond the last band."""
+    direction = 0
+    while True:
+        tried.append(band)
+        try:
+            return locked(band)
+        except BandMissed as missed:
+            following = neighbour(band, missed.freq, TARGET_HZ, bands)
+            if direction and following - band != direction:
+                raise MeasureError(f"{TARGET_HZ / 1e9:g} GHz lies between bands {min(band, following)} and "
+                                   f"{max(band, following)}") from missed
+            direction = following - band
+            print(f"band {band} misses {TARGET_HZ / 1e9:g} GHz ({missed}), band {following} next", file=sys.stderr)
+            band = following
+
+
 def search(run, start, gain, target, low, high, known=(), runs=MAX_RUNS, tolerance=TOLERANCE):
     """Runs run(vctrl) -> {"freq": Hz, ...} from start until a run lies within tolerance (relative) of target.
 
@@ -176,7 +195,7 @@ def widest(duties, centre=50.0):
 
 # Decks
 
-def deck(env, netlist, band, vctrl, cycles, data, max_step, latch=False):
+def deck(env, netlist, band, vctrl, cycles, data, max_step, latch=False, direct=False):
     vdd = env["vdd"]
     stop = cycles / TARGET_HZ
     levels = vco_sweep.band_levels(band, vdd)
@@ -184,7 +203,7 @@ def deck(env, netlist, band, vctrl, cycles, data, max_step, latch=False):
              f".include {env['header']}",
              f".include {netlist}",
              f".include {STUB}",
-             ".option method=trap chgtol=1e-16 noopiter rshunt=1e9",
+             vco_sweep.options(direct),
              "",
              "* supplies, the load cells on their own",
              f"Vdd vdd 0 {vdd}",
@@ -224,9 +243,6 @@ def deck(env, netlist, band, vctrl, cycles, data, max_step, latch=False):
     return "\n".join(lines)
 
 
-OPERATING_POINT = ("singular matrix", "transient op failed", "operating point could not be simulated")
-
-
 def _children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -235,30 +251,18 @@ def _children_cpu():
 def simulate(env, netlist, band, vctrl, cycles, folder, name):
     """(time, {osc, clk_out, sink}, cpu) of one run. cpu counts every attempt, failed ones too.
 
-    As in the oscillator sweep, a run without an operating point (a singular matrix, or gmin and source stepping
-    both failing) is repeated once with the buffer's master latch held, since the latch is bistable at DC, and a
-    run that stops on a time step too small at 2 ps is repeated once at 1 ps."""
+    The run goes through the oscillator sweep's ladder of starts (vco_sweep.run_starts): a run whose operating
+    point fails or reports a singular matrix is repeated with the buffer's master latch held, since the latch is
+    bistable at DC, and then with the plain Newton start as well, which clears the singular thermal nodes of the
+    ring's starving devices. There is no nominal guess here, because the duty runs sit at other bands and control
+    voltages than the guess. A run that stops on a time step too small at 2 ps is repeated once at 1 ps."""
     before = _children_cpu()
     data = f"{name}.dat"
-    for latch in (False, True):
-        for attempt, max_step in enumerate(MAX_STEPS):
-            try:
-                spicerun.run(deck(env, netlist, band, vctrl, cycles, data, max_step, latch), folder, name)
-            except spicerun.SimulationError as error:
-                message = str(error).lower()
-                if any(text in message for text in OPERATING_POINT):
-                    if latch:
-                        raise
-                    print(f"{name}: no operating point, rerun with the buffer's latch held", file=sys.stderr)
-                    break
-                if "timestep too small" not in message or attempt == len(MAX_STEPS) - 1:
-                    raise
-                print(f"{name}: time step too small at {max_step}, rerun at {MAX_STEPS[attempt + 1]}",
-                      file=sys.stderr)
-                continue
-            time, waves = read_unique(Path(folder) / data, WAVES)
-            return time, waves, _children_cpu() - before
-    raise spicerun.SimulationError(f"{name}: no clean run")
+    vco_sweep.run_starts(lambda max_step, latch, guess, direct: deck(env, netlist, band, vctrl, cycles, data, max_step,
+                                                                     latch, direct),
+                         folder, name, max_steps=MAX_STEPS)
+    time, waves = read_unique(Path(folder) / data, WAVES)
+    return time, waves, _children_cpu() - before
 
 
 class Runner:
@@ -361,22 +365,19 @@ def main(argv=None):
         netlist = folder / f"cells_seed{seed:03d}.spice"
         mismatch.write(env["netlist"], seed, netlist)
         runner = Runner(env, netlist, folder, f"seed{seed:03d}")
-        chosen = band
+        tried = []
         try:
-            try:
-                found, result, _ = runner.locked(chosen, vctrl, gain, low, high, aim=aim)
-            except BandMissed as missed:
-                # the band search would pick the neighbour for this part, so one step is allowed
-                chosen = neighbour(chosen, missed.freq, TARGET_HZ)
-                print(f"seed {seed}: band {band} misses 5.0 GHz ({missed}), band {chosen} next", file=sys.stderr)
-                found, result, _ = runner.locked(chosen, vctrl, gain, low, high, aim=aim)
+            found, result, _ = step_bands(lambda code: runner.locked(code, vctrl, gain, low, high, aim=aim), band,
+                                          tried)
         except (spicerun.SimulationError, MeasureError) as error:
             failed.append(seed)
             print(f"seed {seed} failed: {error}", file=sys.stderr)
             continue
         finally:
             cpu_total += runner.cpu
-            print(f"seed {seed}: band {chosen}, {runner.count} runs, CPU {runner.cpu:.1f} s", file=sys.stderr)
+            steps = len(tried) - 1
+            print(f"seed {seed}: band {tried[-1]}" + (f" after {steps} band step" + "s" * (steps > 1) if steps else "")
+                  + f", {runner.count} runs, CPU {runner.cpu:.1f} s", file=sys.stderr)
         duties[seed] = result["duty"]
         spicerun.figure("duty_pct", result["duty"])
         spicerun.figure("duty_sink_pct", result["sink"])

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.append(str(ROOT / "benches"))
+sys.path.append(str(ROOT))
 
 import measure  # noqa: E402
 import model  # noqa: E402
@@ -19,11 +20,12 @@ def say(text):
 
 
 def parameters(arguments):
-    """The corner's block parameters: measured on transistors, or read from --params while designing."""
+    """The corner's block parameters, run folder, seeded pump tables and corner environment: measured on
+    transistors, or read from --params while designing, without seeds or environment."""
     if arguments.params:
         say(f"parameters from {arguments.params} (no block measurement, so no mismatch seeds)")
         return (model.load_params(arguments.params), Path(arguments.folder or ROOT / "build" / "run" / "model_bench"),
-                None)
+                None, None)
     import blocks
     import startup
     env = blocks.corner_environment()
@@ -38,7 +40,7 @@ def parameters(arguments):
         tables = seeded.result()
     say(f"parameters measured at {env['corner']} and written to {folder / 'params.json'}")
     block_figures(params, rise)
-    return model.check_params(params), folder, tables
+    return model.check_params(params), folder, tables, env
 
 
 def seeded_pumps(env, folder):
@@ -53,6 +55,30 @@ def seeded_pumps(env, folder):
         mismatch.write(env["netlist"], seed, netlist)
         tables[seed] = pump_seeds.code_currents(env, netlist, seed_folder)
     return tables
+
+
+def jitter_budget(env, params, starts, folder):
+    """The jitter budget at the cold start of N = 20: its band, trim and lock vctrl."""
+    from noise import budget
+    chosen = [start for start in starts if start["n"] == budget.N_BUDGET]
+    if not chosen or not chosen[0]["locked"]:
+        raise budget.NoiseError(f"the jitter budget needs the cold start at N = {budget.N_BUDGET}, which never"
+                                " locked")
+    return budget.run(env, params, chosen[0], folder)
+
+
+def jitter_figures(result):
+    from noise import budget
+    start, loop = result["start"], result["loop"]
+    say(f"jitter_ps: model estimate of the rms jitter from 1 to 125 MHz at {result['output_hz'] / 1e9:.2f} GHz,"
+        " from .noise of the pump, filter resistor, reference buffer, detector and divider output and the ring's"
+        f" impulse sensitivity, at N = {loop.n} (band {start['band']}, trim {start['trim']}, lock vctrl"
+        f" {start['lock_vctrl']:.4f} V, unity gain at {result['crossover_hz'] / 1e6:.2f} MHz)")
+    for line in budget.summary_lines(result):
+        say(line)
+    cpu = result["cpu_s"]
+    say(f"  ngspice CPU {cpu['loop_side']:.0f} s for the loop side and {cpu['ring']:.0f} s for the ring")
+    print(f"jitter_ps = {result['total_ps']:.4f}")
 
 
 def block_figures(params, rise):
@@ -81,7 +107,8 @@ def main():
     parser.add_argument("--params", help="parameter file to use instead of measuring the blocks")
     parser.add_argument("--folder", help="run folder with --params")
     arguments = parser.parse_args()
-    params, folder, tables = parameters(arguments)
+    params, folder, tables, env = parameters(arguments)
+    noise_folder = Path(folder) / "noise"
     folder = Path(folder) / "model"
     model.check_binary()
 
@@ -115,6 +142,14 @@ def main():
         print(f"pm_deg = {start['pm_deg']:.2f}")
         say(f"  N {start['n']}: lock vctrl {start['lock_vctrl']:.4f} V, band {start['band']}, trim"
             f" {start['trim']}, {start['fc_hz'] / 1e6:.2f} MHz, {start['pm_deg']:.1f} deg")
+
+    # The jitter budget needs the N = 20 start and then runs one ngspice process at a time beside the relock cases.
+    jitter_pool = concurrent.futures.ThreadPoolExecutor(1)
+    jitter = None
+    if env is None:
+        say("no jitter_ps: the jitter budget needs the corner's header and netlists, which --params does not give")
+    else:
+        jitter = jitter_pool.submit(jitter_budget, env, params, starts, noise_folder)
 
     # the same band, trim and lock voltage with each seed's pump
     if tables is not None:
@@ -165,6 +200,13 @@ def main():
                 f" {case['fc_hz'] / 1e6:.2f} MHz, {case['pm_deg']:.1f} deg after the change")
     say(f"  {sum(1 for c in cases if c.get('fast'))} N changes took the fast path; bw_mhz and pm_deg are printed"
         " for each one that relocked, with the rescaled trim and the new lock voltage")
+
+    if jitter is not None:
+        try:
+            jitter_figures(jitter.result())
+        except (RuntimeError, ValueError, ArithmeticError, OSError, KeyError) as error:
+            failed.append(f"jitter budget failed: {error}")
+    jitter_pool.shutdown()
     if failed:
         raise model.ModelError("; ".join(sorted(set(failed))))
 

@@ -801,9 +801,75 @@ to 506 s, the seeds 220 to 269 s), bench ``model`` about 85 (its block runs 1094
 fault, which reruns bench ``model`` at tt, ss and ff, about 60, bench ``duty`` 15 and bench ``logic`` and its fault
 about 7. The run was then repeated at commit 7a4f98d, which only removes a pending row and gives bench ``vco`` 90 minutes: it passed in 5494 s (92 minutes) with every judged value the same, while an exploratory oscillator run of two ngspice processes shared the machine, so its CPU count is not used here. This is well over the 30 minutes that CI aims at, and ``signoff/pending`` keeps it (cpu_budget).
 
+Jitter
+------
+
+Jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+budget in ``noise/`` (``noise.md``) takes the device noise from ``.noise`` on the transistor cells at their bias
+points and the ring's phase noise from its impulse sensitivity (32 charge kicks on each ring node in one transient
+and ``.noise`` at 16 points of the cycle), and takes every source to the output through the loop's transfer at
+N = 20 (5.0 GHz) on the band, trim and lock voltage of the model's cold start. Bench ``model`` prints the total from
+1 to 125 MHz as ``jitter_ps`` at every corner.
+
+Before the sign-off run, ``make noise`` (schematic cells, block parameters measured on the same cells, model
+estimate) gave 2.37 ps at tt, 3.16 ps at ss and 1.89 ps at ff, against the specification's 4 ps, so the budget meets
+the binding row at every corner with 0.84 ps to spare at the worst one. The stretch bar of 3 ps is met at tt and ff
+and missed at ss by 0.16 ps, where the ring gives 2.87 ps and the pump 1.17 ps. The ring takes most of the budget,
+and inside it the V-to-I and bias chain and the starving devices about equally. A first version of the ring's bias
+chain, at an eighth of today's current, gave 4.63 ps at tt (note "vco: phase noise set by the bias chain"). The ring's
+figure of merit at 1 MHz is −151 dB at tt, against −165 dB for the ideal single-ended ring of its power.
+
+Logic implementation
+--------------------
+
+The logic goes through the stock OpenROAD flow scripts for ASAP7 with one configuration, one SDC and one short
+script (``flow.md``). Bench ``flow`` times the routed design with its extracted parasitics at the kit's slow and
+fast libraries, each loaded alone, with a 5% derate. Before the sign-off run, ``make flow`` gave a setup slack of
++0.401 ns (slow corner), a hold slack of +0.018 ns (fast corner, a register-bus input) and 0 route violations, on
+4662 cells in a 35.2 µm square. No LVS or DRC deck runs beyond the router's own check, because the flow's ``make
+lvs`` fails as installed.
+
+Bring-up
+--------
+
+The bring-up code in ``sw/`` (C11, gcc) drives the model's register interface through two pipes (``bringup.md``).
+It refuses N outside 10 to 20 before writing, waits for calibration and lock with bounded poll counts (400 and 40
+polls of 132 ns), and leaves the tile parked with the error bit set when no band reaches the target. ``make
+bringup`` at tt walks every N from 10 to 20, then in-band and out-of-band N changes and three supply steps, which
+are modelled as a ±2% shift of the ring's frequency (an assumption, not a measured supply sensitivity). On the
+committed tt parameters all 23 steps locked, searches within 23.8 to 31.2 µs and in-band changes within 2.1 µs of
+the write, the time of the lock detector's two windows. ``make test`` runs it in CI.
+
+Planted faults
+--------------
+
+Four faults are planted, each a patch that signoff applies to a copy and whose row must then fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that must fail
+   * - scounter_mc_stuck_low
+     - the swallow counter's mc driver wired to vdd, so odd N count N − 1
+     - relock (model, on the transistor divider's counts)
+   * - outbuf_pullup_fins
+     - the output driver's pull-up given 3 fins a device, copied from the stage before, instead of 12
+     - duty_low (duty)
+   * - lock_loss_upper_bound_only
+     - the loss-of-lock window checks only one side of the count error
+     - logic_bench
+   * - ref_period_in_ns
+     - the reference period written in ns in the SDC that the flow reads in ps
+     - logic_setup (flow)
+
+With the output driver's fault, bench ``duty`` at tt on the cells of commit f4c91cf gave 43.25 to 47.27% over the ten
+seeds (43.85% nominal), against 48.66 to 52.67% without it.
+
 Not measured yet
 ----------------
 
-Jitter comes with the noise budget, which will be an estimate from simulated sensitivities and device noise. The
-logic's OpenROAD flow is not built. The oscillator's mismatch seeds were not run at the crossings of the corners,
-and the whole loop on transistors (``make loop``) has not been repeated on the redesigned pump.
+The oscillator's mismatch seeds were not run at the crossings of the corners, the crossings were not repeated on
+the present ring, and the whole loop on transistors (``make loop``) has not been repeated on the redesigned pump.
+The 100-seed duty run has not been repeated on the present ring.

@@ -336,6 +336,8 @@ module pll_model;
 
   // case file
   int    case_fd;
+  int    reply_fd;
+  string reply_path;
   string command;
   real   delay, a1, a2, a3, a4, a5;
 
@@ -364,6 +366,10 @@ module pll_model;
     #0;
     case_fd = $fopen(case_path, "r");
     if (case_fd == 0) $fatal(1, "cannot open case file %s", case_path);
+    if ($value$plusargs("reply=%s", reply_path)) begin
+      reply_fd = $fopen(reply_path, "w");
+      if (reply_fd == 0) $fatal(1, "cannot write %s", reply_path);
+    end
     forever begin
       if ($fscanf(case_fd, "%s", command) != 1) $fatal(1, "case file %s ends without stop", case_path);
       delay = case_number("delay");
@@ -441,7 +447,28 @@ module pll_model;
           end
           note($realtime * 1e-12, "wait_locked", int'(a3));
         end
-        "stop": finish_run("stop");
+        "read": begin
+          a1 = case_number("address");
+          if (reply_fd == 0) $fatal(1, "case file %s: read needs +reply=FILE", case_path);
+          if (a1 != $floor(a1) || a1 < 0 || a1 > 7) $fatal(1, "case file %s: no register %g", case_path, a1);
+
+          // Sampled 1 ps after the rising edge, as in wait_locked. The reply is flushed at once, because a
+          // program at the other end of a pipe waits for it before it sends the next command.
+          @(posedge ref_clk);
+          #1;
+          reg_addr = 3'(int'(a1));
+          #1;
+          $fwrite(reply_fd, "R %.15e %0d %0d\n", $realtime * 1e-12, int'(a1), reg_rdata);
+          $fflush(reply_fd);
+          reg_addr = 3'd1;
+        end
+        "stop": begin
+          finish_run("stop");
+
+          // $finish takes effect only once this process suspends. Without the wait it reads on past stop, and a
+          // case file on a pipe would hold it there.
+          wait (1'b0);
+        end
         default: $fatal(1, "case file %s: unknown command %s", case_path, command);
       endcase
     end

@@ -149,51 +149,25 @@ def edges_from(found):
     return result
 
 
-def no_operating_point(message):
-    return "op failed" in message or "operating point could not" in message
-
-
 def run(text, folder, name, guess=None):
-    """One run with the vco sweep's fall-backs: a singular matrix is rerun with the next of the sweep's starts
-    (the buffer's latch held, then the plain Newton start as well), a failed operating point once from the guess
-    (when there is one), and a time step too small once at 1 ps. text(max_step, latch, guess, direct) gives the
-    deck."""
-    start_index, start = 0, None
-    while True:
-        latch, direct = vco_sweep.STARTS[start_index]
-        for attempt, max_step in enumerate(vco_sweep.MAX_STEPS):
-            try:
-                return spicerun.run(text(max_step, latch, start, direct), folder, name)
-            except spicerun.SimulationError as error:
-                message = str(error).lower()
-                if "singular matrix" in message and start_index < len(vco_sweep.STARTS) - 1:
-                    start_index += 1
-                    print(f"{name}: singular matrix at the operating point, rerun with the buffer's latch held"
-                          + (" and the plain Newton start" if vco_sweep.STARTS[start_index][1] else ""),
-                          file=sys.stderr)
-                    break
-                if no_operating_point(message) and guess and start is None:
-                    print(f"{name}: no operating point, rerun from the nominal part's V-to-I voltages",
-                          file=sys.stderr)
-                    start = guess
-                    break
-                if ("timestep too small" not in message or no_operating_point(message)
-                        or attempt == len(vco_sweep.MAX_STEPS) - 1):
-                    raise
-                print(f"{name}: time step too small at {max_step}, rerun at {vco_sweep.MAX_STEPS[attempt + 1]}",
-                      file=sys.stderr)
+    """One run through the vco sweep's ladder of starts (vco_sweep.run_starts), from the guess ({node: V}) at its
+    second start when there is one. text(max_step, latch, guess, direct) gives the deck."""
+    return vco_sweep.run_starts(text, folder, name, guess)
 
 
 def operating_point(env, netlist_path, folder):
     """{node: V} of the V-to-I at the run's first point (band 0, vctrl at 2/7 VDD), on the netlist given."""
     plan = schedule(env["vdd"], env["corner"])[:1]
-    text = deck(env, netlist_path, plan, vco_sweep.MAX_STEPS[0]).split(".control")[0]
-    text = text.replace(".save v(osc)", ".save " + " ".join(f"v({node})" for node in GUESS_NODES))
     probes = []
     for index, node in enumerate(GUESS_NODES):
         probes += [f"let node{index} = v({node})[0]", f'echo "node {node} $&node{index}"']
-    text += "\n".join([".control", "tran 1p 2p 0 1p"] + probes + [".endc", ".end", ""])
-    log, _ = run(lambda max_step, latch, start, direct: text, folder, "vco_op")
+
+    def text(max_step, latch, start, direct):
+        head = deck(env, netlist_path, plan, max_step, latch, None, direct).split(".control")[0]
+        head = head.replace(".save v(osc)", ".save " + " ".join(f"v({node})" for node in GUESS_NODES))
+        return head + "\n".join([".control", "tran 1p 2p 0 1p"] + probes + [".endc", ".end", ""])
+
+    log, _ = run(text, folder, "vco_op")
     return parse_nodes(log)
 
 
@@ -213,8 +187,8 @@ def parse_nodes(log):
 
 def band_edges(env, netlist_path, folder, guess=None):
     """{"low": {band: GHz at 2/7 VDD}, "high": {band: GHz at 5/7 VDD}, "duty": {"low"/"high": {band: %}},
-    "cpu_s": s} for every band, on the netlist given (all cells, seeded or not). guess ({node: V}) is where a
-    failed operating point starts again."""
+    "cpu_s": s} for every band, on the netlist given (all cells, seeded or not). guess ({node: V}) is the second
+    start in the ladder of starts."""
     folder = Path(folder)
     cpu = 0.0
     for stretch in (1.0, 2.0):

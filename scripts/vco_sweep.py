@@ -22,9 +22,61 @@ def band_levels(band, vdd):
     return [vdd if k >= band else 0.0 for k in range(LINES)]
 
 
-# Starts of the operating point, tried in turn while it reports a singular matrix: gmin stepping first; then with
-# the output buffer's latch held; then with the latch held and the plain Newton iteration first.
-STARTS = ((False, False), (True, False), (True, True))
+# Starts of the operating point, tried in turn while a run fails its operating point or reports a singular matrix.
+# Each start keeps what the ones before it added: gmin stepping first; then .nodeset at the nominal part's V-to-I
+# voltages, where the run has them; then the output buffer's latch held; then the plain Newton iteration first.
+# A failed operating point and a singular matrix take the same next step, since seeded parts have failed at vpv
+# from the first two starts and solved from the latch-held one.
+OPERATING_POINT = ("singular matrix", "op failed", "operating point could not")
+
+
+def starts(guess=None):
+    """The ladder of (guess, latch, direct) starts for one run. Without a guess its rung is left out."""
+    guess = guess or None
+    ladder = [(None, False, False)] + ([(guess, False, False)] if guess else [])
+    return ladder + [(guess, True, False), (guess, True, True)]
+
+
+def failed_start(message):
+    """True when a run's error means its operating point failed or went through a singular matrix."""
+    lowered = message.lower()
+    return any(text in lowered for text in OPERATING_POINT)
+
+
+def next_start_text(before, after):
+    if after[0] and not before[0]:
+        return "from the nominal part's V-to-I voltages"
+    if after[2] and not before[2]:
+        return "with the plain Newton start as well"
+    return "with the buffer's latch held"
+
+
+def run_starts(text, folder, name, guess=None, max_steps=MAX_STEPS):
+    """(log, CPU seconds) of one run, through the ladder of starts. text(max_step, latch, guess, direct) gives the
+    deck.
+
+    A run whose operating point fails or reports a singular matrix is repeated from the next start, and a run
+    that stops on a time step too small is repeated once at the next (shorter) maximum step within the same start.
+    A failure at the last start, a second time step too small or any other failure raises."""
+    ladder = starts(guess)
+    where = f"{Path(folder).name}/{name}"
+    for index, (start_guess, latch, direct) in enumerate(ladder):
+        for attempt, max_step in enumerate(max_steps):
+            try:
+                return spicerun.run(text(max_step, latch, start_guess, direct), folder, name)
+            except spicerun.SimulationError as error:
+                message = str(error)
+                if failed_start(message):
+                    if index == len(ladder) - 1:
+                        raise
+                    kind = "singular matrix" if "singular matrix" in message.lower() else "no operating point"
+                    print(f"{where}: {kind}, rerun {next_start_text(ladder[index], ladder[index + 1])}",
+                          file=sys.stderr)
+                    break
+                if "timestep too small" not in message.lower() or attempt == len(max_steps) - 1:
+                    raise
+                print(f"{where}: time step too small at {max_step}, rerun at {max_steps[attempt + 1]}",
+                      file=sys.stderr)
 
 
 def options(direct=False):
@@ -109,28 +161,15 @@ def run_band(env, band, vctrls, period, folder):
 
     Runs of this cell stop on a time step too small at a bias node once the maximum step reaches 5 ps.
     2 ps has held so far and 1 ps always has, so a run that stops at 2 ps is repeated once at 1 ps, which
-    throughout would double the sweep's CPU time. Any other failure, or a failure at 1 ps, raises.
+    throughout would double the sweep's CPU time.
 
     The output buffer's master latch is bistable at DC. Its operating point can report a singular matrix
     (at ff, at one point of band 5), and holding the latch in one state at the operating point can instead
     move the same warning to one of the ring's thermal nodes (at ss, in band 0, and at ff with 0.665 V and
-    125 C). There the plain Newton start goes through clean. So a run that reports a singular matrix is
-    repeated with the next of STARTS, and the last must be clean as well."""
-    for index, (latch, direct) in enumerate(STARTS):
-        for attempt, max_step in enumerate(MAX_STEPS):
-            try:
-                return spicerun.run(deck(env, band, vctrls, period, max_step, latch, direct), folder,
-                                    f"vco_band{band:02d}")
-            except spicerun.SimulationError as error:
-                message = str(error).lower()
-                if "singular matrix" in message and index < len(STARTS) - 1:
-                    print(f"band {band}: singular matrix at the operating point, rerun with the buffer's latch held"
-                          + (" and the plain Newton start" if STARTS[index + 1][1] else ""), file=sys.stderr)
-                    break
-                if "timestep too small" not in message or attempt == len(MAX_STEPS) - 1:
-                    raise
-                print(f"band {band}: time step too small at {max_step}, rerun at {MAX_STEPS[attempt + 1]}",
-                      file=sys.stderr)
+    125 C). There the plain Newton start goes through clean. So the run goes through the ladder of starts
+    (run_starts), without the guess, which only seeded parts use."""
+    return run_starts(lambda max_step, latch, guess, direct: deck(env, band, vctrls, period, max_step, latch, direct),
+                      folder, f"vco_band{band:02d}")
 
 
 def sweep(env, bands, vctrls, folder):

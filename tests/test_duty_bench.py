@@ -298,9 +298,19 @@ def test_small_time_step_reruns_at_1ps(monkeypatch, tmp_path):
     assert len(calls) == 2 and ".tran 1p" in calls[1] and "v(xoutbuf.mb)" not in calls[1]
 
 
+def test_failed_operating_point_goes_on_to_the_plain_newton_start(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["Error: Transient op failed, timestep too small", "singular matrix at node a",
+                                   None])
+    bench.simulate(ENV, Path("n.spice"), 10, 0.38, 13, tmp_path, "probe")
+    assert [("v(xoutbuf.mb)=0" in text, "noopiter" in text) for text in calls] == \
+        [(False, True), (True, True), (True, False)]
+    assert not any(".nodeset" in text for text in calls)
+
+
 @pytest.mark.parametrize("outcomes", [["Error: no such model"], ["Timestep too small", "Timestep too small"],
-                                      ["singular matrix", "singular matrix"],
-                                      ["singular matrix", "Error: Transient op failed, timestep too small"]])
+                                      ["singular matrix", "singular matrix", "singular matrix"],
+                                      ["singular matrix", "Error: Transient op failed, timestep too small",
+                                       "Error: Transient op failed, timestep too small"]])
 def test_failed_runs_raise(monkeypatch, tmp_path, outcomes):
     scripted(monkeypatch, outcomes + [None, None])
     with pytest.raises(spicerun.SimulationError):
@@ -392,3 +402,51 @@ def test_search_outside_the_band_says_how_far_it_came():
     with pytest.raises(bench.BandMissed) as missed:
         bench.search(lambda v: {"freq": 4.0e9 + 1e9 * v}, 0.3, 0.7, 5.0e9, 0.2, 0.5)
     assert missed.value.freq == pytest.approx(4.5e9)
+
+
+def missing_until(reach, freqs):
+    """locked(band) for a part whose 5.0 GHz lies in band reach; freqs[band] is how near each other band came."""
+    calls = []
+
+    def locked(band):
+        calls.append(band)
+        if band != reach:
+            raise bench.BandMissed(f"band {band} misses", freqs[band])
+        return band * 0.01, {"duty": 50.0}, []
+
+    return locked, calls
+
+
+def test_a_seed_steps_up_two_bands():
+    locked, calls = missing_until(12, {10: 4.6e9, 11: 4.85e9})
+    tried = []
+    vctrl, _, _ = bench.step_bands(locked, 10, tried)
+    assert calls == [10, 11, 12] and tried == [10, 11, 12] and vctrl == pytest.approx(0.12)
+
+
+def test_a_seed_steps_down_two_bands():
+    locked, _ = missing_until(8, {10: 5.4e9, 9: 5.15e9})
+    tried = []
+    bench.step_bands(locked, 10, tried)
+    assert tried == [10, 9, 8]
+
+
+def test_a_seed_on_target_takes_no_step():
+    locked, _ = missing_until(10, {})
+    tried = []
+    bench.step_bands(locked, 10, tried)
+    assert tried == [10]
+
+
+def test_a_target_between_two_bands_fails():
+    locked, calls = missing_until(99, {10: 4.9e9, 11: 5.1e9})
+    with pytest.raises(MeasureError, match="between bands 10 and 11"):
+        bench.step_bands(locked, 10, [])
+    assert calls == [10, 11]
+
+
+def test_stepping_beyond_the_top_band_fails():
+    locked, calls = missing_until(99, {14: 4.5e9, 15: 4.8e9})
+    with pytest.raises(MeasureError, match="no band beyond 15"):
+        bench.step_bands(locked, 14, [])
+    assert calls == [14, 15]

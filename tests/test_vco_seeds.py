@@ -211,22 +211,60 @@ def test_failed_operating_point_restarts_once_from_the_guess(monkeypatch, tmp_pa
     assert ["tran 2p" in text for text in calls] == [True, True]
 
 
-def test_failed_operating_point_without_a_guess_or_twice_fails(monkeypatch, tmp_path):
+def starts_of(calls):
+    return [(".nodeset" in text, "v(xoutbuf.mb)=0" in text, "noopiter" not in text) for text in calls]
+
+
+def test_failed_operating_point_without_a_guess_holds_the_latch(monkeypatch, tmp_path):
     calls = scripted(monkeypatch, [OP_FAILED, ladder])
+    vco_seeds.band_edges(ENV, tmp_path / "cells.spice", tmp_path)
+    assert starts_of(calls) == [(False, False, False), (False, True, False)]
+
+
+def test_failed_operating_point_goes_through_every_start(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, [OP_FAILED, OP_FAILED, OP_FAILED, ladder])
+    vco_seeds.band_edges(ENV, tmp_path / "cells.spice", tmp_path, GUESS)
+    assert starts_of(calls) == [(False, False, False), (True, False, False), (True, True, False), (True, True, True)]
+    assert all("tran 2p" in text for text in calls)
+
+
+def test_failing_every_start_raises(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, [OP_FAILED] * 4 + [ladder])
+    with pytest.raises(spicerun.SimulationError, match="op failed"):
+        vco_seeds.band_edges(ENV, tmp_path / "cells.spice", tmp_path, GUESS)
+    assert len(calls) == 4
+    calls = scripted(monkeypatch, [OP_FAILED] * 3 + [ladder])
     with pytest.raises(spicerun.SimulationError):
         vco_seeds.band_edges(ENV, tmp_path / "cells.spice", tmp_path)
-    assert len(calls) == 1
-    calls = scripted(monkeypatch, [OP_FAILED, OP_FAILED, ladder])
-    with pytest.raises(spicerun.SimulationError):
-        vco_seeds.band_edges(ENV, tmp_path / "cells.spice", tmp_path, GUESS)
-    assert len(calls) == 2
+    assert len(calls) == 3
 
 
-def test_singular_matrix_then_failed_point_keeps_the_latch_held(monkeypatch, tmp_path):
+def test_singular_matrix_and_failed_point_share_one_order(monkeypatch, tmp_path):
     calls = scripted(monkeypatch, ["singular matrix at node x", OP_FAILED, ladder])
     vco_seeds.band_edges(ENV, tmp_path / "cells.spice", tmp_path, GUESS)
-    assert [("v(xoutbuf.mb)=0" in text, ".nodeset" in text) for text in calls] == \
-        [(False, False), (True, False), (True, True)]
+    assert starts_of(calls) == [(False, False, False), (True, False, False), (True, True, False)]
+
+
+def test_time_step_drops_to_1p_within_the_guess_start(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, [OP_FAILED, "timestep too small", ladder])
+    vco_seeds.band_edges(ENV, tmp_path / "cells.spice", tmp_path, GUESS)
+    assert [(".nodeset" in text, "tran 1p" in text) for text in calls] == [(False, False), (True, False), (True, True)]
+
+
+def test_operating_point_probe_follows_the_starts(monkeypatch, tmp_path):
+    log = "node xvco.vpv 0.54\nnode xvco.sv 0.06\nnode xvco.vn 0.31\n"
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        if len(calls) < 3:
+            raise spicerun.SimulationError(OP_FAILED)
+        return log, 1.0
+
+    monkeypatch.setattr(spicerun, "run", run)
+    assert vco_seeds.operating_point(ENV, tmp_path / "cells.spice", tmp_path)["xvco.vn"] == pytest.approx(0.31)
+    assert starts_of(calls) == [(False, False, False), (False, True, False), (False, True, True)]
+    assert all("tran 1p 2p" in text for text in calls)
 
 
 def test_operating_point_nodes_are_read_in_full():

@@ -67,3 +67,34 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(spicerun.SimulationError):
         vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
     assert len(calls) == 1
+
+
+def test_failed_operating_point_takes_the_next_start(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["Error: Transient op failed, timestep too small",
+                                   "doAnalyses: TRAN:  Timestep too small; operating point could not be simulated",
+                                   None])
+    vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+    assert [(held(text), "noopiter" in text, "tran 2p" in text) for text in calls] == \
+        [(False, True, True), (True, True, True), (True, False, True)]
+
+
+def test_failed_operating_point_at_every_start_fails(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["Transient op failed"] * 3 + [None])
+    with pytest.raises(spicerun.SimulationError, match="op failed"):
+        vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+    assert len(calls) == 3
+
+
+def test_ladder_of_starts():
+    guess = {"xvco.vpv": 0.54}
+    assert vco_sweep.starts() == [(None, False, False), (None, True, False), (None, True, True)]
+    assert vco_sweep.starts({}) == vco_sweep.starts()
+    assert vco_sweep.starts(guess) == [(None, False, False), (guess, False, False), (guess, True, False),
+                                       (guess, True, True)]
+
+
+def test_failed_start_reads_the_error():
+    assert vco_sweep.failed_start("x.sp: Warning: singular matrix:  check node n.xvco.nsp0_1#t (see x.log)")
+    assert vco_sweep.failed_start("x.sp: Error: Transient op failed, timestep too small (see x.log)")
+    assert not vco_sweep.failed_start("x.sp: Error: timestep too small; time = 1.2e-9 (see x.log)")
+    assert not vco_sweep.failed_start("x.sp: exit code 1")

@@ -1,0 +1,240 @@
+"""Flow bench: the stock ORFS flow on the logic, then each library corner alone in OpenSTA on the routed design."""
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW_SCRIPT = ROOT / "flow" / "run.sh"
+FLOW_CONFIG = ROOT / "flow" / "config.mk"
+DESIGN = "pll_logic"
+PLATFORM = "asap7"
+DERATE = 0.05
+
+# the kit's corner lists, one Liberty file for each cell family
+FAMILIES = ("AO", "INVBUF", "OA", "SEQ", "SIMPLE")
+CORNERS = {"slow": "WC", "fast": "BC"}
+
+STA_SCRIPT = """\
+foreach library {{{libraries}}} {{ read_liberty $library }}
+read_verilog {netlist}
+link_design {design}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+set_timing_derate -early {early}
+set_timing_derate -late {late}
+report_units
+report_parasitic_annotation
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_checks -path_delay max -group_path_count 3 -digits 1
+report_checks -path_delay min -group_path_count 3 -digits 1
+"""
+
+UNITS = {"ps": 1e-3, "ns": 1.0}
+UNIT_LINE = re.compile(r"^\s*time\s+1(\S+)\s*$", re.MULTILINE)
+SLACK_LINE = re.compile(r"^worst slack\b.*$", re.MULTILINE)
+SLACK_VALUE = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+ANNOTATION_LINE = re.compile(r"^Found (\d+) unannotated drivers\.$", re.MULTILINE)
+VIOLATIONS_LINE = re.compile(r"Number of violations = (\S+?)\.?$", re.MULTILINE)
+ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", re.MULTILINE)
+DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# report reading
+
+def time_scale(text):
+    """Nanoseconds per unit of OpenSTA's reported time, from report_units."""
+    units = UNIT_LINE.findall(text)
+    if len(units) != 1:
+        raise FlowError(f"expected one time unit in report_units, found {len(units)}")
+    if units[0] not in UNITS:
+        raise FlowError(f"unknown time unit 1{units[0]}")
+    return UNITS[units[0]]
+
+
+def corner_slacks(text):
+    """Worst setup and hold slack (ns) of one corner's OpenSTA log."""
+    scale = time_scale(text)
+    found = {}
+    for line in SLACK_LINE.findall(text):
+        match = SLACK_VALUE.match(line.strip())
+        if not match:
+            raise FlowError(f"unreadable slack line: {line.strip()!r}")
+        kind = "setup" if match.group(1) == "max" else "hold"
+        if kind in found:
+            raise FlowError(f"two {kind} slack lines")
+        found[kind] = float(match.group(2)) * scale
+    missing = {"setup", "hold"} - set(found)
+    if missing:
+        raise FlowError("no " + " or ".join(sorted(missing)) + " slack in the report")
+    if not ANNOTATION_LINE.search(text):
+        raise FlowError("no parasitic annotation report, so the SPEF was not read")
+    return found
+
+
+def worst_slacks(by_corner):
+    """Worst setup and hold slack (ns) over the slow and fast corners, with the corner that sets each."""
+    missing = [name for name in CORNERS if name not in by_corner]
+    if missing:
+        raise FlowError("no timing for corner " + ", ".join(missing))
+    worst = {}
+    for kind in ("setup", "hold"):
+        corner = min(CORNERS, key=lambda name: by_corner[name][kind])
+        worst[kind] = (by_corner[corner][kind], corner)
+    return worst
+
+
+def route_violations(log_text, drc_text):
+    """Violations left by the detailed router: its last count in the log, checked against its DRC report."""
+    if not ROUTE_DONE.search(log_text):
+        raise FlowError("the route log does not end in a completed detailed route")
+    counts = VIOLATIONS_LINE.findall(log_text)
+    if not counts:
+        raise FlowError("the route log has no violation count")
+    if not re.fullmatch(r"\d+", counts[-1]):
+        raise FlowError(f"unreadable violation count {counts[-1]!r}")
+    last = int(counts[-1])
+    listed = len(DRC_ENTRY.findall(drc_text))
+    if listed != last:
+        raise FlowError(f"the route log ends at {last} violations and the DRC report lists {listed}")
+    return last
+
+
+def read_route(work):
+    route_log = work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
+    drc_report = work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
+    for path in (route_log, drc_report):
+        if not path.is_file():
+            raise FlowError(f"no {path}")
+    return route_violations(route_log.read_text(errors="replace"), drc_report.read_text(errors="replace"))
+
+
+# the flow and the timing
+
+def kit_libraries(flow_home, work):
+    """The kit's slow and fast Liberty lists, as the ASAP7 platform of the flow names them."""
+    names = {name: f"{process}_NLDM_LIB_FILES" for name, process in CORNERS.items()}
+    command = ["make", "-s", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={FLOW_CONFIG}",
+               f"WORK_HOME={work}"] + [f"print-{variable}" for variable in names.values()]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=work)
+    if done.returncode != 0:
+        raise FlowError(f"the flow's make gave no library lists: {done.stderr.strip()}")
+    listed = dict(line.split(": ", 1) for line in done.stdout.splitlines() if ": " in line)
+    libraries = {}
+    for name, variable in names.items():
+        files = [Path(path) for path in listed.get(variable, "").split()]
+        if len(files) != len(FAMILIES) or not all(path.is_file() for path in files):
+            raise FlowError(f"{variable} names {len(files)} files, not the {len(FAMILIES)} families of the kit")
+        libraries[name] = files
+    return libraries
+
+
+def need_tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise FlowError(f"{name} is not on PATH")
+    return path
+
+
+def run_flow(work, log):
+    need_tool("openroad")
+    need_tool("yosys")
+    with open(log, "w") as out:
+        code = subprocess.call([str(FLOW_SCRIPT), str(work)], stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
+    if code != 0:
+        raise FlowError(f"the flow stopped with exit code {code} (see {log})")
+
+
+def run_corner(name, libraries, results, folder):
+    files = {key: results / f"6_final.{key}" for key in ("v", "sdc", "spef")}
+    for path in files.values():
+        if not path.is_file():
+            raise FlowError(f"no {path}")
+    script = folder / f"sta_{name}.tcl"
+    log = folder / f"sta_{name}.log"
+    script.write_text(STA_SCRIPT.format(
+        libraries=" ".join(str(path) for path in libraries),
+        netlist=files["v"], design=DESIGN, sdc=files["sdc"], spef=files["spef"],
+        early=1 - DERATE, late=1 + DERATE))
+    with open(log, "w") as out:
+        code = subprocess.call([need_tool("sta"), "-no_splash", "-exit", str(script)], stdout=out,
+                               stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise FlowError(f"OpenSTA at {name} stopped with exit code {code} (see {log})")
+    if re.search(r"^Error\b", text, re.MULTILINE):
+        raise FlowError(f"OpenSTA at {name} reported an error (see {log})")
+    return corner_slacks(text)
+
+
+def flow_facts(work):
+    """Cell count and areas from the flow's final metrics, for the log only."""
+    metrics = work / "logs" / PLATFORM / DESIGN / "base" / "6_report.json"
+    try:
+        values = json.loads(metrics.read_text())
+        return (f"{values['finish__design__instance__count__stdcell']} standard cells"
+                f" ({values['finish__design__instance__count__class:tap_cell']} taps),"
+                f" {values['finish__design__instance__area__stdcell']:.1f} um2 of cells in a core of"
+                f" {values['finish__design__core__area']:.1f} um2, die {values['finish__design__die__area']:.1f} um2")
+    except (OSError, KeyError, ValueError) as error:
+        return f"no cell count ({error})"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+    folder = options.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("flow bench failed: no run folder (--folder or SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    folder = Path(folder).resolve()
+    work = folder / "orfs"
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    began = time.monotonic()
+    try:
+        flow_home = os.environ.get("FLOW_HOME")
+        if not flow_home:
+            raise FlowError("FLOW_HOME is not set")
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # a stale result must never be judged
+        if work.exists():
+            shutil.rmtree(work)
+        run_flow(work, folder / "flow.log")
+        flow_seconds = time.monotonic() - began
+
+        libraries = kit_libraries(flow_home, work)
+        by_corner = {name: run_corner(name, libraries[name], results, folder) for name in CORNERS}
+        worst = worst_slacks(by_corner)
+
+        violations = read_route(work)
+    except (FlowError, OSError) as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        return 1
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, slacks in by_corner.items():
+        print(f"{name}: setup {slacks['setup']:+.4f} ns, hold {slacks['hold']:+.4f} ns", file=sys.stderr)
+    print(f"{flow_facts(work)}; flow {flow_seconds:.0f} s, {children.ru_utime + children.ru_stime:.0f} CPU s in all",
+          file=sys.stderr)
+    print(f"setup_slack_ns = {worst['setup'][0]:.4f}")
+    print(f"hold_slack_ns = {worst['hold'][0]:.4f}")
+    print(f"route_violations = {violations}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

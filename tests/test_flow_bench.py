@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import flow  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# one corner's OpenSTA log
+
+def test_slow_corner_in_ps():
+    slacks = flow.corner_slacks(case("sta_slow.log"))
+    assert slacks["setup"] == pytest.approx(0.4005325)
+    assert slacks["hold"] == pytest.approx(0.0519234)
+
+
+def test_fast_corner_in_ps():
+    slacks = flow.corner_slacks(case("sta_fast.log"))
+    assert slacks["setup"] == pytest.approx(0.8503080)
+    assert slacks["hold"] == pytest.approx(0.0176306)
+
+
+def test_report_in_ns_reads_the_same():
+    assert flow.corner_slacks(case("sta_slow_ns.log")) == pytest.approx(flow.corner_slacks(case("sta_slow.log")))
+
+
+def test_negative_slack_keeps_its_sign():
+    slacks = flow.corner_slacks(case("sta_negative.log"))
+    assert slacks["setup"] == pytest.approx(-2.8258247)
+    assert slacks["hold"] == pytest.approx(-0.1082993)
+
+
+@pytest.mark.parametrize("name", ["sta_garbled.log", "sta_no_hold.log", "sta_no_units.log", "sta_femtoseconds.log",
+                                  "sta_no_spef.log", "sta_twice.log", "sta_unconstrained.log"])
+def test_unreadable_corner_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.corner_slacks(case(name))
+
+
+# worst of the two corners
+
+def test_worst_of_corners_in_both_orders():
+    slow, fast = flow.corner_slacks(case("sta_slow.log")), flow.corner_slacks(case("sta_fast.log"))
+    for by_corner in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        worst = flow.worst_slacks(by_corner)
+        assert worst["setup"] == (pytest.approx(0.4005325), "slow")
+        assert worst["hold"] == (pytest.approx(0.0176306), "fast")
+
+    swapped = flow.worst_slacks({"slow": fast, "fast": slow})
+    assert swapped["setup"] == (pytest.approx(0.4005325), "fast")
+    assert swapped["hold"] == (pytest.approx(0.0176306), "slow")
+
+
+def test_missing_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst_slacks({"slow": flow.corner_slacks(case("sta_slow.log"))})
+
+
+def test_missing_routed_design_fails(tmp_path):
+    (tmp_path / "6_final.v").write_text("module pll_logic; endmodule\n")
+    (tmp_path / "6_final.sdc").write_text("")
+    with pytest.raises(flow.FlowError, match="6_final.spef"):
+        flow.run_corner("slow", [], tmp_path, tmp_path)
+
+
+# detailed-route violations
+
+def test_clean_route():
+    assert flow.route_violations(case("route_clean.log"), case("route_drc_clean.rpt")) == 0
+
+
+def test_route_with_violations():
+    assert flow.route_violations(case("route_dirty.log"), case("route_drc_dirty.rpt")) == 67
+
+
+@pytest.mark.parametrize("log, report", [("route_clean.log", "route_drc_dirty.rpt"),
+                                         ("route_dirty.log", "route_drc_clean.rpt"),
+                                         ("route_unfinished.log", "route_drc_clean.rpt"),
+                                         ("route_garbled.log", "route_drc_clean.rpt")])
+def test_unreadable_route_fails(log, report):
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(case(log), case(report))
+
+
+def test_missing_route_report_fails(tmp_path):
+    logs = tmp_path / "logs" / "asap7" / "pll_logic" / "base"
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text(case("route_clean.log"))
+    with pytest.raises(flow.FlowError, match="5_route_drc.rpt"):
+        flow.read_route(tmp_path)

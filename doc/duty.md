@@ -22,13 +22,13 @@ The stub's four sink inverters are in `spice/clock_stub.sp`, outside the signoff
 
 The band is chosen once per corner on the nominal (unseeded) netlist. A bisection over the 16 band codes at vctrl = VDD/2 finds the lowest band running at or above 5.0 GHz, and the bench takes whichever of it and the band below is nearer to 5.0 GHz. The stderr log names the band, its frequency at VDD/2, and whether it lies below or above 5.0 GHz. That takes four or five short runs.
 
-Offsets move a seeded ring's frequency by several percent, so a seed may not reach 5.0 GHz inside the tuning range of the nominal band. The loop's band search would pick the next band for such a part, and the bench does the same once: when the search below ends at a rail of the tuning range, the seed moves one band towards 5.0 GHz (up when it stayed below, down when above) and searches again. A seed that misses in that band as well fails.
+Offsets move a seeded ring's frequency by several percent, so a seed may not reach 5.0 GHz inside the tuning range of the nominal band. The loop's band search would go on to the next band for such a part, and the bench does the same: when the search below ends at a rail of the tuning range, the seed moves one band towards 5.0 GHz (up when it stayed below, down when above) and searches again, as many times as it needs. The steps must keep one direction. A seed that misses above in one band and below in the next has its target in the gap between them and fails, and so does a seed that runs out of bands. For example, a seed that stays below 5.0 GHz at the top of band 10 and again at the top of band 11 is measured in band 12.
 
 ### Holding 5.0 GHz
 
 A secant search on vctrl, bounded to the tuning range of 2/7 to 5/7 of VDD, finds the vctrl at which a part runs at 5.0 GHz. Every step of the search is a short transient of 13 cycles (2.6 ns), and the frequency of osc is taken over the whole cycles after the sixth. The first step of the nominal search assumes a gain of 0.8 of the frequency per volt. Each seed starts at the nominal vctrl, takes its first step with the nominal part's measured gain, and then continues by secant.
 
-A search run counts as on target within 0.2%, and the duty run at that vctrl must then lie within 0.5% of 5.0 GHz. The ring's period still creeps by 0.1 to 0.2% after the short runs' window, so the seeds aim their short runs at 5.0 GHz times the ratio of the nominal part's short-run and duty-run frequencies (5.0034 GHz at tt, 5.0081 at ss, 5.0008 at ff in the runs below). A seed has at most five runs in all. A seed that does not reach 5.0 GHz within them, or whose target lies outside the tuning range of the chosen band, prints no figures and makes the bench exit non-zero after the remaining seeds have run.
+A search run counts as on target within 0.2%, and the duty run at that vctrl must then lie within 0.5% of 5.0 GHz. The ring's period still creeps by 0.1 to 0.2% after the short runs' window, so the seeds aim their short runs at 5.0 GHz times the ratio of the nominal part's short-run and duty-run frequencies (5.0034 GHz at tt, 5.0081 at ss, 5.0008 at ff in the runs below). A seed has at most five runs in each band it tries. A seed that does not reach 5.0 GHz within them, or whose target lies outside the tuning range of the chosen band, prints no figures and makes the bench exit non-zero after the remaining seeds have run.
 
 ### Duty
 
@@ -38,7 +38,9 @@ The output buffer's input stage is AC-coupled with a 2 ns bias time constant, an
 
 ### Time step and reruns
 
-The decks use trap integration with a 2 ps maximum step, `chgtol=1e-16`, `noopiter` and `rshunt=1e9`, as the oscillator sweep does. On the nominal part at tt (band 11 at 0.35 V, 5.41 GHz, vco netlist 8bc4b3f5) a 1 ps step moved the duty at `clk_out` by 0.02%, the duty at the sink by 0.01% and the frequency by 0.04%. A run that reports a singular matrix or no operating point is repeated once with the buffer's master latch held low, because the latch is bistable at DC (see the note on the oscillator sweep and the buffer latch). A run that stops on a time step too small at 2 ps is repeated once at 1 ps. Any other failure, or a failure of the repeated run, fails the seed. CPU time counts every attempt.
+The decks use trap integration with a 2 ps maximum step, `chgtol=1e-16`, `noopiter` and `rshunt=1e9`, as the oscillator sweep does. On the nominal part at tt (band 11 at 0.35 V, 5.41 GHz, vco netlist 8bc4b3f5) a 1 ps step moved the duty at `clk_out` by 0.02%, the duty at the sink by 0.01% and the frequency by 0.04%.
+
+Every run goes through the oscillator runs' ladder of starts (note "vco: operating points of seeded parts and of the hot, low-supply crossing"). A run that reports a singular matrix or no operating point is repeated with the buffer's master latch held low, because the latch is bistable at DC (see the note on the oscillator sweep and the buffer latch), and then with the plain Newton iteration first as well, which clears the singular thermal nodes of the ring's starving devices. The duty runs have no nominal guess, because they run at other bands and control voltages than the point the guess comes from. A run that stops on a time step too small at 2 ps is repeated once at 1 ps within the same start. Any other failure, or a failure at the last start, fails the seed. CPU time counts every attempt.
 
 ## Figures
 
@@ -126,11 +128,29 @@ Every seed holds 5.0 GHz and lies inside 45 to 55% at every corner, so rows duty
 
 The first ten seeds gave the same figures as the sign-off run. Every measured seed is inside 45 to 55%. The lowest, 46.61% at tt, is 2.5 sigma below the mean, and the limits lie 3.6 to 3.9 sigma from the mean at tt and ss. That is a thin margin for a part count far beyond a few hundred, and the plan's aim of 1% sigma is not met.
 
-Eight seeds at tt and one at ss run so far from the nominal part (up to 17% slow at the top of the nominal band) that they reach 5.0 GHz only two bands away, and the bench allows one step. In the loop the band search would simply choose that band. At ss, nine seeds stopped on a singular matrix at a thermal node of a p starving device (`n.xvco.nsp0_*#t`, once at osc) in both of their starts. The oscillator sweep now has a third start for that case, with the plain Newton iteration first (note "vco: operating points of seeded parts and of the hot, low-supply crossing"), which the duty bench does not have yet.
+Eight seeds at tt and one at ss run so far from the nominal part (up to 17% slow at the top of the nominal band) that they reach 5.0 GHz only two bands away, and the bench then allowed one step. In the loop the band search would simply choose that band. At ss, nine seeds stopped on a singular matrix at a thermal node of a p starving device (`n.xvco.nsp0_*#t`, once at osc) in both of their starts. The oscillator sweep now has a third start for that case, with the plain Newton iteration first (note "vco: operating points of seeded parts and of the hot, low-supply crossing"), which the duty bench did not have then. Both are in the bench now (sections Band and Time step and reruns).
+
+### Ring with the degenerated V-to-I mirror
+
+The ring's bias has since changed (4 kΩ sources on the V-to-I mirror and split bias diodes, note "vco: band overlap lost to offsets in the ring's bias"). Bench `duty` was run again at tt on it, outside sign-off, with `scripts/run_local.py`'s environment in a run folder of its own (vco netlist 4bc11cc7, the other cells as above, this version of the bench). Every figure is from the schematic.
+
+| Seed | `duty_pct` (`duty_sink_pct`) (%) | Band, `vctrl_v`, `freq_ghz` (GHz) |
+| --- | --- | --- |
+| 1 | 49.66 (49.44) | band 10, 0.4130 V, 5.0058 |
+| 2 | 51.00 (50.80) | band 10, 0.3365 V, 4.9975 |
+| 3 | 47.42 (47.21) | band 10, 0.3203 V, 5.0011 |
+| 4 | 51.17 (50.97) | band 10, 0.4326 V, 5.0000 |
+| 5 | 49.49 (49.29) | band 10, 0.3880 V, 5.0020 |
+| 6 | 51.34 (51.13) | band 10, 0.3034 V, 5.0004 |
+| 7 | 50.30 (50.10) | band 10, 0.4572 V, 5.0000 |
+| 8 | 49.17 (48.95) | band 10, 0.4026 V, 5.0006 |
+| 9 | 52.40 (52.20) | band 10, 0.3365 V, 4.9960 |
+| 10 | 49.77 (49.56) | band 10, 0.4123 V, 4.9972 |
+
+The nominal part took band 10 (4.916 GHz at VDD/2, below), held 5.0030 GHz at 0.3713 V with a duty of 50.16% at `clk_out` and 49.95% at the sink, and the short runs aimed at 5.0034 GHz. Over the seeds `duty_pct` runs from 47.42 to 52.40% (mean 50.17%, sigma 1.40%), every seed inside 45 to 55%, with 2.58 points of margin at seed 3. Every seed held 5.0 GHz in the nominal band in three or four runs, and no run needed a second start. The bench took 167 CPU seconds. The spread is that of the earlier bias (sigma 1.34%), but the seeds are ordered differently, because the new devices in the cell change the offsets drawn for every device after them. The 100-seed runs and the other corners were not repeated on this ring. With the bias chain later scaled to eight times its current (vco netlist fde3eca5, same ratios and devices) the same run at tt gave 47.41 to 52.40% (nominal 50.18%), every seed within 0.04 points of the table above.
 
 ## Open points
 
-- The bench allows one band step per seed, where the loop's band search has no such limit. About 8% of the seeds at tt need two.
-- The duty runs have the latch-held start but not the sweep's third start, so about 9% of the seeds at ss go unmeasured for lack of an operating point.
+- The 100-seed figures above come from the earlier ring and the earlier bench, which allowed one band step and two starts a run. The bench now goes on for seeds like those that needed two bands (8 at tt, 1 at ss) or had no operating point (9 at ss), but the 100-seed runs have not been repeated, so whether every seed now reaches 5.0 GHz is not known.
 - The stub's sink inverters carry no offsets, because the stub is outside the signoff netlist.
 - The duty sigma of 1.3 to 1.4% is above the 1% the plan aims at. The stage sources and ring inverters, single devices, set most of it (note "vco: band overlap lost to offsets in the ring's bias").
