@@ -55,12 +55,16 @@ Operating conditions
 Specification table
 -------------------
 
-Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit 7e72dd7, repeated at
-commit 7a4f98d with every judged value the same. Every
-distinct value that the run judged is in ``signoff_figures.md``, generated from the run's values. Where a row prints several
-values (one per band pair, per N, per N change or per mismatch seed), the table gives the worst, and where the fixed
-mismatch seeds 1 to 10 are judged too, the nominal part's figure comes first and the seeds' worst second. Rows that
-are not met or that no bench measures yet are listed, with the reason, in ``signoff/pending``.
+Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit c75f1c5, except the
+oscillator's rows at ss. That run ended SIGNOFF FAIL, because bench ``vco`` at ss ran out of its 90 minutes while
+sweeping, so signoff judged no oscillator row at any corner (note "vco: singular matrix at a thermal node at ss with
+doubled wire loads"). The tt and ff oscillator figures below are those the bench printed in that run before it was
+stopped, and the ss ones come from the same bench at ss on the commit after it, which sweeps each band from the
+start that served the band before (``python3 scripts/run_local.py vco ss``, outside sign-off). Every value that the
+run judged is in ``signoff_figures.md``, generated from the run's values. Where a row prints several values (one per
+band pair, per N, per N change or per mismatch seed), the table gives the worst, and where the fixed mismatch seeds
+1 to 10 are judged too, the nominal part's figure comes first and the seeds' worst second. Rows that are not met, and
+the project's own open items, are listed with their reasons in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -73,40 +77,46 @@ are not met or that no bench measures yet are listed, with the reason, in ``sign
      - Bench, run and source
    * - band_low (GHz)
      - at most 2.5
-     - 1.489; 1.646
-     - 1.087; 1.174
-     - 2.201; 2.477
+     - 1.487; 1.582
+     - 1.089; 1.142
+     - 2.191; 2.356
      - vco, schematic, nominal; seeds
    * - band_high (GHz)
      - at least 5.0
-     - 8.932; 8.142
-     - 7.846; 7.229
-     - 10.278; 9.198
+     - 9.051; 8.332
+     - 7.906; 7.312
+     - 10.423; 9.516
      - vco, schematic, nominal; seeds
    * - band_overlap, worst pair (%)
      - at least 8
-     - 13.35; **4.78**
-     - 9.83; **4.26**
-     - 16.17; **4.88**
-     - vco, schematic, nominal; seeds (not met, pending)
+     - 14.48; 12.58
+     - 10.20; 9.13
+     - 17.54; 15.14
+     - vco, schematic, nominal; seeds
    * - relock, worst in-band N change (ns)
      - at most 500
-     - 252
-     - 316
-     - 168
+     - 264
+     - 340
+     - 172
      - model, on blocks simulated at the corner
    * - bandwidth_low, bandwidth_high (MHz)
      - 8 to 16
-     - 10.89 to 12.07; 9.87 to 13.82
-     - 10.61 to 12.17; 9.65 to 13.77
-     - 11.16 to 12.46; 10.17 to 14.41
-     - model, each N from 10 to 20 and each fast-path change; each N with each seed's pump
+     - 10.01 to 14.19
+     - 9.71 to 13.77
+     - 9.93 to 14.68
+     - model, each N from 10 to 20, each fast-path change, and each N with each seed's pump
    * - phase_margin, worst (°)
      - at least 50
-     - 63.5; 62.2
-     - 62.6; 60.7
-     - 61.4; 61.0
+     - 61.90
+     - 60.66
+     - 60.88
      - model, same cases
+   * - jitter, 1 to 125 MHz at 5.0 GHz (ps rms)
+     - at most 4
+     - 2.37
+     - 3.16
+     - 1.89
+     - model estimate from .noise and the ring's impulse sensitivity (section Jitter)
    * - lock_tt and lock
      - locked = 1
      - 1
@@ -115,68 +125,68 @@ are not met or that no bench measures yet are listed, with the reason, in ``sign
      - loop, settling run, ten-cycle run and divider check, schematic
    * - spur (dBc)
      - at most −32
-     - −74.85; −63.01
-     - −67.47; −58.29
-     - −90.81; −70.97
+     - −74.51; −62.32
+     - −67.45; −58.18
+     - −87.64; −70.02
      - loop, settling run; zero-charge run of each seed; schematic
    * - static_phase (ps)
      - −30 to 30
-     - −1.27; −10.04
-     - +1.84; −10.43
-     - −2.11; +11.53
+     - −1.59; +11.99
+     - +2.08; −10.32
+     - −1.87; +11.84
      - loop, settling run; zero-charge offset of each seed; schematic
    * - power (mW)
      - at most 20, tt
-     - 0.862
-     - (0.694)
-     - (1.159)
+     - 1.467
+     - (1.160)
+     - (1.987)
      - loop, ten-cycle run, schematic
    * - agree_phase (%)
      - at most 20
-     - 9.10
-     - 6.47
-     - 3.58
+     - 6.07
+     - 9.69
+     - 3.71
      - loop, model against the settling run
    * - agree_frequency (%)
      - at most 20
-     - 2.05
+     - 0.01
      - 1.67
      - 0.01
      - loop, model against the settling run
+   * - duty_low, duty_high (%)
+     - 45 to 55
+     - 47.41 to 52.40
+     - 47.43 to 51.96
+     - 47.33 to 52.64
+     - duty, schematic, seeds 1 to 10 at 5.0 GHz
    * - logic_bench, failed checks
      - 0
-     - 0 of 821
-     - 
-     - 
+     - 0 of 839
+     -
+     -
      - logic, model around the RTL on the tt, ss and ff block parameters
    * - logic_reset, unknown output bits
      - 0
      - 0
-     - 
-     - 
+     -
+     -
      - logic, Icarus
-   * - duty_low, duty_high (%)
-     - 45 to 55
-     - 48.66 to 52.67
-     - 48.15 to 52.29
-     - 48.67 to 53.19
-     - duty, schematic, seeds 1 to 10 at 5.0 GHz
-   * - jitter
-     - at most 4 ps
-     - pending
-     - pending
-     - pending
-     - noise budget not built
-   * - logic_setup, logic_hold, logic_route
-     - see limits
-     - pending
-     - 
-     - 
-     - the logic's OpenROAD flow is not built
+   * - logic_setup, logic_hold (ns)
+     - at least 0
+     - +0.401, +0.018
+     -
+     -
+     - flow, routed logic with extracted parasitics at the slow and fast libraries, 5% derate
+   * - logic_route, violations
+     - 0
+     - 0
+     -
+     -
+     - flow, detailed router
 
-Power is judged at tt only; the ss and ff values are given for reference. Band overlap is the one row that the
-mismatch seeds fail: seed 10 falls to 4.3 to 4.9% at every corner, and 14 to 22 of the 150 seeded pairs of a corner
-lie under 8%, while every seed still covers 2.5 to 5.0 GHz (section Mismatch).
+Power is judged at tt only; the ss and ff values are given for reference. It rose from 0.862 mW to 1.467 mW at tt
+when the ring's bias chain went to eight times its current (note "vco: phase noise set by the bias chain"). The
+stretch row jitter_3ps is met at tt and ff and missed at ss (3.16 ps).
 
 The configuration also holds five rows of our own from the design reviews, each at every corner:
 
@@ -296,54 +306,52 @@ bottom of the upper band) / bottom of the upper band.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (vco, sign-off run)
+   * - Figure (vco)
      - tt
      - ss
      - ff
      - ss_wire2
    * - band 0 at the lowest vctrl (GHz)
-     - 1.489
-     - 1.087
-     - 2.201
-     - 1.086
+     - 1.487
+     - 1.089
+     - 2.191
+     - 1.089
    * - band 15 at the highest vctrl (GHz)
-     - 8.932
-     - 7.846
-     - 10.278
-     - 7.547
+     - 9.051
+     - 7.906
+     - 10.423
+     - 7.605
    * - adjacent overlap, 15 pairs (%)
-     - 13.35 to 16.08
-     - 9.83 to 12.14
-     - 16.17 to 20.30
-     - 10.04 to 12.50
+     - 14.48 to 17.12
+     - 10.20 to 12.49
+     - 17.54 to 21.53
+     - 10.40 to 12.85
    * - band 0 at the lowest vctrl, seeds 1 to 10 (GHz)
-     - 1.357 to 1.646
-     - 1.018 to 1.174
-     - 1.962 to 2.477
-     - 1.017 to 1.174
+     - 1.377 to 1.582
+     - 1.023 to 1.142
+     - 1.995 to 2.356
+     - 1.022 to 1.141
    * - band 15 at the highest vctrl, seeds 1 to 10 (GHz)
-     - 8.142 to 10.142
-     - 7.229 to 8.431
-     - 9.198 to 12.288
-     - 6.964 to 8.121
+     - 8.332 to 9.380
+     - 7.312 to 8.049
+     - 9.516 to 10.934
+     - 7.049 to 7.752
    * - adjacent overlap, seeds 1 to 10 (%)
-     - 4.78 to 26.55
-     - 4.26 to 17.97
-     - 4.88 to 34.70
-     - 4.44 to 18.21
-   * - seeded pairs under 8%
-     - 15 of 150
-     - 22 of 150
-     - 14 of 150
-     - 19 of 150
+     - 12.58 to 20.09
+     - 9.13 to 14.85
+     - 15.14 to 25.06
+     - 9.30 to 15.15
 
+The tt and ff columns are what bench ``vco`` printed in the clean-clone sign-off run at commit c75f1c5, which
+stopped at ss on the bench's time limit before signoff could judge them. The ss and ss_wire2 columns come from the
+same bench on the next commit (``python3 scripts/run_local.py vco ss`` and ``vco ss_wire2``, outside sign-off).
 Each seed's band edges come from one stepped transient of the seeded ring with its real load, which visits both ends
-of every band (``scripts/vco_seeds.py``). Every seed covers 2.5 to 5.0 GHz at every corner, but the offsets move the
-band edges by −11% to +20% against the nominal part, and the bands by different amounts, so adjacent bands no longer meet on some parts.
-The worst seed is the same at every corner (seed 10, 4.3 to 4.9%), and seeds 4 and 8 come next at ss (7.5% and
-8.2%). At ff, band 0 of seed 4 starts at 2.477 GHz, 1% under the 2.5 GHz limit. The ring's V-to-I mirror and its
-single bias devices set this spread (note "vco: band overlap lost to offsets in the ring's bias"). Rows band_overlap
-and band_overlap_wire2 stay on the pending list.
+of every band (``scripts/vco_seeds.py``). Every seed covers 2.5 to 5.0 GHz at every corner, and no seeded pair of
+adjacent bands overlaps by less than 8%. The V-to-I mirror is degenerated by source resistors, which carry no
+offset, and the bias diodes are split into repeated devices, so that the offsets no longer move the tuning span
+(note "vco: band overlap lost to offsets in the ring's bias", whose three recorded attempts led there). The whole
+bias chain then went to eight times its current at the same current densities, for the phase noise, which left the
+band edges within 0.1 point of overlap of the same seeds.
 
 The earlier sweep, with two inverters standing in for the load, gave the same band edges to within 0.1%. The tuning
 curves at tt are in ``vco_tuning_tt.png``, drawn by ``scripts/plot_vco.py`` from an earlier run of the bench's
@@ -602,7 +610,8 @@ Mismatch
 The specification gives every device a 10 mV sigma threshold offset. The benches set it with ``delvtrand`` on every
 device of every cell, drawn from fixed seeds 1 to 10 (``scripts/mismatch.py``, one numpy generator for each seed and
 cell), and print each seed's value under the row's own name, so that every seed is judged. The figures below are
-from the same sign-off run (schematic).
+from the clean-clone sign-off run at commit c75f1c5 (schematic). The pump and its bias did not change since the run
+at 7e72dd7, and their rows (the first two) gave the same figures again.
 
 .. list-table::
    :header-rows: 1
@@ -623,38 +632,38 @@ from the same sign-off run (schematic).
      - 6.0%, +12.3%
      - 4.1%, +8.5%
    * - bandwidth over N = 10 to 20 (model)
-     - 9.87 to 13.82 MHz
-     - 9.65 to 13.77 MHz
-     - 10.17 to 14.41 MHz
-     - 9.82 to 13.71 MHz
+     - 10.01 to 14.19 MHz
+     - 9.71 to 13.77 MHz
+     - 9.93 to 14.68 MHz
+     - 9.91 to 13.46 MHz
    * - static phase error, zero-charge offset (loop)
-     - −10.04 to +4.49 ps
-     - −10.43 to +6.61 ps
-     - −5.12 to +11.53 ps
-     - −11.61 to +8.19 ps
+     - −5.41 to +11.99 ps
+     - −10.32 to +6.60 ps
+     - −5.13 to +11.84 ps
+     - see section Doubled wire loads
    * - reference spur at that offset, worst (loop)
-     - −63.01 dBc
-     - −58.29 dBc
-     - −70.97 dBc
-     - −58.47 dBc
+     - −62.32 dBc
+     - −58.18 dBc
+     - −70.02 dBc
+     - see section Doubled wire loads
    * - least band overlap (vco)
-     - 4.78%
-     - 4.26%
-     - 4.88%
-     - 4.44%
+     - 12.58%
+     - see section Oscillator bands
+     - 15.14%
+     - see section Doubled wire loads
    * - duty at clk_out, 5.0 GHz (duty)
-     - 48.66 to 52.67%
-     - 48.15 to 52.29%
-     - 48.67 to 53.19%
-     - 48.11 to 51.94%
+     - 47.41 to 52.40%
+     - 47.43 to 51.96%
+     - 47.33 to 52.64%
+     - 47.29 to 51.64%
 
 The static phase error of a seed is the offset of fb against ref at the detector inputs that gives zero net charge
 on the filter over a reference cycle, found from three short runs of refbuf, pfd, bias, cp, ugb, lpf and vforce on
 the seeded netlist at the preset code and vctrl, so the detector's, pump's and buffer's offsets are all in it. The
 spur is taken from the vctrl ripple at that offset. The pump holds its match because its replica and units are
 repeated two-fin copies and an OTA sets the sink's gate from a 64-device master (``pump.md``, section Mismatch).
-The duty spread comes from the ring's single stage and bias devices, and it is the same seeds that sit lowest and
-highest at every corner.
+The duty spread comes from the ring's single stage devices and inverters, and it is the same seeds that sit lowest
+and highest at every corner.
 
 A longer duty run over seeds 1 to 100 was made outside sign-off at tt and ss, on the netlists of commit 538800c
 (``scripts/run_local.py duty tt --seeds 100``). It measured 92 seeds at tt and 90 at ss, all inside 45 to 55%:
@@ -667,139 +676,59 @@ Doubled wire loads
 
 Nothing analog is drawn, so the design's layout step is the slow corner with every wire load doubled (ss_wire2),
 the clock-tree stub's route included. Every row that the benches print at ss is printed there again as its stretch
-row. The table compares the two in the clean-clone sign-off run at commit 7e72dd7 (schematic, model rows from the
-model on blocks simulated at the corner). The worst value is the one nearest the limit over the nominal part and
-the mismatch seeds, the margin is its distance to the limit (negative when outside), and the last column is how far
-doubling the wires moved that margin. ``signoff_figures.md`` holds the same table with every value. Power is judged
-at tt only (0.694 mW at ss, 0.738 mW at ss_wire2), and jitter has no figure at any corner yet.
+row. In the clean-clone sign-off run at commit c75f1c5, benches ``duty`` and ``model`` gave their stretch rows at
+ss_wire2, and ``signoff_figures.md`` sets them beside ss with their margins: duty 47.29 to 51.64% (margin −0.14
+against ss), worst relock 312 ns (+28), bandwidth 9.91 to 13.46 MHz (+0.20 and +0.32), phase margin 61.0° (+0.4) and
+jitter 3.14 ps (+0.02), so doubling the wires moves no model or duty margin by much. Benches ``vco`` and ``loop``
+stopped there on a singular matrix at a thermal node (note "vco: singular matrix at a thermal node at ss with doubled
+wire loads"), so signoff printed those stretch rows as not measured. On the next commit, outside sign-off:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - ss, worst
-     - ss, margin
-     - ss_wire2, worst
-     - ss_wire2, margin
-     - Margin moved
-   * - band_low
-     - at most 2.5 GHz
-     - 1.17439
-     - 1.326
-     - 1.17354
-     - 1.326
-     - +0.00085
-   * - band_high
-     - at least 5 GHz
-     - 7.22857
-     - 2.229
-     - 6.96355
-     - 1.964
-     - −0.265
-   * - band_overlap
-     - at least 8 %
-     - 4.26007
-     - −3.74
-     - 4.4435
-     - −3.556
-     - +0.1834
-   * - duty_low
-     - at least 45 %
-     - 48.1549
-     - 3.155
-     - 48.1128
-     - 3.113
-     - −0.0421
-   * - duty_high
-     - at most 55 %
-     - 52.2909
-     - 2.709
-     - 51.9366
-     - 3.063
-     - +0.3543
-   * - relock
-     - at most 500 ns
-     - 316
-     - 184
-     - 312
-     - 188
-     - +4
-   * - bandwidth_low
-     - at least 8 MHz
-     - 9.647
-     - 1.647
-     - 9.822
-     - 1.822
-     - +0.175
-   * - bandwidth_high
-     - at most 16 MHz
-     - 13.767
-     - 2.233
-     - 13.707
-     - 2.293
-     - +0.06
-   * - phase_margin
-     - at least 50 deg
-     - 60.66
-     - 10.66
-     - 60.7
-     - 10.7
-     - +0.04
-   * - lock
-     - at least 1
+   * - Figure at ss_wire2
+     - Value
+     - At ss
+     - Run
+   * - band 0 at the lowest vctrl, nominal; seeds (GHz)
+     - 1.089; 1.141
+     - 1.089; 1.142
+     - ``python3 scripts/run_local.py vco ss_wire2``
+   * - band 15 at the highest vctrl, nominal; seeds (GHz)
+     - 7.605; 7.049
+     - 7.906; 7.312
+     - same
+   * - least adjacent overlap, nominal; seeds (%)
+     - 10.40; 9.30
+     - 10.20; 9.13
+     - same
+   * - locked
      - 1
-     - 0
      - 1
-     - 0
-     - +0
-   * - spur
-     - at most -32 dBc
-     - −58.29
-     - 26.29
-     - −58.47
-     - 26.47
-     - +0.18
-   * - static_phase
-     - −30 to 30 ps
-     - −10.428
-     - 19.57
-     - −11.614
-     - 18.39
-     - −1.186
-   * - agree_phase
-     - at most 20 %
-     - 6.47
-     - 13.53
-     - 9.11
-     - 10.89
-     - −2.64
-   * - agree_frequency
-     - at most 20 %
-     - 1.67
-     - 18.33
-     - 1.68
-     - 18.32
-     - −0.01
-
-Doubling the wire loads moves no margin by much. The top band falls from 7.23 to 6.96 GHz on the slowest seed (7.85
-to 7.55 GHz on the nominal part), so the range keeps 1.96 GHz over 5.0 GHz. Band overlap stays unmet on the seeds,
-4.44% against 4.26% at ss, because the bands move together. The worst static phase error grows by 1.2 ps, to
-−11.6 ps on seed 4, and the model's phase-step agreement moves from 6.5 to 9.1%. The loop stays locked, the worst
-relock gains 4 ns, and every other margin moves by less than 0.4 in its unit. At the stub's sink, which no row judges, the duty of seed 9 falls to
-45.79% at ss_wire2 against 47.67% at ss (``duty.md``).
+     - ``python3 scripts/run_local.py loop ss_wire2``
+   * - static phase error, nominal; seeds (ps)
+     - +3.54; −11.51
+     - +2.08; −10.32
+     - same
+   * - reference spur, nominal; worst seed (dBc)
+     - −67.38; −58.23
+     - −67.45; −58.18
+     - same
+   * - model against transistors, phase and frequency step (%)
+     - 12.14, 1.68
+     - 9.69, 1.67
+     - same
 
 CPU time
 --------
 
-The whole of ``.ci/run`` on a clean clone at commit 7e72dd7 took 4904 s (82 minutes) on 8 cores and about 540 CPU
-minutes, read as the machine's busy time in ``/proc/stat`` over the run. One ngspice run of a crossing shared the
-machine for the first 20 minutes, which accounts for about 20 of those CPU minutes. The benches' own counts of their
-ngspice CPU time give the split: bench ``vco`` 165 CPU minutes (the sweeps 931 to 1279 s a corner, the ten seeds
-1142 to 1557 s a corner), bench ``loop`` about 145 (the settling runs 1135 to 1187 s a corner, the ten-cycle runs 429
-to 506 s, the seeds 220 to 269 s), bench ``model`` about 85 (its block runs 1094 to 1382 s a corner), the circuit
-fault, which reruns bench ``model`` at tt, ss and ff, about 60, bench ``duty`` 15 and bench ``logic`` and its fault
-about 7. The run was then repeated at commit 7a4f98d, which only removes a pending row and gives bench ``vco`` 90 minutes: it passed in 5494 s (92 minutes) with every judged value the same, while an exploratory oscillator run of two ngspice processes shared the machine, so its CPU count is not used here. This is well over the 30 minutes that CI aims at, and ``signoff/pending`` keeps it (cpu_budget).
+The clean-clone run of ``.ci/run`` at commit 7e72dd7 took 82 minutes on 8 cores and about 540 CPU minutes. The run
+at commit c75f1c5 adds the flow (about 8 minutes on 2 cores, and again for its fault), the jitter budget in bench
+``model`` (about 7 CPU minutes a corner) and the duty fault, and its bench ``vco`` at ss ran past 90 minutes: every
+band of the sweep failed its first two starts, and each failed start runs the whole deck before its log is read. On
+the next commit a sweep begins each band at the start that served the band before, and bench ``vco`` at ss took
+36 minutes (60 CPU minutes) outside sign-off, with two other benches sharing the machine. CI still takes far more
+than the 30 minutes it aims at, and ``signoff/pending`` keeps it (cpu_budget).
 
 Jitter
 ------
@@ -811,9 +740,10 @@ and ``.noise`` at 16 points of the cycle), and takes every source to the output 
 N = 20 (5.0 GHz) on the band, trim and lock voltage of the model's cold start. Bench ``model`` prints the total from
 1 to 125 MHz as ``jitter_ps`` at every corner.
 
-Before the sign-off run, ``make noise`` (schematic cells, block parameters measured on the same cells, model
-estimate) gave 2.37 ps at tt, 3.16 ps at ss and 1.89 ps at ff, against the specification's 4 ps, so the budget meets
-the binding row at every corner with 0.84 ps to spare at the worst one. The stretch bar of 3 ps is met at tt and ff
+In the clean-clone sign-off run at commit c75f1c5, bench ``model`` printed 2.37 ps at tt, 3.16 ps at ss, 1.89 ps at
+ff and 3.14 ps at ss_wire2 (schematic cells, block parameters measured in the same run, model estimate), the same as
+``make noise`` before it, against the specification's 4 ps. The budget meets the binding row at every corner with
+0.84 ps to spare at the worst one. The stretch bar of 3 ps is met at tt and ff
 and missed at ss by 0.16 ps, where the ring gives 2.87 ps and the pump 1.17 ps. The ring takes most of the budget,
 and inside it the V-to-I and bias chain and the starving devices about equally. A first version of the ring's bias
 chain, at an eighth of today's current, gave 4.63 ps at tt (note "vco: phase noise set by the bias chain"). The ring's
@@ -824,9 +754,9 @@ Logic implementation
 
 The logic goes through the stock OpenROAD flow scripts for ASAP7 with one configuration, one SDC and one short
 script (``flow.md``). Bench ``flow`` times the routed design with its extracted parasitics at the kit's slow and
-fast libraries, each loaded alone, with a 5% derate. Before the sign-off run, ``make flow`` gave a setup slack of
+fast libraries, each loaded alone, with a 5% derate. In the sign-off run at commit c75f1c5 it gave a setup slack of
 +0.401 ns (slow corner), a hold slack of +0.018 ns (fast corner, a register-bus input) and 0 route violations, on
-4662 cells in a 35.2 µm square. No LVS or DRC deck runs beyond the router's own check, because the flow's ``make
+4662 cells in a 35.2 µm square, as ``make flow`` had before it. No LVS or DRC deck runs beyond the router's own check, because the flow's ``make
 lvs`` fails as installed.
 
 Bring-up

@@ -95,8 +95,9 @@ def run_vco_chain(env, bands, vctrls, folder):
     """{band: [freq_hz at each vctrl]} for a chain of bands, and the CPU seconds."""
     table, cpu = {}, 0.0
     period = 1 / (FIRST_GUESS_GHZ * 1e9)
+    memo = {"start": 0}
     for band in bands:
-        text, spent = vco_sweep.run_band(env, band, vctrls, period, folder)
+        text, spent = vco_sweep.run_band(env, band, vctrls, period, folder, memo)
         cpu += spent
         points = vco_sweep.parse_points(text, vctrls)
         table[band] = [points[round(vctrl, 6)][0] * 1e9 for vctrl in vctrls]

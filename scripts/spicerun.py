@@ -13,8 +13,22 @@ FAILURES = re.compile(r"^\s*(error\b.*|fatal.*|.*singular matrix.*|.*timestep to
                       re.IGNORECASE | re.MULTILINE)
 
 
+# The one exception, allowed only where a caller asks for it: a singular matrix at a device's thermal node (BSIM-CMG
+# self-heating, named NODE#t) from which gmin stepping then completes. Such a node is not a circuit node and can't
+# float, and at ss with doubled wire loads the ring's operating point passes through it from every start.
+RECOVERED_THERMAL = re.compile(r"^\s*warning: singular matrix:\s+check node \S+#t\s*\n"
+                               r"(?:\s*\n|\s*note: starting dynamic gmin stepping\s*\n)*"
+                               r"\s*note: dynamic gmin stepping completed\s*$",
+                               re.IGNORECASE | re.MULTILINE)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def unrecovered(text):
+    """The log without the thermal-node singular matrices that gmin stepping recovered from."""
+    return RECOVERED_THERMAL.sub("", text)
 
 
 def corner_environment():
@@ -39,8 +53,9 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def run(deck_text, folder, name):
-    """Run one deck in folder. Returns (log text, CPU seconds). Raises on any sign of a failed run.
+def run(deck_text, folder, name, thermal_recovery=False):
+    """Run one deck in folder. Returns (log text, CPU seconds). Raises on any sign of a failed run, except, with
+    thermal_recovery, a singular matrix at a thermal node that gmin stepping recovered from.
 
     ASAP7 runs can stop with exit code 0, so the log is read as well."""
     folder = Path(folder)
@@ -60,7 +75,7 @@ def run(deck_text, folder, name):
         code = process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    bad = FAILURES.search(text)
+    bad = FAILURES.search(unrecovered(text) if thermal_recovery else text)
     if code != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {code}"
         raise SimulationError(f"{deck}: {reason} (see {log})")

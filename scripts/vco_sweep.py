@@ -51,19 +51,29 @@ def next_start_text(before, after):
     return "with the buffer's latch held"
 
 
-def run_starts(text, folder, name, guess=None, max_steps=MAX_STEPS):
+def run_starts(text, folder, name, guess=None, max_steps=MAX_STEPS, memo=None):
     """(log, CPU seconds) of one run, through the ladder of starts. text(max_step, latch, guess, direct) gives the
     deck.
 
     A run whose operating point fails or reports a singular matrix is repeated from the next start, and a run
     that stops on a time step too small is repeated once at the next (shorter) maximum step within the same start.
-    A failure at the last start, a second time step too small or any other failure raises."""
+    The last start alone accepts a singular matrix at a thermal node that gmin stepping recovered from
+    (spicerun.unrecovered). A failure at the last start, a second time step too small or any other failure
+    raises. With memo, the run begins at memo["start"] and leaves there the start that gave it, so that a sweep's
+    next band skips the starts that its neighbour already failed: a failed start still runs the whole deck."""
     ladder = starts(guess)
     where = f"{Path(folder).name}/{name}"
+    first = min(memo.get("start", 0), len(ladder) - 1) if memo is not None else 0
     for index, (start_guess, latch, direct) in enumerate(ladder):
+        if index < first:
+            continue
         for attempt, max_step in enumerate(max_steps):
             try:
-                return spicerun.run(text(max_step, latch, start_guess, direct), folder, name)
+                result = spicerun.run(text(max_step, latch, start_guess, direct), folder, name,
+                                      thermal_recovery=index == len(ladder) - 1)
+                if memo is not None:
+                    memo["start"] = index
+                return result
             except spicerun.SimulationError as error:
                 message = str(error)
                 if failed_start(message):
@@ -156,7 +166,7 @@ def parse_points(text, vctrls):
     return {round(vctrl, 6): found[round(vctrl, 6)] for vctrl in vctrls}
 
 
-def run_band(env, band, vctrls, period, folder):
+def run_band(env, band, vctrls, period, folder, memo=None):
     """One band's run: its log and the CPU seconds of the run that gave it.
 
     Runs of this cell stop on a time step too small at a bias node once the maximum step reaches 5 ps.
@@ -169,7 +179,7 @@ def run_band(env, band, vctrls, period, folder):
     125 C). There the plain Newton start goes through clean. So the run goes through the ladder of starts
     (run_starts), without the guess, which only seeded parts use."""
     return run_starts(lambda max_step, latch, guess, direct: deck(env, band, vctrls, period, max_step, latch, direct),
-                      folder, f"vco_band{band:02d}")
+                      folder, f"vco_band{band:02d}", memo=memo)
 
 
 def sweep(env, bands, vctrls, folder):
@@ -181,8 +191,9 @@ def sweep(env, bands, vctrls, folder):
     results = {}
     period = 1 / (SLOWEST_GHZ * 1e9)
     cpu_total = 0.0
+    memo = {"start": 0}
     for band in sorted(bands):
-        text, cpu = run_band(env, band, vctrls, period, folder)
+        text, cpu = run_band(env, band, vctrls, period, folder, memo)
         cpu_total += cpu
         points = parse_points(text, vctrls)
         for vctrl, value in points.items():

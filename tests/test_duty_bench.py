@@ -258,7 +258,7 @@ def scripted(monkeypatch, outcomes):
     """spicerun.run replaced by one outcome a call: an error text to raise, or None to write a clock and pass."""
     calls = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, thermal_recovery=False):
         calls.append(text)
         outcome = outcomes[len(calls) - 1]
         if outcome:
@@ -318,7 +318,7 @@ def test_failed_runs_raise(monkeypatch, tmp_path, outcomes):
 
 
 def test_missing_data_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(spicerun, "run", lambda text, folder, name: ("log", 1.0))
+    monkeypatch.setattr(spicerun, "run", lambda text, folder, name, thermal_recovery=False: ("log", 1.0))
     with pytest.raises(MeasureError):
         bench.simulate(ENV, Path("n.spice"), 10, 0.38, 13, tmp_path, "probe")
 

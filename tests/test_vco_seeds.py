@@ -148,7 +148,7 @@ def scripted(monkeypatch, outcomes):
     """spicerun.run replaced by one outcome a call: an error text to raise, or a frequency function to log."""
     calls = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, thermal_recovery=False):
         calls.append(text)
         outcome = outcomes[len(calls) - 1]
         if isinstance(outcome, str):
@@ -255,7 +255,7 @@ def test_operating_point_probe_follows_the_starts(monkeypatch, tmp_path):
     log = "node xvco.vpv 0.54\nnode xvco.sv 0.06\nnode xvco.vn 0.31\n"
     calls = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, thermal_recovery=False):
         calls.append(text)
         if len(calls) < 3:
             raise spicerun.SimulationError(OP_FAILED)

@@ -16,7 +16,7 @@ def scripted(monkeypatch, outcomes):
     """spicerun.run replaced by a list of outcomes, one a call: an error text to raise, or None to pass."""
     calls = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, thermal_recovery=False):
         calls.append(text)
         outcome = outcomes[len(calls) - 1]
         if outcome:
@@ -98,3 +98,34 @@ def test_failed_start_reads_the_error():
     assert vco_sweep.failed_start("x.sp: Error: Transient op failed, timestep too small (see x.log)")
     assert not vco_sweep.failed_start("x.sp: Error: timestep too small; time = 1.2e-9 (see x.log)")
     assert not vco_sweep.failed_start("x.sp: exit code 1")
+
+
+def test_only_the_last_start_accepts_a_recovered_thermal_node(monkeypatch, tmp_path):
+    flags = []
+
+    def run(text, folder, name, thermal_recovery=False):
+        flags.append(thermal_recovery)
+        if len(flags) < 3:
+            raise spicerun.SimulationError("Warning: singular matrix: check node n.xvco.nsp0_2#t")
+        return "log", 1.0
+
+    monkeypatch.setattr(spicerun, "run", run)
+    vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+    assert flags == [False, False, True]
+
+
+def test_a_sweep_begins_each_band_at_the_start_that_served_the_band_before(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["singular matrix at node x", None, None])
+    memo = {"start": 0}
+    vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path, memo)
+    assert memo == {"start": 1}
+    vco_sweep.run_band(ENV, 1, [0.2, 0.5], 1e-9, tmp_path, memo)
+    assert [held(text) for text in calls] == [False, True, True]
+    assert memo == {"start": 1}
+
+
+def test_without_a_memo_every_run_begins_at_the_first_start(monkeypatch, tmp_path):
+    calls = scripted(monkeypatch, ["singular matrix at node x", None, None])
+    vco_sweep.run_band(ENV, 0, [0.2, 0.5], 1e-9, tmp_path)
+    vco_sweep.run_band(ENV, 1, [0.2, 0.5], 1e-9, tmp_path)
+    assert [held(text) for text in calls] == [False, True, False]

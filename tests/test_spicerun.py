@@ -1,0 +1,51 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import spicerun  # noqa: E402
+
+STEPPING_FIRST = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xvco.nsp0_2#t
+
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+"""
+
+SINGULAR_FIRST = """tfirst              =  9.226898e-10
+Warning: singular matrix:  check node n.xvco.nsp0_1#t
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+tlast               =  2.446576e-09
+"""
+
+
+def failed(text, recovery):
+    return spicerun.FAILURES.search(spicerun.unrecovered(text) if recovery else text) is not None
+
+
+def test_recovered_thermal_node_passes_only_when_asked():
+    for text in (STEPPING_FIRST, SINGULAR_FIRST):
+        assert failed(text, recovery=False)
+        assert not failed(text, recovery=True)
+
+
+def test_circuit_node_or_branch_still_fails():
+    circuit = STEPPING_FIRST.replace("n.xvco.nsp0_2#t", "xprescaler.n3")
+    branch = STEPPING_FIRST.replace("check node n.xvco.nsp0_2#t", "check nodes n.xvff.n25#t and vpwr#branch")
+    assert failed(circuit, recovery=True)
+    assert failed(branch, recovery=True)
+
+
+def test_stepping_that_never_completes_still_fails():
+    unfinished = STEPPING_FIRST.replace("Note: Dynamic gmin stepping completed", "Note: Dynamic gmin stepping failed")
+    assert failed(unfinished, recovery=True)
+    later = SINGULAR_FIRST.replace("Note: Starting dynamic gmin stepping\n", "Doing analysis at TEMP = 25\n")
+    assert failed(later, recovery=True)
+
+
+def test_other_failures_are_kept():
+    text = STEPPING_FIRST + "Error: no convergence in transient\n"
+    assert failed(text, recovery=True)

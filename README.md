@@ -24,33 +24,36 @@ band and trim codes; cold start, calibration and relock run in the model.
 
 ## Results
 
-Figures from the sign-off run in CI on a clean clone (commit 7e72dd7, repeated at 7a4f98d with the same values). The analog rows come from the transistor
-schematics in ngspice, the loop dynamics from the real-number model around the logic RTL on blocks simulated at the
-same corner. Where the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset on every device) are judged too,
-the nominal figure comes first and the worst seed second. Nothing is drawn or extracted. The datasheet in `doc/`
-gives every figure with its run, and `doc/signoff_figures.md` every judged value.
+Figures from the sign-off run in CI on a clean clone at commit c75f1c5. That run ended SIGNOFF FAIL, because the
+oscillator bench at ss ran out of its 90 minutes while sweeping, so no oscillator row was judged. The oscillator's tt
+and ff figures are those its bench printed in that run, and the ss ones come from the same bench on the next commit,
+which fixes the sweep's time (`doc/notes/vco-ss-wire2-thermal-node.md`), run outside sign-off. The analog rows come
+from the transistor schematics in ngspice, the loop dynamics and jitter from the real-number model and the noise
+budget on blocks simulated at the same corner. Where the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset
+on every device) are judged too, the nominal figure comes first and the worst seed second. Nothing is drawn or
+extracted. The datasheet in `doc/` gives every figure with its run, and `doc/signoff_figures.md` every judged value.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 | --- | --- | --- | --- | --- | --- |
-| lowest band (GHz) | at most 2.5 | 1.489; 1.646 | 1.087; 1.174 | 2.201; 2.477 | vco, schematic |
-| highest band (GHz) | at least 5.0 | 8.932; 8.142 | 7.846; 7.229 | 10.278; 9.198 | vco, schematic |
-| worst adjacent overlap (%) | at least 8 | 13.35; **4.78** | 9.83; **4.26** | 16.17; **4.88** | vco, schematic; not met on the seeds, pending |
-| relock, worst in-band N change (ns) | at most 500 | 252 | 316 | 168 | model |
-| bandwidth (MHz) | 8 to 16 | 10.89 to 12.07; 9.87 to 13.82 | 10.61 to 12.17; 9.65 to 13.77 | 11.16 to 12.46; 10.17 to 14.41 | model, every N and in-band change; every N with each seed's pump |
-| phase margin, worst (°) | at least 50 | 63.5; 62.2 | 62.6; 60.7 | 61.4; 61.0 | model |
+| lowest band (GHz) | at most 2.5 | 1.487; 1.582 | 1.089; 1.142 | 2.191; 2.356 | vco, schematic |
+| highest band (GHz) | at least 5.0 | 9.051; 8.332 | 7.906; 7.312 | 10.423; 9.516 | vco, schematic |
+| worst adjacent overlap (%) | at least 8 | 14.48; 12.58 | 10.20; 9.13 | 17.54; 15.14 | vco, schematic |
+| relock, worst in-band N change (ns) | at most 500 | 264 | 340 | 172 | model |
+| bandwidth (MHz) | 8 to 16 | 10.01 to 14.19 | 9.71 to 13.77 | 9.93 to 14.68 | model, every N, in-band change and seed's pump |
+| phase margin, worst (°) | at least 50 | 61.9 | 60.7 | 60.9 | model |
+| jitter, 1 to 125 MHz at 5.0 GHz (ps rms) | at most 4 (stretch 3) | 2.37 | 3.16 | 1.89 | model estimate from .noise and the ring's impulse sensitivity |
 | locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs and divider check, schematic |
-| static phase error (ps) | ±30 | −1.27; −10.04 | +1.84; −10.43 | −2.11; +11.53 | loop, settling run; zero-charge offset of each seed; schematic |
-| reference spur at 4.0 GHz (dBc) | at most −32 | −74.9; −63.0 | −67.5; −58.3 | −90.8; −71.0 | loop, schematic |
-| duty at 5.0 GHz (%) | 45 to 55 | 48.66 to 52.67 | 48.15 to 52.29 | 48.67 to 53.19 | duty, seeds 1 to 10, schematic |
-| power at 4.0 GHz (mW) | at most 20 at tt | 0.86 | | | loop, ten-cycle run, schematic |
-| model against transistors, phase step (%) | at most 20 | 9.1 | 6.5 | 3.6 | loop |
-| model against transistors, frequency step (%) | at most 20 | 2.1 | 1.7 | 0.0 | loop |
-| logic bench failures, unknown bits after reset | 0, 0 | 0 of 821, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
-| whole loop on transistors | | locked, +0.76 ps, −88.2 dBc | locked, +4.11 ps, −53.5 dBc | locked, +0.13 ps, −83.8 dBc | `make loop`, outside CI, fitted static phase, before the pump's mismatch redesign |
-| jitter, logic timing and routing | see limits | pending | pending | pending | not built yet, listed in `signoff/pending` |
+| static phase error (ps) | ±30 | −1.59; +11.99 | +2.08; −10.32 | −1.87; +11.84 | loop, settling run; zero-charge offset of each seed; schematic |
+| reference spur at 4.0 GHz (dBc) | at most −32 | −74.5; −62.3 | −67.5; −58.2 | −87.6; −70.0 | loop, schematic |
+| duty at 5.0 GHz (%) | 45 to 55 | 47.41 to 52.40 | 47.43 to 51.96 | 47.33 to 52.64 | duty, seeds 1 to 10, schematic |
+| power at 4.0 GHz (mW) | at most 20 at tt | 1.47 | | | loop, ten-cycle run, schematic |
+| model against transistors, phase step (%) | at most 20 | 6.1 | 9.7 | 3.7 | loop |
+| model against transistors, frequency step (%) | at most 20 | 0.0 | 1.7 | 0.0 | loop |
+| logic bench failures, unknown bits after reset | 0, 0 | 0 of 839, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
+| logic setup and hold slack (ns), route violations | at least 0, at least 0, 0 | +0.401, +0.018, 0 | | | flow, routed logic with extracted parasitics, slow and fast libraries, 5% derate |
+| whole loop on transistors | | locked, +0.76 ps, −88.2 dBc | locked, +4.11 ps, −53.5 dBc | locked, +0.13 ps, −83.8 dBc | `make loop`, outside CI, fitted static phase, before the pump's mismatch redesign and the ring's bias changes |
 
-At the slow corner with every wire load doubled (ss_wire2) every row holds as at ss except the seeded overlap
-(4.44%), and the datasheet gives each margin at ss and ss_wire2 side by side.
+At the slow corner with every wire load doubled (ss_wire2) the sign-off run at c75f1c5 gave duty 47.29 to 51.64%, relock 312 ns, bandwidth 9.91 to 13.46 MHz, phase margin 61.0° and jitter 3.14 ps; its oscillator and loop benches stopped there on a singular matrix at a thermal node, and on the next commit, outside sign-off, they gave a least seeded overlap of 9.30%, band 15 down to 7.05 GHz, lock, a static phase error of +3.54 ps (seeds down to −11.51 ps) and a spur of −58.2 dBc at worst. The datasheet gives each margin at ss and ss_wire2.
 
 ## Getting started
 
