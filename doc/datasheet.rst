@@ -724,7 +724,8 @@ CPU time
 
 The clean-clone run of ``.ci/run`` at commit 7e72dd7 took 82 minutes on 8 cores and about 540 CPU minutes. The run
 at commit c75f1c5 adds the flow (about 8 minutes on 2 cores, and again for its fault), the jitter budget in bench
-``model`` (about 7 CPU minutes a corner) and the duty fault, and its bench ``vco`` at ss ran past 90 minutes: every
+``model`` (about 7 CPU minutes a corner) and the duty fault. It took 7397 s (123 minutes) to its verdict, and its
+bench ``vco`` at ss ran past 90 minutes: every
 band of the sweep failed its first two starts, and each failed start runs the whole deck before its log is read. On
 the next commit a sweep begins each band at the start that served the band before, and bench ``vco`` at ss took
 36 minutes (60 CPU minutes) outside sign-off, with two other benches sharing the machine. CI still takes far more
