@@ -27,7 +27,8 @@ band and trim codes; cold start, calibration and relock run in the model.
 Figures from the sign-off run in CI on a clean clone at commit c75f1c5. That run ended SIGNOFF FAIL, because the
 oscillator bench at ss ran out of its 90 minutes while sweeping, so no oscillator row was judged. The oscillator's tt
 and ff figures are those its bench printed in that run, and the ss ones come from the same bench on the next commit,
-which fixes the sweep's time (`doc/notes/vco-ss-wire2-thermal-node.md`), run outside sign-off. The analog rows come
+which fixes the sweep's time (note "vco: singular matrix at a thermal node at ss with doubled wire loads" in
+`doc/notes/`), run outside sign-off. The analog rows come
 from the transistor schematics in ngspice, the loop dynamics and jitter from the real-number model and the noise
 budget on blocks simulated at the same corner. Where the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset
 on every device) are judged too, the nominal figure comes first and the worst seed second. Nothing is drawn or
