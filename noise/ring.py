@@ -538,22 +538,14 @@ def bias_points(time, voltages, reference, count=BIAS_POINTS):
 
 # one ngspice run through the operating-point starts
 
-STARTS = ((False, False), (True, False), (True, True))
-
-
 def run_first(make, folder, name):
-    """Run make(latch, direct) through STARTS while the operating point fails. Returns log, CPU, start."""
-    for index, (latch, direct) in enumerate(STARTS):
-        try:
-            text, cpu = spicerun.run(make(latch, direct), folder, name)
-            return text, cpu, (latch, direct)
-        except spicerun.SimulationError as error:
-            message = str(error).lower()
-            failed = any(word in message for word in ("singular matrix", "op failed", "operating point"))
-            if not failed or index == len(STARTS) - 1:
-                raise
-            print(f"{name}: no clean operating point, rerun with the output buffer's latch held"
-                  + (" and the plain Newton start" if STARTS[index + 1][1] else ""), file=sys.stderr)
+    """Run make(latch, direct) through the oscillator sweep's ladder of starts. Returns log, CPU and the
+    (latch, direct) start that served, for the runs that follow."""
+    memo = {"start": 0}
+    text, cpu = vco_sweep.run_starts(lambda max_step, latch, guess, direct: make(latch, direct), folder, name,
+                                     max_steps=(MAX_STEP,), memo=memo)
+    _, latch, direct = vco_sweep.starts()[memo["start"]]
+    return text, cpu, (latch, direct)
 
 
 def read_run(folder, name, level):
@@ -651,10 +643,12 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
                              f"{guess_hz / 1e9:g} GHz")
     period = (stepped_rises[-1] - stepped_rises[SETTLE_CYCLES]) / (stepped_rises.size - 1 - SETTLE_CYCLES)
 
-    # reference
+    # reference, from the start that served the Kvco run
     body = circuit(env, band, vctrl, *start)
+    recovery = start == vco_sweep.starts()[-1][1:]
     stop = (SETTLE_CYCLES + 2.05 * plan_length(kicks) + 4) * period * 1.03
-    _, spent = spicerun.run(transient_deck(body, stop, [], "reference"), folder, "reference")
+    _, spent = spicerun.run(transient_deck(body, stop, [], "reference"), folder, "reference",
+                            thermal_recovery=recovery)
     cpu += spent
     time, columns, reference = read_run(folder, "reference", level)
     rises = reference[(PHASE_NODE, "rise")]
@@ -676,7 +670,7 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
     deck = noise_deck(body, volts, vdd).replace("{vectors}", vectors)
     for stale in folder.glob("noise_*.raw"):
         stale.unlink()
-    log, spent = spicerun.run(deck, folder, "noise")
+    log, spent = spicerun.run(deck, folder, "noise", thermal_recovery=recovery)
     cpu += spent
     capacitance = parse_capacitance(log, len(times))
     frequency, density, gain = device_noise(folder, len(times), groups)
@@ -696,7 +690,8 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
     qmax = float(capacitance.mean() * swing)
     power = measure.average_power(time, -columns["supply"], vdd, rises[first], rises[last])
     kicks_at = [(ring, centre, share * KICK_FRACTION * qmax) for ring, centre, share in kicks_at]
-    _, spent = spicerun.run(transient_deck(body, stop, kicks_at, "kicked"), folder, "kicked")
+    _, spent = spicerun.run(transient_deck(body, stop, kicks_at, "kicked"), folder, "kicked",
+                            thermal_recovery=recovery)
     cpu += spent
     _, _, kicked = read_run(folder, "kicked", level)
     samples = kick_sensitivity(reference, kicked, kicks_at, period, qmax)
