@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.append(str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 
 BINARY = ROOT / "build" / "model" / "Vpll_model"
 SOURCE_FOLDERS = (ROOT / "model", ROOT / "rtl")
@@ -241,8 +242,9 @@ def run(params, case_lines, folder, steps=STEPS_PER_PERIOD):
     trace = folder / "trace.txt"
     if trace.exists():
         trace.unlink()
-    result = subprocess.run([str(binary), f"+params={folder / 'params.txt'}", f"+case={folder / 'case.txt'}",
-                             f"+trace={trace}", f"+steps={steps}"], capture_output=True, text=True, cwd=folder)
+    with spicerun.core_slot():
+        result = subprocess.run([str(binary), f"+params={folder / 'params.txt'}", f"+case={folder / 'case.txt'}",
+                                 f"+trace={trace}", f"+steps={steps}"], capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
         tail = (result.stdout + result.stderr).strip().splitlines()[-5:]

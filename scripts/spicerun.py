@@ -1,8 +1,12 @@
 """Running ngspice decks for the benches, and reading what they print."""
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
@@ -46,6 +50,42 @@ def corner_environment():
     }
 
 
+# One slot a core, shared by every bench on the machine. signoff starts the benches of all corners side by side
+# and each sizes its own pool, so without a shared count far more simulator processes than cores would run.
+SLOTS = Path(tempfile.gettempdir()) / f"awake-tile-cores-{os.getuid()}"
+SLOT_POLL_S = 0.2
+
+
+def core_count():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+@contextlib.contextmanager
+def core_slot(count=None, folder=None):
+    """Hold one of count machine-wide slots (one a core) while a simulator process runs. Waits for a free one."""
+    folder = Path(folder or SLOTS)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or core_count()
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
 def write_spiceinit(folder):
     osdi = os.path.expandvars(OSDI)
     if not Path(osdi).is_file():
@@ -69,7 +109,7 @@ def run(deck_text, folder, name, thermal_recovery=False):
         if stale.suffix not in (".sp",):
             stale.unlink()
     # rusage of this child alone, so runs in parallel threads keep their own CPU time
-    with open(log, "w") as out:
+    with core_slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         code = process.returncode = os.waitstatus_to_exitcode(status)
