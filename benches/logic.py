@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import copy
+import math
 import os
 import resource
 import sys
@@ -38,6 +39,9 @@ FINAL_CYCLES = 16
 AFTER_LOCK = 1e-6
 LOCK_BUDGET = model.LOCK_BUDGET
 RESET_WIDTH = model.RESET_WIDTH
+# A model step of 20 ps gives about 50 steps a cycle of the fastest feedback that the band search counts (1 GHz).
+# Every logged event of every run matched those at the model's own 5 ps step.
+STEPS = 200
 
 # special cases
 BAD_N = (9, 21, 31)
@@ -52,6 +56,8 @@ DRIFT_RAMP = 100e-9
 DRIFT_SETTLE = 5e-6
 IDLE_BEFORE_START = 4e-6
 HOME_N = 16
+COLD_PAIR = (10, 20)
+PARK_N = 9
 
 
 # trace reading
@@ -148,6 +154,24 @@ def unforced_time(trace, start, stop):
     return total
 
 
+def falling_edges(start, stop):
+    """Falling reference edges from start to stop, where the model samples status while no write is going on."""
+    first = math.ceil(start / PERIOD - 0.5 - 1e-6)
+    last = math.floor(stop / PERIOD - 0.5 + 1e-6)
+    return (numpy.arange(first, last + 1) + 0.5) * PERIOD
+
+
+def levels(trace, name, times):
+    """A logged signal's value at each of times, -1 before it was first logged."""
+    logged = changes(trace, name)
+    if not logged:
+        return numpy.full(len(times), -1, dtype=numpy.int64)
+    when = numpy.array([t for t, _ in logged])
+    value = numpy.array([v for _, v in logged], dtype=numpy.int64)
+    index = numpy.searchsorted(when, numpy.asarray(times) + 1e-15, side="right") - 1
+    return numpy.where(index >= 0, value[numpy.maximum(index, 0)], -1)
+
+
 # logic rules
 
 def calibration_trim(count_lo, count_hi):
@@ -200,7 +224,19 @@ def health_checks(trace):
     worst = max((abs(e) for e in errors), default=0.0)
     return [("pump_below_compliance", below == 0, below),
             ("locked_off_target", off == 0, off),
-            ("lock_rise_error", worst <= LOCK_TOL, f"{worst * 100:.4f}% worst of {len(errors)} rises")]
+            ("lock_rise_error", worst <= LOCK_TOL, f"{worst * 100:.4f}% worst of {len(errors)} rises"),
+            lock_consistency(trace)]
+
+
+def lock_consistency(trace):
+    """At every falling edge at which status reads locked, the loop must be closed and calibrated."""
+    grid = falling_edges(0.0, end_time(trace))
+    status = levels(trace, "status", grid)
+    cp_en = levels(trace, "cp_en", grid)
+    locked = (status >= 0) & (status & LOCKED != 0)
+    open_loop = locked & ((cp_en != 1) | (status & CALIBRATED == 0) | (status & ERR_RANGE != 0))
+    return ("locked_consistent", not open_loop.any(),
+            f"{int(open_loop.sum())} of {int(locked.sum())} locked cycles with the loop open or uncalibrated")
 
 
 def locked_at_target(trace, n, prefix=""):
@@ -372,6 +408,87 @@ def startup_checks(trace, n, params):
     return checks + locked_at_target(trace, n) + health_checks(trace)
 
 
+# status after start writes
+
+FIRST_STATE = {
+    "fast": {"calibrated": 1, "locked": 0, "err_range": 0, "fast": 1, "cp_en": 1, "oe": 1},
+    "cold": {"calibrated": 0, "locked": 0, "err_range": 0, "fast": 0, "cp_en": 0, "oe": 0, "band": 0, "force_mid": 1},
+    "park": {"calibrated": 0, "locked": 0, "err_range": 1, "fast": 0, "cp_en": 0, "oe": 0, "band": 0, "force_mid": 1},
+}
+STATUS_BITS = {"calibrated": CALIBRATED, "locked": LOCKED, "err_range": ERR_RANGE, "fast": FAST}
+LINES = ("cp_en", "oe", "band", "force_mid")
+
+
+def start_write_checks(trace, at, until, path, n_relock=None):
+    """Status and the loop lines at every falling edge after a start write taken at `at`, up to `until`.
+
+    The first falling edge after the write is not sampled, because the bus still holds the ctrl address there;
+    sampling starts one cycle later, at the first read the bus can make."""
+    grid = falling_edges(at + 1.5 * PERIOD, until)
+    if grid.size == 0:
+        raise model.ModelError(f"no status sample between the write at {at:g} s and {until:g} s")
+    status = levels(trace, "status", grid)
+    if (status < 0).any():
+        raise model.ModelError(f"status was never logged before {grid[0]:g} s")
+    seen = {name: (status & bit != 0).astype(int) for name, bit in STATUS_BITS.items()}
+    seen.update({name: levels(trace, name, grid) for name in LINES})
+
+    window = min(grid.size, 2 * LOCK_WINDOW)
+    stale = int(numpy.count_nonzero(seen["locked"][:window]))
+    expected = dict(FIRST_STATE[path])
+    if path == "fast":
+        expected["band"] = value_at(trace, "band", at)
+    first = {name: int(seen[name][0]) for name in expected}
+    checks = [("locked_clear", stale == 0, f"{stale} of {window} cycles read locked"),
+              ("first_read", first == expected,
+               " ".join(f"{name} {value}" for name, value in first.items()) + f" at {grid[0] * 1e6:.3f} us")]
+
+    # the fast path keeps pump and output, a park holds through its span
+    if path == "fast":
+        dropped = int(numpy.count_nonzero((seen["cp_en"] != 1) | (seen["oe"] != 1)))
+        checks.append(("loop_kept", dropped == 0, f"{dropped} of {grid.size} cycles with cp_en or oe low"))
+    if path == "park":
+        moved = int(numpy.count_nonzero((seen["err_range"] != 1) | (seen["locked"] != 0) | (seen["cp_en"] != 0)
+                                        | (seen["oe"] != 0) | (seen["band"] != 0)))
+        checks.append(("parked", moved == 0, f"{moved} of {grid.size} cycles off the park"))
+    if n_relock is not None:
+        locks = [t for t in rises(trace, "status", LOCKED) if at < t <= until]
+        earliest = at + 2 * LOCK_WINDOW * PERIOD
+        checks.append(("relocked", bool(locks) and locks[0] >= earliest - 1e-12,
+                       f"{(locks[0] - at) / PERIOD:.0f} cycles" if locks else "no lock"))
+        error = frequency_error(trace, n_relock, before=until)
+        checks.append(("frequency", abs(error) <= FREQ_TOL, _pct(error)))
+    return checks
+
+
+def in_band_target(calibration):
+    """The N nearest the calibrated one, other than it, whose predicted lock position lies inside the guard."""
+    n_cal = calibration["n"]
+    inside = [n for n in model.N_RANGE if n != n_cal and model.inside_guard(
+        model.lock_position(calibration["count_lo"], calibration["count_hi"], n_cal, n))]
+    return min(inside, key=lambda n: (abs(n - n_cal), n)) if inside else None
+
+
+def write_plan(n_in_band):
+    """(label, path, n, relocks) of each start write after the cold start at HOME_N."""
+    return [("repeat", "fast", HOME_N, True), ("in_band", "fast", n_in_band, True),
+            ("cold", "cold", COLD_PAIR[0], False), ("pair", "cold", COLD_PAIR[1], True),
+            ("park", "park", PARK_N, False)]
+
+
+def start_writes_checks(trace, n_in_band):
+    plan = write_plan(n_in_band)
+    writes = [(t, v[1]) for t, n, v in trace.events if n == "write" and v[0] == CTRL]
+    if [v for _, v in writes] != [START | HOME_N] + [START | n for _, _, n, _ in plan]:
+        raise model.ModelError(f"start-write run has ctrl writes {[v for _, v in writes]}")
+    ends = [t for t, _ in writes[2:]] + [end_time(trace)]
+    checks = []
+    for (label, path, n, relocks), (at, _), until in zip(plan, writes[1:], ends):
+        found = start_write_checks(trace, at, until, path, n if relocks else None)
+        checks += [(f"{label}_n{n}_{name}", ok, value) for name, ok, value in found]
+    return checks + health_checks(trace)
+
+
 # case files
 
 def start_lines(n):
@@ -384,14 +501,14 @@ def cold_lines(n):
 
 def n_change_lines(n_cal, n_new):
     return start_lines(n_cal) + [f"write {16 * PERIOD:.6g} {CTRL} {START | n_new}",
-                                 f"wait_locked {8 * PERIOD:.6g} {LOCK_BUDGET:.6g}", f"stop {AFTER_LOCK:.6g}"]
+                                 f"wait_locked 0 {LOCK_BUDGET:.6g}", f"stop {AFTER_LOCK:.6g}"]
 
 
 def err_range_lines():
     lines = start_lines(HOME_N)
     for n in BAD_N:
         lines += [f"write {AFTER_LOCK:.6g} {CTRL} {START | n}", f"write {ERROR_HOLD:.6g} {CTRL} {START | HOME_N}",
-                  f"wait_locked {8 * PERIOD:.6g} {LOCK_BUDGET:.6g}"]
+                  f"wait_locked 0 {LOCK_BUDGET:.6g}"]
     return lines + [f"stop {AFTER_LOCK:.6g}"]
 
 
@@ -415,6 +532,16 @@ def drift_lines(fraction):
                                   f"stop {AFTER_LOCK:.6g}"]
 
 
+def start_writes_lines(n_in_band):
+    lines = start_lines(HOME_N)
+    # the pair's second write lands two cycles after its first, just after the logic has acted on it
+    for label, _, n, relocks in write_plan(n_in_band):
+        lines.append(f"write {0 if label == 'pair' else AFTER_LOCK:.6g} {CTRL} {START | n}")
+        if relocks:
+            lines.append(f"wait_locked 0 {LOCK_BUDGET:.6g}")
+    return lines + [f"stop {ERROR_HOLD:.6g}"]
+
+
 def startup_lines():
     return ["vctrl 0 0", f"reset 0 {RESET_WIDTH:.6g}", f"write {IDLE_BEFORE_START:.6g} {CTRL} {START | HOME_N}",
             f"wait_locked 0 {LOCK_BUDGET:.6g}", f"stop {AFTER_LOCK:.6g}"]
@@ -433,17 +560,21 @@ def unreachable_params(params, target_hz):
 
 # jobs (run in the pool)
 
+def simulate(params, lines, folder):
+    return model.run(params, lines, folder, steps=STEPS)
+
+
 def job(kind, params, argument, folder):
     """One model run and its checks: (checks, facts)."""
     if kind == "cold":
-        trace = model.run(params, cold_lines(argument), folder)
+        trace = simulate(params, cold_lines(argument), folder)
         return cold_start_checks(trace, argument), calibration_facts(trace, argument)
     if kind == "change":
         calibration, n_new = argument
-        trace = model.run(params, n_change_lines(calibration["n"], n_new), folder)
+        trace = simulate(params, n_change_lines(calibration["n"], n_new), folder)
         return n_change_checks(trace, calibration, n_new), None
     if kind == "err_range":
-        trace = model.run(params, err_range_lines(), folder)
+        trace = simulate(params, err_range_lines(), folder)
         writes = write_times(trace, CTRL)
         if len(writes) != 1 + 2 * len(BAD_N):
             raise model.ModelError(f"err_range run has {len(writes)} ctrl writes")
@@ -455,14 +586,19 @@ def job(kind, params, argument, folder):
             checks += [(f"n{n}_{name}", ok, value) for name, ok, value in recovery_checks(trace, valid, until, HOME_N)]
         return checks + health_checks(trace), None
     if kind == "unreachable":
-        return unreachable_checks(model.run(params, unreachable_lines(), folder)), None
+        return unreachable_checks(simulate(params, unreachable_lines(), folder)), None
     if kind == "reset":
-        return reset_checks(model.run(params, reset_lines(), folder), argument, HOME_N), None
+        return reset_checks(simulate(params, reset_lines(), folder), argument, HOME_N), None
     if kind == "drift":
-        trace = model.run(params, drift_lines(argument), folder)
+        trace = simulate(params, drift_lines(argument), folder)
         return drift_checks(trace, HOME_N, argument), None
     if kind == "startup":
-        return startup_checks(model.run(params, startup_lines(), folder), HOME_N, params), None
+        return startup_checks(simulate(params, startup_lines(), folder), HOME_N, params), None
+    if kind == "start_writes":
+        n_in_band = in_band_target(argument)
+        if n_in_band is None:
+            return [("in_band_target", False, f"no N inside the guard from the calibration at {argument['n']}")], None
+        return start_writes_checks(simulate(params, start_writes_lines(n_in_band), folder), n_in_band), None
     raise ValueError(kind)
 
 
@@ -543,6 +679,8 @@ def run_bench(sets, folder, processes, tally):
             by_n = {s["n"]: s for s in starts}
             pending.append((f"{name} reset_in_search",
                             runner.submit("reset", params, by_n[HOME_N], folder / name / "reset_in_search")))
+            pending.append((f"{name} start_writes",
+                            runner.submit("start_writes", params, by_n[HOME_N], folder / name / "start_writes")))
             for n_cal, n_new in change_pairs(starts):
                 pending.append((f"{name} change_{n_cal}_to_{n_new}",
                                 runner.submit("change", params, (by_n[n_cal], n_new),
@@ -589,7 +727,7 @@ def main(argv=None):
     print(f"reset_unknown_bits = {unknown}")
     print(f"cases_run = {cases}")
     print(f"checks_run = {len(tally.results)}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"bench_cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -41,6 +41,7 @@ module pll_logic #(
 
   logic [4:0]  n_target;
   logic        start_request;
+  logic        start_write;
   logic [3:0]  band;
   logic [4:0]  trim;
   logic [10:0] count_lo;
@@ -101,6 +102,7 @@ module pll_logic #(
     .reg_rdata     (reg_rdata),
     .n_target      (n_target),
     .start_request (start_request),
+    .start_write   (start_write),
     .band          (band),
     .trim          (trim),
     .count_lo      (count_lo),
@@ -212,6 +214,8 @@ module pll_logic #(
     .done            (trim_done)
   );
 
+  // A start write restarts the detector on the edge that takes it, so locked never reads 1 after a write that
+  // opens the loop or parks it. Through cp_en alone it fell a cycle after band and pump had moved.
   pll_lock_detect #(
     .WIDTH          (COUNT_WIDTH),
     .WINDOW         (LOCK_WINDOW),
@@ -220,7 +224,7 @@ module pll_logic #(
     .clk      (ref_clk),
     .rst_n    (ref_rst_n),
     .enable   (cp_en),
-    .restart  (lock_restart),
+    .restart  (lock_restart || start_write),
     .fb_count (fb_count),
     .locked   (locked),
     .lost     (lock_lost),

@@ -12,6 +12,7 @@ module pll_regs (
   // to the sequencer
   output logic [4:0]  n_target,
   output logic        start_request,
+  output logic        start_write,
   output logic [3:0]  band,
   output logic [4:0]  trim,
   output logic [10:0] count_lo,
@@ -42,6 +43,8 @@ module pll_regs (
 
   logic lost_lock;
 
+  assign start_write = reg_wr && reg_addr == ADDR_CTRL && reg_wdata[8];
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       n_target      <= 5'd16;
@@ -52,7 +55,7 @@ module pll_regs (
       count_hi      <= '0;
       lost_lock     <= 1'b0;
     end else begin
-      start_request <= reg_wr && reg_addr == ADDR_CTRL && reg_wdata[8];
+      start_request <= start_write;
 
       if (reg_wr && reg_addr == ADDR_CTRL)
         n_target <= reg_wdata[4:0];

@@ -120,7 +120,8 @@ void tile_retune(struct tile *tile, int n, struct outcome *outcome)
         tile_park(tile);
         outcome->status = bus_read(bus, PLL_STATUS);
         read_calibration(tile, outcome);
-        if (!(outcome->status & PLL_STATUS_ERR_RANGE) || (outcome->status & PLL_STATUS_CALIBRATED) || outcome->band != 0)
+        if (!(outcome->status & PLL_STATUS_ERR_RANGE) || (outcome->status & (PLL_STATUS_CALIBRATED | PLL_STATUS_LOCKED))
+            || outcome->band != 0)
             fail(outcome, "N %d is outside %d to %d: refused, but the tile did not park", n, PLL_N_MIN, PLL_N_MAX);
         else
             fail(outcome, "N %d is outside %d to %d: refused, tile parked", n, PLL_N_MIN, PLL_N_MAX);
@@ -135,10 +136,9 @@ void tile_retune(struct tile *tile, int n, struct outcome *outcome)
         outcome->predicted_fast = inside_guard(tile, n, &outcome->position);
     }
 
-    /* The start takes effect one cycle after the write, so status is read a few cycles later to avoid the old
-       calibrated and locked bits. */
+    /* The logic clears locked on the edge that takes the write and moves calibrated, fast and err_range on the
+       next one, so the first read after the write already shows the new path. */
     bus_write(bus, PLL_CTRL, PLL_CTRL_START | (unsigned)n);
-    bus_wait(bus, START_CYCLES);
     status = bus_read(bus, PLL_STATUS);
     start_s = bus_time(bus);
     outcome->path = (status & PLL_STATUS_FAST) ? PATH_FAST : PATH_COLD;
@@ -147,6 +147,14 @@ void tile_retune(struct tile *tile, int n, struct outcome *outcome)
         outcome->status = status;
         read_calibration(tile, outcome);
         fail(outcome, "N %d: ctrl does not read back the N written", n);
+        tile->n_calibrated = 0;
+        return;
+    }
+
+    if (status & PLL_STATUS_LOCKED) {
+        outcome->status = status;
+        read_calibration(tile, outcome);
+        fail(outcome, "N %d: status reads locked right after the write", n);
         tile->n_calibrated = 0;
         return;
     }
@@ -214,6 +222,5 @@ void tile_supply(struct tile *tile, double fraction, unsigned ramp_cycles, struc
 void tile_park(struct tile *tile)
 {
     bus_write(tile->bus, PLL_CTRL, PLL_CTRL_START);
-    bus_wait(tile->bus, START_CYCLES);
     tile->n_calibrated = 0;
 }

@@ -8,7 +8,6 @@
 
 /* A poll is a wait of POLL_CYCLES reference cycles and a status read, which takes the next rising edge. */
 #define POLL_CYCLES 32
-#define START_CYCLES 4
 #define CALIBRATION_POLLS 400
 #define LOCK_POLLS 40
 

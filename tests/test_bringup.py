@@ -207,6 +207,18 @@ def test_garbled_reply_fails_cleanly(program, tmp_path, reply):
     assert "step" not in ran.stdout
 
 
+def test_lock_read_right_after_the_write_fails(program, tmp_path):
+    # a stand-in whose ctrl reads back 16 and whose status always reads calibrated and locked
+    action = ('address = line.split()[2]; value = {"0": 16, "1": 3}.get(address, 0); '
+              'reply.write(f"R 1e-6 {address} {value}\\n"); reply.flush()')
+    (tmp_path / "params.txt").touch()
+    ran = bringup(program, tmp_path, tmp_path / "params.txt", "--n", "16", model_binary=stand_in(tmp_path, action))
+    assert ran.returncode == 1, ran.stdout + ran.stderr
+    assert "N 16: status reads locked right after the write" in ran.stderr
+    (step,) = steps(ran.stdout)
+    assert step["lock_us"] is None and step["status"] == CALIBRATED | LOCKED
+
+
 def test_missing_reply_fails_cleanly(program, tmp_path):
     (tmp_path / "params.txt").touch()
     ran = bringup(program, tmp_path, tmp_path / "params.txt", "--n", "16",

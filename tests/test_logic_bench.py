@@ -246,6 +246,100 @@ def test_small_drift_must_not_lose_lock(tmp_path):
     assert failed(logic.drift_checks(lost, 16, -0.003)) == ["no_lost_lock", "stays_locked"]
 
 
+# status after a start write
+
+WRITE = LOCK + 100 * PERIOD
+END = WRITE + 2000 * PERIOD
+
+
+def write_events(path, first_status, stale=False, relock=600, reopen=None):
+    """A start write at WRITE after the lock at 16, then the logic's answer on the next edges."""
+    events = [e for e in start_events() if e[1] != "stop"] + [(WRITE, "write", (0, 256 + 16)), (END, "stop", 1)]
+    if path in ("cold", "park"):
+        events += [(WRITE + PERIOD, "cp_en", 0), (WRITE + PERIOD, "force_mid", 1), (WRITE + PERIOD, "oe", 0)]
+    if stale:
+        events += [(WRITE + 1.5 * PERIOD, "status", first_status | 0x02), (WRITE + 2.5 * PERIOD, "status", first_status)]
+    else:
+        events.append((WRITE + 1.5 * PERIOD, "status", first_status))
+    if reopen:
+        events.append((WRITE + reopen * PERIOD, "cp_en", 1))
+    if relock:
+        if path == "cold":
+            events += [(WRITE + (relock - 10) * PERIOD, "cp_en", 1), (WRITE + (relock - 10) * PERIOD, "force_mid", 0),
+                       (WRITE + (relock - 9.5) * PERIOD, "status", 0x01), (WRITE + (relock - 8) * PERIOD, "oe", 1)]
+        events.append((WRITE + (relock + 0.5) * PERIOD, "status", first_status | 0x03))
+    return events
+
+
+def write_trace_of(tmp_path, events):
+    return write_trace(tmp_path, events, cold_registers(), cycles=int(END / PERIOD) + 1)
+
+
+@pytest.mark.parametrize("path, status", [("fast", 0x21), ("cold", 0x00)])
+def test_start_write_passes(tmp_path, path, status):
+    trace = write_trace_of(tmp_path, write_events(path, status))
+    assert failed(logic.start_write_checks(trace, WRITE, END, path, 16)) == []
+    assert failed([logic.lock_consistency(trace)]) == []
+
+
+@pytest.mark.parametrize("path, status", [("fast", 0x21), ("cold", 0x00), ("park", 0x08)])
+def test_stale_lock_after_a_write_fails(tmp_path, path, status):
+    trace = write_trace_of(tmp_path, write_events(path, status, stale=True, relock=None if path == "park" else 600))
+    found = failed(logic.start_write_checks(trace, WRITE, END, path, None if path == "park" else 16))
+    assert "locked_clear" in found and "first_read" in found
+    values = {name: value for name, _, value in logic.start_write_checks(trace, WRITE, END, path)}
+    assert values["locked_clear"] == "1 of 512 cycles read locked"
+    if path != "fast":
+        assert failed([logic.lock_consistency(trace)]) == ["locked_consistent"]
+
+
+def test_wrong_path_on_the_first_read_fails(tmp_path):
+    trace = write_trace_of(tmp_path, write_events("fast", 0x21))
+    assert failed(logic.start_write_checks(trace, WRITE, END, "cold", 16)) == ["first_read"]
+
+
+def test_relock_inside_two_windows_fails(tmp_path):
+    trace = write_trace_of(tmp_path, write_events("fast", 0x21, relock=300))
+    assert failed(logic.start_write_checks(trace, WRITE, END, "fast", 16)) == ["locked_clear", "relocked"]
+    (tmp_path / "late").mkdir()
+    trace = write_trace_of(tmp_path / "late", write_events("fast", 0x21, relock=513))
+    assert failed(logic.start_write_checks(trace, WRITE, END, "fast", 16)) == []
+
+
+def test_park_must_hold(tmp_path):
+    trace = write_trace_of(tmp_path, write_events("park", 0x08, relock=None))
+    assert failed(logic.start_write_checks(trace, WRITE, END, "park")) == []
+    (tmp_path / "moved").mkdir()
+    trace = write_trace_of(tmp_path / "moved", write_events("park", 0x08, relock=None, reopen=700))
+    assert failed(logic.start_write_checks(trace, WRITE, END, "park")) == ["parked"]
+
+
+def test_no_status_after_the_write_fails_to_run(tmp_path):
+    trace = write_trace_of(tmp_path, write_events("fast", 0x21))
+    with pytest.raises(model.ModelError):
+        logic.start_write_checks(trace, WRITE, WRITE + PERIOD, "fast", 16)
+
+
+def test_falling_edges_and_levels(tmp_path):
+    edges = logic.falling_edges(10 * PERIOD, 13 * PERIOD)
+    assert edges == pytest.approx([10.5 * PERIOD, 11.5 * PERIOD, 12.5 * PERIOD])
+    trace = write_trace_of(tmp_path, write_events("fast", 0x21))
+    times = [WRITE + 1.5 * PERIOD, WRITE + 0.5 * PERIOD, CLOSE - PERIOD]
+    assert list(logic.levels(trace, "status", times)) == [0x21, 0x03, -1]
+    assert list(logic.levels(trace, "no_such_line", times)) == [-1, -1, -1]
+
+
+def test_in_band_target_is_the_nearest_inside():
+    # counts 941 and 1045 at 16: p = 0.80 there, 17 gives 1.42 (outside) and 15 gives 0.19
+    calibration = {"n": 16, "count_lo": 941, "count_hi": 1045}
+    assert logic.in_band_target(calibration) == 15
+    # counts 1000 and 1100: 15 gives -0.40 (outside) and 17 gives 0.88
+    assert logic.in_band_target({"n": 16, "count_lo": 1000, "count_hi": 1100}) == 17
+    # counts 900 and 1100: 15 and 17 both inside (0.30 and 0.94), and the lower wins the tie
+    assert logic.in_band_target({"n": 16, "count_lo": 900, "count_hi": 1100}) == 15
+    assert logic.in_band_target({"n": 16, "count_lo": 1000, "count_hi": 1001}) is None
+
+
 # counting and failing to run
 
 def test_every_failed_check_counts(tmp_path):
@@ -277,7 +371,7 @@ def test_garbled_trace_fails_to_run(tmp_path, capsys, monkeypatch):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("S 5e-12 800\nR 4e-9\nC 0 4e9 0.35\nE 1e-9 status\nEND\n")
 
-    def fake_run(params, lines, folder):
+    def fake_run(params, lines, folder, steps=model.STEPS_PER_PERIOD):
         return model.read_trace(garbled)
 
     monkeypatch.setattr(logic.model, "run", fake_run)

@@ -126,6 +126,21 @@ module tb_logic_unit;
     repeat (4) @(negedge ref_clk);
   endtask
 
+  // Lock needs two fresh windows after a start write, so locked must read 0 on every edge from the one that
+  // takes the write, whatever the write starts (cold, park, in-band or the same N again).
+  int start_writes = 0;
+  int stale_lock_cycles = 0;
+  int since_start = 1 << 20;
+  always @(posedge ref_clk) begin
+    if (reg_wr && reg_addr == 3'd0 && reg_wdata[8]) begin
+      start_writes++;
+      since_start = 0;
+    end else if (since_start < (1 << 20)) begin
+      since_start++;
+    end
+    #1 if (rst_n && since_start < 2 * 256 && dut.locked) stale_lock_cycles++;
+  end
+
   // status bits
   localparam int CALIBRATED = 0, LOCKED = 1, LOST_LOCK = 2, ERR_RANGE = 3, BUSY = 4, FAST = 5;
 
@@ -260,6 +275,16 @@ module tb_logic_unit;
     expect_calibrated(10, "far N=10");
     check(busy_seen, "far N=10: search rerun");
 
+    // the same N again, then two writes two cycles apart
+    busy_seen = 1'b0;
+    start(10);
+    wait_status(LOCKED, 1'b1, 4 * 256 + 8, waited);
+    read_register(3'd1, status);
+    check(waited >= 0 && status[FAST] && !busy_seen, "same N=10: relocked on the fast path");
+    write_register(3'd0, 16'h0100 | 16'd20);
+    write_register(3'd0, 16'h0100 | 16'd16);
+    expect_calibrated(16, "two writes, N=20 then 16");
+
     // N out of range
     for (int i = 0; i < 3; i++) begin
       int bad_n;
@@ -313,6 +338,9 @@ module tb_logic_unit;
     expect_reset_state("after reset in calibration");
     start(18);
     expect_calibrated(18, "cold N=18 after reset");
+
+    check(start_writes == 15 && stale_lock_cycles == 0,
+          $sformatf("locked clear after %0d start writes, %0d stale cycles", start_writes, stale_lock_cycles));
 
     $display("RESULT checks=%0d failures=%0d", checks, failures);
     $finish;

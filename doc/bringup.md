@@ -18,14 +18,14 @@ A retune to N runs this register sequence:
 1. An N outside 10 to 20 is refused before anything is written, and the tile is parked (below).
 2. If the tile has a calibration, gain_lo and gain_hi are read and the lock position p = (1024 · N / N_cal − count_lo) / (count_hi − count_lo) is predicted, in the logic's own integer form.
 3. ctrl is written with start and N.
-4. Four cycles later status and ctrl are read. ctrl must read back N. status.fast says whether the logic took the in-band path, and that must agree with p inside −0.35 to 1.35.
+4. On the first rising edge after the write, status and ctrl are read. The logic clears locked on the edge that takes the write and sets calibrated, fast and err_range on the next one, so this read already shows the new path. status must not read locked, ctrl must read back N, and status.fast says whether the logic took the in-band path, which must agree with p inside −0.35 to 1.35.
 5. After a search, status is polled until calibrated or err_range. With err_range the step fails with "out of the bands' reach" and the tile stays parked. Otherwise gain_lo and gain_hi are read for the next prediction.
 6. status is polled until locked.
 7. band and trim are read for the printout.
 
-For example, a cold start at N = 16 writes ctrl = 0x110 and at tt reads calibrated after about 27 µs, locked 2 µs later, band 8 and trim 15. A change to 17 then has p = 1.17, so the logic keeps band 8, rescales the trim to 16 and sets fast.
+For example, a cold start at N = 16 writes ctrl = 0x110 and at tt reads calibrated after about 27 µs, locked 2 µs later, band 8 and trim 15. A change to 17 then has p = 1.07, so the logic keeps band 8, rescales the trim to 16 and sets fast.
 
-The logic has no park command of its own, but it parks the tile on any N outside 10 to 20. So the code parks by writing ctrl with start and N = 0. The logic then holds band 0, pump off, vctrl at mid-supply and the output gated, sets err_range and leaves m and s alone. The code checks err_range set, calibrated clear and band 0. The next retune to a valid N clears err_range and calibrates from cold.
+The logic has no park command of its own, but it parks the tile on any N outside 10 to 20. So the code parks by writing ctrl with start and N = 0. The logic then holds band 0, pump off, vctrl at mid-supply and the output gated, sets err_range and leaves m and s alone. The code checks err_range set, calibrated and locked clear and band 0. The next retune to a valid N clears err_range and calibrates from cold.
 
 A supply step is a command to the tile's regulator (the `drift` command of the model). The loop follows a small step by itself, so the code polls status through the ramp and for the lock bound after it and expects locked with lost_lock clear. A step that the loop cannot follow sets lost_lock, and the logic reruns the calibration at the same N. The code then waits for it as after a search, clears lost_lock by writing 1 to it, and reports the time to lock from the start of the step.
 
@@ -36,7 +36,6 @@ Every bound is a count of polls. A poll is a wait of 32 reference cycles and a s
 | Wait | Count | Cycles | Time |
 | --- | --- | --- | --- |
 | after the power-on reset | 5 cycles | 5 | 20 ns |
-| after a write with start | 4 cycles | 4 | 16 ns |
 | calibration (a search) | 400 polls | 13 200 | 52.8 µs |
 | lock | 40 polls | 1 320 | 5.28 µs |
 | supply step | ramp / 32 + 40 polls | 1 551 for a 1 µs ramp | 6.2 µs |
@@ -85,37 +84,37 @@ We assume that a supply step moves the ring's frequency by 2% at a fixed control
 
 ## Results at tt
 
-From `make bringup` (CORNER = tt): the model on `model/params/tt.json` as committed (the block parameters that `make blocks` measured on the transistor schematics at commit 538800c), with the logic RTL. Every time comes from the model and is counted from the status read after the write (16 ns after it), or from the start of the ramp for a supply step, to the first poll that saw locked.
+From `make bringup` (CORNER = tt), working tree on top of commit bc36e0e: the model on `model/params/tt.json` as committed (the block parameters that `make blocks` measured on the transistor schematics, at commit f4c91cf with changes by its generated_by entry), with the logic RTL. Every time comes from the model and is counted from the status read at the first edge after the write, or from the start of the ramp for a supply step, to the first poll that saw locked.
 
 | Step | Action | Path | p | Band | Trim | Time to lock (µs) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | N = 10 | search | | 4 | 15 | 23.77 |
-| 2 | N = 11 | in-band | +1.12 | 4 | 17 | 2.12 |
-| 3 | N = 12 | search | +2.00 | 5 | 16 | 25.88 |
-| 4 | N = 13 | search | +1.70 | 6 | 16 | 26.94 |
-| 5 | N = 14 | search | +1.42 | 7 | 15 | 26.94 |
-| 6 | N = 15 | in-band | +1.01 | 7 | 16 | 2.12 |
-| 7 | N = 16 | search | +1.63 | 8 | 15 | 29.05 |
-| 8 | N = 17 | in-band | +1.17 | 8 | 16 | 2.12 |
-| 9 | N = 18 | search | +1.73 | 9 | 16 | 30.11 |
-| 10 | N = 19 | in-band | +1.26 | 9 | 17 | 2.12 |
-| 11 | N = 20 | search | +1.76 | 10 | 15 | 31.16 |
-| 12 | N = 19 | in-band | +0.27 | 10 | 14 | 2.12 |
-| 13 | N = 18 | in-band | −0.18 | 10 | 14 | 2.12 |
-| 14 | supply −2% | | | 10 | 14 | held |
-| 15 | N = 14 | search | −1.96 | 7 | 15 | 28.00 |
-| 16 | N = 13 | in-band | −0.06 | 7 | 14 | 2.12 |
-| 17 | N = 12 | search | −0.69 | 6 | 15 | 25.88 |
-| 18 | supply nominal | | | 6 | 15 | held |
-| 19 | supply +2% | | | 6 | 15 | held |
-| 20 | N = 17 | search | +3.74 | 9 | 14 | 29.05 |
-| 21 | N = 18 | in-band | +0.59 | 9 | 15 | 2.12 |
-| 22 | N = 16 | search | −0.39 | 8 | 15 | 28.00 |
-| 23 | supply nominal | | | 8 | 15 | held |
+| 1 | N = 10 | search |  | 4 | 14 | 23.77 |
+| 2 | N = 11 | in-band | +1.04 | 4 | 15 | 2.12 |
+| 3 | N = 12 | search | +1.87 | 5 | 15 | 25.88 |
+| 4 | N = 13 | search | +1.59 | 6 | 15 | 26.94 |
+| 5 | N = 14 | in-band | +1.31 | 6 | 16 | 2.12 |
+| 6 | N = 15 | search | +1.97 | 7 | 15 | 28.00 |
+| 7 | N = 16 | search | +1.52 | 8 | 15 | 29.05 |
+| 8 | N = 17 | in-band | +1.07 | 8 | 16 | 2.12 |
+| 9 | N = 18 | search | +1.60 | 9 | 15 | 30.11 |
+| 10 | N = 19 | in-band | +1.16 | 9 | 16 | 2.12 |
+| 11 | N = 20 | search | +1.63 | 10 | 15 | 31.16 |
+| 12 | N = 19 | in-band | +0.21 | 10 | 14 | 2.12 |
+| 13 | N = 18 | in-band | −0.21 | 10 | 14 | 2.12 |
+| 14 | supply −2% |  |  | 10 | 14 | held |
+| 15 | N = 14 | search | −1.90 | 7 | 15 | 26.94 |
+| 16 | N = 13 | in-band | −0.09 | 7 | 14 | 2.12 |
+| 17 | N = 12 | search | −0.69 | 6 | 14 | 25.88 |
+| 18 | supply nominal |  |  | 6 | 14 | held |
+| 19 | supply +2% |  |  | 6 | 14 | held |
+| 20 | N = 17 | search | +3.53 | 8 | 15 | 29.05 |
+| 21 | N = 18 | search | +1.41 | 9 | 15 | 30.11 |
+| 22 | N = 16 | search | −0.42 | 8 | 14 | 28.00 |
+| 23 | supply nominal |  |  | 8 | 14 | held |
 
-Every one of the 23 steps locked within its bound. The searches lock 23.8 to 31.2 µs after the write, as the cold starts of the model bench do. An in-band change shows locked after 2.12 µs, because the logic restarts its lock detector and needs two windows. The loop itself settles within 0.1% far sooner, in 184 to 252 ns at tt (Loop model, Results at the corners). The run took 25.1 s of wall time and 24.8 s of CPU with the model binary built, and 35.4 s and 34.9 s when `make` first rebuilt the model. The model covered 346 µs.
+Every one of the 23 steps locked within its bound. The 12 searches lock 23.8 to 31.2 µs after the write, as the cold starts of the model bench do. An in-band change shows locked after 2.12 µs, because the logic restarts its lock detector and needs two windows. The loop itself settles within 0.1% far sooner, in 184 to 252 ns at tt (Loop model, Results at the corners). The model covered 373 µs. The run took 142 s of wall time and 78 s of CPU (77 s in the model) on a machine shared with other runs, about 12 runnable processes on 8 cores.
 
-The same walk on the committed ss and ff parameter files (the program run by hand, outside `make`) also locked every step. There were 13 searches (26.9 to 32.2 µs) at ss and 9 (19.6 to 28.0 µs) at ff, against 11 at tt, because p moves with the gain counts of each corner.
+The same walk on the committed ss and ff parameter files (the program run by hand, outside `make`) also locked every step. There were 13 searches (26.9 to 32.2 µs) at ss and 9 (19.6 to 28.0 µs) at ff, against 12 at tt, because p moves with the gain counts of each corner.
 
 ## Tests
 
@@ -125,6 +124,7 @@ The same walk on the committed ss and ff parameter files (the program run by han
 - N = 9 and N = 21 after lock at 16 are refused without a write and park the tile (err_range, band 0, pump off, output gated, m and s still 16).
 - N = 20 on `tests/cases/bringup/tt_slow.json`, where every VCO frequency of the tt set is halved (written by `slow_params.py` beside it), gives err_range and the unreachable-target error.
 - a lock bound of 2 polls makes the program exit with status 1.
+- a stand-in model whose status reads locked right after the write fails the step with status 1.
 - a −20% supply step loses lock, reruns the search and locks in another band, and a +2% step holds lock.
 - the model's `read` answers with the registers of a known cold start, and stops without `+reply`.
 - garbled replies, a model that exits without a reply, a missing model and a missing parameter file end the program with status 2.

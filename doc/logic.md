@@ -31,6 +31,8 @@ At calibration n_new = n_cal. The band is kept when −0.35 ≤ p ≤ 1.35. For 
 
 Lock is judged on back-to-back windows of 256 cycles. Two windows in a row within one count of 256 set locked, and oe follows one cycle later. Once locked, a window two or more counts off clears locked, sets lost_lock and reruns the cold calibration at the current n. The window resolves 1/256, so a frequency error under 0.39% is never reported and one of 0.78% or more always is. Without lock 8 windows after the close, the search reruns, and after 3 such reruns in a row the logic sets err_range.
 
+Every ctrl write with start clears locked on the edge that takes it and restarts the windows, so after any write the next lock takes two fresh windows (at least 513 cycles). The sequencer acts on the write one edge later, when calibrated, fast and err_range, the band, cp_en and force_mid move together. A read of status in the cycle after the write therefore already shows the path that the write took.
+
 An N change (ctrl written with start while calibrated) takes the fast path when p for the new N lies inside the guard. The fast path launches the new m and s, sets the trim to round(trim_cal · n_new / n_cal) clamped to 1..31, keeps the band and the pump, keeps oe high and sets status.fast. Any other N change is a cold calibration at the new n.
 
 err_range is set by an n outside 10..20, by a search that reaches band 15 short of the target, and by a lock position outside the guard at band 0 or 15 (or after the one band step). The logic then parks the ring in band 0 with cp_en low, force_mid high and oe low, and leaves m and s unchanged. The next valid ctrl write with start clears it and calibrates.
@@ -50,7 +52,7 @@ err_range is set by an n outside 10..20, by a search that reaches band 15 short 
 
 `benches/logic.py` closes the logic's loops around the loop model (the Verilator build of `model/` with `rtl/`) on the parameter sets `model/params/tt.json`, `ss.json` and `ff.json`, and runs the Icarus reset test. It prints `bench_failures` (failed checks over every case and set) and `reset_unknown_bits`, and lists every check on stderr as PASS or FAIL with its measured value. A missing binary or parameter file, a crashed model run or an unreadable trace stops the bench with a non-zero exit instead.
 
-Every run is also checked for the model's two counted violations (pump_below_compliance, locked_off_target) and for the frequency error at each rise of locked (0.4% at most).
+Every run is also checked for the model's two counted violations (pump_below_compliance, locked_off_target), for the frequency error at each rise of locked (0.4% at most), and at every falling reference edge for a locked bit with cp_en low, calibrated clear or err_range set (locked_consistent).
 
 | Case | Runs a set | Checks |
 | --- | --- | --- |
@@ -61,20 +63,28 @@ Every run is also checked for the model's two counted violations (pump_below_com
 | Reset in the search | 1 | reset 6 µs after the start, during the search, then start again: cleared by the reset, then the same status, band and trim as a clean start (gain counts within one) and locked at the target |
 | Loss of lock | 3 | drift of −1%, +1% and −0.3% after lock, with the trim first written to 0 |
 | Start-up | 1 | vctrl from 0 V, 4 µs idle after reset before the start: nothing moves before the start, force_mid until the gain measurement, vctrl forced until the close, vctrl at the close above 2/7 VDD |
+| Start writes | 1 | after lock at 16: 16 again, the nearest N inside the guard, 10 followed two cycles later by 20, then 9. Status at every falling edge from the first the bus can read after each write: locked 0 for two lock windows, and the first read shows the path (fast, cold or park). The fast writes keep cp_en and oe high and relock no earlier than 512 cycles after the write, the pair ends locked at 20 and the park holds in every cycle |
+
+In the model the bus holds the ctrl address through the falling edge just after a write, so status is first sampled one cycle after the write. The development testbench (`tests/rtl/tb_logic_unit.sv`) covers that cycle too, and counts every rising edge within two lock windows of a start write at which locked is 1, over 15 start writes of every kind.
 
 The loop follows a 1% drift easily with vctrl inside its range, so the loss-of-lock runs first park the pump at code 0 through the trim register. That holds vctrl as a loop at the end of its range would, and the drift then shows in the counts: −1% and +1% must set lost_lock (sticky until a 1 is written), rerun the search and lock again, and −0.3% must leave lock alone.
 
 ## Results
 
-From `make logic` (`python3 benches/logic.py`) on the block parameters that `make blocks` measured on the transistor
-schematics at commit 2bb9747 (`model/params/tt.json`, `ss.json`, `ff.json`), logic RTL in the model:
+From `make logic` (`python3 benches/logic.py`), working tree on top of commit bc36e0e, on the block parameters that
+`make blocks` measured on the transistor schematics (`model/params/tt.json`, `ss.json`, `ff.json`, whose
+generated_by entries name commit f4c91cf with changes), logic RTL in the model at 200 steps a reference period:
 
 | Figure | Value |
 | --- | --- |
-| bench_failures | 0 of 821 checks |
+| bench_failures | 0 of 987 checks |
 | reset_unknown_bits | 0 |
-| Cases | 77 (25 a parameter set, and two built from them) |
-| CPU | 189 s, 64 s on a pool of three |
+| Cases | 82 (26 a parameter set, and one on each set built from them) |
+| CPU (bench_cpu_s) | 189 s, 127 s on a pool of three, on a machine shared with other runs |
+
+Before the lock-bit fix and the coarser step, the same machine ran the 79 cases of the bench (839 checks, 0 failed) in
+656 CPU s, nearly all of it in the model at 5 ps. Every logged event of the 82 runs is the same at 20 ps as at 5 ps
+(note "Logic bench: the model's step").
 
 An earlier run on the synthetic set counted 27 failures, all of them pump_below_compliance. At that time the model
 counted every reference cycle in which vctrl sat under 2/7 VDD with the pump enabled, and the loop, closed from
@@ -85,4 +95,4 @@ information.
 
 With the fault `tests/faults/lock_loss_upper_bound_only.patch` applied to a copy (the loss-of-lock test keeps only
 its upper bound), the −1% drift is never reported at any of the three sets: lost_lock, the rerun of the search, the
-sticky bit and the final frequency (−1.00%) fail, 12 failures in all.
+sticky bit and the final frequency (−1.00%) fail, 12 failures in all (182 CPU s).
