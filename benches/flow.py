@@ -46,6 +46,7 @@ ANNOTATION_LINE = re.compile(r"^Found (\d+) unannotated drivers\.$", re.MULTILIN
 VIOLATIONS_LINE = re.compile(r"Number of violations = (\S+?)\.?$", re.MULTILINE)
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", re.MULTILINE)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
+STAGE_TIME = re.compile(r"^Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+) ", re.MULTILINE)
 
 
 class FlowError(RuntimeError):
@@ -119,6 +120,26 @@ def read_route(work):
         if not path.is_file():
             raise FlowError(f"no {path}")
     return route_violations(route_log.read_text(errors="replace"), drc_report.read_text(errors="replace"))
+
+
+def stage_times(work):
+    """(stage, wall s, CPU s) of every step of the flow, from the time line that ends each step's log."""
+    # a step's log is named .tmp.log while the step runs
+    logs = sorted(log for log in (work / "logs" / PLATFORM / DESIGN / "base").glob("[0-9]_*.log")
+                  if not log.name.endswith(".tmp.log"))
+    if not logs:
+        raise FlowError(f"no step logs under {work}")
+    times = []
+    for log in logs:
+        found = STAGE_TIME.findall(log.read_text(errors="replace"))
+        if len(found) != 1:
+            raise FlowError(f"{log.name} has {len(found)} time lines, not one")
+        elapsed, user, system = found[0]
+        wall = 0.0
+        for part in elapsed.split(":"):
+            wall = 60 * wall + float(part)
+        times.append((log.stem, wall, float(user) + float(system)))
+    return times
 
 
 # the flow and the timing
@@ -221,18 +242,23 @@ def main(argv=None):
         worst = worst_slacks(by_corner)
 
         violations = read_route(work)
+        stages = stage_times(work)
     except (FlowError, OSError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    for stage, wall, stage_cpu in stages:
+        print(f"step {stage:24s} {wall:7.1f} s {stage_cpu:7.1f} CPU s", file=sys.stderr)
+    print(f"steps {sum(s[1] for s in stages):.0f} s, {sum(s[2] for s in stages):.0f} CPU s", file=sys.stderr)
     for name, slacks in by_corner.items():
         print(f"{name}: setup {slacks['setup']:+.4f} ns, hold {slacks['hold']:+.4f} ns", file=sys.stderr)
-    print(f"{flow_facts(work)}; flow {flow_seconds:.0f} s, {children.ru_utime + children.ru_stime:.0f} CPU s in all",
-          file=sys.stderr)
+    print(f"{flow_facts(work)}; flow {flow_seconds:.0f} s, {cpu:.0f} CPU s in all", file=sys.stderr)
     print(f"setup_slack_ns = {worst['setup'][0]:.4f}")
     print(f"hold_slack_ns = {worst['hold'][0]:.4f}")
     print(f"route_violations = {violations}")
+    print(f"bench_cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -17,8 +17,13 @@ export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 
+# Setup repair takes the worst endpoint and 5% of the rest, without the last-gasp pass. The design leaves at most one
+# failing endpoint at any repair step, so this only shortens a run whose constraints cannot be met.
+export TNS_END_PERCENT  = 5
+export SKIP_LAST_GASP   = 1
+
 # floorplan
 export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.65
+export PLACE_DENSITY    = 0.55

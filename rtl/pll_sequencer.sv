@@ -87,31 +87,51 @@ module pll_sequencer #(
   localparam logic [1:0] NO_GAIN = 2'd3;
 
   // Predicted lock position p = (GAIN_WINDOW * n_new / n_cal - lo) / (hi - lo)
-  // against [P_MIN, P_MAX], cross-multiplied by 100 * (hi - lo) * n_cal. One
-  // copy serves both the gain check (n_new = n_cal) and an N change.
+  // against [P_MIN, P_MAX] percent. With hi > lo and n_cal > 0, p < P_MIN / 100
+  // exactly when 100 * x < P_MIN * y, for x = GAIN_WINDOW * n_new - lo * n_cal
+  // and y = (hi - lo) * n_cal, and likewise at P_MAX. The factors are divided by
+  // their common divisor (5 here), which shortens the sums. One copy serves both
+  // the gain check (n_new = n_cal) and an N change.
+  function automatic int common_divisor(int a, int b);
+    int rest;
+    a = (a < 0) ? -a : a;
+    b = (b < 0) ? -b : b;
+    while (b != 0) begin
+      rest = a % b;
+      a    = b;
+      b    = rest;
+    end
+    return a;
+  endfunction
+
+  localparam int SCALE         = common_divisor(common_divisor(100, P_MIN_PERCENT), P_MAX_PERCENT);
   localparam int PRODUCT_WIDTH = 28;
 
   logic [4:0]                       position_n_new;
   logic [4:0]                       position_n_cal;
-  logic signed [PRODUCT_WIDTH-1:0]  gain_difference;
-  logic signed [PRODUCT_WIDTH-1:0]  position_scaled;
-  logic signed [PRODUCT_WIDTH-1:0]  position_min;
-  logic signed [PRODUCT_WIDTH-1:0]  position_max;
+  logic [10:0]                      gain_span;
+  logic [15:0]                      lo_scaled;
+  logic [15:0]                      span_scaled;
+  logic signed [PRODUCT_WIDTH-1:0]  offset;
+  logic signed [PRODUCT_WIDTH-1:0]  margin_min;
+  logic signed [PRODUCT_WIDTH-1:0]  margin_max;
   logic [1:0]                       position;
 
-  assign position_n_new  = (state == CHECK) ? n_active : n_target;
-  assign position_n_cal  = (state == CHECK) ? n_active : n_calibrated;
-  assign gain_difference = PRODUCT_WIDTH'(count_hi) - PRODUCT_WIDTH'(count_lo);
-  assign position_scaled = PRODUCT_WIDTH'(100) *
-                           (PRODUCT_WIDTH'(GAIN_WINDOW) * PRODUCT_WIDTH'(position_n_new)
-                            - PRODUCT_WIDTH'(count_lo) * PRODUCT_WIDTH'(position_n_cal));
-  assign position_min    = PRODUCT_WIDTH'(P_MIN_PERCENT) * gain_difference * PRODUCT_WIDTH'(position_n_cal);
-  assign position_max    = PRODUCT_WIDTH'(P_MAX_PERCENT) * gain_difference * PRODUCT_WIDTH'(position_n_cal);
+  assign position_n_new = (state == CHECK) ? n_active : n_target;
+  assign position_n_cal = (state == CHECK) ? n_active : n_calibrated;
+  assign gain_span      = count_hi - count_lo;
+  assign lo_scaled      = count_lo * position_n_cal;
+  assign span_scaled    = gain_span * position_n_cal;
+  assign offset         = PRODUCT_WIDTH'(GAIN_WINDOW) * PRODUCT_WIDTH'(position_n_new) - PRODUCT_WIDTH'(lo_scaled);
+  assign margin_min     = PRODUCT_WIDTH'(100 / SCALE) * offset
+                          - PRODUCT_WIDTH'(P_MIN_PERCENT / SCALE) * PRODUCT_WIDTH'(span_scaled);
+  assign margin_max     = PRODUCT_WIDTH'(100 / SCALE) * offset
+                          - PRODUCT_WIDTH'(P_MAX_PERCENT / SCALE) * PRODUCT_WIDTH'(span_scaled);
 
   always_comb begin
-    if (gain_difference <= 0 || position_n_cal == 5'd0) position = NO_GAIN;
-    else if (position_scaled < position_min)            position = BELOW;
-    else if (position_scaled > position_max)            position = ABOVE;
+    if (count_hi <= count_lo || position_n_cal == 5'd0) position = NO_GAIN;
+    else if (margin_min < 0)                            position = BELOW;
+    else if (margin_max > 0)                            position = ABOVE;
     else                                                position = INSIDE;
   end
 

@@ -97,3 +97,38 @@ def test_missing_route_report_fails(tmp_path):
     (logs / "5_2_route.log").write_text(case("route_clean.log"))
     with pytest.raises(flow.FlowError, match="5_route_drc.rpt"):
         flow.read_route(tmp_path)
+
+
+# time of each step
+
+TIME_LINE = "Elapsed time: {}[h:]min:sec. CPU time: user {} sys {} (120%). Peak memory: 329952KB.\n"
+
+
+def step_logs(folder, logs):
+    base = folder / "logs" / "asap7" / "pll_logic" / "base"
+    base.mkdir(parents=True)
+    for name, text in logs.items():
+        (base / name).write_text(text)
+
+
+def test_step_times_in_order(tmp_path):
+    step_logs(tmp_path, {"5_2_route.log": "detailed_route\n" + TIME_LINE.format("1:02:03.50", "1472.41", "33.22"),
+                         "2_1_floorplan.log": TIME_LINE.format("0:18.03", "16.53", "1.67"),
+                         "5_2_route.tmp.log": "unfinished\n"})
+    times = flow.stage_times(tmp_path)
+    assert [name for name, _, _ in times] == ["2_1_floorplan", "5_2_route"]
+    assert times[0][1:] == (pytest.approx(18.03), pytest.approx(18.20))
+    assert times[1][1:] == (pytest.approx(3723.5), pytest.approx(1505.63))
+
+
+@pytest.mark.parametrize("text", ["no time line\n", TIME_LINE.format("0:18.03", "16.53", "1.67") * 2,
+                                  TIME_LINE.format("0:18.03", "x", "1.67")])
+def test_step_without_one_time_line_fails(tmp_path, text):
+    step_logs(tmp_path, {"2_1_floorplan.log": text})
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(tmp_path)
+
+
+def test_no_step_logs_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(tmp_path)

@@ -14,9 +14,10 @@ The image shows the routed block from `make flow` (M2 blue, M3 green, M4 red, M5
 | synthesis corner | `CORNER = WC` | the platform defaults to the fast libraries, and we map on the slow ones |
 | repair corners | `CORNERS = slow fast`, with the platform's `WC_NLDM_LIB_FILES` and `BC_NLDM_LIB_FILES` | setup and hold are repaired at both library corners at once |
 | hold margin | `HOLD_SLACK_MARGIN = 20` (ps) | leaves room for the 5% derate, which the flow does not apply |
+| setup repair effort | `TNS_END_PERCENT = 5`, `SKIP_LAST_GASP = 1` | the worst endpoint and 5% of the rest. The design has at most one failing endpoint at any repair step (one, at the floorplan, on wire-load estimates), so a run that meets its constraints is unchanged, and one that cannot meet them ends sooner |
 | core utilisation | 50% | a small block with room for hold buffers and an easy route |
 | aspect ratio | 1, with a 2 µm core margin | |
-| placement density | 0.65 | |
+| placement density | 0.55 | spreads the cells over nearly the whole core. At 0.65 the same logic took 708 violations out of the first routing iteration and five more iterations to clear them, and at 0.55 it took 685 and three |
 
 The libraries are the platform's RVT NLDM sets. The slow one is SS at 0.63 V and 100 °C, and the fast one is FF at 0.77 V and 25 °C.
 
@@ -43,23 +44,42 @@ Route violations are the detailed router's own count after its last iteration, t
 
 ## Results
 
-From `make flow` (run folder `build/flow`, NUM_CORES = 2), on the routed layout with extracted parasitics. Signoff's run of the bench (`signoff sim signoff/pll.toml flow --corner tt`) printed the same three figures.
+From `make flow` (run folder `build/flow`, NUM_CORES = 2), working tree on top of commit bc36e0e, on the routed layout with extracted parasitics.
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Worst setup endpoint | Worst hold endpoint |
 | --- | --- | --- | --- | --- |
-| slow (SS, 0.63 V, 100 °C) | +0.4005 | +0.0519 | trim_unit.dividend[2] | regs.lost_lock |
-| fast (FF, 0.77 V, 25 °C) | +0.8503 | +0.0176 | m[0] (output port) | regs.band[2] |
+| slow (SS, 0.63 V, 100 °C) | +0.4224 | +0.0421 | gain_measure.start_count[10] | fb_counter.gray_sync[1] |
+| fast (FF, 0.77 V, 25 °C) | +0.8532 | +0.0177 | m[2] (output port) | regs.n_target[1] |
 
 | Figure | Value |
 | --- | --- |
 | detailed-route violations | 0 |
-| standard cells (with 286 tap cells, without fill) | 4662 |
-| cell area | 520.4 µm² |
-| core and die area | 957.4 µm² in a die of 35.2 × 35.2 µm (1237.8 µm²) |
-| flow run time | 436 s wall, of which detailed routing 267 s, and 738 CPU s with the timing runs |
+| standard cells (with 261 tap cells, without fill) | 3862 |
+| cell area | 436.1 µm² |
+| core and die area | 797.6 µm² in a die of 32.5 × 32.5 µm (1053.6 µm²) |
+| flow run time | 688 s wall and 1116 CPU s with the timing runs |
 
-The worst setup path at the slow corner runs from the gain count registers through the trim unit's arithmetic into its dividend register. The worst hold paths are register-bus inputs, whose minimum delay of 0 is met by the flow's hold buffers.
+The worst setup path at the slow corner runs from the sequencer's state register into the gain block's start count, which loads when a gain measurement starts. The worst hold paths are a register-bus input, whose minimum delay of 0 is met by the flow's hold buffers, and the feedback counter's synchroniser.
+
+Before the lock-bit fix, the shorter position check and the settings above, the same bench gave +0.6347 ns setup (slow) and +0.0217 ns hold (fast) on 4713 cells (288 taps, 526.6 µm²) in a die of 1255.8 µm².
+
+## Run time
+
+Every step of the flow ends its log with its wall and CPU time, and the bench lists them. The table compares the flow before the changes above with the flow after them. Both runs were made on the same machine under the same load (about 12 runnable processes on 8 cores), and the CPU comes from the step logs. The load matters: the after run took 1.7 times the CPU of the same flow repeated later on a less loaded machine.
+
+| Steps | Before (CPU s) | After (CPU s) |
+| --- | --- | --- |
+| synthesis (1_1 to 1_synth) | 35 | 31 |
+| floorplan (2_1 to 2_4) | 49 | 52 |
+| placement (3_1 to 3_5) | 132 | 122 |
+| clock tree (4_1) | 44 | 43 |
+| global route (5_1), of which pin access | 253 (206) | 259 (209) |
+| detailed route (5_2), of which pin access | 1506 (211) | 1271 (206) |
+| fill, merge and final report (5_3 to 6_report) | 69 | 70 |
+| all steps | 2140 | 1849 |
+
+The after run of the table is the same flow as `make flow` above, which later gave the same routed design and slack in 1079 CPU s of steps with the machine less loaded. The detailed router dominates, and within it the first iterations over the violations that the first pass leaves at the cells' M1 and M2 pins. Pin access, which the flow runs once for the global router and again for the detailed router, costs the same in both runs because it scales with the distinct cell placements (185 before, 172 after), not with the cell count. Each of the 16 OpenROAD steps also spends 6 to 10 s loading the ten Liberty files of the two corners and the design, and the floorplan's macro step, with no macro to place, does nothing else.
 
 ## Planted fault
 
-`tests/faults/ref_period_in_ns.patch` writes the reference period as 4 (ns) in the SDC, which the flow reads in ps. On a patched copy the bench gave a setup slack of −2.826 ns (slow corner), a hold slack of −0.108 ns and 0 route violations, so logic_setup fails. The flow ran for 831 s there, because timing repair works on every ref_clk path.
+`tests/faults/ref_period_in_ns.patch` writes the reference period as 4 (ns) in the SDC, which the flow reads in ps. On a patched copy with the settings above the bench gave a setup slack of −2.704 ns (slow corner), a hold slack of −0.0995 ns and 0 route violations, so logic_setup fails. Timing repair works on every ref_clk path there. The same patched copy with the repair effort and placement density as before took 3829 CPU s of steps (1266 of them in the clock-tree step, 755 in the global route and 152 in the floorplan, most of it timing repair) against 2944 CPU s with the settings above, both runs side by side on the same loaded machine, and failed with −2.648 ns.
