@@ -1,19 +1,21 @@
-"""Oscillator bench: band edges, adjacent overlaps and local gain of every band, on transistors; then the band edges
-and overlaps again on each fixed mismatch seed."""
+"""Oscillator bench: band edges and adjacent overlaps of the nominal ring and of each fixed mismatch seed, on
+transistors; with --nominal, the nominal ring's whole tuning curves instead."""
 import concurrent.futures
 import csv
 import math
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import mismatch  # noqa: E402
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
 import vco_seeds  # noqa: E402
 import vco_sweep  # noqa: E402
 
 STEP_V = 0.025
-SEED_JOBS = 3  # seeded runs beside the nominal sweep, one ngspice thread each
+SEED_JOBS = 3  # seeded runs beside the nominal run, one ngspice thread each
 
 
 def vctrl_grid(vdd):
@@ -63,39 +65,52 @@ def local_gain(vctrls, freqs):
     return slopes
 
 
-def seed_edges(env, seed, folder, guess):
-    """Band edges of one mismatch seed's ring, from vco_seeds' stepped transient on a seeded copy of every cell."""
+def gain_over_secant(vctrls, freqs):
+    """Local gain at each point over the secant from the first point to the last."""
+    secant = (freqs[-1] - freqs[0]) / (vctrls[-1] - vctrls[0])
+    if not secant > 0:
+        raise ValueError(f"the band does not rise over vctrl: secant {secant!r}")
+    return [slope / secant for slope in local_gain(vctrls, freqs)]
+
+
+def edge_figures(edges):
+    """Print band_low_ghz, band_high_ghz and every overlap_pct of one part's band edges. Returns the least pair."""
+    pairs = vco_seeds.overlaps(edges)
+    bands = sorted(edges["low"])
+    spicerun.figure("band_low_ghz", edges["low"][bands[0]])
+    spicerun.figure("band_high_ghz", edges["high"][bands[-1]])
+    for _, _, value in pairs:
+        spicerun.figure("overlap_pct", value)
+    return vco_seeds.worst(pairs)
+
+
+def seed_edges(env, seed, folder, guess, known):
+    """Band edges of one mismatch seed's ring, from vco_seeds' stepped runs on a seeded copy of every cell, with
+    windows sized from the nominal part's frequencies (known)."""
     seed_folder = Path(folder) / f"seed{seed:02d}"
-    seed_folder.mkdir(parents=True, exist_ok=True)
-    netlist = seed_folder / "cells.spice"
-    mismatch.write(env["netlist"], seed, netlist)
-    return vco_seeds.band_edges(env, netlist, seed_folder, guess)
+    netlist = netlists.seed_netlist(env, seed, seed_folder)
+    return vco_seeds.band_edges(env, netlist, seed_folder, guess, known)
 
 
 def seed_figures(seeded):
     """Print each seed's band_low_ghz, band_high_ghz and overlap_pct under the rows' own names. A seed whose run
     failed has raised in its job, which stops the bench here after the seeds before it have printed."""
     if not seeded:
-        print("no mismatch seeds in this run (--nominal)", file=sys.stderr)
         return
     print(f"band edges and overlaps again for each fixed mismatch seed ({mismatch.SIGMA_V * 1000:.0f} mV sigma"
-          " threshold offset on every device), from one stepped transient a seed at 2/7 and 5/7 of VDD",
+          " threshold offset on every device), from stepped transients a seed at 2/7 and 5/7 of VDD",
           file=sys.stderr)
     for seed, job in seeded:
         edges = job.result()
-        pairs = vco_seeds.overlaps(edges)
         bands = sorted(edges["low"])
-        spicerun.figure("band_low_ghz", edges["low"][bands[0]])
-        spicerun.figure("band_high_ghz", edges["high"][bands[-1]])
-        for _, _, value in pairs:
-            spicerun.figure("overlap_pct", value)
-        lower, upper, least = vco_seeds.worst(pairs)
+        lower, upper, least = edge_figures(edges)
         print(f"  seed {seed}: {edges['low'][bands[0]]:.3f} to {edges['high'][bands[-1]]:.3f} GHz, least overlap"
               f" {least:.2f}% (bands {lower}-{upper}), CPU {edges['cpu_s']:.0f} s", file=sys.stderr)
 
 
 def seeds_given(argv):
-    """The fixed sign-off seeds, or none with --nominal (the crossings' short run of the nominal part only)."""
+    """The fixed sign-off seeds, or none with --nominal (the crossings' and the tuning plot's run of the nominal
+    part's whole tuning curves)."""
     if argv == ["--nominal"]:
         return []
     if argv:
@@ -103,38 +118,79 @@ def seeds_given(argv):
     return list(mismatch.SEEDS)
 
 
-def main(argv=None):
-    seeds = seeds_given(sys.argv[1:] if argv is None else argv)
-    env = spicerun.corner_environment()
-    vctrls = vctrl_grid(env["vdd"])
-    bands = list(range(vco_sweep.BANDS))
-    guess = vco_seeds.operating_point(env, env["netlist"], env["dir"] / "seeds" / "nominal") if seeds else None
+def sign_off(env, seeds):
+    """Nominal band edges (and the V-to-I's operating point for the seeds' second start beside them), then the
+    seeds' runs, and every figure, nominal first."""
     with concurrent.futures.ThreadPoolExecutor(SEED_JOBS) as pool:
-        seeded = [(seed, pool.submit(seed_edges, env, seed, env["dir"] / "seeds", guess)) for seed in seeds]
+        probing = pool.submit(vco_seeds.operating_point, env, env["netlist"], env["dir"] / "seeds" / "nominal")
+        nominal = vco_seeds.band_edges(env, env["netlist"], env["dir"] / "vco")
+        print("nominal band edges (merged parallel copies) from stepped transients at 2/7 and 5/7 of VDD",
+              file=sys.stderr)
+        lower, upper, least = edge_figures(nominal)
+        bands = sorted(nominal["low"])
+        print(f"  nominal: {nominal['low'][bands[0]]:.3f} to {nominal['high'][bands[-1]]:.3f} GHz, least overlap"
+              f" {least:.2f}% (bands {lower}-{upper}), CPU {nominal['cpu_s']:.0f} s", file=sys.stderr)
+        guess = probing.result()
+        seeded = [(seed, pool.submit(seed_edges, env, seed, env["dir"] / "seeds", guess, nominal["freq_hz"]))
+                  for seed in seeds]
         try:
-            results = vco_sweep.sweep(env, bands, vctrls, env["dir"] / "vco")
+            seed_figures(seeded)
         except BaseException:
             for _, job in seeded:
                 job.cancel()
             raise
-    table = {key: value[0] for key, value in results.items()}
+
+
+def tuning_curves(env):
+    """Every band on the 25 mV grid: band edges and overlaps as figures, the local gain over each band's secant
+    on stderr, and the table in vco_table.csv."""
+    vctrls = vctrl_grid(env["vdd"])
+    bands = list(range(vco_sweep.BANDS))
+    measured = vco_seeds.measure_points(env, env["netlist"], [(band, vctrl) for band in bands for vctrl in vctrls],
+                                        env["dir"] / "vco", "vco_curves")
+    table = {key: value / 1e9 for key, value in measured["freq_hz"].items()}
 
     spicerun.figure("band_low_ghz", frequency(table, bands[0], vctrls[0]))
     spicerun.figure("band_high_ghz", frequency(table, bands[-1], vctrls[-1]))
     for _, _, value in overlaps(table, bands, vctrls[0], vctrls[-1]):
         spicerun.figure("overlap_pct", value)
+
+    print("band, GHz at the lowest vctrl, local gain at the three lowest points (GHz/V), secant (GHz/V), local gain"
+          " over the secant from least to most", file=sys.stderr)
+    ratios = []
     for band in bands:
         freqs = [frequency(table, band, vctrl) for vctrl in vctrls]
-        for vctrl, slope in zip(vctrls, local_gain(vctrls, freqs)):
-            spicerun.figure(f"kvco_b{band:02d}_v{round(vctrl * 1000):d}_ghz_per_v", slope)
+        slopes = local_gain(vctrls, freqs)
+        ratio = gain_over_secant(vctrls, freqs)
+        ratios += ratio
+        secant = (freqs[-1] - freqs[0]) / (vctrls[-1] - vctrls[0])
+        print(f"  {band:2d} {freqs[0]:.3f} " + ", ".join(f"{slope:.2f}" for slope in slopes[:3])
+              + f" {secant:.2f} {min(ratio):.3f} to {max(ratio):.3f}", file=sys.stderr)
+    spicerun.figure("gain_over_secant_min", min(ratios))
+    spicerun.figure("gain_over_secant_max", max(ratios))
 
     with open(env["dir"] / "vco_table.csv", "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["band", "vctrl_v", "freq_ghz", "supply_ma"])
-        for (band, vctrl), (freq, current) in sorted(results.items()):
-            writer.writerow([band, f"{vctrl:.6f}", f"{freq:.6f}", f"{current:.6f}"])
-    print(f"vco sweep: {vco_sweep.sweep.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
-    seed_figures(seeded)
+        writer.writerow(["band", "vctrl_v", "freq_ghz", "duty_pct"])
+        for key in sorted(table):
+            writer.writerow([key[0], f"{key[1]:.6f}", f"{table[key]:.6f}", f"{measured['duty_pct'][key]:.3f}"])
+    print(f"tuning curves: {measured['cpu_s']:.0f} CPU seconds", file=sys.stderr)
+
+
+def bench_cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    seeds = seeds_given(sys.argv[1:] if argv is None else argv)
+    env = netlists.nominal(spicerun.corner_environment())
+    if seeds:
+        sign_off(env, seeds)
+    else:
+        tuning_curves(env)
+    spicerun.figure("bench_cpu_s", bench_cpu())
 
 
 if __name__ == "__main__":

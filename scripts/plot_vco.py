@@ -33,7 +33,7 @@ def main():
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_yscale("log")
-    axes.set_yticks([1.5, 2, 2.5, 3, 4, 5, 6, 8])
+    axes.set_yticks([1.5, 2, 2.5, 3, 4, 5, 6, 8, 10])
     axes.get_yaxis().set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.set_title(sys.argv[3] if len(sys.argv) == 4 else sys.argv[1], fontsize=9)
     axes.grid(True, which="major", linewidth=0.3)

@@ -1,16 +1,16 @@
-"""Frequency and supply current of the vco cell over band codes and control voltages, on transistors."""
-import re
+"""The vco cell's band lines and one-band deck, the ladder of starts that every oscillator run goes through, and
+the nominal part's frequency over bands and control voltages."""
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
 
 SKIP_CYCLES = 3
 AVERAGE_CYCLES = 6
 MAX_STEPS = ("2p", "1p")
-SLOWEST_GHZ = 0.8
 BANDS = 16
 LINES = 15
 
@@ -146,60 +146,13 @@ def deck(env, band, vctrls, first_period, max_step, latch=False, direct=False):
     return "\n".join(lines)
 
 
-POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
-
-
-def parse_points(text, vctrls):
-    """Frequency (GHz) and supply current (mA) for each vctrl of one band's log. Every point must be there once."""
-    found = {}
-    for match in POINT.finditer(text):
-        vctrl, first, last, current = (float(value) for value in match.groups())
-        if not last > first > 0:
-            raise spicerun.SimulationError(f"edge times out of order at vctrl {vctrl}: {first}, {last}")
-        key = round(vctrl, 6)
-        if key in found:
-            raise spicerun.SimulationError(f"vctrl {vctrl} reported twice")
-        found[key] = (AVERAGE_CYCLES / (last - first) / 1e9, -current * 1e3)
-    missing = [vctrl for vctrl in vctrls if round(vctrl, 6) not in found]
-    if missing:
-        raise spicerun.SimulationError(f"no result for vctrl {missing}")
-    return {round(vctrl, 6): found[round(vctrl, 6)] for vctrl in vctrls}
-
-
-def run_band(env, band, vctrls, period, folder, memo=None):
-    """One band's run: its log and the CPU seconds of the run that gave it.
-
-    Runs of this cell stop on a time step too small at a bias node once the maximum step reaches 5 ps.
-    2 ps has held so far and 1 ps always has, so a run that stops at 2 ps is repeated once at 1 ps, which
-    throughout would double the sweep's CPU time.
-
-    The output buffer's master latch is bistable at DC. Its operating point can report a singular matrix
-    (at ff, at one point of band 5), and holding the latch in one state at the operating point can instead
-    move the same warning to one of the ring's thermal nodes (at ss, in band 0, and at ff with 0.665 V and
-    125 C). There the plain Newton start goes through clean. So the run goes through the ladder of starts
-    (run_starts), without the guess, which only seeded parts use."""
-    return run_starts(lambda max_step, latch, guess, direct: deck(env, band, vctrls, period, max_step, latch, direct),
-                      folder, f"vco_band{band:02d}", memo=memo)
-
-
 def sweep(env, bands, vctrls, folder):
-    """{(band, vctrl): (freq_ghz, supply_ma)} for every band and vctrl given. Raises on any failed run or measure.
+    """{(band, vctrl): (freq_ghz, duty_pct)} for every band and vctrl given, on the merged netlist of the nominal
+    part, from the stepped runs of vco_seeds.measure_points. Raises on any failed run or measure."""
+    import vco_seeds  # it imports this module
 
-    Bands run fastest last and vctrl runs upward, so each run's length comes from the slower point before it."""
-    folder = Path(folder)
-    vctrls = sorted(float(value) for value in vctrls)
-    results = {}
-    period = 1 / (SLOWEST_GHZ * 1e9)
-    cpu_total = 0.0
-    memo = {"start": 0}
-    for band in sorted(bands):
-        text, cpu = run_band(env, band, vctrls, period, folder, memo)
-        cpu_total += cpu
-        points = parse_points(text, vctrls)
-        for vctrl, value in points.items():
-            results[(band, vctrl)] = value
-        period = 1 / (points[round(vctrls[0], 6)][0] * 1e9)
-        print(f"band {band}: {points[round(vctrls[0], 6)][0]:.3f} to {points[round(vctrls[-1], 6)][0]:.3f} GHz, "
-              f"{cpu:.1f} s", file=sys.stderr)
-    sweep.cpu_seconds = cpu_total
-    return results
+    nominal = netlists.nominal(env, folder)
+    points = [(band, float(vctrl)) for band in bands for vctrl in vctrls]
+    measured = vco_seeds.measure_points(nominal, nominal["netlist"], points, folder, "vco_sweep")
+    print(f"vco sweep: {len(measured['freq_hz'])} points, {measured['cpu_s']:.1f} CPU s", file=sys.stderr)
+    return {key: (value / 1e9, measured["duty_pct"][key]) for key, value in measured["freq_hz"].items()}

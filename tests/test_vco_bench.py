@@ -85,27 +85,10 @@ def test_grid_ends_exactly_at_two_and_five_sevenths():
     assert len(vco.vctrl_grid(0.7)) == 13
 
 
-# edge times to frequency, and the thermometer lines
+# the thermometer lines
 sweep_spec = importlib.util.spec_from_file_location("vco_sweep", ROOT / "scripts" / "vco_sweep.py")
 vco_sweep = importlib.util.module_from_spec(sweep_spec)
 sweep_spec.loader.exec_module(vco_sweep)
-
-
-def test_edge_times_give_frequency_and_current():
-    cycles = vco_sweep.AVERAGE_CYCLES
-    log = f"point 0.200000 1.0e-09 {1e-9 + cycles * 250e-12:.6e} -0.0005\npoint 0.350000 2e-10 {2e-10 + cycles * 200e-12:.6e} -6e-4\n"
-    points = vco_sweep.parse_points(log, [0.2, 0.35])
-    assert points[0.2] == pytest.approx((4.0, 0.5), rel=1e-6)
-    assert points[0.35] == pytest.approx((5.0, 0.6), rel=1e-6)
-
-
-def test_edge_times_missing_or_garbled_fail():
-    with pytest.raises(vco_sweep.spicerun.SimulationError):
-        vco_sweep.parse_points("point 0.200000 1e-9 2e-9 -1e-4\n", [0.2, 0.35])
-    with pytest.raises(vco_sweep.spicerun.SimulationError):
-        vco_sweep.parse_points("point 0.200000 2e-9 1e-9 -1e-4\n", [0.2])
-    with pytest.raises(vco_sweep.spicerun.SimulationError):
-        vco_sweep.parse_points("point 0.200000   \n", [0.2])
 
 
 def test_band_code_zero_switches_every_element_on():
@@ -174,3 +157,62 @@ def test_seeds_are_the_sign_off_seeds_unless_nominal():
     assert vco.seeds_given(["--nominal"]) == []
     with pytest.raises(ValueError):
         vco.seeds_given(["--seeds", "3"])
+
+
+# local gain over the secant, and the tuning-curve run
+def test_gain_over_secant_of_a_straight_line_and_a_bend():
+    vctrls = [0.2, 0.3, 0.4, 0.5]
+    assert vco.gain_over_secant(vctrls, [1.0 + 2.0 * v for v in vctrls]) == pytest.approx([1.0] * 4)
+    # f = v^2: secant 0.7 GHz/V, local gain 2v, so 0.4/0.7 at the bottom and 1.0/0.7 at the top
+    ratios = vco.gain_over_secant(vctrls, [v * v for v in vctrls])
+    assert ratios[1] == pytest.approx(0.6 / 0.7) and ratios[2] == pytest.approx(0.8 / 0.7)
+    assert ratios[0] == pytest.approx(0.5 / 0.7) and ratios[-1] == pytest.approx(0.9 / 0.7)
+
+
+def test_gain_over_secant_of_a_falling_band_fails():
+    with pytest.raises(ValueError):
+        vco.gain_over_secant([0.2, 0.3, 0.4], [3.0, 2.0, 1.0])
+
+
+def test_tuning_curves_print_edges_gain_and_table(monkeypatch, tmp_path, capsys):
+    def measure_points(env, netlist, points, folder, name, guess=None):
+        freq = {(band, round(vctrl, 6)): 1e9 * 1.5 * 1.12 ** band * (1 + 0.8 * (vctrl - 0.2))
+                for band, vctrl in points}
+        return {"freq_hz": freq, "duty_pct": {key: 50.0 for key in freq}, "cpu_s": 3.0}
+
+    monkeypatch.setattr(vco.vco_seeds, "measure_points", measure_points)
+    vco.tuning_curves({"vdd": 0.7, "netlist": tmp_path / "n.spice", "dir": tmp_path})
+    lines = printed(capsys.readouterr().out)
+    figures = dict(lines)
+    assert figures["band_low_ghz"] == pytest.approx(1.5)
+    assert figures["band_high_ghz"] == pytest.approx(1.5 * 1.12 ** 15 * 1.24, rel=1e-5)
+    assert [name for name, _ in lines].count("overlap_pct") == 15
+    assert figures["overlap_pct"] == pytest.approx((1.24 / 1.12 - 1) * 100, rel=1e-5)
+    assert figures["gain_over_secant_min"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["gain_over_secant_max"] == pytest.approx(1.0, rel=1e-5)
+    rows = (tmp_path / "vco_table.csv").read_text().splitlines()
+    assert rows[0] == "band,vctrl_v,freq_ghz,duty_pct" and len(rows) == 1 + 16 * 13
+
+
+def test_bench_cpu_counts_the_bench_and_its_simulators():
+    assert vco.bench_cpu() > 0
+
+
+def test_sign_off_prints_the_nominal_part_first_and_sizes_the_seeds_from_it(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def band_edges(env, netlist, folder, guess=None, known=None):
+        seed = int(Path(folder).name[4:]) if Path(folder).name.startswith("seed") else 0
+        calls.append((seed, guess, known))
+        result = edges(1.0 + seed / 100, 3.0, 2.0, 2.2)
+        result["freq_hz"] = {(0, 0.2): 1e9 + seed}
+        return result
+
+    monkeypatch.setattr(vco.vco_seeds, "band_edges", band_edges)
+    monkeypatch.setattr(vco.vco_seeds, "operating_point", lambda env, netlist, folder: {"xvco.vpv": 0.5})
+    monkeypatch.setattr(vco.netlists, "seed_netlist", lambda env, seed, folder: Path(folder) / "cells.spice")
+    vco.sign_off({"vdd": 0.7, "netlist": tmp_path / "n.spice", "dir": tmp_path}, [1, 2])
+    lows = [value for name, value in printed(capsys.readouterr().out) if name == "band_low_ghz"]
+    assert lows == pytest.approx([1.0, 1.01, 1.02])
+    assert calls[0] == (0, None, None)
+    assert sorted(calls[1:]) == [(1, {"xvco.vpv": 0.5}, {(0, 0.2): 1e9}), (2, {"xvco.vpv": 0.5}, {(0, 0.2): 1e9})]

@@ -116,7 +116,7 @@ Every crossing starts, and the slowest takes 3.4 ns against the 200 ns bound. Th
 
 ### Oscillator
 
-Bench `vco --nominal`, which sweeps every band of the nominal part from 2/7 to 5/7 of VDD every 25 mV and leaves out the mismatch seeds. The targets are those of the datasheet, section Specification table: band 0 at its lowest vctrl at most 2.5 GHz, band 15 at its highest at least 5.0 GHz, and every adjacent overlap at least 8%. The sign-off run gave 1.087 to 2.201 GHz, 7.846 to 10.278 GHz and a worst overlap of 9.83 to 16.17% over tt, ss and ff (datasheet, section Oscillator bands).
+Bench `vco --nominal` gives the nominal part's whole tuning curves, every band from 2/7 to 5/7 of VDD every 25 mV, and leaves out the mismatch seeds. The table below was run on the ring before its bias chain went to eight times its current, with the earlier band sweep, which started every band from its operating point and read it before the off elements' plates had settled (note "vco: band edges read before the off elements' plates settled"). ss_cold was run again on the present ring with the stepped runs (section ss_cold on the present ring). The targets are those of the datasheet, section Specification table: band 0 at its lowest vctrl at most 2.5 GHz, band 15 at its highest at least 5.0 GHz, and every adjacent overlap at least 8%. The sign-off run gave 1.087 to 2.201 GHz, 7.846 to 10.278 GHz and a worst overlap of 9.83 to 16.17% over tt, ss and ff (datasheet, section Oscillator bands).
 
 | Crossing | band_low_ghz (2.5 or less) | band_high_ghz (5.0 or more) | overlap_pct, worst pair (8 or more) | overlap_pct, best pair | local gain over secant, every band | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -133,7 +133,7 @@ The first run at ff_hot_low failed in band 0. Its first operating point reported
 
 ff_hot_low covers the range with 11.7% overlap or more, but band 0 starts at 2.273 GHz, 9% below the 2.5 GHz limit. That is the least margin on band_low of any run, and at ff the mismatch seeds of the sign-off run lifted band 0 by up to 13% over the nominal part, so with offsets this crossing could leave 2.5 GHz uncovered. The seeds were not run here.
 
-The local gain is the bench's kvco_bNN_vMMM_ghz_per_v, the slope of the band's tuning curve at each vctrl point. The plan's design review asks for a V-to-I that is linear within ±15%, which we read as a local gain between 0.85 and 1.15 of the band's secant from 2/7 to 5/7 of VDD. ff_rc_high and ss_rc_low stay within 0.91 to 1.03. At ss_cold the gain is lowest at the bottom of every band and highest between 0.37 and 0.44 V, and at 0.19 V it falls to 0.83 to 0.85 of the secant, just outside ±15% (0.828 in band 11). The ring still tunes with a positive and sensible gain there, 0.79 to 0.84 of the frequency per volt against the 0.75 per volt the loop is planned around. The bottom of every band at ss_cold is given below.
+The local gain was then the bench's kvco_bNN_vMMM_ghz_per_v, the slope of the band's tuning curve at each vctrl point. The plan's design review asks for a V-to-I that is linear within ±15%, which we read as a local gain between 0.85 and 1.15 of the band's secant from 2/7 to 5/7 of VDD. ff_rc_high and ss_rc_low stay within 0.91 to 1.03. At ss_cold the gain is lowest at the bottom of every band and highest between 0.37 and 0.44 V, and at 0.19 V it falls to 0.83 to 0.85 of the secant, just outside ±15% (0.828 in band 11). The ring still tunes with a positive and sensible gain there, 0.79 to 0.84 of the frequency per volt against the 0.75 per volt the loop is planned around. The bottom of every band at ss_cold is given below.
 
 | Band | Frequency at 0.190 V (GHz) | Local gain at 0.190, 0.215, 0.240 V (GHz/V) | Secant (GHz/V) | Local gain over secant, min to max |
 | --- | --- | --- | --- | --- |
@@ -155,6 +155,42 @@ The local gain is the bench's kvco_bNN_vMMM_ghz_per_v, the slope of the band's t
 | 15 | 5.968 | 4.70, 4.92, 5.27 | 5.55 | 0.847 to 1.042 |
 
 At ff_rc_high the lowest point (0.21 V) gives 1.00 GHz/V in band 0 to 5.11 GHz/V in band 15, 0.86 to 0.90 of the frequency per volt. At ss_rc_low the gain bends the other way and is lowest at the top of the range, and at 0.19 V it is 1.32 to 5.47 GHz/V (0.68 to 0.71 per volt).
+
+#### ss_cold on the present ring
+
+`python3 scripts/crossings.py vco ss_cold --nominal` on the working tree on top of bc36e0e (vco netlist fde3eca5, the same prescaler, buffer and stub files as in Netlists below), schematic. The tuning curves come from the stepped runs of `scripts/vco_seeds.py`, in which each band is read one cycle after a step down in band or 0.25 ns after a vctrl step, with the off plates preset to their settled level (notes "vco: band edges read before the off elements' plates settled" and "vco: stepped runs at a larger time step"). The bench prints the least and greatest local gain over the secant as `gain_over_secant_min` and `gain_over_secant_max`, and every band's on stderr. It took 618 CPU s of ngspice (620 s for the whole bench).
+
+| Figure at ss_cold | Present ring, stepped runs | Earlier ring, band sweep |
+| --- | --- | --- |
+| band_low_ghz (2.5 or less) | 0.945 | 0.948 |
+| band_high_ghz (5.0 or more) | 7.567 | 7.551 |
+| overlap_pct, worst pair (8 or more) | 13.23 (bands 12 and 13) | 11.22 (bands 12 and 13) |
+| overlap_pct, best pair | 15.93 (bands 11 and 12) | 14.14 |
+| local gain over secant, every band | 0.815 to 1.062 | 0.83 to 1.05 |
+| local gain over secant at 0.190 V | 0.815 (band 10) to 0.844 (band 15) | 0.828 to 0.847 |
+
+The ring still covers 2.5 to 5.0 GHz at ss_cold, and the least overlap is two points higher than the sweep gave, because at −40 °C the off plates of the sweep's runs had moved even less of the way to their settled level than at 125 °C. A held run of band 15 from the preset plates gave the same period to 0.03% over 480 cycles, and a preset 30 mV higher gave the same periods to 0.01%.
+
+The local gain at the bottom of the range, 0.815 to 0.844 of the secant, is still outside the V-to-I's planned linearity of ±15%. As before, it is lowest at 0.19 V in every band and highest between 0.37 and 0.44 V. Each point is read over one cycle, and alternate cycles differ by up to 0.03% under the prescaler's load, so each local gain over 25 mV carries about ±0.015 of the secant from that alone. The ring tunes at 0.83 to 0.89 of its frequency per volt at 0.19 V, against the 0.75 per volt the loop is planned around.
+
+| Band | Frequency at 0.190 V (GHz) | Local gain at 0.190, 0.215, 0.240 V (GHz/V) | Secant (GHz/V) | Local gain over secant, min to max |
+| --- | --- | --- | --- | --- |
+| 0 | 0.945 | 0.81, 0.84, 0.91 | 0.97 | 0.833 to 1.050 |
+| 1 | 1.059 | 0.91, 0.95, 1.02 | 1.09 | 0.832 to 1.049 |
+| 2 | 1.186 | 1.02, 1.07, 1.15 | 1.23 | 0.830 to 1.048 |
+| 3 | 1.327 | 1.14, 1.20, 1.29 | 1.38 | 0.832 to 1.051 |
+| 4 | 1.493 | 1.29, 1.35, 1.45 | 1.56 | 0.829 to 1.052 |
+| 5 | 1.681 | 1.46, 1.53, 1.64 | 1.76 | 0.826 to 1.050 |
+| 6 | 1.887 | 1.65, 1.72, 1.86 | 1.99 | 0.829 to 1.056 |
+| 7 | 2.137 | 1.88, 1.96, 2.12 | 2.27 | 0.829 to 1.053 |
+| 8 | 2.421 | 2.13, 2.23, 2.40 | 2.58 | 0.825 to 1.059 |
+| 9 | 2.725 | 2.40, 2.51, 2.71 | 2.92 | 0.824 to 1.055 |
+| 10 | 3.114 | 2.73, 2.87, 3.12 | 3.35 | 0.815 to 1.054 |
+| 11 | 3.554 | 3.14, 3.29, 3.56 | 3.82 | 0.821 to 1.059 |
+| 12 | 4.005 | 3.57, 3.73, 3.99 | 4.30 | 0.832 to 1.055 |
+| 13 | 4.619 | 4.03, 4.25, 4.57 | 4.87 | 0.828 to 1.062 |
+| 14 | 5.294 | 4.49, 4.71, 5.05 | 5.38 | 0.835 to 1.053 |
+| 15 | 5.908 | 4.91, 5.13, 5.49 | 5.82 | 0.844 to 1.043 |
 
 ## Not run
 
