@@ -2,12 +2,14 @@
 """Divider chain bench: prescaler, mcounter and scounter from the input clock to fb."""
 import concurrent.futures
 import math
+import resource
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, average_power, crossings  # noqa: E402
 from waves import read_unique  # noqa: E402
@@ -52,17 +54,26 @@ def code_levels(divide):
     return [(main >> bit) & 1 for bit in (3, 2, 1, 0)] + [swallow]
 
 
-def change_deck(header, netlist, old, new, ghz, change_at, stop, max_step="3p"):
+def _levels(first, switches):
+    """PWL points of m3, m2, m1, m0 and s: first's code from the start, then each (time, divide) of switches
+    with a CODE_EDGE ramp on every bit that changes."""
+    points = {net: [f"0 {{{level}*vdd}}"] for net, level in zip(CHANGE_NETS, code_levels(first))}
+    before = code_levels(first)
+    for at, divide in switches:
+        after = code_levels(divide)
+        for net, old, new in zip(CHANGE_NETS, before, after):
+            if old != new:
+                points[net] += [f"{at:.6e} {{{old}*vdd}}", f"{at + CODE_EDGE:.6e} {{{new}*vdd}}"]
+        before = after
+    return {net: " ".join(values) for net, values in points.items()}
+
+
+def change_deck(header, netlist, first, switches, ghz, stop, max_step="3p"):
     """The chain with its codes from the rails through 200 ohm and two inverters, as the logic drives them.
 
-    The codes switch from old to new at change_at (seconds), or stay at old when change_at is None."""
-    before, after = code_levels(old), code_levels(new)
+    The codes start at first and switch at each (time, divide) of switches, or stay at first with none."""
     drivers = ["* code drivers"]
-    for net, first, second in zip(CHANGE_NETS, before, after):
-        levels = [f"0 {first}*vdd"]
-        if change_at is not None:
-            levels += [f"{change_at:.6e} {first}*vdd", f"{change_at + CODE_EDGE:.6e} {second}*vdd"]
-        points = " ".join(f"{time} {{{level}}}" for time, level in (item.split() for item in levels))
+    for net, points in _levels(first, switches).items():
         drivers += [f"vcode_{net} code_{net} 0 pwl({points})",
                     f"rcode_{net} code_{net} code_{net}_r {{200*rspread}}",
                     f"Ncode_{net}1 code_{net}_b code_{net}_r vdrive vdrive pmos_lvt l=20n nfin=2",
@@ -72,10 +83,71 @@ def change_deck(header, netlist, old, new, ghz, change_at, stop, max_step="3p"):
                     f"ccode_{net}_r code_{net}_r 0 {{cwire}}",
                     f"ccode_{net}_b code_{net}_b 0 {{cwire}}",
                     f"ccode_{net} {net} 0 {{cwire}}"]
-    when = "held" if change_at is None else f"at {change_at * 1e9:.3f} ns"
-    return _chain(header, netlist, f"divider code change {old} to {new} at {ghz} GHz, {when}", ghz, stop,
-                  max_step, None, "m3 m2 m1 m0", "s", drivers,
+    codes = " then ".join(str(divide) for divide in [first] + [divide for _, divide in switches])
+    when = ", ".join(f"{at * 1e9:.3f}" for at, _ in switches)
+    title = f"divider codes {codes} at {ghz} GHz" + (f", switched at {when} ns" if switches else ", held")
+    return _chain(header, netlist, title, ghz, stop, max_step, None, "m3 m2 m1 m0", "s", drivers,
                   ["v(clk)", "v(p)", "v(fb)", "i(vchain)"] + [f"v({net})" for net in CHANGE_NETS])
+
+
+# One run counts every N at one input. Its codes step through DIVIDES, each N held for PERIODS fb periods and the
+# next one switched in the middle of the last of them, half a period from both reloads. The switch times are
+# counted from the first fb edge, which came 0.3 to 1.8 input cycles after the start from the DC point at ss and
+# ff, so even N = 10 keeps each switch more than SWITCH_MARGIN_CYCLES from a reload.
+FIRST_FB_CYCLES = 1.0
+SWITCH_MARGIN_CYCLES = 2
+
+
+def step_schedule(ghz, divides=DIVIDES, periods=PERIODS, first_fb=FIRST_FB_CYCLES):
+    """[(time, divide)] of each switch after the first N, and the stop time, which leaves the first fb edge
+    START_CYCLES input cycles as a single run does."""
+    divides = list(divides)
+    period = 1e-9 / ghz
+    edge = first_fb * period
+    switches = []
+    for divide, following in zip(divides, divides[1:]):
+        switches.append((edge + ((periods - 1) * divide + divide / 2) * period, following))
+        edge += periods * divide * period
+    return switches, (START_CYCLES + periods * sum(divides) + 2) * period
+
+
+def stepped_deck(header, netlist, divides, ghz, switches, stop, max_step="3p", charge_tolerance=None):
+    """The chain with each code net driven straight from a source, like the rails of a single run, stepping from
+    the first of divides through switches."""
+    sources = ["* codes"] + [f"vcode_{net} {net} 0 pwl({points})"
+                             for net, points in _levels(divides[0], switches).items()]
+    codes = " ".join(str(divide) for divide in divides)
+    return _chain(header, netlist, f"divider N = {codes} at {ghz} GHz", ghz, stop, max_step, charge_tolerance,
+                  "m3 m2 m1 m0", "s", sources, ["v(clk)", "v(p)", "v(fb)", "i(vchain)"])
+
+
+def stepped_counts(clock_edges, fb_edges, divides, switches, period, periods=PERIODS, margin=SWITCH_MARGIN_CYCLES):
+    """Counts of each N of a stepped run, as a single run gives them (N when its periods all count N, else the
+    first wrong count, -1 when they did not all close), and whether every switch fell inside the last judged
+    period of the N before it, margin input cycles clear of both its fb edges.
+
+    The periods of the first N start at the first fb edge, those of every later N at the first fb edge after its
+    switch."""
+    divides = list(divides)
+    if len(switches) != len(divides) - 1:
+        raise MeasureError(f"{len(switches)} switches for {len(divides)} divide values")
+    fb_edges = _times(fb_edges, "fb edges")
+    every = cycles_per_period(clock_edges, fb_edges)
+    counts, placed, first = [], True, 0
+    for index, divide in enumerate(divides):
+        if index:
+            later = numpy.flatnonzero(fb_edges >= switches[index - 1][0])
+            first = int(later[0]) if later.size else fb_edges.size
+        judged = every[first:first + periods]
+        wrong = [count for count in judged if count != divide]
+        counts.append(wrong[0] if wrong else divide if len(judged) == periods else -1)
+        if index < len(switches):
+            last = first + periods - 1
+            at = switches[index][0]
+            if last + 1 >= fb_edges.size or not (fb_edges[last] + margin * period <= at
+                                                  <= fb_edges[last + 1] - margin * period):
+                placed = False
+    return counts, placed
 
 
 def _chain(header, netlist, title, ghz, stop, max_step, charge_tolerance, bits, swallow, extra, saved):
@@ -258,16 +330,27 @@ def simulate(corner, divide, ghz, folder=None):
     return edges, time, -waves["supply"], cpu
 
 
-def simulate_change(corner, old, new, ghz, change_at, stop, folder):
-    """The chain with its codes switched from old to new at change_at (None holds them). Returns the edges,
-    the time, the code nets' waves and the CPU s."""
+def simulate_change(corner, first, switches, ghz, stop, folder):
+    """The chain with its codes driven as the logic drives them, from first through switches ([(time, divide)],
+    none to hold first). Returns the edges, the time, the code nets' waves and the CPU s."""
     names = ["clk", "p", "fb", "supply"] + list(CHANGE_NETS)
     cpu = _run_steps(dict(corner, ghz=ghz),
-                     lambda step, _: change_deck(corner["header"], corner["netlist"], old, new, ghz, change_at,
-                                                 stop, step),
-                     Path(folder), "divider", f"N={old} to {new} at {ghz} GHz")
+                     lambda step, _: change_deck(corner["header"], corner["netlist"], first, switches, ghz, stop,
+                                                 step),
+                     Path(folder), "divider", f"N={first} with {len(switches)} code changes at {ghz} GHz")
     edges, time, waves = _edges(corner, Path(folder), names)
     return edges, time, {net: waves[net] for net in CHANGE_NETS}, cpu
+
+
+def simulate_stepped(corner, ghz, folder, divides=DIVIDES):
+    """One run through every N of divides at ghz. Returns the edges, the switches and the CPU s."""
+    switches, stop = step_schedule(ghz, divides)
+    cpu = _run_steps(dict(corner, ghz=ghz),
+                     lambda step, tolerance: stepped_deck(corner["header"], corner["netlist"], list(divides), ghz,
+                                                          switches, stop, step, tolerance),
+                     Path(folder), "divider", f"N = {divides[0]} to {divides[-1]} at {ghz} GHz")
+    edges, _, _ = _edges(corner, Path(folder), ["clk", "p", "fb", "supply"])
+    return edges, switches, cpu
 
 
 def check_case(corner, divide, ghz):
@@ -281,7 +364,7 @@ def check_case(corner, divide, ghz):
 
 
 def main():
-    corner = spicerun.corner_environment()
+    corner = netlists.nominal(spicerun.corner_environment())
     cpu_total = 0.0
 
     # every N at the checked frequencies, then step upward until some N fails
@@ -312,6 +395,13 @@ def main():
     spicerun.figure("fmax_ghz", highest_passing(errors_by_ghz))
     spicerun.figure("power_uw_4ghz", power * 1e6)
     spicerun.figure("clk_to_fb_ps", delay * 1e12)
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every simulator run it waited for."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -27,9 +28,11 @@ def parameters(arguments):
         return (model.load_params(arguments.params), Path(arguments.folder or ROOT / "build" / "run" / "model_bench"),
                 None, None)
     import blocks
+    import netlists
     import startup
     env = blocks.corner_environment()
     folder = env["dir"]
+    env = netlists.nominal(env, folder)
 
     # the start-up run and the seeded pumps beside the block measurements, one more ngspice process
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
@@ -39,6 +42,8 @@ def parameters(arguments):
         rise = started.result()
         tables = seeded.result()
     say(f"parameters measured at {env['corner']} and written to {folder / 'params.json'}")
+    say(f"start-up run {rise['cpu_s']:.1f} CPU s, seeded pumps {sum(table['cpu_s'] for table in tables.values()):.1f}"
+        f" CPU s over {len(tables)} seeds")
     block_figures(params, rise)
     return model.check_params(params), folder, tables, env
 
@@ -46,13 +51,12 @@ def parameters(arguments):
 def seeded_pumps(env, folder):
     """{seed: code table} of the pump on every fixed mismatch seed, at VDD/2."""
     import mismatch
+    import netlists
     import pump_seeds
     tables = {}
     for seed in mismatch.SEEDS:
         seed_folder = Path(folder) / f"seed{seed:02d}"
-        seed_folder.mkdir(parents=True, exist_ok=True)
-        netlist = seed_folder / "cells.spice"
-        mismatch.write(env["netlist"], seed, netlist)
+        netlist = netlists.seed_netlist(env, seed, seed_folder)
         tables[seed] = pump_seeds.code_currents(env, netlist, seed_folder)
     return tables
 
@@ -115,6 +119,7 @@ def main():
     # The settling run's two cases. Their figures are informative here (the loop bench compares them with
     # transistors), so a case that gives no settling figure, as with a divider that ignores the N step, is
     # reported and the rows below still run.
+    chosen, settle = {}, None
     try:
         chosen, settle = model.preset_case(params, folder / "preset")
     except measure.MeasureError as error:
@@ -207,8 +212,18 @@ def main():
         except (RuntimeError, ValueError, ArithmeticError, OSError, KeyError) as error:
             failed.append(f"jitter budget failed: {error}")
     jitter_pool.shutdown()
+    runs = [chosen.get("cpu_s", 0.0)] + [start["cpu_s"] for start in starts]
+    runs += [case["cpu_s"] for case in cases]
+    say(f"model runs {sum(runs):.1f} CPU s over {len(runs)} runs")
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
     if failed:
         raise model.ModelError("; ".join(sorted(set(failed))))
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every child it has waited for, simulators included."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

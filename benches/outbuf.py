@@ -1,5 +1,6 @@
 """Output buffer and clock-tree stub: duty, delay, edges, power and the glitch-free gate."""
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, average_power, crossings  # noqa: E402
 from waves import read_wrdata  # noqa: E402
@@ -204,7 +206,7 @@ def gate_follows(time, waves, level, period):
 
 def main():
     try:
-        environment = spicerun.corner_environment()
+        environment = netlists.nominal(spicerun.corner_environment())
         if not STUB.is_file():
             raise spicerun.SimulationError(f"no stub netlist {STUB}")
         corner = dict(environment, header=environment["header"].resolve(),
@@ -273,11 +275,18 @@ def main():
         spicerun.figure("runt_pulses", runts)
         misses = gate_follows(time, waves, middle, period)
         print(f"CPU {total_cpu:.1f} s", file=sys.stderr)
+        print(f"bench_cpu_s = {bench_cpu():.1f}")
         if misses:
             raise MeasureError(f"the output did not follow oe in {misses} of {2 * GATE_PHASES} windows")
-    except (spicerun.SimulationError, MeasureError, OSError) as error:
+    except (spicerun.SimulationError, MeasureError, OSError, ValueError) as error:
         print(f"outbuf bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every simulator run it waited for."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 """Phase-frequency detector and reference buffer at 250 MHz: dead zone, reset width, matching and power."""
+import resource
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 4e-9
@@ -156,7 +158,7 @@ def fb_pwl(edges, vdd):
     return " ".join(points)
 
 
-def deck(environment, fb_edges, cycles, signals, data_file):
+def deck(environment, fb_edges, cycles, signals, data_file, max_step=1e-12):
     vdd = environment["vdd"]
     stop = cycles * PERIOD
     probes = " ".join(signals)
@@ -193,7 +195,7 @@ xpfd ref fb up upb dn dnb vdd_dut 0 pfd
 
 * Start from zero node voltages (uic): the operating point with the pump attached warns of a singular matrix,
 * which the run checker treats as a failure. The warm-up cycles settle the latches.
-.tran 1p {stop:.6e} 0 1p uic
+.tran {max_step:.3g} {stop:.6e} 0 {max_step:.3g} uic
 .control
 run
 wrdata {data_file} {probes}
@@ -224,7 +226,7 @@ def simulate(environment, name, fb_edges, cycles, signals):
 
 
 def main():
-    environment = spicerun.corner_environment()
+    environment = netlists.nominal(spicerun.corner_environment())
     vdd = environment["vdd"]
     level = vdd / 2
     cpu_total = 0.0
@@ -304,6 +306,13 @@ def main():
     spicerun.figure("power_uw", power_uw)
     spicerun.figure("freq_detect_ok", frequency_ok)
     print(f"ngspice CPU {cpu_total:.1f} s", file=sys.stderr)
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every simulator run it waited for."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

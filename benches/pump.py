@@ -1,12 +1,14 @@
 """Charge pump testbench: bias, cp, ugb and vforce on transistors at one corner."""
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
 
 CODES = (1, 17, 31)
@@ -204,7 +206,7 @@ def force_deck(env):
 # run
 
 def main():
-    env = spicerun.corner_environment()
+    env = netlists.nominal(spicerun.corner_environment())
     folder = env["dir"] / "pump"
     vdd = env["vdd"]
     cpu = 0.0
@@ -265,6 +267,13 @@ def main():
         raise MeasureError("vctrl never settled within 2 mV of vdd/2")
     spicerun.figure("vforce_settle_ns", settle * 1e9)
     print(f"cpu {cpu:.1f} s", file=sys.stderr)
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every simulator run it waited for."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

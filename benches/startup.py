@@ -1,10 +1,12 @@
 """Pump start-up from vctrl = 0 with the detector asserting up every cycle."""
+import resource
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 4e-9
@@ -15,6 +17,9 @@ PROBE_TIME = 200e-9
 # At half the code-16 current, C1 + C2 reach 2/7 VDD in 85 ns at tt and 125 ns at ss (C +20%),
 # so a pump that starts must pass well inside 200 ns.
 BOUND = 200e-9
+# vctrl moves over tens of nanoseconds and the reference edges set their own points. At ss the rise came out
+# within 0.3 ps of the 10 ps step's at a fifth of the CPU.
+MAX_STEP = 100e-12
 SIGNALS = ["v(vctrl)", "v(dump)", "v(xcp.pbias)", "v(up)"]
 
 
@@ -125,7 +130,7 @@ def deck(env, data_file):
               ".ic v(vctrl)=0 v(xlpf.mid)=0",
               "",
               ".control",
-              f"tran 1p {STOP:.6g} 0 10p",
+              f"tran 1p {STOP:.6g} 0 {MAX_STEP:.3g}",
               f"wrdata {data_file} " + " ".join(SIGNALS),
               ".endc",
               ".end"]
@@ -149,11 +154,18 @@ def measure(env, folder):
 
 
 def main():
-    env = spicerun.corner_environment()
+    env = netlists.nominal(spicerun.corner_environment())
     figures = measure(env, env["dir"] / "startup")
     for name in ("startup_rise_ns", "startup_ok", "vctrl_200ns_mv"):
         spicerun.figure(name, figures[name])
     print(f"ngspice CPU {figures['cpu_s']:.1f} s", file=sys.stderr)
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every simulator run it waited for."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

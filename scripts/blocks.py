@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import divider  # noqa: E402
 import measure  # noqa: E402
+import netlists  # noqa: E402
 import outbuf as outbuf_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
 import pump as pump_bench  # noqa: E402
@@ -41,9 +42,10 @@ COMPLIANCE_POINTS = 15
 RAMP_START = 0.2e-6
 RAMP_STOP = 4.2e-6
 RAMP_STEP = 5e-9
-HELD_AVERAGE = 10
-PFD_CYCLES = 4
+PFD_CYCLES = 3
 PFD_WARMUP = 1
+# The overlap came out 0.05 ps wider at a 2 ps step than at 1 ps (97.57 against 97.51 ps at ss), at half the CPU.
+PFD_STEP = 2e-12
 FORCE_CURRENT = 1e-6
 FORCE_TIME = 40e-9
 
@@ -86,23 +88,25 @@ def vco_points(vdd):
 
 
 def vco_chains(bands=range(vco_sweep.BANDS), chains=VCO_CHAINS):
-    """Bands dealt into chains, each ascending, so every run after a chain's first one takes its length
-    from a slower band."""
-    return [list(bands)[index::chains] for index in range(chains)]
+    """Bands split into chains of neighbours, slowest first, each ascending, so that each chain's stepped run
+    takes a maximum step to suit its own bands."""
+    bands = list(bands)
+    size, extra = divmod(len(bands), chains)
+    edges = [index * size + min(index, extra) for index in range(chains + 1)]
+    return [bands[first:last] for first, last in zip(edges, edges[1:])]
 
 
 def run_vco_chain(env, bands, vctrls, folder):
-    """{band: [freq_hz at each vctrl]} for a chain of bands, and the CPU seconds."""
-    table, cpu = {}, 0.0
-    period = 1 / (FIRST_GUESS_GHZ * 1e9)
-    memo = {"start": 0}
-    for band in bands:
-        text, spent = vco_sweep.run_band(env, band, vctrls, period, folder, memo)
-        cpu += spent
-        points = vco_sweep.parse_points(text, vctrls)
-        table[band] = [points[round(vctrl, 6)][0] * 1e9 for vctrl in vctrls]
-        period = 1 / table[band][0]
-    return table, cpu
+    """{band: [freq_hz at each vctrl]} for a chain of bands, from the stepped runs of vco_seeds.measure_points on
+    the nominal part's merged netlist, and the CPU seconds."""
+    import netlists
+    import vco_seeds
+
+    nominal = netlists.nominal(env, folder)
+    points = [(band, vctrl) for band in bands for vctrl in vctrls]
+    measured = vco_seeds.measure_points(nominal, nominal["netlist"], points, folder, "vco_chain")
+    table = {band: [measured["freq_hz"][(band, round(vctrl, 6))] for vctrl in vctrls] for band in bands}
+    return table, measured["cpu_s"]
 
 
 def vco_table(chains, vctrls):
@@ -154,41 +158,56 @@ def slowest_input(freq_hz, step=LOW_STEP_HZ):
 
 # pump
 
-def pump_deck(env):
-    """Bit currents held at VDD/2 and code 17 on a slow vctrl ramp from 0 to VDD, one copy of bias, cp,
-    ugb and vforce each. A ramp stands in for a DC sweep for the reason given in the pump bench."""
+def held_deck(env):
+    """Bits 1, 2, 4, 8, 16 and code 31 at vctrl = VDD/2, up and down apart, one copy of bias, cp, ugb and vforce
+    each, solved at the operating point. Returns the deck and the ammeters to print."""
+    lines = pump_bench.header(env)
+    lines += [".option rshunt=1e12", "vpwr vpwr 0 {vdd}", "vheld vheld 0 {vdd/2}"]
+    names = []
+    for code in BIT_CODES + (CHECK_CODE,):
+        for sense, (up, down) in (("u", (1, 0)), ("d", (0, 1))):
+            tag = f"{sense}{code}h"
+            lines += [line.replace(" vsweep ", " vheld ") for line in pump_bench.pump_copy(tag, code, up, down)]
+            names.append(f"i(vm{tag})")
+    held = [line for line in lines if line.startswith("vm")]
+    if len(held) != len(names) or not all(line.split()[1] == "vheld" for line in held):
+        raise MeasureError("the pump copy no longer ties its vctrl through vsweep")
+    lines += [".control", "set numdgt=10", "op", "print " + " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def ramp_deck(env):
+    """Code 17 up and down on a slow vctrl ramp from 0 to VDD, which stands in for a DC sweep for the reason given
+    in the pump bench."""
     vdd = env["vdd"]
     lines = pump_bench.header(env)
     lines += ["* the pump starts from vctrl = 0, where the operating point at -40 C needs a leak on every node",
               ".option rshunt=1e12",
               "vpwr vpwr 0 {vdd}",
-              "vheld vheld 0 {vdd/2}",
               f"vsw vsweep 0 pwl(0 0 {RAMP_START} 0 {RAMP_STOP} {vdd})"]
     saves = ["v(vsweep)"]
-    for code in BIT_CODES + (CHECK_CODE,):
-        for sense, (up, down) in (("u", (1, 0)), ("d", (0, 1))):
-            tag = f"{sense}{code}h"
-            lines += [line.replace(" vsweep ", " vheld ") for line in pump_bench.pump_copy(tag, code, up, down)]
-            saves.append(f"i(vm{tag})")
     for sense, (up, down) in (("u", (1, 0)), ("d", (0, 1))):
         tag = f"{sense}{COMPLIANCE_CODE}r"
         lines += pump_bench.pump_copy(tag, COMPLIANCE_CODE, up, down)
         saves.append(f"i(vm{tag})")
-    held = [line for line in lines if line.startswith("vm") and line.split()[0].endswith("h")]
-    if len(held) != 2 * len(BIT_CODES + (CHECK_CODE,)) or not all(line.split()[1] == "vheld" for line in held):
-        raise MeasureError("the pump copy no longer ties its vctrl through vsweep")
     step = f"{RAMP_STEP:.3g}"
     lines += [".control", f"tran {step} {RAMP_STOP} 0 {step}", "wrdata pump.txt " + " ".join(saves),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", saves
 
 
-def held_current(current, count=HELD_AVERAGE):
-    """Mean of the last count samples of a held current."""
-    current = _vector(current, "held current")
-    if current.size < count:
-        raise MeasureError(f"{current.size} samples of a held current, need {count}")
-    return float(numpy.mean(current[-count:]))
+def printed(log, names):
+    """{name: value} of the lines 'name = value' that ngspice's print wrote, exactly one for each name."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.IGNORECASE | re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{name} printed {len(found)} times")
+        try:
+            values[name] = _finite(float(found[0]), name)
+        except ValueError:
+            raise MeasureError(f"{name} printed {found[0]!r}") from None
+    return values
 
 
 def code_table(bits):
@@ -347,13 +366,15 @@ def miscounts(tested_hz, counts):
             for index, value in enumerate(row) if value != int(key)]
 
 
-def change_counts(clock_edges, fb_edges, change_at, old, new, before=OLD_PERIODS, after=NEW_PERIODS):
+def change_counts(clock_edges, fb_edges, change_at, old, new, before=OLD_PERIODS, after=NEW_PERIODS,
+                  since=-math.inf, until=math.inf):
     """Counts of the fb periods that start before and after a code change, and the errors among them:
-    every period before must count old and every one after must count new. A missing period is an error."""
+    every period before must count old and every one after must count new. A missing period is an error.
+    Only periods that start from since on (the change before) and before until (the next change) are taken."""
     counts = divider.cycles_per_period(clock_edges, fb_edges)
     starts = numpy.asarray(fb_edges, dtype=float)[:len(counts)]
-    early = [count for count, start in zip(counts, starts) if start < change_at]
-    late = [count for count, start in zip(counts, starts) if start >= change_at][:after]
+    early = [count for count, start in zip(counts, starts) if since <= start < change_at]
+    late = [count for count, start in zip(counts, starts) if change_at <= start < until][:after]
     errors = sum(1 for count in early if count != old) + sum(1 for count in late if count != new)
     errors += max(0, before - len(early)) + (after - len(late))
     return errors, early, late
@@ -368,13 +389,13 @@ def change_time(fb_edges, index=CHANGE_FB_EDGE, delay=CHANGE_AFTER_FB):
     return float(fb_edges[index] + delay)
 
 
-def launch_delay(time, nets, level, after):
-    """Latest crossing of a changing code net after the given time, measured from it."""
+def launch_delay(time, nets, level, after, until=math.inf):
+    """Latest crossing of a changing code net after the given time (and before until), measured from it."""
     latest = None
     for name, wave in nets.items():
         edges = numpy.concatenate([measure.crossings(time, wave, level, "rise"),
                                    measure.crossings(time, wave, level, "fall")])
-        edges = edges[edges > after]
+        edges = edges[(edges > after) & (edges < until)]
         if edges.size:
             latest = max(latest or 0.0, float(edges.max()))
     if latest is None:
@@ -466,12 +487,17 @@ def _columns(path, saves):
 
 def run_pump(env, folder):
     vdd = env["vdd"]
-    text, saves = pump_deck(env)
-    _, cpu = spicerun.run(text, folder, "pump")
+    text, names = held_deck(env)
+    log, cpu = spicerun.run(text, folder, "held")
+    held = printed(log, names)
+    up = {code: -held[f"i(vmu{code}h)"] for code in BIT_CODES + (CHECK_CODE,)}
+    down = {code: held[f"i(vmd{code}h)"] for code in BIT_CODES + (CHECK_CODE,)}
+
+    text, saves = ramp_deck(env)
+    _, spent = spicerun.run(text, folder, "pump")
+    cpu += spent
     time, columns = _columns(folder / "pump.txt", saves)
     by_name = dict(zip(saves, columns))
-    up = {code: -held_current(by_name[f"i(vmu{code}h)"]) for code in BIT_CODES + (CHECK_CODE,)}
-    down = {code: held_current(by_name[f"i(vmd{code}h)"]) for code in BIT_CODES + (CHECK_CODE,)}
     ramp = time >= RAMP_START
     points = numpy.linspace(0.0, vdd, COMPLIANCE_POINTS)
     vctrl = by_name["v(vsweep)"][ramp]
@@ -491,7 +517,7 @@ def run_pump(env, folder):
 def run_reset(env, folder):
     cycles = PFD_CYCLES
     corner = dict(env, dir=folder)
-    text = pfd_bench.deck(corner, pfd_bench.ref_edges(cycles), cycles, ["v(up)", "v(dn)"], "reset.dat")
+    text = pfd_bench.deck(corner, pfd_bench.ref_edges(cycles), cycles, ["v(up)", "v(dn)"], "reset.dat", PFD_STEP)
     _, cpu = spicerun.run(text, folder, "reset")
     time, columns = _columns(folder / "reset.dat", ["v(up)", "v(dn)"])
     start = PFD_WARMUP * pfd_bench.PERIOD
@@ -519,23 +545,60 @@ def run_divide(env, folder, divide, frequency):
     return period_count(edges["clk"], edges["fb"], divide), cpu
 
 
-def run_change(env, folder, old, new):
-    """A held run at the old code finds the fb edges, then the same deck switches the codes after one of them.
-    Both runs are the same circuit up to the switch, so the fb edges agree there."""
+def run_stepped(env, folder, frequency):
+    """({N: count}, placed, CPU s) of one run through every N at this input (see divider.step_schedule)."""
+    ghz = frequency / 1e9
+    edges, switches, cpu = divider.simulate_stepped(env, ghz, folder / f"stepped_{ghz:g}ghz", DIVIDES)
+    counts, placed = divider.stepped_counts(edges["clk"], edges["fb"], DIVIDES, switches, 1 / frequency)
+    return dict(zip(DIVIDES, counts)), placed, cpu
+
+
+def change_sequence(changes):
+    """The codes in the order that a chain of changes visits them: (15, 16), (16, 15) gives 15, 16, 15."""
+    codes = [changes[0][0]]
+    for old, new in changes:
+        if old != codes[-1]:
+            raise MeasureError(f"the change {old} to {new} does not start from {codes[-1]}")
+        codes.append(new)
+    return codes
+
+
+def change_switches(first, codes, period):
+    """Switch times of a chain of changes through codes: the first one given, each later one CHANGE_FB_EDGE
+    periods of its own code after the reload that loads it, which comes one period of the code before after the
+    switch before (counts taken to be right)."""
+    switches = [first]
+    for before, code in zip(codes, codes[1:-1]):
+        switches.append(switches[-1] + (before + CHANGE_FB_EDGE * code) * period)
+    return switches
+
+
+def run_changes(env, folder, changes=CHANGES):
+    """{"old_to_new": result} of every change and the CPU s. A held run at the first code finds the fb edges, then
+    one deck makes the changes in turn, each CHANGE_AFTER_FB after an fb edge. Both runs are the same circuit up to
+    the first switch, so the fb edges agree there, and each later switch follows the edge that right counts put
+    it on."""
     ghz = CHANGE_HZ / 1e9
     period = 1 / CHANGE_HZ
-    held_stop = (divider.START_CYCLES + (CHANGE_FB_EDGE + 1) * old + 2) * period
-    edges, _, _, cpu = divider.simulate_change(env, old, new, ghz, None, held_stop, folder / f"held_{old}")
-    at = change_time(edges["fb"])
-    stop = at + (old + NEW_PERIODS * new + 2) * period
-    edges, time, nets, spent = divider.simulate_change(env, old, new, ghz, at, stop, folder / f"change_{old}_{new}")
+    codes = change_sequence(changes)
+    held_stop = (divider.START_CYCLES + CHANGE_FB_EDGE * codes[0] + 2) * period
+    edges, _, _, cpu = divider.simulate_change(env, codes[0], [], ghz, held_stop, folder / "held")
+    switches = change_switches(change_time(edges["fb"]), codes, period)
+    stop = switches[-1] + (codes[-2] + NEW_PERIODS * codes[-1] + 2) * period
+    edges, time, nets, spent = divider.simulate_change(env, codes[0], list(zip(switches, codes[1:])), ghz, stop,
+                                                       folder / "changes")
     cpu += spent
-    errors, early, late = change_counts(edges["clk"], edges["fb"], at, old, new)
-    before = [index for index, edge in enumerate(edges["fb"]) if edge < at]
-    fb_before = float(edges["fb"][before[-1]]) if before else math.nan
-    delay = launch_delay(time, nets, env["vdd"] / 2, at)
-    return {"errors": errors, "counts_before": early, "counts_after": late,
-            "change_after_fb_s": at - fb_before, "codes_settled_s": delay}, cpu
+    results = {}
+    bounds = [-math.inf] + switches + [math.inf]
+    for index, (old, new) in enumerate(changes):
+        since, at, until = bounds[index], bounds[index + 1], bounds[index + 2]
+        errors, early, late = change_counts(edges["clk"], edges["fb"], at, old, new, since=since, until=until)
+        before = [edge for edge in edges["fb"] if edge < at]
+        results[f"{old}_to_{new}"] = {
+            "errors": errors, "counts_before": early, "counts_after": late,
+            "change_after_fb_s": at - float(before[-1]) if before else math.nan,
+            "codes_settled_s": launch_delay(time, nets, env["vdd"] / 2, at, until)}
+    return results, cpu
 
 
 def run_outbuf(env, folder):
@@ -559,6 +622,7 @@ def measure_all(env, folder, workers=3):
     """Every block at the corner of env, run in a pool of workers ngspice processes. Returns the parameters
     and writes them to folder/params.json."""
     folder = Path(folder)
+    env = netlists.nominal(env, folder)
     vdd = env["vdd"]
     vctrls = vco_points(vdd)
     cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf")}
@@ -570,9 +634,9 @@ def measure_all(env, folder, workers=3):
         pump_job = pool.submit(run_pump, env, folder / "pump")
         reset_job = pool.submit(run_reset, env, folder / "reset")
         vforce_job = pool.submit(run_vforce, env, folder / "vforce")
-        change_jobs = [pool.submit(run_change, env, folder / "code_change", old, new) for old, new in CHANGES]
-        fast_jobs = {(divide, frequency): pool.submit(run_divide, env, folder / "divider", divide, frequency)
-                     for frequency in FAST_HZ for divide in DIVIDES}
+        change_job = pool.submit(run_changes, env, folder / "code_change")
+        stepped_jobs = {frequency: pool.submit(run_stepped, env, folder / "divider", frequency)
+                        for frequency in FAST_HZ}
         outbuf_job = pool.submit(run_outbuf, env, folder / "outbuf")
 
         # the divider's slowest input comes from band 0
@@ -583,8 +647,7 @@ def measure_all(env, folder, workers=3):
             cpu["vco"] += spent
         freq_hz = vco_table(chains, vctrls)
         slowest = slowest_input(freq_hz)
-        slow_jobs = {(divide, slowest): pool.submit(run_divide, env, folder / "divider", divide, slowest)
-                     for divide in DIVIDES}
+        stepped_jobs[slowest] = pool.submit(run_stepped, env, folder / "divider", slowest)
 
         pump, spent = pump_job.result()
         cpu["pump"] += spent
@@ -594,21 +657,33 @@ def measure_all(env, folder, workers=3):
         vforce, spent = vforce_job.result()
         cpu["pump"] += spent
 
+        # A stepped run stands for the single runs of its input only when every N counted right and every
+        # switch fell where it was meant to. Otherwise each N runs alone from the DC point, as it always did,
+        # so that a miscounting chain gives its own counts.
         tested = [slowest] + list(FAST_HZ)
-        counts = {str(divide): [] for divide in DIVIDES}
-        jobs = {**slow_jobs, **fast_jobs}
+        found, single = {}, {}
         for frequency in tested:
-            for divide in DIVIDES:
-                count, spent = jobs[(divide, frequency)].result()
-                counts[str(divide)].append(count)
+            by_divide, placed, spent = stepped_jobs[frequency].result()
+            cpu["divider"] += spent
+            if placed and all(by_divide[divide] == divide for divide in DIVIDES):
+                found[frequency] = by_divide
+                continue
+            print(f"divider at {frequency / 1e9:g} GHz: the stepped run gave {by_divide}"
+                  f"{'' if placed else ' with a switch off its period'}, so every N runs alone", file=sys.stderr)
+            single[frequency] = {divide: pool.submit(run_divide, env, folder / "divider", divide, frequency)
+                                 for divide in DIVIDES}
+        for frequency, jobs in single.items():
+            found[frequency] = {}
+            for divide, job in jobs.items():
+                found[frequency][divide], spent = job.result()
                 cpu["divider"] += spent
+        counts = {str(divide): [found[frequency][divide] for frequency in tested] for divide in DIVIDES}
 
         code_change = {"input_hz": CHANGE_HZ, "change_after_fb_s": CHANGE_AFTER_FB,
                        "drive": "codes from the rails through 200 ohm and two inverters"}
-        for (old, new), job in zip(CHANGES, change_jobs):
-            result, spent = job.result()
-            code_change[f"{old}_to_{new}"] = result
-            cpu["code_change"] += spent
+        changes, spent = change_job.result()
+        code_change.update(changes)
+        cpu["code_change"] += spent
         code_change["errors"] = sum(code_change[f"{old}_to_{new}"]["errors"] for old, new in CHANGES)
 
         outbuf, spent = outbuf_job.result()

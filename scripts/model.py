@@ -6,6 +6,7 @@ import copy
 import json
 import math
 import numbers
+import os
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -31,6 +32,9 @@ CODES = 32
 N_RANGE = range(10, 21)
 MAGIC = 7071
 STEPS_PER_PERIOD = 800
+# Cold starts and relock cases run at a 10 ps step, at half the CPU time of 5 ps. At tt, ss and ff every judged
+# figure of them came out the same as at 5 ps (see the model document).
+CASE_STEPS = 400
 POOL = 3
 
 # register map
@@ -190,6 +194,7 @@ class Trace:
     registers: dict = field(default_factory=dict)
     violations: dict = field(default_factory=dict)
     step_s: float = 0.0
+    cpu_s: float = 0.0
 
     def event_times(self, name, value=None):
         return [t for t, n, v in self.events if n == name and (value is None or v == value)]
@@ -242,16 +247,23 @@ def run(params, case_lines, folder, steps=STEPS_PER_PERIOD):
     trace = folder / "trace.txt"
     if trace.exists():
         trace.unlink()
-    with spicerun.core_slot():
-        result = subprocess.run([str(binary), f"+params={folder / 'params.txt'}", f"+case={folder / 'case.txt'}",
-                                 f"+trace={trace}", f"+steps={steps}"], capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-        raise ModelError(f"model run in {folder} failed (exit {result.returncode}): " + " | ".join(tail))
+    log = folder / "model.log"
+    # rusage of this child alone, as spicerun takes it, so runs in parallel keep their own CPU time
+    with spicerun.core_slot(), open(log, "w") as out:
+        process = subprocess.Popen([str(binary), f"+params={folder / 'params.txt'}", f"+case={folder / 'case.txt'}",
+                                    f"+trace={trace}", f"+steps={steps}"], stdout=out, stderr=subprocess.STDOUT,
+                                   cwd=folder)
+        _, status, usage = os.wait4(process.pid, 0)
+        code = process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    if code != 0 or "%Error" in output:
+        tail = output.strip().splitlines()[-5:]
+        raise ModelError(f"model run in {folder} failed (exit {code}): " + " | ".join(tail))
     if not trace.is_file():
         raise ModelError(f"model run in {folder} wrote no trace")
-    return read_trace(trace)
+    result = read_trace(trace)
+    result.cpu_s = usage.ru_utime + usage.ru_stime
+    return result
 
 
 # preset mode
@@ -450,7 +462,7 @@ def _lock_summary(trace, params, n):
     result = {"n": n, "band": band, "trim": trim, "locked": bool(locked), "status": trace.registers.get(STATUS),
               "count_lo": trace.registers.get(GAIN_LO), "count_hi": trace.registers.get(GAIN_HI),
               "compliance_violations": trace.violations.get("pump_below_compliance", -1),
-              "off_target_locks": trace.violations.get("locked_off_target", -1)}
+              "off_target_locks": trace.violations.get("locked_off_target", -1), "cpu_s": trace.cpu_s}
     if locked:
         at = locked[0]
         tail = (trace.cycle_t >= at - LOCK_AVERAGE_CYCLES * PERIOD) & (trace.cycle_t < at)
@@ -460,11 +472,11 @@ def _lock_summary(trace, params, n):
     return result
 
 
-def cold_start(params, n, folder):
+def cold_start(params, n, folder, steps=CASE_STEPS):
     """Reset, write n with start, run until locked (LOCK_BUDGET at most). Returns band, trim, lock vctrl,
     lock time and final frequency error (the last two absent when it never locked)."""
     lines = _start_lines(n) + [f"stop {SETTLE_AFTER_LOCK:.6g}"]
-    trace = run(params, lines, folder)
+    trace = run(params, lines, folder, steps)
     return _lock_summary(trace, params, n)
 
 
@@ -485,10 +497,10 @@ def inside_guard(position):
     return position is not None and P_MIN <= position <= P_MAX
 
 
-def relock_case(params, n_cal, n_new, folder):
+def relock_case(params, n_cal, n_new, folder, steps=CASE_STEPS):
     lines = _start_lines(n_cal) + [f"write {PERIOD * 16:.6g} {CTRL} {START | n_new}", f"stop {RELOCK_WINDOW:.6g}"]
-    trace = run(params, lines, folder)
-    result = {"n_cal": n_cal, "n_new": n_new}
+    trace = run(params, lines, folder, steps)
+    result = {"n_cal": n_cal, "n_new": n_new, "cpu_s": trace.cpu_s}
     summary = _lock_summary(trace, params, n_cal)
     result["calibrated_locked"] = summary["locked"]
     if not summary["locked"]:
@@ -514,7 +526,7 @@ def relock_case(params, n_cal, n_new, folder):
     return result
 
 
-def relock_cases(params, folder, starts):
+def relock_cases(params, folder, starts, steps=CASE_STEPS):
     """The N changes that the logic takes on its fast path, from a cold calibration at each N_cal, with their
     relock_ns. The pairs come from the rule applied to the gain counts of the cold starts; each run then reports
     whether the logic really took the fast path. The other changes rerun the search, which the logic bench
@@ -524,14 +536,14 @@ def relock_cases(params, folder, starts):
     pairs = [(n_cal, n_new) for n_cal in N_RANGE if n_cal in counts for n_new in N_RANGE
              if n_new != n_cal and inside_guard(lock_position(*counts[n_cal], n_cal, n_new))]
     with concurrent.futures.ProcessPoolExecutor(POOL) as pool:
-        jobs = [pool.submit(relock_case, params, a, b, folder / f"relock_{a}_{b}") for a, b in pairs]
+        jobs = [pool.submit(relock_case, params, a, b, folder / f"relock_{a}_{b}", steps) for a, b in pairs]
         return [job.result() for job in jobs]
 
 
-def cold_starts(params, folder):
+def cold_starts(params, folder, steps=CASE_STEPS):
     folder = Path(folder)
     with concurrent.futures.ProcessPoolExecutor(POOL) as pool:
-        jobs = [pool.submit(cold_start, params, n, folder / f"cold_{n}") for n in N_RANGE]
+        jobs = [pool.submit(cold_start, params, n, folder / f"cold_{n}", steps) for n in N_RANGE]
         starts = [job.result() for job in jobs]
     for start in starts:
         if start["locked"]:
@@ -544,7 +556,7 @@ def preset_case(params, folder, steps=STEPS_PER_PERIOD):
     chosen = preset(params)
     trace = run_preset(params, chosen["band"], chosen["code"], chosen["vctrl"], PHASE_ERROR, N_FIRST, N_SECOND,
                        STEP_AT, SETTLE_END, folder, steps)
-    return chosen, settle_figures(trace)
+    return dict(chosen, cpu_s=trace.cpu_s), settle_figures(trace)
 
 
 # make model CORNER=x

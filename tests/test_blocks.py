@@ -106,12 +106,40 @@ def test_code_table_missing_or_reversed_bit_fails():
         blocks.code_table({1: 6e-6, 2: math.nan, 4: 24e-6, 8: 48e-6, 16: 96e-6})
 
 
-def test_held_current_averages_the_end():
-    assert blocks.held_current([0.0] * 5 + [2e-6] * 10) == pytest.approx(2e-6)
+PUMP_ENV = {"corner": "tt", "vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+
+
+def test_held_deck_ties_every_copy_to_mid_supply_and_prints_it():
+    text, names = blocks.held_deck(PUMP_ENV)
+    assert len(names) == 12 and "i(vmu16h)" in names and "i(vmd31h)" in names
+    ammeters = [line for line in text.splitlines() if line.startswith("vm")]
+    assert len(ammeters) == 12 and all(line.split()[1] == "vheld" for line in ammeters)
+    assert "vheld vheld 0 {vdd/2}" in text and "vsweep" not in text
+    assert "\nop\nprint " + " ".join(names) + "\n" in text
+    assert "tran" not in text
+
+
+def test_ramp_deck_holds_only_the_compliance_code():
+    text, saves = blocks.ramp_deck(PUMP_ENV)
+    assert saves == ["v(vsweep)", "i(vmu17r)", "i(vmd17r)"]
+    assert len([line for line in text.splitlines() if line.startswith("xcp")]) == 2
+    assert "pwl(0 0 2e-07 0 4.2e-06 0.7)" in text
+
+
+def test_printed_values_are_read_by_name():
+    log = "Circuit\ni(vmu1h) = -5.114286978e-06\n i(vmd1h) = 4.9488e-06 \n"
+    assert blocks.printed(log, ["i(vmd1h)", "i(vmu1h)"]) == {"i(vmd1h)": 4.9488e-06, "i(vmu1h)": -5.114286978e-06}
+
+
+def test_printed_missing_doubled_or_garbled_value_fails():
+    with pytest.raises(MeasureError, match="0 times"):
+        blocks.printed("i(vmu1h) = 1e-6\n", ["i(vmu2h)"])
+    with pytest.raises(MeasureError, match="2 times"):
+        blocks.printed("i(vmu1h) = 1e-6\ni(vmu1h) = 2e-6\n", ["i(vmu1h)"])
     with pytest.raises(MeasureError):
-        blocks.held_current([1e-6] * 3)
+        blocks.printed("i(vmu1h) = nan\n", ["i(vmu1h)"])
     with pytest.raises(MeasureError):
-        blocks.held_current(None)
+        blocks.printed("i(vmu1h) = 1e-6,\n", ["i(vmu1h)"])
 
 
 def test_compliance_is_relative_to_mid_supply():
@@ -309,6 +337,41 @@ def test_change_counts_missing_periods_are_errors():
     assert errors == 4
 
 
+def chained_edges(codes, periods=2, period=250e-12):
+    """Clock and fb edges of a chain that counts each code of codes for periods periods."""
+    total = sum(codes) * periods
+    clock = period * numpy.arange(total + 10) + 10e-12
+    fb = [clock[2] + 20e-12]
+    for code in codes:
+        for _ in range(periods):
+            fb.append(fb[-1] + code * period)
+    return clock, numpy.array(fb)
+
+
+def test_change_counts_take_only_the_periods_between_changes():
+    clock, fb = chained_edges([15, 16, 15])
+    first, second = fb[1] + 2e-9, fb[3] + 2e-9
+    assert blocks.change_counts(clock, fb, first, 15, 16, until=second) == (0, [15, 15], [16, 16])
+    assert blocks.change_counts(clock, fb, second, 16, 15, since=first) == (0, [16, 16], [15, 15])
+    errors, before, _ = blocks.change_counts(clock, fb, second, 16, 15)
+    assert before == [15, 15, 16, 16] and errors == 2
+
+
+def test_change_switches_follow_the_fb_edges_of_right_counts():
+    clock, fb = chained_edges([15, 16, 15])
+    switches = blocks.change_switches(fb[1] + 2e-9, [15, 16, 15], 250e-12)
+    assert switches == pytest.approx([fb[1] + 2e-9, fb[3] + 2e-9], abs=1e-15)
+    switches = blocks.change_switches(1e-9, [16, 15, 16, 17], 250e-12)
+    assert switches == pytest.approx([1e-9, 1e-9 + 31 * 250e-12, 1e-9 + 62 * 250e-12], abs=1e-15)
+
+
+def test_change_sequence_follows_the_chain():
+    assert blocks.change_sequence(((15, 16), (16, 15))) == [15, 16, 15]
+    assert blocks.change_sequence(((16, 15), (15, 16))) == [16, 15, 16]
+    with pytest.raises(MeasureError):
+        blocks.change_sequence(((15, 16), (15, 16)))
+
+
 def test_change_time_after_the_chosen_fb_edge():
     assert blocks.change_time([0.5e-9, 4.25e-9, 8e-9]) == pytest.approx(6.25e-9)
     with pytest.raises(MeasureError):
@@ -325,6 +388,17 @@ def test_launch_delay_takes_the_latest_net():
     assert delay == pytest.approx(35e-12, abs=1e-12)
     with pytest.raises(MeasureError):
         blocks.launch_delay(time, {"m3": numpy.zeros_like(time)}, VDD / 2, 2e-9)
+
+
+def test_launch_delay_stops_at_the_next_change():
+    time = numpy.arange(0, 3e-9, 1e-12)
+    first = VDD * numpy.clip((time - 1.02e-9) / 10e-12, 0, 1)
+    second = VDD * (1 - numpy.clip((time - 2.03e-9) / 10e-12, 0, 1))
+    assert blocks.launch_delay(time, {"m3": first, "s": second}, VDD / 2, 1e-9, 2e-9) == pytest.approx(25e-12,
+                                                                                                        abs=1e-12)
+    assert blocks.launch_delay(time, {"m3": first, "s": second}, VDD / 2, 2e-9) == pytest.approx(35e-12, abs=1e-12)
+    with pytest.raises(MeasureError):
+        blocks.launch_delay(time, {"s": second}, VDD / 2, 1e-9, 2e-9)
 
 
 # the parameter file
@@ -390,28 +464,58 @@ def test_corner_needs_the_passive_parameters(monkeypatch, tmp_path):
 
 # assembly, with the runs replaced
 
-def test_measure_all_assembles_every_part(monkeypatch, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(LPF)
-    env = {"corner": "tt", "vdd": VDD, "temp": 25.0, "rspread": 1.0, "cspread": 1.0, "cwire": 0.15e-15,
-           "netlist": netlist, "header": tmp_path / "header.spice", "dir": tmp_path}
+def fake_runs(monkeypatch, stepped):
+    """Every run of measure_all replaced: stepped maps an input to its stepped run's result, and the single runs
+    count N - 1 for N = 11 at 11 GHz. Returns the single runs asked for."""
     points = len(blocks.vco_points(VDD))
+    single = []
+
+    def divide(env, folder, divide, frequency):
+        single.append((divide, frequency))
+        return divide - (frequency > 10e9 and divide == 11), 1.0
+
     monkeypatch.setattr(blocks, "run_vco_chain",
                         lambda env, bands, vctrls, folder: (rows(bands, points), 10.0))
     monkeypatch.setattr(blocks, "run_pump", lambda env, folder: ({"code_up_a": [0.0] * 32}, 1.0))
     monkeypatch.setattr(blocks, "run_reset", lambda env, folder: ({"reset_s": 75e-12}, 1.0))
     monkeypatch.setattr(blocks, "run_vforce", lambda env, folder: ({"r_ohm": 13e3}, 1.0))
-    monkeypatch.setattr(blocks, "run_divide",
-                        lambda env, folder, divide, frequency: (divide - (frequency > 10e9 and divide == 11), 1.0))
-    monkeypatch.setattr(blocks, "run_change",
-                        lambda env, folder, old, new: ({"errors": 0, "counts_before": [old], "counts_after": [new]},
-                                                       1.0))
+    monkeypatch.setattr(blocks, "run_stepped", lambda env, folder, frequency: stepped(frequency) + (2.0,))
+    monkeypatch.setattr(blocks, "run_divide", divide)
+    monkeypatch.setattr(blocks, "run_changes",
+                        lambda env, folder: ({f"{old}_to_{new}": {"errors": 0, "counts_before": [old],
+                                                                  "counts_after": [new]}
+                                              for old, new in blocks.CHANGES}, 1.0))
     monkeypatch.setattr(blocks, "run_outbuf", lambda env, folder: ({"duty_pct": 50.0}, 1.0))
-    params = blocks.measure_all(env, tmp_path / "run", workers=2)
+    return single
+
+
+def measure_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF)
+    return {"corner": "tt", "vdd": VDD, "temp": 25.0, "rspread": 1.0, "cspread": 1.0, "cwire": 0.15e-15,
+            "netlist": netlist, "header": tmp_path / "header.spice", "dir": tmp_path}
+
+
+def test_measure_all_assembles_every_part(monkeypatch, tmp_path):
+    right = {divide: divide for divide in blocks.DIVIDES}
+    single = fake_runs(monkeypatch, lambda frequency: (right if frequency < 10e9 else {**right, 11: 10}, True))
+    params = blocks.measure_all(measure_env(tmp_path), tmp_path / "run", workers=2)
     assert params["divider"]["tested_hz"] == [1.0e9, 7e9, 11e9]
     assert params["divider"]["counts"]["11"] == [11, 11, 10]
+    assert params["divider"]["counts"]["12"] == [12, 12, 12]
     assert params["divider"]["fmax_hz"] == 7e9
+    assert sorted(single) == [(divide, 11e9) for divide in blocks.DIVIDES]
     assert params["pump"]["reset_s"] == 75e-12
     assert params["code_change"]["errors"] == 0
     assert params["cpu_s"]["vco"] == pytest.approx(30.0)
+    assert params["cpu_s"]["divider"] == pytest.approx(3 * 2.0 + 11 * 1.0)
     assert json.loads((tmp_path / "run" / "params.json").read_text())["corner"] == "tt"
+    assert (tmp_path / "run" / "cells_merged.spice").read_text().startswith(blocks.netlists.MERGED_MARK)
+
+
+def test_measure_all_runs_each_n_alone_after_a_misplaced_switch(monkeypatch, tmp_path):
+    right = {divide: divide for divide in blocks.DIVIDES}
+    single = fake_runs(monkeypatch, lambda frequency: (right, frequency != 7e9))
+    params = blocks.measure_all(measure_env(tmp_path), tmp_path / "run", workers=2)
+    assert sorted(single) == [(divide, 7e9) for divide in blocks.DIVIDES]
+    assert params["divider"]["counts"]["11"] == [11, 11, 11]

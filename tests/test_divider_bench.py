@@ -193,7 +193,7 @@ def test_code_levels_msb_first_then_s():
 
 
 def test_change_deck_switches_every_code_at_the_given_time():
-    text = divider.change_deck("header.spice", "cells.spice", 15, 16, 4.0, 6e-9, 20e-9)
+    text = divider.change_deck("header.spice", "cells.spice", 15, [(6e-9, 16)], 4.0, 20e-9)
     assert "vcode_m3 code_m3 0 pwl(0 {0*vdd} 6.000000e-09 {0*vdd} 6.025000e-09 {1*vdd})" in text
     assert "vcode_s code_s 0 pwl(0 {1*vdd} 6.000000e-09 {1*vdd} 6.025000e-09 {0*vdd})" in text
     assert "xmcounter p m3 m2 m1 m0 tc fb vdda 0 mcounter" in text
@@ -202,10 +202,79 @@ def test_change_deck_switches_every_code_at_the_given_time():
     assert "wrdata waves.txt v(clk) v(p) v(fb) i(vchain) v(m3) v(m2) v(m1) v(m0) v(s)" in text
 
 
-def test_held_change_deck_keeps_the_old_code():
-    text = divider.change_deck("header.spice", "cells.spice", 16, 15, 4.0, None, 20e-9)
+def test_change_deck_switches_back_and_holds_without_switches():
+    text = divider.change_deck("header.spice", "cells.spice", 15, [(6e-9, 16), (14e-9, 15)], 4.0, 30e-9)
+    assert ("vcode_m0 code_m0 0 pwl(0 {1*vdd} 6.000000e-09 {1*vdd} 6.025000e-09 {0*vdd} 1.400000e-08 {0*vdd}"
+            " 1.402500e-08 {1*vdd})") in text
+    text = divider.change_deck("header.spice", "cells.spice", 16, [], 4.0, 20e-9)
     assert "vcode_m3 code_m3 0 pwl(0 {1*vdd})" in text
     assert "vcode_s code_s 0 pwl(0 {0*vdd})" in text
+
+
+# stepped runs
+
+def test_step_schedule_switches_in_the_middle_of_each_last_period():
+    switches, stop = divider.step_schedule(10.0, (10, 11, 12), periods=2, first_fb=1.0)
+    assert [divide for _, divide in switches] == [11, 12]
+    assert [at for at, _ in switches] == pytest.approx([1.6e-9, 3.75e-9])
+    assert stop == pytest.approx((divider.START_CYCLES + 2 * 33 + 2) * 100e-12)
+
+
+def test_stepped_deck_drives_the_codes_from_sources():
+    switches, stop = divider.step_schedule(10.0, (10, 11, 12))
+    text = divider.stepped_deck("header.spice", "cells.spice", [10, 11, 12], 10.0, switches, stop)
+    at1, at2 = (f"{at:.6e}" for at, _ in switches)
+    assert f"vcode_s s 0 pwl(0 {{0*vdd}} {at1} {{0*vdd}}" in text
+    assert f"vcode_m1 m1 0 pwl(0 {{0*vdd}} {at2} {{0*vdd}}" in text
+    assert "vcode_m3 m3 0 pwl(0 {0*vdd})" in text
+    assert "xmcounter p m3 m2 m1 m0 tc fb vdda 0 mcounter" in text
+    assert "Ncode" not in text
+
+
+def stepped_edges(divides, counted, first=1.0, periods=2, period=100e-12):
+    """Clock edges, and fb edges of a chain whose judged periods count counted[i] for divides[i]."""
+    clock = period * (numpy.arange(sum(counted) * periods + 20) + 0.5)
+    fb = [first * period]
+    for count in counted:
+        for _ in range(periods):
+            fb.append(fb[-1] + count * period)
+    return clock, numpy.array(fb)
+
+
+def test_stepped_counts_every_n_and_the_switches_placed():
+    divides = list(range(10, 21))
+    switches, _ = divider.step_schedule(10.0, divides)
+    clock, fb = stepped_edges(divides, divides)
+    assert divider.stepped_counts(clock, fb, divides, switches, 100e-12) == (divides, True)
+
+
+def test_stepped_counts_catch_a_short_count():
+    divides = [10, 11, 12]
+    switches, _ = divider.step_schedule(10.0, divides)
+    clock, fb = stepped_edges(divides, [10, 10, 12])
+    counts, placed = divider.stepped_counts(clock, fb, divides, switches, 100e-12)
+    assert counts == [10, 10, 12] and placed
+
+
+def test_stepped_counts_flag_a_switch_near_a_reload():
+    divides = [10, 11, 12]
+    switches, _ = divider.step_schedule(10.0, divides)
+    clock, fb = stepped_edges(divides, divides, first=5.0)
+    assert divider.stepped_counts(clock, fb, divides, switches, 100e-12)[1] is False
+    clock, fb = stepped_edges(divides, divides, first=2.5)
+    assert divider.stepped_counts(clock, fb, divides, switches, 100e-12) == (divides, True)
+
+
+def test_stepped_counts_missing_periods():
+    divides = [10, 11, 12]
+    switches, _ = divider.step_schedule(10.0, divides)
+    clock, fb = stepped_edges(divides, divides)
+    counts, placed = divider.stepped_counts(clock, fb[:-1], divides, switches, 100e-12)
+    assert counts == [10, 11, -1] and placed
+    counts, placed = divider.stepped_counts(clock, fb[:3], divides, switches, 100e-12)
+    assert counts == [10, -1, -1] and not placed
+    with pytest.raises(divider.MeasureError):
+        divider.stepped_counts(clock, fb, divides, switches[:1], 100e-12)
 
 
 # operating point retries

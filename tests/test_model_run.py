@@ -73,6 +73,16 @@ def test_cold_start_from_zero_volts_counts_no_violation(params, tmp_path):
     assert abs(start["freq_error"]) < 1e-3
 
 
+def test_cold_start_at_the_case_step_matches_the_fine_step(params, tmp_path):
+    coarse = model.cold_start(params, 16, tmp_path / "coarse")
+    fine = model.cold_start(params, 16, tmp_path / "fine", steps=model.STEPS_PER_PERIOD)
+    for key in ("band", "trim", "count_lo", "count_hi", "off_target_locks", "compliance_violations"):
+        assert coarse[key] == fine[key]
+    assert coarse["lock_time_s"] == pytest.approx(fine["lock_time_s"], abs=1e-12)
+    assert coarse["lock_vctrl"] == pytest.approx(fine["lock_vctrl"], abs=1e-5)
+    assert 0 < coarse["cpu_s"] < fine["cpu_s"]
+
+
 def test_miscounting_divider_locks_off_target(params, tmp_path):
     broken = copy.deepcopy(params)
     broken["divider"]["counts"]["17"] = [16] * len(broken["divider"]["tested_hz"])

@@ -169,3 +169,14 @@ def test_wrdata_reader_checks_its_file(tmp_path):
         pfd.read_columns(empty, 2)
     with pytest.raises(MeasurementError):
         pfd.read_columns(tmp_path / "missing.dat", 2)
+
+
+# deck
+
+def test_deck_step_defaults_to_1_ps_and_can_be_given():
+    environment = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+    edges = pfd.ref_edges(3)
+    text = pfd.deck(environment, edges, 3, ["v(up)"], "up.dat")
+    assert ".tran 1e-12 1.200000e-08 0 1e-12 uic" in text
+    text = pfd.deck(environment, edges, 3, ["v(up)"], "up.dat", 2e-12)
+    assert ".tran 2e-12 1.200000e-08 0 2e-12 uic" in text

@@ -121,3 +121,13 @@ def test_data_file_read_back(tmp_path):
     assert time == pytest.approx([0, 1e-9])
     assert vctrl == pytest.approx([0, 0.1])
     assert pbias == pytest.approx([0.5, 0.6])
+
+
+# deck
+
+def test_deck_runs_at_the_long_step_from_zero_volts():
+    env = {"corner": "ss", "header": "header.spice", "netlist": "cells_merged.spice"}
+    text = startup.deck(env, "startup.dat")
+    assert "tran 1p 2.5e-07 0 1e-10\n" in text
+    assert ".ic v(vctrl)=0 v(xlpf.mid)=0" in text
+    assert ".include cells_merged.spice" in text

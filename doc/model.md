@@ -1,6 +1,6 @@
 # Loop model
 
-The model is the loop in real-number SystemVerilog around the real logic RTL, built with Verilator. Each analog block is a small package in `model/` that reads like its equation, and the top module `pll_model` steps them at a fixed analog step (5 ps, 800 a reference period) while the logic runs on its own ref_clk and fb. Every block takes its numbers from the parameter file that `make blocks` writes at the same corner, so a block that moves on transistors moves the model.
+The model is the loop in real-number SystemVerilog around the real logic RTL, built with Verilator. Each analog block is a small package in `model/` that reads like its equation, and the top module `pll_model` steps them at a fixed analog step while the logic runs on its own ref_clk and fb. The settling run's case uses 5 ps (800 steps a reference period), and the cold starts and relock cases use 10 ps (400 a period). Every block takes its numbers from the parameter file that `make blocks` writes at the same corner, so a block that moves on transistors moves the model.
 
 We use it for everything that is too long for ngspice: cold start and calibration, the relock after every N change, and the bandwidth and phase margin rows. It also runs the transistor settling run's two cases from the same presets, for the agreement rows.
 
@@ -81,9 +81,11 @@ with Kvco in Hz/V as the local slope of the VCO table at the model's lock vctrl,
 
 The half step (1600 a period) was run against the normal step on the preset case with the synthetic parameters: the N 16 to 17 settling time agreed to better than 1e-6.
 
+The cold starts and relock cases were run at 800, 400, 200 and 100 steps a period on `model/params/tt.json`, `ss.json` and `ff.json` (working tree on top of bc36e0e). At 400 every judged figure came out the same as at 800 at all three corners: the band, trim code and gain counts of each N, every lock time, the fast-path N changes (21, 16 and 23) and their relock times, and bandwidth and phase margin to their printed digits (lock vctrl within 0.04 µV). At 200 the same held at tt and ss, but two relock times at ff moved by one reference cycle (160 to 156 ns and 152 to 148 ns), and at 100 three at ss did, so the cases run at 400. The model's CPU time follows the step count: 179, 92 and 43 s at 800, 400 and 200 for the 11 cold starts and 16 relock cases at ss, on a machine loaded with other runs. The settling run's case keeps 5 ps. It is short, and the loop bench sets it against the transistor settling run in its agreement rows, so we left it alone (its static phase moved by 0.6 fs at 400 steps).
+
 ## Mismatch seeds
 
-The model bench also measures the pump of each fixed mismatch seed (seeds 1 to 10, 10 mV sigma `delvtrand` on every device of every cell): `pump_seeds.code_currents` finds the up and down current of every code at VDD/2 from DC runs of bias, cp and ugb on the seeded netlist. For each seed and each N from 10 to 20 it then takes the band, trim code and lock vctrl of the nominal cold start, puts in the seed's currents at that code, and prints bw_mhz and pm_deg from L(s) above, under the rows' own names. The trim sees only the oscillator's gain, so this is the bandwidth that a part with that pump would have.
+The model bench also measures the pump of each fixed mismatch seed (seeds 1 to 10, 10 mV sigma `delvtrand` on every device of every cell): `pump_seeds.code_currents` finds the up and down current of every code at VDD/2 from DC runs of bias, cp and ugb on the seeded netlist, which `netlists.seed_netlist` writes from the full netlist, because each parallel copy carries its own offset. Every other run of the bench uses the merged netlist. For each seed and each N from 10 to 20 it then takes the band, trim code and lock vctrl of the nominal cold start, puts in the seed's currents at that code, and prints bw_mhz and pm_deg from L(s) above, under the rows' own names. The trim sees only the oscillator's gain, so this is the bandwidth that a part with that pump would have.
 
 ## Results at the corners
 
@@ -100,6 +102,8 @@ These figures come from bench `model` in the clean-clone sign-off run at commit 
 | Cold start, write to locked (µs) | 23.7 to 31.1 | 26.9 to 32.2 | 19.5 to 28.0 |
 | Fast-path N changes | 20 | 15 | 23 |
 | Relock (ns) | 184 to 252 | 228 to 316 | 144 to 168 |
+
+Bench `model` at ss, outside sign-off, on bc36e0e and on the working tree on top of it (merged netlist for every nominal run, stepped divider runs, the pump's operating point, the cases at 200 steps, which gives the same ss figures as 400), both run at the same time on a loaded machine: band 6 to 12, trim 16 to 17, cold start 26.9 to 32.2 µs, 16 fast-path N changes with relock 224 to 340 ns, no lock off target and no pump enable below compliance in both. Over the cold starts, the N changes and the seeds, bandwidth came out 9.712 to 13.772 MHz before and 9.716 to 13.763 MHz after, the least phase margin 60.66° and 60.67°, and the jitter estimate 3.156 and 3.157 ps. These are the ss figures of the last sign-off run. The small moves come from the oscillator table measured on the merged netlist, within 4e-5 of the full one, which can move the slope of a 40 to 66 mV table segment, and so a bandwidth, by about 0.1%. The whole bench took 4981 and 2779 CPU s on that machine, where the same oscillator sweep varied by a factor of two between the runs (the block parameters document has the parts).
 
 The synthetic parameter set in `tests/cases/params_synthetic.json` serves the unit tests only.
 

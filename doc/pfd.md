@@ -44,7 +44,7 @@ A short first run measures how far the two input paths differ at the detector (0
 | `power_uw` | `pfd` and `refbuf` supply power at zero offset |
 | `freq_detect_ok` | 1 when, with `fb` at 240 MHz, `up` is high at least 25% of the run longer than `dn` |
 
-The simulation starts from zero node voltages (`uic`), because the operating point with the pump attached reports a singular matrix before gmin stepping recovers it.
+The simulation starts from zero node voltages (`uic`), because the operating point with the pump attached reports a singular matrix before gmin stepping recovers it. The bench runs at a 1 ps maximum step on the merged netlist. The block runs take the detector's reset time from the same deck at 2 ps (see the block parameters document), where the overlap at ss came out 0.05 ps wider than at 1 ps.
 
 ## Results
 

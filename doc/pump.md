@@ -74,7 +74,7 @@ The ladder is 20, 5, 5 and 20 kΩ, which draws 14 µA at tt and leaves 12.5 kΩ 
 
 ## Testbench (`pump`)
 
-`benches/pump.py` is a command bench that runs three decks at the corner it is given. Each pump copy is bias, cp, ugb and vforce (forces low) around a vctrl node held by a voltage source.
+`benches/pump.py` is a command bench that runs three decks at the corner it is given, on the merged netlist (each group of identical parallel devices as one device, as every run without a seed now does). Each pump copy is bias, cp, ugb and vforce (forces low) around a vctrl node held by a voltage source.
 
 1. Six copies (codes 1, 17 and 31, up only and down only) see vctrl ramped from 2/7 to 5/7 of VDD over 3 µs. The currents and dump voltages are read at the ends and every 50 mV between them, and at VDD/2.
 2. One copy at code 17 with vctrl at VDD/2 gets 50 ps up and dn pulses in step at 250 MHz. Each of up, upb, dn and dnb comes from a 25 ps edge through 200 Ω and two kit inverters. Net charge and supply current are averaged over the last two of four cycles.
@@ -107,6 +107,8 @@ Every deck starts its operating point with gmin stepping, and the first run is a
 | vctrl_200ns_mv | vctrl at 200 ns |
 
 The 200 ns bound comes from the filter. At half the code-16 current, C1 and C2 reach 2/7 VDD in 85 ns at tt and 125 ns at ss with the capacitors 20% high. The deck needs `.option rshunt=1e12`, because at ff (−40 °C) the operating point with vctrl at 0 V fails in every mode without it.
+
+The bench and the model bench run the deck on the merged netlist at a 100 ps maximum step. The figures below come from the full netlist at 10 ps. On the working tree on top of bc36e0e at ss, with the three runs side by side on a loaded machine, the full netlist at 10 ps gave startup_rise_ns 3.5295 and vctrl_200ns_mv 625.402 in 287 CPU s, the merged one at 10 ps the same to those digits in 141 s, and the merged one at 100 ps 3.5298 and 625.402 in 26 s. At ff the merged deck gave 2.1095 ns at 10 ps and 2.1097 ns at 100 ps. vctrl moves over tens of nanoseconds, and the reference edges get their own points at any step.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -198,7 +200,7 @@ The Icp spread is 8 to 10% over ten seeds at the three corners, above the 7% aim
 
 ## Results
 
-From the schematic after the mismatch redesign, bench `pump` (scripts/run_local.py pump at each corner).
+From the schematic after the mismatch redesign, bench `pump` (scripts/run_local.py pump at each corner). On the merged netlist (working tree on top of bc36e0e) the bench gave every ss figure below again to the printed digits, in 94 CPU s on a loaded machine.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
