@@ -1,6 +1,7 @@
 """make noise: the jitter budget at one corner outside sign-off, and its phase noise plot."""
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -43,24 +44,28 @@ def main():
     print(f"cold start at N = {loop.n}: band {start['band']}, trim {start['trim']}, lock vctrl"
           f" {start['lock_vctrl']:.4f} V, Icp {loop.icp_a * 1e6:.1f} uA, Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V,"
           f" unity gain at {result['crossover_hz'] / 1e6:.2f} MHz")
-    print(f"pump on for {side['pump']['on_share'] * 100:.2f}% of the reference period; filter resistor within"
-          f" {side['filter']['thermal_error'] * 100:.2f}% of 4kTR1 through the filter up to 125 MHz")
+    print(f"pump on for {side['pump']['on_share'] * 100:.2f}% of the reference period, its gated noise at 100 MHz"
+          f" {side['pump']['white_share'] * 100:.0f}% of the on share times its stationary density; filter resistor"
+          f" within {side['filter']['thermal_error'] * 100:.2f}% of 4kTR1 through the filter up to 125 MHz")
     for stage in side["edges"]["stages"]:
         print(f"  {stage['cell']} {stage['held']} -> {stage['output']}: {stage['noise_v'] * 1e3:.2f} mV rms to"
               f" {stage['corner_hz'] / 1e9:.2f} GHz, slew {stage['slew_v_per_s'] / 1e9:.1f} V/ns,"
-              f" {stage['jitter_s'] * 1e15:.1f} fs")
+              f" {stage['jitter_s'] * 1e15:.1f} fs, {stage['cpu_s']:.1f} CPU-s")
     print(f"ring at {ring['f0_hz'] / 1e9:.3f} GHz, {ring['power_w'] * 1e3:.3f} mW, gamma_rms"
           f" {ring['gamma_rms']:.3f}, gamma_dc {ring['gamma_dc']:.3f}, figure of merit {ring['fom_db']:.1f} dB")
     for group, (white, flicker) in ring["sources"].items():
         print(f"  ring {group}: white {white:.3e} rad^2 Hz, flicker {flicker:.3e} rad^2 Hz^2")
-    print("jitter at the output, model estimate from .noise and the ring's impulse sensitivity:")
+    print(f"jitter at the output, model estimate from .noise and the ring's impulse sensitivity ({budget.SCOPE}):")
     for line in budget.summary_lines(result):
         print(line)
     cpu = result["cpu_s"]
-    print(f"ngspice CPU: {cpu['loop_side']:.1f} s for the loop side, {cpu['ring']:.1f} s for the ring")
+    parts = ", ".join(f"{name} {value:.1f} s" for name, value in {**side["cpu_parts_s"], **ring["cpu_runs_s"]}.items())
+    print(f"ngspice CPU: {cpu['loop_side']:.1f} s for the loop side, {cpu['ring']:.1f} s for the ring ({parts})")
 
     budget.plot(result, side, ring, plot)
     print(f"wrote {plot}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model  # noqa: E402
+import netlists  # noqa: E402
 from noise import sources  # noqa: E402
 from noise.sources import NoiseError  # noqa: E402
 
@@ -23,6 +24,9 @@ PLOT_HZ = (1e5, 125e6)
 POINTS = 400
 # the ring runs at the lock voltage, so its frequency lands close to N x 250 MHz
 RING_TOLERANCE = 0.05
+
+# what the estimate holds: the ring runs on an ideal supply, so supply noise is not in it
+SCOPE = "device noise, ideal supply"
 
 # source names in the order they are reported
 RING, PUMP, RESISTOR = "ring", "pump and bias", "filter resistor"
@@ -213,6 +217,7 @@ def run(env, params, start, folder):
     if not ring_available():
         ring_noise(env, start["band"], start["lock_vctrl"], folder)
     folder = Path(folder)
+    env = netlists.nominal(env, folder)
     loop = loop_at(params, start["band"], start["trim"], start["lock_vctrl"])
     loop_side = sources.loop_sources(env, params, start["trim"], start["lock_vctrl"], folder)
     ring = ring_noise(env, start["band"], start["lock_vctrl"], folder / "ring")
@@ -227,7 +232,8 @@ def summary_lines(result):
     total = result["total_ps"]
     lines = [f"  {name}: {value:.3f} ps ({(value / total) ** 2 * 100:.1f}% of the power)"
              for name, value in result["jitter_ps"].items()]
-    return lines + [f"  total: {total:.3f} ps rms from 1 to 125 MHz at {result['output_hz'] / 1e9:.2f} GHz"]
+    return lines + [f"  total: {total:.3f} ps rms from 1 to 125 MHz at {result['output_hz'] / 1e9:.2f} GHz,"
+                    f" {SCOPE}"]
 
 
 def plot(result, loop_side, ring, path, span=PLOT_HZ):
@@ -247,7 +253,7 @@ def plot(result, loop_side, ring, path, span=PLOT_HZ):
     axes.axvspan(*BAND_HZ, color="0.92", zorder=0)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"closed loop at {loop.output_hz / 1e9:.1f} GHz, model estimate", fontsize=9)
+    axes.set_title(f"closed loop at {loop.output_hz / 1e9:.1f} GHz, model estimate, {SCOPE}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

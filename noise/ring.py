@@ -21,6 +21,8 @@ import vco_sweep  # noqa: E402
 import waves  # noqa: E402
 
 NODES = ("ring0", "ring1", "ring2")
+# the output buffer's master latch in the vco sweep's deck
+LATCH_NODE = "xoutbuf.mb"
 # phase zero is this node's rising edge, and its capacitance and swing give qmax
 PHASE_NODE = "ring0"
 INSTANCE = "xvco"
@@ -37,7 +39,9 @@ KVCO_STEP = 0.01
 KVCO_CYCLES = 8
 GUESS_HZ = 5e9
 
-# kicks: a trapezoid of charge, a fraction of qmax
+# kicks: a trapezoid of charge, a fraction of qmax. 16 phases a node, 48 across the cycle: at tt and ss, taking
+# every other phase of 32 moved S_phi by 2.5% at most.
+KICKS = 16
 KICK_FRACTION = 0.02
 PULSE_EDGE = 0.5e-12
 PULSE_FLAT = 1.0e-12
@@ -51,6 +55,10 @@ NOISE_START = 1e3
 NOISE_STOP = 1e9
 NOISE_PER_DECADE = 5
 CAPACITANCE_HZ = 1e9
+# gains from the starving gates, quasi-static
+SIDE_HZ = 1e3
+# Kvco from the ISF and the gates' gains against the 10 mV step
+KVCO_AGREEMENT = 0.1
 FINE_GRID = 512
 
 # figure of merit
@@ -121,19 +129,34 @@ def transient_deck(body, stop, kicks, name):
     return "\n".join(lines)
 
 
-def noise_deck(body, points, vdd):
+def noise_deck(body, points, vdd, gates=(), bias=()):
     """.noise of the current into each ring node, with the three nodes held at each point of points
-    [(v0, v1, v2)], and the capacitance of PHASE_NODE at CAPACITANCE_HZ."""
+    [(v0, v1, v2)], and the capacitance of PHASE_NODE at CAPACITANCE_HZ.
+
+    gates are the starving devices' gate nodes. At every point a current pushed into each gate in turn gives the
+    signed gains from the gates to the node currents, and at the first point an AC run from vctl gives each
+    gate's own gain from vctrl, and .noise at each gate and across each pair of gates gives every element of
+    bias its share there."""
     lines = [line for line in body.splitlines() if not line.lower().startswith(".ic ")]
     for index, ring in enumerate(NODES):
         lines += [f"Vhold{index} {node(ring)} 0 dc {vdd / 2:.6f}",
                   f"Hsense{index} sense{index} 0 Vhold{index} 1"]
+    # At ff on the merged netlist, gmin stepping met a singular matrix inside the output buffer's latch at some
+    # bias points. Holding the latch as the sweep's latch start does clears it and moves no result.
+    lines.append(f".nodeset v({LATCH_NODE})=0")
+    lines += [f"Iside_{gate} 0 {node(gate)} dc 0 ac 0" for gate in gates]
+    currents = " ".join(f"$&side_i{index}" for index in range(len(NODES)))
+    voltages = " ".join(f"$&side_v{index}" for index in range(len(gates)))
+    measures = [f"let side_i{index} = real(i(Vhold{index}))" for index in range(len(NODES))]
+    measures += [f"let side_v{index} = real(v({node(gate)}))" for index, gate in enumerate(gates)]
+    side_ac = f"ac lin 1 {SIDE_HZ:g} {SIDE_HZ:g}"
+    sweep = f"dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}"
     lines += [".control", "set filetype=ascii"]
     for point, volts in enumerate(points):
         lines += [f"alter Vhold{index} dc = {value:.6f}" for index, value in enumerate(volts)]
         lines.append("alter vctl ac = 1")
         for index in range(len(NODES)):
-            lines += [f"noise v(sense{index}) vctl dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
+            lines += [f"noise v(sense{index}) vctl {sweep} 1",
                       "setplot noise1",
                       f"write noise_{point:02d}_{index}.raw {{vectors}}",
                       "destroy all"]
@@ -145,8 +168,26 @@ def noise_deck(body, points, vdd):
                   f'echo "capacitance {point} $&cap"',
                   "destroy all",
                   f"alter Vhold{kicked} ac = 0"]
+        for gate in gates:
+            lines += [f"alter Iside_{gate} ac = 1", side_ac, *measures,
+                      f'echo "side {point} {gate} {currents} {voltages}"', "destroy all",
+                      f"alter Iside_{gate} ac = 0"]
+        if point or not gates:
+            continue
+        lines += ["alter vctl ac = 1", side_ac, *measures, f'echo "drive {voltages}"', "destroy all"]
+        pairs = [(gate, None) for gate in gates] + [(first, second) for number, first in enumerate(gates)
+                                                    for second in gates[number + 1:]]
+        for first, second in pairs:
+            output = f"v({node(first)})" if second is None else f"v({node(first)},{node(second)})"
+            lines += [f"noise {output} vctl {sweep} 1", "setplot noise1",
+                      f"write {bias_file(first, second)} {{bias}}", "destroy all"]
+        lines.append("alter vctl ac = 0")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def bias_file(first, second=None):
+    return f"bias_{first}.raw" if second is None else f"bias_{first}_{second}.raw"
 
 
 # netlist of the cell
@@ -307,6 +348,128 @@ def parse_capacitance(text, count):
     if sorted(found) != list(range(count)):
         raise RingNoiseError(f"capacitance reported at points {sorted(found)}, expected 0 to {count - 1}")
     return numpy.array([found[point] for point in range(count)])
+
+
+SIDE = re.compile(r"^side\s+(\d+)\s+(\S+)\s+(.+?)\s*$", re.MULTILINE)
+DRIVE = re.compile(r"^drive\s+(.+?)\s*$", re.MULTILINE)
+
+
+def _numbers(text, count, what):
+    fields = text.split()
+    if len(fields) != count:
+        raise RingNoiseError(f"{what}: {len(fields)} values where {count} were expected")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise RingNoiseError(f"{what}: a value that is not a number in {text!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise RingNoiseError(f"{what}: NaN or infinity in {text!r}")
+    return values
+
+
+def parse_sides(text, count, gates):
+    """Signed gains (A/V) from each gate to the current into each ring node, array[point, node, gate], and each
+    gate's gain from vctrl, from the side and drive lines of the noise run. The gains come from solving the
+    pushes into every gate together, so a push that also moves another gate is accounted for."""
+    gates = list(gates)
+    if not gates:
+        raise RingNoiseError("no starving gates")
+    found = {}
+    for match in SIDE.finditer(text):
+        point, gate = int(match.group(1)), match.group(2).lower()
+        if gate not in gates:
+            raise RingNoiseError(f"side line for {gate}, which is not a starving gate")
+        if (point, gate) in found:
+            raise RingNoiseError(f"side line for {gate} at point {point} reported twice")
+        found[(point, gate)] = _numbers(match.group(3), len(NODES) + len(gates), f"side {point} {gate}")
+    missing = [(point, gate) for point in range(count) for gate in gates if (point, gate) not in found]
+    if missing or len(found) != count * len(gates):
+        raise RingNoiseError(f"side lines missing for {missing[:4]}" if missing else "side lines beyond the points")
+    drives = DRIVE.findall(text)
+    if len(drives) != 1:
+        raise RingNoiseError(f"{len(drives)} drive lines where one was expected")
+    drive = numpy.array(_numbers(drives[0], len(gates), "drive"))
+    gains = numpy.zeros((count, len(NODES), len(gates)))
+    for point in range(count):
+        pushes = numpy.array([found[(point, gate)] for gate in gates])
+        currents, voltages = pushes[:, :len(NODES)].T, pushes[:, len(NODES):].T
+        if numpy.linalg.cond(voltages) > 1e6:
+            raise RingNoiseError(f"the pushes at point {point} do not move the gates apart")
+        gains[point] = currents @ numpy.linalg.inv(voltages)
+    return gains, drive
+
+
+def modulation_gains(isf_phases, isf, noise_phases, gains, qmax):
+    """Hz/V of the ring's frequency from each gate, array[gate], for a gate voltage that moves slowly against
+    the cycle: sum over nodes k of mean_t( Gamma_k(t) g_k(t) ) / (2 pi qmax), with g_k the signed gain from the
+    gate to the current into node k. isf_phases, isf and noise_phases as in combine(), gains as parse_sides()
+    gives them."""
+    if qmax <= 0:
+        raise RingNoiseError(f"qmax must be positive, got {qmax}")
+    gains = numpy.asarray(gains, dtype=float)
+    if gains.ndim != 3 or gains.shape[1] != len(noise_phases) or gains.shape[1] != len(isf):
+        raise RingNoiseError("gains need one entry a point, a node and a gate")
+    grid = (numpy.arange(FINE_GRID) + 0.5) / FINE_GRID
+    result = numpy.zeros(gains.shape[2])
+    for k in range(gains.shape[1]):
+        gamma = periodic_interp(grid, isf_phases[k], isf[k])
+        for gate in range(gains.shape[2]):
+            result[gate] += float(numpy.mean(gamma * periodic_interp(grid, noise_phases[k], gains[:, k, gate])))
+    return result / (2 * math.pi * qmax)
+
+
+def frequency_density(squares, differences, weights):
+    """|sum_j K_j T_j|^2 of one element from the magnitudes that .noise gives: squares[j] = |T_j|^2 at gate j
+    and differences[(i, j)] = |T_i - T_j|^2 across each pair i < j, since 2 Re(T_i conj(T_j)) = |T_i|^2 +
+    |T_j|^2 - |T_i - T_j|^2. weights K_j are real."""
+    weights = [float(weight) for weight in weights]
+    if len(squares) != len(weights):
+        raise RingNoiseError("one density a gate and one weight a gate are needed")
+    squares = [numpy.asarray(square, dtype=float) for square in squares]
+    total = sum(weight ** 2 * square for weight, square in zip(weights, squares))
+    for i in range(len(weights)):
+        for j in range(i + 1, len(weights)):
+            if (i, j) not in differences:
+                raise RingNoiseError(f"no density across gates {i} and {j}")
+            cross = squares[i] + squares[j] - numpy.asarray(differences[(i, j)], dtype=float)
+            total = total + weights[i] * weights[j] * cross
+    return numpy.maximum(total, 0.0)
+
+
+def gate_pairs(gates):
+    return [(i, j) for i in range(len(gates)) for j in range(i + 1, len(gates))]
+
+
+def bias_transfers(folder, gates, names):
+    """frequency and, for every element in names, its V^2/Hz at each gate and across each pair of gates, from the
+    bias noise runs: ({name: [array a gate]}, {name: {(i, j): array}})."""
+    vectors = [noise_vector(name) for name in names]
+    frequency, squares, differences = None, {name: [] for name in names}, {name: {} for name in names}
+    runs = [(gate, None, None) for gate in range(len(gates))] + [(i, j, (i, j)) for i, j in gate_pairs(gates)]
+    for first, second, pair in runs:
+        path = Path(folder) / bias_file(gates[first], None if second is None else gates[second])
+        found, columns = read_ascii_raw(path, ["onoise_spectrum"] + vectors)
+        if frequency is None:
+            frequency = found
+        elif found.size != frequency.size or not numpy.allclose(found, frequency, rtol=1e-9):
+            raise RingNoiseError(f"{path.name}: frequencies differ from the first bias run")
+        for name, vector in zip(names, vectors):
+            if pair is None:
+                squares[name].append(columns[vector] ** 2)
+            else:
+                differences[name][pair] = columns[vector] ** 2
+    return frequency, squares, differences
+
+
+def starving_gates(devices, groups):
+    """The gate nodes of the starving devices, through which the bias chain reaches the ring."""
+    gates = sorted({devices[name][1][1] for name, group in groups.items()
+                    if group == "starving" and devices[name][0] == "n"})
+    if not gates:
+        raise RingNoiseError("no starving device with a gate")
+    if set(gates) & set(NODES):
+        raise RingNoiseError(f"a starving gate sits on a ring node: {gates}")
+    return gates
 
 
 # edges and the impulse sensitivity
@@ -556,18 +719,16 @@ def read_run(folder, name, level):
 # the estimate
 
 def device_noise(folder, points, groups):
-    """Densities (A^2/Hz) from the noise runs: frequency, {name: array[point, node, f]} for every noisy cell
-    element and 'load' (the rest of the circuit), and the gain from vctl to each node's current at the lowest
-    frequency, array[point, node]."""
+    """Densities (A^2/Hz) from the noise runs: frequency and {name: array[point, node, f]} for every noisy cell
+    element and 'load' (the rest of the circuit)."""
     names = sorted(groups)
     vectors = [noise_vector(name) for name in names]
     frequency = None
-    density = {name: numpy.zeros((points, len(NODES), 0)) for name in names + ["load"]}
-    gain = numpy.zeros((points, len(NODES)))
+    density = {}
     for point in range(points):
         for index in range(len(NODES)):
             found, columns = read_ascii_raw(Path(folder) / f"noise_{point:02d}_{index}.raw",
-                                            ["onoise_spectrum", "inoise_spectrum"] + vectors)
+                                            ["onoise_spectrum"] + vectors)
             if frequency is None:
                 frequency = found
                 density = {name: numpy.zeros((points, len(NODES), found.size)) for name in names + ["load"]}
@@ -581,22 +742,38 @@ def device_noise(folder, points, groups):
             if numpy.any(cell > total * (1 + 1e-6)):
                 raise RingNoiseError(f"noise run {point}, node {index}: the cell's parts exceed the total")
             density["load"][point, index] = numpy.maximum(total - cell, 0.0)
-            if columns["inoise_spectrum"][0] <= 0:
-                raise RingNoiseError(f"noise run {point}, node {index}: no gain from vctl")
-            gain[point, index] = columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
-    return frequency, density, gain
+    return frequency, density
 
 
-def group_sources(frequency, density, groups, isf_phases, isf, noise_phases, qmax, kvco, gain):
-    """{group: (white, flicker)} of S_phi, and the bias group's ISF figure for the cross-check.
+def bias_referral(referral, isf_phases, isf, noise_phases, qmax):
+    """Every bias element referred to vctrl through its own gains to the starving gates, in V^2/Hz.
+
+    An element reaches the ring only through the gates, so its part of the frequency noise is |sum_j K_j T_j|^2
+    S, with T_j its transfer to gate j and K_j the ring's Hz/V from gate j (modulation_gains). vctrl itself
+    reaches the gates with the drive gains G_j, so sum_j K_j G_j is the ring's Kvco as the ISF sees it, and each
+    element is referred to vctrl by dividing by its square."""
+    weights = modulation_gains(isf_phases, isf, noise_phases, referral["gains"], qmax)
+    kvco = float(weights @ referral["drive"])
+    if not kvco > 0:
+        raise RingNoiseError(f"the starving gates give a Kvco of {kvco:.4g} Hz/V from the ISF")
+    elements = {name: frequency_density(squares, referral["differences"][name], weights) / kvco ** 2
+                for name, squares in referral["squares"].items()}
+    return {"weights": weights, "kvco_hz_per_v": kvco, "elements": elements}
+
+
+def group_sources(frequency, density, groups, isf_phases, isf, noise_phases, qmax, kvco, referral):
+    """{group: (white, flicker)} of S_phi, and the bias group's referral.
 
     Every element but the bias group goes through its own ISF combination, node by node. The bias group's
-    noise reaches the three nodes together through the starving gates, as vctrl does, and .noise gives only
-    magnitudes, so it is referred to vctrl by the gain from vctl and taken through Kvco: S_phi = Kvco^2 S_v / f^2."""
+    noise reaches the three nodes together through the starving gates, as vctrl does, so each of its elements is
+    referred to vctrl through its own gains (bias_referral) and taken through the step's Kvco:
+    S_phi = Kvco^2 S_v / f^2."""
     sources, by_isf = {}, {}
-    points, nodes = gain.shape
+    points, nodes = len(noise_phases[0]), len(noise_phases)
     for name, values in density.items():
         group = groups.get(name, "load")
+        if group == "bias":
+            continue
         white = numpy.zeros((nodes, points))
         flicker = numpy.zeros((nodes, points))
         for point in range(points):
@@ -605,22 +782,26 @@ def group_sources(frequency, density, groups, isf_phases, isf, noise_phases, qma
         part = combine(isf_phases, isf, list(noise_phases), list(white), list(flicker), qmax)
         total = by_isf.get(group, (0.0, 0.0))
         by_isf[group] = (total[0] + part[0], total[1] + part[1])
-    bias = [name for name, group in groups.items() if group == "bias"]
+    referred = None
+    if any(group == "bias" for group in groups.values()):
+        referred = bias_referral(referral, isf_phases, isf, noise_phases, qmax)
+        a, b = fit_white_flicker(referral["frequency"], sum(referred["elements"].values()))
+        referred["fit"] = (a, b)
+        referred["frequency"] = referral["frequency"]
     for group in GROUPS:
-        if group == "bias" and bias:
-            referred = sum(density[name] for name in bias).sum(axis=(0, 1)) / numpy.sum(gain ** 2)
-            a, b = fit_white_flicker(frequency, referred)
+        if group == "bias" and referred:
+            a, b = referred["fit"]
             sources[group] = (kvco ** 2 * a, kvco ** 2 * b)
-        elif group in by_isf and group != "bias":
+        elif group in by_isf:
             sources[group] = by_isf[group]
-    return sources, by_isf.get("bias")
+    return sources, referred
 
 
 def plan_length(kicks):
     return len(NODES) * kicks + len(range(0, kicks, HALF_EVERY)) + 1
 
 
-def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
+def ring_noise(env, band, vctrl, folder, kicks=KICKS, guess_hz=GUESS_HZ):
     """The free-running ring's phase noise at (band, vctrl), a model estimate. See the module's first lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -628,14 +809,14 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
         raise RingNoiseError(f"kicks must be 8 to 64, got {kicks}")
     vdd = env["vdd"]
     level = vdd / 2
-    cpu = 0.0
+    cpu = {}
 
     # frequency a step up in vctrl, for Kvco and the reference's length
     short = (SETTLE_CYCLES + KVCO_CYCLES + 4) / guess_hz
     _, spent, start = run_first(
         lambda latch, direct: transient_deck(circuit(env, band, vctrl + KVCO_STEP, latch, direct), short, [],
                                              "kvco"), folder, "kvco")
-    cpu += spent
+    cpu["kvco"] = spent
     _, _, stepped = read_run(folder, "kvco", level)
     stepped_rises = stepped[(PHASE_NODE, "rise")]
     if stepped_rises.size < SETTLE_CYCLES + 5:
@@ -649,7 +830,7 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
     stop = (SETTLE_CYCLES + 2.05 * plan_length(kicks) + 4) * period * 1.03
     _, spent = spicerun.run(transient_deck(body, stop, [], "reference"), folder, "reference",
                             thermal_recovery=recovery)
-    cpu += spent
+    cpu["reference"] = spent
     time, columns, reference = read_run(folder, "reference", level)
     rises = reference[(PHASE_NODE, "rise")]
     if rises.size < SETTLE_CYCLES + 10:
@@ -666,14 +847,21 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
     times, volts, noise_phases = bias_points(time, columns, reference)
     devices, ports = vco_devices(Path(env["netlist"]).read_text())
     groups = device_groups(devices, ports)
-    vectors = " ".join(["onoise_spectrum", "inoise_spectrum"] + [noise_vector(name) for name in sorted(groups)])
-    deck = noise_deck(body, volts, vdd).replace("{vectors}", vectors)
-    for stale in folder.glob("noise_*.raw"):
+    gates = starving_gates(devices, groups)
+    bias = sorted(name for name, group in groups.items() if group == "bias")
+    vectors = " ".join(["onoise_spectrum"] + [noise_vector(name) for name in sorted(groups)])
+    bias_vectors = " ".join(["onoise_spectrum"] + [noise_vector(name) for name in bias])
+    deck = noise_deck(body, volts, vdd, gates).replace("{vectors}", vectors).replace("{bias}", bias_vectors)
+    for stale in list(folder.glob("noise_*.raw")) + list(folder.glob("bias_*.raw")):
         stale.unlink()
     log, spent = spicerun.run(deck, folder, "noise", thermal_recovery=recovery)
-    cpu += spent
+    cpu["noise"] = spent
     capacitance = parse_capacitance(log, len(times))
-    frequency, density, gain = device_noise(folder, len(times), groups)
+    frequency, density = device_noise(folder, len(times), groups)
+    gains, drive = parse_sides(log, len(times), gates)
+    bias_frequency, squares, differences = bias_transfers(folder, gates, bias)
+    referral = {"gates": gates, "gains": gains, "drive": drive, "frequency": bias_frequency, "squares": squares,
+                "differences": differences}
 
     # kicks against the reference
     plan = kick_plan(kicks, offsets(reference))
@@ -692,13 +880,13 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
     kicks_at = [(ring, centre, share * KICK_FRACTION * qmax) for ring, centre, share in kicks_at]
     _, spent = spicerun.run(transient_deck(body, stop, kicks_at, "kicked"), folder, "kicked",
                             thermal_recovery=recovery)
-    cpu += spent
+    cpu["kicked"] = spent
     _, _, kicked = read_run(folder, "kicked", level)
     samples = kick_sensitivity(reference, kicked, kicks_at, period, qmax)
     isf, checks = sensitivity_checks(samples, plan)
 
-    sources, bias_by_isf = group_sources(frequency, density, groups, [isf[ring][0] for ring in NODES],
-                                         [isf[ring][1] for ring in NODES], noise_phases, qmax, kvco, gain)
+    sources, referred = group_sources(frequency, density, groups, [isf[ring][0] for ring in NODES],
+                                      [isf[ring][1] for ring in NODES], noise_phases, qmax, kvco, referral)
     grid = (numpy.arange(FINE_GRID) + 0.5) / FINE_GRID
     fine = numpy.array([periodic_interp(grid, *isf[ring]) for ring in NODES])
     s_phi = phase_noise(sources, OFFSET_HZ)
@@ -712,7 +900,8 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
         "qmax_c": qmax,
         "sources": sources,
         "fom_db": figure_of_merit(s_phi, f0, power),
-        "cpu_s": cpu,
+        "cpu_s": sum(cpu.values()),
+        "cpu_runs_s": cpu,
         "kvco_hz_per_v": float(kvco),
         "capacitance_f": float(capacitance.mean()),
         "swing_v": swing,
@@ -720,7 +909,13 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
         "gamma_by_node": {ring: (float(numpy.sqrt(numpy.mean(row ** 2))), float(numpy.mean(row)))
                           for ring, row in zip(NODES, fine)},
         "checks": checks,
-        "bias_by_isf": bias_by_isf,
+        "gates": gates,
+        "gate_drive": {gate: float(value) for gate, value in zip(gates, drive)},
+        "gate_gains_hz_per_v": ({gate: float(value) for gate, value in zip(gates, referred["weights"])}
+                                if referred else {}),
+        "kvco_isf_hz_per_v": referred["kvco_hz_per_v"] if referred else math.nan,
+        "bias_elements_v": (element_levels(referred["frequency"], referred["elements"], OFFSET_HZ)
+                            if referred else {}),
         "fom_white_db": figure_of_merit(phase_noise(white, OFFSET_HZ), f0, power),
         "fom_chain_db": figure_of_merit(phase_noise(chain, OFFSET_HZ), f0, power),
         "limit_fom_db": limit_fom(env.get("temp", 25.0)),
@@ -732,7 +927,19 @@ def ring_noise(env, band, vctrl, folder, kicks=32, guess_hz=GUESS_HZ):
     if checks["floor"] > FLOOR_LIMIT:
         raise RingNoiseError(f"a kick of no charge shifts the ring by {checks['floor'] * 100:.1f}% of the largest "
                              f"shift, more than {FLOOR_LIMIT * 100:g}%")
+    if referred and abs(referred["kvco_hz_per_v"] / kvco - 1) > KVCO_AGREEMENT:
+        raise RingNoiseError(f"the starving gates' gains through the ISF give a Kvco of "
+                             f"{referred['kvco_hz_per_v'] / 1e9:.3f} GHz/V against {kvco / 1e9:.3f} GHz/V from the "
+                             f"10 mV step, more than {KVCO_AGREEMENT * 100:g}% apart")
     return result
+
+
+def element_levels(frequency, elements, offset):
+    """{element: V/sqrt(Hz) at vctrl at offset} of referred densities, log-log interpolated."""
+    logs = numpy.log(frequency)
+    return {name: float(math.sqrt(numpy.exp(numpy.interp(math.log(offset), logs,
+                                                         numpy.log(numpy.maximum(values, 1e-300))))))
+            for name, values in elements.items()}
 
 
 def sensitivity_checks(samples, plan):
@@ -790,16 +997,18 @@ def report(result, env, out=sys.stderr):
         total = phase_noise(result["sources"], offset)
         line(f"  {'total':9s} at {offset / 1e6:4g} MHz: S_phi {total:.3e} rad^2/Hz, "
              f"L {10 * math.log10(total / 2):7.1f} dBc/Hz")
-    bias = result["sources"].get("bias")
-    if bias and result["bias_by_isf"]:
-        isf_value = result["bias_by_isf"][0] / OFFSET_HZ ** 2 + result["bias_by_isf"][1] / OFFSET_HZ ** 3
-        kvco_value = bias[0] / OFFSET_HZ ** 2 + bias[1] / OFFSET_HZ ** 3
-        referred = kvco_value * OFFSET_HZ ** 2 / result["kvco_hz_per_v"] ** 2
-        line(f"  bias group at 1 MHz through Kvco {kvco_value:.3e} rad^2/Hz "
-             f"({math.sqrt(referred) * 1e9:.0f} nV/rtHz at vctrl), through the ISF node by node "
-             f"{isf_value:.3e} rad^2/Hz, which takes the nodes as independent")
+    if result["gates"] and math.isfinite(result["kvco_isf_hz_per_v"]):
+        gains = ", ".join(f"{gate} {result['gate_gains_hz_per_v'][gate] / 1e9:+.3f} GHz/V (vctrl to {gate} "
+                          f"{result['gate_drive'][gate]:+.3f} V/V)" for gate in result["gates"])
+        line(f"  starving gates through the ISF: {gains}; Kvco {result['kvco_isf_hz_per_v'] / 1e9:.3f} GHz/V "
+             f"against {result['kvco_hz_per_v'] / 1e9:.3f} GHz/V from the 10 mV step")
+        levels = sorted(result["bias_elements_v"].items(), key=lambda item: -item[1])
+        total = math.sqrt(sum(value ** 2 for _, value in levels))
+        line(f"  bias group at vctrl at 1 MHz, each element through its own gains: {total * 1e9:.1f} nV/rtHz ("
+             + ", ".join(f"{name} {value * 1e9:.1f}" for name, value in levels) + ")")
     limit = result["limit_fom_db"]
     line(f"  FOM at 1 MHz {result['fom_db']:.1f} dB, of the white parts alone {result['fom_white_db']:.1f} dB, "
          f"of the ring and starving devices' white parts {result['fom_chain_db']:.1f} dB, against the "
          f"single-ended ring's limit {limit:.1f} dB")
-    line(f"  CPU {result['cpu_s']:.0f} s")
+    line(f"  CPU {result['cpu_s']:.0f} s (" + ", ".join(f"{name} {value:.0f} s"
+                                                    for name, value in result["cpu_runs_s"].items()) + ")")

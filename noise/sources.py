@@ -23,9 +23,17 @@ PERIOD = 1 / FREF
 # sweeps of .noise: decade start, stop, points a decade
 LOOP_SWEEP = (1e3, 1e9, 10)
 EDGE_SWEEP = (1e7, 1e12, 10)
+# The pump's gated noise folds its density from every harmonic of the reference down into the band, and a
+# window of 2% of the period reaches past 10 GHz, so its sweep goes on to 100 GHz.
+PUMP_SWEEP = (1e3, 1e11, 10)
+GATED_TOP_HZ = 2e8
+WHITE_CHECK_HZ = 1e8
 
 # a held stage output must sit this close to VDD/2
 SWITCHING_TOLERANCE = 0.01
+# DC sweeps of a held stage input
+COARSE_STEP = "20m"
+FINE_STEP = "1m"
 # the filter resistor against 4kTR1 through the filter, up to this offset
 THERMAL_CHECK_HZ = 125e6
 BAND_START_HZ = 1e6
@@ -34,9 +42,10 @@ THERMAL_TOLERANCE = 0.05
 SOLVER = ["* ngspice 45 solves with KLU unless told otherwise, and KLU stops .noise on a singular matrix",
           ".options sparse"]
 # Gmin stepping through vforce's open transmission gates can pass a singular matrix. A leak on every node avoids
-# it, and a run that still meets one is repeated with the next, stronger leak, and then from a plain Newton start
-# (at tt with the bias chain at full current only that start was clean). 1 Gohm draws under 1 nA.
-STARTS = ((1e10, False), (1e9, False), (1e9, True))
+# it, and a run that still meets one is repeated from a plain Newton start, then with the next, stronger leak in
+# both ways (at tt with the bias chain at full current only the last was clean on the full netlist, and on the
+# merged one the pump deck was clean only from a plain Newton start at 10 Gohm). 1 Gohm draws under 1 nA.
+STARTS = ((1e10, False), (1e10, True), (1e9, False), (1e9, True))
 
 # A fine sweep that starts near a stage's switching point can fail its operating point at ff (-40 C), and one
 # that starts from the bottom reaches it by continuation, at five times the points.
@@ -60,6 +69,11 @@ EDGE_PATHS = {
 MAIN_CODE = 10
 CLOCK_HZ = 20 * FREF / 2
 EDGE_RUN = 2 * PERIOD
+# The edge run's step follows the edges. With trtol=1 the truncation error control resolves the detector's
+# fastest nodes (1 ps from 40 to 60% of VDD) to within 6% of a 0.5 ps run and every output stage to within 1%,
+# with 10 ps between edges, at half the CPU of a 1 ps maximum step. chgtol as in the loop decks.
+EDGE_MAX_STEP = "10p"
+EDGE_OPTIONS = ".option trtol=1 chgtol=1e-16"
 
 
 class NoiseError(RuntimeError):
@@ -164,6 +178,38 @@ def edge_jitter(noise_rms, slew):
     return noise_rms / slew
 
 
+def gated_density(frequency, density, share, at, rate=FREF):
+    """One-sided density at the frequencies at of a stationary noise (one-sided density on frequency) that is
+    switched on for share of every period 1/rate. The rectangular window's Fourier coefficients are
+    c_m = share sinc(m share), so the gated density is the sum over m of |c_m|^2 S(|f - m rate|). Harmonics past
+    the sweep take the density at its last point, with the weight that Parseval leaves for them (share minus the
+    weights summed), so a white density gives exactly share times its level."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    at = numpy.asarray(at, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
+        raise NoiseError("a density needs two or more rising frequency points and one value each")
+    if not numpy.all(numpy.isfinite(density)) or numpy.any(density <= 0):
+        raise NoiseError("a density holds a zero, negative or non-finite value")
+    if not 0 < share < 1:
+        raise NoiseError(f"a gate open for {share} of the period")
+    if at.size == 0:
+        raise NoiseError("no frequency to give the gated density at")
+    if at.min() < frequency[0] or at.max() > rate - frequency[0]:
+        raise NoiseError(f"gated density asked for from {at.min():g} to {at.max():g} Hz, where {frequency[0]:g} to"
+                         f" {rate - frequency[0]:g} Hz can be given")
+    harmonics = int((frequency[-1] - at.max()) // rate)
+    if harmonics < 1:
+        raise NoiseError(f"the sweep ends at {frequency[-1]:g} Hz, short of the first harmonic of {rate:g} Hz")
+    order = numpy.arange(-harmonics, harmonics + 1)
+    weight = (share * numpy.sinc(order * share)) ** 2
+    tail = share - float(weight.sum())
+    offsets = numpy.abs(at[:, None] - order[None, :] * rate)
+    logs = numpy.log(frequency)
+    folded = numpy.exp(numpy.interp(numpy.log(offsets), logs, numpy.log(density)))
+    return folded @ weight + max(tail, 0.0) * density[-1]
+
+
 def sampled_phase_noise(jitter_s, rate=FREF):
     """One-sided phase noise in rad^2/Hz, flat up to rate/2, of an independent time error of jitter_s rms on
     every edge at rate, in radians of that rate."""
@@ -227,7 +273,7 @@ def pump_deck(env, code, vctrl, leak=STARTS[0][0], direct=False):
     lines += ["vpwr vpwr 0 {vdd}", f"vhold vsweep 0 dc {vctrl:.6f} ac 1"]
     lines += pump_bench.pump_copy("n", code, 1, 1)
     lines += ["hsense sense 0 vmn 1", ".control"]
-    lines += noise_lines("v(sense)", "vhold", LOOP_SWEEP, "pump_noise.txt", ["onoise_spectrum"])
+    lines += noise_lines("v(sense)", "vhold", PUMP_SWEEP, "pump_noise.txt", ["onoise_spectrum"])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -295,8 +341,9 @@ def edge_nodes():
 
 def edge_run_deck(env, code, vctrl):
     saves = [f"v({node})" for node in edge_nodes()]
-    lines = edge_circuit(env, code, vctrl)
-    lines += [".control", f"tran 1p {EDGE_RUN:.6e} 0 1p", "wrdata edges.txt " + " ".join(saves), ".endc", ".end"]
+    lines = edge_circuit(env, code, vctrl) + [EDGE_OPTIONS]
+    lines += [".control", f"tran 1p {EDGE_RUN:.6e} 0 {EDGE_MAX_STEP}", "wrdata edges.txt " + " ".join(saves),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", saves
 
 
@@ -307,12 +354,13 @@ def sweep_deck(env, code, vctrl, cell, held, output, name, from_zero=False):
     vdd = env["vdd"]
     lines = edge_circuit(env, code, vctrl, (cell,), held)
     # The sweeps start at 5 mV, since a held node at exactly 0 V leaves the driving device at zero bias, and its
-    # thermal node then meets a singular matrix in gmin stepping at ff.
+    # thermal node then meets a singular matrix in gmin stepping at ff. At tt the coarse sweep's 20 mV steps put
+    # the crossing within 2 mV, and 1 mV steps of the fine sweep within 10 uV of those of a 250 uV sweep.
     lines += [f"vstage {held} 0 dc 0 ac 1", ".control",
-              f"dc vstage 5m {vdd:.6f} 10m",
+              f"dc vstage 5m {vdd:.6f} {COARSE_STEP}",
               f"meas dc coarse when v({output})={vdd / 2:.6f}",
-              "let low = 5m" if from_zero else "let low = coarse - 50m", "let high = coarse + 10m",
-              "dc vstage $&low $&high 250u",
+              "let low = 5m" if from_zero else "let low = coarse - 50m", f"let high = coarse + {COARSE_STEP}",
+              f"dc vstage $&low $&high {FINE_STEP}",
               "set filetype=ascii", f"write {name}_sweep.raw"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -430,14 +478,19 @@ def run_stage(env, code, vctrl, cell, held, output, name, folder):
 
 
 def run_pump(env, code, vctrl, reset_s, folder):
-    """Pump current noise in A^2/Hz, scaled by the share of the reference period that the pump is on."""
+    """Pump current noise in A^2/Hz as the filter sees it, gated on for the detector's reset overlap of every
+    reference period."""
     _, cpu = run_leaky(lambda leak, direct: pump_deck(env, code, vctrl, leak, direct), folder, "pump_noise")
     frequency, columns = read_noise(Path(folder) / "pump_noise.txt", ["onoise_spectrum"])
     share = reset_s / PERIOD
     if not 0 < share < 1:
         raise NoiseError(f"pump on for {reset_s} s of a {PERIOD} s period")
-    return {"frequency_hz": frequency, "current_a2": share * columns["onoise_spectrum"] ** 2, "on_share": share,
-            "cpu_s": cpu}
+    stationary = columns["onoise_spectrum"] ** 2
+    kept = frequency[frequency <= GATED_TOP_HZ]
+    gated = gated_density(frequency, stationary, share, kept)
+    near = int(numpy.argmin(numpy.abs(numpy.log(kept / WHITE_CHECK_HZ))))
+    return {"frequency_hz": kept, "current_a2": gated, "on_share": share, "stationary_a2": stationary,
+            "sweep_hz": frequency, "white_share": float(gated[near] / (share * stationary[near])), "cpu_s": cpu}
 
 
 def run_filter(env, code, vctrl, filter_params, folder):
@@ -461,6 +514,7 @@ def run_edges(env, code, vctrl, folder):
     vdd = env["vdd"]
     text, saves = edge_run_deck(env, code, vctrl)
     _, cpu = spicerun.run(text, folder, "edges")
+    transient = cpu
     time, columns = read_unique(folder / "edges.txt", [re.sub(r"\W", "_", save) for save in saves])
     waves = {node: columns[re.sub(r"\W", "_", f"v({node})")] for node in edge_nodes()}
 
@@ -479,10 +533,11 @@ def run_edges(env, code, vctrl, folder):
             noise, corner = rms_voltage(frequency, density["onoise_spectrum"])
             jitter = edge_jitter(noise, slew)
             stages.append({"cell": cell, "held": held, "output": output, "edge": edge, "switching_v": held_at,
-                           "noise_v": noise, "corner_hz": corner, "slew_v_per_s": slew, "jitter_s": jitter})
+                           "noise_v": noise, "corner_hz": corner, "slew_v_per_s": slew, "jitter_s": jitter,
+                           "cpu_s": spent})
             total += jitter ** 2
         cells[cell] = math.sqrt(total)
-    return {"jitter_s": cells, "stages": stages, "cpu_s": cpu}
+    return {"jitter_s": cells, "stages": stages, "cpu_s": cpu, "transient_cpu_s": transient}
 
 
 def loop_sources(env, params, code, vctrl, folder):
@@ -491,5 +546,6 @@ def loop_sources(env, params, code, vctrl, folder):
     pump = run_pump(env, code, vctrl, params["pump"]["reset_s"], folder / "pump")
     lpf = run_filter(env, code, vctrl, params["filter"], folder / "filter")
     edges = run_edges(env, code, vctrl, folder / "edges")
-    return {"pump": pump, "filter": lpf, "edges": edges,
-            "cpu_s": pump["cpu_s"] + lpf["cpu_s"] + edges["cpu_s"]}
+    parts = {"pump": pump["cpu_s"], "filter": lpf["cpu_s"], "edge transient": edges["transient_cpu_s"],
+             "edge stages": edges["cpu_s"] - edges["transient_cpu_s"]}
+    return {"pump": pump, "filter": lpf, "edges": edges, "cpu_s": sum(parts.values()), "cpu_parts_s": parts}

@@ -301,14 +301,15 @@ def test_singular_matrix_moves_on_through_the_starts(monkeypatch, tmp_path):
 
     def fake_run(text, folder, name):
         decks.append(text)
-        if len(decks) < 3:
+        if len(decks) < 4:
             raise sources.spicerun.SimulationError("deck: Warning: singular matrix:  check node x")
         return "log", 1.5
 
     monkeypatch.setattr(sources.spicerun, "run", fake_run)
     deck = lambda leak, direct: f"rshunt={leak:g} direct={direct}"  # noqa: E731
     assert sources.run_leaky(deck, tmp_path, "deck") == ("log", 1.5)
-    assert decks == ["rshunt=1e+10 direct=False", "rshunt=1e+09 direct=False", "rshunt=1e+09 direct=True"]
+    assert decks == ["rshunt=1e+10 direct=False", "rshunt=1e+10 direct=True", "rshunt=1e+09 direct=False",
+                     "rshunt=1e+09 direct=True"]
 
 
 def test_plain_newton_start_drops_only_the_gmin_option():
@@ -380,3 +381,56 @@ def test_sweep_that_never_crosses_or_is_cut_fails(tmp_path):
         sources.read_raw_crossing(path, "ref", 0.35)
     with pytest.raises(NoiseError):
         sources.read_raw_crossing(raw_sweep(tmp_path / "u.raw", rows), "up", 0.35)
+
+
+# the pump's gated noise
+
+def pump_sweep(top=1e11):
+    return numpy.logspace(3, math.log10(top), int(round(10 * (math.log10(top) - 3))) + 1)
+
+
+def test_gated_white_noise_is_the_on_share_of_its_level():
+    frequency = pump_sweep()
+    at = numpy.array([1e6, 30e6, 125e6])
+    gated = sources.gated_density(frequency, numpy.full(frequency.size, 4e-22), 0.0185, at)
+    assert gated == pytest.approx(0.0185 * 4e-22, rel=1e-9)
+    double = sources.gated_density(frequency, numpy.full(frequency.size, 4e-22), 0.037, at)
+    assert double == pytest.approx(2 * gated, rel=1e-9)
+
+
+def test_gated_noise_far_below_the_reference_scales_with_the_square_of_the_share():
+    frequency = pump_sweep()
+    density = 1e-21 / (1 + (frequency / 1e5) ** 2)
+    at = numpy.array([1e3, 2e3])
+    gated = sources.gated_density(frequency, density, 0.02, at)
+    assert gated == pytest.approx(0.02 ** 2 * 1e-21 / (1 + (at / 1e5) ** 2), rel=0.01)
+
+
+def test_gated_noise_folds_a_falling_density_from_every_harmonic():
+    # a single pole at 3 GHz, against the sum over half a million harmonics of the exact density
+    corner, share, rate = 3e9, 0.0185, 250e6
+    frequency = pump_sweep()
+    at = numpy.array([1e6, 20e6, 125e6])
+    gated = sources.gated_density(frequency, 1e-22 / (1 + (frequency / corner) ** 2), share, at, rate)
+    order = numpy.arange(-500000, 500001)
+    weight = (share * numpy.sinc(order * share)) ** 2
+    exact = [float(weight @ (1e-22 / (1 + ((value - order * rate) / corner) ** 2))) for value in at]
+    assert gated == pytest.approx(exact, rel=0.01)
+    assert numpy.all(gated < 0.8 * share * 1e-22)
+
+
+def test_gated_noise_needs_a_sweep_past_the_reference_and_an_open_share():
+    frequency = pump_sweep(2e8)
+    with pytest.raises(NoiseError):
+        sources.gated_density(frequency, numpy.full(frequency.size, 1e-22), 0.02, numpy.array([1e6]))
+    frequency = pump_sweep()
+    density = numpy.full(frequency.size, 1e-22)
+    for share in (0.0, 1.0):
+        with pytest.raises(NoiseError):
+            sources.gated_density(frequency, density, share, numpy.array([1e6]))
+    with pytest.raises(NoiseError):
+        sources.gated_density(frequency, density, 0.02, numpy.array([10.0]))
+    broken = density.copy()
+    broken[5] = 0.0
+    with pytest.raises(NoiseError):
+        sources.gated_density(frequency, broken, 0.02, numpy.array([1e6]))

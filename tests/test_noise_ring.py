@@ -335,3 +335,111 @@ def test_kick_pulses_carry_their_charge():
     assert numpy.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(3e-16, rel=1e-9)
     with pytest.raises(ring.RingNoiseError):
         ring.pulse_points([(1e-10, 1e-16), (1.01e-10, 1e-16)])
+
+
+# the bias group through the starving gates
+
+GATES = ["vn", "vp"]
+
+
+def side_text(gains, pushes, drive, count=2):
+    """side and drive lines as the noise run echoes them, for gains[node][gate] at every point and the gate
+    voltages of each push."""
+    lines = []
+    for point in range(count):
+        for gate, voltages in zip(GATES, pushes):
+            currents = numpy.array(gains) @ numpy.array(voltages)
+            lines.append(f"side {point} {gate} " + " ".join(f"{value:.9e}" for value in list(currents) + voltages))
+    return "\n".join(lines + ["drive " + " ".join(f"{value:.6e}" for value in drive)]) + "\n"
+
+
+def test_gate_gains_are_solved_from_pushes_that_move_both_gates():
+    gains = [[2e-4, -1e-4], [3e-4, 5e-5], [-1e-4, 2e-4]]
+    pushes = [[0.8, -0.3], [0.0, 0.5]]
+    found, drive = ring.parse_sides(side_text(gains, pushes, [0.6, -0.4]), 2, GATES)
+    assert found.shape == (2, 3, 2)
+    assert found[1] == pytest.approx(numpy.array(gains), rel=1e-6)
+    assert drive.tolist() == [0.6, -0.4]
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("side 1 vp", "side 1 vq"),
+                                    lambda text: text.replace("drive", "driven"),
+                                    lambda text: text + "drive 0.1 0.2\n",
+                                    lambda text: "\n".join(text.splitlines()[1:]),
+                                    lambda text: text.replace(text.split()[3], "x", 1),
+                                    lambda text: text.replace("drive 6.000000e-01 ", "drive ")])
+def test_missing_or_garbled_side_lines_raise(damage):
+    text = side_text([[2e-4, -1e-4], [3e-4, 5e-5], [-1e-4, 2e-4]], [[0.8, -0.3], [0.0, 0.5]], [0.6, -0.4])
+    with pytest.raises(ring.RingNoiseError):
+        ring.parse_sides(damage(text), 2, GATES)
+
+
+def test_modulation_gain_follows_the_isf_and_the_gain_over_the_cycle():
+    # Gamma = cos(2 pi x) and g = g0 (1 + cos(2 pi x)) give mean(Gamma g) = g0 / 2 on each of three nodes
+    isf_phases = numpy.arange(48) / 48
+    noise_phases = numpy.arange(16) / 16
+    shape = 1 + numpy.cos(2 * math.pi * noise_phases)
+    gains = numpy.zeros((16, 3, 2))
+    gains[:, :, 0] = 2e-4 * shape[:, None]
+    gains[:, :, 1] = -1e-4 * shape[:, None]
+    isf = [numpy.cos(2 * math.pi * isf_phases)] * 3
+    weights = ring.modulation_gains([isf_phases] * 3, isf, [noise_phases] * 3, gains, QMAX)
+    scale = 3 / 2 / (2 * math.pi * QMAX)
+    assert weights == pytest.approx([2e-4 * scale, -1e-4 * scale], rel=0.03)
+    double = ring.modulation_gains([isf_phases] * 3, isf, [noise_phases] * 3, gains, 2 * QMAX)
+    assert double == pytest.approx(weights / 2, rel=1e-9)
+
+
+def test_frequency_noise_of_an_element_keeps_the_sign_between_its_gates():
+    # transfers -2 and +1 with weights -3 and 5: |6 + 5|^2; the same magnitudes of one sign give |-6 + 5|^2
+    assert ring.frequency_density([4.0, 1.0], {(0, 1): 9.0}, [-3.0, 5.0]) == pytest.approx(121.0)
+    assert ring.frequency_density([4.0, 1.0], {(0, 1): 1.0}, [-3.0, 5.0]) == pytest.approx(1.0)
+    # the weights on the other gates: |-3 + -10|^2
+    assert ring.frequency_density([1.0, 4.0], {(0, 1): 9.0}, [-3.0, 5.0]) == pytest.approx(169.0)
+    with pytest.raises(ring.RingNoiseError):
+        ring.frequency_density([4.0, 1.0], {}, [-3.0, 5.0])
+
+
+def referral_case(elements):
+    """A referral whose gates' gains are flat over the cycle, with constant Gamma 1, so that the ring's Hz/V from
+    gate j is 3 g_j / (2 pi qmax)."""
+    gains = numpy.zeros((16, 3, 2))
+    gains[:, :, 0], gains[:, :, 1] = 2e-4, -1e-4
+    drive = numpy.array([0.5, -0.8])
+    squares = {name: [numpy.full(4, t[0] ** 2), numpy.full(4, t[1] ** 2)] for name, t in elements.items()}
+    differences = {name: {(0, 1): numpy.full(4, (t[0] - t[1]) ** 2)} for name, t in elements.items()}
+    referral = {"gains": gains, "drive": drive, "squares": squares, "differences": differences}
+    flat_phases = numpy.arange(16) / 16
+    return ring.bias_referral(referral, [flat_phases] * 3, [numpy.ones(16)] * 3, [flat_phases] * 3, QMAX)
+
+
+def test_an_element_that_moves_the_gates_as_vctrl_does_is_referred_one_to_one():
+    result = referral_case({"like_vctrl": (0.5 * 3e-9, -0.8 * 3e-9), "vp_only": (0.0, 4e-9),
+                            "vn_only": (4e-9, 0.0)})
+    weights = numpy.array([2e-4, -1e-4]) * 3 / (2 * math.pi * QMAX)
+    kvco = float(weights @ [0.5, -0.8])
+    assert result["kvco_hz_per_v"] == pytest.approx(kvco, rel=1e-9)
+    assert result["elements"]["like_vctrl"] == pytest.approx((3e-9) ** 2, rel=1e-9)
+    # one gate alone: its share of Kvco over its own drive
+    assert result["elements"]["vp_only"] == pytest.approx((weights[1] * 4e-9 / kvco) ** 2, rel=1e-9)
+    assert result["elements"]["vn_only"] == pytest.approx((weights[0] * 4e-9 / kvco) ** 2, rel=1e-9)
+    # vp moves the ring half as much as vn, so the same 4 nV at vp refers to a quarter of the power
+    assert result["elements"]["vp_only"] == pytest.approx(result["elements"]["vn_only"] / 4, rel=1e-9)
+
+
+def test_starving_gates_come_from_the_netlist():
+    devices, ports = ring.vco_devices(CELL)
+    assert ring.starving_gates(devices, ring.device_groups(devices, ports)) == ["vn", "vp"]
+    with pytest.raises(ring.RingNoiseError):
+        ring.starving_gates(devices, {"nvti": "bias"})
+
+
+def test_noise_deck_pushes_every_gate_and_refers_the_bias_at_the_first_point():
+    body = ring.circuit(ENV, 10, 0.38)
+    deck = ring.noise_deck(body, [(0.1, 0.6, 0.35), (0.2, 0.5, 0.4)], 0.7, ["vn", "vp"])
+    assert "Iside_vp 0 xvco.vp dc 0 ac 0" in deck and "Iside_vn 0 xvco.vn dc 0 ac 0" in deck
+    assert deck.count("alter Iside_vp ac = 1") == 2 and deck.count('echo "drive') == 1
+    for output in ("v(xvco.vn)", "v(xvco.vp)", "v(xvco.vn,xvco.vp)"):
+        assert f"noise {output} vctl" in deck
+    assert "write bias_vn_vp.raw {bias}" in deck
+    assert ".nodeset v(xoutbuf.mb)=0" in deck and "Xoutbuf osc" in body
