@@ -4,6 +4,8 @@ import concurrent.futures
 import importlib.util
 import math
 import numbers
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import divider  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import netlists  # noqa: E402
 import pump_seeds  # noqa: E402
 import spicerun  # noqa: E402
 import vco_sweep  # noqa: E402
@@ -31,6 +34,7 @@ BLOCKS = ["refbuf", "pfd", "bias", "cp", "ugb", "lpf", "vforce"]
 
 # settling run
 PHASE_ERROR = 200e-12
+SETTLE_MAX_STEP = 200e-12
 STEP_AT = 400e-9
 SETTLE_END = 880e-9
 LOCK_WINDOW = 40
@@ -45,9 +49,12 @@ FIT_LIMIT = 0.02
 # transistor runs
 TEN_CYCLES = 10
 TEN_CYCLE_LEAD = 20e-12
+REF_EDGE = 30e-12
+REFBUF_DELAY = 20e-12
 SIGN_THRESHOLD = 5e-12
 OSC_TOL = 5e-3
 TEN_OFFSET_LIMIT = 100e-12
+PRE_RUN_PERIODS = 1.25
 
 # divider chain on transistors: N = 17 exercises the swallow counter and the divide-by-3 path
 # Both N at both targets and at 5.0 GHz, above any overshoot of the N step, so that the model's divider has
@@ -199,6 +206,74 @@ RING_START = "v(xloop.xvco.ring0)=0"
 LATCH_START = "v(xloop.xoutbuf.mb)=0"
 
 
+# The settling run's step guard. ngspice keeps every step of an OSDI device within its $bound_step, so the guard
+# holds the step at inside from before ahead of each edge to after_rise or after_fall behind it, and otherwise
+# lets the step reach the next window. The fb edges fall at whole and half cycles of fref*t + psi, the
+# reference's at whole and half periods of t - tref, with rate the fb frequency in GHz.
+STEP_GUARD_VA = """`include "disciplines.vams"
+
+module step_guard(psi, rate);
+    inout psi, rate;
+    electrical psi, rate;
+    parameter real fref = 250e6;
+    parameter real tref = 0;
+    parameter real tstep = 1;
+    parameter real inside = 4e-12;
+    parameter real inside_fall = 4e-12;
+    parameter real before = 60e-12;
+    parameter real after_rise = 250e-12;
+    parameter real after_fall = 60e-12;
+    real t, step;
+
+    analog function real window;
+        input halves, frequency, step;
+        real halves, frequency, step, frac, since, until, rising;
+        begin
+            frac = halves - floor(halves);
+            rising = (floor(halves) - 2 * floor(halves / 2)) < 0.5;
+            since = frac / (2 * frequency);
+            until = (1 - frac) / (2 * frequency);
+            if (since < (rising ? after_rise : after_fall))
+                window = rising ? inside : inside_fall;
+            else if (until < before)
+                window = rising ? inside_fall : inside;
+            else
+                window = min(step, until - before);
+        end
+    endfunction
+
+    analog begin
+        t = $abstime;
+        step = window(2 * (fref * t + V(psi)), max(1e9 * V(rate), 0.1 * fref), 1);
+        step = window(2 * fref * (t - tref), fref, step);
+        if (abs(t - tstep) < before)
+            step = inside;
+        else if (t < tstep)
+            step = min(step, tstep - before - t);
+        $bound_step(max(step, min(inside, inside_fall)));
+    end
+endmodule
+"""
+
+
+def step_guard(folder):
+    """STEP_GUARD_VA compiled by OpenVAF into folder. Returns the path of the OSDI file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source, target = folder / "step_guard.va", folder / "step_guard.osdi"
+    source.write_text(STEP_GUARD_VA)
+    target.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["openvaf", source.name, "-o", target.name], cwd=folder, capture_output=True,
+                              text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise spicerun.SimulationError(f"the settling run's step guard did not compile: {error}") from None
+    if done.returncode != 0 or not target.is_file():
+        raise spicerun.SimulationError("the settling run's step guard did not compile: "
+                                       + (done.stderr or done.stdout).strip()[-500:])
+    return target
+
+
 def run_transistors(build, folder, name):
     """spicerun.run of build(latch) with latch False, and once more with it True when the first run's operating
     point reports a singular matrix; the second run must be clean too. A singular matrix at a thermal node of
@@ -213,7 +288,8 @@ def run_transistors(build, folder, name):
     return spicerun.run(build(True), folder, name)
 
 
-def settle_deck(env, fit, code, vlock, behavioural=()):
+def settle_deck(env, fit, code, vlock, guard, behavioural=()):
+    """The settling run. guard is the compiled step guard (step_guard), which the fitted oscillator holds."""
     low, high = codes(env)
     body = [f"* loop settling run at {env['corner']}", header(env, behavioural)]
     code_bits = bits(code, 5)
@@ -236,8 +312,9 @@ def settle_deck(env, fit, code, vlock, behavioural=()):
     body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f}"
                 f" v(xloop.xosc.psi)={PHASE_ERROR * FREF:.6g}")
     body += [
-        f".tran 1p {SETTLE_END:.6g} 0 4p",
+        f".tran 1p {SETTLE_END:.6g} 0 {SETTLE_MAX_STEP:.6g}",
         ".control",
+        f"pre_osdi {Path(guard).resolve()}",
         "run",
         "wrdata settle.dat v(xloop.ref) v(xloop.fb) v(xloop.vctrl) i(vdd)",
         ".endc",
@@ -354,12 +431,14 @@ def model_driver(path):
 
 def model_blocks(env, folder):
     """The pump (current per code and compliance), the detector's reset width and the forcing taps at this
-    corner, measured the way make blocks measures them."""
+    corner, measured the way make blocks measures them, on env's netlist (the merged one for nominal runs)."""
     parts, missing = model_parts()
     if missing:
         raise ModelUnavailable("missing " + ", ".join(missing))
     blocks = script_module("blocks_script", parts["blocks"])
-    corner = blocks.corner_environment()
+    corner = dict(blocks.corner_environment(), netlist=env["netlist"])
+    if env.get("cells"):
+        corner["cells"] = env["cells"]
     pump, cpu_pump = blocks.run_pump(corner, folder / "pump")
     reset, cpu_reset = blocks.run_reset(corner, folder / "reset")
     vforce, cpu_vforce = blocks.run_vforce(corner, folder / "vforce")
@@ -435,8 +514,7 @@ def seed_phase(env, seed, code, vlock, kvco, folder):
     """Zero-charge phase offset and spur of one mismatch seed's detector and pump, at the preset code and vctrl."""
     seed_folder = Path(folder) / f"seed{seed:02d}"
     seed_folder.mkdir(parents=True, exist_ok=True)
-    netlist = seed_folder / "cells.spice"
-    mismatch.write(env["netlist"], seed, netlist)
+    netlist = netlists.seed_netlist(env, seed, seed_folder)
     return pump_seeds.zero_charge(env, netlist, seed_folder, code, vlock, kvco)
 
 
@@ -519,7 +597,8 @@ def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name, la
     if ref_delay is None:
         body.append("vref ref_src 0 0")
     else:
-        body.append(f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 30p 30p {PERIOD / 2 - 30e-12:.6g} {PERIOD:.6g})")
+        body.append(f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g}"
+                    f" {PERIOD / 2 - REF_EDGE:.6g} {PERIOD:.6g})")
     body += ["rsource ref_src ref_in 200", "cref_in ref_in 0 {10*cwire}"]
     lines = [1 if index >= band else 0 for index in range(15)]
     for index in range(14, -1, -1):
@@ -555,7 +634,8 @@ def align(env, band, code, vlock, folder, lead, cycles, name):
     """Pre-run with the reference held low to find the divider's own fb edges, then place the reference on them.
 
     The pump is held off until the detector has seen one aligned pair, so start-up edges leave vctrl alone."""
-    pre_stop = 2.2 * PERIOD
+    # The alignment needs one fb edge after 0.3 ns, and the divider gives one within a period of its start.
+    pre_stop = PRE_RUN_PERIODS * PERIOD
     text, cpu_pre = run_transistors(lambda latch: transistor_deck(env, band, code, vlock, pre_stop, None, None,
                                                                  "prerun", latch),
                                  folder, "prerun")
@@ -564,12 +644,14 @@ def align(env, band, code, vlock, folder, lead, cycles, name):
     if not fb_edges:
         raise spicerun.SimulationError("the divider gave no fb edge in the pre-run")
     first = fb_edges[0]
-    if first - lead - 20e-12 < 0.1e-9:
+    # The source's delay is the start of its edge, whose middle comes half an edge later, and refbuf adds about
+    # REFBUF_DELAY on the way to the detector.
+    ahead = lead + REFBUF_DELAY + REF_EDGE / 2
+    if first - ahead < 0.1e-9:
         if len(fb_edges) < 2:
             raise spicerun.SimulationError("the divider gave one early fb edge only in the pre-run")
         first = fb_edges[1]
-    # 20 ps for refbuf between the source and the detector's ref input
-    ref_delay = first - lead - 20e-12
+    ref_delay = first - ahead
     enable_at = ref_delay + PERIOD + PERIOD / 2
     stop = enable_at + cycles * PERIOD + PERIOD / 4
     text, cpu = run_transistors(lambda latch: transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at,
@@ -624,7 +706,7 @@ def main():
     if arguments.jobs < 1 or arguments.whole_cycles < TAIL_SKIP + WHOLE_LOCK_WINDOW + 2:
         parser.error("--jobs must be at least 1 and --whole-cycles at least"
                      f" {TAIL_SKIP + WHOLE_LOCK_WINDOW + 2}")
-    env = spicerun.corner_environment()
+    env = netlists.nominal(spicerun.corner_environment())
     folder = env["dir"]
 
     bands = sweep_bands(env, folder)
@@ -640,13 +722,15 @@ def main():
 
     if arguments.whole:
         run_whole(env, folder, band, code, vlock, kvco, arguments.whole_cycles)
+        print_bench_cpu()
         return
 
     behavioural = [block for block in arguments.behavioural.split(",") if block]
+    guard = step_guard(folder / "settle")
 
     def settle():
         settle_folder = folder / "settle"
-        text, cpu = spicerun.run(settle_deck(env, fit, code, vlock, behavioural), settle_folder, "settle")
+        text, cpu = spicerun.run(settle_deck(env, fit, code, vlock, guard, behavioural), settle_folder, "settle")
         return analyse_settle(env, settle_folder, fit), cpu
 
     def ten_cycles():
@@ -684,6 +768,7 @@ def main():
     if ten is None:
         say("locked is not printed without the ten-cycle run and the divider check")
         compare_model(env, band, code, vlock, fit, bands, measuring, divided, folder, result)
+        print_bench_cpu()
         return
 
     verdict = ten_verdict(ten)
@@ -712,6 +797,17 @@ def main():
 
     # last, so that a failing model run still leaves the transistor figures printed
     compare_model(env, band, code, vlock, fit, bands, measuring, divided, folder, result)
+    print_bench_cpu()
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every simulator process it has waited for."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_bench_cpu():
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
 
 
 def compare_model(env, band, code, vlock, fit, bands, measuring, divided, folder, transistors):

@@ -12,6 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import mismatch  # noqa: E402
+import netlists  # noqa: E402
 import run_local  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -22,6 +23,9 @@ EDGE = 30e-12
 # fb offsets against ref, one block of cycles each; the first block also absorbs the start
 OFFSETS = (-40e-12, 0.0, 40e-12)
 BLOCK_CYCLES = 2
+# Every edge of the run comes from a source, so each has a breakpoint, and the pump settles in 40 ps steps
+# between them (see the loop bench's notes on time steps).
+MAX_STEP = 40e-12
 
 
 class MeasureError(ValueError):
@@ -273,7 +277,7 @@ def charge_deck(env, netlist_path, code, vctrl, fb_edges, stop, data_file):
               f".ic v(vctrl)={vctrl:.6f} v(filter)={vctrl:.6f} v(xlpf.mid)={vctrl:.6f}",
               "",
               ".control",
-              f"tran 1p {stop:.6e} 0 10p",
+              f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}",
               f"wrdata {data_file} v(ref) v(fb) i(vsense) v(vctrl)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -335,8 +339,7 @@ def seed_figures(env, netlist_path, folder, seed, code, vctrl, kvco_hz_per_v, ch
     """Code currents and, when charge is set, the zero-charge offset of one seed of netlist_path."""
     folder = Path(folder) / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
-    seeded = folder / "cells.spice"
-    mismatch.write(netlist_path, seed, seeded)
+    seeded = netlists.seed_netlist(dict(env, netlist=Path(netlist_path)), seed, folder)
     currents = code_currents(env, seeded, folder, vctrl)
     row = {"seed": seed, "corner": env["corner"], "currents_cpu_s": currents["cpu_s"]}
     for chosen in (8, 16, 31, code):

@@ -68,6 +68,13 @@ cphase psi vss 1 ic={psi0}
 bedge fb_raw vss v = v(vdd,vss)*(0.5 + 0.5*tanh(30*sin(6.283185307179586*(fref*time + v(psi)))))
 rout fb_raw fb 1k
 cout fb vss {cwire}
+* Step guard, which drives nothing. It holds the time step at 4 ps around each fb edge, each reference edge and
+* the N step, and lets it grow in between. Without it a step of more than about 20 ps runs into the fb edge and
+* the run stops on a time step too small. The model comes from loop.py, which compiles it with OpenVAF.
+brate rate vss v = 1e-9*(f0 + k1*(v(vc)-v0) + k2*(v(vc)-v0)*(v(vc)-v0))/v(nmod)
+rrate rate vss 1meg
+Nguard psi rate step_guard_model
+.model step_guard_model step_guard fref={fref} tstep={tstep}
 .ends osc_div_fitted
 
 * resistive stand-in for the output buffer, for the first behavioural closure only

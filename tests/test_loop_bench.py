@@ -1,5 +1,6 @@
 import math
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -449,7 +450,6 @@ def test_model_settling_without_the_model_says_what_is_missing(monkeypatch, tmp_
 
 
 def test_model_settling_goes_through_the_same_analysis(monkeypatch, tmp_path):
-    import types
     for part in ("scripts/model.py", "scripts/blocks.py", "build/model/Vpll_model"):
         (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / part).write_text("")
@@ -531,7 +531,6 @@ def test_model_driver_is_the_script_not_the_bench():
 
 
 def test_compare_model_prints_only_real_figures(monkeypatch, capsys, tmp_path):
-    import types
     transistors = {"settle_phase_ns": 200.0, "settle_freq_ns": 240.0, "first_offset_s": -2e-10}
     model = dict(transistors, settle_phase_ns=210.0, static_phase_ps=1.0, locked=1)
     measuring = types.SimpleNamespace(result=lambda: ({}, 1.0))
@@ -641,3 +640,187 @@ def test_seed_figures_without_seeds_print_nothing(capsys):
 def test_seed_figures_failed_seed_stops_the_bench():
     with pytest.raises(spicerun.SimulationError):
         loop.seed_figures([(1, Done(error=spicerun.SimulationError("no operating point")))])
+
+
+# step guard of the settling run
+
+GUARD_TEST_STOP = 8e-9
+
+
+def guard_steps(tmp_path, psi=0.25, rate_ghz=0.25, tstep=5.5e-9):
+    """Time points of a deck that holds only the compiled step guard, with psi and the fb rate held by
+    sources. With psi = 0.25 the fb edges fall at 1, 5 ns and rise at 3, 7 ns, the reference's rise at 0, 4, 8 ns
+    and fall at 2, 6 ns."""
+    import numpy
+    guard = loop.step_guard(tmp_path / "guard")
+    deck = "\n".join([
+        "* step guard alone",
+        f"vpsi psi 0 {psi}", f"vrate rate 0 {rate_ghz}",
+        "Nguard psi rate guard_model",
+        f".model guard_model step_guard fref=250e6 tstep={tstep}",
+        f".tran 1p {GUARD_TEST_STOP} 0 200p",
+        ".control", f"pre_osdi {guard}", "run", "wrdata steps.dat v(psi)", ".endc", ".end"]) + "\n"
+    spicerun.run(deck, tmp_path, "steps")
+    return numpy.loadtxt(tmp_path / "steps.dat")[:, 0]
+
+
+def inside(moment, windows):
+    return any(start <= moment < stop for start, stop in windows)
+
+
+def test_step_guard_holds_the_step_around_every_edge(tmp_path):
+    import numpy
+    time = guard_steps(tmp_path)
+    steps = numpy.diff(time)
+    rising = [0.0, 3e-9, 4e-9, 7e-9, 8e-9]
+    falling = [1e-9, 2e-9, 5e-9, 6e-9]
+    windows = ([(edge - 60e-12, edge + 250e-12) for edge in rising]
+               + [(edge - 60e-12, edge + 60e-12) for edge in falling] + [(5.44e-9, 5.56e-9)])
+    held = [step for start, step in zip(time[:-1], steps) if inside(start, windows)]
+    assert held and max(held) <= 4.001e-12
+    # no step runs into a window from outside by more than the held step
+    for start, stop in zip(time[:-1], time[1:]):
+        if not inside(start, windows):
+            assert not any(start < first and stop > first + 4.001e-12 for first, _ in windows)
+    assert steps.max() >= 150e-12
+
+
+def test_step_guard_keeps_the_rising_window_longer(tmp_path):
+    import numpy
+    time = guard_steps(tmp_path)
+    steps = numpy.diff(time)
+    # 150 ps after the rising fb edge at 3 ns the step is still held, 150 ps after the falling one at 1 ns not
+    after_rise = steps[numpy.searchsorted(time, 3.15e-9)]
+    after_fall = steps[numpy.searchsorted(time, 1.15e-9)]
+    assert after_rise <= 4.001e-12 < after_fall
+
+
+def test_step_guard_follows_psi_and_the_rate(tmp_path):
+    import numpy
+    # at psi = 0 the fb edges sit on the reference's, so nothing is held at 1 or 3 ns
+    time = guard_steps(tmp_path, psi=0.0)
+    steps = numpy.diff(time)
+    assert steps[numpy.searchsorted(time, 3.0e-9)] > 4.001e-12
+    assert steps[numpy.searchsorted(time, 4.0e-9)] <= 4.001e-12
+
+
+def test_step_guard_that_does_not_compile_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "STEP_GUARD_VA", "module broken(")
+    with pytest.raises(spicerun.SimulationError):
+        loop.step_guard(tmp_path)
+
+
+def test_step_guard_without_openvaf_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spicerun.SimulationError):
+        loop.step_guard(tmp_path)
+
+
+def test_settle_deck_loads_the_guard_and_steps_to_the_limit(tmp_path):
+    env = {"corner": "tt", "vdd": 0.7, "header": "h", "netlist": "n"}
+    deck = loop.settle_deck(env, fit(), 16, 0.35, tmp_path / "step_guard.osdi")
+    lines = deck.splitlines()
+    assert f"pre_osdi {(tmp_path / 'step_guard.osdi').resolve()}" in lines
+    assert lines.index(f"pre_osdi {(tmp_path / 'step_guard.osdi').resolve()}") < lines.index("run")
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert tran == [f".tran 1p {loop.SETTLE_END:.6g} 0 {loop.SETTLE_MAX_STEP:.6g}"]
+
+
+# pre-run of the transistor decks
+
+def test_align_places_the_reference_on_the_first_fb_edge_of_a_short_pre_run(monkeypatch, tmp_path):
+    import numpy
+    decks = []
+
+    def run(build, folder, name):
+        decks.append(build(False))
+        return "log", 1.0
+
+    monkeypatch.setattr(loop, "run_transistors", run)
+    time = numpy.arange(0, 5e-9, 1e-12)
+    # an fb edge at 0.2 ns, before the alignment looks, and the first one it takes at 2.0 ns
+    fb = numpy.interp(time, [0, 0.19e-9, 0.21e-9, 0.99e-9, 1.01e-9, 1.99e-9, 2.01e-9],
+                      [0, 0, 0.7, 0.7, 0, 0, 0.7])
+    columns = {name: numpy.zeros_like(time) for name in loop.TRANSISTOR_COLUMNS}
+    columns["fb"] = fb
+    monkeypatch.setattr(loop.waves, "read_unique", lambda path, names: (time, columns))
+    env = {"corner": "tt", "vdd": 0.7, "header": "h", "netlist": "n"}
+    enable_at, stop, cpu = loop.align(env, 8, 16, 0.35, tmp_path, 20e-12, 10, "ten")
+    pre, main = decks
+    assert [line for line in pre.splitlines() if line.startswith(".tran")] == [".tran 2p 5e-09 0 2p"]
+    # the lead, 20 ps for refbuf and half the source's 30 ps edge ahead of fb
+    ref_delay = 2.0e-9 - 20e-12 - 20e-12 - 15e-12
+    assert f"pulse(0 {{vdd}} {ref_delay:.6g} 3e-11 3e-11" in main
+    assert enable_at == pytest.approx(ref_delay + 6e-9)
+    assert stop == pytest.approx(enable_at + 41e-9)
+    assert cpu == 2.0
+
+
+def test_align_without_an_fb_edge_in_the_pre_run_fails(monkeypatch, tmp_path):
+    import numpy
+    monkeypatch.setattr(loop, "run_transistors", lambda build, folder, name: ("log", 1.0))
+    time = numpy.arange(0, 5e-9, 1e-12)
+    columns = {name: numpy.zeros_like(time) for name in loop.TRANSISTOR_COLUMNS}
+    monkeypatch.setattr(loop.waves, "read_unique", lambda path, names: (time, columns))
+    env = {"corner": "tt", "vdd": 0.7, "header": "h", "netlist": "n"}
+    with pytest.raises(spicerun.SimulationError):
+        loop.align(env, 8, 16, 0.35, tmp_path, 20e-12, 10, "ten")
+
+
+# netlists of the nominal and seeded runs
+
+CELLS = """.subckt inv a y vdd vss
+Np1 y a vdd vdd pmos_lvt l=20n nfin=2
+Np2 y a vdd vdd pmos_lvt l=20n nfin=2
+Nn1 y a vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def merged_env(tmp_path):
+    import netlists
+    (tmp_path / "cells.spice").write_text(CELLS)
+    env = {"dir": tmp_path, "corner": "tt", "vdd": 0.7, "header": tmp_path / "h", "netlist": tmp_path / "cells.spice"}
+    return netlists.nominal(env)
+
+
+def test_seed_phase_seeds_every_parallel_copy_of_a_merged_env(monkeypatch, tmp_path):
+    env = merged_env(tmp_path)
+    seen = {}
+
+    def zero_charge(env, netlist, folder, code, vctrl, kvco):
+        seen["text"] = Path(netlist).read_text()
+        return {"offset_ps": 1.0}
+
+    monkeypatch.setattr(loop.pump_seeds, "zero_charge", zero_charge)
+    assert loop.seed_phase(env, 3, 16, 0.35, 3e9, tmp_path / "seeds") == {"offset_ps": 1.0}
+    devices = [line for line in seen["text"].splitlines() if line.startswith("N")]
+    assert len(devices) == 3 and all("delvtrand=" in line for line in devices)
+
+
+def test_model_blocks_run_on_the_env_netlist(monkeypatch, tmp_path):
+    env = merged_env(tmp_path)
+    seen = []
+    fake = types.SimpleNamespace(
+        corner_environment=lambda: {"netlist": tmp_path / "cells.spice", "temp": 25.0},
+        run_pump=lambda corner, folder: (seen.append(corner["netlist"]), ({"code_up_a": []}, 1.0))[1],
+        run_reset=lambda corner, folder: (seen.append(corner["netlist"]), ({"reset_s": 6e-11}, 2.0))[1],
+        run_vforce=lambda corner, folder: (seen.append(corner["netlist"]), ({"r_ohm": 1e3}, 3.0))[1])
+    monkeypatch.setattr(loop, "model_parts", lambda: ({"blocks": tmp_path / "b.py"}, []))
+    monkeypatch.setattr(loop, "script_module", lambda name, path: fake)
+    measured, cpu = loop.model_blocks(env, tmp_path / "blocks")
+    assert seen == [env["netlist"]] * 3 and env["netlist"] != tmp_path / "cells.spice"
+    assert measured["corner"]["temp"] == 25.0 and measured["pump"]["reset_s"] == 6e-11
+    assert cpu == 6.0
+
+
+# the bench's own CPU
+
+def test_bench_cpu_counts_the_simulator_processes(capsys):
+    import subprocess
+    before = loop.bench_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert loop.bench_cpu() > before
+    loop.print_bench_cpu()
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    assert name == "bench_cpu_s" and float(value) >= before

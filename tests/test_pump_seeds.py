@@ -196,3 +196,49 @@ def test_judge_fails_on_a_short_run():
     keep = time < 12e-9
     with pytest.raises(MeasureError):
         pump_seeds.judge(time[keep], ref[keep], fb[keep], current[keep], vctrl[keep], 0.7)
+
+
+# decks and seeded netlists
+
+ENV = {"corner": "tt", "vdd": 0.7, "header": Path("h.spice")}
+
+
+def test_charge_deck_steps_at_most_max_step():
+    edges, stop = pump_seeds.schedule()
+    deck = pump_seeds.charge_deck(ENV, "cells.spice", 16, 0.35, edges, stop, "charge.dat")
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert tran == [f"tran 1p {stop:.6e} 0 {pump_seeds.MAX_STEP:.3g}"]
+    assert pump_seeds.MAX_STEP == pytest.approx(40e-12)
+
+
+CELLS = """.subckt inv a y vdd vss
+Np1 y a vdd vdd pmos_lvt l=20n nfin=2
+Np2 y a vdd vdd pmos_lvt l=20n nfin=2
+Nn1 y a vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def test_seed_figures_seed_every_device_of_the_full_netlist(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    seen = []
+
+    def currents(env, netlist, folder, vctrl=None):
+        seen.append(Path(netlist).read_text())
+        return {**{code: (code * 6e-6, code * 6e-6) for code in range(1, 32)}, "cpu_s": 1.0}
+
+    monkeypatch.setattr(pump_seeds, "code_currents", currents)
+    row = pump_seeds.seed_figures(ENV, tmp_path / "cells.spice", tmp_path / "out", 4, 16, 0.35, 3e9, charge=False)
+    assert row["seed"] == 4 and row["icp_ua_code16"] == pytest.approx(96.0)
+    devices = [line for line in seen[0].splitlines() if line.startswith("N")]
+    assert len(devices) == 3 and all("delvtrand=" in line for line in devices)
+    assert (tmp_path / "out" / "seed04" / "cells.spice").read_text() == seen[0]
+
+
+def test_seed_figures_refuse_a_merged_netlist(monkeypatch, tmp_path):
+    import netlists
+    (tmp_path / "cells.spice").write_text(CELLS)
+    netlists.merged_copy(tmp_path / "cells.spice", tmp_path / "merged.spice")
+    monkeypatch.setattr(pump_seeds, "code_currents", lambda *args, **kwargs: pytest.fail("ran a merged netlist"))
+    with pytest.raises(ValueError):
+        pump_seeds.seed_figures(ENV, tmp_path / "merged.spice", tmp_path / "out", 4, 16, 0.35, 3e9, charge=False)

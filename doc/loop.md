@@ -58,8 +58,42 @@ every time) and checks that the filter's charge, C1·v(mid) + C2·v(vctrl), move
 error wherever the error exceeds 5 ps. vctrl alone is not enough, because the decaying kick of the last pulse on C2
 can outweigh one cycle's integral step.
 
-The transistor runs use a 2 ps maximum step. Over a 6 ns run of `pll` at tt from the same start, 1 ps and 2 ps
+## Netlists and time steps
+
+Every nominal run (the settling run, the ten-cycle run and its pre-run, the divider check and the model's block
+runs) uses the merged netlist of `netlists.nominal`, in which each group of identical parallel devices is one
+device with the fins summed (827 devices as 490). The seeds keep every parallel copy, since each copy carries its
+own offset, and `netlists.seed_netlist` writes each seeded copy from the full netlist.
+
+The settling run steps at 4 ps only where something switches. The fitted oscillator holds a step guard, a
+Verilog-A device that drives nothing. The bench compiles it with OpenVAF into `settle/step_guard.osdi` and the deck
+loads it with `pre_osdi`. Through `$bound_step` it sets the longest next step:
+
+| Around | From | To | Step |
+| --- | --- | --- | --- |
+| a rising fb or reference edge | 60 ps before | 250 ps after | 4 ps |
+| a falling fb or reference edge | 60 ps before | 60 ps after | 4 ps |
+| the N step | 60 ps before | 60 ps after | 4 ps |
+| anywhere else | | | up to the next window, at most 200 ps |
+
+The fb edges are found from the phase integrator, at whole and half cycles of fref·t + ψ, so the windows follow fb
+wherever the phase step and the N step take it. The 250 ps after a rising edge cover the detector's reset and the
+end of the pump pulse after the later of the two edges. With the guard the run takes about 47,000 points instead
+of 223,103. Without it the run stops at the first fb edge once the maximum step is above about 20 ps, and narrower
+windows or a longer step inside them stopped or moved the figures (see the design note "loop: settling run stops at
+the first fb edge with a longer time step").
+
+The ten-cycle run keeps its 2 ps maximum step. Over a 6 ns run of `pll` at tt from the same start, 1 ps and 2 ps
 steps gave the same oscillator frequency within 0.02% and the same fb edges within 1 ps, at 0.54 of the CPU time.
+A 3 ps step took 0.79 of the CPU time at tt but moved the ten offsets by up to 3.6 ps, because the ring runs slower
+at 3 ps than in the 2 ps sweeps that set the presets. The pre-run stops after 1.25 reference periods instead of 2.2,
+since the alignment needs only the first fb edge after 0.3 ns, and the divider gives one within a period.
+
+The zero-charge runs of the seeds step at most 40 ps (10 ps before). Their ref and fb edges come from sources, which
+set breakpoints, so they need no guard. For seeds 1 and 4 at tt we ran 5, 10, 20 and 40 ps. The offsets stayed within
+0.13 ps of each other, and the spurs within 0.8 dB, with 10 ps not lying between the others, so a seed's spur is good
+to about 1 dB at any of these steps. Shorter blocks do not serve: one cycle a block instead of two moved the spur by
+17 dB, because the ripple then still holds the previous block's pulses.
 
 ## Lock criteria
 
@@ -84,7 +118,7 @@ with known answers.
 
 ## Mismatch seeds
 
-After the nominal runs the bench takes each fixed seed in turn (seeds 1 to 10, 10 mV sigma `delvtrand` on every device, `scripts/mismatch.py`) and finds the static phase error that the seeded part would settle to. A locked loop holds the fb offset at which the filter gets no net charge over a reference cycle. `pump_seeds.zero_charge` runs refbuf, pfd, bias, cp, ugb, lpf and vforce of the seeded netlist at the preset code and vctrl for fb offsets of −40, 0 and +40 ps, two cycles each, and interpolates the zero of the net charge. The detector's, pump's and buffer's offsets are all in that figure. The spur comes from the 250 MHz ripple of vctrl at that offset, with the preset Kvco. Each seed prints `static_phase_ps` and `spur_dbc` under the rows' own names after the settling run's, so every seed is judged. A seed takes 20 to 32 CPU seconds.
+After the nominal runs the bench takes each fixed seed in turn (seeds 1 to 10, 10 mV sigma `delvtrand` on every device, `scripts/mismatch.py`) and finds the static phase error that the seeded part would settle to. A locked loop holds the fb offset at which the filter gets no net charge over a reference cycle. `pump_seeds.zero_charge` runs refbuf, pfd, bias, cp, ugb, lpf and vforce of the seeded netlist at the preset code and vctrl for fb offsets of −40, 0 and +40 ps, two cycles each, and interpolates the zero of the net charge. The detector's, pump's and buffer's offsets are all in that figure. The spur comes from the 250 MHz ripple of vctrl at that offset, with the preset Kvco. Each seed prints `static_phase_ps` and `spur_dbc` under the rows' own names after the settling run's, so every seed is judged. Each seeded netlist comes from `netlists.seed_netlist`.
 
 ## Results at tt
 
