@@ -11,32 +11,49 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import mismatch  # noqa: E402
+import netlists  # noqa: E402
 import spicerun  # noqa: E402
+import vco_seeds  # noqa: E402
 import vco_sweep  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 from waves import read_unique  # noqa: E402
 
 STUB = ROOT / "spice" / "clock_stub.sp"
 TARGET_HZ = 5.0e9
-TOLERANCE = 0.005
-MAX_RUNS = 5
+# The duty moves by up to 0.05 point per % of frequency, so 0.3% holds it within 0.015 point of its value at 5.0 GHz
+TOLERANCE = 0.003
+MAX_RUNS = 6
 MAX_STEPS = ("2p", "1p")
 
-# The buffer's coupling capacitor starts near its running charge (see deck), so 8 cycles settle the duty.
-# The ring's period still creeps by 0.1 to 0.2 % after the short runs' window, so the seeds aim their short runs
-# at 5.0 GHz times the nominal part's short-to-long frequency ratio, and land within 0.2 % of that.
-SETTLE_CYCLES = 8
-MEASURED_CYCLES = 12
-DUTY_RUN_CYCLES = SETTLE_CYCLES + MEASURED_CYCLES + 2
-SHORT_SETTLE_CYCLES = 6
-SHORT_RUN_CYCLES = 13
-SEARCH_TOLERANCE = 0.002
+# ngspice holds a 2 ps step through the buffer's output edges unless its step control is tightened, and the duty at
+# clk_out then errs by up to 0.07 point over the measured cycles (seeds 3 and 9 at ff, against a 0.5 ps run). With
+# trtol=3 those runs at tt, ss and ff stay within 0.025 point, for 1 to 17% more time points.
+STEP_CONTROL = ".option trtol=3"
+
+# Every run starts from the running state of the ring and of the buffer's coupling capacitor (see deck), so the
+# duty is flat from the third cycle on. One run length serves the band probes, the search and the duty, with two
+# spare cycles for the phase of the first edges and for a part that runs slower than 5.0 GHz.
+SETTLE_CYCLES = 3
+MEASURED_CYCLES = 5
+RUN_CYCLES = SETTLE_CYCLES + MEASURED_CYCLES + 2
+PROBE_SETTLE_CYCLES = 2
+
+# The buffer's input node a starts each run where the run before it asked for. A run counts as settled when the
+# mean of b and the mean of a over the measured cycles differ by at most CHARGE_TOLERANCE_V, which holds the duty
+# within 0.025 point of its settled value (0.024 point per mV at ss). That difference falls by about 0.7 mV for
+# each mV that a starts higher (0.72 at ss, 0.59 at tt and 0.39 at ff, where the bias time constant is shorter).
+# Each part measures that gain from two of its runs at one band and vctrl, and the seeds begin with the nominal
+# part's, or with CHARGE_GAIN where it has none.
+CHARGE_TOLERANCE_V = 1e-3
+CHARGE_GAIN = 0.70
+CHARGE_GAINS = (0.3, 1.2)
+CHARGE_LIMIT_V = 0.15
 
 # The first step of the nominal search assumes a gain of 0.8 of the frequency per volt, close to the ring's own at
 # every corner. The secant steps after it use the measured slope.
 GAIN_GUESS = 0.8
 
-WAVES = ("osc", "clk_out", "sink")
+WAVES = ("osc", "clk_out", "sink", "a", "b")
 
 
 # Measurements
@@ -65,6 +82,61 @@ def probe_frequency(time, value, level, start, least=2):
     if rises.size < least + 1:
         raise MeasureError(f"{rises.size} rising edges after {start:g} s, need {least + 1}")
     return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoid rule with both ends interpolated."""
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasureError(f"bad window {start!r} to {stop!r}")
+    try:
+        time = numpy.asarray(time, dtype=float)
+        value = numpy.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"waveform is not numeric: {error}") from None
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be two flat series of the same length")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise MeasureError("the waveform contains NaN or infinity")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return float((numpy.interp(stop, time, area) - numpy.interp(start, time, area)) / (stop - start))
+
+
+def charge_gap(time, osc, node_a, node_b, level, start, cycles):
+    """Mean of b minus mean of a (V) over the whole osc cycles that clock_figures measures: the buffer's bias
+    resistor carries no mean current, and the coupling capacitor holds its charge, when it is zero."""
+    rises = crossings(time, osc, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{rises.size} rising edges of osc after {start:g} s, need {cycles + 1}")
+    first, last = rises[0], rises[cycles]
+    return window_mean(time, node_b, first, last) - window_mean(time, node_a, first, last)
+
+
+def next_charge(start, gap, gain=CHARGE_GAIN, limit=CHARGE_LIMIT_V):
+    """Start of node a (V) for the next run from this run's start and gap, within +-limit."""
+    for name, value in (("start", start), ("gap", gap)):
+        if not (isinstance(value, float) and math.isfinite(value)):
+            raise MeasureError(f"bad {name} {value!r} for the coupling capacitor")
+    if not gain > 0:
+        raise MeasureError(f"the charge gain must be positive, got {gain!r}")
+    return min(max(start + gap / gain, -limit), limit)
+
+
+def charge_gain(runs, least=2e-3, default=CHARGE_GAIN, bounds=CHARGE_GAINS):
+    """How fast the gap falls with a's start, from the last two runs [(band, vctrl, start, gap)] at one band and
+    vctrl whose starts differ by at least least, or default when there are none or the slope lies outside bounds."""
+    for later in range(len(runs) - 1, 0, -1):
+        band, vctrl, start, gap = runs[later]
+        for earlier in range(later - 1, -1, -1):
+            other = runs[earlier]
+            if other[:2] == (band, vctrl) and abs(start - other[2]) >= least:
+                gain = -(gap - other[3]) / (start - other[2])
+                return gain if bounds[0] <= gain <= bounds[1] else default
+    return default
 
 
 def next_vctrl(points, target, gain, low, high):
@@ -122,10 +194,12 @@ def step_bands(locked, band, tried, bands=vco_sweep.BANDS):
 
 
 def search(run, start, gain, target, low, high, known=(), runs=MAX_RUNS, tolerance=TOLERANCE):
-    """Runs run(vctrl) -> {"freq": Hz, ...} from start until a run lies within tolerance (relative) of target.
+    """Runs run(vctrl) -> {"freq": Hz, "settled": bool, ...} from start until a settled run lies within tolerance
+    (relative) of target. A run on target whose coupling capacitor has not settled is repeated at the same vctrl.
 
     known holds earlier (vctrl, freq) points for the first secant step. Returns (vctrl, figures, points), with
-    points every (vctrl, freq) of this search. Raises after runs runs, or when the next step would repeat a run."""
+    points every (vctrl, freq) of this search. Raises after runs runs, or when the next step would repeat a run
+    that missed the target."""
     if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
         raise MeasureError(f"runs must be a positive integer, got {runs!r}")
     points, history, vctrl = [], list(known), start
@@ -134,17 +208,18 @@ def search(run, start, gain, target, low, high, known=(), runs=MAX_RUNS, toleran
         freq = figures["freq"]
         points.append((vctrl, freq))
         history.append((vctrl, freq))
-        if abs(freq / target - 1) <= tolerance:
+        on_target = abs(freq / target - 1) <= tolerance
+        if on_target and figures["settled"]:
             return vctrl, figures, points
-        if count == runs:
-            break
+        if count == runs or on_target:
+            continue
         following = next_vctrl(history, target, gain, low, high)
         if abs(following - vctrl) < 1e-6:
             raise BandMissed(f"{target / 1e9:g} GHz lies outside vctrl {low:.4f} to {high:.4f} V "
                              f"({freq / 1e9:.4f} GHz at {vctrl:.4f} V)", freq)
         vctrl = following
     found = ", ".join(f"{freq / 1e9:.4f} GHz at {vctrl:.4f} V" for vctrl, freq in points)
-    raise MeasureError(f"no run within {tolerance:.1%} of {target / 1e9:g} GHz after {runs} runs: {found}")
+    raise MeasureError(f"no settled run within {tolerance:.1%} of {target / 1e9:g} GHz after {runs} runs: {found}")
 
 
 def nearest_band(frequencies, target):
@@ -195,15 +270,17 @@ def widest(duties, centre=50.0):
 
 # Decks
 
-def deck(env, netlist, band, vctrl, cycles, data, max_step, latch=False, direct=False):
+def deck(env, netlist, band, vctrl, cycles, data, max_step, layout, charge=0.0, latch=False, direct=False):
     vdd = env["vdd"]
     stop = cycles / TARGET_HZ
     levels = vco_sweep.band_levels(band, vdd)
+    plates = vco_seeds.plate_levels(band, layout, vdd)
     lines = [f"* duty: vco band {band} at vctrl {vctrl:.6f} V with the loop's own load",
              f".include {env['header']}",
              f".include {netlist}",
              f".include {STUB}",
              vco_sweep.options(direct),
+             STEP_CONTROL,
              "",
              "* supplies, the load cells on their own",
              f"Vdd vdd 0 {vdd}",
@@ -226,17 +303,18 @@ def deck(env, netlist, band, vctrl, cycles, data, max_step, latch=False, direct=
               "Xstub clk_out vload 0 clock_stub",
               "Cosc osc 0 {10*cwire}",
               "",
-              "* The ring's kick leaves osc low at the operating point, and the buffer's input node a is held low",
-              "* with it. The coupling capacitor then starts near its running charge (osc and a both centred near",
-              "* mid-supply) instead of half a supply off, which would take about 8 ns to settle. Holding osc",
-              "* itself at mid-supply did the same but left the operating point unsolved on some seeds.",
-              f".ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xoutbuf.a)=0" + (" v(xoutbuf.mb)=0" if latch else ""),
-              ".save v(osc) v(clk_out) v(xstub.sink)",
+              "* Start in the running state. The kick leaves osc low, the off elements' plates sit at their pumped",
+              "* levels, and a starts where the run before found the coupling capacitor's running charge. From a",
+              "* held at 0 V and the plates at 0 V the duty crept by up to 0.35 point over the next 10 ns.",
+              f".ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xoutbuf.a)={charge:.6f}"
+              + "".join(f" v(xvco.{plate})={volts:.4f}" for plate, volts in plates.items())
+              + (" v(xoutbuf.mb)=0" if latch else ""),
+              ".save v(osc) v(clk_out) v(xstub.sink) v(xoutbuf.a) v(xoutbuf.b)",
               f".tran {max_step} {stop:.6e} 0 {max_step}",
               "",
               ".control",
               "run",
-              f"wrdata {data} v(osc) v(clk_out) v(xstub.sink)",
+              f"wrdata {data} v(osc) v(clk_out) v(xstub.sink) v(xoutbuf.a) v(xoutbuf.b)",
               ".endc",
               ".end",
               ""]
@@ -248,73 +326,91 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(env, netlist, band, vctrl, cycles, folder, name):
-    """(time, {osc, clk_out, sink}, cpu) of one run. cpu counts every attempt, failed ones too.
+def bench_cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + _children_cpu()
 
-    The run goes through the oscillator sweep's ladder of starts (vco_sweep.run_starts): a run whose operating
-    point fails or reports a singular matrix is repeated with the buffer's master latch held, since the latch is
-    bistable at DC, and then with the plain Newton start as well, which clears the singular thermal nodes of the
-    ring's starving devices. There is no nominal guess here, because the duty runs sit at other bands and control
-    voltages than the guess. A run that stops on a time step too small at 2 ps is repeated once at 1 ps."""
+
+def simulate(env, netlist, band, vctrl, cycles, folder, name, layout, charge=0.0, memo=None):
+    """(time, {osc, clk_out, sink, a, b}, cpu) of one run. cpu counts every attempt, failed ones too.
+
+    The run goes through the oscillator runs' ladder of starts (vco_sweep.run_starts): a run whose operating point
+    fails or reports a singular matrix is repeated with the buffer's master latch held, since the latch is bistable
+    at DC, and then with the plain Newton start as well, which clears the singular thermal nodes of the ring's
+    starving devices. With memo, a part's later runs begin at the start that served it last. There is no nominal
+    guess here, because the duty runs sit at other bands and control voltages than the guess. A run that stops on
+    a time step too small at 2 ps is repeated once at 1 ps."""
     before = _children_cpu()
     data = f"{name}.dat"
     vco_sweep.run_starts(lambda max_step, latch, guess, direct: deck(env, netlist, band, vctrl, cycles, data, max_step,
-                                                                     latch, direct),
-                         folder, name, max_steps=MAX_STEPS)
+                                                                     layout, charge, latch, direct),
+                         folder, name, max_steps=MAX_STEPS, memo=memo)
     time, waves = read_unique(Path(folder) / data, WAVES)
     return time, waves, _children_cpu() - before
 
 
 class Runner:
-    """Runs of one netlist, each measured at VDD/2, with their count and CPU time."""
+    """Runs of one part, each measured at VDD/2, with their count, CPU time and the start of node a."""
 
-    def __init__(self, env, netlist, folder, prefix):
+    def __init__(self, env, netlist, folder, prefix, layout, charge=0.0, gain=CHARGE_GAIN):
         self.env, self.netlist, self.folder, self.prefix = env, netlist, Path(folder), prefix
+        self.layout = layout
+        self.charge, self.gain = charge, gain
+        self.charges = []
+        self.memo = {"start": 0}
         self.count = 0
         self.cpu = 0.0
 
-    def _run(self, band, vctrl, cycles):
+    def _run(self, band, vctrl):
         self.count += 1
         name = f"{self.prefix}_run{self.count}"
         before = _children_cpu()
         try:
-            time, waves, _ = simulate(self.env, self.netlist, band, vctrl, cycles, self.folder, name)
+            time, waves, _ = simulate(self.env, self.netlist, band, vctrl, RUN_CYCLES, self.folder, name,
+                                      self.layout, self.charge, self.memo)
         finally:
             self.cpu += _children_cpu() - before
         return name, time, waves
 
     def frequency(self, band, vctrl):
-        """Frequency of osc from a short run, for the band choice and the search."""
+        """Frequency of osc over the whole cycles after the second, for the band choice. The start of a is kept,
+        since the probes run away from the band and vctrl that the part settles at."""
         level = self.env["vdd"] / 2
-        name, time, waves = self._run(band, vctrl, SHORT_RUN_CYCLES)
-        freq = probe_frequency(time, waves["osc"], level, SHORT_SETTLE_CYCLES / TARGET_HZ)
+        name, time, waves = self._run(band, vctrl)
+        freq = probe_frequency(time, waves["osc"], level, PROBE_SETTLE_CYCLES / TARGET_HZ)
         (self.folder / f"{name}.dat").unlink()
         print(f"{name}: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz", file=sys.stderr)
-        return {"freq": freq}
+        return freq
 
     def duty(self, band, vctrl):
-        """Frequency of osc and duty at clk_out and at the sink over MEASURED_CYCLES after SETTLE_CYCLES."""
+        """Frequency of osc, duty at clk_out and at the sink, and the coupling capacitor's gap over MEASURED_CYCLES
+        after SETTLE_CYCLES. The next run's start of a follows from the gap. A run too slow to hold the measured
+        cycles gives its frequency alone and counts as unsettled."""
         level = self.env["vdd"] / 2
-        name, time, waves = self._run(band, vctrl, DUTY_RUN_CYCLES)
+        name, time, waves = self._run(band, vctrl)
         start = SETTLE_CYCLES / TARGET_HZ
+        rises = crossings(time, waves["osc"], level, "rise")
+        if numpy.count_nonzero(rises >= start) < MEASURED_CYCLES + 1:
+            freq = probe_frequency(time, waves["osc"], level, start)
+            print(f"{name}: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, too slow for the measured cycles",
+                  file=sys.stderr)
+            return {"freq": freq, "settled": False}
         _, freq = clock_figures(time, waves["osc"], level, start, MEASURED_CYCLES)
         duty, _ = clock_figures(time, waves["clk_out"], level, start, MEASURED_CYCLES)
         sink, _ = clock_figures(time, waves["sink"], level, start, MEASURED_CYCLES)
+        gap = charge_gap(time, waves["osc"], waves["a"], waves["b"], level, start, MEASURED_CYCLES)
+        charge = self.charge
+        self.charges.append((band, vctrl, charge, gap))
+        self.gain = charge_gain(self.charges, default=self.gain)
+        self.charge = next_charge(charge, gap, self.gain)
+        settled = abs(gap) <= CHARGE_TOLERANCE_V
         print(f"{name}: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, duty {duty:.2f} % at clk_out, "
-              f"{sink:.2f} % at the sink", file=sys.stderr)
-        return {"freq": freq, "duty": duty, "sink": sink}
+              f"{sink:.2f} % at the sink, a from {charge * 1e3:+.1f} mV, gap {gap * 1e3:+.2f} mV", file=sys.stderr)
+        return {"freq": freq, "duty": duty, "sink": sink, "gap": gap, "charge": charge, "settled": settled}
 
-    def locked(self, band, start, gain, low, high, known=(), aim=TARGET_HZ):
-        """(vctrl, duty run figures, search points): short runs to aim, then the duty run, within MAX_RUNS.
-
-        aim is 5.0 GHz corrected for the short runs' bias, so that the duty run lands on 5.0 GHz."""
-        vctrl, _, points = search(lambda value: self.frequency(band, value), start, gain, aim, low, high,
-                                  known=known, runs=MAX_RUNS - 1, tolerance=SEARCH_TOLERANCE)
-        figures = self.duty(band, vctrl)
-        if abs(figures["freq"] / TARGET_HZ - 1) > TOLERANCE:
-            raise MeasureError(f"{self.prefix}: the duty run at {vctrl:.4f} V runs at {figures['freq'] / 1e9:.4f} "
-                               f"GHz, more than {TOLERANCE:.1%} from {TARGET_HZ / 1e9:g} GHz")
-        return vctrl, figures, points
+    def locked(self, band, start, gain, low, high, known=()):
+        """(vctrl, figures, search points): the settled run at 5.0 GHz within MAX_RUNS runs."""
+        return search(lambda value: self.duty(band, value), start, gain, TARGET_HZ, low, high, known=known)
 
 
 def seeds_given(argv):
@@ -329,46 +425,51 @@ def seeds_given(argv):
     return list(range(1, options.seeds + 1))
 
 
+def measured_gain(history):
+    """Relative gain (per volt) of the last two distinct runs of a search, or GAIN_GUESS."""
+    (before_v, before_f), (last_v, last_f) = history[-2], history[-1]
+    return (last_f - before_f) / (last_v - before_v) / last_f if last_v != before_v else GAIN_GUESS
+
+
 def main(argv=None):
     seeds = seeds_given(argv)
     env = spicerun.corner_environment()
     if not STUB.is_file():
         raise spicerun.SimulationError(f"no stub netlist {STUB}")
-    env = dict(env, header=env["header"].resolve(), netlist=env["netlist"].resolve())
-    folder = env["dir"].resolve()
+    env = dict(env, header=env["header"].resolve(), netlist=env["netlist"].resolve(), dir=env["dir"].resolve())
+    folder = env["dir"]
+    layout = vco_seeds.elements(env["netlist"].read_text())
+    env = netlists.nominal(env)
     vdd = env["vdd"]
     low, high = 2 / 7 * vdd, 5 / 7 * vdd
 
     # band and vctrl of the nominal part
-    nominal = Runner(env, env["netlist"], folder, "nominal")
-    band, probed = choose_band(lambda code: nominal.frequency(code, vdd / 2)["freq"], TARGET_HZ)
+    nominal = Runner(env, env["netlist"], folder, "nominal", layout)
+    band, probed = choose_band(lambda code: nominal.frequency(code, vdd / 2), TARGET_HZ)
     middle = probed[band]
     side = "below" if middle < TARGET_HZ else "above"
     print(f"band {band}: {middle / 1e9:.4f} GHz at VDD/2, the nearest to {TARGET_HZ / 1e9:g} GHz, from {side}",
           file=sys.stderr)
     known = [(vdd / 2, middle)]
-    start = vdd / 2 if abs(middle / TARGET_HZ - 1) <= SEARCH_TOLERANCE else next_vctrl(known, TARGET_HZ, GAIN_GUESS,
-                                                                                        low, high)
+    start = vdd / 2 if abs(middle / TARGET_HZ - 1) <= TOLERANCE else next_vctrl(known, TARGET_HZ, GAIN_GUESS, low,
+                                                                               high)
     vctrl, figures, points = nominal.locked(band, start, GAIN_GUESS, low, high, known=known)
-    aim = TARGET_HZ * points[-1][1] / figures["freq"]
-    history = known + points
-    (before_v, before_f), (last_v, last_f) = history[-2], history[-1]
-    gain = (last_f - before_f) / (last_v - before_v) / last_f if last_v != before_v else GAIN_GUESS
+    gain = measured_gain(known + points)
+    slope = nominal.gain
     print(f"nominal: band {band}, vctrl {vctrl:.4f} V, {figures['freq'] / 1e9:.4f} GHz, duty {figures['duty']:.2f} %, "
-          f"sink {figures['sink']:.2f} %, gain {gain * last_f / 1e9:.2f} GHz/V, short runs aim at {aim / 1e9:.4f} GHz, "
-          f"{nominal.count} runs, "
-          f"CPU {nominal.cpu:.1f} s", file=sys.stderr)
+          f"sink {figures['sink']:.2f} %, gain {gain * figures['freq'] / 1e9:.2f} GHz/V, a from "
+          f"{figures['charge'] * 1e3:+.1f} mV, gap gain {slope:.2f}, {nominal.count} runs, CPU {nominal.cpu:.1f} s",
+          file=sys.stderr)
 
-    # every seed, from the nominal vctrl and gain
+    # every seed, from the nominal vctrl, gains and start of a
     duties, failed, cpu_total = {}, [], nominal.cpu
     for seed in seeds:
-        netlist = folder / f"cells_seed{seed:03d}.spice"
-        mismatch.write(env["netlist"], seed, netlist)
-        runner = Runner(env, netlist, folder, f"seed{seed:03d}")
+        seed_folder = folder / f"seed{seed:03d}"
+        netlist = netlists.seed_netlist(env, seed, seed_folder)
+        runner = Runner(env, netlist, seed_folder, f"seed{seed:03d}", layout, charge=nominal.charge, gain=slope)
         tried = []
         try:
-            found, result, _ = step_bands(lambda code: runner.locked(code, vctrl, gain, low, high, aim=aim), band,
-                                          tried)
+            found, result, _ = step_bands(lambda code: runner.locked(code, vctrl, gain, low, high), band, tried)
         except (spicerun.SimulationError, MeasureError) as error:
             failed.append(seed)
             print(f"seed {seed} failed: {error}", file=sys.stderr)
@@ -384,7 +485,7 @@ def main(argv=None):
         spicerun.figure("freq_ghz", result["freq"] / 1e9)
         spicerun.figure("vctrl_v", found)
 
-    print(f"CPU {cpu_total:.1f} s, {(cpu_total - nominal.cpu) / len(seeds):.1f} s a seed", file=sys.stderr)
+    print(f"CPU {cpu_total:.1f} s in ngspice, {(cpu_total - nominal.cpu) / len(seeds):.1f} s a seed", file=sys.stderr)
     if duties:
         values = list(duties.values())
         spread = statistics.stdev(values) if len(values) > 1 else 0.0
@@ -392,6 +493,8 @@ def main(argv=None):
         print(f"duty at clk_out over {len(values)} seeds: mean {statistics.mean(values):.3f} %, sigma {spread:.3f} %, "
               f"min {min(values):.3f} %, max {max(values):.3f} %, furthest from 50 % seed {worst} "
               f"({duties[worst]:.3f} %)", file=sys.stderr)
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
+    sys.stdout.flush()
     if failed:
         raise MeasureError(f"{len(failed)} of {len(seeds)} seeds found no 5.0 GHz run: {failed}")
 
