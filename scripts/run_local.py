@@ -55,6 +55,15 @@ def prepare(folder, name, entry):
     return environment
 
 
+def deck_text(text, folder):
+    """A plain deck as signoff runs it: its title line, then the corner's header and the cells, then the rest."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        sys.exit("a deck needs its title line first")
+    includes = [f".include {Path(folder) / 'header.spice'}", f".include {Path(folder) / 'cells.spice'}"]
+    return "\n".join(lines[:1] + includes + lines[1:]) + "\n"
+
+
 def bench_command(name, folder, options):
     """benches/NAME.py runs as a command bench; benches/NAME.sp is copied into the run folder and run there."""
     script, deck = ROOT / "benches" / f"{name}.py", ROOT / "benches" / f"{name}.sp"
@@ -63,8 +72,8 @@ def bench_command(name, folder, options):
     if deck.is_file():
         (folder / ".spiceinit").write_text("set num_threads=1\nosdi "
                                            + os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi") + "\n")
-        (folder / deck.name).write_text(deck.read_text())
-        return f"cd {folder} && ngspice -b {deck.name}"
+        (folder / deck.name).write_text(deck_text(deck.read_text(), folder))
+        return f"cd {folder} && ROOT={ROOT} ngspice -b {deck.name}"
     sys.exit(f"no bench benches/{name}.py or benches/{name}.sp")
 
 

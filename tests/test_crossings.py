@@ -93,3 +93,14 @@ def test_no_netlists_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     with pytest.raises(SystemExit, match="make netlist"):
         crossings.prepare("pfd", "ss_cold", [])
+
+
+def test_a_deck_gets_the_header_and_cells_after_its_title(tmp_path):
+    text = crossings.run_local.deck_text("* title\nVdd vdd 0 {vdd}\n.end\n", tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert lines[2] == f".include {tmp_path / 'cells.spice'}"
+    assert lines[3:] == ["Vdd vdd 0 {vdd}", ".end"]
+    with pytest.raises(SystemExit):
+        crossings.run_local.deck_text("\nVdd vdd 0 1\n", tmp_path)

@@ -58,7 +58,7 @@ At the slow corner with every wire load doubled (ss_wire2) the sign-off run at c
 
 ## Getting started
 
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Verilator 5, Icarus Verilog, gcc, Yosys
+The project needs these tools on the machine: ngspice 45 with OSDI, OpenVAF, xschem, Verilator 5, Icarus Verilog, gcc, Yosys
 with read_slang, the OpenROAD flow scripts with the asap7 platform in `$FLOW_HOME` (with openroad, OpenSTA's `sta`
 and KLayout on the PATH), Python 3.11 with numpy 2, scipy, python-control, pytest and matplotlib, the ASAP7 models
 under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command that judges every row of the specification. `.ci/run`

@@ -49,7 +49,7 @@ Each case starts from the DC operating point, with no initial conditions. The be
 
 From 3 GHz up, the decks use a 3 ps maximum step. At 4 ps and above, the ff runs stop on a time step too small in the BSIM-CMG evaluation, so a case that stops that way at 3 ps runs again at 1 ps. Below 3 GHz the chain spends most of each cycle holding its nodes, so the maximum step grows with the period (period/50, at most 20 ps). Those runs tighten the charge tolerance to 1e-16 s (`chgtol`, as the oscillator sweep does), which is what lets a 10 or 20 ps step pass the first clock edge. Without it the run stops there with the same time step too small. A long-step run that stops anyway falls back to 3 ps and then 1 ps. At 1.4 GHz and N = 20 this takes 12 s of CPU against 23 s at 3 ps. The decks also set `.option rshunt=1e9 noopiter`, because the dynamic nodes give the solver no DC path (see the notes on the mcounter operating point and on the divider time step).
 
-The cases run in three ngspice processes at a time. A frequency step is run for every N before the bench decides whether to go on to the next step.
+The cases run in three ngspice processes at a time, on the merged netlist like every run without a seed. The chain has no parallel copies to merge, so its decks are the same as before. A frequency step is run for every N before the bench decides whether to go on to the next step.
 
 ## Results
 
@@ -65,9 +65,9 @@ Every case at every corner divided right, and the first `fb` edge came within tw
 
 ### Counts to 11 GHz and code changes
 
-`make blocks` (bench `blocks`, the same decks) runs every N at three inputs: band 0's lowest frequency at the corner rounded down (1.4, 1.0 and 2.1 GHz at tt, ss and ff), 7 GHz and 11 GHz, which lies above the fastest band at ff (10.49 GHz). Every N counted right at all three inputs at tt, ss and ff, so the model's divider has no frequency limit below 11 GHz at any corner.
+`make blocks` (bench `blocks`, the same chain and loads) counts every N at three inputs: band 0's lowest frequency at the corner rounded down (1.4, 1.0 and 2.1 GHz at tt, ss and ff), 7 GHz and 11 GHz, which lies above the fastest band at ff (10.49 GHz). Every N counted right at all three inputs at tt, ss and ff, so the model's divider has no frequency limit below 11 GHz at any corner. Those counts came from one run for each N and input. The block runs now step the codes through N = 10 to 20 in one run at each input, two periods for each N, and go back to the single runs of this bench for an input where the stepped run miscounts (the block parameters document gives the rule). At ss the stepped runs counted every N right at 1.0, 7 and 11 GHz.
 
-The same runs change the codes while the chain runs at 4.0 GHz, as the logic does. M and S come from the rails through 200 Ω and two inverters and switch together 2 ns after an `fb` rising edge. From 15 to 16 (M 0111, S 1 to M 1000, S 0) the two periods before the switch counted 15, 15 and the two after the next reload counted 16, 16, and from 16 to 15 they counted 16, 16 and then 15, 15 at every corner. The codes crossed mid-supply 21 to 25 ps after their source switched, so the reload sees settled codes with more than 1.7 ns to spare.
+The same runs change the codes while the chain runs at 4.0 GHz, as the logic does. M and S come from the rails through 200 Ω and two inverters and switch together 2 ns after an `fb` rising edge, to 16 and then back to 15 in one run. From 15 to 16 (M 0111, S 1 to M 1000, S 0) the two periods before the switch counted 15, 15 and the two after the next reload counted 16, 16, and from 16 to 15 they counted 16, 16 and then 15, 15 at every corner. The codes crossed mid-supply 21 to 25 ps after their source switched, so the reload sees settled codes with more than 1.7 ns to spare.
 
 A planted fault shows that odd N is covered. The patch in `tests/faults/scounter_mc_stuck_low.patch` wires the input of the mc driver to vdd, so mc is held low. With it applied to a copy of the project, every odd N counted N − 1 at ff (2.1, 7 and 11 GHz), while every even N still counted right, and no run failed. An earlier form of the patch left mc floating (the pull-up's gate on vdd), and its operating point warned of a singular matrix, so the bench stopped instead of giving counts. A fault must move a figure, not stop the run, so the driver's input is the slip we plant.
 
@@ -81,3 +81,24 @@ We also ran a shortened bench once at two crossings of the specification's range
 The divider has no ideal resistor or capacitor of its own, so a crossing of passives against devices only moves the bench's 50 Ω source resistor, and we did not run it.
 
 The bench takes longer than the 8 CPU minutes a corner that it was planned for (510 to 590 s). One case costs about 0.2 s of CPU a simulated input cycle at 7 GHz and 0.3 s at 1.4 GHz with the longer step. The BSIM-CMG evaluation of about 215 devices sets this, and the 3 ps step cannot be made longer above 3 GHz.
+
+## Sign-off deck at N = 17
+
+Bench `divide_ratio` is a plain ngspice deck (`benches/divide_ratio.sp`) that signoff runs at every corner, and its row divide_ratio_17 holds the ratio to 16.99 to 17.01. The deck takes well under a minute, so the planted fault scounter_mc_stuck_low is judged on it instead of rerunning the whole of bench model.
+
+The chain is set to N = 17 (M = 8 and S = 1, the codes tied to the rails) and clocked at 4.25 GHz, which is where the loop runs it. The clock is a pulse with 15 ps edges through 50 Ω (times rspread) into inverters of 4 and 8 fins, the sizes of the vco cell's osc buffer, and osc carries 11 `cwire`. Each block is loaded as in the loop. `pout` drives both counters, `tc` drives `scounter`, `mc` drives the prescaler, and `fb` carries 10 `cwire` and the detector's input inverter on `fb` (2 fins). The output buffer's input, which also hangs on osc in the loop, is left out, as in bench divider.
+
+The run starts from the DC operating point and lasts 9 ns at a 3 ps maximum step. `ratio_17` is the second `fb` period (from the second rising edge to the third, at half the supply) times 4.25 GHz. The first period is not used, because its first edge still carries the DC start and lands up to 2.3 ps early. The deck sets `rshunt=1e8` rather than 1e9 and tightens `chgtol` to 1e-16. The notes "divider deck: first fb period long at ss", "divider deck: operating point at ss" and "divider deck: time step too small at ff" give the reasons.
+
+The figures below are from the schematic (working tree on top of bc36e0e), run outside sign-off at all four corners and through `signoff sim` at tt and ss, which gave the same values. The fault column comes from a copy of the project with `tests/faults/scounter_mc_stuck_low.patch` applied and the netlists rebuilt.
+
+| Corner | ratio_17 | With the fault | CPU of a run, clean or with the fault (s) |
+| --- | --- | --- | --- |
+| tt | 17.00000 | 16.00000 | 18 to 30 |
+| ss | 17.00000 | 16.00000 | 19 to 34 |
+| ff | 17.00000 | 16.00000 | 27 to 35 |
+| ss_wire2 | 17.00000 | 16.00000 | 28 |
+
+The CPU times were taken on a machine shared with other runs (load 12 to 14 on 8 cores), where one deck varied by up to a factor of 2 between runs. A settled period is exact to the printed digits, so the window of ±0.01 (2.4 ps on a 4 ns period) leaves room for the step and nothing for a miscount, which moves the ratio by 1.
+
+A second odd N and an even one would have cost more than the deck itself. With N = 11 at 2.75 GHz and N = 20 at 5.0 GHz beside N = 17, three chains in one 5 ns deck took 67 CPU seconds at tt, two chains (17 and 20) took 25.5 s and N = 17 alone 9 s. The deck keeps the one chain. Bench model still counts every N from 10 to 20 at three inputs.

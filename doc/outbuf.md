@@ -61,6 +61,27 @@ The gate run toggles oe every 5 cycles, a sixteenth of a period later each time,
 
 At ss the edges at the sink are 26.4 ps rise and 24.2 ps fall, which is the wire's RC at +20% spread and not the driver. The 25 ps aim applies at tt.
 
+## Sign-off deck
+
+Bench `buffer_duty` is a plain ngspice deck (`benches/buffer_duty.sp`) that signoff runs at every corner. Its rows, buffer_duty_low and buffer_duty_high, hold the duty at `clk_out` of the nominal part to 45 to 55%. The deck takes seconds, so the planted fault outbuf_pullup_fins is judged on it. That fault used to rerun bench duty (ring, buffer and ten seeds) at three corners.
+
+The deck drives osc the way the ring does. A 5.0 GHz pulse with 25 ps edges goes through 1 kOhm (times rspread) into two inverters of 4 and 8 fins, the sizes of the vco cell's osc buffer. osc carries the loop's own load, which is 11 cwire (the vco cell's own wire and the long net's ten) and the prescaler with mc low. The buffer has oe high and drives the stub. The `.ic` line starts node a low together with osc, so the coupling capacitor begins near its running charge as in the duty bench, and it holds mb low to pick the latch's state at DC. The run lasts 20 cycles at a 2 ps maximum step. The duty is the high time at half the supply over the ten whole cycles from the first rising edge after 1.6 ns. osc rises at the start of each period, so `clk_out` is low at 1.6 ns. If it were high there, each rise would be paired with the fall before it, and the duty would come out negative and fail the row. The measurements sit in the control section, because batch mode repeats netlist `.meas` lines after it (note "decks: netlist .meas lines run again after the control section").
+
+The figures below are from the schematic (working tree on top of bc36e0e), run outside sign-off at all four corners and through `signoff sim` at tt and ss, which gave the same values. The fault column comes from a copy of the project with `tests/faults/outbuf_pullup_fins.patch` applied and the netlists rebuilt.
+
+| Corner | duty_pct (%) | With the fault (%) | CPU of a run, clean or with the fault (s) |
+| --- | --- | --- | --- |
+| tt | 50.34 | 44.98 | 5 to 10 |
+| ss | 50.28 | 39.78 | 11 |
+| ff | 50.40 | 47.42 | 6 to 11 |
+| ss_wire2 | 49.89 | 39.99 | 5 to 10 |
+
+The CPU times were taken on a machine shared with other runs (load 12 to 14 on 8 cores), and the same deck varied by up to a factor of 2 from run to run. Bench duty took 209, 221 and 268 CPU seconds at tt, ss and ff in the sign-off run at 7e72dd7.
+
+With the fault the row fails at tt, ss and ss_wire2 and holds at ff. At ss and ss_wire2 the duty falls more than 5 points below the limit. At tt it misses by only 0.02 points, which is too thin to rely on, so it is the slow corners that catch the fault.
+
+The deck reads about 0.2 points above bench outbuf (50.15% at tt) and above the nominal part of bench duty (50.14%). Run for 8 ns before its ten cycles, the same deck gives 50.39% at tt. With bench outbuf's drive (2 and 4 fins, 20 ps edges, 10 cwire, no prescaler) it gives 50.20%. So 0.05 points of the difference come from the shorter settling and the rest from the ring-like drive and the prescaler on osc. At tt a 1 ps maximum step gave 50.38% and a 4 ps step 50.40%.
+
 ## Not covered here
 
 The mismatch run with fixed seeds belongs to the duty bench, which puts the ring in front of this buffer. The buffer was not run at the crossings of the corners (slow and cold, fast and hot at low supply).
