@@ -475,7 +475,10 @@ The whole loop on transistors
 ``make loop CORNER=C`` runs every cell on transistors from the loop bench's presets, with the reference placed 100 ps
 ahead of the divider's own fb edge, for 64 reference cycles. Its static phase error is the asymptote a of a fit of
 the per-cycle offset to a + b·exp(−t/τ) from the 17th cycle on, and the spur is taken over the last 16 cycles with
-that fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI: tt and ss on the tree of commit 416d74f, ff on that of commit 2bb9747 (the same loop, with the sweep's fix for the output buffer's latch at ff). These runs predate the pump's mismatch redesign and were not repeated on it.
+that fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI, on a clean clone of commit 50f4860,
+whose cells are the ones signed off here (the pump after its mismatch redesign, the ring with its degenerated and
+scaled bias chain), with the full netlists and a 2 ps maximum step. The three ran side by side on a machine shared
+with other runs (load 11 to 14 on 8 cores), so their CPU times are high by up to a factor of two.
 
 .. list-table::
    :header-rows: 1
@@ -489,33 +492,36 @@ that fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI: tt
      - 1
      - 1
    * - output frequency (GHz)
-     - 3.99999
-     - 4.00034
+     - 4.00001
+     - 4.00037
      - 3.99999
    * - static phase error, fitted asymptote (ps)
-     - +0.76
-     - +4.11
-     - +0.13
+     - +0.05
+     - +4.29
+     - −0.03
    * - fitted τ (ns), residual (ps rms)
-     - 92.4, 0.04
-     - 88.6, 0.14
-     - 37.5, 0.30
+     - 30.7, 0.05
+     - 90.4, 0.13
+     - 36.9, 0.15
    * - reference spur (dBc)
-     - −88.2
-     - −53.5
-     - −83.8
+     - −76.9
+     - −52.4
+     - −82.9
    * - supply power (mW)
-     - 0.820
-     - 0.660
-     - 1.102
+     - 1.468
+     - 1.160
+     - 1.986
    * - CPU (s), simulated time (ns)
-     - 1494, 263
-     - 1462, 267
-     - 1891, 263
+     - 4678, 263
+     - 4793, 267
+     - 5265, 263
 
-The earlier ``make loop CORNER=ss`` printed +10.9 ps, the value of the still-falling tail at the end of the record,
-against +4.1 ps for the fitted asymptote here. The spur at ss is 20 dB above the settling run's, because the real
-ring and divider add their own ripple on vctrl.
+Against the runs before the pump's redesign and the ring's bias change (tt and ss at commit 416d74f, ff at 2bb9747:
+static phase +0.76, +4.11 and +0.13 ps, spur −88.2, −53.5 and −83.8 dBc, power 0.820, 0.660 and 1.102 mW), the loop
+still locks at every corner within 0.8 ps of its earlier static phase. The power rose with the ring's bias chain at
+eight times its current, and the spur at tt rose by 11 dB, still 45 dB inside the limit. At ss the spur is 20 dB above
+the settling run's, because the real ring and divider add their own ripple on vctrl, and the fitted tail (41.8 ps at
+the 17th cycle, τ = 90 ns) follows the filter's slow pole at ss.
 
 Blocks
 ------
