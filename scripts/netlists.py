@@ -15,17 +15,6 @@ ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 FINS = re.compile(r"^nfin=(\d+)$", re.IGNORECASE)
 
 
-def _logical_lines(lines):
-    """[(first, last)] of each logical line, joining '+' continuations."""
-    spans = []
-    for index, line in enumerate(lines):
-        if line.startswith("+") and spans:
-            spans[-1][1] = index
-        else:
-            spans.append([index, index])
-    return spans
-
-
 def _device_key(text):
     """(nodes, model, other parameters) and the fin count of one device line, or None when it can't be merged:
     a line with fewer than six fields, no whole-number nfin, or any field that is not key=value after the model."""
@@ -69,7 +58,7 @@ def merge(netlist):
             fields = [field if not FINS.match(field) else f"nfin={fins}" for field in fields]
             out.append(" ".join(fields))
 
-    for first, last in _logical_lines(lines):
+    for first, last in mismatch._logical_lines(lines):
         block = lines[first:last + 1]
         head = block[0].strip()
         if SUBCKT.match(head):

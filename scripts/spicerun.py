@@ -24,6 +24,13 @@ RECOVERED_THERMAL = re.compile(r"^\s*warning: singular matrix:\s+check node \S+#
                                r"(?:\s*\n|\s*note: starting dynamic gmin stepping\s*\n)*"
                                r"\s*note: dynamic gmin stepping completed\s*$",
                                re.IGNORECASE | re.MULTILINE)
+# The same at the divider's retry with spice3 gmin stepping: every singular matrix is at a thermal node, gmin
+# stepping gives up and source stepping then completes the operating point, as at tt on the merged divider chain.
+RECOVERED_BY_SOURCE = re.compile(r"^(?:\s*warning: singular matrix:\s+check node \S+#t\s*\n|\s*\n)+"
+                                 r"\s*warning: spice3 gmin stepping failed\s*\n"
+                                 r"\s*note: starting source stepping\s*\n"
+                                 r"\s*note: source stepping completed\s*$",
+                                 re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -31,8 +38,8 @@ class SimulationError(RuntimeError):
 
 
 def unrecovered(text):
-    """The log without the thermal-node singular matrices that gmin stepping recovered from."""
-    return RECOVERED_THERMAL.sub("", text)
+    """The log without the thermal-node singular matrices that gmin or source stepping recovered from."""
+    return RECOVERED_BY_SOURCE.sub("", RECOVERED_THERMAL.sub("", text))
 
 
 def corner_environment():

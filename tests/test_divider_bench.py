@@ -279,16 +279,22 @@ def test_stepped_counts_missing_periods():
 
 # operating point retries
 
-def scripted_runs(monkeypatch, outcomes):
-    texts = []
+class Texts(list):
+    """The deck texts of scripted runs, with the thermal_recovery flag of each in recoveries."""
 
-    def run(text, folder, name):
+
+def scripted_runs(monkeypatch, outcomes):
+    texts, recoveries = Texts(), []
+
+    def run(text, folder, name, thermal_recovery=False):
         texts.append(text)
+        recoveries.append(thermal_recovery)
         if outcomes[len(texts) - 1]:
             raise divider.spicerun.SimulationError(outcomes[len(texts) - 1])
         return "log", 1.0
 
     monkeypatch.setattr(divider.spicerun, "run", run)
+    texts.recoveries = recoveries
     return texts
 
 
@@ -300,6 +306,8 @@ def test_singular_matrix_reruns_once_with_spice3_gmin_stepping(monkeypatch, tmp_
     texts = scripted_runs(monkeypatch, ["Warning: singular matrix:  check nodes n.xmcounter.n77#t and vchain", None])
     assert divider._run_steps({"ghz": 5.0}, build, tmp_path, "divider", "N=11") == 1.0
     assert [("gminsteps=20" in text) for text in texts] == [False, True]
+    # only the retry may pass thermal-node singular matrices that gmin or source stepping recovers from
+    assert texts.recoveries == [False, True]
 
 
 def test_second_singular_matrix_fails(monkeypatch, tmp_path):

@@ -49,3 +49,27 @@ def test_stepping_that_never_completes_still_fails():
 def test_other_failures_are_kept():
     text = STEPPING_FIRST + "Error: no convergence in transient\n"
     assert failed(text, recovery=True)
+
+
+SOURCE_STEPPED = """Note: Starting spice3 gmin stepping
+Warning: singular matrix:  check node n.xmcounter.n77#t
+
+Warning: singular matrix:  check node n.xmcounter.n77#t
+
+Warning: spice3 gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+"""
+
+
+def test_source_stepping_after_thermal_nodes_passes_only_when_asked():
+    assert failed(SOURCE_STEPPED, recovery=False)
+    assert not failed(SOURCE_STEPPED, recovery=True)
+
+
+def test_source_stepping_does_not_excuse_a_circuit_node_or_a_failed_step():
+    circuit = SOURCE_STEPPED.replace("n.xmcounter.n77#t\n\nWarning: spice3", "xmcounter.q3\n\nWarning: spice3")
+    assert failed(circuit, recovery=True)
+    unfinished = SOURCE_STEPPED.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    assert failed(unfinished, recovery=True)
