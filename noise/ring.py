@@ -144,6 +144,10 @@ def noise_deck(body, points, vdd, gates=(), bias=()):
     # At ff on the merged netlist, gmin stepping met a singular matrix inside the output buffer's latch at some
     # bias points. Holding the latch as the sweep's latch start does clears it and moves no result.
     lines.append(f".nodeset v({LATCH_NODE})=0")
+    # At ss the prescaler's latch and osc met a singular pivot on the way through gmin stepping at some bias
+    # points, whichever latch was held. A 100 MOhm leak at every node (rshunt, which adds no noise source) clears
+    # it; in the ss run it moved the node noise densities by under 3e-5 and the gate gains by under 5e-5.
+    lines.append(".option rshunt=1e8")
     lines += [f"Iside_{gate} 0 {node(gate)} dc 0 ac 0" for gate in gates]
     currents = " ".join(f"$&side_i{index}" for index in range(len(NODES)))
     voltages = " ".join(f"$&side_v{index}" for index in range(len(gates)))

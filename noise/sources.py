@@ -34,6 +34,9 @@ SWITCHING_TOLERANCE = 0.01
 # DC sweeps of a held stage input
 COARSE_STEP = "20m"
 FINE_STEP = "1m"
+# the last of the fine sweep's starts: from the bottom at half the step (at ff on the merged netlist the reference
+# buffer's sweep from the bottom stopped at 0.35 V with "trouble with node xpfd.ref_inv" at 1 mV and ran at 0.5 mV)
+HALF_STEP = "0.5m"
 # the filter resistor against 4kTR1 through the filter, up to this offset
 THERMAL_CHECK_HZ = 125e6
 BAND_START_HZ = 1e6
@@ -347,7 +350,7 @@ def edge_run_deck(env, code, vctrl):
     return "\n".join(lines) + "\n", saves
 
 
-def sweep_deck(env, code, vctrl, cell, held, output, name, from_zero=False):
+def sweep_deck(env, code, vctrl, cell, held, output, name, from_zero=False, step=FINE_STEP):
     """A DC sweep of a stage's held input finds where its output crosses VDD/2, and a finer sweep from 50 mV below
     (or from the bottom) is kept as an ASCII raw file. Holding an inner node by its hierarchical name also takes the
     noise of the stages before it out of the result."""
@@ -360,7 +363,7 @@ def sweep_deck(env, code, vctrl, cell, held, output, name, from_zero=False):
               f"dc vstage 5m {vdd:.6f} {COARSE_STEP}",
               f"meas dc coarse when v({output})={vdd / 2:.6f}",
               "let low = 5m" if from_zero else "let low = coarse - 50m", f"let high = coarse + {COARSE_STEP}",
-              f"dc vstage $&low $&high {FINE_STEP}",
+              f"dc vstage $&low $&high {step}",
               "set filetype=ascii", f"write {name}_sweep.raw"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -463,15 +466,18 @@ def run_stage(env, code, vctrl, cell, held, output, name, folder):
     folder = Path(folder)
     sweep = folder / f"{name}_sweep.raw"
     sweep.unlink(missing_ok=True)
-    try:
-        _, cpu = spicerun.run(sweep_deck(env, code, vctrl, cell, held, output, name), folder, f"{name}_sweep")
-    except spicerun.SimulationError as error:
-        if not any(failure in str(error).lower() for failure in START_FAILURES):
-            raise
-        print(f"{name}: {error}; the fine sweep starts again from the bottom", file=sys.stderr)
-        sweep.unlink(missing_ok=True)
-        _, cpu = spicerun.run(sweep_deck(env, code, vctrl, cell, held, output, name, from_zero=True), folder,
-                              f"{name}_sweep")
+    starts = ((False, FINE_STEP, ""), (True, FINE_STEP, "from the bottom"),
+              (True, HALF_STEP, f"from the bottom in {HALF_STEP}V steps"))
+    for index, (from_zero, step, _) in enumerate(starts):
+        try:
+            _, cpu = spicerun.run(sweep_deck(env, code, vctrl, cell, held, output, name, from_zero, step), folder,
+                                  f"{name}_sweep")
+            break
+        except spicerun.SimulationError as error:
+            if not any(failure in str(error).lower() for failure in START_FAILURES) or index == len(starts) - 1:
+                raise
+            print(f"{name}: {error}; the fine sweep starts again {starts[index + 1][2]}", file=sys.stderr)
+            sweep.unlink(missing_ok=True)
     level, voltages = read_raw_crossing(sweep, output, env["vdd"] / 2)
     log, spent = spicerun.run(stage_deck(env, code, vctrl, cell, held, output, name, level, voltages), folder, name)
     return log, cpu + spent

@@ -240,13 +240,20 @@ def schedule(offsets=OFFSETS, block=BLOCK_CYCLES):
     return edges, len(offsets) * block * PERIOD + PERIOD / 2
 
 
-def charge_deck(env, netlist_path, code, vctrl, fb_edges, stop, data_file):
+# Transient options of the zero-charge run, tried in order after an operating point that fails. At ff seed 8 at the
+# loop's preset found no operating point by gmin or source stepping from noopiter ("Transient op failed"), and
+# converged from a plain Newton start first; the offset it gave agreed within 0.15 ps with a run at a 1e10 ohm shunt.
+CHARGE_OPTIONS = ("method=gear noopiter chgtol=1e-16 rshunt=1e12", "method=gear chgtol=1e-16 rshunt=1e12")
+CHARGE_START_FAILURES = ("transient op failed", "operating point could not", "singular matrix")
+
+
+def charge_deck(env, netlist_path, code, vctrl, fb_edges, stop, data_file, options=CHARGE_OPTIONS[0]):
     vdd = env["vdd"]
     lines = [f"* pump zero-charge offset, corner {env['corner']}", f".include {env['header']}",
              f".include {Path(netlist_path).resolve()}",
              "* Gear, not trapezoidal: with trap the time step collapses at the first detector edge.",
              "* chgtol as in the loop bench, and a shunt under 1 pA a node for the -40 C operating point",
-             ".option method=gear noopiter chgtol=1e-16 rshunt=1e12",
+             f".option {options}",
              "vdd vdd 0 {vdd}", "vaux vdd_aux 0 {vdd}",
              "",
              "* reference and feedback at 250 MHz through their source resistance",
@@ -283,6 +290,21 @@ def charge_deck(env, netlist_path, code, vctrl, fb_edges, stop, data_file):
     return "\n".join(lines) + "\n"
 
 
+def run_charge(env, netlist_path, folder, code, vctrl, edges, stop):
+    """The zero-charge run through CHARGE_OPTIONS, moving on only after an operating point that fails. Returns its
+    CPU seconds."""
+    for attempt, options in enumerate(CHARGE_OPTIONS):
+        try:
+            _, cpu = spicerun.run(charge_deck(env, netlist_path, code, vctrl, edges, stop, "charge.dat", options),
+                                  folder, "charge")
+            return cpu
+        except spicerun.SimulationError as error:
+            if attempt + 1 == len(CHARGE_OPTIONS) or not any(
+                    failure in str(error).lower() for failure in CHARGE_START_FAILURES):
+                raise
+            print(f"{Path(folder).name}: {error}; again from a plain Newton start", file=sys.stderr)
+
+
 def zero_charge(env, netlist_path, folder, code, vctrl, kvco_hz_per_v, offsets=OFFSETS):
     """Detector-input offset (fb minus ref, s) of zero net charge into the filter, the spur of the vctrl ripple
     there, and the run's CPU seconds: {'offset_ps', 'spur_dbc', 'ripple_uv', 'extrapolated', 'cpu_s'}."""
@@ -291,7 +313,7 @@ def zero_charge(env, netlist_path, folder, code, vctrl, kvco_hz_per_v, offsets=O
     vctrl = _number(vctrl, "vctrl")
     folder = Path(folder)
     edges, stop = schedule(offsets)
-    _, cpu = spicerun.run(charge_deck(env, netlist_path, code, vctrl, edges, stop, "charge.dat"), folder, "charge")
+    cpu = run_charge(env, netlist_path, folder, code, vctrl, edges, stop)
     time, (ref, fb, current, vc) = read_columns(folder / "charge.dat", 4)
     result = judge(time, ref, fb, current, vc, env["vdd"], offsets)
     result["spur_dbc"] = spur_from_ripple(result["ripple_uv"] * 1e-6, kvco_hz_per_v)

@@ -341,6 +341,51 @@ def test_other_failures_and_a_last_singular_matrix_fail(monkeypatch, tmp_path):
     assert len(calls) == len(sources.STARTS)
 
 
+def scripted_sweeps(monkeypatch, failures):
+    """run_stage with spicerun.run failing with each of failures in turn, then passing; the decks it ran."""
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        if len(decks) <= len(failures):
+            raise sources.spicerun.SimulationError(failures[len(decks) - 1])
+        return "log", 2.0
+
+    monkeypatch.setattr(sources.spicerun, "run", fake_run)
+    monkeypatch.setattr(sources, "edge_circuit", lambda *arguments: ["* circuit"])
+    monkeypatch.setattr(sources, "read_raw_crossing", lambda path, output, level: (0.35, {"a": 0.1}))
+    return decks
+
+
+def sweep_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith(("dc vstage $&low", "let low"))]
+
+
+def test_fine_sweep_moves_from_the_crossing_to_the_bottom_then_to_half_steps(monkeypatch, tmp_path):
+    env = {"vdd": 0.735}
+    decks = scripted_sweeps(monkeypatch, ["x: Error: Transient op failed, timestep too small",
+                                          "x: doAnalyses: DC: Timestep too small"])
+    log, cpu = sources.run_stage(env, 15, 0.37, "refbuf", "ref_in", "xrefbuf.ref_mid", "refbuf_0", tmp_path)
+    assert (log, cpu) == ("log", 4.0)
+    assert [sweep_lines(deck) for deck in decks[:3]] == [
+        ["let low = coarse - 50m", "dc vstage $&low $&high 1m"],
+        ["let low = 5m", "dc vstage $&low $&high 1m"],
+        ["let low = 5m", "dc vstage $&low $&high 0.5m"]]
+    assert "vstage ref_in 0 dc 0.35" in decks[3]
+
+
+def test_fine_sweep_stops_after_the_last_start_or_another_failure(monkeypatch, tmp_path):
+    env = {"vdd": 0.735}
+    decks = scripted_sweeps(monkeypatch, ["x: Timestep too small"] * 3)
+    with pytest.raises(sources.spicerun.SimulationError):
+        sources.run_stage(env, 15, 0.37, "refbuf", "ref_in", "xrefbuf.ref_mid", "refbuf_0", tmp_path)
+    assert len(decks) == 3
+    decks = scripted_sweeps(monkeypatch, ["x: Error: unknown subckt"])
+    with pytest.raises(sources.spicerun.SimulationError, match="unknown subckt"):
+        sources.run_stage(env, 15, 0.37, "refbuf", "ref_in", "xrefbuf.ref_mid", "refbuf_0", tmp_path)
+    assert len(decks) == 1
+
+
 def test_model_bench_needs_a_locked_start_at_twenty():
     import importlib.util
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")

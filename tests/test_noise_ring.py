@@ -443,3 +443,5 @@ def test_noise_deck_pushes_every_gate_and_refers_the_bias_at_the_first_point():
         assert f"noise {output} vctl" in deck
     assert "write bias_vn_vp.raw {bias}" in deck
     assert ".nodeset v(xoutbuf.mb)=0" in deck and "Xoutbuf osc" in body
+    # the leak that keeps the operating points of the held ring off singular pivots in its loads
+    assert deck.count(".option rshunt=1e8") == 1

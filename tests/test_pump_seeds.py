@@ -242,3 +242,45 @@ def test_seed_figures_refuse_a_merged_netlist(monkeypatch, tmp_path):
     monkeypatch.setattr(pump_seeds, "code_currents", lambda *args, **kwargs: pytest.fail("ran a merged netlist"))
     with pytest.raises(ValueError):
         pump_seeds.seed_figures(ENV, tmp_path / "merged.spice", tmp_path / "out", 4, 16, 0.35, 3e9, charge=False)
+
+
+# the zero-charge run's operating-point starts
+
+def scripted_charge_runs(monkeypatch, failures):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        if len(decks) <= len(failures):
+            raise pump_seeds.spicerun.SimulationError(failures[len(decks) - 1])
+        return "log", 3.0
+
+    monkeypatch.setattr(pump_seeds.spicerun, "run", fake_run)
+    return decks
+
+
+def option_line(deck):
+    return next(line for line in deck.splitlines() if line.startswith(".option"))
+
+
+ENV_FF = {"corner": "ff", "header": "h.spice", "vdd": 0.735}
+
+
+def test_failed_operating_point_moves_to_a_plain_newton_start(monkeypatch, tmp_path):
+    decks = scripted_charge_runs(monkeypatch, ["charge.sp: Error: Transient op failed, timestep too small"])
+    edges, stop = pump_seeds.schedule(pump_seeds.OFFSETS)
+    assert pump_seeds.run_charge(ENV_FF, "c.spice", tmp_path, 15, 0.3586, edges, stop) == 3.0
+    assert [option_line(deck) for deck in decks] == [".option method=gear noopiter chgtol=1e-16 rshunt=1e12",
+                                                     ".option method=gear chgtol=1e-16 rshunt=1e12"]
+
+
+def test_charge_run_fails_on_other_errors_and_after_the_last_start(monkeypatch, tmp_path):
+    edges, stop = pump_seeds.schedule(pump_seeds.OFFSETS)
+    decks = scripted_charge_runs(monkeypatch, ["charge.sp: Error: unknown subckt: pfd"])
+    with pytest.raises(pump_seeds.spicerun.SimulationError, match="unknown subckt"):
+        pump_seeds.run_charge(ENV_FF, "c.spice", tmp_path, 15, 0.3586, edges, stop)
+    assert len(decks) == 1
+    decks = scripted_charge_runs(monkeypatch, ["charge.sp: Error: Transient op failed"] * 2)
+    with pytest.raises(pump_seeds.spicerun.SimulationError):
+        pump_seeds.run_charge(ENV_FF, "c.spice", tmp_path, 15, 0.3586, edges, stop)
+    assert len(decks) == 2
