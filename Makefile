@@ -68,9 +68,12 @@ signoff: netlist model-bin
 
 test: unit rtl-check bringup signoff
 
-# doc/signoff_figures.md from the values of the last sign-off run
+# doc/signoff_figures.md and doc/cpu_time.md from the last sign-off run (RUN=its folder, COMMIT=its commit,
+# BEFORE=an earlier figures document to set each figure against)
+RUN ?= $(BUILD)/signoff/pll
 figures:
-	$(PYTHON) scripts/figures_table.py
+	$(PYTHON) scripts/figures_table.py $(RUN)/spec/values.csv $(if $(COMMIT),--commit $(COMMIT)) $(if $(BEFORE),--before $(BEFORE))
+	$(PYTHON) scripts/cpu_table.py $(RUN)/spec --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
 
 clean:
 	rm -rf $(BUILD)

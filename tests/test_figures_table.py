@@ -130,3 +130,37 @@ def test_limits_must_be_there_and_bounded(tmp_path):
     bad.write_text('[[spec]]\nname = "x"\nfigure = "a.b"\n')
     with pytest.raises(figures_table.TableError):
         figures_table.limits(bad)
+
+
+# an earlier run's document beside this run
+
+def test_earlier_document_is_read_back_and_set_beside_this_run(tmp_path):
+    earlier = figures_table.read_values(write(tmp_path, GOOD.replace("316.0", "340.0")))
+    document = tmp_path / "before.md"
+    document.write_text(figures_table.document(earlier, "values.csv", "c75f1c5", "signoff run"))
+    before = figures_table.read_document(document)
+    assert before[1] == "c75f1c5"
+    assert before[0]["relock"] == {"ss": "340"} and before[0]["band_overlap"] == {"tt": "13.35 to 16.07 (2 values)"}
+
+    now = figures_table.read_values(write(tmp_path, GOOD + "jitter,tt,2.2,ps,configured\n"))
+    del now["band_low"]["corners"]["ss"]
+    text = figures_table.compare_table(now, before[0])
+    assert "| relock | ss | 340 | 316 |" in text
+    assert "| band_low | tt | 1.489 | 1.489 |" in text
+    assert "| band_low | ss | 1.087 | not printed |" in text
+    assert "| jitter | tt | not printed | 2.2 |" in text
+
+
+def test_earlier_document_must_be_one_of_ours(tmp_path):
+    with pytest.raises(figures_table.TableError):
+        figures_table.read_document(tmp_path / "missing.md")
+    plain = tmp_path / "plain.md"
+    plain.write_text("# Notes\n\n| a | b |\n|---|---|\n| 1 | 2 |\n")
+    with pytest.raises(figures_table.TableError):
+        figures_table.read_document(plain)
+    rows = figures_table.read_values(write(tmp_path, GOOD))
+    cut = tmp_path / "cut.md"
+    cut.write_text(figures_table.document(rows, "values.csv", "abc1234", "run").replace("| relock | ns |  | 316 |",
+                                                                                       "| relock | 316 |"))
+    with pytest.raises(figures_table.TableError, match="cells"):
+        figures_table.read_document(cut)
