@@ -55,16 +55,16 @@ Operating conditions
 Specification table
 -------------------
 
-Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone at commit c75f1c5, except the
-oscillator's rows at ss. That run ended SIGNOFF FAIL, because bench ``vco`` at ss ran out of its 90 minutes while
-sweeping, so signoff judged no oscillator row at any corner (note "vco: singular matrix at a thermal node at ss with
-doubled wire loads"). The tt and ff oscillator figures below are those the bench printed in that run before it was
-stopped, and the ss ones come from the same bench at ss on the commit after it, which sweeps each band from the
-start that served the band before (``python3 scripts/run_local.py vco ss``, outside sign-off). Every value that the
-run judged is in ``signoff_figures.md``, generated from the run's values. Where a row prints several values (one per
-band pair, per N, per N change or per mismatch seed), the table gives the worst, and where the fixed mismatch seeds
-1 to 10 are judged too, the nominal part's figure comes first and the seeds' worst second. Rows that are not met, and
-the project's own open items, are listed with their reasons in ``signoff/pending``.
+Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone of commit 6613da6, with an
+empty HOME and a copy of the shared folder beside it. ``.ci/run`` passed its 923 unit tests, ``make rtl-check`` and
+``make bringup``, and the sign-off ended SIGNOFF PASS: lock 2 of 2, spec 30 of 30 and faults 4 of 4 items passed
+(exit 0, 91 minutes on 8 cores). Every value that the run judged is in ``signoff_figures.md``, generated from the
+run's values with ``make figures``, which also sets each one beside the sign-off run at commit c75f1c5. Where a row
+prints several values (one per band pair, per N, per N change or per mismatch seed), the table gives the worst, and
+where the fixed mismatch seeds 1 to 10 are judged too, the nominal part's figure comes first and the seeds' worst
+second. The last column gives the figure of the run at c75f1c5 where it differs. That run judged no oscillator row,
+because its bench ``vco`` ran out of time at ss, so its oscillator figures are those the bench printed at tt and ff
+and a run of the next commit at ss outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -74,121 +74,159 @@ the project's own open items, are listed with their reasons in ``signoff/pending
      - tt
      - ss
      - ff
-     - Bench, run and source
+     - Bench and source
+     - At c75f1c5 (tt, ss, ff)
    * - band_low (GHz)
      - at most 2.5
      - 1.487; 1.582
      - 1.089; 1.142
-     - 2.191; 2.356
+     - 2.190; 2.356
      - vco, schematic, nominal; seeds
+     - same
    * - band_high (GHz)
      - at least 5.0
-     - 9.051; 8.332
-     - 7.906; 7.312
-     - 10.423; 9.516
+     - 8.968; 8.336
+     - 7.763; 7.307
+     - 10.391; 9.524
      - vco, schematic, nominal; seeds
+     - 9.051; 8.332, 7.906; 7.312, 10.423; 9.516
    * - band_overlap, worst pair (%)
      - at least 8
-     - 14.48; 12.58
-     - 10.20; 9.13
-     - 17.54; 15.14
+     - 14.48; 12.60
+     - 10.23; 9.16
+     - 17.53; 15.15
      - vco, schematic, nominal; seeds
+     - 14.48; 12.58, 10.20; 9.13, 17.54; 15.14
    * - relock, worst in-band N change (ns)
      - at most 500
      - 264
-     - 340
+     - 316
      - 172
      - model, on blocks simulated at the corner
+     - 264, 340, 172
    * - bandwidth_low, bandwidth_high (MHz)
      - 8 to 16
-     - 10.01 to 14.19
-     - 9.71 to 13.77
-     - 9.93 to 14.68
+     - 10.02 to 14.20
+     - 9.73 to 13.61
+     - 9.93 to 14.66
      - model, each N from 10 to 20, each fast-path change, and each N with each seed's pump
+     - 10.01 to 14.19, 9.71 to 13.77, 9.93 to 14.68
    * - phase_margin, worst (°)
      - at least 50
      - 61.90
-     - 60.66
-     - 60.88
+     - 60.86
+     - 60.89
      - model, same cases
+     - 61.90, 60.66, 60.88
    * - jitter, 1 to 125 MHz at 5.0 GHz (ps rms)
      - at most 4
-     - 2.37
-     - 3.16
-     - 1.89
-     - model estimate from .noise and the ring's impulse sensitivity (section Jitter)
+     - 2.19
+     - 2.86
+     - 1.73
+     - model estimate from .noise and the ring's impulse sensitivity, device noise on an ideal supply (section
+       Jitter)
+     - 2.37, 3.16, 1.89
    * - lock_tt and lock
      - locked = 1
      - 1
      - 1
      - 1
      - loop, settling run, ten-cycle run and divider check, schematic
+     - same
    * - spur (dBc)
      - at most −32
-     - −74.51; −62.32
-     - −67.45; −58.18
-     - −87.64; −70.02
+     - −75.06; −62.16
+     - −67.53; −58.11
+     - −88.37; −69.37
      - loop, settling run; zero-charge run of each seed; schematic
+     - −74.51; −62.32, −67.45; −58.18, −87.64; −70.02
    * - static_phase (ps)
      - −30 to 30
-     - −1.59; +11.99
-     - +2.08; −10.32
-     - −1.87; +11.84
+     - −1.70; +12.25
+     - +1.88; −10.36
+     - −2.04; +11.58
      - loop, settling run; zero-charge offset of each seed; schematic
+     - −1.59; +11.99, +2.08; −10.32, −1.87; +11.84
    * - power (mW)
      - at most 20, tt
-     - 1.467
-     - (1.160)
+     - 1.468
+     - (1.161)
      - (1.987)
      - loop, ten-cycle run, schematic
+     - 1.467, 1.160, 1.987
    * - agree_phase (%)
      - at most 20
-     - 6.07
-     - 9.69
-     - 3.71
+     - 8.83
+     - 6.47
+     - 7.15
      - loop, model against the settling run
+     - 6.07, 9.69, 3.71
    * - agree_frequency (%)
      - at most 20
-     - 0.01
+     - 2.00
      - 1.67
      - 0.01
      - loop, model against the settling run
+     - 0.01, 1.67, 0.01
    * - duty_low, duty_high (%)
      - 45 to 55
-     - 47.41 to 52.40
-     - 47.43 to 51.96
-     - 47.33 to 52.64
+     - 47.56 to 52.24
+     - 47.69 to 51.67
+     - 47.41 to 52.58
      - duty, schematic, seeds 1 to 10 at 5.0 GHz
+     - 47.41 to 52.40, 47.43 to 51.96, 47.33 to 52.64
    * - logic_bench, failed checks
      - 0
-     - 0 of 839
+     - 0 of 987
      -
      -
      - logic, model around the RTL on the tt, ss and ff block parameters
+     - 0 of 839
    * - logic_reset, unknown output bits
      - 0
      - 0
      -
      -
      - logic, Icarus
+     - same
    * - logic_setup, logic_hold (ns)
      - at least 0
-     - +0.401, +0.018
+     - +0.422, +0.018
      -
      -
      - flow, routed logic with extracted parasitics at the slow and fast libraries, 5% derate
+     - +0.401, +0.018
    * - logic_route, violations
      - 0
      - 0
      -
      -
      - flow, detailed router
+     - same
 
-Power is judged at tt only; the ss and ff values are given for reference. It rose from 0.862 mW to 1.467 mW at tt
-when the ring's bias chain went to eight times its current (note "vco: phase noise set by the bias chain"). The
-stretch row jitter_3ps is met at tt and ff and missed at ss (3.16 ps).
+Power is judged at tt only; the ss and ff values are given for reference. The stretch row jitter_3ps is now met at
+every corner (2.86 ps at ss, 2.84 ps at ss_wire2), where the run at c75f1c5 missed it at ss with 3.16 ps.
 
-The configuration also holds five rows of our own from the design reviews, each at every corner:
+Most figures moved within the run's accuracy. The larger moves have these causes:
+
+- band_high at tt and ss fell 0.9 and 1.8% because the ring's stepped runs read every band with its off elements'
+  plates settled, where the older sweep read the upper bands before they had settled (note "vco: band edges read
+  before the off elements' plates settled"). The seeds were already read that way and barely moved.
+- jitter fell by 0.17 to 0.30 ps when the budget referred each bias element to vctrl through its own gains and
+  folded the pump's gated noise from its spectrum (notes "Noise budget: the ring's bias chain referred to vctrl by
+  summed powers" and "Noise budget: the pump's gated noise taken as white").
+- agree_frequency at tt went from 0.01 to 2.00%. The settling times are counted in reference cycles, and the
+  transistor run now settles within 0.1% one 4 ns cycle after the model (200.07 against 196.06 ns), which is the
+  figure's resolution. agree_phase rose by 2.8 points at tt and 3.4 at ff and fell by 3.2 at ss. Both sides of it
+  changed: the settling run is now under a step guard with a shorter pre-run, and the model is started from the
+  same new preset. The run does not separate the two.
+- relock at ss fell from 340 to 316 ns. The model's block parameters changed with the stepped ring table and the
+  merged netlists, and the run does not separate the two.
+- logic_bench counts 987 checks where it counted 839, since the cases for writes that start a calibration or park
+  the tile were added (section Logic implementation). The setup slack rose with the lock-position check built from
+  bit products (note "Logic: the lock-position check was two thirds of the cells").
+
+The configuration also holds seven rows of our own from the design reviews, each at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +255,15 @@ The configuration also holds five rows of our own from the design reviews, each 
      - 0
      - 0, 0, 0, 0
      - model
+   * - divide_ratio_17: second fb period over the input period, N = 17 from a 4.25 GHz clock
+     - 16.99 to 17.01
+     - 17, 17, 17, 17
+     - deck ``divide_ratio``, schematic
+   * - buffer_duty_low, buffer_duty_high: duty at the output buffer's sink, driven at 5.0 GHz (%)
+     - 45 to 55
+     - 50.34, 50.28, 50.40, 49.89
+     - deck ``buffer_duty``, schematic
+
 
 Calibration and the loop dynamics
 ---------------------------------
@@ -228,12 +275,14 @@ VDD, sets the pump code from the difference of the two counts, and closes the lo
 lock voltage lies inside the band then takes the fast path (divider reload and the code rescaled by N_new/N_cal),
 and its relock is the time from the register write to the last reference cycle more than 0.1% off the new target.
 Bandwidth and phase margin come from the open loop with Kvco as the local slope of the corner's table at the lock
-voltage, at the band and code that the logic chose, after each cold start and after each fast-path change.
+voltage, at the band and code that the logic chose, after each cold start and after each fast-path change. The
+figures below are those of bench ``model`` in the clean-clone sign-off run at commit 6613da6, on block parameters
+measured on the schematic in the same run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model, sign-off run)
+   * - Figure (model)
      - tt
      - ss
      - ff
@@ -244,64 +293,79 @@ voltage, at the band and code that the logic chose, after each cold start and af
      - 0 to 7
      - 6 to 12
    * - pump code after the gain trim
-     - 14 to 16
-     - 15 to 18
      - 14 to 15
-     - 16 to 18
+     - 15 to 17
+     - 13 to 15
+     - 15 to 17
    * - cold start, write to locked (µs)
      - 23.7 to 31.1
      - 26.9 to 32.2
      - 19.5 to 28.0
      - 26.9 to 33.2
    * - in-band N changes (fast path)
-     - 20
+     - 21
      - 15
      - 23
-     - 16
+     - 17
    * - relock (ns)
-     - 184 to 252
+     - 188 to 264
      - 228 to 316
-     - 144 to 168
-     - 220 to 312
+     - 140 to 172
+     - 220 to 320
    * - bandwidth (MHz)
-     - 10.89 to 12.07
-     - 10.61 to 12.17
-     - 11.16 to 12.46
-     - 10.68 to 12.10
+     - 10.32 to 12.04
+     - 10.77 to 11.96
+     - 10.33 to 12.62
+     - 10.15 to 12.16
    * - phase margin (°)
-     - 63.5 to 64.2
-     - 62.6 to 64.3
-     - 61.4
-     - 62.6 to 64.2
+     - 63.5 to 64.4
+     - 62.8 to 64.1
+     - 61.2 to 61.4
+     - 62.6 to 64.7
    * - bandwidth with each seed's pump (MHz)
-     - 9.87 to 13.82
-     - 9.65 to 13.77
-     - 10.17 to 14.41
-     - 9.82 to 13.71
+     - 10.02 to 14.20
+     - 9.73 to 13.61
+     - 9.93 to 14.66
+     - 9.67 to 13.29
    * - phase margin with each seed's pump (°)
-     - 62.2 to 64.6
-     - 60.7 to 65.2
-     - 61.0 to 61.4
-     - 60.7 to 65.0
+     - 61.9 to 64.5
+     - 60.9 to 65.1
+     - 60.9 to 61.4
+     - 61.2 to 65.2
 
 The cold start is longer than the plan's 30 µs budget at some N, because the search spends 264 reference cycles on
-each band below the chosen one. The logic bench (``doc/logic.md``) closes the same loops at tt, ss and ff on the
-committed block parameters, with N changes at the ends of bands, out-of-range and unreachable targets, a reset in
-mid-calibration and loss of lock at ±1%: 0 of 821 checks failed.
+each band below the chosen one. In the same run, bench ``logic`` (``doc/logic.md``) closed the same loops at tt, ss
+and ff on the committed block parameters, with N changes at the ends of bands, out-of-range and unreachable targets,
+a reset in mid-calibration and loss of lock at ±1%, and none of its 987 checks over 82 cases failed.
+
+Against the sign-off run at commit c75f1c5, bandwidth and phase margin at tt and ff moved by less than 0.2%, and their
+relock times are the same. At ss and ss_wire2 the figures moved with the ring's table, which the block measurements
+now take from the same stepped transients as bench ``vco`` (``doc/blocks.md``). The worst relock went from 340 to 316
+ns at ss and from 312 to 320 ns at ss_wire2, the bandwidth over all cases from 9.71 to 13.77 MHz to 9.73 to 13.61 MHz
+at ss and from 9.91 to 13.46 MHz to 9.67 to 13.29 MHz at ss_wire2, and the least phase margin from 60.7° to 60.9° at
+ss and from 61.0° to 61.2° at ss_wire2.
 
 The seeded rows keep each N's band, trim code and lock voltage from the nominal cold start and replace the pump's
 code currents by those of the seed, measured on transistors at VDD/2 (``scripts/pump_seeds.py``). The trim sees
 only the oscillator's gain, so a seed's pump current moves its bandwidth in proportion. Over seeds 1 to 10 the
 code-16 current has a sigma of 9.1%, 8.0% and 10.0% at tt, ss and ff, and every seed's bandwidth stays inside
-8 to 16 MHz. Three sigma would reach about 7.7 and 16.1 MHz, so the spread stays on the pending list (mismatch).
+8 to 16 MHz. Each corner's bandwidths scaled by 1 ± 3 sigma of its pump current would reach about 7.2 and 16.4 MHz
+(ff), so the spread stays on the pending list (mismatch).
 
 Oscillator bands
 ----------------
 
-Bench ``vco`` sweeps every band from 2/7 to 5/7 of VDD (the pump's compliance range) every 25 mV on the transistor
-schematic, with the ring loaded by the real prescaler, output buffer and clock-tree stub as in the loop. The band
-code c switches in the 15 − c thermometer elements, so band 0 is the slowest. Overlap is (top of the lower band −
-bottom of the upper band) / bottom of the upper band.
+Bench ``vco`` measures the band edges on the transistor schematic, with the ring loaded by the real prescaler, output
+buffer and clock-tree stub as in the loop. The band code c switches in the 15 − c thermometer elements, so band 0 is
+the slowest. Every band is read at 2/7 and 5/7 of VDD (the pump's compliance range) in three stepped transients, one
+for each group of bands (0 to 5, 6 to 10 and 11 to 15). Each begins in its highest band with the plates of the off
+elements preset to their settled level, steps the bands down, and runs at a maximum time step of a sixtieth of the
+fastest period it can meet (``scripts/vco_seeds.py``, note "vco: stepped runs at a larger time step"). Against runs
+at a 1 ps step, the edges are good to 0.1% and the overlaps to 0.1 point. The nominal part runs on the netlist with
+its parallel identical devices merged (173 devices as 103), and each mismatch seed on its own copy with every device.
+Overlap is (top of the lower band − bottom of the upper band) / bottom of the upper band.
+
+The figures below are those of the clean-clone sign-off run at commit 6613da6 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -314,65 +378,76 @@ bottom of the upper band) / bottom of the upper band.
    * - band 0 at the lowest vctrl (GHz)
      - 1.487
      - 1.089
-     - 2.191
-     - 1.089
+     - 2.190
+     - 1.088
    * - band 15 at the highest vctrl (GHz)
-     - 9.051
-     - 7.906
-     - 10.423
-     - 7.605
+     - 8.968
+     - 7.763
+     - 10.391
+     - 7.477
    * - adjacent overlap, 15 pairs (%)
-     - 14.48 to 17.12
-     - 10.20 to 12.49
-     - 17.54 to 21.53
-     - 10.40 to 12.85
+     - 14.48 to 17.19
+     - 10.23 to 12.71
+     - 17.53 to 21.55
+     - 10.44 to 13.04
    * - band 0 at the lowest vctrl, seeds 1 to 10 (GHz)
      - 1.377 to 1.582
      - 1.023 to 1.142
      - 1.995 to 2.356
      - 1.022 to 1.141
    * - band 15 at the highest vctrl, seeds 1 to 10 (GHz)
-     - 8.332 to 9.380
-     - 7.312 to 8.049
-     - 9.516 to 10.934
-     - 7.049 to 7.752
+     - 8.336 to 9.380
+     - 7.307 to 8.047
+     - 9.524 to 10.942
+     - 7.045 to 7.748
    * - adjacent overlap, seeds 1 to 10 (%)
-     - 12.58 to 20.09
-     - 9.13 to 14.85
-     - 15.14 to 25.06
-     - 9.30 to 15.15
+     - 12.60 to 20.07
+     - 9.16 to 15.00
+     - 15.15 to 25.07
+     - 9.36 to 15.34
 
-The tt and ff columns are what bench ``vco`` printed in the clean-clone sign-off run at commit c75f1c5, which
-stopped at ss on the bench's time limit before signoff could judge them. The ss and ss_wire2 columns come from the
-same bench on the next commit (``python3 scripts/run_local.py vco ss`` and ``vco ss_wire2``, outside sign-off).
-Each seed's band edges come from one stepped transient of the seeded ring with its real load, which visits both ends
-of every band (``scripts/vco_seeds.py``). Every seed covers 2.5 to 5.0 GHz at every corner, and no seeded pair of
-adjacent bands overlaps by less than 8%. The V-to-I mirror is degenerated by source resistors, which carry no
-offset, and the bias diodes are split into repeated devices, so that the offsets no longer move the tuning span
-(note "vco: band overlap lost to offsets in the ring's bias", whose three recorded attempts led there). The whole
-bias chain then went to eight times its current at the same current densities, for the phase noise, which left the
-band edges within 0.1 point of overlap of the same seeds.
+Against the sign-off run at commit c75f1c5 (tt and ff) and the runs of the same bench outside sign-off on the commit
+after it (ss and ss_wire2), band 15 at the highest vctrl fell from 9.051 to 8.968 GHz at tt, from 10.423 to
+10.391 GHz at ff, from 7.906 to 7.763 GHz at ss and from 7.605 to 7.477 GHz at ss_wire2. At ss and ss_wire2 the
+earlier figure was an artefact of the old sweep, which read the upper bands before the plates of the off elements
+had settled (note "vco: band edges read before the off elements' plates settled"). At tt and ff the move comes with
+the band edges now taken from the three stepped transients. Band 0, the least overlaps and the seeds' band edges
+moved by 0.1% or 0.1 point or less, and the greatest overlaps at ss and ss_wire2 rose by 0.15 to 0.22 point.
 
-The earlier sweep, with two inverters standing in for the load, gave the same band edges to within 0.1%. The tuning
-curves at tt are in ``vco_tuning_tt.png``, drawn by ``scripts/plot_vco.py`` from an earlier run of the bench's
-``vco_table.csv`` with the lighter load.
+Every seed covers 2.5 to 5.0 GHz at every corner, and no seeded pair of adjacent bands overlaps by less than 8%. The
+V-to-I mirror is degenerated by source resistors, which carry no offset, and the bias diodes are split into repeated
+devices, so that the offsets no longer move the tuning span (note "vco: band overlap lost to offsets in the ring's
+bias", whose three recorded attempts led there). The whole bias chain then went to eight times its current at the
+same current densities, for the phase noise. In a run of bench ``vco`` at tt outside sign-off, recorded in the same
+note, that left every seed's overlaps within 0.1 point of those before.
+
+The tuning curves at tt are in ``vco_tuning_tt.png``, drawn by ``scripts/plot_vco.py`` from the ``vco_table.csv``
+of ``vco --nominal``, which reads every band from 2/7 to 5/7 of VDD every 25 mV in the same stepped transients. That
+run was made at tt outside sign-off for commit 34a803b.
 
 The closed loop
 ---------------
 
 Bench ``loop`` presets the band, the lock voltage and the pump code from the corner's own oscillator, then runs the
 settling run (detector, pump, buffer, bias, filter and forcing switches on transistors, with the oscillator and
-divider fitted to that corner's oscillator sweep), the ten-cycle run (every cell on transistors, with the clock-tree
+divider fitted to that corner's oscillator), the ten-cycle run (every cell on transistors, with the clock-tree
 stub), and a count of the transistor divider at N = 16 and 17 from 4.0, 4.25 and 5.0 GHz. locked is 1 only when the
 settling run holds lock before and after N steps from 16 to 17, the ten cycles count 16 with corrections of the right
 sign, the ten-cycle oscillator is within 0.5% of 4.0 GHz with every offset within 100 ps, and the divider counts
 right. The model then runs the settling run's two cases from the same presets, with the pump, detector and divider
-measured in the same bench.
+measured in the same bench. The oscillator is measured for the presets in the stepped transients of bench ``vco``
+(16 bands at three points, then nine points for the fit). The nominal runs use netlists with their parallel identical
+devices merged (827 devices as 490), and the settling run steps up to 200 ps between edges under a step guard that
+holds 4 ps around each edge and the N step (note "loop: settling run stops at the first fb edge with a longer time
+step").
+
+The figures below are those of the clean-clone sign-off run at commit 6613da6 (schematic, with the model's rows
+marked).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop, sign-off run)
+   * - Figure (loop)
      - Run
      - tt
      - ss
@@ -380,7 +455,7 @@ measured in the same bench.
      - ss_wire2
    * - preset band, pump code
      - presets
-     - 8, 16
+     - 8, 15
      - 10, 17
      - 5, 15
      - 10, 17
@@ -392,58 +467,58 @@ measured in the same bench.
      - 1
    * - static_phase_ps
      - settling
-     - −1.27
-     - +1.84
-     - −2.11
-     - +3.28
+     - −1.70
+     - +1.88
+     - −2.04
+     - +3.31
    * - static_phase_ps, seeds 1 to 10
      - zero-charge runs
-     - −10.04 to +4.49
-     - −10.43 to +6.61
-     - −5.12 to +11.53
-     - −11.61 to +8.19
+     - −5.45 to +12.25
+     - −10.36 to +6.61
+     - −5.10 to +11.58
+     - −11.61 to +8.23
    * - spur_dbc
      - settling
-     - −74.85
-     - −67.47
-     - −90.81
-     - −67.36
+     - −75.06
+     - −67.53
+     - −88.37
+     - −67.42
    * - spur_dbc, seeds 1 to 10, worst
      - zero-charge runs
-     - −63.01
-     - −58.29
-     - −70.97
-     - −58.47
+     - −62.16
+     - −58.11
+     - −69.37
+     - −58.26
    * - settle_phase_ns (200 ps error to within 10 ps)
      - settling
-     - 132.0
+     - 136.0
      - 124.0
      - 112.0
      - 132.0
    * - settle_freq_ns (N 16 to 17, to 0.1%)
      - settling
-     - 196.1
+     - 200.1
      - 240.1
      - 144.0
-     - 240.1
+     - 244.1
    * - osc_ghz_ten
      - ten-cycle
-     - 3.99967
-     - 3.99750
-     - 4.00119
-     - 3.99667
+     - 4.00194
+     - 4.00168
+     - 4.00286
+     - 4.00111
    * - ten_offset_ps, worst
      - ten-cycle
-     - 12.03
-     - 72.95
-     - 11.21
-     - 67.16
+     - 11.92
+     - 15.62
+     - 26.00
+     - 8.88
    * - power_mw
      - ten-cycle
-     - 0.862
-     - 0.694
-     - 1.159
-     - 0.738
+     - 1.468
+     - 1.161
+     - 1.987
+     - 1.217
    * - divider counts at N = 16 and 17
      - divider check
      - right
@@ -452,33 +527,54 @@ measured in the same bench.
      - right
    * - model settle_phase_ns, settle_freq_ns
      - model preset
-     - 120.0, 192.1
+     - 124.0, 196.1
      - 116.0, 236.1
-     - 108.0, 144.0
-     - 120.0, 236.1
+     - 104.0, 144.0
+     - 120.0, 240.1
+   * - agree_phase_pct, agree_freq_pct (model against the settling run)
+     - both
+     - 8.83, 2.00
+     - 6.47, 1.67
+     - 7.15, 0.01
+     - 9.11, 1.65
    * - CPU, settling / ten-cycle / seeds (s)
-     - 
-     - 1187 / 438 / 260
-     - 1179 / 497 / 243
-     - 1186 / 506 / 269
-     - 1135 / 429 / 220
+     -
+     - 441 / 674 / 416
+     - 465 / 691 / 390
+     - 435 / 744 / 434
+     - 470 / 599 / 378
 
-At ss the ten-cycle offset walks to 73 ps over the ten cycles, because the fitted oscillator's vctrl for 4.0 GHz
-leaves the real ring 0.06% slow. The lock transient at tt is in ``lock_transient_tt.png``, drawn by
-``scripts/plot_lock.py`` from an earlier settling run with the same presets, before the pump's mismatch redesign.
-The settling run costs about 60% more CPU than before that redesign, because the pump and bias cells now hold 361
-devices instead of 177.
+Against the sign-off run at commit c75f1c5, the settling run's static phase moved by at most 0.2 ps and its spur by
+at most 0.7 dB, with the settling run now under its step guard. The seeds' zero-charge offsets moved by up to 0.27 ps
+(+11.84 to +11.58 ps for seed 8 at ff) and their worst spur by up to 0.7 dB (−70.02 to −69.37 dBc at ff), which is
+not traced. The model's agreement moved further, agree_phase_pct from 6.07, 9.69 and 3.71% to 8.83, 6.47 and 7.15%
+at tt, ss and ff, and agree_freq_pct at tt from 0.01 to 2.00%, which is one reference cycle of settle_freq_ns (196
+against 200 ns). Two things changed under them at once, the settling run's step guard and the presets from the
+stepped band table, and they were not run apart.
+
+In the ten-cycle run the first cycle's offset is the worst at every corner, and the offsets then settle to a few
+picoseconds. The worst offsets were 12.03, 72.95, 11.21 and 67.16 ps at tt, ss, ff and ss_wire2 in the sign-off run
+at commit 7e72dd7, and are now 11.92, 15.62, 26.00 and 8.88 ps, which is not traced. The power at tt, 0.862 mW in
+that run, is now the same as in the sign-off run at commit c75f1c5 (1.468 against 1.467 mW), after the ring's bias
+chain went to eight times its current (note "vco: phase noise set by the bias chain"). The settling run took 435 to
+470 CPU seconds here, against 1135 to 1187 s in the run at commit 7e72dd7, with the step guard and the merged
+netlists.
+
+The lock transient at tt is in ``lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from the settling run at
+tt of an earlier sign-off run, recorded at commit fd763f2 (band 8, pump code 16, before the pump's mismatch
+redesign).
 
 The whole loop on transistors
 -----------------------------
 
 ``make loop CORNER=C`` runs every cell on transistors from the loop bench's presets, with the reference placed 100 ps
-ahead of the divider's own fb edge, for 64 reference cycles. Its static phase error is the asymptote a of a fit of
-the per-cycle offset to a + b·exp(−t/τ) from the 17th cycle on, and the spur is taken over the last 16 cycles with
-that fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI, on a clean clone of commit 50f4860,
-whose cells are the ones signed off here (the pump after its mismatch redesign, the ring with its degenerated and
-scaled bias chain), with the full netlists and a 2 ps maximum step. The three ran side by side on a machine shared
-with other runs (load 11 to 14 on 8 cores), so their CPU times are high by up to a factor of two.
+ahead of the divider's own fb edge, for 64 reference cycles. Its static phase error is the asymptote a of a fit of the
+per-cycle offset to a + b·exp(−t/τ) from the 17th cycle on, and the spur is taken over the last 16 cycles with that
+fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI, on a clean clone of commit 50f4860, whose
+transistor cells are those of the clean-clone sign-off run at commit 6613da6 (the pump after its mismatch redesign,
+the ring with its degenerated and scaled bias chain), with the full netlists and a 2 ps maximum step. The three ran
+side by side on a machine shared with other runs (load 11 to 14 on 8 cores), so their CPU times are high by up to a
+factor of two.
 
 .. list-table::
    :header-rows: 1
@@ -598,17 +694,21 @@ block measurements of ``make blocks`` and the start-up run at every corner in CI
      - 49.96
      - 50.29
 
-The pump figures are from the redesigned pump, ``make sim BENCH=pump`` at commit 538800c's cells, and the start-up
-figures from the sign-off run. The block documents (``pfd.md``, ``pump.md``, ``divider.md``, ``outbuf.md``,
-``blocks.md``) give every figure of these benches.
+The detector's figures are from ``make sim BENCH=pfd`` at commit 9f69b18, with the pump of that commit as its load,
+before the pump's mismatch redesign. The divider's ``make sim`` figures are from commit 42b7fd4 and the output
+buffer's from commit 3d7a43a, whose divider and buffer cells are those signed off. The pump figures are from the
+redesigned pump, ``make sim BENCH=pump`` at commit 538800c's cells. The start-up time and the divider's figures in the
+model are those of bench ``model`` in the clean-clone sign-off run at commit 6613da6 (schematic). The block documents
+(``pfd.md``, ``pump.md``, ``divider.md``, ``outbuf.md``, ``blocks.md``) give every figure of these benches.
 
 Each block's shortest bench also ran once, outside CI, at the four crossings of the specification's ranges: ss
 devices at −40 °C, ff devices at 125 °C with 0.665 V, and ff and ss with the passives at +20% and −20% against
-their corner (``crossings.md``). Every block works at every crossing and every row that these benches see holds.
-Three figures miss the plan's own aims there: the UGB offset reaches 7.6 mV against 5 mV (ss devices, 125 °C,
-passives −20%), vforce settles in 2.1 µs against 1 µs (as at ss), and at ss and −40 °C the ring's local gain at the
-bottom of the vctrl range falls to 0.83 of the band's secant against ±15%. Band 0 at ff, 125 °C and 0.665 V starts
-at 2.27 GHz, the least margin to 2.5 GHz of any run.
+their corner (``crossings.md``), on the netlists of commit 538800c. Every block works at every crossing and every
+row that these benches see holds. Three figures miss the plan's own aims there: the UGB offset reaches 7.6 mV
+against 5 mV (ss devices, 125 °C, passives −20%), vforce settles in 2.1 µs against 1 µs (as at ss), and at ss and
+−40 °C the ring's local gain at the bottom of the vctrl range falls to 0.83 of the band's secant against ±15%. The
+present ring, run again at ss and −40 °C in the stepped transients for commit 34a803b, gives 0.815. Band 0 at ff,
+125 °C and 0.665 V starts at 2.27 GHz, the least margin to 2.5 GHz of any run.
 
 Mismatch
 --------
@@ -616,8 +716,9 @@ Mismatch
 The specification gives every device a 10 mV sigma threshold offset. The benches set it with ``delvtrand`` on every
 device of every cell, drawn from fixed seeds 1 to 10 (``scripts/mismatch.py``, one numpy generator for each seed and
 cell), and print each seed's value under the row's own name, so that every seed is judged. The figures below are
-from the clean-clone sign-off run at commit c75f1c5 (schematic). The pump and its bias did not change since the run
-at 7e72dd7, and their rows (the first two) gave the same figures again.
+from the clean-clone sign-off run at commit 6613da6 (schematic, with the model's rows on the seeds' pump currents
+simulated in the same run). The pump and its bias have not changed since commit 538800c, and the first two rows are
+the same as in the sign-off runs at commits 7e72dd7 and c75f1c5.
 
 .. list-table::
    :header-rows: 1
@@ -638,133 +739,240 @@ at 7e72dd7, and their rows (the first two) gave the same figures again.
      - 6.0%, +12.3%
      - 4.1%, +8.5%
    * - bandwidth over N = 10 to 20 (model)
-     - 10.01 to 14.19 MHz
-     - 9.71 to 13.77 MHz
-     - 9.93 to 14.68 MHz
-     - 9.91 to 13.46 MHz
+     - 10.02 to 14.20 MHz
+     - 9.73 to 13.61 MHz
+     - 9.93 to 14.66 MHz
+     - 9.67 to 13.29 MHz
    * - static phase error, zero-charge offset (loop)
-     - −5.41 to +11.99 ps
-     - −10.32 to +6.60 ps
-     - −5.13 to +11.84 ps
-     - see section Doubled wire loads
+     - −5.45 to +12.25 ps
+     - −10.36 to +6.61 ps
+     - −5.10 to +11.58 ps
+     - −11.61 to +8.23 ps
    * - reference spur at that offset, worst (loop)
-     - −62.32 dBc
-     - −58.18 dBc
-     - −70.02 dBc
-     - see section Doubled wire loads
+     - −62.16 dBc
+     - −58.11 dBc
+     - −69.37 dBc
+     - −58.26 dBc
    * - least band overlap (vco)
-     - 12.58%
-     - see section Oscillator bands
-     - 15.14%
-     - see section Doubled wire loads
+     - 12.60%
+     - 9.16%
+     - 15.15%
+     - 9.36%
    * - duty at clk_out, 5.0 GHz (duty)
-     - 47.41 to 52.40%
-     - 47.43 to 51.96%
-     - 47.33 to 52.64%
-     - 47.29 to 51.64%
+     - 47.56 to 52.24%
+     - 47.69 to 51.67%
+     - 47.41 to 52.58%
+     - 47.58 to 51.24%
 
-The static phase error of a seed is the offset of fb against ref at the detector inputs that gives zero net charge
-on the filter over a reference cycle, found from three short runs of refbuf, pfd, bias, cp, ugb, lpf and vforce on
-the seeded netlist at the preset code and vctrl, so the detector's, pump's and buffer's offsets are all in it. The
-spur is taken from the vctrl ripple at that offset. The pump holds its match because its replica and units are
-repeated two-fin copies and an OTA sets the sink's gate from a 64-device master (``pump.md``, section Mismatch).
-The duty spread comes from the ring's single stage devices and inverters, and it is the same seeds that sit lowest
-and highest at every corner.
+The static phase error of a seed is the offset of fb against ref at the detector inputs that gives zero net charge on
+the filter over a reference cycle, found from one short run of refbuf, pfd, bias, cp, ugb, lpf and vforce on the
+seeded netlist at the preset code and vctrl, with fb at −40, 0 and +40 ps in turn, so the detector's, pump's and
+buffer's offsets are all in it. The spur is taken from the vctrl ripple at that offset. The pump holds its match
+because its replica and units are repeated two-fin copies and an OTA sets the sink's gate from a 64-device master
+(``pump.md``, section Mismatch). The duty spread comes from the ring's single stage devices and inverters, and it is
+the same seeds that sit lowest and highest at every corner. Against the sign-off run at commit c75f1c5 the seeds' duty
+moved by up to 0.4 point (47.29 to 51.64% then and 47.58 to 51.24% now at ss_wire2), because the duty bench now starts
+every run from the ring's and the buffer's running state (note "duty: the measured cycles came before the ring and the
+buffer had settled"). The other rows moved as given in sections Calibration and the loop dynamics, Oscillator bands
+and The closed loop.
 
-A longer duty run over seeds 1 to 100 was made outside sign-off at tt and ss, on the netlists of commit 538800c
-(``scripts/run_local.py duty tt --seeds 100``). It measured 92 seeds at tt and 90 at ss, all inside 45 to 55%:
-mean 50.10% and sigma 1.40% at tt (46.61 to 53.43%), mean 49.89% and sigma 1.27% at ss (46.72 to 53.05%). The other
-seeds were not measured, because the bench allows one band step where 9 seeds need two, and 9 seeds at ss found no
-operating point at a thermal node of the ring (``duty.md``, section 100 seeds).
+A longer duty run over seeds 1 to 100 was made outside sign-off on the present ring and bench
+(``scripts/run_local.py duty CORNER --seeds 100``, tt and ss on the tree of bc36e0e with the bench of 167ee44, ff
+at 6613da6). Every seed was measured at every corner, and all lie inside 45 to 55%: 46.52 to 52.71% with a sigma of
+1.29% at tt, 46.87 to 52.19% (1.11%) at ss and 46.77 to 53.12% (1.40%) at ff (``duty.md``, section 100 seeds).
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn, so the design's layout step is the slow corner with every wire load doubled (ss_wire2),
 the clock-tree stub's route included. Every row that the benches print at ss is printed there again as its stretch
-row. In the clean-clone sign-off run at commit c75f1c5, benches ``duty`` and ``model`` gave their stretch rows at
-ss_wire2, and ``signoff_figures.md`` sets them beside ss with their margins: duty 47.29 to 51.64% (margin −0.14
-against ss), worst relock 312 ns (+28), bandwidth 9.91 to 13.46 MHz (+0.20 and +0.32), phase margin 61.0° (+0.4) and
-jitter 3.14 ps (+0.02), so doubling the wires moves no model or duty margin by much. Benches ``vco`` and ``loop``
-stopped there on a singular matrix at a thermal node (note "vco: singular matrix at a thermal node at ss with doubled
-wire loads"), so signoff printed those stretch rows as not measured. On the next commit, outside sign-off:
+row. In the clean-clone sign-off run at commit 6613da6 every bench printed its stretch rows at ss_wire2 (schematic,
+and model where marked):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at ss_wire2
-     - Value
-     - At ss
-     - Run
-   * - band 0 at the lowest vctrl, nominal; seeds (GHz)
-     - 1.089; 1.141
-     - 1.089; 1.142
-     - ``python3 scripts/run_local.py vco ss_wire2``
-   * - band 15 at the highest vctrl, nominal; seeds (GHz)
-     - 7.605; 7.049
-     - 7.906; 7.312
-     - same
-   * - least adjacent overlap, nominal; seeds (%)
-     - 10.40; 9.30
-     - 10.20; 9.13
-     - same
-   * - locked
+   * - Figure (bench)
+     - ss_wire2
+     - ss
+   * - band 0 at the lowest vctrl, nominal; seeds (GHz, vco)
+     - 1.088; 1.022 to 1.141
+     - 1.089; 1.023 to 1.142
+   * - band 15 at the highest vctrl, nominal; seeds (GHz, vco)
+     - 7.477; 7.045 to 7.748
+     - 7.763; 7.307 to 8.047
+   * - least adjacent overlap, nominal; seeds (%, vco)
+     - 10.44; 9.36
+     - 10.23; 9.16
+   * - duty at clk_out, seeds (%, duty)
+     - 47.58 to 51.24
+     - 47.69 to 51.67
+   * - relock, worst (ns, model)
+     - 320
+     - 316
+   * - bandwidth, every case and seed (MHz, model)
+     - 9.67 to 13.29
+     - 9.73 to 13.61
+   * - phase margin, least (°, model)
+     - 61.2
+     - 60.9
+   * - jitter, 1 to 125 MHz at 5.0 GHz (ps rms, model estimate)
+     - 2.8
+     - 2.9
+   * - locked (loop)
      - 1
      - 1
-     - ``python3 scripts/run_local.py loop ss_wire2``
-   * - static phase error, nominal; seeds (ps)
-     - +3.54; −11.51
-     - +2.08; −10.32
-     - same
-   * - reference spur, nominal; worst seed (dBc)
-     - −67.38; −58.23
-     - −67.45; −58.18
-     - same
-   * - model against transistors, phase and frequency step (%)
-     - 12.14, 1.68
-     - 9.69, 1.67
-     - same
+   * - static phase error, settling run; seeds (ps, loop)
+     - +3.31; −11.61 to +8.23
+     - +1.88; −10.36 to +6.61
+   * - reference spur, settling run; worst seed (dBc, loop)
+     - −67.42; −58.26
+     - −67.53; −58.11
+   * - power, ten-cycle run (mW, loop)
+     - 1.217
+     - 1.161
+   * - model against the settling run, phase and frequency (%, loop)
+     - 9.11, 1.65
+     - 6.47, 1.67
+
+Doubling the wires lowers band 15 by 3.7% and the seeds' duty by up to 0.4 point, and it moves no other margin by
+much. Against the figures at ss_wire2 from the sign-off run at commit c75f1c5 (duty and model) and from runs of
+benches ``vco`` and ``loop`` outside sign-off on the commit after it, band 15 fell from 7.605 to 7.477 GHz, as at ss
+(section Oscillator bands), the jitter estimate from 3.1 to 2.8 ps with the reworked budget (section Jitter), and the
+model's phase agreement from 12.14 to 9.11% with the settling run's step guard and the stepped presets (section The
+closed loop). The duty, relock, bandwidth and phase margin moved as given in sections Mismatch and Calibration and
+the loop dynamics, and the static phase and spur by at most 0.3 ps and 0.1 dB.
 
 CPU time
 --------
 
-The clean-clone run of ``.ci/run`` at commit 7e72dd7 took 82 minutes on 8 cores and about 540 CPU minutes. The run
-at commit c75f1c5 adds the flow (about 8 minutes on 2 cores, and again for its fault), the jitter budget in bench
-``model`` (about 7 CPU minutes a corner) and the duty fault. It took 7397 s (123 minutes) to its verdict, and its
-bench ``vco`` at ss ran past 90 minutes: every
-band of the sweep failed its first two starts, and each failed start runs the whole deck before its log is read. On
-the next commit a sweep begins each band at the start that served the band before, and bench ``vco`` at ss took
-36 minutes (60 CPU minutes) outside sign-off, with two other benches sharing the machine. CI still takes far more
-than the 30 minutes it aims at, and ``signoff/pending`` keeps it (cpu_budget).
+The whole ``.ci/run`` must stay within 200 CPU minutes, so that it ends inside CI's 120 minutes on a machine with
+2 cores. The clean-clone run at commit 6613da6 took 488 CPU minutes (28,920 s user and 378 s system, from
+``/usr/bin/time -v`` around ``.ci/run``) and 91 minutes on 8 cores. The run at commit 50f4860 had taken 673 CPU
+minutes and 113 minutes. The budget is not met yet, and ``signoff/pending`` keeps it (cpu_budget).
+
+Each bench prints its own CPU time (``bench_cpu_s``: the bench process and every simulator it waited for).
+``doc/cpu_time.md`` gives every bench at every corner for this run, generated from its logs with ``make figures``.
+The benches add up to 432 CPU minutes. The remaining 56 are the unit tests, ``make rtl-check``, ``make bringup``,
+the netlist and model builds, signoff itself and the four faults, which took 25 of the 91 minutes.
+
+A CPU second is not a fixed amount of work on this machine. A spec-only sign-off run of commit 70fe40b two hours
+earlier, with the same benches, cells and corners, gave the figures below for the benches that ran to the end in
+both. During the CI run a 100-seed duty run shared the machine on one core, and the load stayed at 9 to 10
+processes on 8 cores. We take the lower figures as the better guide to a 2-core machine, where fewer processes
+share the cores, and on them the whole run comes to about 290 CPU minutes. That is still well over 200.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (corners)
+     - 70fe40b, spec only (CPU s)
+     - 6613da6, CI (CPU s)
+     - Ratio
+   * - vco (tt, ss, ff, ss_wire2)
+     - 817, 767, 826, 724
+     - 1364, 1336, 1576, 1321
+     - 1.79
+   * - duty (tt, ss, ff, ss_wire2)
+     - 162, 150, 205, 144
+     - 290, 232, 320, 247
+     - 1.65
+   * - loop (tt, ss, ss_wire2)
+     - 1117, 1166, 1269
+     - 1950, 1980, 1828
+     - 1.62
+   * - model (ss_wire2)
+     - 1387
+     - 1868
+     - 1.35
+   * - flow
+     - 1186
+     - 1830
+     - 1.54
+   * - logic
+     - 130
+     - 202
+     - 1.55
+
+Against the run at 50f4860, as the same kind of loaded CI run reported it, the parts changed like this:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 50f4860
+     - 6613da6 (70fe40b in brackets)
+     - Change
+   * - bench vco, one corner
+     - 965 to 1477 s for the nominal sweep, then 80 to 170 s a seed
+     - 1321 to 1576 s for the whole bench (724 to 826)
+     - nominal part on the merged netlist, bands in three stepped transients at a step of the fastest period
+       over 60
+   * - settling run in bench loop
+     - 1142 to 1374 s
+     - 435 to 470 s (229 to 287)
+     - step guard with up to 200 ps between edges, merged netlist, shorter pre-run
+   * - ten-cycle run in bench loop
+     - 470 to 611 s
+     - 599 to 744 s (395 to 443)
+     - merged netlist
+   * - divider in bench model
+     - 33 single runs
+     - 566 to 768 s (three stepped runs; at tt each needs its retry)
+     - N stepped in one run an input
+   * - faults
+     - 28.5 minutes, bench model rerun at four corners
+     - 25 minutes on a loaded machine, two faults on decks of 11 to 37 s
+     - faults aimed at short decks
+
+The largest parts left are bench model (153 CPU minutes in this run, of which the divider 43, the jitter budget
+about 31 and the seeded pumps 21), bench loop (131, of which the ten-cycle and settling runs 75), bench vco (93, of
+which the ten seeds 86) and the flow, which runs twice, once for its fault (about 30 each). The next cuts in sight
+are the flow's fault, which reruns the whole flow where a timing check of the synthesised netlist would fail the
+same way, and the divider's first operating point at tt, which always falls to the retry.
 
 Jitter
 ------
 
 Jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
 budget in ``noise/`` (``noise.md``) takes the device noise from ``.noise`` on the transistor cells at their bias
-points and the ring's phase noise from its impulse sensitivity (32 charge kicks on each ring node in one transient
+points and the ring's phase noise from its impulse sensitivity (16 charge kicks on each ring node in one transient
 and ``.noise`` at 16 points of the cycle), and takes every source to the output through the loop's transfer at
-N = 20 (5.0 GHz) on the band, trim and lock voltage of the model's cold start. Bench ``model`` prints the total from
-1 to 125 MHz as ``jitter_ps`` at every corner.
+N = 20 (5.0 GHz) on the band, trim and lock voltage of the model's cold start. Each element of the ring's bias chain
+is referred to vctrl through its own gains, and the pump's gated noise is folded from its simulated spectrum. The
+decks run on the netlists with parallel identical devices merged, every cell on an ideal supply, so the figure holds
+device noise only, and it is given to 0.1 ps. Bench ``model`` prints the total from 1 to 125 MHz as ``jitter_ps`` at
+every corner.
 
-In the clean-clone sign-off run at commit c75f1c5, bench ``model`` printed 2.37 ps at tt, 3.16 ps at ss, 1.89 ps at
-ff and 3.14 ps at ss_wire2 (schematic cells, block parameters measured in the same run, model estimate), the same as
-``make noise`` before it, against the specification's 4 ps. The budget meets the binding row at every corner with
-0.84 ps to spare at the worst one. The stretch bar of 3 ps is met at tt and ff
-and missed at ss by 0.16 ps, where the ring gives 2.87 ps and the pump 1.17 ps. The ring takes most of the budget,
-and inside it the V-to-I and bias chain and the starving devices about equally. A first version of the ring's bias
-chain, at an eighth of today's current, gave 4.63 ps at tt (note "vco: phase noise set by the bias chain"). The ring's
-figure of merit at 1 MHz is −151 dB at tt, against −165 dB for the ideal single-ended ring of its power.
+In the clean-clone sign-off run at commit 6613da6, bench ``model`` printed 2.2 ps at tt, 2.9 ps at ss, 1.7 ps at ff
+and 2.8 ps at ss_wire2 (model estimate from sensitivities simulated on the schematic cells and device noise on an
+ideal supply, block parameters measured in the same run), against the specification's 4 ps. These are the figures
+that ``python3 -m noise`` gave at tt, ss and ff on the code of commit 28bfa51 (``make noise`` at tt). The budget meets
+the binding row at every corner with 1.1 ps to spare at the worst one, and the stretch bar of 3 ps at every corner.
+At ss the ring gives 2.7 ps and the pump and its bias 0.7 ps. The ring takes about 90% of the power at every corner,
+and inside it the V-to-I and bias chain and the starving devices about equally. The sign-off run at commit c75f1c5
+gave 2.4, 3.2, 1.9 and 3.1 ps, and at ss 2.9 ps from the ring and 1.2 ps from the pump, before the budget was
+reworked as above (notes "Noise budget: the ring's bias chain referred to vctrl by summed powers" and "Noise budget:
+the pump's gated noise taken as white"). The first jitter budget, run at tt on the ring's first bias chain at an
+eighth of today's current, gave 4.63 ps (note "vco: phase noise set by the bias chain"). The ring's figure of merit
+at 1 MHz, a model estimate of the same kind, is −152 dB at tt in the sign-off run, against −165 dB for the ideal
+single-ended ring of its power.
 
 Logic implementation
 --------------------
 
 The logic goes through the stock OpenROAD flow scripts for ASAP7 with one configuration, one SDC and one short
 script (``flow.md``). Bench ``flow`` times the routed design with its extracted parasitics at the kit's slow and
-fast libraries, each loaded alone, with a 5% derate. In the sign-off run at commit c75f1c5 it gave a setup slack of
-+0.401 ns (slow corner), a hold slack of +0.018 ns (fast corner, a register-bus input) and 0 route violations, on
-4662 cells in a 35.2 µm square, as ``make flow`` had before it. No LVS or DRC deck runs beyond the router's own check, because the flow's ``make
-lvs`` fails as installed.
+fast libraries, each loaded alone, with a 5% derate. In the sign-off run at commit 6613da6 it gave a setup slack of
++0.422 ns (slow corner), a hold slack of +0.018 ns (fast corner, a register-bus input) and 0 route violations, on
+3862 standard cells (261 of them taps) in a die of 1053.6 µm². The lock-position check, built as 11 by 5 bit
+products, took the design from 4662 cells at c75f1c5 (note "Logic: the lock-position check was two thirds of the
+cells"). No LVS or DRC deck runs beyond the router's own check, because the flow's ``make lvs`` fails as installed.
+
+Bench ``logic`` ran 987 checks over 82 cases in the same run, with none failed. Among them, case start_writes reads
+status on every reference edge after a cold calibration, a park, an in-band change and a repeated write at tt, ss
+and ff, and every case checks that locked is never set while cp_en is low or the tile is uncalibrated (note "Logic:
+locked read 1 after a write that opened the loop").
 
 Bring-up
 --------
@@ -790,10 +998,10 @@ Four faults are planted, each a patch that signoff applies to a copy and whose r
      - Row that must fail
    * - scounter_mc_stuck_low
      - the swallow counter's mc driver wired to vdd, so odd N count N − 1
-     - relock (model, on the transistor divider's counts)
+     - divide_ratio_17 (deck ``divide_ratio``, the divider chain at N = 17 on transistors)
    * - outbuf_pullup_fins
      - the output driver's pull-up given 3 fins a device, copied from the stage before, instead of 12
-     - duty_low (duty)
+     - buffer_duty_low (deck ``buffer_duty``, the buffer and its stub driven at 5.0 GHz)
    * - lock_loss_upper_bound_only
      - the loss-of-lock window checks only one side of the count error
      - logic_bench
@@ -801,12 +1009,15 @@ Four faults are planted, each a patch that signoff applies to a copy and whose r
      - the reference period written in ns in the SDC that the flow reads in ps
      - logic_setup (flow)
 
-With the output driver's fault, bench ``duty`` at tt on the cells of commit f4c91cf gave 43.25 to 47.27% over the ten
-seeds (43.85% nominal), against 48.66 to 52.67% without it.
+The two circuit faults are aimed at short decks that run in seconds, where they used to rerun bench ``model`` and
+bench ``duty`` at every corner. With the swallow counter's fault the deck counts 16 where 17 is due. With the output
+driver's fault the buffer's duty falls to 44.98% at tt, 39.78% at ss and 47.42% at ff, so the row fails at tt and ss
+(50.28 to 50.40% without it, runs of ``python3 scripts/run_local.py buffer_duty CORNER`` at commit f5e9ece).
 
 Not measured yet
 ----------------
 
-The oscillator's mismatch seeds were not run at the crossings of the corners, the crossings were not repeated on
-the present ring, and the whole loop on transistors (``make loop``) has not been repeated on the redesigned pump.
-The 100-seed duty run has not been repeated on the present ring.
+The oscillator's mismatch seeds were not run at the crossings of the corners, and of the crossings only ss_cold was
+repeated on the present ring (``crossings.md``). The ring's drift with temperature and supply is not measured per
+band, and the bring-up's supply steps are still an assumed ±2% shift. The waveforms behind the figures of the run at
+6613da6 were not inspected beyond the benches' own checks.

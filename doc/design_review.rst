@@ -164,12 +164,11 @@ The table keeps the failing case, the fix and the run that now covers it.
    * - R3
      - The ring's V-to-I copy is one device a side in weak inversion. At ss, 15 of 40 seeds fell under 8% overlap.
      - major
-     - Still open. A split of the fixed current through the mirror, with repeated bias devices, was tried and not
-       adopted: one seed in 39 at ss still fell under 8%, three seeded runs lost their operating point and Kvco/f
-       rose by 12 to 15% (note "vco: band overlap lost to offsets in the ring's bias").
-     - Bench ``vco`` prints band edges and overlaps of seeds 1 to 10 at every corner. The least overlap is 4.78,
-       4.26 and 4.88% at tt, ss and ff and 4.44% at ss_wire2 (seed 10 at each), so row band_overlap is listed in
-       ``signoff/pending`` with those figures.
+     - The V-to-I mirror is degenerated with source resistors and its bias diodes are split, after a split of the
+       fixed current with repeated bias devices was tried and not adopted (note "vco: band overlap lost to offsets
+       in the ring's bias"). The bias chain later went to eight times its current for the ring's phase noise.
+     - Bench ``vco`` prints band edges and overlaps of seeds 1 to 10 at every corner, and row band_overlap holds
+       every one of them. In the stepped bench at ss the least seeded overlap is 9.16% (9.36% at ss_wire2).
    * - R4
      - The pump had a zero-current state. At vctrl = 0 the replica loop sets the source current to zero, because the
        replica sink has no drain voltage, and vctrl stayed under 8 mV for 200 ns with up asserted every cycle at tt,
@@ -184,8 +183,8 @@ The table keeps the failing case, the fix and the run that now covers it.
      - major
      - The model's divider takes the counts of every N from 10 to 20 measured on the transistor chain at the
        corner, and the loop bench counts N = 16 and 17 on transistors.
-     - Rows divider_counts and lock_on_target of our own, row relock (the fault ``scounter_mc_stuck_low`` must fail it), and
-       loop.divider_counts_ok inside loop.locked.
+     - Rows divider_counts and lock_on_target of our own, row divide_ratio_17 of the short deck ``divide_ratio``
+       (the fault ``scounter_mc_stuck_low`` must fail it), and loop.divider_counts_ok inside loop.locked.
    * - R6
      - The ten-cycle run never bounded the oscillator, and the sweep loaded osc more lightly than the loop.
      - major
@@ -208,11 +207,85 @@ The table keeps the failing case, the fix and the run that now covers it.
      - major
      - The whole-loop run fits the per-cycle offset to a + b·exp(−t/τ) and reports a.
      - ``make loop`` at tt, ss and ff, recorded in the datasheet: locked at every corner, fitted static phase
-       +0.76, +4.11 and +0.13 ps.
+       +0.05, +4.29 and −0.03 ps on today's cells (+0.76, +4.11 and +0.13 ps before the pump's redesign).
 
 Lesser points of the same review: the failed-measure pattern now matches ngspice 45's own line (a unit test uses
 it); the requirements ask for numpy 2 or later; the pfd bench loads its outputs with a real pump at code 31; the
 enable inverter in ``cp`` was enlarged from one fin to 8 and 6 fins (edges of 10 ps instead of about 50 ps).
+
+Review of the calibrated loop
+-----------------------------
+
+The design at commit 50f4860 was reviewed as a whole: a clean-clone sign-off run, the netlists of the redesigned
+pump and ring bias, the noise budget against transient noise injection, the logic and model in cases their own
+benches did not hold, and the ring's drift on the landed cells. R12 and R13 ask for continuous lock through
+temperature and supply changes, which is later work and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Proving the design cost more than CI has: the clean-clone ``.ci/run`` took 112.6 minutes on 8 cores and
+       673 CPU-minutes, against 200 CPU-minutes that end inside 120 minutes on 2 cores.
+     - blocking
+     - Nominal runs on merged parallel copies (827 devices as 490), the ring measured in stepped transients at a
+       step for its frequency, the settling run under a step guard, the divider's N stepped in one run, faults
+       aimed at two short decks, machine-wide core slots. Every row, corner, seed and fault is kept.
+     - CPU of the clean-clone run and of each bench in the datasheet, section CPU time. Not met yet: the run at
+       6613da6 took 488 CPU minutes on a loaded machine (about 290 at the bench figures of a quieter run two
+       hours earlier), and ``signoff/pending`` keeps the row (cpu_budget) with its attempts.
+   * - R11
+     - After a write that starts a calibration or parks the tile, status.locked read 1 for one reference cycle
+       with cp_en low and band 0.
+     - major
+     - A start write clears locked on the edge that takes it, and the next lock needs two fresh windows (note
+       "Logic: locked read 1 after a write that opened the loop").
+     - Bench ``logic`` case start_writes reads status at every edge after cold, park, in-band and repeated writes at
+       tt, ss and ff, and every run checks that locked is never set with cp_en low. The bring-up reads status at the
+       first edge after each write.
+   * - R12
+     - Running out of range is seen late, and not at all inside the rails: the ring drifted −15% or +20% at N = 16
+       keeps locked and oe high for 1.3 to 1.4 µs up to 2.7% off target.
+     - major
+     - A window monitor on vctrl read by the logic every reference cycle. Not built yet.
+     - Later work (continuous lock), with its own rows.
+   * - R13
+     - The ring's temperature and supply drift (8.3 to 8.8% from −40 to 125 °C, a supply gain of 2.3 to 3.9 GHz/V)
+       are unmeasured, and the bring-up's supply steps are an assumed ±2%.
+     - major
+     - Drift measured per band, band tracking while locked, the supply sensitivity in the datasheet. Not built yet.
+     - Later work (continuous lock), with its own rows.
+   * - R14
+     - The jitter budget referred the ring's vp-side bias devices to vctrl by a ratio of summed powers, 2.43 times
+       too high in power, and took the pump's gated noise as white to 10 GHz. Its scope was unstated.
+     - minor
+     - Each bias element is referred through its own gains, and the pump's gated noise is folded from its
+       simulated spectrum (notes "Noise budget: the ring's bias chain referred to vctrl by summed powers" and
+       "Noise budget: the pump's gated noise taken as white"). The figure is given to 0.1 ps as device noise on an
+       ideal supply.
+     - Bench ``model`` prints jitter_ps at every corner, rows jitter and jitter_3ps. ``make noise``: 2.2, 2.9 and
+       1.7 ps at tt, ss and ff (2.4, 3.2 and 1.9 before).
+   * - R15
+     - ``make loop`` had last run before the pump's redesign and the ring's bias change, and the README mixed a
+       failing sign-off run with a run outside sign-off.
+     - minor
+     - ``make loop`` rerun at tt, ss and ff; the README and datasheet taken from one clean-clone sign-off run.
+     - Datasheet, sections The whole loop on transistors and Specification table. The README and datasheet
+       figures come from the clean-clone sign-off run at 6613da6, which ended SIGNOFF PASS (``.ci/run`` exit 0).
+
+Lesser points of the same review: one helper (``scripts/netlists.py``) now writes every seeded netlist; the sweep,
+the seeded runs and the duty bench take one ladder of operating-point starts, on which a failed operating point
+moves on as a singular matrix does; the duty bench steps as many bands as a seed needs. The one-run benches that
+signoff runs are plain ngspice decks with their measurements in the control section (``divide_ratio``,
+``buffer_duty``); pfd, outbuf, pump, divider and startup stay Python benches outside signoff. The pending items that
+needed only a rerun were run again outside CI: the 100-seed duty runs at tt, ss and ff (all 100 seeds inside 45 to
+55% at each corner, ``doc/duty.md``), and the ring's crossing ss_cold (``doc/crossings.md``, section ss_cold on the present ring).
 
 Second review of the plan
 -------------------------

@@ -24,37 +24,44 @@ band and trim codes; cold start, calibration and relock run in the model.
 
 ## Results
 
-Figures from the sign-off run in CI on a clean clone at commit c75f1c5. That run ended SIGNOFF FAIL, because the
-oscillator bench at ss ran out of its 90 minutes while sweeping, so no oscillator row was judged. The oscillator's tt
-and ff figures are those its bench printed in that run, and the ss ones come from the same bench on the next commit,
-which fixes the sweep's time (note "vco: singular matrix at a thermal node at ss with doubled wire loads" in
-`doc/notes/`), run outside sign-off. The analog rows come
-from the transistor schematics in ngspice, the loop dynamics and jitter from the real-number model and the noise
-budget on blocks simulated at the same corner. Where the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset
-on every device) are judged too, the nominal figure comes first and the worst seed second. Nothing is drawn or
-extracted. The datasheet in `doc/` gives every figure with its run, and `doc/signoff_figures.md` every judged value.
+Figures from the sign-off run in CI on a clean clone of commit 6613da6 (`.ci/run` with an empty HOME), which ended
+SIGNOFF PASS: every specification row at tt, ss and ff with the fixed mismatch seeds, our own rows at every corner,
+and all four planted faults caught. The analog rows come from the transistor schematics in ngspice, the loop
+dynamics and jitter from the real-number model and the noise budget on blocks simulated at the same corner. Where
+the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset on every device) are judged too, the nominal figure
+comes first and the worst seed second. Nothing is drawn or extracted. The datasheet in `doc/` gives every figure
+with its run, `doc/signoff_figures.md` every judged value and `doc/cpu_time.md` each bench's CPU time.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 | --- | --- | --- | --- | --- | --- |
-| lowest band (GHz) | at most 2.5 | 1.487; 1.582 | 1.089; 1.142 | 2.191; 2.356 | vco, schematic |
-| highest band (GHz) | at least 5.0 | 9.051; 8.332 | 7.906; 7.312 | 10.423; 9.516 | vco, schematic |
-| worst adjacent overlap (%) | at least 8 | 14.48; 12.58 | 10.20; 9.13 | 17.54; 15.14 | vco, schematic |
-| relock, worst in-band N change (ns) | at most 500 | 264 | 340 | 172 | model |
-| bandwidth (MHz) | 8 to 16 | 10.01 to 14.19 | 9.71 to 13.77 | 9.93 to 14.68 | model, every N, in-band change and seed's pump |
-| phase margin, worst (°) | at least 50 | 61.9 | 60.7 | 60.9 | model |
-| jitter, 1 to 125 MHz at 5.0 GHz (ps rms) | at most 4 (stretch 3) | 2.37 | 3.16 | 1.89 | model estimate from .noise and the ring's impulse sensitivity |
+| lowest band (GHz) | at most 2.5 | 1.487; 1.582 | 1.089; 1.142 | 2.190; 2.356 | vco, schematic |
+| highest band (GHz) | at least 5.0 | 8.968; 8.336 | 7.763; 7.307 | 10.391; 9.524 | vco, schematic |
+| worst adjacent overlap (%) | at least 8 | 14.48; 12.60 | 10.23; 9.16 | 17.53; 15.15 | vco, schematic |
+| relock, worst in-band N change (ns) | at most 500 | 264 | 316 | 172 | model |
+| bandwidth (MHz) | 8 to 16 | 10.02 to 14.20 | 9.73 to 13.61 | 9.93 to 14.66 | model, every N, in-band change and seed's pump |
+| phase margin, worst (°) | at least 50 | 61.9 | 60.9 | 60.9 | model |
+| jitter, 1 to 125 MHz at 5.0 GHz (ps rms) | at most 4 (stretch 3) | 2.2 | 2.9 | 1.7 | model estimate from .noise and the ring's impulse sensitivity, device noise on an ideal supply |
 | locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs and divider check, schematic |
-| static phase error (ps) | ±30 | −1.59; +11.99 | +2.08; −10.32 | −1.87; +11.84 | loop, settling run; zero-charge offset of each seed; schematic |
-| reference spur at 4.0 GHz (dBc) | at most −32 | −74.5; −62.3 | −67.5; −58.2 | −87.6; −70.0 | loop, schematic |
-| duty at 5.0 GHz (%) | 45 to 55 | 47.41 to 52.40 | 47.43 to 51.96 | 47.33 to 52.64 | duty, seeds 1 to 10, schematic |
+| static phase error (ps) | ±30 | −1.70; +12.25 | +1.88; −10.36 | −2.04; +11.58 | loop, settling run; zero-charge offset of each seed; schematic |
+| reference spur at 4.0 GHz (dBc) | at most −32 | −75.1; −62.2 | −67.5; −58.1 | −88.4; −69.4 | loop, schematic |
+| duty at 5.0 GHz (%) | 45 to 55 | 47.56 to 52.24 | 47.69 to 51.67 | 47.41 to 52.58 | duty, seeds 1 to 10, schematic |
 | power at 4.0 GHz (mW) | at most 20 at tt | 1.47 | | | loop, ten-cycle run, schematic |
-| model against transistors, phase step (%) | at most 20 | 6.1 | 9.7 | 3.7 | loop |
-| model against transistors, frequency step (%) | at most 20 | 0.0 | 1.7 | 0.0 | loop |
-| logic bench failures, unknown bits after reset | 0, 0 | 0 of 839, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
-| logic setup and hold slack (ns), route violations | at least 0, at least 0, 0 | +0.401, +0.018, 0 | | | flow, routed logic with extracted parasitics, slow and fast libraries, 5% derate |
-| whole loop on transistors | | locked, +0.76 ps, −88.2 dBc | locked, +4.11 ps, −53.5 dBc | locked, +0.13 ps, −83.8 dBc | `make loop`, outside CI, fitted static phase, before the pump's mismatch redesign and the ring's bias changes |
+| model against transistors, phase step (%) | at most 20 | 8.8 | 6.5 | 7.2 | loop |
+| model against transistors, frequency step (%) | at most 20 | 2.0 | 1.7 | 0.0 | loop |
+| logic bench failures, unknown bits after reset | 0, 0 | 0 of 987, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
+| logic setup and hold slack (ns), route violations | at least 0, at least 0, 0 | +0.422, +0.018, 0 | | | flow, routed logic with extracted parasitics, slow and fast libraries, 5% derate |
+| divide ratio at N = 17 | 16.99 to 17.01 | 17 | 17 | 17 | deck divide_ratio, schematic (our own row) |
+| buffer duty at 5.0 GHz (%) | 45 to 55 | 50.34 | 50.28 | 50.40 | deck buffer_duty, schematic (our own row) |
+| whole loop on transistors | | locked, +0.05 ps, −76.9 dBc | locked, +4.29 ps, −52.4 dBc | locked, −0.03 ps, −82.9 dBc | `make loop` on a clean clone of 50f4860 with today's cells, outside CI, fitted static phase |
 
-At the slow corner with every wire load doubled (ss_wire2) the sign-off run at c75f1c5 gave duty 47.29 to 51.64%, relock 312 ns, bandwidth 9.91 to 13.46 MHz, phase margin 61.0° and jitter 3.14 ps; its oscillator and loop benches stopped there on a singular matrix at a thermal node, and on the next commit, outside sign-off, they gave a least seeded overlap of 9.30%, band 15 down to 7.05 GHz, lock, a static phase error of +3.54 ps (seeds down to −11.51 ps) and a spur of −58.2 dBc at worst. The datasheet gives each margin at ss and ss_wire2.
+At the slow corner with every wire load doubled (ss_wire2) the same run gave a least seeded overlap of 9.36%, band 15
+down to 7.04 GHz, duty 47.58 to 51.24%, relock 320 ns, bandwidth 9.67 to 13.29 MHz, phase margin 61.2°, jitter
+2.8 ps, lock, a static phase error of +3.31 ps (seeds −11.61 to +8.23 ps) and a spur of −58.3 dBc at worst. The
+datasheet gives each margin at ss and ss_wire2.
+
+The whole `.ci/run` took 488 CPU minutes and 91 minutes on 8 cores on a loaded machine, against the 200 CPU minutes
+that end inside CI's 120 minutes on 2 cores. The same benches took 0.52 to 0.74 of their CPU time in a quieter run
+two hours before, which puts the whole run near 290. That budget is not met yet and stays in `signoff/pending`.
 
 ## Getting started
 
@@ -66,26 +73,27 @@ installs the Python packages and checks that the rest is there.
 
 | Command | What it does |
 | --- | --- |
-| `make loop CORNER=tt` | the whole loop on transistors at N = 16 from a phase error: frequency, static phase error, reference spur (about 30 CPU minutes) |
+| `make loop CORNER=tt` | the whole loop on transistors at N = 16 from a phase error: frequency, static phase error, reference spur (78 to 88 CPU minutes a corner in the runs recorded in the datasheet) |
 | `make blocks CORNER=ff` | benches the oscillator bands and gain, the pump, the detector, the forcing taps, the divider and the buffer, and writes `model/params/ff.json` |
 | `make model CORNER=ff` | the model on those parameters: the settling run's phase and frequency steps, a cold start at every N from 10 to 20, and every in-band N change |
 | `make logic` | the logic's self-checking bench around the model at tt, ss and ff, and the Icarus reset test |
 | `make rtl-check` | Yosys synthesis of `rtl/` with no latch |
-| `make flow` | the logic through the stock OpenROAD flow for ASAP7 into `build/flow`, then the setup and hold slack at the slow and fast libraries with a 5% derate and the route violations (about 8 minutes on 2 cores, see `doc/flow.md`) |
+| `make flow` | the logic through the stock OpenROAD flow for ASAP7 into `build/flow`, then the setup and hold slack at the slow and fast libraries with a 5% derate and the route violations (1830 CPU s in the CI run at 6613da6, see `doc/flow.md`) |
 | `make bringup CORNER=tt` | compiles the bring-up code in `sw/` with gcc and runs it against the model on `model/params/tt.json`: every N from 10 to 20, then a voltage and frequency sequence, one line a step (about 25 s, see `doc/bringup.md`) |
 | `make noise CORNER=tt` | the jitter budget outside sign-off: every source's jitter and the total at 5.0 GHz (a model estimate from .noise and the ring's impulse sensitivity) and `doc/phase_noise_tt.png`, about 7 CPU minutes (see `doc/noise.md`) |
 | `make test` | unit tests, `make rtl-check`, `make bringup`, then `signoff run signoff/pll.toml` on every corner |
 | `make sim BENCH=vco CORNER=ss` | one bench at one corner (vco, duty, loop, model, blocks, startup, pfd, pump, divider, outbuf), with its decks and logs in `build/run/` |
 | `make crossings BENCH=pump` | one bench at the four crossings of the corners (slow and cold, fast and hot at low supply, passives against the devices), outside sign-off; `doc/crossings.md` has the results |
-| `python3 scripts/run_local.py duty tt --seeds 100` | the duty bench over seeds 1 to 100 instead of the ten sign-off seeds (about 30 CPU minutes) |
-| `make figures` | `doc/signoff_figures.md` from the last sign-off run |
+| `python3 scripts/run_local.py duty tt --seeds 100` | the duty bench over seeds 1 to 100 instead of the ten sign-off seeds (18 CPU minutes a corner in the runs at tt and ss, see `doc/duty.md`) |
+| `make figures` | `doc/signoff_figures.md` and `doc/cpu_time.md` from the last sign-off run (`RUN=`, `COMMIT=`, `BEFORE=` to name its folder, its commit and an earlier figures document) |
 
 ## Sign-off
 
 `signoff run signoff/pll.toml` runs the benches at the typical, slow and fast corners and at the slow corner with
 doubled wire loads, and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, cell and
-fault that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
+is the verdict, and only SIGNOFF PASS is signed off. A run whose only failures are listed in `signoff/pending` ends
+SIGNOFF OPEN. That file also lists the project's own open items (not met yet, or not built yet) with their reasons,
+and CI prints it.
 
 ## Layout of the repository
 

@@ -22,7 +22,7 @@ Each `vforce` tap is measured through its own gate, with 0, +1 µA and −1 µA 
 
 The filter is not simulated. Its values are read from the `lpf` netlist at the corner's spread, and `c2_f` adds the wire on vctrl (ten local loads in the loop and one inside `vforce`).
 
-The divider chain (prescaler, mcounter and scounter with the real loads, as in the divider bench) counts every N from 10 to 20 at three input frequencies: band 0's lowest frequency at the corner rounded down to 0.1 GHz, 7 GHz and 11 GHz. One run at each input steps the codes through N = 10, 11, and so on up to 20. Each N is held for two `fb` periods, and its last period carries the switch to the next code, half a period from both reloads. The codes come straight from sources, as the rails do in a single run. The two periods of the first N start at the first `fb` edge after the DC point, and those of every later N at the first `fb` edge after its switch. `counts[N][i]` is N when both periods counted N, else the first wrong count, and −1 when `fb` did not close both periods. The switch times are set from where the first `fb` edge is expected (one input cycle after the start, where it came 0.3 to 1.8 cycles at ss and ff), and the run checks that every switch fell inside its period, two input cycles clear of both edges. A stepped run stands for the single runs only when every N counted right and every switch fell where it should. Otherwise every N of that input runs alone from the DC point, as all 33 cases did before, so a miscounting chain still gives each N its own count. `fmax_hz` is the chain's speed limit: the highest tested frequency up to which every N that divided right at the lowest input still divides right. An N that is wrong at every input miscounts rather than runs out of speed, and the model divides by its measured count, so with mc stuck low the odd N lock one step off while fmax stays at 11 GHz. Below 3 GHz the maximum step grows with the period (period/50, at most 20 ps) with the charge tolerance tightened to 1e-16 s, because between edges the chain only holds its nodes. Operating points that report a singular matrix are run once more with spice3 gmin stepping (20 steps), and that run must be clean.
+The divider chain (prescaler, mcounter and scounter with the real loads, as in the divider bench) counts every N from 10 to 20 at three input frequencies: band 0's lowest frequency at the corner rounded down to 0.1 GHz, 7 GHz and 11 GHz. One run at each input steps the codes through N = 10, 11, and so on up to 20. Each N is held for two `fb` periods, and its last period carries the switch to the next code, half a period from both reloads. The codes come straight from sources, as the rails do in a single run. The two periods of the first N start at the first `fb` edge after the DC point, and those of every later N at the first `fb` edge after its switch. `counts[N][i]` is N when both periods counted N, else the first wrong count, and −1 when `fb` did not close both periods. The switch times are set from where the first `fb` edge is expected (one input cycle after the start, where it came 0.3 to 1.8 cycles at ss and ff), and the run checks that every switch fell inside its period, two input cycles clear of both edges. A stepped run stands for the single runs only when every N counted right and every switch fell where it should. Otherwise every N of that input runs alone from the DC point, as all 33 cases did before, so a miscounting chain still gives each N its own count. `fmax_hz` is the chain's speed limit: the highest tested frequency up to which every N that divided right at the lowest input still divides right. An N that is wrong at every input miscounts rather than runs out of speed, and the model divides by its measured count, so with mc stuck low the odd N lock one step off while fmax stays at 11 GHz. Below 3 GHz the maximum step grows with the period (period/50, at most 20 ps) with the charge tolerance tightened to 1e-16 s, because between edges the chain only holds its nodes. Operating points that report a singular matrix are run once more with spice3 gmin stepping (20 steps). In that run a singular matrix is allowed only at a device's thermal node, and only when gmin or source stepping then completes the operating point, which the merged chain needs at tt (note "Divider: the merged chain's stepped runs find their operating point by source stepping at tt").
 
 At ss the three stepped runs counted every N right, as the 33 single runs had. The operating point of the chain fails gmin stepping and is found by source stepping, which took 5.5 CPU s of the 16 s of a single run at 11 GHz and N = 10, and the single runs spent a fifth of their length on the start and the tail. One run an input makes both once.
 

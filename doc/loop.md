@@ -244,4 +244,17 @@ seconds a nanosecond.
 
 ## CPU time
 
-In the sign-off run of `.ci/run` on a clean clone at commit 7e72dd7, each corner's settling run took 1135 to 1187 CPU seconds (678 to 723 before the pump's mismatch redesign added about 180 devices), its ten-cycle run 429 to 506, the six divider cases 65 to 80, and the ten seeds 220 to 269 together, with the oscillator sweeps for the presets before them. The divider cases, the model's block runs and the seeds share the pool with the settling and ten-cycle runs, so they end before the settling run, and the bench's wall time is the settling run's. The whole sign-off run and its CPU time are in the datasheet, section CPU time.
+In the sign-off run of `.ci/run` on a clean clone at commit 7e72dd7, each corner's settling run took 1135 to 1187 CPU seconds, its ten-cycle run 429 to 506, the six divider cases 65 to 80, and the ten seeds 220 to 269 together, with 16 band decks and a nine-point fit for the presets before them (about 1000 CPU seconds more).
+
+A run of the bench at ss on the working tree on top of commit 20c2105 (`scripts/run_local.py loop ss`, a lightly loaded machine, schematic) took 1608 CPU seconds in all (`bench_cpu_s`):
+
+| Part | CPU (s) |
+| --- | --- |
+| band table (48 points) and fit (9 points), stepped, merged | 71 and 13 |
+| settling run, merged, step guard | 358 |
+| ten-cycle run with its pre-run, merged, 2 ps | 571 |
+| divider cases | 175 |
+| model's block runs | 57 |
+| ten seeds' zero-charge runs | 27 to 46 a seed, 359 together |
+
+It printed locked 1, static_phase_ps +1.88 (seeds −10.36 to +6.61), spur_dbc −67.53 (seeds down to −58.11), settle_phase_ns 124.02, settle_freq_ns 240.12, osc_ghz_ten 4.00168, ten_offset_ps 15.62, power_mw 1.161, agree_phase_pct 6.47 and agree_freq_pct 1.67. The sign-off run at c75f1c5 gave +2.08 ps (seeds −10.32 to +6.60), −67.45 dBc (seeds to −58.18), agree_phase_pct 9.69 and agree_freq_pct 1.67. agree_phase_pct moved by 3.2 points. Two things changed under it at once, the presets (the stepped band table reads band 10 about 0.55% lower, so the lock voltage moved by a few mV) and the settling run's step, and we have not run them apart, so the move is not yet split between them. The ten-cycle run is now the largest part, because the ring and divider on transistors hold a 2 ps step through the whole run. The whole sign-off run and its CPU time are in the datasheet, section CPU time.
