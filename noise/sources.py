@@ -449,16 +449,9 @@ def stage_slews(time, waves, path, vdd):
 def run_leaky(deck, folder, name, starts=STARTS, failures=("singular matrix",)):
     """(log, CPU seconds) of a deck made by deck(leak, direct), repeated with the next of starts after a failure
     whose message holds one of failures. Any other failure, or one at the last start, raises."""
-    for index, (leak, direct) in enumerate(starts):
-        try:
-            return spicerun.run(deck(leak, direct), folder, name)
-        except spicerun.SimulationError as error:
-            message = str(error).lower()
-            if not any(failure in message for failure in failures) or index == len(starts) - 1:
-                raise
-            leak_next, direct_next = starts[index + 1]
-            print(f"{name}: {error}; rerun with {leak_next:g} ohm on every node"
-                  + (" from a plain Newton start" if direct_next else ""), file=sys.stderr)
+    return spicerun.run_ladder(starts, lambda start: deck(*start), folder, name, failures,
+                               lambda start: f"rerun with {start[0]:g} ohm on every node"
+                               + (" from a plain Newton start" if start[1] else ""))
 
 
 def run_stage(env, code, vctrl, cell, held, output, name, folder):
@@ -466,18 +459,12 @@ def run_stage(env, code, vctrl, cell, held, output, name, folder):
     folder = Path(folder)
     sweep = folder / f"{name}_sweep.raw"
     sweep.unlink(missing_ok=True)
+    # each run removes the last one's sweep file before it starts
     starts = ((False, FINE_STEP, ""), (True, FINE_STEP, "from the bottom"),
               (True, HALF_STEP, f"from the bottom in {HALF_STEP}V steps"))
-    for index, (from_zero, step, _) in enumerate(starts):
-        try:
-            _, cpu = spicerun.run(sweep_deck(env, code, vctrl, cell, held, output, name, from_zero, step), folder,
-                                  f"{name}_sweep")
-            break
-        except spicerun.SimulationError as error:
-            if not any(failure in str(error).lower() for failure in START_FAILURES) or index == len(starts) - 1:
-                raise
-            print(f"{name}: {error}; the fine sweep starts again {starts[index + 1][2]}", file=sys.stderr)
-            sweep.unlink(missing_ok=True)
+    _, cpu = spicerun.run_ladder(
+        starts, lambda start: sweep_deck(env, code, vctrl, cell, held, output, name, start[0], start[1]), folder,
+        f"{name}_sweep", START_FAILURES, lambda start: f"the fine sweep starts again {start[2]}")
     level, voltages = read_raw_crossing(sweep, output, env["vdd"] / 2)
     log, spent = spicerun.run(stage_deck(env, code, vctrl, cell, held, output, name, level, voltages), folder, name)
     return log, cpu + spent

@@ -5,6 +5,8 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+import figures_table
+
 ROOT = Path(__file__).resolve().parent.parent
 LOGS = ("command.log", "run.log")
 CPU_LINE = re.compile(r"^bench_cpu_s = (\S+)\s*$", re.MULTILINE)
@@ -87,12 +89,7 @@ def main():
     parser.add_argument("--commit", required=True, help="the commit the run was made at")
     arguments = parser.parse_args()
     table = read_run(arguments.spec)
-    source = Path(arguments.spec)
-    try:
-        source = source.resolve().relative_to(ROOT)
-    except ValueError:
-        pass
-    Path(arguments.output).write_text(document(table, source.as_posix(), arguments.commit))
+    Path(arguments.output).write_text(document(table, figures_table.shown_path(arguments.spec), arguments.commit))
 
 
 if __name__ == "__main__":

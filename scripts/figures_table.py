@@ -155,6 +155,15 @@ def compare_table(rows, before):
     return "\n".join(lines)
 
 
+def shown_path(path):
+    """path relative to the project when it lies inside it, as the documents name their sources."""
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
 def commit_name():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
@@ -209,12 +218,8 @@ def main():
     arguments = parser.parse_args()
     rows = read_values(arguments.values)
     before = read_document(arguments.before) if arguments.before else None
-    source = Path(arguments.values)
-    try:
-        source = source.resolve().relative_to(ROOT)
-    except ValueError:
-        pass
-    text = document(rows, source.as_posix(), arguments.commit or commit_name(), arguments.run, limits(), before)
+    text = document(rows, shown_path(arguments.values), arguments.commit or commit_name(), arguments.run, limits(),
+                    before)
     Path(arguments.output).write_text(text)
 
 

@@ -293,16 +293,10 @@ def charge_deck(env, netlist_path, code, vctrl, fb_edges, stop, data_file, optio
 def run_charge(env, netlist_path, folder, code, vctrl, edges, stop):
     """The zero-charge run through CHARGE_OPTIONS, moving on only after an operating point that fails. Returns its
     CPU seconds."""
-    for attempt, options in enumerate(CHARGE_OPTIONS):
-        try:
-            _, cpu = spicerun.run(charge_deck(env, netlist_path, code, vctrl, edges, stop, "charge.dat", options),
-                                  folder, "charge")
-            return cpu
-        except spicerun.SimulationError as error:
-            if attempt + 1 == len(CHARGE_OPTIONS) or not any(
-                    failure in str(error).lower() for failure in CHARGE_START_FAILURES):
-                raise
-            print(f"{Path(folder).name}: {error}; again from a plain Newton start", file=sys.stderr)
+    _, cpu = spicerun.run_ladder(
+        CHARGE_OPTIONS, lambda options: charge_deck(env, netlist_path, code, vctrl, edges, stop, "charge.dat", options),
+        folder, "charge", CHARGE_START_FAILURES, lambda _: "again from a plain Newton start")
+    return cpu
 
 
 def zero_charge(env, netlist_path, folder, code, vctrl, kvco_hz_per_v, offsets=OFFSETS):

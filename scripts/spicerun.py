@@ -129,6 +129,19 @@ def run(deck_text, folder, name, thermal_recovery=False):
     return text, cpu
 
 
+def run_ladder(starts, make, folder, name, failures, describe):
+    """(log, CPU seconds) of the first of starts whose deck, make(start), runs. A failure whose message holds one of
+    failures moves on to the next start, saying describe(next start); any other failure, or one at the last start,
+    raises."""
+    for index, start in enumerate(starts):
+        try:
+            return run(make(start), folder, name)
+        except SimulationError as error:
+            if index == len(starts) - 1 or not any(failure in str(error).lower() for failure in failures):
+                raise
+            print(f"{name}: {error}; {describe(starts[index + 1])}", file=sys.stderr)
+
+
 def figure(name, value):
     """Print one figure as signoff reads it."""
     print(f"{name} = {value:.6g}")
