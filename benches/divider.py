@@ -277,9 +277,10 @@ def max_steps(ghz):
 
 
 # The operating point can report a singular matrix at a thermal node of mcounter on the way through dynamic
-# gmin stepping, which then recovers. Such a run is repeated once with spice3 gmin stepping in 20 steps, and in
-# that run the only singular matrices allowed are at thermal nodes, from which gmin or source stepping completes
-# the operating point (at tt the merged chain's stepped runs need source stepping).
+# gmin stepping, which then recovers (every stepped run at tt on the merged chain). A thermal node is not a circuit
+# node, so every run passes a singular matrix at thermal nodes from which gmin or source stepping completes the
+# operating point, and the transient goes on (before, the first run was thrown away after its whole transient).
+# A run with any other singular matrix is repeated once with spice3 gmin stepping in 20 steps.
 GMIN_RETRY = (".option rshunt=1e9 noopiter\n", ".option rshunt=1e9 noopiter gminsteps=20\n")
 
 
@@ -295,7 +296,7 @@ def _run_steps(corner, build, folder, name, what):
                 raise spicerun.SimulationError(f"{what}: the deck has no operating-point option line to change")
             text = text.replace(*GMIN_RETRY)
         try:
-            _, spent = spicerun.run(text, folder, name, thermal_recovery=stepped)
+            _, spent = spicerun.run(text, folder, name, thermal_recovery=True)
             return spent
         except spicerun.SimulationError as error:
             message = str(error).lower()

@@ -121,6 +121,8 @@ def run(deck_text, folder, name, thermal_recovery=False):
         _, status, usage = os.wait4(process.pid, 0)
         code = process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    # the run's own CPU beside its log, so a bench's time can be split by run afterwards
+    (folder / f"{name}.cpu").write_text(f"{cpu:.2f}\n")
     text = log.read_text(errors="replace")
     bad = FAILURES.search(unrecovered(text) if thermal_recovery else text)
     if code != 0 or bad:

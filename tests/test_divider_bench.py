@@ -306,8 +306,8 @@ def test_singular_matrix_reruns_once_with_spice3_gmin_stepping(monkeypatch, tmp_
     texts = scripted_runs(monkeypatch, ["Warning: singular matrix:  check nodes n.xmcounter.n77#t and vchain", None])
     assert divider._run_steps({"ghz": 5.0}, build, tmp_path, "divider", "N=11") == 1.0
     assert [("gminsteps=20" in text) for text in texts] == [False, True]
-    # only the retry may pass thermal-node singular matrices that gmin or source stepping recovers from
-    assert texts.recoveries == [False, True]
+    # both runs pass thermal-node singular matrices that gmin or source stepping recovers from (spicerun's rule)
+    assert texts.recoveries == [True, True]
 
 
 def test_second_singular_matrix_fails(monkeypatch, tmp_path):
