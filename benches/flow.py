@@ -1,4 +1,5 @@
-"""Flow bench: the stock ORFS flow on the logic, then each library corner alone in OpenSTA on the routed design."""
+"""Flow bench: the stock ORFS flow on the logic, its clocks checked after synthesis, then each library corner alone in
+OpenSTA on the routed design."""
 import argparse
 import json
 import os
@@ -37,6 +38,21 @@ report_worst_slack -min -digits 4
 report_checks -path_delay max -group_path_count 3 -digits 1
 report_checks -path_delay min -group_path_count 3 -digits 1
 """
+
+# The constraints as OpenSTA reads them on the synthesised netlist, before any layout: the reference clock must be
+# the specification's 250 MHz reference, and fb must be timed at least as fast as the fastest feedback (7 GHz at the
+# divider's input over N = 10). A constraint written in the wrong unit fails here, not after a whole flow.
+CLOCK_SCRIPT = """\
+foreach library {{{libraries}}} {{ read_liberty $library }}
+read_verilog {netlist}
+link_design {design}
+read_sdc {sdc}
+report_units
+report_clock_properties
+"""
+REF_PERIOD_NS = 4.0
+FB_PERIOD_MAX_NS = 10 / 7.0
+CLOCK_LINE = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s+(-?\d\S*)\s+(-?\d\S*)\s*$")
 
 UNITS = {"ps": 1e-3, "ns": 1.0}
 UNIT_LINE = re.compile(r"^\s*time\s+1(\S+)\s*$", re.MULTILINE)
@@ -83,6 +99,41 @@ def corner_slacks(text):
     if not ANNOTATION_LINE.search(text):
         raise FlowError("no parasitic annotation report, so the SPEF was not read")
     return found
+
+
+def clock_periods(text):
+    """{clock: period in ns} from an OpenSTA log with report_units and report_clock_properties."""
+    scale = time_scale(text)
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if re.match(r"^Clock\s+Period\s+Waveform\s*$", line)]
+    if len(heads) != 1:
+        raise FlowError(f"expected one clock table in the report, found {len(heads)}")
+    periods = {}
+    for line in lines[heads[0] + 2:]:
+        if not line.strip():
+            break
+        match = CLOCK_LINE.match(line.strip())
+        if not match:
+            raise FlowError(f"unreadable clock line: {line.strip()!r}")
+        if match.group(1) in periods:
+            raise FlowError(f"clock {match.group(1)} listed twice")
+        periods[match.group(1)] = float(match.group(2)) * scale
+    if not periods:
+        raise FlowError("the clock table lists no clock")
+    return periods
+
+
+def check_clocks(periods):
+    """Raises FlowError unless ref_clk is the reference's period and fb is timed at least as fast as it runs."""
+    missing = [name for name in ("ref_clk", "fb") if name not in periods]
+    if missing:
+        raise FlowError("the constraints define no clock " + ", ".join(missing))
+    if abs(periods["ref_clk"] / REF_PERIOD_NS - 1) > 1e-6:
+        raise FlowError(f"the constraints time ref_clk at {periods['ref_clk']:g} ns, not the 250 MHz reference's"
+                        f" {REF_PERIOD_NS:g} ns")
+    if not 0 < periods["fb"] <= FB_PERIOD_MAX_NS:
+        raise FlowError(f"the constraints time fb at {periods['fb']:g} ns, slower than the fastest feedback"
+                        f" ({FB_PERIOD_MAX_NS:.4f} ns)")
 
 
 def worst_slacks(by_corner):
@@ -169,13 +220,41 @@ def need_tool(name):
     return path
 
 
-def run_flow(work, log):
+def run_flow(work, log, target="finish"):
+    """The flow's make target in work: synth, then finish from where synth left it."""
     need_tool("openroad")
     need_tool("yosys")
     with open(log, "w") as out:
-        code = subprocess.call([str(FLOW_SCRIPT), str(work)], stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
+        code = subprocess.call([str(FLOW_SCRIPT), str(work), target], stdout=out, stderr=subprocess.STDOUT,
+                               cwd=ROOT)
     if code != 0:
-        raise FlowError(f"the flow stopped with exit code {code} (see {log})")
+        raise FlowError(f"the flow stopped at {target} with exit code {code} (see {log})")
+
+
+def run_sta(script_text, folder, name):
+    """Log of one OpenSTA run of script_text in folder."""
+    script, log = folder / f"{name}.tcl", folder / f"{name}.log"
+    script.write_text(script_text)
+    with open(log, "w") as out:
+        code = subprocess.call([need_tool("sta"), "-no_splash", "-exit", str(script)], stdout=out,
+                               stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise FlowError(f"OpenSTA ({name}) stopped with exit code {code} (see {log})")
+    if re.search(r"^Error\b", text, re.MULTILINE):
+        raise FlowError(f"OpenSTA ({name}) reported an error (see {log})")
+    return text
+
+
+def synthesis_clocks(libraries, results, folder):
+    """{clock: period in ns} of the constraints on the synthesised netlist."""
+    files = {"v": results / "1_2_yosys.v", "sdc": results / "1_synth.sdc"}
+    for path in files.values():
+        if not path.is_file():
+            raise FlowError(f"no {path}")
+    return clock_periods(run_sta(CLOCK_SCRIPT.format(
+        libraries=" ".join(str(path) for path in libraries), netlist=files["v"], design=DESIGN, sdc=files["sdc"]),
+        folder, "sta_clocks"))
 
 
 def run_corner(name, libraries, results, folder):
@@ -183,21 +262,10 @@ def run_corner(name, libraries, results, folder):
     for path in files.values():
         if not path.is_file():
             raise FlowError(f"no {path}")
-    script = folder / f"sta_{name}.tcl"
-    log = folder / f"sta_{name}.log"
-    script.write_text(STA_SCRIPT.format(
+    return corner_slacks(run_sta(STA_SCRIPT.format(
         libraries=" ".join(str(path) for path in libraries),
         netlist=files["v"], design=DESIGN, sdc=files["sdc"], spef=files["spef"],
-        early=1 - DERATE, late=1 + DERATE))
-    with open(log, "w") as out:
-        code = subprocess.call([need_tool("sta"), "-no_splash", "-exit", str(script)], stdout=out,
-                               stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    if code != 0:
-        raise FlowError(f"OpenSTA at {name} stopped with exit code {code} (see {log})")
-    if re.search(r"^Error\b", text, re.MULTILINE):
-        raise FlowError(f"OpenSTA at {name} reported an error (see {log})")
-    return corner_slacks(text)
+        early=1 - DERATE, late=1 + DERATE), folder, f"sta_{name}"))
 
 
 def flow_facts(work):
@@ -234,10 +302,15 @@ def main(argv=None):
         # a stale result must never be judged
         if work.exists():
             shutil.rmtree(work)
+        run_flow(work, folder / "synth.log", "synth")
+        libraries = kit_libraries(flow_home, work)
+        periods = synthesis_clocks(libraries["slow"], results, folder)
+        print("constraints on the synthesised netlist: " + ", ".join(f"{name} {value:g} ns" for name, value
+                                                                     in periods.items()), file=sys.stderr)
+        check_clocks(periods)
         run_flow(work, folder / "flow.log")
         flow_seconds = time.monotonic() - began
 
-        libraries = kit_libraries(flow_home, work)
         by_corner = {name: run_corner(name, libraries[name], results, folder) for name in CORNERS}
         worst = worst_slacks(by_corner)
 

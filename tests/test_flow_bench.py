@@ -46,6 +46,55 @@ def test_unreadable_corner_fails(name):
         flow.corner_slacks(case(name))
 
 
+# the constraints' clocks on the synthesised netlist
+
+def test_clock_periods_in_ps():
+    periods = flow.clock_periods(case("clocks.log"))
+    assert periods == {"ref_clk": pytest.approx(4.0), "fb": pytest.approx(1.4)}
+    flow.check_clocks(periods)
+
+
+def test_clock_periods_in_ns_read_the_same():
+    assert flow.clock_periods(case("clocks_ns_units.log")) == pytest.approx(flow.clock_periods(case("clocks.log")))
+
+
+def test_reference_written_in_ns_fails():
+    periods = flow.clock_periods(case("clocks_ref_in_ns.log"))
+    assert periods["ref_clk"] == pytest.approx(0.004)
+    with pytest.raises(flow.FlowError, match="ref_clk at 0.004 ns"):
+        flow.check_clocks(periods)
+
+
+def test_reference_off_by_a_factor_fails_both_ways():
+    for period in (2.0, 8.0, 3.99):
+        with pytest.raises(flow.FlowError, match="ref_clk"):
+            flow.check_clocks({"ref_clk": period, "fb": 1.4})
+
+
+def test_fb_timed_slower_than_it_runs_fails():
+    with pytest.raises(flow.FlowError, match="fb at 1.5 ns"):
+        flow.check_clocks(flow.clock_periods(case("clocks_fb_slow.log")))
+    flow.check_clocks({"ref_clk": 4.0, "fb": 10 / 7.0})
+    with pytest.raises(flow.FlowError, match="fb"):
+        flow.check_clocks({"ref_clk": 4.0, "fb": 0.0})
+
+
+def test_missing_clock_fails():
+    with pytest.raises(flow.FlowError, match="no clock fb"):
+        flow.check_clocks(flow.clock_periods(case("clocks_no_fb.log")))
+
+
+@pytest.mark.parametrize("name", ["clocks_garbled.log", "clocks_no_units.log", "clocks_no_table.log"])
+def test_unreadable_clock_report_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.clock_periods(case(name))
+
+
+def test_missing_synthesised_netlist_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="1_2_yosys.v"):
+        flow.synthesis_clocks([], tmp_path, tmp_path)
+
+
 # worst of the two corners
 
 def test_worst_of_corners_in_both_orders():

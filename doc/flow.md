@@ -38,7 +38,7 @@ The SDC is in ps and fF, the units of the ASAP7 libraries.
 
 ## Timing and routing checks
 
-The bench finishes the flow, then loads each corner alone in OpenSTA: the platform's library list, the final netlist `6_final.v`, the flow's final SDC, and the parasitics that OpenRCX extracts from the routed layout (`6_final.spef`, ASAP7's one rule set). Clocks are propagated, and a 5% derate is applied to cells and nets (`set_timing_derate -early 0.95 -late 1.05`). The worst setup and hold slack over both corners are the figures of the specification's rows logic_setup and logic_hold. They include the recovery and removal checks of the reset. OpenSTA reports the time unit it uses, and the bench converts from it to ns.
+After synthesis the bench reads the clocks back from the constraints on the synthesised netlist and goes on only when ref_clk is 4 ns and fb 10/7 ns or faster (see Planted fault). It then finishes the flow and loads each corner alone in OpenSTA: the platform's library list, the final netlist `6_final.v`, the flow's final SDC, and the parasitics that OpenRCX extracts from the routed layout (`6_final.spef`, ASAP7's one rule set). Clocks are propagated, and a 5% derate is applied to cells and nets (`set_timing_derate -early 0.95 -late 1.05`). The worst setup and hold slack over both corners are the figures of the specification's rows logic_setup and logic_hold. They include the recovery and removal checks of the reset. OpenSTA reports the time unit it uses, and the bench converts from it to ns.
 
 Route violations are the detailed router's own count after its last iteration, taken from its log and checked against the entries of its DRC report (`5_route_drc.rpt`). The flow's `make lvs` fails as installed, so no LVS is run, and no DRC deck is run beyond the router's own check.
 
@@ -82,4 +82,8 @@ The after run of the table is the same flow as `make flow` above, which later ga
 
 ## Planted fault
 
-`tests/faults/ref_period_in_ns.patch` writes the reference period as 4 (ns) in the SDC, which the flow reads in ps. On a patched copy with the settings above the bench gave a setup slack of −2.704 ns (slow corner), a hold slack of −0.0995 ns and 0 route violations, so logic_setup fails. Timing repair works on every ref_clk path there. The same patched copy with the repair effort and placement density as before took 3829 CPU s of steps (1266 of them in the clock-tree step, 755 in the global route and 152 in the floorplan, most of it timing repair) against 2944 CPU s with the settings above, both runs side by side on the same loaded machine, and failed with −2.648 ns.
+`tests/faults/ref_period_in_ns.patch` writes the reference period as 4 (ns) in the SDC, which the flow reads in ps.
+
+The bench runs the flow's synthesis first and reads the constraints back through OpenSTA on the synthesised netlist (`report_units` and `report_clock_properties`, in `sta_clocks.log`). It goes on to the layout only when ref_clk is the 250 MHz reference's 4 ns and fb is timed at 10/7 ns or faster, the fastest feedback (7 GHz at the divider's input over N = 10). On a patched copy of the working tree the bench stopped there with "the constraints time ref_clk at 0.004 ns, not the 250 MHz reference's 4 ns" after 33 CPU s (user 30.5 s, system 2.6 s), so logic_setup, logic_hold and logic_route get no figure and fail. On the unpatched design the same check reads ref_clk 4 ns and fb 1.4 ns. The worst setup slack of the synthesised netlist itself is not a usable gate: with ideal clocks and no wires it is already −0.018 ns on the unpatched design (the timing repair of the layout steps closes it to +0.42 ns routed), so the bench reads the clocks, not that slack.
+
+Before this check the fault reran the whole flow on the patched copy: with the settings above it gave a setup slack of −2.704 ns (slow corner), a hold slack of −0.0995 ns and 0 route violations, so logic_setup failed, after timing repair had worked on every ref_clk path. The same patched copy with the repair effort and placement density as before took 3829 CPU s of steps (1266 of them in the clock-tree step, 755 in the global route and 152 in the floorplan, most of it timing repair) against 2944 CPU s with the settings above, both runs side by side on the same loaded machine, and failed with −2.648 ns.
