@@ -50,6 +50,23 @@ read_sdc {sdc}
 report_units
 report_clock_properties
 """
+# With clocks that fail that check, place and route would be timed and repaired against the wrong clock, so the
+# bench stops after synthesis. It then times the synthesised netlist against the constraints as written (ideal
+# clocks, no wires, both library corners, the same derate) and gives that setup slack as the row's figure when it
+# is negative: the design misses setup as constrained. A slack that is not negative gives no figure at all, since
+# no layout was timed.
+SYNTH_STA_SCRIPT = """\
+foreach library {{{libraries}}} {{ read_liberty $library }}
+read_verilog {netlist}
+link_design {design}
+read_sdc {sdc}
+set_timing_derate -early {early}
+set_timing_derate -late {late}
+report_units
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_checks -path_delay max -group_path_count 3 -digits 1
+"""
 REF_PERIOD_NS = 4.0
 FB_PERIOD_MAX_NS = 10 / 7.0
 CLOCK_LINE = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s+(-?\d\S*)\s+(-?\d\S*)\s*$")
@@ -81,8 +98,8 @@ def time_scale(text):
     return UNITS[units[0]]
 
 
-def corner_slacks(text):
-    """Worst setup and hold slack (ns) of one corner's OpenSTA log."""
+def corner_slacks(text, annotated=True):
+    """Worst setup and hold slack (ns) of one corner's OpenSTA log; annotated: the log must show the SPEF read."""
     scale = time_scale(text)
     found = {}
     for line in SLACK_LINE.findall(text):
@@ -96,7 +113,7 @@ def corner_slacks(text):
     missing = {"setup", "hold"} - set(found)
     if missing:
         raise FlowError("no " + " or ".join(sorted(missing)) + " slack in the report")
-    if not ANNOTATION_LINE.search(text):
+    if annotated and not ANNOTATION_LINE.search(text):
         raise FlowError("no parasitic annotation report, so the SPEF was not read")
     return found
 
@@ -257,6 +274,25 @@ def synthesis_clocks(libraries, results, folder):
         folder, "sta_clocks"))
 
 
+def synthesis_setup(libraries, results, folder):
+    """(worst setup slack in ns, its corner) of the synthesised netlist against its constraints as written."""
+    files = {"v": results / "1_2_yosys.v", "sdc": results / "1_synth.sdc"}
+    by_corner = {}
+    for name in CORNERS:
+        by_corner[name] = corner_slacks(run_sta(SYNTH_STA_SCRIPT.format(
+            libraries=" ".join(str(path) for path in libraries[name]), netlist=files["v"], design=DESIGN,
+            sdc=files["sdc"], early=1 - DERATE, late=1 + DERATE), folder, f"sta_synth_{name}"), annotated=False)
+    return worst_slacks(by_corner)["setup"]
+
+
+def misconstrained_setup(wrong, slack, corner):
+    """The setup figure of a design whose clocks failed check_clocks: its synthesised slack when negative."""
+    if slack >= 0:
+        raise FlowError(f"{wrong}; the synthesised netlist meets setup against them ({slack:+.4f} ns at {corner}),"
+                        " and no layout was timed, so there is no setup figure")
+    return slack
+
+
 def run_corner(name, libraries, results, folder):
     files = {key: results / f"6_final.{key}" for key in ("v", "sdc", "spef")}
     for path in files.values():
@@ -279,6 +315,12 @@ def flow_facts(work):
                 f" {values['finish__design__core__area']:.1f} um2, die {values['finish__design__die__area']:.1f} um2")
     except (OSError, KeyError, ValueError) as error:
         return f"no cell count ({error})"
+
+
+def bench_cpu():
+    """CPU seconds of this process and every tool it waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):
@@ -307,7 +349,17 @@ def main(argv=None):
         periods = synthesis_clocks(libraries["slow"], results, folder)
         print("constraints on the synthesised netlist: " + ", ".join(f"{name} {value:g} ns" for name, value
                                                                      in periods.items()), file=sys.stderr)
-        check_clocks(periods)
+        try:
+            check_clocks(periods)
+        except FlowError as wrong:
+            slack, corner = synthesis_setup(libraries, results, folder)
+            setup = misconstrained_setup(wrong, slack, corner)
+            print(f"{wrong}: the flow stops after synthesis, and setup_slack_ns is the synthesised netlist's worst"
+                  f" setup slack against the constraints as written ({corner} corner, ideal clocks, no wires,"
+                  f" {DERATE:.0%} derate); no hold, route or layout figure is given", file=sys.stderr)
+            print(f"setup_slack_ns = {setup:.4f}")
+            print(f"bench_cpu_s = {bench_cpu():.1f}")
+            return 0
         run_flow(work, folder / "flow.log")
         flow_seconds = time.monotonic() - began
 
@@ -320,8 +372,7 @@ def main(argv=None):
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
 
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    cpu = bench_cpu()
     for stage, wall, stage_cpu in stages:
         print(f"step {stage:24s} {wall:7.1f} s {stage_cpu:7.1f} CPU s", file=sys.stderr)
     print(f"steps {sum(s[1] for s in stages):.0f} s, {sum(s[2] for s in stages):.0f} CPU s", file=sys.stderr)

@@ -46,6 +46,12 @@ def test_unreadable_corner_fails(name):
         flow.corner_slacks(case(name))
 
 
+def test_synthesised_netlist_needs_no_spef():
+    slacks = flow.corner_slacks(case("sta_no_spef.log"), annotated=False)
+    assert slacks["setup"] == pytest.approx(0.4005325)
+    assert slacks["hold"] == pytest.approx(0.0519234)
+
+
 # the constraints' clocks on the synthesised netlist
 
 def test_clock_periods_in_ps():
@@ -181,3 +187,17 @@ def test_step_without_one_time_line_fails(tmp_path, text):
 def test_no_step_logs_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.stage_times(tmp_path)
+
+
+# the setup figure of a design whose clocks failed the check
+
+def test_misconstrained_design_gives_its_negative_slack():
+    wrong = flow.FlowError("the constraints time ref_clk at 0.004 ns")
+    assert flow.misconstrained_setup(wrong, -0.2113, "slow") == pytest.approx(-0.2113)
+
+
+@pytest.mark.parametrize("slack", [0.0, 0.3105])
+def test_misconstrained_design_meeting_setup_gives_no_figure(slack):
+    wrong = flow.FlowError("the constraints time ref_clk at 4000 ns")
+    with pytest.raises(flow.FlowError, match="no setup figure"):
+        flow.misconstrained_setup(wrong, slack, "fast")
