@@ -55,14 +55,15 @@ Operating conditions
 Specification table
 -------------------
 
-Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone of commit 6613da6, with an
-empty HOME and a copy of the shared folder beside it. ``.ci/run`` passed its 923 unit tests, ``make rtl-check`` and
+Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone of commit e656563, with an
+empty HOME and a copy of the shared folder beside it. ``.ci/run`` passed its 937 unit tests, ``make rtl-check`` and
 ``make bringup``, and the sign-off ended SIGNOFF PASS: lock 2 of 2, spec 30 of 30 and faults 4 of 4 items passed
-(exit 0, 91 minutes on 8 cores). Every value that the run judged is in ``signoff_figures.md``, generated from the
-run's values with ``make figures``, which also sets each one beside the sign-off run at commit c75f1c5. Where a row
-prints several values (one per band pair, per N, per N change or per mismatch seed), the table gives the worst, and
-where the fixed mismatch seeds 1 to 10 are judged too, the nominal part's figure comes first and the seeds' worst
-second. The last column gives the figure of the run at c75f1c5 where it differs. That run judged no oscillator row,
+(exit 0, 18.9 minutes on 8 cores). Every value that the run judged is in ``signoff_figures.md``, generated from the
+run's values with ``make figures``, which also sets each one beside the sign-off run at commit 6613da6: every value
+judged at every row and corner is the same in the two runs. Where a row prints several values (one per band pair,
+per N, per N change or per mismatch seed), the table gives the worst, and where the fixed mismatch seeds 1 to 10 are
+judged too, the nominal part's figure comes first and the seeds' worst second. The last column gives the figure of
+the older sign-off run at c75f1c5 where it differs. That run judged no oscillator row,
 because its bench ``vco`` ran out of time at ss, so its oscillator figures are those the bench printed at tt and ff
 and a run of the next commit at ss outside sign-off.
 
@@ -276,7 +277,7 @@ lock voltage lies inside the band then takes the fast path (divider reload and t
 and its relock is the time from the register write to the last reference cycle more than 0.1% off the new target.
 Bandwidth and phase margin come from the open loop with Kvco as the local slope of the corner's table at the lock
 voltage, at the band and code that the logic chose, after each cold start and after each fast-path change. The
-figures below are those of bench ``model`` in the clean-clone sign-off run at commit 6613da6, on block parameters
+figures below are those of bench ``model`` in the clean-clone sign-off run at commit e656563, on block parameters
 measured on the schematic in the same run.
 
 .. list-table::
@@ -365,7 +366,7 @@ at a 1 ps step, the edges are good to 0.1% and the overlaps to 0.1 point. The no
 its parallel identical devices merged (173 devices as 103), and each mismatch seed on its own copy with every device.
 Overlap is (top of the lower band − bottom of the upper band) / bottom of the upper band.
 
-The figures below are those of the clean-clone sign-off run at commit 6613da6 (schematic).
+The figures below are those of the clean-clone sign-off run at commit e656563 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +442,7 @@ devices merged (827 devices as 490), and the settling run steps up to 200 ps bet
 holds 4 ps around each edge and the N step (note "loop: settling run stops at the first fb edge with a longer time
 step").
 
-The figures below are those of the clean-clone sign-off run at commit 6613da6 (schematic, with the model's rows
+The figures below are those of the clean-clone sign-off run at commit e656563 (schematic, with the model's rows
 marked).
 
 .. list-table::
@@ -539,10 +540,10 @@ marked).
      - 9.11, 1.65
    * - CPU, settling / ten-cycle / seeds (s)
      -
-     - 441 / 674 / 416
-     - 465 / 691 / 390
-     - 435 / 744 / 434
-     - 470 / 599 / 378
+     - 115 / 187 / 114
+     - 131 / 196 / 104
+     - 121 / 214 / 127
+     - 126 / 179 / 112
 
 Against the sign-off run at commit c75f1c5, the settling run's static phase moved by at most 0.2 ps and its spur by
 at most 0.7 dB, with the settling run now under its step guard. The seeds' zero-charge offsets moved by up to 0.27 ps
@@ -556,9 +557,9 @@ In the ten-cycle run the first cycle's offset is the worst at every corner, and 
 picoseconds. The worst offsets were 12.03, 72.95, 11.21 and 67.16 ps at tt, ss, ff and ss_wire2 in the sign-off run
 at commit 7e72dd7, and are now 11.92, 15.62, 26.00 and 8.88 ps, which is not traced. The power at tt, 0.862 mW in
 that run, is now the same as in the sign-off run at commit c75f1c5 (1.468 against 1.467 mW), after the ring's bias
-chain went to eight times its current (note "vco: phase noise set by the bias chain"). The settling run took 435 to
-470 CPU seconds here, against 1135 to 1187 s in the run at commit 7e72dd7, with the step guard and the merged
-netlists.
+chain went to eight times its current (note "vco: phase noise set by the bias chain"). The settling run took 115 to
+131 CPU seconds here, against 435 to 470 s at commit 6613da6 on an earlier, slower machine (section CPU time) and
+1135 to 1187 s in the run at commit 7e72dd7 before the step guard and the merged netlists.
 
 The lock transient at tt is in ``lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from the settling run at
 tt of an earlier sign-off run, recorded at commit fd763f2 (band 8, pump code 16, before the pump's mismatch
@@ -571,7 +572,7 @@ The whole loop on transistors
 ahead of the divider's own fb edge, for 64 reference cycles. Its static phase error is the asymptote a of a fit of the
 per-cycle offset to a + b·exp(−t/τ) from the 17th cycle on, and the spur is taken over the last 16 cycles with that
 fitted tail removed from vctrl (``loop.md``). Each ran once, outside CI, on a clean clone of commit 50f4860, whose
-transistor cells are those of the clean-clone sign-off run at commit 6613da6 (the pump after its mismatch redesign,
+transistor cells are those of the clean-clone sign-off run at commit e656563 (the pump after its mismatch redesign,
 the ring with its degenerated and scaled bias chain), with the full netlists and a 2 ps maximum step. The three ran
 side by side on a machine shared with other runs (load 11 to 14 on 8 cores), so their CPU times are high by up to a
 factor of two.
@@ -698,7 +699,7 @@ The detector's figures are from ``make sim BENCH=pfd`` at commit 9f69b18, with t
 before the pump's mismatch redesign. The divider's ``make sim`` figures are from commit 42b7fd4 and the output
 buffer's from commit 3d7a43a, whose divider and buffer cells are those signed off. The pump figures are from the
 redesigned pump, ``make sim BENCH=pump`` at commit 538800c's cells. The start-up time and the divider's figures in the
-model are those of bench ``model`` in the clean-clone sign-off run at commit 6613da6 (schematic). The block documents
+model are those of bench ``model`` in the clean-clone sign-off run at commit e656563 (schematic). The block documents
 (``pfd.md``, ``pump.md``, ``divider.md``, ``outbuf.md``, ``blocks.md``) give every figure of these benches.
 
 Each block's shortest bench also ran once, outside CI, at the four crossings of the specification's ranges: ss
@@ -716,7 +717,7 @@ Mismatch
 The specification gives every device a 10 mV sigma threshold offset. The benches set it with ``delvtrand`` on every
 device of every cell, drawn from fixed seeds 1 to 10 (``scripts/mismatch.py``, one numpy generator for each seed and
 cell), and print each seed's value under the row's own name, so that every seed is judged. The figures below are
-from the clean-clone sign-off run at commit 6613da6 (schematic, with the model's rows on the seeds' pump currents
+from the clean-clone sign-off run at commit e656563 (schematic, with the model's rows on the seeds' pump currents
 simulated in the same run). The pump and its bias have not changed since commit 538800c, and the first two rows are
 the same as in the sign-off runs at commits 7e72dd7 and c75f1c5.
 
@@ -786,7 +787,7 @@ Doubled wire loads
 
 Nothing analog is drawn, so the design's layout step is the slow corner with every wire load doubled (ss_wire2),
 the clock-tree stub's route included. Every row that the benches print at ss is printed there again as its stretch
-row. In the clean-clone sign-off run at commit 6613da6 every bench printed its stretch rows at ss_wire2 (schematic,
+row. In the clean-clone sign-off run at commit e656563 every bench printed its stretch rows at ss_wire2 (schematic,
 and model where marked):
 
 .. list-table::
@@ -847,89 +848,116 @@ CPU time
 --------
 
 The whole ``.ci/run`` must stay within 200 CPU minutes, so that it ends inside CI's 120 minutes on a machine with
-2 cores. The clean-clone run at commit 6613da6 took 488 CPU minutes (28,920 s user and 378 s system, from
-``/usr/bin/time -v`` around ``.ci/run``) and 91 minutes on 8 cores. The run at commit 50f4860 had taken 673 CPU
-minutes and 113 minutes. The budget is not met yet, and ``signoff/pending`` keeps it (cpu_budget).
+2 cores. The clean-clone run at commit e656563 took 128 CPU minutes (7,601 s user and 77 s system, from
+``/usr/bin/time -v`` around ``.ci/run``) and 18.9 minutes on 8 cores, and ended SIGNOFF PASS. The three recorded
+attempts: 673 CPU minutes and 113 minutes at commit 50f4860, 488 CPU minutes and 91 minutes at 6613da6, and 128 CPU
+minutes and 18.9 minutes at e656563. The budget is met in this run.
 
-Each bench prints its own CPU time (``bench_cpu_s``: the bench process and every simulator it waited for).
-``doc/cpu_time.md`` gives every bench at every corner for this run, generated from its logs with ``make figures``.
-The benches add up to 432 CPU minutes. The remaining 56 are the unit tests, ``make rtl-check``, ``make bringup``,
-the netlist and model builds, signoff itself and the four faults, which took 25 of the 91 minutes.
+Each bench prints its own CPU time (``bench_cpu_s``: the bench process and every simulator it waited for), and
+every simulator run writes its own CPU time beside its log. ``doc/cpu_time.md`` gives every bench at every corner
+for this run, generated from its logs with ``make figures``. The benches add up to 124.4 CPU minutes. The remaining
+3.6 are the unit tests, ``make rtl-check``, ``make bringup``, the netlist and model builds, signoff itself and the
+four faults, which took 28 s of the run's 18.9 minutes.
 
-A CPU second is not a fixed amount of work on this machine. A spec-only sign-off run of commit 70fe40b two hours
-earlier, with the same benches, cells and corners, gave the figures below for the benches that ran to the end in
-both. During the CI run a 100-seed duty run shared the machine on one core, and the load stayed at 9 to 10
-processes on 8 cores. We take the lower figures as the better guide to a 2-core machine, where fewer processes
-share the cores, and on them the whole run comes to about 290 CPU minutes. That is still well over 200.
+Most of the drop from 488 to 128 CPU minutes is the machine, not the work. A CPU second is not a fixed amount of
+work here: the machine was restarted between the two runs, and the benches whose code did not change between them
+took 0.24 to 0.31 of their CPU time at 6613da6, as the changed ones did (table below). In runs at tt on the earlier
+machine during this work, with a few benches side by side, bench ``vco`` took 1091 CPU s, against 418 s here. On a
+machine as slow as that one, the run at e656563 would take roughly 330 to 420 CPU minutes (128 times 2.6 to 3.3),
+which would not end inside 120 minutes on 2 cores. The budget is met on the machine that ran CI here, and its
+margin is set by that machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench (corners)
-     - 70fe40b, spec only (CPU s)
-     - 6613da6, CI (CPU s)
+     - 6613da6 (CPU s)
+     - e656563 (CPU s)
      - Ratio
+     - Changed between the runs
+   * - model (tt, ss, ff, ss_wire2)
+     - 2684, 2016, 2606, 1868
+     - 634, 582, 787, 589
+     - 0.28
+     - the divider's first run kept at tt
+   * - loop (tt, ss, ff, ss_wire2)
+     - 1950, 1980, 2105, 1828
+     - 547, 559, 602, 536
+     - 0.29
+     - no
    * - vco (tt, ss, ff, ss_wire2)
-     - 817, 767, 826, 724
      - 1364, 1336, 1576, 1321
-     - 1.79
-   * - duty (tt, ss, ff, ss_wire2)
-     - 162, 150, 205, 144
-     - 290, 232, 320, 247
-     - 1.65
-   * - loop (tt, ss, ss_wire2)
-     - 1117, 1166, 1269
-     - 1950, 1980, 1828
-     - 1.62
-   * - model (ss_wire2)
-     - 1387
-     - 1868
-     - 1.35
+     - 418, 391, 452, 373
+     - 0.29
+     - no
    * - flow
-     - 1186
      - 1830
-     - 1.54
+     - 558
+     - 0.30
+     - clocks checked after synthesis (the same flow)
+   * - duty (tt, ss, ff, ss_wire2)
+     - 290, 232, 320, 247
+     - 86, 82, 101, 71
+     - 0.31
+     - no
    * - logic
-     - 130
      - 202
-     - 1.55
+     - 49
+     - 0.24
+     - no
+   * - divide_ratio (tt, ss, ff, ss_wire2)
+     - 32, 30, 37, 28
+     - 8, 8, 9, 8
+     - 0.27
+     - no
+   * - buffer_duty (tt, ss, ff, ss_wire2)
+     - 12, 11, 11, 12
+     - 3, 3, 3, 3
+     - 0.28
+     - no
 
-Against the run at 50f4860, as the same kind of loaded CI run reported it, the parts changed like this:
+The work itself changed in these parts over the three attempts:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - 50f4860
-     - 6613da6 (70fe40b in brackets)
+     - 6613da6
+     - e656563
      - Change
    * - bench vco, one corner
      - 965 to 1477 s for the nominal sweep, then 80 to 170 s a seed
-     - 1321 to 1576 s for the whole bench (724 to 826)
+     - 1321 to 1576 s for the whole bench
+     - 373 to 452 s for the whole bench, 364 to 389 of it the ten seeds' 31 runs
      - nominal part on the merged netlist, bands in three stepped transients at a step of the fastest period
        over 60
    * - settling run in bench loop
      - 1142 to 1374 s
-     - 435 to 470 s (229 to 287)
+     - 435 to 470 s
+     - 115 to 131 s
      - step guard with up to 200 ps between edges, merged netlist, shorter pre-run
    * - ten-cycle run in bench loop
      - 470 to 611 s
-     - 599 to 744 s (395 to 443)
+     - 599 to 744 s
+     - 179 to 214 s
      - merged netlist
    * - divider in bench model
      - 33 single runs
      - 566 to 768 s (three stepped runs; at tt each needs its retry)
-     - N stepped in one run an input
+     - 171 to 190 s at tt and ss (three stepped runs, none repeated)
+     - N stepped in one run an input; a thermal-node singular matrix from which gmin or source stepping recovers
+       no longer voids the first run
    * - faults
      - 28.5 minutes, bench model rerun at four corners
-     - 25 minutes on a loaded machine, two faults on decks of 11 to 37 s
-     - faults aimed at short decks
+     - 25 minutes, two faults on decks of 11 to 37 s, the flow rerun whole for the third
+     - 28 s, every fault on a short bench (the flow's stops after synthesis at its clock check, 18 CPU s)
+     - faults aimed at short benches
 
-The largest parts left are bench model (153 CPU minutes in this run, of which the divider 43, the jitter budget
-about 31 and the seeded pumps 21), bench loop (131, of which the ten-cycle and settling runs 75), bench vco (93, of
-which the ten seeds 86) and the flow, which runs twice, once for its fault (about 30 each). The next cuts in sight
-are the flow's fault, which reruns the whole flow where a timing check of the synthesised netlist would fail the
-same way, and the divider's first operating point at tt, which always falls to the retry.
+The largest parts left are bench model (43 CPU minutes; at tt the divider's three runs 190 s, the jitter budget's
+21 noise runs 145 s, the seeded pumps 117 s and the ring's chains 82 s), bench loop (37; at tt the ten-cycle run
+187 s, the settling run 115 s and the seeds' zero-charge runs 114 s), bench vco (27; the ten seeds 389 of its 418 s
+at tt) and the flow (9).
 
 Jitter
 ------
@@ -944,7 +972,7 @@ decks run on the netlists with parallel identical devices merged, every cell on 
 device noise only, and it is given to 0.1 ps. Bench ``model`` prints the total from 1 to 125 MHz as ``jitter_ps`` at
 every corner.
 
-In the clean-clone sign-off run at commit 6613da6, bench ``model`` printed 2.2 ps at tt, 2.9 ps at ss, 1.7 ps at ff
+In the clean-clone sign-off run at commit e656563, bench ``model`` printed 2.2 ps at tt, 2.9 ps at ss, 1.7 ps at ff
 and 2.8 ps at ss_wire2 (model estimate from sensitivities simulated on the schematic cells and device noise on an
 ideal supply, block parameters measured in the same run), against the specification's 4 ps. These are the figures
 that ``python3 -m noise`` gave at tt, ss and ff on the code of commit 28bfa51 (``make noise`` at tt). The budget meets
@@ -963,7 +991,7 @@ Logic implementation
 
 The logic goes through the stock OpenROAD flow scripts for ASAP7 with one configuration, one SDC and one short
 script (``flow.md``). Bench ``flow`` times the routed design with its extracted parasitics at the kit's slow and
-fast libraries, each loaded alone, with a 5% derate. In the sign-off run at commit 6613da6 it gave a setup slack of
+fast libraries, each loaded alone, with a 5% derate. In the sign-off run at commit e656563 it gave a setup slack of
 +0.422 ns (slow corner), a hold slack of +0.018 ns (fast corner, a register-bus input) and 0 route violations, on
 3862 standard cells (261 of them taps) in a die of 1053.6 µm². The lock-position check, built as 11 by 5 bit
 products, took the design from 4662 cells at c75f1c5 (note "Logic: the lock-position check was two thirds of the
@@ -1020,4 +1048,4 @@ Not measured yet
 The oscillator's mismatch seeds were not run at the crossings of the corners, and of the crossings only ss_cold was
 repeated on the present ring (``crossings.md``). The ring's drift with temperature and supply is not measured per
 band, and the bring-up's supply steps are still an assumed ±2% shift. The waveforms behind the figures of the run at
-6613da6 were not inspected beyond the benches' own checks.
+e656563 were not inspected beyond the benches' own checks.

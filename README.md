@@ -24,7 +24,7 @@ band and trim codes; cold start, calibration and relock run in the model.
 
 ## Results
 
-Figures from the sign-off run in CI on a clean clone of commit 6613da6 (`.ci/run` with an empty HOME), which ended
+Figures from the sign-off run in CI on a clean clone of commit e656563 (`.ci/run` with an empty HOME), which ended
 SIGNOFF PASS: every specification row at tt, ss and ff with the fixed mismatch seeds, our own rows at every corner,
 and all four planted faults caught. The analog rows come from the transistor schematics in ngspice, the loop
 dynamics and jitter from the real-number model and the noise budget on blocks simulated at the same corner. Where
@@ -59,9 +59,10 @@ down to 7.04 GHz, duty 47.58 to 51.24%, relock 320 ns, bandwidth 9.67 to 13.29 M
 2.8 ps, lock, a static phase error of +3.31 ps (seeds −11.61 to +8.23 ps) and a spur of −58.3 dBc at worst. The
 datasheet gives each margin at ss and ss_wire2.
 
-The whole `.ci/run` took 488 CPU minutes and 91 minutes on 8 cores on a loaded machine, against the 200 CPU minutes
-that end inside CI's 120 minutes on 2 cores. The same benches took 0.52 to 0.74 of their CPU time in a quieter run
-two hours before, which puts the whole run near 290. That budget is not met yet and stays in `signoff/pending`.
+The whole `.ci/run` took 128 CPU minutes and 18.9 minutes on 8 cores, within the 200 CPU minutes that end inside
+CI's 120 minutes on 2 cores (488 CPU minutes at 6613da6 and 673 at 50f4860). Most of that drop is the machine: the
+benches whose code did not change took 0.24 to 0.31 of their CPU time at 6613da6, and on a machine as slow as that
+one the run would take roughly 330 to 420 CPU minutes (datasheet, section CPU time).
 
 ## Getting started
 
@@ -78,7 +79,7 @@ installs the Python packages and checks that the rest is there.
 | `make model CORNER=ff` | the model on those parameters: the settling run's phase and frequency steps, a cold start at every N from 10 to 20, and every in-band N change |
 | `make logic` | the logic's self-checking bench around the model at tt, ss and ff, and the Icarus reset test |
 | `make rtl-check` | Yosys synthesis of `rtl/` with no latch |
-| `make flow` | the logic through the stock OpenROAD flow for ASAP7 into `build/flow`, then the setup and hold slack at the slow and fast libraries with a 5% derate and the route violations (1830 CPU s in the CI run at 6613da6, see `doc/flow.md`) |
+| `make flow` | the logic through the stock OpenROAD flow for ASAP7 into `build/flow`, then the setup and hold slack at the slow and fast libraries with a 5% derate and the route violations (558 CPU s in the CI run at e656563, see `doc/flow.md`) |
 | `make bringup CORNER=tt` | compiles the bring-up code in `sw/` with gcc and runs it against the model on `model/params/tt.json`: every N from 10 to 20, then a voltage and frequency sequence, one line a step (about 25 s, see `doc/bringup.md`) |
 | `make noise CORNER=tt` | the jitter budget outside sign-off: every source's jitter and the total at 5.0 GHz (a model estimate from .noise and the ring's impulse sensitivity) and `doc/phase_noise_tt.png`, about 7 CPU minutes (see `doc/noise.md`) |
 | `make test` | unit tests, `make rtl-check`, `make bringup`, then `signoff run signoff/pll.toml` on every corner |

@@ -86,6 +86,6 @@ The after run of the table is the same flow as `make flow` above, which later ga
 
 The bench runs the flow's synthesis first and reads the constraints back through OpenSTA on the synthesised netlist (`report_units` and `report_clock_properties`, in `sta_clocks.log`). It goes on to the layout only when ref_clk is the 250 MHz reference's 4 ns and fb is timed at 10/7 ns or faster, the fastest feedback (7 GHz at the divider's input over N = 10). On clocks that fail this check the layout would only be timed and repaired against the wrong clock, so the bench stops after synthesis and times the synthesised netlist against the constraints as written, at both library corners with ideal clocks, no wires and the 5% derate (`sta_synth_slow.log`, `sta_synth_fast.log`). When that worst setup slack is negative the design misses setup as constrained, and the bench prints it as setup_slack_ns, says on stderr where it comes from, and gives no hold, route or layout figure. When it is not negative the bench gives no setup figure and exits 1, since no layout was timed. A bench that exits with an error is a crash to signoff's fault check, not a catch, so the fault has to fail the row through a figure.
 
-On a patched copy of the working tree (the fault's patch applied to a copy of the files at commit 32e255f with this bench) the bench stopped after synthesis with "the constraints time ref_clk at 0.004 ns, not the 250 MHz reference's 4 ns" and printed setup_slack_ns = −2.8553 (slow corner), so logic_setup fails, after 17.6 CPU s of the bench (15.8 s user and 1.8 s system for the whole command). On the unpatched design the same check reads ref_clk 4 ns and fb 1.4 ns and the flow goes on. The worst setup slack of the synthesised netlist is not a gate on a correctly constrained design: with ideal clocks and no wires it is already −0.018 ns on the unpatched design (the timing repair of the layout steps closes it to +0.42 ns routed), so it stands as the figure only where the clocks are wrong and no layout is made. The clean-clone run at 32e255f, in which the bench exited 1 at the clock check, showed that an exit alone does not count as a catch.
+On a patched copy of the working tree (the fault's patch applied to a copy of the files at commit 32e255f with this bench) the bench stopped after synthesis with "the constraints time ref_clk at 0.004 ns, not the 250 MHz reference's 4 ns" and printed setup_slack_ns = −2.8553 (slow corner), so logic_setup fails, after 17.6 CPU s of the bench (15.8 s user and 1.8 s system for the whole command). On the unpatched design the same check reads ref_clk 4 ns and fb 1.4 ns and the flow goes on. The worst setup slack of the synthesised netlist is not a gate on a correctly constrained design: with ideal clocks and no wires it is already −0.018 ns on the unpatched design (the timing repair of the layout steps closes it to +0.42 ns routed), so it stands as the figure only where the clocks are wrong and no layout is made. The clean-clone run at 32e255f, in which the bench exited 1 at the clock check, showed that an exit alone does not count as a catch. In the clean-clone sign-off run at e656563 the fault's copy printed the same setup_slack_ns = −2.8553 after 19.4 CPU s of the bench, and signoff counted the fault caught (faults 4 of 4, 28 s for all four).
 
 Before this check the fault reran the whole flow on the patched copy: with the settings above it gave a setup slack of −2.704 ns (slow corner), a hold slack of −0.0995 ns and 0 route violations, so logic_setup failed, after timing repair had worked on every ref_clk path. The same patched copy with the repair effort and placement density as before took 3829 CPU s of steps (1266 of them in the clock-tree step, 755 in the global route and 152 in the floorplan, most of it timing repair) against 2944 CPU s with the settings above, both runs side by side on the same loaded machine, and failed with −2.648 ns.
