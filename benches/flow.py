@@ -22,11 +22,14 @@ DERATE = 0.05
 FAMILIES = ("AO", "INVBUF", "OA", "SEQ", "SIMPLE")
 CORNERS = {"slow": "WC", "fast": "BC"}
 
-STA_SCRIPT = """\
+# the libraries, netlist and constraints, as every OpenSTA run of the bench loads them
+LOAD_SCRIPT = """\
 foreach library {{{libraries}}} {{ read_liberty $library }}
 read_verilog {netlist}
 link_design {design}
 read_sdc {sdc}
+"""
+STA_SCRIPT = LOAD_SCRIPT + """\
 read_spef {spef}
 set_propagated_clock [all_clocks]
 set_timing_derate -early {early}
@@ -42,11 +45,7 @@ report_checks -path_delay min -group_path_count 3 -digits 1
 # The constraints as OpenSTA reads them on the synthesised netlist, before any layout: the reference clock must be
 # the specification's 250 MHz reference, and fb must be timed at least as fast as the fastest feedback (7 GHz at the
 # divider's input over N = 10). A constraint written in the wrong unit fails here, not after a whole flow.
-CLOCK_SCRIPT = """\
-foreach library {{{libraries}}} {{ read_liberty $library }}
-read_verilog {netlist}
-link_design {design}
-read_sdc {sdc}
+CLOCK_SCRIPT = LOAD_SCRIPT + """\
 report_units
 report_clock_properties
 """
@@ -55,11 +54,7 @@ report_clock_properties
 # clocks, no wires, both library corners, the same derate) and gives that setup slack as the row's figure when it
 # is negative: the design misses setup as constrained. A slack that is not negative gives no figure at all, since
 # no layout was timed.
-SYNTH_STA_SCRIPT = """\
-foreach library {{{libraries}}} {{ read_liberty $library }}
-read_verilog {netlist}
-link_design {design}
-read_sdc {sdc}
+SYNTH_STA_SCRIPT = LOAD_SCRIPT + """\
 set_timing_derate -early {early}
 set_timing_derate -late {late}
 report_units
@@ -263,25 +258,37 @@ def run_sta(script_text, folder, name):
     return text
 
 
-def synthesis_clocks(libraries, results, folder):
-    """{clock: period in ns} of the constraints on the synthesised netlist."""
-    files = {"v": results / "1_2_yosys.v", "sdc": results / "1_synth.sdc"}
+SYNTH_FILES = {"v": "1_2_yosys.v", "sdc": "1_synth.sdc"}
+FINAL_FILES = {key: f"6_final.{key}" for key in ("v", "sdc", "spef")}
+
+
+def result_files(results, names):
+    """{key: path} of the flow's result files named in names, each of which must exist."""
+    files = {key: results / name for key, name in names.items()}
     for path in files.values():
         if not path.is_file():
             raise FlowError(f"no {path}")
-    return clock_periods(run_sta(CLOCK_SCRIPT.format(
-        libraries=" ".join(str(path) for path in libraries), netlist=files["v"], design=DESIGN, sdc=files["sdc"]),
-        folder, "sta_clocks"))
+    return files
+
+
+def loaded(libraries, files, **more):
+    """The fields of LOAD_SCRIPT (and any more that a script names) for these libraries and result files."""
+    return dict(libraries=" ".join(str(path) for path in libraries), netlist=files["v"], design=DESIGN,
+                sdc=files["sdc"], **more)
+
+
+def synthesis_clocks(libraries, results, folder):
+    """{clock: period in ns} of the constraints on the synthesised netlist."""
+    files = result_files(results, SYNTH_FILES)
+    return clock_periods(run_sta(CLOCK_SCRIPT.format(**loaded(libraries, files)), folder, "sta_clocks"))
 
 
 def synthesis_setup(libraries, results, folder):
     """(worst setup slack in ns, its corner) of the synthesised netlist against its constraints as written."""
-    files = {"v": results / "1_2_yosys.v", "sdc": results / "1_synth.sdc"}
-    by_corner = {}
-    for name in CORNERS:
-        by_corner[name] = corner_slacks(run_sta(SYNTH_STA_SCRIPT.format(
-            libraries=" ".join(str(path) for path in libraries[name]), netlist=files["v"], design=DESIGN,
-            sdc=files["sdc"], early=1 - DERATE, late=1 + DERATE), folder, f"sta_synth_{name}"), annotated=False)
+    files = result_files(results, SYNTH_FILES)
+    by_corner = {name: corner_slacks(run_sta(SYNTH_STA_SCRIPT.format(**loaded(
+        libraries[name], files, early=1 - DERATE, late=1 + DERATE)), folder, f"sta_synth_{name}"), annotated=False)
+        for name in CORNERS}
     return worst_slacks(by_corner)["setup"]
 
 
@@ -294,14 +301,9 @@ def misconstrained_setup(wrong, slack, corner):
 
 
 def run_corner(name, libraries, results, folder):
-    files = {key: results / f"6_final.{key}" for key in ("v", "sdc", "spef")}
-    for path in files.values():
-        if not path.is_file():
-            raise FlowError(f"no {path}")
-    return corner_slacks(run_sta(STA_SCRIPT.format(
-        libraries=" ".join(str(path) for path in libraries),
-        netlist=files["v"], design=DESIGN, sdc=files["sdc"], spef=files["spef"],
-        early=1 - DERATE, late=1 + DERATE), folder, f"sta_{name}"))
+    files = result_files(results, FINAL_FILES)
+    return corner_slacks(run_sta(STA_SCRIPT.format(**loaded(
+        libraries, files, spef=files["spef"], early=1 - DERATE, late=1 + DERATE)), folder, f"sta_{name}"))
 
 
 def flow_facts(work):
