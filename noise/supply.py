@@ -23,8 +23,10 @@ from noise.sources import NoiseError  # noqa: E402
 
 RIPPLE_HZ = (1e6, 10e6, 100e6)
 N_SUPPLY = budget.N_BUDGET
-# supply points either side of the corner's own for the gain at the lock point, the drift measurement's spread
-SUPPLY_STEP_V = 0.035
+# Supply points either side of the corner's own for the gain at the lock point. The gain bends with the supply,
+# so a narrow central difference stands for the small ripple: at 35 mV either side it came out 1.3% (tt) and 2%
+# (ff) lower than at 10 mV.
+SUPPLY_STEP_V = 0.01
 
 SCOPE = "ring and its load on the rippled supply; pump, filter, divider and reference on an ideal one"
 
@@ -66,7 +68,7 @@ def gain_from_runs(frequencies):
 
 
 def measured_gain(env, band, vctrl, folder, jobs=drift.JOBS):
-    """(df/dV in Hz/V, {supply V: Hz}, CPU s) of one band at vctrl (in volts) at the corner's temperature and its
+    """(df/dV in Hz/V, {supply V: Hz}, CPU s) of one band at vctrl (in volts) at the corner's temperature, at its
     VDD and SUPPLY_STEP_V either side, each a stepped run of the one band as in the drift measurement."""
     import concurrent.futures
 

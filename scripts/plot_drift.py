@@ -4,6 +4,7 @@ Usage: plot_drift.py [FILE ...] [--output PNG]. Each FILE is a corner's model pa
 or a drift.json of scripts/drift.py, and must hold "corner" and "drift". Without files, the model's parameter files
 that hold "drift" are taken, or else build/run/drift/*/drift.json."""
 import argparse
+import io
 import json
 import math
 import sys
@@ -13,6 +14,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image, PngImagePlugin  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "vco_drift.png"
@@ -74,8 +76,14 @@ def plot(corners, output):
     figure.suptitle("ring frequency against its own corner point (schematic), by scripts/plot_drift.py",
                     fontsize=8)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, metadata={"Software": "scripts/plot_drift.py"})
+    # a palette image keeps the file small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    image = Image.open(buffer).convert("RGB").quantize(colors=64)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "scripts/plot_drift.py")
+    image.save(output, pnginfo=info, optimize=True)
 
 
 def main():
