@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import divider  # noqa: E402
+import drift  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
 import outbuf as outbuf_bench  # noqa: E402
@@ -27,7 +28,7 @@ import vco_sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from waves import read_unique  # noqa: E402
 
-PARTS = ("vco", "pump", "filter", "vforce", "divider", "outbuf", "code_change")
+PARTS = ("vco", "pump", "filter", "vforce", "divider", "outbuf", "code_change", "drift")
 CORNER_KEYS = ("RSPREAD", "CSPREAD", "CWIRE", "TEMP")
 
 # oscillator
@@ -625,7 +626,7 @@ def measure_all(env, folder, workers=3):
     env = netlists.nominal(env, folder)
     vdd = env["vdd"]
     vctrls = vco_points(vdd)
-    cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf")}
+    cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf", "drift")}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # longest first: the oscillator chains, then the runs that need nothing else
         # one folder a chain, because every run rewrites its folder's .spiceinit
@@ -638,6 +639,7 @@ def measure_all(env, folder, workers=3):
         stepped_jobs = {frequency: pool.submit(run_stepped, env, folder / "divider", frequency)
                         for frequency in FAST_HZ}
         outbuf_job = pool.submit(run_outbuf, env, folder / "outbuf")
+        drift_job = pool.submit(drift.measure, env, folder / "drift", 1)
 
         # the divider's slowest input comes from band 0
         chains = []
@@ -688,6 +690,8 @@ def measure_all(env, folder, workers=3):
 
         outbuf, spent = outbuf_job.result()
         cpu["outbuf"] += spent
+        ring_drift, spent = drift_job.result()
+        cpu["drift"] += spent
 
     netlist_text = Path(env["netlist"]).read_text()
     params = {
@@ -701,6 +705,7 @@ def measure_all(env, folder, workers=3):
                     "periods_judged": divider.PERIODS},
         "outbuf": outbuf,
         "code_change": code_change,
+        "drift": ring_drift,
         "cpu_s": {part: round(value, 1) for part, value in cpu.items()},
     }
     for part, value in cpu.items():
