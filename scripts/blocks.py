@@ -617,6 +617,10 @@ def run_outbuf(env, folder):
             "load": "clock-tree stub with its four sink inverters"}, cpu
 
 
+def run_drift(env, folder):
+    return drift.measure(env, folder, jobs=1)
+
+
 # all parts
 
 def measure_all(env, folder, workers=3):
@@ -639,7 +643,7 @@ def measure_all(env, folder, workers=3):
         stepped_jobs = {frequency: pool.submit(run_stepped, env, folder / "divider", frequency)
                         for frequency in FAST_HZ}
         outbuf_job = pool.submit(run_outbuf, env, folder / "outbuf")
-        drift_job = pool.submit(drift.measure, env, folder / "drift", 1)
+        drift_job = pool.submit(run_drift, env, folder / "drift")
 
         # the divider's slowest input comes from band 0
         chains = []
