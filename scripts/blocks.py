@@ -24,11 +24,12 @@ import outbuf as outbuf_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import spicerun  # noqa: E402
+import vpreset  # noqa: E402
 import vco_sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from waves import read_unique  # noqa: E402
 
-PARTS = ("vco", "pump", "filter", "vforce", "divider", "outbuf", "code_change", "drift")
+PARTS = ("vco", "pump", "filter", "vforce", "divider", "outbuf", "code_change", "drift", "preset")
 CORNER_KEYS = ("RSPREAD", "CSPREAD", "CWIRE", "TEMP")
 
 # oscillator
@@ -617,6 +618,10 @@ def run_outbuf(env, folder):
             "load": "clock-tree stub with its four sink inverters"}, cpu
 
 
+def run_preset(env, folder):
+    return vpreset.measure_preset(env, folder)
+
+
 def run_drift(env, folder):
     return drift.measure(env, folder, jobs=1)
 
@@ -630,7 +635,7 @@ def measure_all(env, folder, workers=3):
     env = netlists.nominal(env, folder)
     vdd = env["vdd"]
     vctrls = vco_points(vdd)
-    cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf", "drift")}
+    cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf", "drift", "preset")}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # longest first: the oscillator chains, then the runs that need nothing else
         # one folder a chain, because every run rewrites its folder's .spiceinit
@@ -644,6 +649,7 @@ def measure_all(env, folder, workers=3):
                         for frequency in FAST_HZ}
         outbuf_job = pool.submit(run_outbuf, env, folder / "outbuf")
         drift_job = pool.submit(run_drift, env, folder / "drift")
+        preset_job = pool.submit(run_preset, env, folder / "vpreset")
 
         # the divider's slowest input comes from band 0
         chains = []
@@ -696,6 +702,8 @@ def measure_all(env, folder, workers=3):
         cpu["outbuf"] += spent
         ring_drift, spent = drift_job.result()
         cpu["drift"] += spent
+        preset, spent = preset_job.result()
+        cpu["preset"] += spent
 
     netlist_text = Path(env["netlist"]).read_text()
     params = {
@@ -710,6 +718,7 @@ def measure_all(env, folder, workers=3):
         "outbuf": outbuf,
         "code_change": code_change,
         "drift": ring_drift,
+        "preset": preset,
         "cpu_s": {part: round(value, 1) for part, value in cpu.items()},
     }
     for part, value in cpu.items():

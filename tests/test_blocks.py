@@ -486,6 +486,7 @@ def fake_runs(monkeypatch, stepped):
                                                                   "counts_after": [new]}
                                               for old, new in blocks.CHANGES}, 1.0))
     monkeypatch.setattr(blocks, "run_outbuf", lambda env, folder: ({"duty_pct": 50.0}, 1.0))
+    monkeypatch.setattr(blocks, "run_preset", lambda env, folder: ({"r_ohm": 400.0}, 2.0))
     monkeypatch.setattr(blocks, "run_drift", lambda env, folder: ({"temps_c": [-40.0, 25.0, 125.0]}, 4.0))
     return single
 
@@ -510,6 +511,8 @@ def test_measure_all_assembles_every_part(monkeypatch, tmp_path):
     assert params["code_change"]["errors"] == 0
     assert params["drift"]["temps_c"] == [-40.0, 25.0, 125.0]
     assert params["cpu_s"]["drift"] == pytest.approx(4.0)
+    assert params["preset"]["r_ohm"] == 400.0
+    assert params["cpu_s"]["preset"] == pytest.approx(2.0)
     assert params["cpu_s"]["vco"] == pytest.approx(30.0)
     assert params["cpu_s"]["divider"] == pytest.approx(3 * 2.0 + 11 * 1.0)
     assert json.loads((tmp_path / "run" / "params.json").read_text())["corner"] == "tt"
