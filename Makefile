@@ -46,7 +46,7 @@ $(BUILD)/model/Vpll_model: $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	verilator --binary --timing --assert -O2 --timescale 1ps/1fs --top-module pll_model -Mdir $(BUILD)/model \
 	  -o Vpll_model model/ring_vco.sv model/divider.sv model/pfd_pump.sv model/loop_filter.sv model/vforce.sv \
-	  model/pll_model.sv $(wildcard rtl/*.sv)
+	  model/vpreset.sv model/vwin.sv model/pll_model.sv $(wildcard rtl/*.sv)
 	@touch $@
 
 model: model-bin

@@ -25,11 +25,15 @@ module pll_model;
   logic [4:0]  icp;
   logic        cp_en, force_mid, force_lo, force_hi, oe, s;
   logic [3:0]  m;
+  logic        vwin_hi = 0, vwin_lo = 0;
+  logic        preset_on;
+  logic [3:0]  preset_tap;
 
   pll_logic core (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .band_th(band_th), .icp(icp), .cp_en(cp_en), .force_mid(force_mid),
-    .force_lo(force_lo), .force_hi(force_hi), .oe(oe), .m(m), .s(s)
+    .force_lo(force_lo), .force_hi(force_hi), .oe(oe), .m(m), .s(s), .vwin_hi(vwin_hi), .vwin_lo(vwin_lo),
+    .preset(preset_on), .preset_code(preset_tap)
   );
 
   // run set-up
@@ -59,6 +63,11 @@ module pll_model;
   int  n_step_value;
   real n_step_after;
   real drift_start, drift_ramp, drift_fraction;
+
+  // die temperature and supply, each a linear ramp from its value at the last command
+  real corner_temp;
+  real temp_start, temp_ramp, temp_from, temp_to;
+  real supply_start, supply_ramp, supply_from, supply_to;
   logic [15:0] status_seen;
   real last_ref_fall;
 
@@ -121,6 +130,27 @@ module pll_model;
         divider::counts[n][i] = number;
       end
     divider::fmax_hz = read_real("fmax_hz");
+
+    // corner temperature, window comparators, preset DAC
+    corner_temp = read_real("temp");
+    vwin::hi_ratio = read_real("vwin hi_ratio");
+    vwin::lo_ratio = read_real("vwin lo_ratio");
+    vwin::decision_s = read_real("vwin decision_s");
+    if (vwin::decision_s <= 0 || vwin::decision_s >= PERIOD / 2)
+      $fatal(1, "parameter file %s: vwin decides %g s after the falling edge, not before the logic samples it",
+             params_path, vwin::decision_s);
+    for (int c = 0; c < vpreset::CODES; c++) vpreset::tap_v[c] = read_real("preset tap_v");
+    vpreset::r_ohm = read_real("preset r_ohm");
+
+    // temperature and supply gains
+    ring_vco::temps = read_count("drift temperatures", ring_vco::MAX_CONDITIONS);
+    for (int i = 0; i < ring_vco::temps; i++) ring_vco::temp_c[i] = read_real("drift temps_c");
+    ring_vco::supplies = read_count("drift supplies", ring_vco::MAX_CONDITIONS);
+    for (int i = 0; i < ring_vco::supplies; i++) ring_vco::supply_v[i] = read_real("drift supplies_v");
+    for (int b = 0; b < ring_vco::BANDS; b++)
+      for (int i = 0; i < ring_vco::temps; i++) ring_vco::temp_ratio[b][i] = read_real("drift temp_ratio");
+    for (int b = 0; b < ring_vco::BANDS; b++)
+      for (int i = 0; i < ring_vco::supplies; i++) ring_vco::supply_ratio[b][i] = read_real("drift supply_ratio");
     if (read_count("end mark", 100000) != MAGIC) $fatal(1, "%s does not end where expected", params_path);
     $fclose(params_fd);
   endtask
@@ -137,6 +167,20 @@ module pll_model;
     if (drift_ramp <= 0.0 || t <= drift_start) return 1.0;
     if (t >= drift_start + drift_ramp) return 1.0 + drift_fraction;
     return 1.0 + drift_fraction * (t - drift_start) / drift_ramp;
+  endfunction
+
+  function automatic real ramp_value(real t, real start, real ramp, real from, real to);
+    if (t <= start) return from;
+    if (t >= start + ramp) return to;
+    return from + (to - from) * (t - start) / ramp;
+  endfunction
+
+  function automatic real temperature(real t);
+    return ramp_value(t, temp_start, temp_ramp, temp_from, temp_to);
+  endfunction
+
+  function automatic real supply(real t);
+    return ramp_value(t, supply_start, supply_ramp, supply_from, supply_to);
   endfunction
 
   function automatic void note(real t, string name, int value);
@@ -162,9 +206,9 @@ module pll_model;
   // one analog step
   task automatic analog_step();
     typedef enum {NONE, FB_EDGE, RESET, REF_EDGE} event_kind;
-    real t0, t1, tc, te, f, g, vtap, t_fb, current, v_before;
-    int  band, code;
-    bit  enable, ref_due, fb_due, mid, lo, hi;
+    real t0, t1, tc, te, f, g, vtap, t_fb, current, v_before, volts, scale, g_force, g_preset;
+    int  band, code, tap;
+    bit  enable, ref_due, fb_due, mid, lo, hi, dac;
     event_kind kind;
 
     t0 = step_index * step_s;
@@ -175,19 +219,28 @@ module pll_model;
       band = preset_band;
       code = preset_code;
       enable = 1;
-      {mid, lo, hi} = 3'b000;
+      {mid, lo, hi, dac} = 4'b0000;
+      tap = 0;
     end else begin
       band = band_code(band_th);
       code = int'(icp);
       enable = cp_en;
-      {mid, lo, hi} = {force_mid, force_lo, force_hi};
-      assert (vforce::lines_high(mid, lo, hi) <= 1)
-        else $error("force lines %b%b%b high together at %g s", mid, lo, hi, t0);
+      {mid, lo, hi, dac} = {force_mid, force_lo, force_hi, preset_on};
+      tap = int'(preset_tap);
+      assert (vforce::lines_high(mid, lo, hi) + int'(dac) <= 1)
+        else $error("force lines %b%b%b and preset %b high together at %g s", mid, lo, hi, dac, t0);
     end
-    g = vforce::conductance(mid, lo, hi);
-    vtap = vforce::tap(mid, lo, hi);
 
-    f = ring_vco::frequency(band, vctrl) * drift_factor(t0);
+    // taps follow the supply as ratios of it
+    volts = supply(t0);
+    scale = volts / vdd;
+    g_force = vforce::conductance(mid, lo, hi);
+    g_preset = vpreset::conductance(dac);
+    g = g_force + g_preset;
+    vtap = g == 0.0 ? 0.0 : (g_force * vforce::tap(mid, lo, hi) + g_preset * vpreset::tap(tap, 1.0)) * scale / g;
+
+    f = ring_vco::frequency(band, vctrl) * ring_vco::temp_gain(band, temperature(t0))
+        * ring_vco::supply_gain(band, volts) * drift_factor(t0);
     if (n_eff < 0) reload(t0, f);
     ref_due = (step_index % steps_per_period) == 0;
     fb_due = n_eff > 0 && phase + f * step_s >= n_eff;
@@ -243,7 +296,7 @@ module pll_model;
     end
 
     // model invariants
-    assert (vctrl >= 0.0 && vctrl <= vdd) else $error("vctrl %g V outside the supply at %g s", vctrl, t1);
+    assert (vctrl >= 0.0 && vctrl <= supply(t1)) else $error("vctrl %g V outside the supply at %g s", vctrl, t1);
     // The rule is about enabling the pump under its compliance (the zero-current trap). A dip under it while
     // the closed loop acquires is counted apart, for information, because the pump still conducts there.
     if (!preset_mode && enable && !was_enabled && vctrl < 2.0 / 7.0 * vdd) begin
@@ -269,6 +322,9 @@ module pll_model;
       vctrl_integral = 0.0;
       ref_clk = 1;
     end else if ((step_index % steps_per_period) == steps_per_period / 2) begin
+      // window comparators decide on the falling edge and hold to the next one
+      vwin_hi = vwin::above(vctrl, supply(t1));
+      vwin_lo = vwin::below(vctrl, supply(t1));
       watch_status(t1);
       last_ref_fall = $realtime;
       ref_clk = 0;
@@ -309,6 +365,10 @@ module pll_model;
   always @(force_hi) if (trace_fd != 0) note($realtime * 1e-12, "force_hi", int'(force_hi));
   always @(oe) if (trace_fd != 0) note($realtime * 1e-12, "oe", int'(oe));
   always @(m or s) if (trace_fd != 0) note($realtime * 1e-12, "n_code", 2 * int'(m) + int'(s));
+  always @(preset_on) if (trace_fd != 0) note($realtime * 1e-12, "preset", int'(preset_on));
+  always @(preset_tap) if (trace_fd != 0) note($realtime * 1e-12, "preset_code", int'(preset_tap));
+  always @(vwin_hi) if (trace_fd != 0) note($realtime * 1e-12, "vwin_hi", int'(vwin_hi));
+  always @(vwin_lo) if (trace_fd != 0) note($realtime * 1e-12, "vwin_lo", int'(vwin_lo));
 
   // analog process
   initial begin
@@ -323,6 +383,10 @@ module pll_model;
     if (trace_fd == 0) $fatal(1, "cannot write %s", trace_path);
     $fwrite(trace_fd, "S %.15e %0d\n", step_s, steps_per_period);
 
+    temp_from = corner_temp;
+    temp_to = corner_temp;
+    supply_from = vdd;
+    supply_to = vdd;
     vctrl = 0.0;
     v_c1 = 0.0;
     phase = 0.0;
@@ -349,7 +413,7 @@ module pll_model;
 
   task automatic finish_run(string reason);
     note($realtime * 1e-12, reason, 1);
-    for (int address = 0; address < 6; address++) begin
+    for (int address = 0; address < 8; address++) begin
       reg_addr = address[2:0];
       #1;
       $fwrite(trace_fd, "G %0d %0d\n", address, reg_rdata);
@@ -434,6 +498,28 @@ module pll_model;
           drift_start = $realtime * 1e-12;
           drift_fraction = a1;
           drift_ramp = a2 > 0 ? a2 : 1e-15;
+          $fwrite(trace_fd, "E %.15e drift %.9g %.9g\n", drift_start, a1, a2);
+        end
+        "temp": begin
+          a1 = case_number("celsius");
+          a2 = case_number("ramp");
+          if (a2 < 0) $fatal(1, "case file %s: negative ramp in temp", case_path);
+          temp_from = temperature($realtime * 1e-12);
+          temp_to = a1;
+          temp_start = $realtime * 1e-12;
+          temp_ramp = a2;
+          $fwrite(trace_fd, "E %.15e temp %.9g %.9g\n", temp_start, a1, a2);
+        end
+        "supply": begin
+          a1 = case_number("volts");
+          a2 = case_number("ramp");
+          if (a2 < 0) $fatal(1, "case file %s: negative ramp in supply", case_path);
+          if (a1 <= 0) $fatal(1, "case file %s: supply of %g V", case_path, a1);
+          supply_from = supply($realtime * 1e-12);
+          supply_to = a1;
+          supply_start = $realtime * 1e-12;
+          supply_ramp = a2;
+          $fwrite(trace_fd, "E %.15e supply %.9g %.9g\n", supply_start, a1, a2);
         end
         "wait_locked": begin
           a1 = case_number("budget");

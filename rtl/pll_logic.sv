@@ -30,7 +30,11 @@ module pll_logic #(
   output logic        force_hi,
   output logic        oe,
   output logic [3:0]  m,
-  output logic        s
+  output logic        s,
+  input  logic        vwin_hi,
+  input  logic        vwin_lo,
+  output logic        preset,
+  output logic [3:0]  preset_code
 );
 
   localparam int COUNT_WIDTH = 12;
@@ -237,6 +241,8 @@ module pll_logic #(
   );
 
   assign icp = trim;
+  assign preset = 1'b0;
+  assign preset_code = 4'd0;
 
   // divider codes on the falling edge
   always_ff @(negedge ref_clk or negedge ref_rst_n)

@@ -31,6 +31,9 @@ BANDS = 16
 CODES = 32
 N_RANGE = range(10, 21)
 MAGIC = 7071
+PRESET_CODES = 16
+MAX_CONDITIONS = 16
+VWIN_KEYS = ("hi_v", "lo_v", "hi_ratio", "lo_ratio", "decision_s", "kickback_c")
 STEPS_PER_PERIOD = 800
 # Cold starts and relock cases run at a 10 ps step, at half the CPU time of 5 ps. At tt, ss and ff every judged
 # figure of them came out the same as at 5 ps (see the model document).
@@ -38,8 +41,9 @@ CASE_STEPS = 400
 POOL = 3
 
 # register map
-CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI = range(6)
+CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI, TRACK_COUNT, CAL_VALID = range(8)
 START = 1 << 8
+RECAL = 1 << 9
 LOCKED, FAST = 1 << 1, 1 << 5
 
 # case timing
@@ -135,6 +139,28 @@ def check_params(params):
                 isinstance(c, int) and not isinstance(c, bool) and c >= -1 for c in row):
             raise ModelError(f"divider.counts[{n}] must be {len(tested)} integers of -1 or more")
     _number(_key(div, "fmax_hz", "divider"), "divider.fmax_hz")
+
+    _number(params.get("temp"), "temp", positive=False)
+    window = _section(params, "vwin")
+    for key in VWIN_KEYS:
+        _number(_key(window, key, "vwin"), f"vwin.{key}")
+    if not 0 < window["lo_ratio"] < window["hi_ratio"] < 1:
+        raise ModelError(f"vwin thresholds {window['lo_ratio']} and {window['hi_ratio']} of VDD are out of order")
+    dac = _section(params, "preset")
+    _numbers(_key(dac, "tap_v", "preset"), "preset.tap_v", PRESET_CODES, positive=True, ascending=True)
+    _number(_key(dac, "r_ohm", "preset"), "preset.r_ohm")
+
+    drift = _section(params, "drift")
+    for key, ratio in (("temps_c", "temp_ratio"), ("supplies_v", "supply_ratio")):
+        points = _numbers(_key(drift, key, "drift"), f"drift.{key}", ascending=True, positive=key == "supplies_v")
+        if len(points) > MAX_CONDITIONS:
+            raise ModelError(f"drift.{key} has {len(points)} points, at most {MAX_CONDITIONS}")
+        table = _key(drift, ratio, "drift")
+        if not isinstance(table, list) or len(table) != BANDS:
+            raise ModelError(f"drift.{ratio} must hold {BANDS} bands")
+        for band, row in enumerate(table):
+            _numbers(row, f"drift.{ratio}[{band}]", len(points), positive=True)
+    _number(_key(drift, "vctrl_ratio", "drift"), "drift.vctrl_ratio")
     return params
 
 
@@ -163,7 +189,16 @@ def params_text(params):
     values += [len(div["tested_hz"]), *div["tested_hz"]]
     for n in N_RANGE:
         values += div["counts"][str(n)]
-    values += [div["fmax_hz"], MAGIC]
+    values.append(div["fmax_hz"])
+    window, dac, drift = params["vwin"], params["preset"], params["drift"]
+    values += [params["temp"], window["hi_ratio"], window["lo_ratio"], window["decision_s"]]
+    values += [*dac["tap_v"], dac["r_ohm"]]
+    values += [len(drift["temps_c"]), *drift["temps_c"], len(drift["supplies_v"]), *drift["supplies_v"]]
+    for row in drift["temp_ratio"]:
+        values += row
+    for row in drift["supply_ratio"]:
+        values += row
+    values.append(MAGIC)
     return "\n".join(f"{float(v):.15g}" for v in values) + "\n"
 
 
@@ -200,6 +235,17 @@ class Trace:
         return [t for t, n, v in self.events if n == name and (value is None or v == value)]
 
 
+def _event_number(word):
+    """Logic events carry integers, the temp, supply and drift commands real numbers."""
+    try:
+        return int(word)
+    except ValueError:
+        value = float(word)
+        if not math.isfinite(value):
+            raise ValueError(word) from None
+        return value
+
+
 def read_trace(path):
     ref, fb, cycles, events, registers, violations = [], [], [], [], {}, {}
     step, ended = 0.0, False
@@ -216,8 +262,8 @@ def read_trace(path):
             elif kind == "C":
                 cycles.append([float(w) for w in words[1:4]])
             elif kind == "E":
-                events.append((float(words[1]), words[2], tuple(int(w) for w in words[3:]) if len(words) > 4
-                               else int(words[3])))
+                data = tuple(_event_number(w) for w in words[3:])
+                events.append((float(words[1]), words[2], data if len(data) > 1 else data[0]))
             elif kind == "G":
                 registers[int(words[1])] = int(words[2])
             elif kind == "V":

@@ -15,10 +15,15 @@ module reset_test;
   logic        cp_en, force_mid, force_lo, force_hi, oe;
   logic [3:0]  m;
   logic        s;
+  logic        vwin_hi = 1'b0;
+  logic        vwin_lo = 1'b0;
+  logic        preset;
+  logic [3:0]  preset_code;
 
   pll_logic dut (
     .ref_clk, .rst_n, .fb, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
-    .band_th, .icp, .cp_en, .force_mid, .force_lo, .force_hi, .oe, .m, .s
+    .band_th, .icp, .cp_en, .force_mid, .force_lo, .force_hi, .oe, .m, .s,
+    .vwin_hi, .vwin_lo, .preset, .preset_code
   );
 
   // reference at 250 MHz, feedback free-running and unrelated
@@ -47,6 +52,7 @@ module reset_test;
     unknown += unknown_bits(16'(icp), 5);
     unknown += unknown_bits(16'({cp_en, force_mid, force_lo, force_hi, oe}), 5);
     unknown += unknown_bits(16'({m, s}), 5);
+    unknown += unknown_bits(16'({preset, preset_code}), 5);
     for (int address = 0; address < 8; address++) begin
       reg_addr = 3'(address);
       #1 unknown += unknown_bits(reg_rdata, 16);

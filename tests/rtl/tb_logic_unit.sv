@@ -22,10 +22,15 @@ module tb_logic_unit;
   logic        cp_en, force_mid, force_lo, force_hi, oe;
   logic [3:0]  m;
   logic        s;
+  logic        vwin_hi = 1'b0;
+  logic        vwin_lo = 1'b0;
+  logic        preset;
+  logic [3:0]  preset_code;
 
   pll_logic #(.SETTLE(SETTLE)) dut (
     .ref_clk, .rst_n, .fb, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
-    .band_th, .icp, .cp_en, .force_mid, .force_lo, .force_hi, .oe, .m, .s
+    .band_th, .icp, .cp_en, .force_mid, .force_lo, .force_hi, .oe, .m, .s,
+    .vwin_hi, .vwin_lo, .preset, .preset_code
   );
 
   always #2 ref_clk = ~ref_clk;
