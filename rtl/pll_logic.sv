@@ -2,7 +2,8 @@
 // The register block, the sequencer and its measurement blocks share one
 // feedback edge count taken through a Gray counter. The divider codes m and s
 // leave a single register on the falling reference edge, half a cycle away from
-// the divider's reload, so they always change together.
+// the divider's reload, so they always change together. The window comparators
+// are clocked on the falling edge too, so vwin_hi and vwin_lo are sampled directly.
 module pll_logic #(
   parameter int SETTLE         = 512,
   parameter int SEARCH_WINDOW  = 256,
@@ -13,7 +14,9 @@ module pll_logic #(
   parameter int RETRIES        = 3,
   parameter int TRIM_K         = 1780,
   parameter int P_MIN_PERCENT  = -35,
-  parameter int P_MAX_PERCENT  = 135
+  parameter int P_MAX_PERCENT  = 135,
+  parameter int PRESET_CYCLES  = 96,
+  parameter int TRACK_SAMPLES  = 4
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -44,6 +47,7 @@ module pll_logic #(
   logic [COUNT_WIDTH-1:0] fb_count;
 
   logic [4:0]  n_target;
+  logic        recal;
   logic        start_request;
   logic        start_write;
   logic [3:0]  band;
@@ -69,6 +73,41 @@ module pll_logic #(
   logic        locked;
   logic        lock_lost;
   logic        lock_timeout;
+  logic        lock_first_done;
+  logic        lock_first_good;
+  logic        lock_hold;
+  logic        predict_start;
+  logic signed [23:0] predict_target;
+  logic [15:0] predict_f_lo;
+  logic [15:0] predict_f_hi;
+  logic        predict_done;
+  logic [3:0]  predict_code;
+  logic [4:0]  trim_value;
+  logic        range_lost_set;
+  logic        track_step;
+  logic        tracking;
+  logic        stored;
+  logic [4:0]  n_active;
+  logic [4:0]  rescale_code;
+  logic [4:0]  rescale_n_new;
+  logic [4:0]  rescale_n_cal;
+
+  logic [10:0] cal_clear;
+  logic [10:0] cal_valid;
+  logic        store_write;
+  logic [15:0] f_lo_active;
+  logic [15:0] f_hi_active;
+  logic        entry_valid;
+  logic [3:0]  entry_band;
+  logic [4:0]  entry_trim;
+  logic [15:0] entry_f_lo;
+  logic [15:0] entry_f_hi;
+  logic [3:0]  find_band;
+  logic        found;
+  logic [4:0]  found_n;
+  logic [4:0]  found_trim;
+  logic [15:0] found_f_lo;
+  logic [15:0] found_f_hi;
 
   logic        sequencer_band_load;
   logic [3:0]  sequencer_band_value;
@@ -105,25 +144,57 @@ module pll_logic #(
     .reg_wdata     (reg_wdata),
     .reg_rdata     (reg_rdata),
     .n_target      (n_target),
+    .recal         (recal),
     .start_request (start_request),
     .start_write   (start_write),
     .band          (band),
     .trim          (trim),
     .count_lo      (count_lo),
     .count_hi      (count_hi),
+    .cal_clear     (cal_clear),
     .band_load     (sequencer_band_load || search_band_load),
     .band_value    (sequencer_band_load ? sequencer_band_value : search_band_value),
     .trim_load     (trim_load),
-    .trim_value    (trim_code),
+    .trim_value    (trim_value),
     .gain_load     (gain_done),
     .gain_lo_value (gain_lo_value),
     .gain_hi_value (gain_hi_value),
     .lost_lock_set (lost_lock_set),
+    .range_lost_set (range_lost_set),
+    .track_step    (track_step),
     .calibrated    (calibrated),
     .locked        (locked),
     .err_range     (err_range),
     .busy          (busy),
-    .fast          (fast)
+    .fast          (fast),
+    .tracking      (tracking),
+    .stored        (stored),
+    .cal_valid     (cal_valid)
+  );
+
+  pll_store store (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .write      (store_write),
+    .write_n    (n_active),
+    .write_band (band),
+    .write_trim (trim_calibrated),
+    .write_f_lo (f_lo_active),
+    .write_f_hi (f_hi_active),
+    .clear      (cal_clear),
+    .read_n     (n_target),
+    .read_valid (entry_valid),
+    .read_band  (entry_band),
+    .read_trim  (entry_trim),
+    .read_f_lo  (entry_f_lo),
+    .read_f_hi  (entry_f_hi),
+    .find_band  (find_band),
+    .found      (found),
+    .found_n    (found_n),
+    .found_trim (found_trim),
+    .found_f_lo (found_f_lo),
+    .found_f_hi (found_f_hi),
+    .valid      (cal_valid)
   );
 
   pll_sequencer #(
@@ -131,35 +202,71 @@ module pll_logic #(
     .GAIN_WINDOW   (GAIN_WINDOW),
     .RETRIES       (RETRIES),
     .P_MIN_PERCENT (P_MIN_PERCENT),
-    .P_MAX_PERCENT (P_MAX_PERCENT)
+    .P_MAX_PERCENT (P_MAX_PERCENT),
+    .PRESET_CYCLES (PRESET_CYCLES),
+    .TRACK_SAMPLES (TRACK_SAMPLES)
   ) sequencer (
     .clk                  (ref_clk),
     .rst_n                (ref_rst_n),
     .start_request        (start_request),
     .n_target             (n_target),
+    .recal                (recal),
     .band                 (band),
-    .count_lo             (count_lo),
-    .count_hi             (count_hi),
+    .trim                 (trim),
+    .vwin_hi              (vwin_hi),
+    .vwin_lo              (vwin_lo),
+    .entry_valid          (entry_valid),
+    .entry_band           (entry_band),
+    .entry_trim           (entry_trim),
+    .entry_f_lo           (entry_f_lo),
+    .entry_f_hi           (entry_f_hi),
+    .find_band            (find_band),
+    .found                (found),
+    .found_n              (found_n),
+    .found_trim           (found_trim),
+    .found_f_lo           (found_f_lo),
+    .found_f_hi           (found_f_hi),
+    .store_write          (store_write),
+    .f_lo_active          (f_lo_active),
+    .f_hi_active          (f_hi_active),
     .search_done          (search_done),
     .search_fail          (search_fail),
     .gain_done            (gain_done),
+    .gain_lo_value        (gain_lo_value),
+    .gain_hi_value        (gain_hi_value),
     .trim_done            (trim_done),
     .trim_code            (trim_code),
+    .predict_done         (predict_done),
+    .predict_code         (predict_code),
     .locked               (locked),
     .lock_lost            (lock_lost),
     .lock_timeout         (lock_timeout),
+    .lock_first_done      (lock_first_done),
+    .lock_first_good      (lock_first_good),
     .cancel               (cancel),
     .search_start         (search_start),
     .gain_start           (gain_start),
     .trim_start_calibrate (trim_start_calibrate),
     .trim_start_rescale   (trim_start_rescale),
+    .predict_start        (predict_start),
+    .predict_target       (predict_target),
+    .predict_f_lo         (predict_f_lo),
+    .predict_f_hi         (predict_f_hi),
     .lock_restart         (lock_restart),
+    .lock_hold            (lock_hold),
     .band_load            (sequencer_band_load),
     .band_value           (sequencer_band_value),
     .trim_load            (trim_load),
+    .trim_value           (trim_value),
     .lost_lock_set        (lost_lock_set),
+    .range_lost_set       (range_lost_set),
+    .track_step           (track_step),
     .n_calibrated         (n_calibrated),
     .trim_calibrated      (trim_calibrated),
+    .n_active             (n_active),
+    .rescale_code         (rescale_code),
+    .rescale_n_new        (rescale_n_new),
+    .rescale_n_cal        (rescale_n_cal),
     .divider_code         (divider_code),
     .force_mid            (force_mid),
     .cp_en                (cp_en),
@@ -167,7 +274,23 @@ module pll_logic #(
     .calibrated           (calibrated),
     .err_range            (err_range),
     .busy                 (busy),
-    .fast                 (fast)
+    .fast                 (fast),
+    .tracking             (tracking),
+    .stored               (stored),
+    .preset               (preset),
+    .preset_code          (preset_code)
+  );
+
+  pll_predict predict (
+    .clk    (ref_clk),
+    .rst_n  (ref_rst_n),
+    .start  (predict_start),
+    .cancel (cancel),
+    .target (predict_target),
+    .f_lo   (predict_f_lo),
+    .f_hi   (predict_f_hi),
+    .code   (predict_code),
+    .done   (predict_done)
   );
 
   pll_band_search #(
@@ -211,9 +334,9 @@ module pll_logic #(
     .cancel          (cancel && !trim_start_rescale),
     .count_lo        (count_lo),
     .count_hi        (count_hi),
-    .code_calibrated (trim_calibrated),
-    .n_new           (n_target),
-    .n_calibrated    (n_calibrated),
+    .code_calibrated (rescale_code),
+    .n_new           (rescale_n_new),
+    .n_calibrated    (rescale_n_cal),
     .code            (trim_code),
     .done            (trim_done)
   );
@@ -228,11 +351,14 @@ module pll_logic #(
     .clk      (ref_clk),
     .rst_n    (ref_rst_n),
     .enable   (cp_en),
-    .restart  (lock_restart || start_write),
-    .fb_count (fb_count),
-    .locked   (locked),
-    .lost     (lock_lost),
-    .timeout  (lock_timeout)
+    .restart    (lock_restart || start_write),
+    .hold       (lock_hold),
+    .fb_count   (fb_count),
+    .locked     (locked),
+    .lost       (lock_lost),
+    .timeout    (lock_timeout),
+    .first_done (lock_first_done),
+    .first_good (lock_first_good)
   );
 
   pll_band_decoder band_decoder (
@@ -241,8 +367,6 @@ module pll_logic #(
   );
 
   assign icp = trim;
-  assign preset = 1'b0;
-  assign preset_code = 4'd0;
 
   // divider codes on the falling edge
   always_ff @(negedge ref_clk or negedge ref_rst_n)

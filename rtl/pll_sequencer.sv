@@ -1,16 +1,22 @@
 // Start-up sequencer and top-level state machine of the loop.
 // From reset the loop is open with vctrl forced to mid-supply, and nothing moves
 // until ctrl is written with start. Cold calibration launches the divider codes,
-// settles, searches the band, measures its gain, sets the pump trim and closes
-// the loop after another settle at mid-supply; an in-band N change only reloads
-// the divider and rescales the trim. Loss of lock, a relock timeout, an
-// unreachable target or an N outside 10..20 rerun the search or park in err_range.
+// settles, searches the band, measures its gain, sets the pump trim, closes the
+// loop after another settle at mid-supply and stores the result for its N. An
+// in-band N change only reloads the divider and rescales the trim; any other
+// change to a stored N presets vctrl to its predicted point in the stored band
+// and closes the loop, checked by the first lock window. While locked, the window
+// comparators step the band by one with the same preset, or report the loop out
+// of range at band 0 or 15. Loss of lock, a relock timeout, an unreachable target
+// or an N outside 10..20 rerun the search or park in err_range.
 module pll_sequencer #(
-  parameter int SETTLE        = 512,
-  parameter int GAIN_WINDOW   = 1024,
-  parameter int RETRIES       = 3,
-  parameter int P_MIN_PERCENT = -35,
-  parameter int P_MAX_PERCENT = 135
+  parameter int SETTLE         = 512,
+  parameter int GAIN_WINDOW    = 1024,
+  parameter int RETRIES        = 3,
+  parameter int P_MIN_PERCENT  = -35,
+  parameter int P_MAX_PERCENT  = 135,
+  parameter int PRESET_CYCLES  = 96,
+  parameter int TRACK_SAMPLES  = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,33 +24,71 @@ module pll_sequencer #(
   // registers
   input  logic        start_request,
   input  logic [4:0]  n_target,
+  input  logic        recal,
   input  logic [3:0]  band,
-  input  logic [10:0] count_lo,
-  input  logic [10:0] count_hi,
+  input  logic [4:0]  trim,
+
+  // window comparators
+  input  logic        vwin_hi,
+  input  logic        vwin_lo,
+
+  // stored calibration
+  input  logic        entry_valid,
+  input  logic [3:0]  entry_band,
+  input  logic [4:0]  entry_trim,
+  input  logic [15:0] entry_f_lo,
+  input  logic [15:0] entry_f_hi,
+  output logic [3:0]  find_band,
+  input  logic        found,
+  input  logic [4:0]  found_n,
+  input  logic [4:0]  found_trim,
+  input  logic [15:0] found_f_lo,
+  input  logic [15:0] found_f_hi,
+  output logic        store_write,
+  output logic [15:0] f_lo_active,
+  output logic [15:0] f_hi_active,
 
   // blocks
   input  logic        search_done,
   input  logic        search_fail,
   input  logic        gain_done,
+  input  logic [10:0] gain_lo_value,
+  input  logic [10:0] gain_hi_value,
   input  logic        trim_done,
   input  logic [4:0]  trim_code,
+  input  logic        predict_done,
+  input  logic [3:0]  predict_code,
   input  logic        locked,
   input  logic        lock_lost,
   input  logic        lock_timeout,
+  input  logic        lock_first_done,
+  input  logic        lock_first_good,
   output logic        cancel,
   output logic        search_start,
   output logic        gain_start,
   output logic        trim_start_calibrate,
   output logic        trim_start_rescale,
+  output logic        predict_start,
+  output logic signed [23:0] predict_target,
+  output logic [15:0] predict_f_lo,
+  output logic [15:0] predict_f_hi,
   output logic        lock_restart,
+  output logic        lock_hold,
   output logic        band_load,
   output logic [3:0]  band_value,
   output logic        trim_load,
+  output logic [4:0]  trim_value,
   output logic        lost_lock_set,
+  output logic        range_lost_set,
+  output logic        track_step,
 
   // calibration state
   output logic [4:0]  n_calibrated,
   output logic [4:0]  trim_calibrated,
+  output logic [4:0]  n_active,
+  output logic [4:0]  rescale_code,
+  output logic [4:0]  rescale_n_new,
+  output logic [4:0]  rescale_n_cal,
   output logic [4:0]  divider_code,
 
   // loop controls and status
@@ -54,14 +98,20 @@ module pll_sequencer #(
   output logic        calibrated,
   output logic        err_range,
   output logic        busy,
-  output logic        fast
+  output logic        fast,
+  output logic        tracking,
+  output logic        stored,
+  output logic        preset,
+  output logic [3:0]  preset_code
 );
 
-  localparam int TIMER_WIDTH = $clog2(SETTLE + 1);
+  localparam int TIMER_WIDTH = $clog2((SETTLE > PRESET_CYCLES ? SETTLE : PRESET_CYCLES) + 1);
   localparam int RETRY_WIDTH = $clog2(RETRIES + 1);
+  localparam int RUN_WIDTH   = $clog2(TRACK_SAMPLES);
 
   typedef enum logic [3:0] {
-    IDLE, SETTLE_MID, SEARCH, GAIN, CHECK, SETTLE_CLOSE, CLOSED, RESCALE, ERROR
+    IDLE, SETTLE_MID, SEARCH, GAIN, CHECK, SETTLE_CLOSE, CLOSED, RESCALE, ERROR,
+    STORED_PREDICT, STORED_PRESET, STORED_CHECK, TRACK_PREDICT, TRACK_DROP, TRACK_PRESET, TRACK_CHECK
   } state_t;
 
   state_t                 state;
@@ -70,7 +120,6 @@ module pll_sequencer #(
   logic [RETRY_WIDTH-1:0] retries;
   logic                   stepped;
   logic                   trim_ready;
-  logic [4:0]             n_active;
 
   logic                   go_cold;
   logic                   go_error;
@@ -80,6 +129,30 @@ module pll_sequencer #(
   logic [4:0]             n_launch;
   logic                   close_loop;
   logic                   n_valid;
+  logic                   go_stored;
+  logic                   out_of_range;
+  logic                   step_up;
+  logic                   step_down;
+  logic                   track_start;
+  logic                   track_commit;
+  logic                   borrow_start;
+  logic                   stored_close;
+
+  // tracking: comparator runs, the step's direction and the new band's counts
+  logic [RUN_WIDTH-1:0]   hi_run;
+  logic [RUN_WIDTH-1:0]   lo_run;
+  logic                   track_up;
+  logic                   track_borrow;
+  logic [4:0]             borrow_n;
+  logic [4:0]             borrow_trim;
+  logic [15:0]            track_f_lo;
+  logic [15:0]            track_f_hi;
+  logic [15:0]            scaled_f_lo;
+  logic [15:0]            scaled_f_hi;
+  logic [15:0]            next_f_lo;
+  logic [15:0]            next_f_hi;
+  logic [15:0]            active_span;
+  logic signed [23:0]     threshold_target;
 
   localparam logic [1:0] INSIDE  = 2'd0;
   localparam logic [1:0] BELOW   = 2'd1;
@@ -108,8 +181,6 @@ module pll_sequencer #(
   localparam int PRODUCT_WIDTH = 28;
 
   logic [4:0]                       position_n_new;
-  logic [4:0]                       position_n_cal;
-  logic [10:0]                      gain_span;
   logic [15:0]                      lo_scaled;
   logic [15:0]                      span_scaled;
   logic signed [PRODUCT_WIDTH-1:0]  offset;
@@ -117,11 +188,11 @@ module pll_sequencer #(
   logic signed [PRODUCT_WIDTH-1:0]  margin_max;
   logic [1:0]                       position;
 
+  // The counts times N of the active calibration stand for lo * n_cal and (hi - lo) * n_cal. They are taken at
+  // every gain measurement, so in CHECK they are the new counts times n_active.
   assign position_n_new = (state == CHECK) ? n_active : n_target;
-  assign position_n_cal = (state == CHECK) ? n_active : n_calibrated;
-  assign gain_span      = count_hi - count_lo;
-  assign lo_scaled      = count_lo * position_n_cal;
-  assign span_scaled    = gain_span * position_n_cal;
+  assign lo_scaled      = f_lo_active;
+  assign span_scaled    = f_hi_active - f_lo_active;
   assign offset         = PRODUCT_WIDTH'(GAIN_WINDOW) * PRODUCT_WIDTH'(position_n_new) - PRODUCT_WIDTH'(lo_scaled);
   assign margin_min     = PRODUCT_WIDTH'(100 / SCALE) * offset
                           - PRODUCT_WIDTH'(P_MIN_PERCENT / SCALE) * PRODUCT_WIDTH'(span_scaled);
@@ -129,7 +200,7 @@ module pll_sequencer #(
                           - PRODUCT_WIDTH'(P_MAX_PERCENT / SCALE) * PRODUCT_WIDTH'(span_scaled);
 
   always_comb begin
-    if (count_hi <= count_lo || position_n_cal == 5'd0) position = NO_GAIN;
+    if (f_hi_active <= f_lo_active)                      position = NO_GAIN;
     else if (margin_min < 0)                            position = BELOW;
     else if (margin_max > 0)                            position = ABOVE;
     else                                                position = INSIDE;
@@ -137,12 +208,45 @@ module pll_sequencer #(
 
   assign n_valid = (n_target >= 5'd10) && (n_target <= 5'd20);
 
+  // Prediction for a band step. vctrl sits at the comparator threshold, 23/16 (hi) or -7/16 (lo) in tap units,
+  // so 16 F_target = 16 F_lo + 23 D or 16 F_lo - 7 D with D = F_hi - F_lo of the active calibration. The new band
+  // takes the counts of an entry that holds it, or the active counts scaled by 1 + 7/64 up or 1 - 13/128 down.
+  assign active_span      = f_hi_active - f_lo_active;
+  assign threshold_target = vwin_hi ? (24'(f_lo_active) << 4) + 24'(23) * 24'(active_span)
+                                    : (24'(f_lo_active) << 4) - 24'(7) * 24'(active_span);
+  assign find_band        = vwin_hi ? band + 1'b1 : band - 1'b1;
+
+  function automatic logic [15:0] band_scaled(input logic [15:0] count, input logic up);
+    logic [23:0] product;
+    product = up ? 24'(count) * 24'd142 + 24'd64 : 24'(count) * 24'd115 + 24'd64;
+    return (product[23:7] > 17'hffff) ? 16'hffff : product[22:7];
+  endfunction
+
+  assign scaled_f_lo = band_scaled(f_lo_active, vwin_hi);
+  assign scaled_f_hi = band_scaled(f_hi_active, vwin_hi);
+  assign next_f_lo   = found ? found_f_lo : scaled_f_lo;
+  assign next_f_hi   = found ? found_f_hi : scaled_f_hi;
+
+  // the closed loop, locked, with no start in progress
+  assign out_of_range = locked && (state == CLOSED || state == TRACK_CHECK)
+                        && ((vwin_hi && band == 4'd15) || (vwin_lo && band == 4'd0));
+  assign step_up      = locked && state == CLOSED && vwin_hi && band != 4'd15 && hi_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
+  assign step_down    = locked && state == CLOSED && !vwin_hi && vwin_lo && band != 4'd0
+                        && lo_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
+
   // next state and strobes
   always_comb begin
     state_next           = state;
     go_cold              = 1'b0;
     go_error             = 1'b0;
     go_fast              = 1'b0;
+    go_stored            = 1'b0;
+    track_start          = 1'b0;
+    track_commit         = 1'b0;
+    borrow_start         = 1'b0;
+    stored_close         = 1'b0;
+    range_lost_set       = 1'b0;
+    track_step           = 1'b0;
     retry                = 1'b0;
     n_launch             = n_active;
     close_loop           = 1'b0;
@@ -152,7 +256,12 @@ module pll_sequencer #(
     band_load            = 1'b0;
     band_value           = band;
     trim_load            = 1'b0;
+    trim_value           = trim_code;
     lost_lock_set        = 1'b0;
+    predict_start        = 1'b0;
+    predict_target       = 24'(n_target) << 14;
+    predict_f_lo         = entry_f_lo;
+    predict_f_hi         = entry_f_hi;
 
     if (start_request) begin
       n_launch = n_target;
@@ -160,6 +269,8 @@ module pll_sequencer #(
         go_error = 1'b1;
       else if ((state == CLOSED || state == RESCALE) && position == INSIDE)
         go_fast = 1'b1;
+      else if (entry_valid && !recal)
+        go_stored = 1'b1;
       else
         go_cold = 1'b1;
     end else begin
@@ -219,7 +330,11 @@ module pll_sequencer #(
         end
 
         CLOSED:
-          if (lock_lost) begin
+          if (out_of_range) begin
+            lost_lock_set  = 1'b1;
+            range_lost_set = 1'b1;
+            go_cold        = 1'b1;
+          end else if (lock_lost) begin
             lost_lock_set = 1'b1;
             go_cold       = 1'b1;
           end else if (lock_timeout) begin
@@ -228,6 +343,65 @@ module pll_sequencer #(
               retry   = 1'b1;
               go_cold = 1'b1;
             end
+          end else if (step_up || step_down) begin
+            state_next     = TRACK_PREDICT;
+            track_start    = 1'b1;
+            predict_start  = 1'b1;
+            predict_target = threshold_target;
+            predict_f_lo   = next_f_lo;
+            predict_f_hi   = next_f_hi;
+          end
+
+        // stored path: wait for the code, preset vctrl, close the loop, judge the first window
+        STORED_PREDICT:
+          if (predict_done) state_next = STORED_PRESET;
+
+        STORED_PRESET:
+          if (timer == TIMER_WIDTH'(PRESET_CYCLES - 1)) begin
+            state_next   = STORED_CHECK;
+            stored_close = 1'b1;
+          end
+
+        STORED_CHECK:
+          if (lock_first_done) begin
+            if (lock_first_good) state_next = CLOSED;
+            else                 go_cold    = 1'b1;
+          end
+
+        // tracking: oe falls a cycle before the band moves, and the detector holds locked through the preset
+        TRACK_PREDICT, TRACK_DROP:
+          if (lock_lost) begin
+            lost_lock_set = 1'b1;
+            go_cold       = 1'b1;
+          end else if (state == TRACK_DROP) begin
+            state_next = TRACK_PRESET;
+            band_load  = 1'b1;
+            band_value = track_up ? band + 1'b1 : band - 1'b1;
+            track_step = 1'b1;
+            borrow_start = track_borrow;
+          end else if (predict_done) begin
+            state_next = TRACK_DROP;
+          end
+
+        TRACK_PRESET: begin
+          if (trim_done) begin
+            trim_load  = 1'b1;
+            trim_value = trim_code;
+          end
+          if (timer >= TIMER_WIDTH'(PRESET_CYCLES - 1) && trim_ready) state_next = TRACK_CHECK;
+        end
+
+        TRACK_CHECK:
+          if (out_of_range) begin
+            lost_lock_set  = 1'b1;
+            range_lost_set = 1'b1;
+            go_cold        = 1'b1;
+          end else if (lock_lost) begin
+            lost_lock_set = 1'b1;
+            go_cold       = 1'b1;
+          end else if (lock_first_done && lock_first_good) begin
+            state_next   = CLOSED;
+            track_commit = 1'b1;
           end
 
         RESCALE:
@@ -252,13 +426,32 @@ module pll_sequencer #(
       band_value = 4'd0;
     end
     if (go_fast) state_next = RESCALE;
+
+    // stored path: band and trim of the entry, and the code of its lock point at the new N
+    if (go_stored) begin
+      state_next     = STORED_PREDICT;
+      band_load      = 1'b1;
+      band_value     = entry_band;
+      trim_load      = 1'b1;
+      trim_value     = entry_trim;
+      predict_start  = 1'b1;
+      predict_target = 24'(n_target) << 14;
+      predict_f_lo   = entry_f_lo;
+      predict_f_hi   = entry_f_hi;
+    end
   end
 
-  assign launch               = go_cold || go_fast;
-  assign cancel               = go_cold || go_error || go_fast;
-  assign trim_start_rescale   = go_fast;
-  assign lock_restart         = go_fast;
+  assign launch               = go_cold || go_fast || go_stored;
+  assign cancel               = go_cold || go_error || go_fast || go_stored;
+  assign trim_start_rescale   = go_fast || borrow_start;
+  assign lock_restart         = go_fast || out_of_range;
   assign busy                 = (state == SEARCH) || (state == GAIN) || (state == CHECK);
+  assign store_write          = close_loop || track_commit;
+
+  // A borrowed entry's trim is rescaled from its own N to n_active; the fast path rescales the calibration's.
+  assign rescale_code  = borrow_start ? borrow_trim : trim_calibrated;
+  assign rescale_n_new = borrow_start ? n_active : n_target;
+  assign rescale_n_cal = borrow_start ? borrow_n : n_calibrated;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -270,6 +463,16 @@ module pll_sequencer #(
       n_active        <= 5'd16;
       n_calibrated    <= 5'd16;
       trim_calibrated <= '0;
+      f_lo_active     <= '0;
+      f_hi_active     <= '0;
+      hi_run          <= '0;
+      lo_run          <= '0;
+      track_up        <= 1'b0;
+      track_borrow    <= 1'b0;
+      borrow_n        <= '0;
+      borrow_trim     <= '0;
+      track_f_lo      <= '0;
+      track_f_hi      <= '0;
       divider_code    <= {4'd8, 1'b0};
       force_mid       <= 1'b1;
       cp_en           <= 1'b0;
@@ -277,6 +480,11 @@ module pll_sequencer #(
       calibrated      <= 1'b0;
       err_range       <= 1'b0;
       fast            <= 1'b0;
+      tracking        <= 1'b0;
+      stored          <= 1'b0;
+      preset          <= 1'b0;
+      preset_code     <= '0;
+      lock_hold       <= 1'b0;
     end else begin
       state <= state_next;
       timer <= (state_next != state || launch) ? '0 : timer + 1'b1;
@@ -290,29 +498,79 @@ module pll_sequencer #(
       if (search_start)                   stepped <= 1'b0;
       else if (state == CHECK && band_load) stepped <= 1'b1;
 
-      if (trim_start_calibrate)                  trim_ready <= 1'b0;
-      else if (state == SETTLE_CLOSE && trim_done) begin
+      if (trim_start_calibrate || borrow_start)    trim_ready <= 1'b0;
+      else if ((state == SETTLE_CLOSE || state == TRACK_PRESET) && trim_done) begin
         trim_ready      <= 1'b1;
         trim_calibrated <= trim_code;
         n_calibrated    <= n_active;
+      end else if (track_step) begin
+        // counts scaled from the active band keep the trim in force
+        trim_ready      <= 1'b1;
+        trim_calibrated <= trim;
+        n_calibrated    <= n_active;
+      end
+
+      // active calibration as counts times N
+      if (gain_done) begin
+        f_lo_active <= gain_lo_value * n_active;
+        f_hi_active <= gain_hi_value * n_active;
+      end else if (go_stored) begin
+        f_lo_active     <= entry_f_lo;
+        f_hi_active     <= entry_f_hi;
+        n_calibrated    <= n_target;
+        trim_calibrated <= entry_trim;
+      end else if (track_step) begin
+        f_lo_active <= track_f_lo;
+        f_hi_active <= track_f_hi;
+      end
+
+      // consecutive comparator samples while locked in the closed loop
+      hi_run <= (state == CLOSED && locked && vwin_hi && hi_run != RUN_WIDTH'(TRACK_SAMPLES - 1)) ? hi_run + 1'b1
+                : (state == CLOSED && locked && vwin_hi) ? hi_run : '0;
+      lo_run <= (state == CLOSED && locked && vwin_lo && lo_run != RUN_WIDTH'(TRACK_SAMPLES - 1)) ? lo_run + 1'b1
+                : (state == CLOSED && locked && vwin_lo) ? lo_run : '0;
+
+      if (track_start) begin
+        track_up     <= vwin_hi;
+        track_borrow <= found;
+        borrow_n     <= found_n;
+        borrow_trim  <= found_trim;
+        track_f_lo   <= next_f_lo;
+        track_f_hi   <= next_f_hi;
       end
 
       if (start_request || locked) retries <= '0;
       else if (retry)              retries <= retries + 1'b1;
 
-      if (close_loop)                  calibrated <= 1'b1;
-      else if (go_cold || go_error)    calibrated <= 1'b0;
+      if (close_loop || stored_close)            calibrated <= 1'b1;
+      else if (go_cold || go_error || go_stored) calibrated <= 1'b0;
 
       if (go_error)     err_range <= 1'b1;
       else if (launch)  err_range <= 1'b0;
 
-      if (go_fast)                  fast <= 1'b1;
-      else if (go_cold || go_error) fast <= 1'b0;
+      if (go_fast)                               fast <= 1'b1;
+      else if (go_cold || go_error || go_stored) fast <= 1'b0;
 
-      // mid tap from reset until the loop closes, never during the gain counts
-      force_mid <= !(state_next == GAIN || state_next == CLOSED || state_next == RESCALE);
-      cp_en     <= (state_next == CLOSED || state_next == RESCALE);
-      oe        <= (state_next == CLOSED || state_next == RESCALE) && (oe || (locked && !go_fast));
+      if (go_stored)                           stored <= 1'b1;
+      else if (go_cold || go_error || go_fast) stored <= 1'b0;
+
+      if (track_start)                                                 tracking <= 1'b1;
+      else if (track_commit || go_cold || go_error || go_fast || go_stored) tracking <= 1'b0;
+
+
+      if (predict_done && (state == STORED_PREDICT || state == TRACK_PREDICT)) preset_code <= predict_code;
+
+      // mid tap from reset until the loop closes, never during the gain counts or a preset
+      force_mid <= !(state_next == GAIN || state_next == CLOSED || state_next == RESCALE
+                     || state_next == STORED_PREDICT || state_next == STORED_PRESET || state_next == STORED_CHECK
+                     || state_next == TRACK_PREDICT || state_next == TRACK_DROP || state_next == TRACK_PRESET
+                     || state_next == TRACK_CHECK);
+      cp_en     <= (state_next == CLOSED || state_next == RESCALE || state_next == STORED_CHECK
+                    || state_next == TRACK_PREDICT || state_next == TRACK_DROP || state_next == TRACK_CHECK);
+      oe        <= (state_next == CLOSED || state_next == RESCALE || state_next == TRACK_PREDICT)
+                   && (oe || (locked && !go_fast));
+      preset    <= (state_next == STORED_PRESET || state_next == TRACK_PRESET);
+      lock_hold <= (state_next == TRACK_PRESET);
     end
 
 endmodule

@@ -65,6 +65,7 @@ module tb_logic_unit;
     if (force_mid)      vctrl = 0.5 * VDD;
     else if (force_lo)  vctrl = 0.4 * VDD;
     else if (force_hi)  vctrl = 0.6 * VDD;
+    else if (preset)    vctrl = (0.3 + 0.025 * preset_code) * VDD;
     else if (cp_en && !loop_frozen) begin
       target = 0.5 * VDD + ((2 * m + s) * FREF_GHZ / frequency_ghz(band_of(band_th), 0.5 * VDD) - 1.0) / KVCO;
       if (target < 0.0) target = 0.0;
@@ -90,21 +91,23 @@ module tb_logic_unit;
   always @(m or s)
     if (rst_n && $realtime != last_fall) check(1'b0, "divider codes off the falling edge");
 
-  // pump enable only after SETTLE cycles at the mid tap, one force at a time
+  // pump enable only after SETTLE cycles at the mid tap or a whole preset, one force at a time
   int  mid_cycles = 0;
+  int  preset_cycles = 0;
   bit  cp_en_before = 1'b0;
   int  closings = 0;
   always @(posedge ref_clk) begin
     if (rst_n) begin
       if (cp_en && !cp_en_before) begin
         closings++;
-        check(mid_cycles >= SETTLE, "cp_en rose without SETTLE cycles at mid");
+        check(mid_cycles >= SETTLE || preset_cycles >= 96, "cp_en rose without SETTLE cycles at mid or a preset");
       end
-      if (int'(force_mid) + int'(force_lo) + int'(force_hi) > 1) check(1'b0, "two force taps at once");
+      if (int'(force_mid) + int'(force_lo) + int'(force_hi) + int'(preset) > 1) check(1'b0, "two force taps at once");
       if (cp_en && (force_mid || force_lo || force_hi)) check(1'b0, "pump enabled with a force tap");
       if (cp_en && icp == 5'd0) check(1'b0, "pump enabled with code 0");
     end
-    mid_cycles   = force_mid ? mid_cycles + 1 : 0;
+    mid_cycles    = force_mid ? mid_cycles + 1 : 0;
+    preset_cycles = preset ? preset_cycles + 1 : 0;
     cp_en_before = cp_en;
   end
 
@@ -131,6 +134,12 @@ module tb_logic_unit;
     repeat (4) @(negedge ref_clk);
   endtask
 
+  // a start that calibrates cold even when N has a stored entry
+  task automatic start_cold(input int n);
+    write_register(3'd0, 16'h0300 | 16'(n));
+    repeat (4) @(negedge ref_clk);
+  endtask
+
   // Lock needs two fresh windows after a start write, so locked must read 0 on every edge from the one that
   // takes the write, whatever the write starts (cold, park, in-band or the same N again).
   int start_writes = 0;
@@ -147,7 +156,7 @@ module tb_logic_unit;
   end
 
   // status bits
-  localparam int CALIBRATED = 0, LOCKED = 1, LOST_LOCK = 2, ERR_RANGE = 3, BUSY = 4, FAST = 5;
+  localparam int CALIBRATED = 0, LOCKED = 1, LOST_LOCK = 2, ERR_RANGE = 3, BUSY = 4, FAST = 5, STORED = 7;
 
   bit busy_seen;
   bit oe_dropped;
@@ -286,8 +295,16 @@ module tb_logic_unit;
     wait_status(LOCKED, 1'b1, 4 * 256 + 8, waited);
     read_register(3'd1, status);
     check(waited >= 0 && status[FAST] && !busy_seen, "same N=10: relocked on the fast path");
-    write_register(3'd0, 16'h0100 | 16'd20);
-    write_register(3'd0, 16'h0100 | 16'd16);
+
+    // stored entry of another band
+    busy_seen = 1'b0;
+    start(20);
+    expect_calibrated(20, "stored N=20");
+    read_register(3'd1, status);
+    check(status[STORED] && !status[FAST] && !busy_seen, "stored N=20: no search");
+
+    write_register(3'd0, 16'h0300 | 16'd20);
+    write_register(3'd0, 16'h0300 | 16'd16);
     expect_calibrated(16, "two writes, N=20 then 16");
 
     // N out of range
@@ -303,7 +320,7 @@ module tb_logic_unit;
       check(band_th == 15'h7fff && !cp_en && !oe && force_mid, $sformatf("n=%0d: parked", bad_n));
       check(m == m_before && s == s_before, $sformatf("n=%0d: divider codes kept", bad_n));
     end
-    start(16);
+    start_cold(16);
     repeat (4) @(negedge ref_clk);
     read_register(3'd1, status);
     check(!status[ERR_RANGE], "valid write clears err_range");
@@ -317,7 +334,7 @@ module tb_logic_unit;
     // loop that never locks: three reruns, then err_range
     loop_frozen = 1'b1;
     closings    = 0;
-    start(20);
+    start_cold(20);
     wait_status(ERR_RANGE, 1'b1, 60000, waited);
     check(waited >= 0 && closings == 4, "no lock: err_range after three reruns");
     check(!cp_en && !oe && band_th == 15'h7fff, "no lock: parked");
@@ -325,14 +342,14 @@ module tb_logic_unit;
 
     // target out of reach
     scale = 0.3;
-    start(20);
+    start_cold(20);
     wait_status(ERR_RANGE, 1'b1, 20000, waited);
     check(waited >= 0, "unreachable: err_range");
     check(!cp_en && !oe && force_mid && band_th == 15'h7fff, "unreachable: parked");
     scale = 1.0;
 
     // reset during the search
-    start(16);
+    start_cold(16);
     for (int i = 0; i < 20000 && band_of(band_th) < 3; i++) @(posedge ref_clk);
     check(dut.busy, "reset test: search running");
     rst_n = 1'b0;
@@ -344,7 +361,7 @@ module tb_logic_unit;
     start(18);
     expect_calibrated(18, "cold N=18 after reset");
 
-    check(start_writes == 15 && stale_lock_cycles == 0,
+    check(start_writes == 16 && stale_lock_cycles == 0,
           $sformatf("locked clear after %0d start writes, %0d stale cycles", start_writes, stale_lock_cycles));
 
     $display("RESULT checks=%0d failures=%0d", checks, failures);
