@@ -123,17 +123,17 @@ def test_no_lock_within_the_bound_exits_non_zero(program, binary, tmp_path):
     assert "did not lock" in ran.stdout
 
 
-def test_supply_step_beyond_the_band_reruns_the_search(program, binary, tmp_path):
+def test_supply_step_beyond_the_band_tracks_the_band(program, binary, tmp_path):
     ran = bringup(program, tmp_path, params_file(tmp_path, TT), "--n", "16", "--supply", "-20")
     assert ran.returncode == 0, ran.stdout + ran.stderr
     cold, supply = steps(ran.stdout)
-    assert supply["path"] == "search" and supply["lock_us"] is not None
+    assert supply["path"] == "-" and supply["held"]
     assert supply["band"] > cold["band"]
 
-    # lost_lock seen, then cleared by the code
+    # the logic stepped the band while locked, with no search and no lost lock
     trace = model.read_trace(tmp_path / "trace.txt")
-    assert any(value & LOST_LOCK for _, event, value in trace.events if event == "status")
-    assert not trace.registers[1] & LOST_LOCK
+    assert trace.registers[6] == supply["band"] - cold["band"]
+    assert not any(value & LOST_LOCK for _, event, value in trace.events if event == "status")
 
 
 def test_small_supply_step_holds_lock(program, binary, tmp_path):
@@ -158,7 +158,7 @@ def test_model_answers_reads(binary, tmp_path):
 
     replies = [line.split() for line in reply.read_text().splitlines()]
     assert [r[0] for r in replies] == ["R"] * 5
-    assert [(int(r[2]), int(r[3])) for r in replies] == [(1, 0), (0, 16), (1, 3), (2, 8), (7, 0)]
+    assert [(int(r[2]), int(r[3])) for r in replies] == [(1, 0), (0, 16), (1, 3), (2, 8), (7, 1 << 6)]
 
     # each read on the rising edge after its delay, 2 ps in
     times = [float(r[1]) for r in replies]
