@@ -22,16 +22,20 @@ SETS = ("tt", "ss", "ff")
 PARAMS_DIR = ROOT / "model" / "params"
 PERIOD = model.PERIOD
 FREF = model.FREF
-CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI = range(6)
+CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI, TRACK_COUNT, CAL_VALID = range(8)
 START = model.START
+RECAL = model.RECAL
 
 # status bits
-CALIBRATED, LOCKED, LOST_LOCK, ERR_RANGE, BUSY, FAST = (1 << k for k in range(6))
+CALIBRATED, LOCKED, LOST_LOCK, ERR_RANGE, BUSY, FAST, TRACKING, STORED, RANGE_LOST = (1 << k for k in range(9))
 
 # the logic's parameters, as pll_logic sets them
 SETTLE = 512
 LOCK_WINDOW = 256
 TRIM_K = 1780
+GAIN_WINDOW = 1024
+PRESET_CYCLES = 96
+N_LOW = 10
 
 FREQ_TOL = 1e-3
 LOCK_TOL = 4e-3
@@ -58,6 +62,24 @@ IDLE_BEFORE_START = 4e-6
 HOME_N = 16
 COLD_PAIR = (10, 20)
 PARK_N = 9
+
+# continuous lock: the drift asks the calibrated band for vctrl at these fractions of VDD, past the comparators
+TRACK_EDGE = {"up": 0.70, "down": 0.30}
+TRACK_RAMP = 8e-6
+TRACK_HOLD = 4e-6
+# window comparator thresholds in tap units, as sixteenths
+THRESHOLD_16 = {"up": 23, "down": -7}
+OE_ERROR_LIMIT = 0.01
+RANGE_N = 10
+RANGE_EDGE = 0.28
+RANGE_RAMP = 4e-6
+RANGE_HOLD = 4e-6
+STORED_PAIR = (10, 20)
+# the fallback's drift leaves the stored band's fastest table point this far short of the target
+FALLBACK_SHORT = 0.95
+CLEAR_HOLD = 3e-6
+RETUNE_LIMIT = 1e-6
+RETUNE_WINDOW = 2e-6
 
 
 # trace reading
@@ -229,12 +251,14 @@ def health_checks(trace):
 
 
 def lock_consistency(trace):
-    """At every falling edge at which status reads locked, the loop must be closed and calibrated."""
+    """At every falling edge at which status reads locked, the loop must be closed and calibrated. The pump may
+    be off only during a band step, which holds locked through its preset."""
     grid = falling_edges(0.0, end_time(trace))
     status = levels(trace, "status", grid)
     cp_en = levels(trace, "cp_en", grid)
     locked = (status >= 0) & (status & LOCKED != 0)
-    open_loop = locked & ((cp_en != 1) | (status & CALIBRATED == 0) | (status & ERR_RANGE != 0))
+    pump_off = (cp_en != 1) & (status & TRACKING == 0)
+    open_loop = locked & (pump_off | (status & CALIBRATED == 0) | (status & ERR_RANGE != 0))
     return ("locked_consistent", not open_loop.any(),
             f"{int(open_loop.sum())} of {int(locked.sum())} locked cycles with the loop open or uncalibrated")
 
@@ -489,6 +513,247 @@ def start_writes_checks(trace, n_in_band):
     return checks + health_checks(trace)
 
 
+# continuous lock
+
+def preset_code(target_16, f_lo, f_hi):
+    """round(8 p + 4), halves up, clamped to 0..15, for p = (target_16 / 16 - f_lo) / (f_hi - f_lo)."""
+    if f_hi <= f_lo:
+        raise model.ModelError(f"no gain between counts {f_lo} and {f_hi}")
+    position = Fraction(target_16 - 16 * f_lo, 16 * (f_hi - f_lo))
+    return min(max(math.floor(8 * position + Fraction(9, 2)), 0), 15)
+
+
+def scaled_counts(count, direction):
+    """A count times N for the band above (x 142/128) or below (x 115/128), rounded as the logic rounds it."""
+    factor = 142 if direction == "up" else 115
+    return min((count * factor + 64) // 128, 0xffff)
+
+
+def step_code(calibration, direction):
+    """Preset code of a band step from the calibrated counts, when no entry holds the new band."""
+    n = calibration["n"]
+    f_lo, f_hi = calibration["count_lo"] * n, calibration["count_hi"] * n
+    target_16 = 16 * f_lo + THRESHOLD_16[direction] * (f_hi - f_lo)
+    return preset_code(target_16, scaled_counts(f_lo, direction), scaled_counts(f_hi, direction))
+
+
+def stored_code(calibration, n_new):
+    n = calibration["n"]
+    return preset_code(16 * GAIN_WINDOW * n_new, calibration["count_lo"] * n, calibration["count_hi"] * n)
+
+
+def drift_for(params, band, n, fraction):
+    """The drift at which band needs vctrl at fraction of VDD to run at n x FREF."""
+    return n * FREF / model.vco_frequency(params, band, fraction * params["vdd"]) - 1
+
+
+def pulses(trace, name, start=0.0, stop=float("inf")):
+    """(rise, fall) of a logged line between start and stop; an unfinished pulse ends at stop."""
+    found, rise = [], None
+    for t, value in changes(trace, name, start, stop):
+        if value and rise is None:
+            rise = t
+        elif not value and rise is not None:
+            found.append((rise, t))
+            rise = None
+    if rise is not None:
+        found.append((rise, stop))
+    return found
+
+
+def oe_error(trace, target_hz, start, stop):
+    """Largest |f / target - 1| of the reference cycles that lie wholly inside oe high, from start to stop."""
+    worst, cycles = 0.0, 0
+    ends = trace.cycle_t + PERIOD
+    for rise, fall in pulses(trace, "oe", start, stop):
+        inside = (trace.cycle_t >= rise - 1e-15) & (ends <= fall + 1e-15)
+        if inside.any():
+            worst = max(worst, float(numpy.max(numpy.abs(trace.cycle_freq_hz[inside] / target_hz - 1))))
+            cycles += int(inside.sum())
+    return worst, cycles
+
+
+def tracking_checks(trace, calibration, direction):
+    """A drift that takes vctrl past one comparator while locked: one band step the right way, locked held."""
+    n, band = calibration["n"], calibration["band"]
+    drifts = trace.event_times("drift")
+    locks = rises(trace, "status", LOCKED)
+    if len(drifts) != 1 or not locks:
+        raise model.ModelError(f"tracking run has {len(drifts)} drifts and {len(locks)} locks")
+    start, end = drifts[0], end_time(trace)
+    expected = band + 1 if direction == "up" else band - 1
+    moves = changes(trace, "band", start, end)
+    steps = [v for _, v in moves]
+    drops = [t for t, v in changes(trace, "oe", start, end) if v == 0]
+    presets = pulses(trace, "preset", start, end)
+    unlocked = [t for t, v in changes(trace, "status", locks[0], end) if not v & LOCKED]
+    lost = [t for t in rises(trace, "status", LOST_LOCK) if t > locks[0]]
+    searches = [t for t in rises(trace, "status", BUSY) if t > start]
+    oe_low = pulses_low(trace, "oe", start, end)
+    worst, cycles = oe_error(trace, n * FREF, locks[0], end)
+    code = step_code(calibration, direction)
+    codes = [value_at(trace, "preset_code", rise) for rise, _ in presets]
+    final = trace.registers[STATUS]
+
+    checks = [("band_step", steps == [expected], f"{band} to {steps} (expected {expected})"),
+              ("no_lost_lock", not lost, f"{len(lost)} rises"),
+              ("no_search", not searches, f"{len(searches)} searches"),
+              ("locked_held", not unlocked, f"{len(unlocked)} unlocks"),
+              ("track_count", trace.registers[TRACK_COUNT] == 1, trace.registers[TRACK_COUNT]),
+              ("tracking_cleared", not final & TRACKING, f"status {final:#05x}")]
+
+    # oe falls one cycle before the band moves and rises after the preset and one lock window
+    if len(drops) == 1 and len(moves) == 1 and len(presets) == 1 and len(oe_low) == 1:
+        (moved, _), (rise, fall), (low_from, low_to) = moves[0], presets[0], oe_low[0]
+        lead = (moved - low_from) / PERIOD
+        held = (fall - rise) / PERIOD
+        low = (low_to - low_from) / PERIOD
+        checks += [("oe_before_band", abs(lead - 1) < 1e-3, f"{lead:.2f} cycles"),
+                   ("preset_at_band", abs(rise - moved) < 1e-12 and abs(held - PRESET_CYCLES) < 1e-3,
+                    f"{(rise - moved) / PERIOD:.2f} cycles after the band, {held:.2f} cycles long"),
+                   ("oe_low_only_in_step", low <= 1 + PRESET_CYCLES + LOCK_WINDOW + 4, f"{low:.0f} cycles")]
+    else:
+        checks.append(("one_step", False, f"{len(drops)} oe drops, {len(moves)} band moves, {len(presets)} presets"))
+    checks += [("preset_code", codes == [code], f"{codes} (expected {code})"),
+               ("oe_error", worst <= OE_ERROR_LIMIT, f"{worst * 100:.3f}% over {cycles} cycles")]
+    return checks + locked_at_target(trace, n) + health_checks(trace)
+
+
+def pulses_low(trace, name, start, stop):
+    """(fall, rise) of a logged line that was high before start."""
+    found, fall = [], None
+    for t, value in changes(trace, name, start, stop):
+        if not value and fall is None:
+            fall = t
+        elif value and fall is not None:
+            found.append((fall, t))
+            fall = None
+    if fall is not None:
+        found.append((fall, stop))
+    return found
+
+
+def range_checks(trace):
+    """Locked at band 0 while a drift takes vctrl under the low comparator: lock and oe fall within two cycles."""
+    drifts = trace.event_times("drift")
+    locks = rises(trace, "status", LOCKED)
+    if len(drifts) != 1 or not locks:
+        raise model.ModelError(f"range run has {len(drifts)} drifts and {len(locks)} locks")
+    start, end = drifts[0], end_time(trace)
+    crossings = [t for t, v in changes(trace, "vwin_lo", start, end) if v == 1]
+    if not crossings:
+        return [("vwin_lo", False, "never rose after the drift")] + health_checks(trace)
+    crossed = crossings[0]
+    unlocked = [t for t, v in changes(trace, "status", locks[0], end) if not v & LOCKED]
+    dropped = [t for t, v in changes(trace, "oe", locks[0], end) if v == 0]
+    status = value_at(trace, "status", unlocked[0]) if unlocked else None
+    searches = [t for t in rises(trace, "status", BUSY) if t > crossed]
+    band = value_at(trace, "band", crossed)
+    moved = changes(trace, "band", locks[0], crossed)
+
+    def delay(times):
+        return (times[0] - crossed) / PERIOD if times else float("inf")
+
+    checks = [("band_end", band == 0 and not moved, f"band {band}, {len(moved)} moves before the crossing"),
+              ("locked_falls", 0 <= delay(unlocked) <= 2, f"{delay(unlocked):.1f} cycles after vwin_lo"),
+              ("oe_falls", 0 <= delay(dropped) <= 2, f"{delay(dropped):.1f} cycles after vwin_lo"),
+              ("lost_and_range_lost", status is not None and status & LOST_LOCK and status & RANGE_LOST,
+               "no unlock" if status is None else f"status {status:#05x}"),
+              ("cold_path", bool(searches), f"{len(searches)} searches"),
+              ("no_step", trace.registers[TRACK_COUNT] == 0, trace.registers[TRACK_COUNT]),
+              ("range_lost_sticky", trace.registers[STATUS] & RANGE_LOST, f"status {trace.registers[STATUS]:#05x}")]
+    return checks + health_checks(trace)
+
+
+def segments(trace):
+    """(time, data) of every ctrl write and the end of the run after it."""
+    writes = [(t, v[1]) for t, n, v in trace.events if n == "write" and v[0] == CTRL]
+    ends = [t for t, _ in writes[1:]] + [end_time(trace)]
+    return [(at, data, until) for (at, data), until in zip(writes, ends)]
+
+
+def first_status(trace, at):
+    """Status at the first falling edge the bus can read after a write taken at `at`."""
+    return value_at(trace, "status", at + 1.5 * PERIOD)
+
+
+def stored_checks(trace, calibrations):
+    """Cold starts at both N of STORED_PAIR, a stored retune, a recal, a failed count check and a cleared entry.
+
+    calibrations maps N to the facts of the cold start at N, which the first start of the run repeats exactly."""
+    low, high = STORED_PAIR
+    plan = [START | low, START | high, START | low, START | RECAL | high, START | low, START | high]
+    found = segments(trace)
+    if [data for _, data, _ in found] != plan:
+        raise model.ModelError(f"stored run has ctrl writes {[data for _, data, _ in found]}")
+    clears = write_times(trace, CAL_VALID)
+    if len(clears) != 1:
+        raise model.ModelError(f"stored run has {len(clears)} cal_valid writes")
+    (_, _, _), (_, _, _), retune, recal, fallback, cleared = found
+    calibration = calibrations[low]
+    checks = []
+
+    # stored retune to the other band
+    at, _, until = retune
+    status = first_status(trace, at)
+    presets = pulses(trace, "preset", at, until)
+    codes = [value_at(trace, "preset_code", rise) for rise, _ in presets]
+    code = stored_code(calibration, low)
+    locks = [t for t in rises(trace, "status", LOCKED) if at < t <= until]
+    seconds, settled = model.relock_time(trace.cycle_t, trace.cycle_freq_hz, low * FREF, at, RETUNE_WINDOW)
+    entry = (value_at(trace, "band", until), value_at(trace, "icp", until))
+    searched = [t for t in rises(trace, "status", BUSY) if at < t <= until]
+    checks += [
+        ("retune_path", status is not None and status & STORED and not status & (FAST | CALIBRATED),
+         "no status" if status is None else f"status {status:#05x}"),
+        ("retune_no_search", not searched, f"{len(searched)} searches"),
+        ("retune_entry", entry == (calibration["band"], calibration["trim"]),
+         f"band {entry[0]}, trim {entry[1]} (entry {calibration['band']}, {calibration['trim']})"),
+        ("retune_preset", len(presets) == 1 and abs(presets[0][1] - presets[0][0] - PRESET_CYCLES * PERIOD) < 1e-12
+         and codes == [code], f"{[round((b - a) / PERIOD, 2) for a, b in presets]} cycles, code {codes} ({code})"),
+        ("retune_time", settled and seconds <= RETUNE_LIMIT, f"{seconds * 1e9:.0f} ns" + ("" if settled else ", unsettled")),
+        ("retune_locked", bool(locks), f"{(locks[0] - at) * 1e6:.2f} us" if locks else "no lock"),
+        ("retune_frequency", abs(frequency_error(trace, low, before=until)) <= FREQ_TOL,
+         _pct(frequency_error(trace, low, before=until)))]
+
+    # recal of a stored N runs the search
+    at, _, until = recal
+    status = first_status(trace, at)
+    searched = [t for t in rises(trace, "status", BUSY) if at < t <= until]
+    checks += [("recal_path", status is not None and not status & (STORED | FAST | CALIBRATED),
+                "no status" if status is None else f"status {status:#05x}"),
+               ("recal_search", bool(searched) and not pulses(trace, "preset", at, until), f"{len(searched)} searches"),
+               ("recal_frequency", abs(frequency_error(trace, high, before=until)) <= FREQ_TOL,
+                _pct(frequency_error(trace, high, before=until)))]
+
+    # a stored entry that no longer fits fails its first window and calibrates cold
+    at, _, until = fallback
+    status = first_status(trace, at)
+    presets = pulses(trace, "preset", at, until)
+    closes = [t for t in rises(trace, "cp_en") if at < t <= until]
+    opens = [t for t, v in changes(trace, "cp_en", at, until) if v == 0 and closes and t > closes[0]]
+    searched = [t for t in rises(trace, "status", BUSY) if at < t <= until]
+    window = (opens[0] - closes[0]) / PERIOD if closes and opens else float("nan")
+    lost = [t for t in rises(trace, "status", LOST_LOCK) if at < t <= until]
+    checks += [("fallback_stored_first", status is not None and status & STORED and len(presets) == 1,
+                f"status {status:#05x}, {len(presets)} presets" if status is not None else "no status"),
+               ("fallback_after_one_window", LOCK_WINDOW <= window <= LOCK_WINDOW + 4, f"{window:.0f} cycles"),
+               ("fallback_search", bool(searched), f"{len(searched)} searches"),
+               ("fallback_no_lost_lock", not lost, f"{len(lost)} rises"),
+               ("fallback_frequency", abs(frequency_error(trace, low, before=until)) <= FREQ_TOL,
+                _pct(frequency_error(trace, low, before=until)))]
+
+    # a cleared entry: the next start at its N runs the search
+    at, _, until = cleared
+    status = first_status(trace, at)
+    searched = [t for t in rises(trace, "status", BUSY) if at < t <= until]
+    valid = trace.registers[CAL_VALID]
+    checks += [("cleared_entry", valid == 1 << (low - N_LOW), f"cal_valid {valid:#05x}"),
+               ("cleared_search", bool(searched) and not pulses(trace, "preset", at, until)
+                and status is not None and not status & STORED, f"{len(searched)} searches")]
+    return checks + health_checks(trace)
+
+
 # case files
 
 def start_lines(n):
@@ -542,6 +807,29 @@ def start_writes_lines(n_in_band):
     return lines + [f"stop {ERROR_HOLD:.6g}"]
 
 
+def tracking_lines(fraction):
+    return start_lines(HOME_N) + [f"drift {AFTER_LOCK:.6g} {fraction:.9g} {TRACK_RAMP:.6g}",
+                                  f"stop {TRACK_RAMP + TRACK_HOLD:.6g}"]
+
+
+def range_lines(fraction):
+    return start_lines(RANGE_N) + [f"drift {AFTER_LOCK:.6g} {fraction:.9g} {RANGE_RAMP:.6g}",
+                                   f"stop {RANGE_RAMP + RANGE_HOLD:.6g}"]
+
+
+def stored_lines(fallback_drift):
+    low, high = STORED_PAIR
+    wait = f"wait_locked 0 {LOCK_BUDGET:.6g}"
+    # the drift comes during the fallback's preset, so the stored entry no longer fits when the pump returns
+    return start_lines(low) + [
+        f"write {AFTER_LOCK:.6g} {CTRL} {START | high}", wait,
+        f"write {AFTER_LOCK:.6g} {CTRL} {START | low}", wait,
+        f"write {AFTER_LOCK:.6g} {CTRL} {START | RECAL | high}", wait,
+        f"write {AFTER_LOCK:.6g} {CTRL} {START | low}", f"drift 0 {fallback_drift:.9g} 1e-9", wait,
+        f"write {AFTER_LOCK:.6g} {CAL_VALID} {1 << (high - N_LOW)}", f"write 0 {CTRL} {START | high}",
+        f"stop {CLEAR_HOLD:.6g}"]
+
+
 def startup_lines():
     return ["vctrl 0 0", f"reset 0 {RESET_WIDTH:.6g}", f"write {IDLE_BEFORE_START:.6g} {CTRL} {START | HOME_N}",
             f"wait_locked 0 {LOCK_BUDGET:.6g}", f"stop {AFTER_LOCK:.6g}"]
@@ -556,6 +844,14 @@ def unreachable_params(params, target_hz):
     slow = copy.deepcopy(params)
     slow["vco"]["freq_hz"] = [[f * scale for f in row] for row in params["vco"]["freq_hz"]]
     return model.check_params(slow), scale, top * scale
+
+
+def range_params(params, target_hz):
+    """The VCO table scaled so that band 0 runs at target_hz at mid-supply, which puts that lock at the band end."""
+    scale = target_hz / model.vco_frequency(params, 0, 0.5 * params["vdd"])
+    low = copy.deepcopy(params)
+    low["vco"]["freq_hz"] = [[f * scale for f in row] for row in params["vco"]["freq_hz"]]
+    return model.check_params(low), scale
 
 
 # jobs (run in the pool)
@@ -594,6 +890,19 @@ def job(kind, params, argument, folder):
         return drift_checks(trace, HOME_N, argument), None
     if kind == "startup":
         return startup_checks(simulate(params, startup_lines(), folder), HOME_N, params), None
+    if kind == "tracking":
+        calibration, direction = argument
+        fraction = drift_for(params, calibration["band"], calibration["n"], TRACK_EDGE[direction])
+        trace = simulate(params, tracking_lines(fraction), folder)
+        return tracking_checks(trace, calibration, direction), None
+    if kind == "range":
+        fraction = drift_for(params, 0, RANGE_N, RANGE_EDGE)
+        return range_checks(simulate(params, range_lines(fraction), folder)), None
+    if kind == "stored":
+        low = argument[STORED_PAIR[0]]
+        top = model.vco_frequency(params, low["band"], params["vco"]["vctrl_v"][-1])
+        fraction = FALLBACK_SHORT * low["n"] * FREF / top - 1
+        return stored_checks(simulate(params, stored_lines(fraction), folder), argument), None
     if kind == "start_writes":
         n_in_band = in_band_target(argument)
         if n_in_band is None:
@@ -665,6 +974,10 @@ def run_bench(sets, folder, processes, tally):
                 label = f"drift_{fraction * 100:+.1f}pct"
                 pending.append((f"{name} {label}", runner.submit("drift", params, fraction, folder / name / label)))
             pending.append((f"{name} startup", runner.submit("startup", params, None, folder / name / "startup")))
+            low, scale = range_params(params, RANGE_N * FREF)
+            print(f"set {name}_low: {name} with every VCO frequency x {scale:.4f}, band 0 at {RANGE_N * FREF / 1e9:.2f}"
+                  f" GHz at mid-supply, for the band end", file=sys.stderr)
+            pending.append((f"{name} out_of_range", runner.submit("range", low, None, folder / name / "out_of_range")))
 
         for name, params in sets.items():
             starts = []
@@ -681,6 +994,12 @@ def run_bench(sets, folder, processes, tally):
                             runner.submit("reset", params, by_n[HOME_N], folder / name / "reset_in_search")))
             pending.append((f"{name} start_writes",
                             runner.submit("start_writes", params, by_n[HOME_N], folder / name / "start_writes")))
+            for direction in TRACK_EDGE:
+                pending.append((f"{name} tracking_{direction}",
+                                runner.submit("tracking", params, (by_n[HOME_N], direction),
+                                              folder / name / f"tracking_{direction}")))
+            pending.append((f"{name} stored", runner.submit("stored", params, {n: by_n[n] for n in STORED_PAIR},
+                                                            folder / name / "stored")))
             for n_cal, n_new in change_pairs(starts):
                 pending.append((f"{name} change_{n_cal}_to_{n_new}",
                                 runner.submit("change", params, (by_n[n_cal], n_new),
