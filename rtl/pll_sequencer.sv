@@ -374,10 +374,10 @@ module pll_sequencer #(
             lost_lock_set = 1'b1;
             go_cold       = 1'b1;
           end else if (state == TRACK_DROP) begin
-            state_next = TRACK_PRESET;
-            band_load  = 1'b1;
-            band_value = track_up ? band + 1'b1 : band - 1'b1;
-            track_step = 1'b1;
+            state_next   = TRACK_PRESET;
+            band_load    = 1'b1;
+            band_value   = track_up ? band + 1'b1 : band - 1'b1;
+            track_step   = 1'b1;
             borrow_start = track_borrow;
           end else if (predict_done) begin
             state_next = TRACK_DROP;

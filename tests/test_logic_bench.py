@@ -391,3 +391,115 @@ def test_unfinished_trace_and_missing_counts_fail(tmp_path):
     path.write_text("S 5e-12 800\nC 0 4e9 0.35\nE 1e-9 stop 1\nG 1 3\nEND\n")
     with pytest.raises(model.ModelError):
         logic.health_checks(model.read_trace(path))
+
+
+# continuous lock
+
+def test_preset_code_rule():
+    # counts 1000 and 1100: p = 0, 1/2, 1 at 1000, 1050, 1100, code 8 p + 4
+    assert [logic.preset_code(16 * f, 1000, 1100) for f in (1000, 1050, 1100)] == [4, 8, 12]
+    assert logic.preset_code(16 * 1000 + 1 * 100, 1000, 1100) == 5      # p = 1/16, 4.5 rounds up
+    assert logic.preset_code(16 * 900, 1000, 1100) == 0                 # p = -1, clamped
+    assert logic.preset_code(16 * 1250, 1000, 1100) == 15               # p = 2.5, clamped
+    with pytest.raises(model.ModelError):
+        logic.preset_code(16 * 1050, 1100, 1000)
+
+
+def test_step_code_matches_the_logic():
+    # the logic's own codes for the tt calibration at N = 16 (band 8, counts 958 and 1079) in the model
+    calibration = {"n": 16, "band": 8, "count_lo": 958, "count_hi": 1079}
+    assert logic.step_code(calibration, "up") == 8 and logic.step_code(calibration, "down") == 7
+    assert logic.scaled_counts(1280, "up") == 1420 and logic.scaled_counts(1280, "down") == 1150
+    assert logic.stored_code({"n": 10, "count_lo": 1000, "count_hi": 1100}, 10) == logic.preset_code(
+        16 * 10240, 10000, 11000)
+
+
+TRACK_CALIBRATION = {"n": 16, "band": 8, "count_lo": 958, "count_hi": 1079}
+
+
+def tracking_events(direction="up", band_to=None, code=None, oe_back=1303.5, band_at=951.5, extra=()):
+    events = [e for e in start_events(lock_at=LOCK) if e[1] != "stop"]
+    band_to = band_to if band_to is not None else (9 if direction == "up" else 7)
+    code = code if code is not None else (8 if direction == "up" else 7)
+    events += [(920 * PERIOD, "drift", (-0.1, 8e-6)), (940.5 * PERIOD, "status", 0x43),
+               (950.5 * PERIOD, "oe", 0), (950.5 * PERIOD, "preset_code", code),
+               (band_at * PERIOD, "band", band_to), (951.5 * PERIOD, "preset", 1), (951.5 * PERIOD, "cp_en", 0),
+               (1047.5 * PERIOD, "preset", 0), (1047.5 * PERIOD, "cp_en", 1),
+               (oe_back * PERIOD, "oe", 1), (oe_back * PERIOD + 2e-9, "status", 0x03), (1450 * PERIOD, "stop", 1)]
+    return events + list(extra)
+
+
+def tracking_run(tmp_path, direction="up", registers=None, freq_at=None, **changes):
+    registers = registers or {**cold_registers(band=9), 6: 1, 7: 64}
+    trace = write_trace(tmp_path, tracking_events(direction, **changes), registers, cycles=1500, freq_at=freq_at)
+    return logic.tracking_checks(trace, TRACK_CALIBRATION, direction)
+
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_tracking_step_passes(tmp_path, direction):
+    assert failed(tracking_run(tmp_path, direction)) == []
+
+
+@pytest.mark.parametrize("changes,expected", [
+    ({"band_to": 7}, ["band_step"]),
+    ({"code": 9}, ["preset_code"]),
+    ({"band_at": 950.5}, ["oe_before_band", "preset_at_band"]),
+    ({"oe_back": 1420.5}, ["oe_low_only_in_step"]),
+    ({"extra": [(1000 * PERIOD, "status", 0x47)]}, ["no_lost_lock"]),
+    ({"extra": [(1000 * PERIOD, "status", 0x51)]}, ["locked_held", "no_search"]),
+])
+def test_tracking_faults_fail(tmp_path, changes, expected):
+    assert failed(tracking_run(tmp_path, **changes)) == expected
+
+
+def test_tracking_wrong_way_down_fails(tmp_path):
+    assert "band_step" in failed(tracking_run(tmp_path, "down", band_to=9, code=7))
+
+
+def test_frequency_off_while_oe_high_fails(tmp_path):
+    def freq(t):
+        return 4.1e9 if 930 * PERIOD <= t < 935 * PERIOD else 4e9
+    assert failed(tracking_run(tmp_path, freq_at=freq)) == ["oe_error"]
+
+
+def test_locked_with_the_pump_off_outside_a_step_fails(tmp_path):
+    events = [e for e in tracking_events() if not (e[1] == "status" and e[2] == 0x43)]
+    events.append((940.5 * PERIOD, "status", 0x03))
+    trace = write_trace(tmp_path, events, {**cold_registers(band=9), 6: 1, 7: 64}, cycles=1500)
+    assert not logic.lock_consistency(trace)[1]
+
+
+def range_events(unlock_at=1001.5, crossing=True):
+    events = [e for e in start_events(n=10, lock_at=LOCK) if e[1] != "stop"]
+    events += [(920 * PERIOD, "drift", (0.14, 4e-6)), (1001 * PERIOD, "oe", 0), (1001 * PERIOD, "cp_en", 0),
+               (1001 * PERIOD, "force_mid", 1), (unlock_at * PERIOD, "status", 0x104),
+               (1130.5 * PERIOD, "status", 0x114), (1450 * PERIOD, "stop", 1)]
+    if crossing:
+        events.append((1000.5 * PERIOD, "vwin_lo", 1))
+    return events
+
+
+def range_run(tmp_path, **changes):
+    registers = {**cold_registers(band=0, status=0x114), 6: 0, 7: 1}
+    trace = write_trace(tmp_path, range_events(**changes), registers, cycles=1500, freq_hz=2.5e9)
+    return logic.range_checks(trace)
+
+
+def test_out_of_range_passes(tmp_path):
+    assert failed(range_run(tmp_path)) == []
+
+
+def test_out_of_range_seen_late_fails(tmp_path):
+    # locked also reads 1 with the pump off for those cycles
+    assert failed(range_run(tmp_path, unlock_at=1003.5)) == ["locked_consistent", "locked_falls"]
+
+
+def test_out_of_range_without_a_crossing_fails(tmp_path):
+    assert "vwin_lo" in failed(range_run(tmp_path, crossing=False))
+
+
+def test_stored_run_with_other_writes_fails_to_run(tmp_path):
+    events = start_events() + [(1000 * PERIOD, "write", (0, 256 + 20))]
+    trace = write_trace(tmp_path, events, {**cold_registers(), 6: 0, 7: 1})
+    with pytest.raises(model.ModelError):
+        logic.stored_checks(trace, {})

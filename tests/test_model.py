@@ -239,3 +239,56 @@ def test_seeded_pump_bad_tables_fail(params):
             model.seeded_loops(params, start, bad)
     with pytest.raises(model.ModelError):
         model.seeded_loops(params, [{"n": 16, "locked": False}], table)
+
+
+# continuous-lock parameters
+
+@pytest.mark.parametrize("section,key", [("vwin", "hi_ratio"), ("vwin", "kickback_c"), ("preset", "tap_v"),
+                                         ("preset", "r_ohm"), ("drift", "temp_ratio"), ("drift", "supplies_v")])
+def test_params_missing_new_key_fails(tmp_path, section, key):
+    data = json.loads(SYNTHETIC.read_text())
+    del data[section][key]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.load_params(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["vwin"].__setitem__("decision_s", float("nan")),
+    lambda d: d["vwin"].__setitem__("lo_ratio", 0.7),
+    lambda d: d["preset"].__setitem__("tap_v", d["preset"]["tap_v"][:15]),
+    lambda d: d["preset"]["tap_v"].__setitem__(3, float("inf")),
+    lambda d: d["drift"]["temp_ratio"].__setitem__(4, [1.0, 1.0]),
+    lambda d: d["drift"]["supply_ratio"][2].__setitem__(0, -1.0),
+    lambda d: d["drift"].__setitem__("temps_c", [25.0, -40.0, 125.0]),
+    lambda d: d.__delitem__("temp"),
+])
+def test_params_garbled_new_value_fails(tmp_path, change):
+    data = json.loads(SYNTHETIC.read_text())
+    change(data)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data, allow_nan=True))
+    with pytest.raises(model.ModelError):
+        model.load_params(path)
+
+
+def test_params_text_ends_with_the_new_keys_in_order(params):
+    numbers = [float(word) for word in model.params_text(params).split()]
+    drift = params["drift"]
+    tail = [params["temp"], 0.6875, 0.3125, 1e-10, *params["preset"]["tap_v"], 1000.0, 3, -40.0, 25.0, 125.0,
+            3, 0.665, 0.7, 0.735]
+    for row in drift["temp_ratio"] + drift["supply_ratio"]:
+        tail += row
+    assert numbers[-len(tail) - 1:-1] == pytest.approx(tail)
+    assert numbers[-1] == model.MAGIC
+
+
+def test_trace_reads_real_valued_events(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("S 5e-12 800\nE 1e-6 temp 125 2e-06\nE 2e-6 supply 0.735 0\nE 3e-6 band 4\nEND\n")
+    trace = model.read_trace(path)
+    assert trace.events == [(1e-6, "temp", (125, 2e-6)), (2e-6, "supply", (0.735, 0)), (3e-6, "band", 4)]
+    path.write_text("S 5e-12 800\nE 1e-6 temp hot 0\nEND\n")
+    with pytest.raises(model.ModelError):
+        model.read_trace(path)

@@ -2,6 +2,7 @@ import copy
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,3 +101,33 @@ def test_a_change_that_never_relocks_gives_the_window_and_no_bandwidth(params, t
     assert not case["settled"]
     assert case["relock_ns"] == pytest.approx(model.RELOCK_WINDOW * 1e9)
     assert case["fc_hz"] is None and case["pm_deg"] is None
+
+
+# temperature, supply and the window comparators
+
+def lock_under(params, band, target_hz, gain):
+    """vctrl at which the band, times gain, runs at target_hz (bisection over the table)."""
+    low, high = 0.1, 0.6
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if model.vco_frequency(params, band, middle) * gain < target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("command,gain,vwin_lo", [("temp 1e-7 -40 1e-6", 1 - 0.03 - 0.009, 0),
+                                                  ("supply 1e-7 0.735 1e-6", 1 + 0.02 + 0.009, 1)])
+def test_temperature_and_supply_move_the_lock_point(params, chosen, tmp_path, command, gain, vwin_lo):
+    band, n = chosen["band"], 16
+    lines = [f"preset 0 {band} {chosen['code']} {chosen['vctrl']:.9g} 0 {n}", command, "stop 2.5e-6"]
+    trace = model.run(params, lines, tmp_path, steps=400)
+    tail = trace.cycle_t >= 2.2e-6
+    assert float(numpy.mean(trace.cycle_vctrl[tail])) == pytest.approx(lock_under(params, band, n * 250e6, gain),
+                                                                      abs=0.5e-3)
+
+    # the low comparator's threshold follows the supply: 0.21875 V at 0.7 V, 0.2297 V at 0.735 V
+    seen = [value for _, name, value in trace.events if name == "vwin_lo"]
+    assert seen[-1] == vwin_lo and not any(value for _, name, value in trace.events if name == "vwin_hi")
+    assert [name for _, name, _ in trace.events if name in ("temp", "supply")] == [command.split()[0]]
