@@ -1,6 +1,6 @@
 # Control logic
 
-The logic (`rtl/pll_logic.sv` and the modules below it) runs on the 250 MHz reference. It chooses the VCO band, measures the band's gain, sets the pump trim, closes the loop and watches the lock. Feedback edges are counted by a Gray counter clocked by fb, read into the reference domain through two-flop synchronisers. The divider codes m and s leave one register on the falling reference edge, so they change together half a cycle away from the divider's reload.
+The logic (`rtl/pll_logic.sv` and the modules below it) runs on the 250 MHz reference. It chooses the VCO band, measures the band's gain, sets the pump trim, closes the loop and watches the lock. It keeps the calibration of every N, so a later retune goes straight to its band, and while locked it steps the band by one when the window comparators (vwin) report vctrl near the end of its range. Feedback edges are counted by a Gray counter clocked by fb, read into the reference domain through two-flop synchronisers. The divider codes m and s leave one register on the falling reference edge, so they change together half a cycle away from the divider's reload. The comparators decide on the falling edge as well and hold their outputs for a cycle, so vwin_hi and vwin_lo are sampled on the rising edge without a synchroniser.
 
 ## Operation
 
@@ -35,24 +35,62 @@ Every ctrl write with start clears locked on the edge that takes it and restarts
 
 An N change (ctrl written with start while calibrated) takes the fast path when p for the new N lies inside the guard. The fast path launches the new m and s, sets the trim to round(trim_cal · n_new / n_cal) clamped to 1..31, keeps the band and the pump, keeps oe high and sets status.fast. Any other N change is a cold calibration at the new n.
 
+## Stored calibration
+
+Each cold calibration that closes the loop stores an entry for its N: the band, the trim and the two gain counts times N (F_lo and F_hi). A count times N is the count of a 1024-cycle window at N = 1, so it describes the band at every N. A start write then takes one of three paths:
+
+1. the fast path as above, when the loop is closed and p for the new N lies inside the guard;
+2. the stored path, when N has an entry and ctrl.recal is 0;
+3. the cold calibration otherwise.
+
+Note that recal only bypasses the entry. A write with recal to an N that the fast path accepts still takes the fast path, so code that wants a fresh calibration of every N should park the loop first (a write of n = 9) or use the N order in which no fast path is taken.
+
+The stored path turns the pump and oe off, loads band and trim from the entry, launches the divider codes and computes the predicted lock position p = (1024 · N − F_lo) / (F_hi − F_lo). The preset DAC then drives vctrl to code round(8p + 4), clamped to 0..15, for 96 cycles (PRESET_CYCLES), after which the pump comes back and the lock windows restart. The first window is the count check. Within one count of 256 the loop carries on as after a cold close (locked after the second window and oe a cycle later), and otherwise the cold calibration runs. For example, the tt calibration at N = 10 stores F_lo = 9970 and F_hi = 11210 (counts 997 and 1121), which give p = 0.22 and code 6, and the tt set retunes from N = 20 to N = 10 within 0.1% in 492 ns.
+
+Status.stored shows that the loop runs on a stored entry. It is cleared by any cold calibration, including the fallback after a failed count check. Writing 1s to cal_valid clears those entries.
+
+## Tracking
+
+While locked in the closed loop, four reference cycles in a row of vwin_hi (vctrl above 0.6875 VDD, the ring too slow) step the band up by one, and four of vwin_lo (below 0.3125 VDD) step it down. vctrl then sits at the threshold, p = 23/16 or −7/16 in tap units, so the target is F_lo + p (F_hi − F_lo) from the active counts. The new band takes the counts of any entry that holds it (the one of lowest N) or, without one, the active counts scaled by 1 + 7/64 up or 1 − 13/128 down. The predicted position in the new band sets the preset code as in the stored path.
+
+The step lowers oe, and one cycle later changes the band, turns the pump off and raises preset for 96 cycles. The lock detector is held meanwhile, so locked stays high and no loss of lock is reported. When the pump returns, a good first window raises oe and clears status.tracking, and the active calibration and entry N take the new band, its counts and its trim. A borrowed entry's trim is rescaled from its own N (code · N / N_entry), and scaled counts keep the trim in force. A bad first window is a loss of lock and runs the cold calibration. track_count counts the steps.
+
+A step takes a few cycles to predict, 1 with oe low before the band moves, 96 of preset and 256 for the first window, so oe is low for about 355 cycles (1.4 µs).
+
+## Out of range
+
+While locked, vwin_hi at band 15 or vwin_lo at band 0 means no band step can help. locked and oe fall on the next rising edge (half a cycle after the comparator's falling edge), lost_lock and range_lost are set and the cold calibration runs. range_lost is sticky like lost_lock.
+
+## Errors
+
 err_range is set by an n outside 10..20, by a search that reaches band 15 short of the target, and by a lock position outside the guard at band 0 or 15 (or after the one band step). The logic then parks the ring in band 0 with cp_en low, force_mid high and oe low, and leaves m and s unchanged. The next valid ctrl write with start clears it and calibrates.
 
 ## Registers
 
 | Address | Name | Bits |
 | --- | --- | --- |
-| 0 | ctrl | [4:0] n (target N), [8] start (write 1 to act, reads 0) |
-| 1 | status | [0] calibrated, [1] locked, [2] lost_lock (sticky, write 1 to clear), [3] err_range, [4] busy (search or gain measurement), [5] fast (last N change took the fast path) |
+| 0 | ctrl | [4:0] n (target N), [8] start (write 1 to act, reads 0), [9] recal (calibrate cold even with a stored entry) |
+| 1 | status | [0] calibrated, [1] locked, [2] lost_lock (sticky, write 1 to clear), [3] err_range, [4] busy (search or gain measurement), [5] fast (last N change took the fast path), [6] tracking (a band step in progress), [7] stored (the loop runs on a stored entry), [8] range_lost (sticky, write 1 to clear) |
 | 2 | band | [3:0] chosen band, writable for test |
 | 3 | trim | [4:0] pump code, writable for test |
-| 4 | gain_lo | [10:0] count_lo |
-| 5 | gain_hi | [10:0] count_hi |
+| 4 | gain_lo | [10:0] count_lo of the last gain measurement |
+| 5 | gain_hi | [10:0] count_hi of the last gain measurement |
+| 6 | track_count | [7:0] band steps since reset, saturating, read only |
+| 7 | cal_valid | [10:0] one bit per N = 10..20 with a stored entry, write 1s to clear those entries |
+
+The fast path's position check uses the counts of the active calibration, which after a stored retune or a band step are those of the entry, not gain_lo and gain_hi.
+
+| Port | Direction | Use |
+| --- | --- | --- |
+| vwin_hi, vwin_lo | in | window comparators, decided on the falling reference edge |
+| preset | out | preset DAC switched onto vctrl |
+| preset_code[3:0] | out | DAC tap, (0.300 + 0.025 k) VDD |
 
 ## Logic bench
 
 `benches/logic.py` closes the logic's loops around the loop model (the Verilator build of `model/` with `rtl/`) on the parameter sets `model/params/tt.json`, `ss.json` and `ff.json`, and runs the Icarus reset test. It prints `bench_failures` (failed checks over every case and set) and `reset_unknown_bits`, and lists every check on stderr as PASS or FAIL with its measured value. A missing binary or parameter file, a crashed model run or an unreadable trace stops the bench with a non-zero exit instead.
 
-Every run is also checked for the model's two counted violations (pump_below_compliance, locked_off_target), for the frequency error at each rise of locked (0.4% at most), and at every falling reference edge for a locked bit with cp_en low, calibrated clear or err_range set (locked_consistent).
+Every run is also checked for the model's two counted violations (pump_below_compliance, locked_off_target), for the frequency error at each rise of locked (0.4% at most), and at every falling reference edge for a locked bit with cp_en low outside a band step, calibrated clear or err_range set (locked_consistent).
 
 | Case | Runs a set | Checks |
 | --- | --- | --- |
@@ -63,6 +101,9 @@ Every run is also checked for the model's two counted violations (pump_below_com
 | Reset in the search | 1 | reset 6 µs after the start, during the search, then start again: cleared by the reset, then the same status, band and trim as a clean start (gain counts within one) and locked at the target |
 | Loss of lock | 3 | drift of −1%, +1% and −0.3% after lock, with the trim first written to 0 |
 | Start-up | 1 | vctrl from 0 V, 4 µs idle after reset before the start: nothing moves before the start, force_mid until the gain measurement, vctrl forced until the close, vctrl at the close above 2/7 VDD |
+| Tracking up and down | 2 | after lock at 16, a drift over 8 µs that asks the calibrated band for vctrl at 0.70 or 0.30 VDD: one band step the right way, preset code by the rule, oe falling one cycle before the band and low only for the step, preset 96 cycles from the band change, no lost_lock, no search, locked held, track_count 1, frequency error under 1% in every cycle with oe high |
+| Out of range | 1 | on a derived set with band 0 at 2.5 GHz at mid-supply, lock at N = 10 and a drift toward 0.28 VDD: no step, locked and oe fall within two cycles of vwin_lo rising, lost_lock and range_lost set, the search runs |
+| Stored | 1 | cold at 10 and 20, then stored retune to 10 (entry's band and trim, one 96-cycle preset with the rule's code, no search, within 0.1% in 1 µs, locked), recal of 20 (search), a stored start at 10 with a drift that leaves the entry's band 5% short (falls back after one window, search, no lost_lock, locked), then entry 20 cleared and a start at 20 (search, cal_valid 0x001) |
 | Start writes | 1 | after lock at 16: 16 again, the nearest N inside the guard, 10 followed two cycles later by 20, then 9. Status at every falling edge from the first the bus can read after each write: locked 0 for two lock windows, and the first read shows the path (fast, cold or park). The fast writes keep cp_en and oe high and relock no earlier than 512 cycles after the write, the pair ends locked at 20 and the park holds in every cycle |
 
 In the model the bus holds the ctrl address through the falling edge just after a write, so status is first sampled one cycle after the write. The development testbench (`tests/rtl/tb_logic_unit.sv`) covers that cycle too, and counts every rising edge within two lock windows of a start write at which locked is 1, over 15 start writes of every kind.
@@ -71,20 +112,21 @@ The loop follows a 1% drift easily with vctrl inside its range, so the loss-of-l
 
 ## Results
 
-From `make logic` (`python3 benches/logic.py`), working tree on top of commit bc36e0e, on the block parameters that
-`make blocks` measured on the transistor schematics (`model/params/tt.json`, `ss.json`, `ff.json`, whose
-generated_by entries name commit f4c91cf with changes), logic RTL in the model at 200 steps a reference period:
+From `python3 benches/logic.py --processes 1` at commit 118f1fa, on the block parameters that `make blocks` measured on the transistor schematics (`model/params/tt.json`, `ss.json`, `ff.json`, generated_by f4c91cf with changes) with the vwin, preset and drift sections at their design values (written by `scripts/design_values.py`, not measured), logic RTL in the model at 200 steps a reference period:
 
 | Figure | Value |
 | --- | --- |
-| bench_failures | 0 of 987 checks |
+| bench_failures | 0 of 1191 checks |
 | reset_unknown_bits | 0 |
-| Cases | 82 (26 a parameter set, and one on each set built from them) |
-| CPU (bench_cpu_s) | 189 s, 127 s on a pool of three, on a machine shared with other runs |
+| Cases | 94 (30 a parameter set, and two on each set derived from it) |
+| CPU (bench_cpu_s) | 112.8 s on one process, on a shared machine |
+| Stored retune, write to within 0.1% | 492, 544 and 552 ns at tt, ss and ff |
+| Band step, oe low | 355 cycles at every set |
+| Out of range, vwin_lo to locked low | 1 cycle (oe half a cycle) |
 
-Before the lock-bit fix and the coarser step, the same machine ran the 79 cases of the bench (839 checks, 0 failed) in
-656 CPU s, nearly all of it in the model at 5 ps. Every logged event of the 82 runs is the same at 20 ps as at 5 ps
-(note "Logic bench: the model's step").
+The existing cases gave the same values as before the continuous-lock logic, except the err_range recovery, which now takes the stored path and relocks in 2.47 µs instead of 24.8 µs.
+
+With the fault `tests/faults/tracking_step_wrong_way.patch` applied to a copy (the band steps down on vwin_hi and up on vwin_lo), every tracking case loses lock and reruns the search, and the bench prints bench_failures = 42.
 
 An earlier run on the synthetic set counted 27 failures, all of them pump_below_compliance. At that time the model
 counted every reference cycle in which vctrl sat under 2/7 VDD with the pump enabled, and the loop, closed from

@@ -8,11 +8,15 @@ We use it for everything that is too long for ngspice: cold start and calibratio
 
 | File | Block | Equation |
 | --- | --- | --- |
-| `ring_vco.sv` | VCO | f = F(band, vctrl), linear in vctrl between table points, held at the table's ends |
+| `ring_vco.sv` | VCO | f = F(band, vctrl) · gT(band, T) · gV(band, V) · (1 + drift), F linear in vctrl between table points and held at the table's ends, gT and gV linear between their measured points and held beyond them |
 | `divider.sv` | divider | fb period = N_eff VCO cycles, N_eff = counts[N] at the tested frequency nearest f; 2N above fmax_hz |
 | `pfd_pump.sv` | detector and pump | up from ref, dn from fb, both cleared reset_s after the later one; I = code_up_a[code]·c_up(vctrl) − code_dn_a[code]·c_dn(vctrl), zero while cp_en is low |
 | `loop_filter.sv` | filter | exact two-state update of vctrl (C2) and the C1 node for a constant current and a constant conductance |
-| `vforce.sv` | forcing switches | r_ohm from vctrl to the tap of the line that is high |
+| `vforce.sv` | forcing switches | r_ohm from vctrl to the tap of the line that is high, the tap times V / vdd |
+| `vpreset.sv` | preset DAC | r_ohm from vctrl to tap_v[preset_code] · V / vdd while preset is high |
+| `vwin.sv` | window comparators | on each falling ref edge vwin_hi = vctrl > hi_ratio · V and vwin_lo = vctrl < lo_ratio · V, held to the next falling edge |
+
+T and V are the die temperature and the supply. They start at the corner's own temp and vdd, where gT and gV are 1, and move only with the `temp` and `supply` commands. A force line and the preset are never high together, and with either high the filter sees its conductance and tap as with the force lines alone.
 
 The VCO phase advances linearly within a step at the frequency of vctrl at the step's start. An fb edge is placed where the divider phase crosses N_eff, interpolated inside the step, so the ref and fb edge times in the trace are exact reals. The detector and pump act on those exact times: each step is split at the ref edge, the fb edge and the end of the reset pulse, and the filter is solved in closed form over each piece. Only the fb and ref_clk that the logic sees move on step boundaries.
 
@@ -31,6 +35,13 @@ The divider loads N = 2m + s at each fb edge, so a new code takes effect at the 
 | filter.r1_ohm, c1_f, c2_f | the lpf cell's values at the corner's spread; c2 includes the vctrl wire |
 | vforce.* | vforce bench, tap voltages and the Thevenin resistance through a gate |
 | divider.* | divider bench, counts per N at each tested frequency, and fmax_hz |
+| temp | the corner's temperature, where T starts |
+| vwin.hi_ratio, lo_ratio, decision_s | comparator thresholds as fractions of VDD, and the decision time after the falling edge, which must be under half a period (hi_v, lo_v and kickback_c are checked but not used) |
+| preset.tap_v, r_ohm | the 16 DAC taps at the corner's supply, and the Thevenin resistance of the worst code through its switch |
+| drift.temps_c, temp_ratio | f(T) / f(T_corner) of each band at the corner's supply |
+| drift.supplies_v, supply_ratio | f(V) / f(V_corner) of each band at the corner's temperature |
+
+Until `make blocks` measures vwin, preset and drift on the cells, the committed parameter files hold design values that `scripts/design_values.py` writes: thresholds at 0.6875 and 0.3125 VDD, taps at (0.300 + 0.025 k) VDD through 1 kOhm, and the temperature and supply ratios of the ring's band 8 on the landed cells (design review, "Review of the calibrated loop", R13) applied to every band. Each of those sections says so in its source entry.
 
 The driver checks every key and value of the JSON and writes the numbers to a plain text file in a fixed order, which the model reads with `$fscanf`. A missing or unreadable number stops the run.
 
@@ -45,7 +56,9 @@ A case file is a list of commands, one a line. The first number of each is a del
 | `vctrl` | delay volts | both filter nodes set (0 V at start-up by default) |
 | `reset` | delay width | rst_n low for width |
 | `write` | delay address data | one register write, reg_wr for one ref cycle from a falling edge |
-| `drift` | delay fraction ramp | VCO frequency scaled by 1 + fraction, reached linearly over ramp |
+| `drift` | delay fraction ramp | VCO frequency scaled by 1 + fraction, reached linearly over ramp from no drift |
+| `temp` | delay celsius ramp | die temperature from its present value to celsius, linearly over ramp |
+| `supply` | delay volts ramp | supply from its present value to volts, linearly over ramp |
 | `wait_locked` | delay budget | waits until status.locked reads 1, or budget has passed |
 | `stop` | delay | final registers to the trace, end of run |
 
@@ -59,14 +72,15 @@ wait_locked 0 100e-6
 stop 1e-6
 ```
 
-The trace has the ref and fb rising edges, the mean VCO frequency and mean vctrl of every reference cycle, the logic's outputs and status when they change, the register writes, and the final registers.
+The trace has the ref and fb rising edges, the mean VCO frequency and mean vctrl of every reference cycle, the logic's outputs and status when they change (preset, preset_code, vwin_hi and vwin_lo among them), the register writes, each `drift`, `temp` and `supply` command with its target and ramp, and the final registers (addresses 0 to 7). Note that a second `drift` starts again from no drift, while `temp` and `supply` start from where the last one left off.
 
 ## Checks in the model
 
 These stop the run with an error:
 
-- vctrl outside 0 to VDD;
-- two force lines high together;
+- vctrl outside 0 to the present supply;
+- two force lines, or a force line and the preset, high together;
+- a comparator decision time of half a period or more;
 - m or s changing anywhere but on a falling ref_clk edge.
 
 Two more are counted in the trace instead, because a faulty circuit rather than a faulty model can cause them and the figures must show it: status.locked rising while the last reference cycle's mean VCO frequency is more than 0.4% from N × 250 MHz (`locked_off_target`, which a divider that miscounts on transistors causes), and the pump enabled (cp_en rising) with vctrl below 2/7 VDD, the start of its compliance range (`pump_below_compliance`). A dip of vctrl under 2/7 VDD while the closed loop acquires is counted apart (`dip_below_compliance`) and judges nothing, because the pump still conducts there since its start path was added.
@@ -109,4 +123,4 @@ The synthetic parameter set in `tests/cases/params_synthetic.json` serves the un
 
 ## Not modelled
 
-Noise and jitter, the VCO's response within a cycle to the pump pulse (frequency follows vctrl at the start of each step), the detector's dead zone and its skew, the UGB's offset, the divider's retiming delay, and the logic's clock-domain delays beyond those that the RTL itself contains.
+Noise and jitter, the VCO's response within a cycle to the pump pulse (frequency follows vctrl at the start of each step), the detector's dead zone and its skew, the UGB's offset, the divider's retiming delay, and the logic's clock-domain delays beyond those that the RTL itself contains. The pump's currents, its compliance curve and the 2/7 VDD compliance rule stay at the corner's supply when V moves, and the divider does not follow T or V. The comparators have no offset, no kickback onto vctrl and decide at the falling edge itself. The DAC settles only through r_ohm and the filter.
