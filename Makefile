@@ -93,8 +93,9 @@ $(BUILD)/sw/bringup: $(wildcard sw/*.c sw/*.h)
 
 bringup: model-bin $(BUILD)/sw/bringup
 	@mkdir -p $(BRINGUP_RUN)
-	$(PYTHON) sw/params_text.py model/params/$(CORNER).json $(BRINGUP_RUN)/params.txt
-	$(BUILD)/sw/bringup --model $(BUILD)/model/Vpll_model --params $(BRINGUP_RUN)/params.txt --folder $(BRINGUP_RUN)
+	$(PYTHON) sw/params_text.py model/params/$(CORNER).json $(BRINGUP_RUN)/params.txt $(BRINGUP_RUN)/gains.txt
+	$(BUILD)/sw/bringup --model $(BUILD)/model/Vpll_model --params $(BRINGUP_RUN)/params.txt \
+	  --gains $(BRINGUP_RUN)/gains.txt --folder $(BRINGUP_RUN)
 
 .PHONY: noise
 

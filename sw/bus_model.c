@@ -118,7 +118,17 @@ void bus_write(struct bus *bus, unsigned address, unsigned value)
     send(bus, "write %.12g %u %u\n", bus->delay_s, address, value);
 }
 
-void bus_supply(struct bus *bus, double fraction, unsigned ramp_cycles)
+void bus_supply(struct bus *bus, double volts, unsigned ramp_cycles)
+{
+    send(bus, "supply %.12g %.9g %.12g\n", bus->delay_s, volts, ramp_cycles * REFERENCE_PERIOD_S);
+}
+
+void bus_temperature(struct bus *bus, double celsius, unsigned ramp_cycles)
+{
+    send(bus, "temp %.12g %.9g %.12g\n", bus->delay_s, celsius, ramp_cycles * REFERENCE_PERIOD_S);
+}
+
+void bus_drift(struct bus *bus, double fraction, unsigned ramp_cycles)
 {
     send(bus, "drift %.12g %.9g %.12g\n", bus->delay_s, fraction, ramp_cycles * REFERENCE_PERIOD_S);
 }
