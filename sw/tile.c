@@ -58,7 +58,7 @@ static unsigned poll(struct tile *tile, struct outcome *outcome)
 bool tile_park(struct tile *tile, struct outcome *outcome)
 {
     bus_write(tile->bus, PLL_CTRL, PLL_CTRL_START);
-    tile->n_counts = 0;
+    tile->active_known = false;
     outcome->status = bus_read(tile->bus, PLL_STATUS);
     read_setting(tile, outcome);
     if (!(outcome->status & PLL_STATUS_ERR_RANGE)
@@ -101,22 +101,52 @@ unsigned tile_clear_errors(struct tile *tile, struct outcome *outcome)
 }
 
 /*
- * The logic's fast-path rule, in its own integer form: p = (1024 n / n_counts - lo) / (hi - lo) must lie in
- * -0.35 to 1.35. position is for the printout only.
+ * The logic's fast-path rule, in its own integer form on counts times N: p = (1024 n - F_lo) / (F_hi - F_lo)
+ * must lie in -0.35 to 1.35. position is for the printout only.
  */
 static bool inside_guard(const struct tile *tile, int n, double *position)
 {
-    long difference = (long)tile->count_hi - (long)tile->count_lo;
-    long n_counts = tile->n_counts;
-    long scaled;
+    long span = tile->f_hi - tile->f_lo;
+    long offset = PLL_GAIN_WINDOW * (long)n - tile->f_lo;
 
     *position = 0.0;
-    if (n_counts == 0 || difference <= 0)
+    if (span <= 0)
         return false;
-    scaled = 100L * (PLL_GAIN_WINDOW * (long)n - (long)tile->count_lo * n_counts);
-    *position = ((double)PLL_GAIN_WINDOW * n / n_counts - tile->count_lo) / difference;
-    return scaled >= PLL_GUARD_MIN_PERCENT * difference * n_counts
-        && scaled <= PLL_GUARD_MAX_PERCENT * difference * n_counts;
+    *position = (double)offset / span;
+    return 100L * offset >= PLL_GUARD_MIN_PERCENT * span && 100L * offset <= PLL_GUARD_MAX_PERCENT * span;
+}
+
+/*
+ * A tracking step moves the active counts to those of the lowest N whose entry holds the new band, or scales
+ * them by 142/128 up or 115/128 down as the logic does. We follow it only when every step went one way.
+ */
+static void follow_tracking(struct tile *tile, int n, unsigned band_before, unsigned band_after, unsigned steps,
+                            unsigned trim)
+{
+    bool up = band_after > band_before;
+    unsigned band = band_before;
+
+    if (!tile->active_known || steps != (up ? band_after - band_before : band_before - band_after)) {
+        tile->active_known = false;
+        tile->entries[n].known = false;
+        return;
+    }
+    for (unsigned k = 0; k < steps; k++) {
+        int found = 0;
+
+        band = up ? band + 1 : band - 1;
+        for (int other = PLL_N_MIN; other <= PLL_N_MAX && found == 0; other++)
+            if (tile->entries[other].known && tile->entries[other].band == band)
+                found = other;
+        if (found != 0) {
+            tile->f_lo = tile->entries[found].f_lo;
+            tile->f_hi = tile->entries[found].f_hi;
+        } else {
+            tile->f_lo = ((up ? 142L : 115L) * tile->f_lo + 64) >> 7;
+            tile->f_hi = ((up ? 142L : 115L) * tile->f_hi + 64) >> 7;
+        }
+        tile->entries[n] = (struct entry){true, band, trim, tile->f_lo, tile->f_hi};
+    }
 }
 
 /* A cold calibration ends in calibrated or err_range. Returns the last status, or 0 after an error. */
@@ -124,7 +154,7 @@ static unsigned wait_calibration(struct tile *tile, int n, unsigned status, stru
 {
     unsigned polls = 0;
 
-    tile->n_counts = 0;
+    tile->active_known = false;
     while (!(status & (PLL_STATUS_CALIBRATED | PLL_STATUS_ERR_RANGE)) && polls < tile->calibration_polls) {
         status = poll(tile, outcome);
         polls++;
@@ -143,9 +173,11 @@ static unsigned wait_calibration(struct tile *tile, int n, unsigned status, stru
         return 0;
     }
 
-    tile->n_counts = n;
-    tile->count_lo = outcome->count_lo = bus_read(tile->bus, PLL_GAIN_LO);
-    tile->count_hi = outcome->count_hi = bus_read(tile->bus, PLL_GAIN_HI);
+    outcome->count_lo = bus_read(tile->bus, PLL_GAIN_LO);
+    outcome->count_hi = bus_read(tile->bus, PLL_GAIN_HI);
+    tile->active_known = true;
+    tile->f_lo = (long)outcome->count_lo * n;
+    tile->f_hi = (long)outcome->count_hi * n;
     return status;
 }
 
@@ -204,6 +236,7 @@ void tile_retune(struct tile *tile, int n, bool recal, struct outcome *outcome)
 {
     struct bus *bus = tile->bus;
     unsigned status, cal_valid, ctrl;
+    bool unpredictable;
     double start_s;
 
     memset(outcome, 0, sizeof *outcome);
@@ -219,9 +252,8 @@ void tile_retune(struct tile *tile, int n, bool recal, struct outcome *outcome)
     status = bus_read(bus, PLL_STATUS);
     cal_valid = tile_cal_valid(tile);
     outcome->expected = PATH_COLD;
-    if ((status & PLL_STATUS_CALIBRATED) && tile->n_counts != 0) {
-        tile->count_lo = bus_read(bus, PLL_GAIN_LO);
-        tile->count_hi = bus_read(bus, PLL_GAIN_HI);
+    unpredictable = (status & PLL_STATUS_CALIBRATED) && !tile->active_known;
+    if ((status & PLL_STATUS_CALIBRATED) && tile->active_known) {
         outcome->has_position = true;
         if (inside_guard(tile, n, &outcome->position))
             outcome->expected = PATH_FAST;
@@ -255,7 +287,7 @@ void tile_retune(struct tile *tile, int n, bool recal, struct outcome *outcome)
         give_up(tile, outcome);
         return;
     }
-    if (outcome->path != outcome->expected) {
+    if (outcome->path != outcome->expected && !(unpredictable && outcome->path == PATH_FAST)) {
         read_setting(tile, outcome);
         if (outcome->has_position)
             fail(outcome, "N %d: the logic took the %s path where the %s path was due (p = %.3f, cal_valid 0x%03x)",
@@ -289,12 +321,12 @@ void tile_retune(struct tile *tile, int n, bool recal, struct outcome *outcome)
         return;
     }
     if (outcome->path == PATH_STORED) {
-        tile->n_counts = n;
-        tile->count_lo = bus_read(bus, PLL_GAIN_LO);
-        tile->count_hi = bus_read(bus, PLL_GAIN_HI);
+        tile->active_known = tile->entries[n].known;
+        tile->f_lo = tile->entries[n].f_lo;
+        tile->f_hi = tile->entries[n].f_hi;
     }
-    if (outcome->path != PATH_FAST)
-        tile->entries[n] = (struct entry){true, outcome->band, outcome->trim};
+    if (outcome->path == PATH_COLD || outcome->path == PATH_FALLBACK)
+        tile->entries[n] = (struct entry){true, outcome->band, outcome->trim, tile->f_lo, tile->f_hi};
 }
 
 static double ring_ratio(const struct tile *tile, enum condition condition, unsigned band, double value)
@@ -403,6 +435,7 @@ void tile_condition(struct tile *tile, enum condition condition, double target, 
             give_up(tile, outcome);
             return;
         }
+        tile->entries[n] = (struct entry){true, outcome->band, outcome->trim, tile->f_lo, tile->f_hi};
         outcome->locked = false;
         fail(outcome, "relocked by a search");
         return;
@@ -430,10 +463,7 @@ void tile_condition(struct tile *tile, enum condition condition, double target, 
         return;
     }
 
-    if (outcome->tracking_steps != 0) {
-        tile->entries[n] = (struct entry){true, outcome->band, outcome->trim};
-        tile->count_lo = bus_read(bus, PLL_GAIN_LO);
-        tile->count_hi = bus_read(bus, PLL_GAIN_HI);
-    }
+    if (outcome->tracking_steps != 0)
+        follow_tracking(tile, n, outcome->band_before, outcome->band, outcome->tracking_steps, outcome->trim);
     outcome->locked = true;
 }

@@ -13,11 +13,13 @@
 #define CALIBRATION_POLLS 400
 #define LOCK_POLLS 40
 
-/* what the code knows of one stored entry, from its own reads */
+/* what the code knows of one stored entry, from its own reads; f_lo and f_hi are gain counts times N */
 struct entry {
     bool known;
     unsigned band;
     unsigned trim;
+    long f_lo;
+    long f_hi;
 };
 
 struct tile {
@@ -26,10 +28,10 @@ struct tile {
     unsigned calibration_polls;
     unsigned lock_polls;
 
-    /* the counts behind the logic's fast-path check, n_counts 0 when there are none */
-    int n_counts;
-    unsigned count_lo;
-    unsigned count_hi;
+    /* the counts times N behind the logic's fast-path check */
+    bool active_known;
+    long f_lo;
+    long f_hi;
 
     /* conditions the code has set, starting at the corner's own */
     double volts;
