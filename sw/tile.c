@@ -421,6 +421,7 @@ void tile_condition(struct tile *tile, enum condition condition, double target, 
     if (!hold_lock(tile, ramp_cycles / POLL_CYCLES + tile->lock_polls, &status, outcome)) {
         outcome->lock_lost = true;
         outcome->status = status;
+        outcome->tracking_steps = (bus_read(bus, PLL_TRACK_COUNT) & PLL_TRACK_COUNT_MASK) - count_before;
         if (outcome->error[0] != '\0') {
             read_setting(tile, outcome);
             give_up(tile, outcome);

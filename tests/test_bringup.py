@@ -201,21 +201,22 @@ def test_supply_and_temperature_hold_lock(program, binary, tmp_path):
 
 
 def test_slow_drift_is_tracked_by_band_steps(program, binary, tmp_path):
-    ran = bringup(program, tmp_path, params_file(tmp_path, TT), "--n", "16", "--drift", "-12")
+    ran = bringup(program, tmp_path, params_file(tmp_path, TT), "--n", "20", "--drift", "-12")
     assert ran.returncode == 0, ran.stdout + ran.stderr
     cold, drift = steps(ran.stdout)
 
     # a slower ring takes a higher band, one tracking step a band, with lock held
-    assert drift["held"] and drift["tracking"] >= 1
-    assert drift["band"] - cold["band"] == drift["tracking"]
+    assert drift["held"] and drift["tracking"] == 1
+    assert (cold["band"], drift["band"]) == (10, 11)
     assert not drift["status"] & (LOST_LOCK | RANGE_LOST)
 
 
 def test_running_out_of_range_is_reported_and_parks(program, binary, tmp_path):
-    ran = bringup(program, tmp_path, params_file(tmp_path, TT), "--n", "20", "--drift", str(OUT_OF_RANGE_DRIFT))
+    # -45% over 22.5 us: tracking takes band 10 up to 15, which cannot follow, and no band reaches 5 GHz after it
+    ran = bringup(program, tmp_path, params_file(tmp_path, TT), "--n", "20", "--drift", "-45")
     assert ran.returncode == 1, ran.stdout + ran.stderr
     cold, drift = steps(ran.stdout)
-    assert drift["result"] == "LOST"
+    assert drift["result"] == "LOST" and drift["tracking"] == 5
     assert "lock lost (range_lost, lost_lock)" in ran.stderr
     assert "out of the bands' reach" in ran.stderr and "tile parked" in ran.stderr
 
@@ -371,7 +372,8 @@ def test_model_answers_reads(binary, tmp_path):
 
     replies = [line.split() for line in reply.read_text().splitlines()]
     assert [r[0] for r in replies] == ["R"] * 5
-    assert [(int(r[2]), int(r[3])) for r in replies] == [(1, 0), (0, 16), (1, 3), (2, 8), (7, 0)]
+    # cal_valid holds N = 16 alone after its cold start
+    assert [(int(r[2]), int(r[3])) for r in replies] == [(1, 0), (0, 16), (1, 3), (2, 8), (7, 1 << 6)]
 
     # each read on the rising edge after its delay, 2 ps in
     times = [float(r[1]) for r in replies]
