@@ -64,20 +64,29 @@ COLD_PAIR = (10, 20)
 PARK_N = 9
 
 # continuous lock: the drift asks the calibrated band for vctrl at these fractions of VDD, past the comparators
-TRACK_EDGE = {"up": 0.70, "down": 0.30}
+TRACK_EDGE = {"up": 0.75, "down": 0.25}
 TRACK_RAMP = 8e-6
 TRACK_HOLD = 4e-6
 # window comparator thresholds in tap units, as sixteenths
-THRESHOLD_16 = {"up": 23, "down": -7}
+THRESHOLD_16 = {"up": 26, "down": -10}
+TRACK_SAMPLES = 16
 OE_ERROR_LIMIT = 0.01
 RANGE_N = 10
-RANGE_EDGE = 0.28
+RANGE_EDGE = 0.25
 RANGE_RAMP = 4e-6
 RANGE_HOLD = 4e-6
 STORED_PAIR = (10, 20)
-# the fallback's drift leaves the stored band's fastest table point this far short of the target
-FALLBACK_SHORT = 0.95
+# The guided retune's drift leaves the stored band's fastest table point this far short of the target, and the
+# limit run's drift leaves two bands above it short too.
+GUIDED_SHORT = 0.95
+GUIDED_LIMIT = 2
 CLEAR_HOLD = 3e-6
+# temperature: calibrated at the set's own, then ramped to the far end of the measured range
+TEMP_RAMP = 10e-6
+TEMP_HOLD = 2e-6
+WARM_HOLD = 8e-6
+# a lock point this far (in fractions of VDD) on either side of a threshold is taken as decided
+WINDOW_MARGIN = 0.01
 RETUNE_LIMIT = 1e-6
 RETUNE_WINDOW = 2e-6
 
@@ -251,14 +260,14 @@ def health_checks(trace):
 
 
 def lock_consistency(trace):
-    """At every falling edge at which status reads locked, the loop must be closed and calibrated. The pump may
-    be off only during a band step, which holds locked through its preset."""
+    """At every falling edge at which status reads locked, the loop must be closed and calibrated. A band step
+    keeps locked while its preset code is computed, with the pump still on, and step_timing checks that locked
+    falls with oe before the band moves."""
     grid = falling_edges(0.0, end_time(trace))
     status = levels(trace, "status", grid)
     cp_en = levels(trace, "cp_en", grid)
     locked = (status >= 0) & (status & LOCKED != 0)
-    pump_off = (cp_en != 1) & (status & TRACKING == 0)
-    open_loop = locked & (pump_off | (status & CALIBRATED == 0) | (status & ERR_RANGE != 0))
+    open_loop = locked & ((cp_en != 1) | (status & ERR_RANGE != 0) | (status & CALIBRATED == 0))
     return ("locked_consistent", not open_loop.any(),
             f"{int(open_loop.sum())} of {int(locked.sum())} locked cycles with the loop open or uncalibrated")
 
@@ -316,10 +325,28 @@ def n_change_checks(trace, calibration, n_new):
     if fast:
         expected = rescaled_trim(calibration["trim"], n_cal, n_new)
         trim = trace.registers[TRIM]
-        drops = [t for t, v in changes(trace, "oe", start=at) if v == 0]
-        checks += [("fast_trim", trim == expected, f"{trim} (expected {expected})"),
-                   ("oe_held", not drops, f"{len(drops)} drops")]
+        checks.append(("fast_trim", trim == expected, f"{trim} (expected {expected})"))
+        checks += fast_oe_checks(trace, at, n_cal, n_new)
     return checks + health_checks(trace)
+
+
+def fast_oe_checks(trace, at, n_cal, n_new):
+    """oe on an in-band change written at `at`: held through a downward one; on an upward one, low from the logic's
+    next edge until the first good lock window, since the loop overshoots the new target. Either way no cycle with
+    oe high may run more than OE_ERROR_LIMIT above the higher target."""
+    drops = [t for t, v in changes(trace, "oe", start=at) if v == 0]
+    back = [t for t, v in changes(trace, "oe", start=at) if v == 1]
+    found = model.oe_error(trace)
+    worst = found[0] if found else 0.0
+    checks = [("oe_error", worst <= OE_ERROR_LIMIT, f"{worst * 100:.3f}%")]
+    if n_new < n_cal:
+        return checks + [("oe_held", not drops, f"{len(drops)} drops")]
+    if len(drops) != 1 or not back:
+        return checks + [("oe_dropped_once", False, f"{len(drops)} drops, {len(back)} rises")]
+    drop, rise = (drops[0] - at) / PERIOD, (back[0] - at) / PERIOD
+    return checks + [("oe_drops_at_write", 0 < drop <= 2, f"{drop:.2f} cycles after the write"),
+                     ("oe_after_first_window", LOCK_WINDOW <= rise <= LOCK_WINDOW + 4,
+                      f"{rise:.2f} cycles after the write")]
 
 
 def err_range_checks(trace, bad_write, n_held):
@@ -573,8 +600,43 @@ def oe_error(trace, target_hz, start, stop):
     return worst, cycles
 
 
+def step_timing(trace, start, end, expected_moves):
+    """oe falls with locked one cycle before each band move, preset 96 cycles from the move, oe back after the first
+    window and locked one window later. Checks for every step between start and end."""
+    moves = changes(trace, "band", start, end)
+    presets = [(rise, fall) for rise, fall in pulses(trace, "preset", start, end)
+               if any(abs(rise - t) < 1e-12 for t, _ in moves)]
+    checks = [("band_moves", [v for _, v in moves] == expected_moves,
+               f"{[v for _, v in moves]} (expected {expected_moves})")]
+    if len(moves) != len(expected_moves) or len(presets) != len(moves):
+        return checks + [("one_preset_a_step", False, f"{len(moves)} band moves, {len(presets)} presets")]
+    leads, helds, lows, relocks, falls = [], [], [], [], []
+    for (moved, _), (rise, fall) in zip(moves, presets):
+        oe_falls = [t for t, v in changes(trace, "oe", start, moved) if v == 0]
+        oe_rises = [t for t, v in changes(trace, "oe", moved, end) if v == 1]
+        unlocks = [t for t, v in changes(trace, "status", start, moved) if not v & LOCKED]
+        locks = [t for t in rises(trace, "status", LOCKED) if moved < t <= end]
+        helds.append((fall - rise) / PERIOD)
+        leads.append((moved - oe_falls[-1]) / PERIOD if oe_falls else float("nan"))
+        lows.append((oe_rises[0] - moved) / PERIOD if oe_rises else float("inf"))
+        relocks.append((locks[0] - oe_rises[0]) / PERIOD if locks and oe_rises else float("inf"))
+        # status is read at the falling edge after the rising edge that moved oe
+        falls.append((unlocks[-1] - oe_falls[-1]) / PERIOD if unlocks and oe_falls else float("nan"))
+    longest = PRESET_CYCLES + LOCK_WINDOW + 4
+    return checks + [
+        ("oe_before_band", all(abs(lead - 1) < 1e-3 for lead in leads), ", ".join(f"{v:.2f}" for v in leads)),
+        ("locked_with_oe", all(abs(fall - 0.5) < 1e-3 for fall in falls),
+         ", ".join(f"{v:.2f}" for v in falls) + " cycles from oe to the status read"),
+        ("preset_length", all(abs(held - PRESET_CYCLES) < 1e-3 for held in helds), ", ".join(f"{v:.2f}" for v in helds)),
+        ("oe_after_first_window", all(PRESET_CYCLES + LOCK_WINDOW - 1 <= low <= longest for low in lows),
+         ", ".join(f"{v:.0f}" for v in lows) + " cycles from the band move"),
+        ("locked_second_window", all(abs(relock - LOCK_WINDOW) <= 2 for relock in relocks),
+         ", ".join(f"{v:.0f}" for v in relocks) + " cycles after oe")]
+
+
 def tracking_checks(trace, calibration, direction):
-    """A drift that takes vctrl past one comparator while locked: one band step the right way, locked held."""
+    """A drift that takes vctrl past one comparator while locked: one band step the right way, and no loss of
+    lock. locked falls with oe and comes back one window after it."""
     n, band = calibration["n"], calibration["band"]
     drifts = trace.event_times("drift")
     locks = rises(trace, "status", LOCKED)
@@ -582,38 +644,21 @@ def tracking_checks(trace, calibration, direction):
         raise model.ModelError(f"tracking run has {len(drifts)} drifts and {len(locks)} locks")
     start, end = drifts[0], end_time(trace)
     expected = band + 1 if direction == "up" else band - 1
-    moves = changes(trace, "band", start, end)
-    steps = [v for _, v in moves]
-    drops = [t for t, v in changes(trace, "oe", start, end) if v == 0]
     presets = pulses(trace, "preset", start, end)
-    unlocked = [t for t, v in changes(trace, "status", locks[0], end) if not v & LOCKED]
     lost = [t for t in rises(trace, "status", LOST_LOCK) if t > locks[0]]
     searches = [t for t in rises(trace, "status", BUSY) if t > start]
-    oe_low = pulses_low(trace, "oe", start, end)
+    marked = [t for t in rises(trace, "status", TRACKING) if t > start]
     worst, cycles = oe_error(trace, n * FREF, locks[0], end)
     code = step_code(calibration, direction)
     codes = [value_at(trace, "preset_code", rise) for rise, _ in presets]
     final = trace.registers[STATUS]
 
-    checks = [("band_step", steps == [expected], f"{band} to {steps} (expected {expected})"),
-              ("no_lost_lock", not lost, f"{len(lost)} rises"),
+    checks = [("no_lost_lock", not lost, f"{len(lost)} rises"),
               ("no_search", not searches, f"{len(searches)} searches"),
-              ("locked_held", not unlocked, f"{len(unlocked)} unlocks"),
+              ("tracking_shown", len(marked) == 1, f"{len(marked)} rises of status.tracking"),
               ("track_count", trace.registers[TRACK_COUNT] == 1, trace.registers[TRACK_COUNT]),
               ("tracking_cleared", not final & TRACKING, f"status {final:#05x}")]
-
-    # oe falls one cycle before the band moves and rises after the preset and one lock window
-    if len(drops) == 1 and len(moves) == 1 and len(presets) == 1 and len(oe_low) == 1:
-        (moved, _), (rise, fall), (low_from, low_to) = moves[0], presets[0], oe_low[0]
-        lead = (moved - low_from) / PERIOD
-        held = (fall - rise) / PERIOD
-        low = (low_to - low_from) / PERIOD
-        checks += [("oe_before_band", abs(lead - 1) < 1e-3, f"{lead:.2f} cycles"),
-                   ("preset_at_band", abs(rise - moved) < 1e-12 and abs(held - PRESET_CYCLES) < 1e-3,
-                    f"{(rise - moved) / PERIOD:.2f} cycles after the band, {held:.2f} cycles long"),
-                   ("oe_low_only_in_step", low <= 1 + PRESET_CYCLES + LOCK_WINDOW + 4, f"{low:.0f} cycles")]
-    else:
-        checks.append(("one_step", False, f"{len(drops)} oe drops, {len(moves)} band moves, {len(presets)} presets"))
+    checks += step_timing(trace, start, end, [expected])
     checks += [("preset_code", codes == [code], f"{codes} (expected {code})"),
                ("oe_error", worst <= OE_ERROR_LIMIT, f"{worst * 100:.3f}% over {cycles} cycles")]
     return checks + locked_at_target(trace, n) + health_checks(trace)
@@ -654,9 +699,13 @@ def range_checks(trace):
     def delay(times):
         return (times[0] - crossed) / PERIOD if times else float("inf")
 
+    # status is read at the falling edge after the rising edge that moved locked, so the same edge as oe reads
+    # half a cycle later
+    same_edge = bool(unlocked and dropped) and abs(unlocked[0] - dropped[0] - PERIOD / 2) < 1e-12
     checks = [("band_end", band == 0 and not moved, f"band {band}, {len(moved)} moves before the crossing"),
-              ("locked_falls", 0 <= delay(unlocked) <= 2, f"{delay(unlocked):.1f} cycles after vwin_lo"),
-              ("oe_falls", 0 <= delay(dropped) <= 2, f"{delay(dropped):.1f} cycles after vwin_lo"),
+              ("locked_falls", 0 <= delay(unlocked) <= 2 + 1e-6, f"{delay(unlocked):.1f} cycles after vwin_lo"),
+              ("oe_falls", 0 <= delay(dropped) <= 2 + 1e-6, f"{delay(dropped):.1f} cycles after vwin_lo"),
+              ("same_edge", same_edge, "locked read half a cycle after oe fell" if same_edge else "apart"),
               ("lost_and_range_lost", status is not None and status & LOST_LOCK and status & RANGE_LOST,
                "no unlock" if status is None else f"status {status:#05x}"),
               ("cold_path", bool(searches), f"{len(searches)} searches"),
@@ -901,7 +950,7 @@ def job(kind, params, argument, folder):
     if kind == "stored":
         low = argument[STORED_PAIR[0]]
         top = model.vco_frequency(params, low["band"], params["vco"]["vctrl_v"][-1])
-        fraction = FALLBACK_SHORT * low["n"] * FREF / top - 1
+        fraction = GUIDED_SHORT * low["n"] * FREF / top - 1
         return stored_checks(simulate(params, stored_lines(fraction), folder), argument), None
     if kind == "start_writes":
         n_in_band = in_band_target(argument)

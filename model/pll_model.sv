@@ -142,15 +142,21 @@ module pll_model;
     for (int c = 0; c < vpreset::CODES; c++) vpreset::tap_v[c] = read_real("preset tap_v");
     vpreset::r_ohm = read_real("preset r_ohm");
 
-    // temperature and supply gains
+    // temperature and supply gains, band by band and vctrl point by point
+    ring_vco::vctrls = read_count("drift vctrl points", ring_vco::MAX_CONDITIONS);
+    for (int i = 0; i < ring_vco::vctrls; i++) ring_vco::vctrl_ratio[i] = read_real("drift vctrl_ratios");
     ring_vco::temps = read_count("drift temperatures", ring_vco::MAX_CONDITIONS);
     for (int i = 0; i < ring_vco::temps; i++) ring_vco::temp_c[i] = read_real("drift temps_c");
     ring_vco::supplies = read_count("drift supplies", ring_vco::MAX_CONDITIONS);
     for (int i = 0; i < ring_vco::supplies; i++) ring_vco::supply_v[i] = read_real("drift supplies_v");
+    if (ring_vco::vctrls == 0 || ring_vco::temps == 0 || ring_vco::supplies == 0)
+      $fatal(1, "parameter file %s: a drift table without points", params_path);
     for (int b = 0; b < ring_vco::BANDS; b++)
-      for (int i = 0; i < ring_vco::temps; i++) ring_vco::temp_ratio[b][i] = read_real("drift temp_ratio");
+      for (int v = 0; v < ring_vco::vctrls; v++)
+        for (int i = 0; i < ring_vco::temps; i++) ring_vco::temp_ratio[b][v][i] = read_real("drift temp_ratio");
     for (int b = 0; b < ring_vco::BANDS; b++)
-      for (int i = 0; i < ring_vco::supplies; i++) ring_vco::supply_ratio[b][i] = read_real("drift supply_ratio");
+      for (int v = 0; v < ring_vco::vctrls; v++)
+        for (int i = 0; i < ring_vco::supplies; i++) ring_vco::supply_ratio[b][v][i] = read_real("drift supply_ratio");
     if (read_count("end mark", 100000) != MAGIC) $fatal(1, "%s does not end where expected", params_path);
     $fclose(params_fd);
   endtask
@@ -239,8 +245,8 @@ module pll_model;
     g = g_force + g_preset;
     vtap = g == 0.0 ? 0.0 : (g_force * vforce::tap(mid, lo, hi) + g_preset * vpreset::tap(tap, 1.0)) * scale / g;
 
-    f = ring_vco::frequency(band, vctrl) * ring_vco::temp_gain(band, temperature(t0))
-        * ring_vco::supply_gain(band, volts) * drift_factor(t0);
+    f = ring_vco::frequency(band, vctrl) * ring_vco::temp_gain(band, temperature(t0), vctrl / volts)
+        * ring_vco::supply_gain(band, volts, vctrl / volts) * drift_factor(t0);
     if (n_eff < 0) reload(t0, f);
     ref_due = (step_index % steps_per_period) == 0;
     fb_due = n_eff > 0 && phase + f * step_s >= n_eff;

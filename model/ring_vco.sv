@@ -11,13 +11,16 @@ package ring_vco;
   real vctrl_v[MAX_POINTS];
   real freq_hz[BANDS][MAX_POINTS];
 
-  // temperature and supply gains of each band, relative to the corner's own temperature and supply
+  // Temperature and supply gains of each band against the corner's own temperature and supply, measured at a few
+  // control voltages given as fractions of the supply.
+  int  vctrls;
+  real vctrl_ratio[MAX_CONDITIONS];
   int  temps;
   real temp_c[MAX_CONDITIONS];
-  real temp_ratio[BANDS][MAX_CONDITIONS];
+  real temp_ratio[BANDS][MAX_CONDITIONS][MAX_CONDITIONS];
   int  supplies;
   real supply_v[MAX_CONDITIONS];
-  real supply_ratio[BANDS][MAX_CONDITIONS];
+  real supply_ratio[BANDS][MAX_CONDITIONS][MAX_CONDITIONS];
 
   // Linear in vctrl between table points, held at the table's ends.
   function automatic real frequency(int band, real vctrl);
@@ -36,26 +39,53 @@ package ring_vco;
     return freq_hz[band][low] + x * (freq_hz[band][high] - freq_hz[band][low]);
   endfunction
 
-  // gT(band, T) and gV(band, V), linear between the measured points and held beyond them
-  function automatic real temp_gain(int band, real celsius);
-    if (celsius <= temp_c[0]) return temp_ratio[band][0];
-    for (int i = 1; i < temps; i++) begin
-      if (celsius == temp_c[i]) return temp_ratio[band][i];
-      if (celsius < temp_c[i])
-        return temp_ratio[band][i-1] + (celsius - temp_c[i-1]) / (temp_c[i] - temp_c[i-1])
-               * (temp_ratio[band][i] - temp_ratio[band][i-1]);
-    end
-    return temp_ratio[band][temps-1];
+  // the point at or below x among the first count of at, and the weight of the one above, held beyond the ends
+  function automatic int below(const ref real at[MAX_CONDITIONS], input int count, input real x);
+    int low;
+    if (count < 2 || x <= at[0]) return 0;
+    if (x >= at[count-1]) return count - 2;
+    low = 0;
+    while (x > at[low+1]) low++;
+    return low;
   endfunction
 
-  function automatic real supply_gain(int band, real volts);
-    if (volts <= supply_v[0]) return supply_ratio[band][0];
-    for (int i = 1; i < supplies; i++) begin
-      if (volts == supply_v[i]) return supply_ratio[band][i];
-      if (volts < supply_v[i])
-        return supply_ratio[band][i-1] + (volts - supply_v[i-1]) / (supply_v[i] - supply_v[i-1])
-               * (supply_ratio[band][i] - supply_ratio[band][i-1]);
-    end
-    return supply_ratio[band][supplies-1];
+  function automatic real weight(const ref real at[MAX_CONDITIONS], input int count, input int low, input real x);
+    if (count < 2 || x <= at[0]) return 0.0;
+    if (x >= at[count-1]) return 1.0;
+    return (x - at[low]) / (at[low+1] - at[low]);
+  endfunction
+
+  // one row of ratios at one vctrl point, linear between the conditions
+  function automatic real along(real left, real right, real share);
+    return left + share * (right - left);
+  endfunction
+
+  // gT(band, T, vctrl) and gV(band, V, vctrl): linear in the condition and in vctrl / V, held beyond the points
+  function automatic real temp_gain(int band, real celsius, real position);
+    int i, j, i2, j2;
+    real u, w, low_row, high_row;
+    i = below(vctrl_ratio, vctrls, position);
+    u = weight(vctrl_ratio, vctrls, i, position);
+    j = below(temp_c, temps, celsius);
+    w = weight(temp_c, temps, j, celsius);
+    i2 = vctrls < 2 ? i : i + 1;
+    j2 = temps < 2 ? j : j + 1;
+    low_row = along(temp_ratio[band][i][j], temp_ratio[band][i][j2], w);
+    high_row = along(temp_ratio[band][i2][j], temp_ratio[band][i2][j2], w);
+    return along(low_row, high_row, u);
+  endfunction
+
+  function automatic real supply_gain(int band, real volts, real position);
+    int i, j, i2, j2;
+    real u, w, low_row, high_row;
+    i = below(vctrl_ratio, vctrls, position);
+    u = weight(vctrl_ratio, vctrls, i, position);
+    j = below(supply_v, supplies, volts);
+    w = weight(supply_v, supplies, j, volts);
+    i2 = vctrls < 2 ? i : i + 1;
+    j2 = supplies < 2 ? j : j + 1;
+    low_row = along(supply_ratio[band][i][j], supply_ratio[band][i][j2], w);
+    high_row = along(supply_ratio[band][i2][j], supply_ratio[band][i2][j2], w);
+    return along(low_row, high_row, u);
   endfunction
 endpackage

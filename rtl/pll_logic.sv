@@ -3,7 +3,8 @@
 // feedback edge count taken through a Gray counter. The divider codes m and s
 // leave a single register on the falling reference edge, half a cycle away from
 // the divider's reload, so they always change together. The window comparators
-// are clocked on the falling edge too, so vwin_hi and vwin_lo are sampled directly.
+// decide on the falling edge and hold to the next one, so one flop on the rising
+// edge takes them without a synchroniser.
 module pll_logic #(
   parameter int SETTLE         = 512,
   parameter int SEARCH_WINDOW  = 256,
@@ -16,7 +17,7 @@ module pll_logic #(
   parameter int P_MIN_PERCENT  = -35,
   parameter int P_MAX_PERCENT  = 135,
   parameter int PRESET_CYCLES  = 96,
-  parameter int TRACK_SAMPLES  = 4
+  parameter int TRACK_SAMPLES  = 16
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -73,9 +74,11 @@ module pll_logic #(
   logic        locked;
   logic        lock_lost;
   logic        lock_timeout;
+  logic        lock_window_done;
+  logic        lock_window_good;
   logic        lock_first_done;
-  logic        lock_first_good;
-  logic        lock_hold;
+  logic        vwin_hi_sampled;
+  logic        vwin_lo_sampled;
   logic        predict_start;
   logic signed [23:0] predict_target;
   logic [15:0] predict_f_lo;
@@ -127,6 +130,10 @@ module pll_logic #(
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign ref_rst_n = reset_sync[1];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) {vwin_hi_sampled, vwin_lo_sampled} <= 2'b00;
+    else            {vwin_hi_sampled, vwin_lo_sampled} <= {vwin_hi, vwin_lo};
 
   pll_fb_counter #(.WIDTH(COUNT_WIDTH)) fb_counter (
     .ref_clk   (ref_clk),
@@ -213,8 +220,8 @@ module pll_logic #(
     .recal                (recal),
     .band                 (band),
     .trim                 (trim),
-    .vwin_hi              (vwin_hi),
-    .vwin_lo              (vwin_lo),
+    .vwin_hi              (vwin_hi_sampled),
+    .vwin_lo              (vwin_lo_sampled),
     .entry_valid          (entry_valid),
     .entry_band           (entry_band),
     .entry_trim           (entry_trim),
@@ -241,8 +248,9 @@ module pll_logic #(
     .locked               (locked),
     .lock_lost            (lock_lost),
     .lock_timeout         (lock_timeout),
+    .lock_window_done     (lock_window_done),
+    .lock_window_good     (lock_window_good),
     .lock_first_done      (lock_first_done),
-    .lock_first_good      (lock_first_good),
     .cancel               (cancel),
     .search_start         (search_start),
     .gain_start           (gain_start),
@@ -253,7 +261,6 @@ module pll_logic #(
     .predict_f_lo         (predict_f_lo),
     .predict_f_hi         (predict_f_hi),
     .lock_restart         (lock_restart),
-    .lock_hold            (lock_hold),
     .band_load            (sequencer_band_load),
     .band_value           (sequencer_band_value),
     .trim_load            (trim_load),
@@ -348,17 +355,17 @@ module pll_logic #(
     .WINDOW         (LOCK_WINDOW),
     .RELOCK_WINDOWS (RELOCK_WINDOWS)
   ) lock_detect (
-    .clk      (ref_clk),
-    .rst_n    (ref_rst_n),
-    .enable   (cp_en),
-    .restart    (lock_restart || start_write),
-    .hold       (lock_hold),
-    .fb_count   (fb_count),
-    .locked     (locked),
-    .lost       (lock_lost),
-    .timeout    (lock_timeout),
-    .first_done (lock_first_done),
-    .first_good (lock_first_good)
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .enable      (cp_en),
+    .restart     (lock_restart || start_write),
+    .fb_count    (fb_count),
+    .locked      (locked),
+    .lost        (lock_lost),
+    .timeout     (lock_timeout),
+    .window_done (lock_window_done),
+    .window_good (lock_window_good),
+    .first_done  (lock_first_done)
   );
 
   pll_band_decoder band_decoder (

@@ -1,6 +1,6 @@
 // Preset code for a predicted lock point: round(8 p + 4) clamped to 0..15, with
 // p = (F_target - F_lo) / (F_hi - F_lo) in tap units. The target comes in as 16 F_target,
-// so the thresholds of the window comparators (23/16 and -7/16) stay exact. The code is
+// so the thresholds of the window comparators (26/16 and -10/16) stay exact. The code is
 // floor((2 T + 18 F_hi - 50 F_lo) / (4 (F_hi - F_lo))) for T = 16 F_target, found by a
 // restoring division of five quotient bits, one a cycle.
 module pll_predict (

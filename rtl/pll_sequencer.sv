@@ -1,14 +1,12 @@
 // Start-up sequencer and top-level state machine of the loop.
 // From reset the loop is open with vctrl forced to mid-supply, and nothing moves
-// until ctrl is written with start. Cold calibration launches the divider codes,
-// settles, searches the band, measures its gain, sets the pump trim, closes the
-// loop after another settle at mid-supply and stores the result for its N. An
-// in-band N change only reloads the divider and rescales the trim; any other
-// change to a stored N presets vctrl to its predicted point in the stored band
-// and closes the loop, checked by the first lock window. While locked, the window
-// comparators step the band by one with the same preset, or report the loop out
-// of range at band 0 or 15. Loss of lock, a relock timeout, an unreachable target
-// or an N outside 10..20 rerun the search or park in err_range.
+// until ctrl is written with start. Cold calibration settles, searches the band,
+// measures its gain, sets the pump trim, closes the loop and stores the result for
+// its N. An in-band N change only reloads the divider and rescales the trim (an
+// upward one drops oe until its first good window). Any other change to a stored N
+// presets vctrl to its predicted point in the stored band, and the first lock window
+// checks it. While the loop is closed, the window comparators step the band by one
+// with the same preset, or report the loop out of range at band 0 or 15.
 module pll_sequencer #(
   parameter int SETTLE         = 512,
   parameter int GAIN_WINDOW    = 1024,
@@ -16,7 +14,7 @@ module pll_sequencer #(
   parameter int P_MIN_PERCENT  = -35,
   parameter int P_MAX_PERCENT  = 135,
   parameter int PRESET_CYCLES  = 96,
-  parameter int TRACK_SAMPLES  = 4
+  parameter int TRACK_SAMPLES  = 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -61,8 +59,9 @@ module pll_sequencer #(
   input  logic        locked,
   input  logic        lock_lost,
   input  logic        lock_timeout,
+  input  logic        lock_window_done,
+  input  logic        lock_window_good,
   input  logic        lock_first_done,
-  input  logic        lock_first_good,
   output logic        cancel,
   output logic        search_start,
   output logic        gain_start,
@@ -73,7 +72,6 @@ module pll_sequencer #(
   output logic [15:0] predict_f_lo,
   output logic [15:0] predict_f_hi,
   output logic        lock_restart,
-  output logic        lock_hold,
   output logic        band_load,
   output logic [3:0]  band_value,
   output logic        trim_load,
@@ -134,13 +132,28 @@ module pll_sequencer #(
   logic                   step_up;
   logic                   step_down;
   logic                   track_start;
+  logic                   track_drop;
   logic                   track_commit;
   logic                   borrow_start;
   logic                   stored_close;
 
   // tracking: comparator runs, the step's direction and the new band's counts
+  logic                   armed;
+  logic                   watching;
   logic [RUN_WIDTH-1:0]   hi_run;
   logic [RUN_WIDTH-1:0]   lo_run;
+  logic                   hi_full;
+  logic                   lo_full;
+  logic                   side_up;
+  logic                   side_down;
+  logic                   guided;
+  logic [1:0]             guided_steps;
+  logic                   confirming;
+
+  // an upward in-band change holds oe low until its first good window
+  logic                   fast_up;
+  logic                   reopen;
+  logic                   window_open;
   logic                   track_up;
   logic                   track_borrow;
   logic [4:0]             borrow_n;
@@ -208,12 +221,12 @@ module pll_sequencer #(
 
   assign n_valid = (n_target >= 5'd10) && (n_target <= 5'd20);
 
-  // Prediction for a band step. vctrl sits at the comparator threshold, 23/16 (hi) or -7/16 (lo) in tap units,
-  // so 16 F_target = 16 F_lo + 23 D or 16 F_lo - 7 D with D = F_hi - F_lo of the active calibration. The new band
+  // Prediction for a band step. vctrl sits at the comparator threshold, 26/16 (hi) or -10/16 (lo) in tap units,
+  // so 16 F_target = 16 F_lo + 26 D or 16 F_lo - 10 D with D = F_hi - F_lo of the active calibration. The new band
   // takes the counts of an entry that holds it, or the active counts scaled by 1 + 7/64 up or 1 - 13/128 down.
   assign active_span      = f_hi_active - f_lo_active;
-  assign threshold_target = vwin_hi ? (24'(f_lo_active) << 4) + 24'(23) * 24'(active_span)
-                                    : (24'(f_lo_active) << 4) - 24'(7) * 24'(active_span);
+  assign threshold_target = vwin_hi ? (24'(f_lo_active) << 4) + 24'(26) * 24'(active_span)
+                                    : (24'(f_lo_active) << 4) - 24'(10) * 24'(active_span);
   assign find_band        = vwin_hi ? band + 1'b1 : band - 1'b1;
 
   function automatic logic [15:0] band_scaled(input logic [15:0] count, input logic up);
@@ -227,12 +240,20 @@ module pll_sequencer #(
   assign next_f_lo   = found ? found_f_lo : scaled_f_lo;
   assign next_f_hi   = found ? found_f_hi : scaled_f_hi;
 
-  // the closed loop, locked, with no start in progress
-  assign out_of_range = locked && (state == CLOSED || state == TRACK_CHECK)
-                        && ((vwin_hi && band == 4'd15) || (vwin_lo && band == 4'd0));
-  assign step_up      = locked && state == CLOSED && vwin_hi && band != 4'd15 && hi_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
-  assign step_down    = locked && state == CLOSED && !vwin_hi && vwin_lo && band != 4'd0
-                        && lo_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
+  // The comparators act only in the closed loop once the detector has finished its first window since the last
+  // start, step or restart, so never during the phase recovery that follows one. Locked, a band end acts at once.
+  assign watching     = armed && state == CLOSED;
+  assign hi_full      = vwin_hi && hi_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
+  assign lo_full      = vwin_lo && lo_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
+  assign side_up      = vwin_hi && band != 4'd15;
+  assign side_down    = !vwin_hi && vwin_lo && band != 4'd0;
+  assign out_of_range = watching && ((vwin_hi && band == 4'd15 && (locked || hi_full))
+                                     || (vwin_lo && band == 4'd0 && (locked || lo_full)));
+  assign step_up      = watching && side_up && hi_full;
+  assign step_down    = watching && side_down && lo_full;
+
+  assign fast_up      = n_target > n_active;
+  assign window_open  = reopen && lock_window_done && lock_window_good;
 
   // next state and strobes
   always_comb begin
@@ -242,6 +263,7 @@ module pll_sequencer #(
     go_fast              = 1'b0;
     go_stored            = 1'b0;
     track_start          = 1'b0;
+    track_drop           = 1'b0;
     track_commit         = 1'b0;
     borrow_start         = 1'b0;
     stored_close         = 1'b0;
@@ -334,7 +356,7 @@ module pll_sequencer #(
             lost_lock_set  = 1'b1;
             range_lost_set = 1'b1;
             go_cold        = 1'b1;
-          end else if (lock_lost) begin
+          end else if (lock_lost || (confirming && lock_window_done && !lock_window_good)) begin
             lost_lock_set = 1'b1;
             go_cold       = 1'b1;
           end else if (lock_timeout) begin
@@ -344,12 +366,7 @@ module pll_sequencer #(
               go_cold = 1'b1;
             end
           end else if (step_up || step_down) begin
-            state_next     = TRACK_PREDICT;
-            track_start    = 1'b1;
-            predict_start  = 1'b1;
-            predict_target = threshold_target;
-            predict_f_lo   = next_f_lo;
-            predict_f_hi   = next_f_hi;
+            track_start = 1'b1;
           end
 
         // stored path: wait for the code, preset vctrl, close the loop, judge the first window
@@ -362,10 +379,12 @@ module pll_sequencer #(
             stored_close = 1'b1;
           end
 
+        // a bad first window steps the band toward the side that vwin reports, at most twice
         STORED_CHECK:
           if (lock_first_done) begin
-            if (lock_first_good) state_next = CLOSED;
-            else                 go_cold    = 1'b1;
+            if (lock_window_good)           state_next  = CLOSED;
+            else if (side_up || side_down) track_start = 1'b1;
+            else                            go_cold     = 1'b1;
           end
 
         // tracking: oe falls a cycle before the band moves, and the detector holds locked through the preset
@@ -381,6 +400,7 @@ module pll_sequencer #(
             borrow_start = track_borrow;
           end else if (predict_done) begin
             state_next = TRACK_DROP;
+            track_drop = 1'b1;
           end
 
         TRACK_PRESET: begin
@@ -392,16 +412,16 @@ module pll_sequencer #(
         end
 
         TRACK_CHECK:
-          if (out_of_range) begin
-            lost_lock_set  = 1'b1;
-            range_lost_set = 1'b1;
-            go_cold        = 1'b1;
-          end else if (lock_lost) begin
-            lost_lock_set = 1'b1;
-            go_cold       = 1'b1;
-          end else if (lock_first_done && lock_first_good) begin
-            state_next   = CLOSED;
-            track_commit = 1'b1;
+          if (lock_first_done) begin
+            if (lock_window_good) begin
+              state_next   = CLOSED;
+              track_commit = 1'b1;
+            end else if (guided && guided_steps != 2'd2 && (side_up || side_down)) begin
+              track_start = 1'b1;
+            end else begin
+              lost_lock_set = !guided;
+              go_cold       = 1'b1;
+            end
           end
 
         RESCALE:
@@ -412,6 +432,14 @@ module pll_sequencer #(
 
         default: ;
       endcase
+    end
+
+    if (track_start) begin
+      state_next     = TRACK_PREDICT;
+      predict_start  = 1'b1;
+      predict_target = threshold_target;
+      predict_f_lo   = next_f_lo;
+      predict_f_hi   = next_f_hi;
     end
 
     // cold calibration restarts from the slowest band
@@ -444,7 +472,7 @@ module pll_sequencer #(
   assign launch               = go_cold || go_fast || go_stored;
   assign cancel               = go_cold || go_error || go_fast || go_stored;
   assign trim_start_rescale   = go_fast || borrow_start;
-  assign lock_restart         = go_fast || out_of_range;
+  assign lock_restart         = go_fast || out_of_range || track_drop;
   assign busy                 = (state == SEARCH) || (state == GAIN) || (state == CHECK);
   assign store_write          = close_loop || track_commit;
 
@@ -465,8 +493,13 @@ module pll_sequencer #(
       trim_calibrated <= '0;
       f_lo_active     <= '0;
       f_hi_active     <= '0;
+      armed           <= 1'b0;
       hi_run          <= '0;
       lo_run          <= '0;
+      guided          <= 1'b0;
+      guided_steps    <= '0;
+      confirming      <= 1'b0;
+      reopen          <= 1'b0;
       track_up        <= 1'b0;
       track_borrow    <= 1'b0;
       borrow_n        <= '0;
@@ -484,7 +517,6 @@ module pll_sequencer #(
       stored          <= 1'b0;
       preset          <= 1'b0;
       preset_code     <= '0;
-      lock_hold       <= 1'b0;
     end else begin
       state <= state_next;
       timer <= (state_next != state || launch) ? '0 : timer + 1'b1;
@@ -524,11 +556,22 @@ module pll_sequencer #(
         f_hi_active <= track_f_hi;
       end
 
-      // consecutive comparator samples while locked in the closed loop
-      hi_run <= (state == CLOSED && locked && vwin_hi && hi_run != RUN_WIDTH'(TRACK_SAMPLES - 1)) ? hi_run + 1'b1
-                : (state == CLOSED && locked && vwin_hi) ? hi_run : '0;
-      lo_run <= (state == CLOSED && locked && vwin_lo && lo_run != RUN_WIDTH'(TRACK_SAMPLES - 1)) ? lo_run + 1'b1
-                : (state == CLOSED && locked && vwin_lo) ? lo_run : '0;
+      if (launch || track_start || lock_restart || !cp_en) armed <= 1'b0;
+      else if (lock_first_done)                           armed <= 1'b1;
+
+      // consecutive comparator samples
+      hi_run <= (watching && vwin_hi && !hi_full) ? hi_run + 1'b1 : (watching && vwin_hi) ? hi_run : '0;
+      lo_run <= (watching && vwin_lo && !lo_full) ? lo_run + 1'b1 : (watching && vwin_lo) ? lo_run : '0;
+
+      if (go_stored)                     guided_steps <= '0;
+      else if (track_start && state != CLOSED) guided_steps <= guided_steps + 1'b1;
+      if (track_start) guided <= state != CLOSED;
+
+      if (track_commit || window_open)          confirming <= 1'b1;
+      else if (locked || cancel || track_start) confirming <= 1'b0;
+
+      if (go_fast)                                            reopen <= fast_up;
+      else if (window_open || locked || cancel || track_start) reopen <= 1'b0;
 
       if (track_start) begin
         track_up     <= vwin_hi;
@@ -567,10 +610,10 @@ module pll_sequencer #(
                      || state_next == TRACK_CHECK);
       cp_en     <= (state_next == CLOSED || state_next == RESCALE || state_next == STORED_CHECK
                     || state_next == TRACK_PREDICT || state_next == TRACK_DROP || state_next == TRACK_CHECK);
+      // The loop overshoots the new target on an upward change, so oe waits for a good window then.
       oe        <= (state_next == CLOSED || state_next == RESCALE || state_next == TRACK_PREDICT)
-                   && (oe || (locked && !go_fast));
+                   && !(go_fast && fast_up) && (oe || track_commit || window_open || (locked && !go_fast));
       preset    <= (state_next == STORED_PRESET || state_next == TRACK_PRESET);
-      lock_hold <= (state_next == TRACK_PRESET);
     end
 
 endmodule

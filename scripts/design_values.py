@@ -11,16 +11,17 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model  # noqa: E402
 
 SOURCE = "design values written by scripts/design_values.py, not measured"
-VWIN_HI, VWIN_LO = 0.6875, 0.3125
+VWIN_HI, VWIN_LO = 0.725, 0.275
 DECISION_S = 100e-12
 KICKBACK_C = 1e-15
 PRESET_R_OHM = 1000.0
 TEMPS_C = [-40.0, 25.0, 125.0]
 SUPPLIES_V = [0.665, 0.7, 0.735]
-VCTRL_RATIO = 0.5
+VCTRL_RATIOS = [VWIN_LO, VWIN_HI]
 
 # Band 8 of the landed ring at vctrl 0.35 V, with the loop's own load, in GHz. The temperature row is at 0.7 V,
-# the supply row at the temperature named beside it. We apply these ratios to every band.
+# the supply row at the temperature named beside it. We apply these ratios to every band and at both window edges,
+# so the design values have no tilt across the window.
 BAND_8 = {
     "tt": {"temps": [3.844, 3.974, 4.180], "supplies": [3.882, 3.974, 4.045], "supply_temp": 25.0},
     "ss": {"temps": [3.691, 3.802, 3.995], "supplies": [3.541, 3.691, 3.816], "supply_temp": -40.0},
@@ -56,11 +57,11 @@ def design_values(params):
         "vwin": {"source": SOURCE, "hi_v": VWIN_HI * vdd, "lo_v": VWIN_LO * vdd, "hi_ratio": VWIN_HI,
                  "lo_ratio": VWIN_LO, "decision_s": DECISION_S, "kickback_c": KICKBACK_C},
         "preset": {"source": SOURCE, "tap_v": preset_taps(vdd), "r_ohm": PRESET_R_OHM},
-        "drift": {"source": SOURCE + f"; band 8 of the {corner} ring at 0.35 V applied to every band, supply ratios"
-                                     f" at {BAND_8[corner]['supply_temp']:g} C",
-                  "temps_c": TEMPS_C, "supplies_v": SUPPLIES_V, "vctrl_ratio": VCTRL_RATIO,
-                  "temp_ratio": [list(temps) for _ in range(model.BANDS)],
-                  "supply_ratio": [list(supplies) for _ in range(model.BANDS)]},
+        "drift": {"source": SOURCE + f"; band 8 of the {corner} ring at 0.35 V applied to every band and both"
+                                     f" vctrl points, supply ratios at {BAND_8[corner]['supply_temp']:g} C",
+                  "vctrl_ratios": VCTRL_RATIOS, "temps_c": TEMPS_C, "supplies_v": SUPPLIES_V,
+                  "temp_ratio": [[list(temps) for _ in VCTRL_RATIOS] for _ in range(model.BANDS)],
+                  "supply_ratio": [[list(supplies) for _ in VCTRL_RATIOS] for _ in range(model.BANDS)]},
     }
 
 

@@ -150,17 +150,25 @@ def check_params(params):
     _numbers(_key(dac, "tap_v", "preset"), "preset.tap_v", PRESET_CODES, positive=True, ascending=True)
     _number(_key(dac, "r_ohm", "preset"), "preset.r_ohm")
 
+    # ratios per band, per control voltage (a fraction of the supply), per condition
     drift = _section(params, "drift")
-    for key, ratio in (("temps_c", "temp_ratio"), ("supplies_v", "supply_ratio")):
-        points = _numbers(_key(drift, key, "drift"), f"drift.{key}", ascending=True, positive=key == "supplies_v")
+    vctrls = _numbers(_key(drift, "vctrl_ratios", "drift"), "drift.vctrl_ratios", positive=True, ascending=True)
+    if vctrls[-1] >= 1:
+        raise ModelError(f"drift.vctrl_ratios reach {vctrls[-1]} of VDD")
+    for key, ratio in (("vctrl_ratios", None), ("temps_c", "temp_ratio"), ("supplies_v", "supply_ratio")):
+        points = _numbers(_key(drift, key, "drift"), f"drift.{key}", ascending=True, positive=key != "temps_c")
         if len(points) > MAX_CONDITIONS:
             raise ModelError(f"drift.{key} has {len(points)} points, at most {MAX_CONDITIONS}")
+        if ratio is None:
+            continue
         table = _key(drift, ratio, "drift")
         if not isinstance(table, list) or len(table) != BANDS:
             raise ModelError(f"drift.{ratio} must hold {BANDS} bands")
-        for band, row in enumerate(table):
-            _numbers(row, f"drift.{ratio}[{band}]", len(points), positive=True)
-    _number(_key(drift, "vctrl_ratio", "drift"), "drift.vctrl_ratio")
+        for band, rows in enumerate(table):
+            if not isinstance(rows, list) or len(rows) != len(vctrls):
+                raise ModelError(f"drift.{ratio}[{band}] must hold one row for each of the {len(vctrls)} vctrl_ratios")
+            for index, row in enumerate(rows):
+                _numbers(row, f"drift.{ratio}[{band}][{index}]", len(points), positive=True)
     return params
 
 
@@ -193,11 +201,12 @@ def params_text(params):
     window, dac, drift = params["vwin"], params["preset"], params["drift"]
     values += [params["temp"], window["hi_ratio"], window["lo_ratio"], window["decision_s"]]
     values += [*dac["tap_v"], dac["r_ohm"]]
+    values += [len(drift["vctrl_ratios"]), *drift["vctrl_ratios"]]
     values += [len(drift["temps_c"]), *drift["temps_c"], len(drift["supplies_v"]), *drift["supplies_v"]]
-    for row in drift["temp_ratio"]:
-        values += row
-    for row in drift["supply_ratio"]:
-        values += row
+    for key in ("temp_ratio", "supply_ratio"):
+        for rows in drift[key]:
+            for row in rows:
+                values += row
     values.append(MAGIC)
     return "\n".join(f"{float(v):.15g}" for v in values) + "\n"
 

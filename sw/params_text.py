@@ -11,7 +11,8 @@ GAINS_POINTS = 3
 
 
 def gains_text(params, source):
-    """The drift section as keyed lines that sw/gains.c reads back in this order."""
+    """The drift section as keyed lines that sw/gains.c reads back in this order. The code does not know the lock's
+    vctrl, so each band's ratios are the mean of its rows over the vctrl points."""
     vdd = model._number(params.get("vdd"), "vdd")
     temp = model._number(params.get("temp"), "temp", positive=False)
     drift = model._section(params, "drift")
@@ -22,12 +23,18 @@ def gains_text(params, source):
              f"vdd {vdd:.15g}", f"temp {temp:.15g}",
              "temps_c " + " ".join(f"{value:.15g}" for value in temps),
              "supplies_v " + " ".join(f"{value:.15g}" for value in supplies)]
+    vctrls = model._numbers(model._key(drift, "vctrl_ratios", "drift"), "drift.vctrl_ratios", positive=True,
+                            ascending=True)
     for key, points in (("temp_ratio", temps), ("supply_ratio", supplies)):
-        rows = model._key(drift, key, "drift")
-        if not isinstance(rows, list) or len(rows) != model.BANDS:
+        table = model._key(drift, key, "drift")
+        if not isinstance(table, list) or len(table) != model.BANDS:
             raise model.ModelError(f"drift.{key} must hold {model.BANDS} bands")
-        for band, row in enumerate(rows):
-            ratios = model._numbers(row, f"drift.{key}[{band}]", len(points), positive=True)
+        for band, rows in enumerate(table):
+            if not isinstance(rows, list) or len(rows) != len(vctrls):
+                raise model.ModelError(f"drift.{key}[{band}] must hold a row for each of {len(vctrls)} vctrl points")
+            rows = [model._numbers(row, f"drift.{key}[{band}][{index}]", len(points), positive=True)
+                    for index, row in enumerate(rows)]
+            ratios = [sum(column) / len(column) for column in zip(*rows)]
             lines.append(f"{key} {band} " + " ".join(f"{value:.15g}" for value in ratios))
     lines.append("end")
     return "\n".join(lines) + "\n"

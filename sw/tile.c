@@ -235,7 +235,7 @@ static const char *path_words(enum path path)
 void tile_retune(struct tile *tile, int n, bool recal, struct outcome *outcome)
 {
     struct bus *bus = tile->bus;
-    unsigned status, cal_valid, ctrl;
+    unsigned status, cal_valid, ctrl, steps_before, steps;
     bool unpredictable;
     double start_s;
 
@@ -251,6 +251,7 @@ void tile_retune(struct tile *tile, int n, bool recal, struct outcome *outcome)
     /* the path the logic must take */
     status = bus_read(bus, PLL_STATUS);
     cal_valid = tile_cal_valid(tile);
+    steps_before = bus_read(bus, PLL_TRACK_COUNT) & PLL_TRACK_COUNT_MASK;
     outcome->expected = PATH_COLD;
     unpredictable = (status & PLL_STATUS_CALIBRATED) && !tile->active_known;
     if ((status & PLL_STATUS_CALIBRATED) && tile->active_known) {
@@ -313,7 +314,18 @@ void tile_retune(struct tile *tile, int n, bool recal, struct outcome *outcome)
         return;
     }
 
-    /* a stored retune goes straight to the entry's band */
+    /*
+     * A stored retune goes straight to the entry's band, unless the entry no longer fits (the part has warmed or
+     * cooled since) and the logic stepped the band on the comparators' word. Any relock can take such a step. The
+     * entry then holds the new band, with counts that we do not follow.
+     */
+    steps = (bus_read(bus, PLL_TRACK_COUNT) & PLL_TRACK_COUNT_MASK) - steps_before;
+    outcome->tracking_steps = steps;
+    if (steps != 0) {
+        tile->active_known = false;
+        tile->entries[n] = (struct entry){false, outcome->band, outcome->trim, 0, 0};
+        return;
+    }
     if (outcome->path == PATH_STORED && tile->entries[n].known && outcome->band != tile->entries[n].band) {
         fail(outcome, "N %d: band reads %u after the stored retune, the entry was made in band %u", n, outcome->band,
              tile->entries[n].band);
@@ -352,25 +364,36 @@ static const char *condition_words(enum condition condition, double value, char 
     return text;
 }
 
-/* lock must hold through the whole change and while a tracking step is still in progress after it */
+/*
+ * A tracking step clears locked while it runs (status.tracking) and until the second good window after it, so
+ * locked may read 0 for a while. Only lost_lock, range_lost or a search (busy, or calibrated cleared) mean the
+ * loop has let go. After the change, locked must come back within the lock bound with no step in progress.
+ */
+static bool let_go(unsigned status)
+{
+    return (status & (PLL_STATUS_LOST_LOCK | PLL_STATUS_RANGE_LOST | PLL_STATUS_BUSY))
+           || !(status & PLL_STATUS_CALIBRATED);
+}
+
 static bool hold_lock(struct tile *tile, unsigned polls, unsigned *status, struct outcome *outcome)
 {
-    const unsigned lost = PLL_STATUS_LOST_LOCK | PLL_STATUS_RANGE_LOST;
     unsigned settle = 0;
 
     for (unsigned k = 0; k < polls; k++) {
         *status = poll(tile, outcome);
-        if (!(*status & PLL_STATUS_LOCKED) || (*status & lost))
+        if (let_go(*status))
             return false;
     }
-    while ((*status & PLL_STATUS_TRACKING) && settle < tile->lock_polls) {
+    while (((*status & PLL_STATUS_TRACKING) || !(*status & PLL_STATUS_LOCKED)) && settle < tile->lock_polls) {
         *status = poll(tile, outcome);
         settle++;
-        if (!(*status & PLL_STATUS_LOCKED) || (*status & lost))
+        if (let_go(*status))
             return false;
     }
-    if (*status & PLL_STATUS_TRACKING) {
-        fail(outcome, "a tracking step still in progress %u polls after the change", tile->lock_polls);
+    if ((*status & PLL_STATUS_TRACKING) || !(*status & PLL_STATUS_LOCKED)) {
+        fail(outcome, "%s %u polls after the change",
+             *status & PLL_STATUS_TRACKING ? "a tracking step still in progress" : "locked still clear",
+             tile->lock_polls);
         return false;
     }
     return true;
@@ -428,7 +451,7 @@ void tile_condition(struct tile *tile, enum condition condition, double target, 
             return;
         }
         fail(outcome, "%s at N %d: lock lost (%s%s)", what, n, status & PLL_STATUS_RANGE_LOST ? "range_lost, " : "",
-             status & PLL_STATUS_LOST_LOCK ? "lost_lock" : "locked clear");
+             status & PLL_STATUS_LOST_LOCK ? "lost_lock" : "a search");
         outcome->path = PATH_COLD;
         tile_clear_errors(tile, outcome);
         status = wait_calibration(tile, n, status & ~PLL_STATUS_CALIBRATED, outcome);

@@ -188,8 +188,9 @@ def test_supply_and_temperature_hold_lock(program, binary, tmp_path):
     cold, *changes = steps(ran.stdout)
     assert all(step["held"] and step["status"] & LOCKED for step in changes)
 
-    # the shift printed is the parameter file's own ratio at the locked band
-    ratio = params["drift"]["supply_ratio"][cold["band"]]
+    # the shift printed is the parameter file's own ratio at the locked band, the mean over its vctrl points
+    rows = params["drift"]["supply_ratio"][cold["band"]]
+    ratio = [sum(column) / len(column) for column in zip(*rows)]
     assert changes[0]["shift"] == pytest.approx((ratio[0] / ratio[1] - 1) * 100, abs=0.006)
     assert changes[1]["shift"] == pytest.approx((ratio[2] / ratio[0] - 1) * 100, abs=0.006)
     assert changes[0]["shift"] < 0 < changes[1]["shift"]
@@ -235,6 +236,8 @@ def test_gains_text_known_answer():
     lines = params_text.gains_text(params, "gains.json").splitlines()
     assert lines[0].startswith("# ") and "sw/params_text.py" in lines[0]
     assert lines[1:5] == ["vdd 0.7", "temp 25", "temps_c -40 25 125", "supplies_v 0.665 0.7 0.735"]
+    # the mean of rows 0.01 either side, so 0.95 / 1 / 1.04 and 0.97 / 1 / 1.06 give 0.96 / 1 / 1.05
+    assert params["drift"]["temp_ratio"][8] == [[0.95, 1.0, 1.04], [0.97, 1.0, 1.06]]
     assert lines[5 + 8] == "temp_ratio 8 0.96 1 1.05"
     assert lines[5 + 16 + 8] == "supply_ratio 8 0.97 1 1.02"
     assert lines[-1] == "end" and len(lines) == 5 + 32 + 1
@@ -246,7 +249,11 @@ def test_gains_text_known_answer():
     lambda drift: drift.update(temps_c=[25, -40, 125]),
     lambda drift: drift["supply_ratio"][3].__setitem__(0, 0.0),
     lambda drift: drift["supply_ratio"][3].__setitem__(0, float("nan")),
-    lambda drift: drift["temp_ratio"][3].append(1.1),
+    lambda drift: drift["temp_ratio"][3].append([1.0, 1.0, 1.0]),
+    lambda drift: drift["temp_ratio"][3][1].append(1.1),
+    lambda drift: drift["supply_ratio"].__setitem__(5, [0.98, 1.0, 1.02]),
+    lambda drift: drift.pop("vctrl_ratios"),
+    lambda drift: drift.update(vctrl_ratios=[0.725, 0.275]),
 ])
 def test_gains_text_refuses_garbled_sections(change):
     params = json.loads(GAINS.read_text())
@@ -306,6 +313,34 @@ def test_band_step_the_wrong_way_fails(program, tmp_path, bands, shift):
                   model_binary=tile)
     assert ran.returncode == 1, ran.stdout + ran.stderr
     assert f"the band stepped from {bands[0]} to {bands[1]} on a ring {shift}" in ran.stderr
+
+
+def test_tracking_step_with_locked_clear_is_normal(program, tmp_path):
+    # a supply step up, a band step down with locked clear while tracking and until the second window after it
+    status = [LOCKED | CALIBRATED, CALIBRATED | TRACKING, CALIBRATED | TRACKING, CALIBRATED, CALIBRATED,
+              LOCKED | CALIBRATED]
+    tile = stand_in_tile(tmp_path, {0: [16], 1: status, 2: [8, 7], 6: [0, 1]})
+    (tmp_path / "params.txt").touch()
+    gains = gains_file(tmp_path, json.loads(GAINS.read_text()))
+    ran = bringup(program, tmp_path, tmp_path / "params.txt", "--gains", str(gains), "--supply", "0.735",
+                  model_binary=tile)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    (step,) = steps(ran.stdout)
+    assert step["held"] and step["tracking"] == 1 and (step["band_before"], step["band"]) == (8, 7)
+
+
+def test_search_in_a_step_fails(program, tmp_path):
+    # a tracking step, then busy: the logic has gone back to a search without lost_lock
+    status = [LOCKED | CALIBRATED, CALIBRATED | TRACKING, BUSY, LOCKED | CALIBRATED]
+    tile = stand_in_tile(tmp_path, {0: [16], 1: status, 2: [8], 6: [0, 1]})
+    (tmp_path / "params.txt").touch()
+    gains = gains_file(tmp_path, json.loads(GAINS.read_text()))
+    ran = bringup(program, tmp_path, tmp_path / "params.txt", "--gains", str(gains), "--supply", "0.735",
+                  model_binary=tile)
+    assert ran.returncode == 1, ran.stdout + ran.stderr
+    assert "supply step to 0.735 V at N 16: lock lost (a search), relocked by a search" in ran.stderr
+    (step,) = steps(ran.stdout)
+    assert step["result"] == "LOST"
 
 
 def test_lock_lost_in_a_step_fails(program, tmp_path):

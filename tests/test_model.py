@@ -244,7 +244,8 @@ def test_seeded_pump_bad_tables_fail(params):
 # continuous-lock parameters
 
 @pytest.mark.parametrize("section,key", [("vwin", "hi_ratio"), ("vwin", "kickback_c"), ("preset", "tap_v"),
-                                         ("preset", "r_ohm"), ("drift", "temp_ratio"), ("drift", "supplies_v")])
+                                         ("preset", "r_ohm"), ("drift", "temp_ratio"), ("drift", "supplies_v"),
+                                         ("drift", "vctrl_ratios")])
 def test_params_missing_new_key_fails(tmp_path, section, key):
     data = json.loads(SYNTHETIC.read_text())
     del data[section][key]
@@ -259,9 +260,14 @@ def test_params_missing_new_key_fails(tmp_path, section, key):
     lambda d: d["vwin"].__setitem__("lo_ratio", 0.7),
     lambda d: d["preset"].__setitem__("tap_v", d["preset"]["tap_v"][:15]),
     lambda d: d["preset"]["tap_v"].__setitem__(3, float("inf")),
-    lambda d: d["drift"]["temp_ratio"].__setitem__(4, [1.0, 1.0]),
-    lambda d: d["drift"]["supply_ratio"][2].__setitem__(0, -1.0),
+    lambda d: d["drift"]["temp_ratio"].__setitem__(4, [[1.0, 1.0, 1.0]]),
+    lambda d: d["drift"]["temp_ratio"][4].__setitem__(1, [1.0, 1.0]),
+    lambda d: d["drift"]["supply_ratio"][2][0].__setitem__(0, -1.0),
+    lambda d: d["drift"]["supply_ratio"][2].__setitem__(1, 1.0),
     lambda d: d["drift"].__setitem__("temps_c", [25.0, -40.0, 125.0]),
+    lambda d: d["drift"].__setitem__("vctrl_ratios", [0.725, 0.275]),
+    lambda d: d["drift"].__setitem__("vctrl_ratios", [0.275, 1.2]),
+    lambda d: d["drift"].__setitem__("vctrl_ratios", 0.5),
     lambda d: d.__delitem__("temp"),
 ])
 def test_params_garbled_new_value_fails(tmp_path, change):
@@ -276,10 +282,11 @@ def test_params_garbled_new_value_fails(tmp_path, change):
 def test_params_text_ends_with_the_new_keys_in_order(params):
     numbers = [float(word) for word in model.params_text(params).split()]
     drift = params["drift"]
-    tail = [params["temp"], 0.6875, 0.3125, 1e-10, *params["preset"]["tap_v"], 1000.0, 3, -40.0, 25.0, 125.0,
-            3, 0.665, 0.7, 0.735]
-    for row in drift["temp_ratio"] + drift["supply_ratio"]:
-        tail += row
+    tail = [params["temp"], 0.6875, 0.3125, 1e-10, *params["preset"]["tap_v"], 1000.0, 2, 0.275, 0.725,
+            3, -40.0, 25.0, 125.0, 3, 0.665, 0.7, 0.735]
+    for rows in drift["temp_ratio"] + drift["supply_ratio"]:
+        for row in rows:
+            tail += row
     assert numbers[-len(tail) - 1:-1] == pytest.approx(tail)
     assert numbers[-1] == model.MAGIC
 

@@ -131,3 +131,42 @@ def test_temperature_and_supply_move_the_lock_point(params, chosen, tmp_path, co
     seen = [value for _, name, value in trace.events if name == "vwin_lo"]
     assert seen[-1] == vwin_lo and not any(value for _, name, value in trace.events if name == "vwin_hi")
     assert [name for _, name, _ in trace.events if name in ("temp", "supply")] == [command.split()[0]]
+
+
+# drift ratios that tilt across the window
+
+def lock_under_tilt(params, band, target_hz, low_gain, high_gain):
+    """vctrl at which the band runs at target_hz with a gain linear in vctrl / VDD from low_gain at 0.275 to
+    high_gain at 0.725, held beyond."""
+    vdd = params["vdd"]
+
+    def gain(v):
+        share = min(max((v / vdd - 0.275) / 0.45, 0.0), 1.0)
+        return low_gain + share * (high_gain - low_gain)
+
+    low, high = 0.1, 0.6
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if model.vco_frequency(params, band, middle) * gain(middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("low_gain,high_gain", [(0.96, 0.99), (0.99, 0.96)])
+def test_temperature_gain_follows_vctrl_between_the_points(params, chosen, tmp_path, low_gain, high_gain):
+    band, n = chosen["band"], 16
+    tilted = copy.deepcopy(params)
+    for rows in tilted["drift"]["temp_ratio"]:
+        rows[0] = [low_gain, 1.0, 1.05]
+        rows[1] = [high_gain, 1.0, 1.05]
+    lines = [f"preset 0 {band} {chosen['code']} {chosen['vctrl']:.9g} 0 {n}", "temp 1e-7 -40 1e-6", "stop 2.5e-6"]
+    trace = model.run(model.check_params(tilted), lines, tmp_path, steps=400)
+    tail = trace.cycle_t >= 2.2e-6
+    expected = lock_under_tilt(params, band, n * 250e6, low_gain, high_gain)
+    assert float(numpy.mean(trace.cycle_vctrl[tail])) == pytest.approx(expected, abs=0.5e-3)
+
+    # the same tilt held flat at its mean would lock elsewhere
+    flat = lock_under_tilt(params, band, n * 250e6, (low_gain + high_gain) / 2, (low_gain + high_gain) / 2)
+    assert abs(flat - expected) > 2e-3

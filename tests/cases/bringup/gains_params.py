@@ -3,18 +3,25 @@ import json
 from pathlib import Path
 
 
+def tilted(row):
+    """Rows at the two vctrl points, 0.01 either side of row away from the corner's own point, so row is their mean."""
+    return [[value if value == 1.0 else round(value + shift, 6) for value in row] for shift in (-0.01, 0.01)]
+
+
 def gains_params():
     bands = range(16)
     return {
-        "generated_by": "tests/cases/bringup/gains_params.py, made-up ratios that differ from band to band",
+        "generated_by": "tests/cases/bringup/gains_params.py, made-up ratios that differ from band to band"
+                        " and tilt across the window",
         "vdd": 0.7,
         "temp": 25.0,
         "drift": {
+            "vctrl_ratios": [0.275, 0.725],
             "temps_c": [-40, 25, 125],
             "supplies_v": [0.665, 0.7, 0.735],
-            "vctrl_ratio": 0.5,
-            "temp_ratio": [[round(1 - 0.005 * band, 6), 1.0, round(1 + 0.00625 * band, 6)] for band in bands],
-            "supply_ratio": [[round(0.986 - 0.002 * band, 6), 1.0, round(1 + 0.0025 * band, 6)] for band in bands],
+            "temp_ratio": [tilted([round(1 - 0.005 * band, 6), 1.0, round(1 + 0.00625 * band, 6)]) for band in bands],
+            "supply_ratio": [tilted([round(0.986 - 0.002 * band, 6), 1.0, round(1 + 0.0025 * band, 6)])
+                             for band in bands],
         },
     }
 
