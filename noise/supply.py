@@ -27,6 +27,9 @@ N_SUPPLY = budget.N_BUDGET
 # so a narrow central difference stands for the small ripple: at 35 mV either side it came out 1.3% (tt) and 2%
 # (ff) lower than at 10 mV.
 SUPPLY_STEP_V = 0.01
+# The gain is a 20 mV difference and needs each frequency to about 0.01%, so the band settles for three cycles
+# here against two in the drift runs. Two moved the gain by 1 to 5%.
+START_SETTLE = 3
 
 SCOPE = "ring and its load on the rippled supply; pump, filter, divider and reference on an ideal one"
 
@@ -78,7 +81,7 @@ def measured_gain(env, band, vctrl, folder, jobs=drift.JOBS):
     supplies = [round(env["vdd"] + step, 6) for step in (-SUPPLY_STEP_V, 0.0, SUPPLY_STEP_V)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {supply: pool.submit(drift.run_point, env, env["temp"], supply, vctrl,
-                                    folder / f"band{band}_v{supply:g}", layout, ((band, band),))
+                                    folder / f"band{band}_v{supply:g}", layout, ((band, band),), None, START_SETTLE)
                 for supply in supplies}
         frequencies, cpu = {}, 0.0
         for supply, job in runs.items():
@@ -89,9 +92,9 @@ def measured_gain(env, band, vctrl, folder, jobs=drift.JOBS):
 
 
 def drift_gain(params, drift_params, band, vctrl):
-    """The same gain from the drift ratios (taken at VCTRL_RATIO x VDD), scaled to the band's table frequency at
-    vctrl, as the model applies them."""
-    return drift.supply_gain(drift_params, model.vco_frequency(params, band, vctrl), band, params["vdd"])
+    """The same gain from the drift ratios, interpolated to vctrl between the two control voltages and scaled to
+    the band's table frequency there, as the model applies them."""
+    return drift.supply_gain(drift_params, model.vco_frequency(params, band, vctrl), band, params["vdd"], vctrl)
 
 
 # one corner

@@ -1,4 +1,5 @@
-"""The ring's frequency drift over temperature and supply, every band, at one corner, as the model's drift ratios."""
+"""The ring's frequency drift over temperature and supply, every band, at two control voltages and one corner,
+as the model's drift ratios."""
 import concurrent.futures
 import json
 import math
@@ -16,11 +17,12 @@ from measure import MeasureError  # noqa: E402
 
 TEMPS_C = (-40.0, 25.0, 125.0)
 SUPPLIES_V = (0.665, 0.7, 0.735)
-VCTRL_RATIO = 0.5
+# the vwin thresholds, held in volts at the corner's VDD while the supply moves
+VCTRL_RATIOS = (0.275, 0.725)
 BANDS = vco_sweep.BANDS
 
 # stepped run: bands from 15 down, each read over two cycles so that the prescaler's two cycle loads average out
-START_SETTLE = 3
+START_SETTLE = 2
 BAND_SETTLE = 1
 AVERAGE_CYCLES = 2
 SPARE_CYCLES = 1
@@ -29,8 +31,11 @@ BAND_GROUPS = ((0, 5), (6, 10), (11, 15))
 
 # Windows are sized from the corner's low estimate (vco_seeds.expected_hz) with this margin, which holds a part
 # 8% slower at -40 C or at 0.665 V than at the corner's own point. A run with a band past its window is repeated
-# once with every window doubled.
+# once with every window doubled. The corner's own point runs first, and the other points size their windows from
+# its frequencies instead, with KNOWN_MARGIN to hold a part 15% slower (ss at -40 C came out 11.5% slower than at
+# 125 C).
 MARGIN = 0.8
+KNOWN_MARGIN = 0.85
 FAST_OVER_EXPECTED = 1.3
 
 JOBS = 2
@@ -62,12 +67,16 @@ def header_at(text, temp):
 
 # one run
 
-def plan(bands, supply, vctrl, corner, stretch=1.0):
-    """(band, settle cycles, window s) from the highest band down."""
+def plan(bands, supply, vctrl, corner, stretch=1.0, known=None, start_settle=START_SETTLE):
+    """(band, settle cycles, window s) from the highest band down, sized from the corner's estimate or from known
+    frequencies ({band: Hz} at the corner's own point)."""
     result = []
     for index, band in enumerate(sorted(bands, reverse=True)):
-        settle = START_SETTLE if index == 0 else BAND_SETTLE
-        slow = MARGIN * vco_seeds.expected_hz(band, vctrl, supply, corner)
+        settle = start_settle if index == 0 else BAND_SETTLE
+        if known is None:
+            slow = MARGIN * vco_seeds.expected_hz(band, vctrl, supply, corner)
+        else:
+            slow = KNOWN_MARGIN * _checked(known.get(band), f"known frequency of band {band}", positive=True)
         result.append((band, settle, stretch * (settle + AVERAGE_CYCLES + SPARE_CYCLES) / slow))
     return result
 
@@ -171,9 +180,9 @@ def frequencies(found, schedule):
     return result
 
 
-def run_point(env, temp, supply, vctrl, folder, layout, groups=BAND_GROUPS):
+def run_point(env, temp, supply, vctrl, folder, layout, groups=BAND_GROUPS, known=None, start_settle=START_SETTLE):
     """({band: Hz} at one temperature and supply, CPU s): one stepped run for each band group (first, last),
-    through the vco sweep's ladder of starts."""
+    through the vco sweep's ladder of starts, with windows from known ({band: Hz}) when it is given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -184,7 +193,7 @@ def run_point(env, temp, supply, vctrl, folder, layout, groups=BAND_GROUPS):
         steps = vco_seeds.steps_for(max_step_ps(bands, supply, vctrl, env["corner"]))
         name = f"drift_{index}"
         for stretch in (1.0, 2.0):
-            schedule = plan(bands, supply, vctrl, env["corner"], stretch)
+            schedule = plan(bands, supply, vctrl, env["corner"], stretch, known, start_settle)
             text, seconds = vco_sweep.run_starts(
                 lambda max_step, latch, guess, direct: deck(env, header, schedule, supply, vctrl, max_step, latch,
                                                             guess, direct, layout),
@@ -203,10 +212,19 @@ def run_point(env, temp, supply, vctrl, folder, layout, groups=BAND_GROUPS):
 
 # ratios
 
-def ratios(table, temp, vdd):
-    """The model's drift parameters from {(temp C, supply V): [Hz of band 0..15]}: each band's frequency at
-    every drift temperature (at vdd) and every drift supply (at temp) over its frequency at (temp, vdd)."""
-    def row(key):
+def control_voltages(vdd):
+    """The drift's control voltages in volts at the corner's VDD, to 1 uV."""
+    return [round(ratio * _checked(vdd, "corner VDD", positive=True), 6) for ratio in VCTRL_RATIOS]
+
+
+def ratios(tables, temp, vdd):
+    """The model's drift parameters from one table per control voltage, each {(temp C, supply V): [Hz of band
+    0..15]}: each band's frequency at every drift temperature (at vdd) and every drift supply (at temp) over its
+    frequency at (temp, vdd) and the same control voltage."""
+    if not isinstance(tables, (list, tuple)) or len(tables) != len(VCTRL_RATIOS):
+        raise MeasureError(f"the drift needs one table for each of the control voltages {VCTRL_RATIOS}")
+
+    def row(table, key):
         for point, values in table.items():
             if math.isclose(point[0], key[0], abs_tol=1e-9) and math.isclose(point[1], key[1], abs_tol=1e-9):
                 if len(values) != BANDS:
@@ -214,20 +232,48 @@ def ratios(table, temp, vdd):
                 return [_checked(value, f"frequency at {point}", positive=True) for value in values]
         raise MeasureError(f"no frequencies at {key[0]:g} C and {key[1]:g} V")
 
-    own = row((temp, vdd))
-    by_temp = [row((value, vdd)) for value in TEMPS_C]
-    by_supply = [row((temp, value)) for value in SUPPLIES_V]
-    return {"temps_c": list(TEMPS_C), "supplies_v": list(SUPPLIES_V), "vctrl_ratio": VCTRL_RATIO,
-            "temp_ratio": [[values[band] / own[band] for values in by_temp] for band in range(BANDS)],
-            "supply_ratio": [[values[band] / own[band] for values in by_supply] for band in range(BANDS)]}
+    by_temp, by_supply = [], []
+    for table in tables:
+        own = row(table, (temp, vdd))
+        by_temp.append([[value / mine for value, mine in zip(row(table, (point, vdd)), own)] for point in TEMPS_C])
+        by_supply.append([[value / mine for value, mine in zip(row(table, (temp, point)), own)]
+                          for point in SUPPLIES_V])
+    controls = range(len(VCTRL_RATIOS))
+    return {"temps_c": list(TEMPS_C), "supplies_v": list(SUPPLIES_V), "vctrl_ratios": list(VCTRL_RATIOS),
+            "temp_ratio": [[[by_temp[control][index][band] for index in range(len(TEMPS_C))] for control in controls]
+                           for band in range(BANDS)],
+            "supply_ratio": [[[by_supply[control][index][band] for index in range(len(SUPPLIES_V))]
+                              for control in controls] for band in range(BANDS)]}
 
 
-def supply_gain(drift, freq_hz, band, vdd):
-    """df/dVDD in Hz/V of band at the corner's supply, from the supply ratios scaled to freq_hz (the band's
-    frequency at the corner's own point and the vctrl wanted): across both neighbours at an inner supply, and
-    over the one segment at either end."""
+def at_control(rows, ratios_of_vdd, vctrl, vdd):
+    """One ratio row at vctrl (V), linear between the rows measured at ratios_of_vdd x vdd and held beyond, as the
+    model applies them."""
+    if not isinstance(rows, list) or not all(isinstance(row, list) for row in rows):
+        raise MeasureError(f"the drift ratios need one row for each control voltage, not {rows!r}")
+    rows = [[_checked(value, "drift ratio", positive=True) for value in row] for row in rows]
+    points = [_checked(ratio, "control ratio", positive=True) * _checked(vdd, "corner VDD", positive=True)
+              for ratio in ratios_of_vdd]
+    if len(rows) != len(points) or len(points) < 2 or any(b <= a for a, b in zip(points, points[1:])):
+        raise MeasureError("the drift ratios need an ascending list of two or more control voltages, a row each")
+    if len({len(row) for row in rows}) != 1:
+        raise MeasureError("the drift rows at the control voltages differ in length")
+    vctrl = _checked(vctrl, "control voltage")
+    if vctrl <= points[0]:
+        return rows[0]
+    if vctrl >= points[-1]:
+        return rows[-1]
+    upper = next(index for index, point in enumerate(points) if point >= vctrl)
+    share = (vctrl - points[upper - 1]) / (points[upper] - points[upper - 1])
+    return [low + share * (high - low) for low, high in zip(rows[upper - 1], rows[upper])]
+
+
+def supply_gain(drift, freq_hz, band, vdd, vctrl):
+    """df/dVDD in Hz/V of band at the corner's supply and vctrl (V), from the supply ratios interpolated to vctrl
+    and scaled to freq_hz (the band's frequency there at the corner's own point): across both neighbours at an
+    inner supply, and over the one segment at either end."""
     supplies = [_checked(value, "drift supply", positive=True) for value in drift["supplies_v"]]
-    row = [_checked(value, "supply ratio", positive=True) for value in drift["supply_ratio"][band]]
+    row = at_control(drift["supply_ratio"][band], drift["vctrl_ratios"], vctrl, vdd)
     if len(row) != len(supplies) or len(supplies) < 2 or any(b <= a for a, b in zip(supplies, supplies[1:])):
         raise MeasureError("the supply ratios need an ascending supply list of two or more and one ratio each")
     index = [position for position, value in enumerate(supplies) if math.isclose(value, vdd, abs_tol=1e-9)]
@@ -241,30 +287,46 @@ def supply_gain(drift, freq_hz, band, vdd):
 
 def measure(env, folder, jobs=JOBS):
     """(the drift parameters, CPU s) of the ring at the corner of env (blocks.corner_environment): every band at
-    vctrl = VCTRL_RATIO x the corner's VDD, on the merged netlist of the nominal part, with the loop's own load."""
-    table, cpu = measure_table(env, folder, jobs)
-    return ratios(table, env["temp"], env["vdd"]), cpu
+    each of VCTRL_RATIOS x the corner's VDD, on the merged netlist of the nominal part, with the loop's own load."""
+    tables, cpu = measure_tables(env, folder, jobs)
+    return ratios(tables, env["temp"], env["vdd"]), cpu
 
 
-def measure_table(env, folder, jobs=JOBS):
-    """({(temp C, supply V): [Hz of band 0..15]}, CPU s) at every drift point of the corner."""
+def measure_tables(env, folder, jobs=JOBS):
+    """([{(temp C, supply V): [Hz of band 0..15]} for each control voltage], CPU s) at every drift point of the
+    corner."""
     folder = Path(folder)
     env = netlists.nominal(env, folder)
     try:
         layout = vco_seeds.elements(Path(env["netlist"]).read_text())
     except OSError as error:
         raise spicerun.SimulationError(f"cannot read {env['netlist']}: {error}")
-    vctrl = round(VCTRL_RATIO * env["vdd"], 6)
     points = conditions(env["temp"], env["vdd"])
+    own = next(point for point in points if math.isclose(point[0], env["temp"], abs_tol=1e-9)
+               and math.isclose(point[1], env["vdd"], abs_tol=1e-9))
+    controls = control_voltages(env["vdd"])
+    tables, cpu = {vctrl: {} for vctrl in controls}, 0.0
+
+    def folder_of(vctrl, point):
+        return folder / f"c{vctrl:g}_t{point[0]:g}_v{point[1]:g}"
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {point: pool.submit(run_point, env, point[0], point[1], vctrl,
-                                   folder / f"t{point[0]:g}_v{point[1]:g}", layout) for point in points}
-        table, cpu = {}, 0.0
-        for point, job in runs.items():
-            by_band, seconds = job.result()
-            table[point] = [by_band[band] for band in range(BANDS)]
+        first = {vctrl: pool.submit(run_point, env, *own, vctrl, folder_of(vctrl, own), layout) for vctrl in controls}
+        known = {}
+        for vctrl, job in first.items():
+            known[vctrl], seconds = job.result()
             cpu += seconds
-    return table, cpu
+        rest = {(vctrl, point): pool.submit(run_point, env, *point, vctrl, folder_of(vctrl, point), layout,
+                                            BAND_GROUPS, known[vctrl])
+                for vctrl in controls for point in points if point != own}
+        for (vctrl, point), job in rest.items():
+            by_band, seconds = job.result()
+            tables[vctrl][point] = by_band
+            cpu += seconds
+    for vctrl in controls:
+        tables[vctrl][own] = known[vctrl]
+        tables[vctrl] = {point: [tables[vctrl][point][band] for band in range(BANDS)] for point in points}
+    return list(tables.values()), cpu
 
 
 def _checked(value, what, positive=False):
@@ -289,23 +351,25 @@ def main():
     import blocks
 
     env = blocks.corner_environment()
-    table, cpu = measure_table(env, folder)
-    drift = ratios(table, env["temp"], env["vdd"])
-    vctrl = round(VCTRL_RATIO * env["vdd"], 6)
-    own = table[(env["temp"], env["vdd"])]
+    tables, cpu = measure_tables(env, folder)
+    drift = ratios(tables, env["temp"], env["vdd"])
+    controls = control_voltages(env["vdd"])
     result = {"generated_by": f"scripts/drift.py {corner} (schematic)", "corner": corner, "vdd": env["vdd"],
-              "temp": env["temp"], "vctrl_v": vctrl, "cpu_s": round(cpu, 1), "drift": drift,
-              "freq_hz": {f"{temp:g} C, {supply:g} V": values for (temp, supply), values in table.items()}}
+              "temp": env["temp"], "vctrl_v": controls, "cpu_s": round(cpu, 1), "drift": drift,
+              "freq_hz": {f"{vctrl:g} V control, {temp:g} C, {supply:g} V": values
+                          for vctrl, table in zip(controls, tables) for (temp, supply), values in table.items()}}
     (folder / "drift.json").write_text(json.dumps(result, indent=1) + "\n")
 
-    print(f"{corner}: vctrl {vctrl:g} V, {cpu:.1f} CPU s")
-    print("band  GHz   " + "  ".join(f"{value:g}C" for value in TEMPS_C) + "   "
-          + "  ".join(f"{value:g}V" for value in SUPPLIES_V) + "   GHz/V")
-    for band in range(BANDS):
-        gain = supply_gain(drift, own[band], band, env["vdd"])
-        print(f"{band:4d} {own[band] / 1e9:6.3f} " + " ".join(f"{value:.4f}" for value in drift["temp_ratio"][band])
-              + "  " + " ".join(f"{value:.4f}" for value in drift["supply_ratio"][band]) + f"  {gain / 1e9:.2f}")
-
+    print(f"{corner}: {cpu:.1f} CPU s")
+    for control, (vctrl, table) in enumerate(zip(controls, tables)):
+        own = table[(env["temp"], env["vdd"])]
+        print(f"vctrl {vctrl:g} V\nband  GHz   " + "  ".join(f"{value:g}C" for value in TEMPS_C) + "   "
+              + "  ".join(f"{value:g}V" for value in SUPPLIES_V) + "   GHz/V")
+        for band in range(BANDS):
+            gain = supply_gain(drift, own[band], band, env["vdd"], vctrl)
+            print(f"{band:4d} {own[band] / 1e9:6.3f} "
+                  + " ".join(f"{value:.4f}" for value in drift["temp_ratio"][band][control]) + "  "
+                  + " ".join(f"{value:.4f}" for value in drift["supply_ratio"][band][control]) + f"  {gain / 1e9:.2f}")
 
 if __name__ == "__main__":
     try:

@@ -1,4 +1,5 @@
-"""Generates doc/vco_drift.png: the ring's relative frequency change over temperature and supply, every band.
+"""Generates doc/vco_drift.png: the ring's relative frequency change over temperature and supply, every band, at
+both control voltages.
 
 Usage: plot_drift.py [FILE ...] [--output PNG]. Each FILE is a corner's model parameters (model/params/CORNER.json)
 or a drift.json of scripts/drift.py, and must hold "corner" and "drift". Without files, the model's parameter files
@@ -32,14 +33,21 @@ def read(path):
         if key not in data:
             raise ValueError(f"{path} has no {key}")
     table = data["drift"]
+    controls = table.get("vctrl_ratios")
+    if not isinstance(controls, list) or not controls:
+        raise ValueError(f"{path} has no vctrl_ratios")
     for key, across in (("temp_ratio", "temps_c"), ("supply_ratio", "supplies_v")):
         rows, points = table.get(key), table.get(across)
         if not isinstance(rows, list) or len(rows) != 16 or not isinstance(points, list):
             raise ValueError(f"{path}: {key} must hold 16 bands")
-        for row in rows:
-            if len(row) != len(points) or not all(isinstance(value, (int, float)) and math.isfinite(value)
-                                                  and value > 0 for value in row):
-                raise ValueError(f"{path}: a {key} row does not match {across}")
+        for by_control in rows:
+            if not isinstance(by_control, list) or len(by_control) != len(controls):
+                raise ValueError(f"{path}: a {key} band does not match vctrl_ratios")
+            for row in by_control:
+                if not isinstance(row, list) or len(row) != len(points) or not all(
+                        isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                        and value > 0 for value in row):
+                    raise ValueError(f"{path}: a {key} row does not match {across}")
     return data["corner"], data, data.get("generated_by", str(path))
 
 
@@ -51,24 +59,29 @@ def default_files():
 
 def plot(corners, output):
     rows = len(corners)
-    figure, axes = plt.subplots(rows, 2, figsize=(6.0, 1.9 * rows + 0.5), dpi=80, sharey="row", squeeze=False,
-                               layout="constrained")
+    controls = len(corners[0][1]["drift"]["vctrl_ratios"])
+    figure, axes = plt.subplots(rows, 2 * controls, figsize=(8.0, 1.7 * rows + 0.5), dpi=72, sharey="row",
+                                squeeze=False, layout="constrained")
     for row, (corner, data) in enumerate(corners):
         table = data["drift"]
-        for band in range(16):
-            color = plt.cm.viridis(band / 15)
-            axes[row][0].plot(table["temps_c"], [(value - 1) * 100 for value in table["temp_ratio"][band]],
-                              color=color, linewidth=0.9, marker=".", markersize=3)
-            axes[row][1].plot(table["supplies_v"], [(value - 1) * 100 for value in table["supply_ratio"][band]],
-                              color=color, linewidth=0.9, marker=".", markersize=3)
-        axes[row][0].set_ylabel(f"{corner}: change (%)", fontsize=8)
-        axes[row][0].set_title(f"{corner}, {data['vdd']:g} V, vctrl {table['vctrl_ratio']:g} VDD", fontsize=8)
-        axes[row][1].set_title(f"{corner}, {data['temp']:g} °C", fontsize=8)
+        for control, ratio in enumerate(table["vctrl_ratios"]):
+            left, right = axes[row][control], axes[row][controls + control]
+            for band in range(16):
+                color = plt.cm.viridis(band / 15)
+                left.plot(table["temps_c"], [(value - 1) * 100 for value in table["temp_ratio"][band][control]],
+                          color=color, linewidth=0.8, marker=".", markersize=2)
+                right.plot(table["supplies_v"],
+                           [(value - 1) * 100 for value in table["supply_ratio"][band][control]],
+                           color=color, linewidth=0.8, marker=".", markersize=2)
+            left.set_title(f"{corner}, {data['vdd']:g} V, vctrl {ratio:g} VDD", fontsize=7)
+            right.set_title(f"{corner}, {data['temp']:g} °C, vctrl {ratio:g} VDD", fontsize=7)
+        axes[row][0].set_ylabel(f"{corner}: change (%)", fontsize=7)
         for axis in axes[row]:
             axis.grid(True, linewidth=0.3)
-            axis.tick_params(labelsize=7)
-    axes[-1][0].set_xlabel("temperature (°C)", fontsize=8)
-    axes[-1][1].set_xlabel("supply (V)", fontsize=8)
+            axis.tick_params(labelsize=6)
+    for control in range(controls):
+        axes[-1][control].set_xlabel("temperature (°C)", fontsize=7)
+        axes[-1][controls + control].set_xlabel("supply (V)", fontsize=7)
     colors = plt.cm.ScalarMappable(cmap="viridis", norm=matplotlib.colors.Normalize(0, 15))
     bar = figure.colorbar(colors, ax=axes, shrink=0.6, ticks=[0, 5, 10, 15])
     bar.set_label("band", fontsize=8)

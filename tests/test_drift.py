@@ -11,13 +11,15 @@ import drift  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-# a part whose frequency rises 0.1% a degree and 50% a volt, band b at (1 + b / 10) GHz
-def synthetic(temp, supply, band):
-    return 1e9 * (1 + band / 10) * (1 + 1e-3 * (temp - 25)) * (1 + 0.5 * (supply - 0.7))
+# a part whose frequency rises 0.1% a degree and 50% a volt, band b at (1 + b / 10) GHz, with the temperature
+# slope doubled at the upper control voltage
+def synthetic(temp, supply, band, control=0):
+    return 1e9 * (1 + band / 10) * (1 + (1 + control) * 1e-3 * (temp - 25)) * (1 + 0.5 * (supply - 0.7))
 
 
-def table(temp=25.0, vdd=0.7):
-    return {point: [synthetic(*point, band) for band in range(16)] for point in drift.conditions(temp, vdd)}
+def tables(temp=25.0, vdd=0.7):
+    return [{point: [synthetic(*point, band, control) for band in range(16)] for point in drift.conditions(temp, vdd)}
+            for control in range(2)]
 
 
 # points
@@ -54,6 +56,13 @@ def test_header_without_one_temperature_fails():
 
 # one run
 
+def test_control_voltages_are_the_window_edges():
+    assert drift.control_voltages(0.7) == [0.1925, 0.5075]
+    assert drift.control_voltages(0.665) == [0.182875, 0.482125]
+    with pytest.raises(MeasureError):
+        drift.control_voltages(math.nan)
+
+
 def test_plan_steps_down_and_sizes_windows_for_slower_parts():
     schedule = drift.plan(range(6), 0.7, 0.35, "tt")
     assert [band for band, _, _ in schedule] == [5, 4, 3, 2, 1, 0]
@@ -63,6 +72,18 @@ def test_plan_steps_down_and_sizes_windows_for_slower_parts():
         assert window * drift.vco_seeds.expected_hz(band, 0.35, 0.7, "tt") == pytest.approx(cycles / drift.MARGIN)
     doubled = drift.plan(range(6), 0.7, 0.35, "tt", stretch=2.0)
     assert [entry[2] for entry in doubled] == pytest.approx([2 * entry[2] for entry in schedule])
+
+
+def test_plan_from_known_frequencies():
+    known = {band: 2e9 + 1e8 * band for band in range(3)}
+    schedule = drift.plan(range(3), 0.7, 0.35, "tt", known=known)
+    for band, settle, window in schedule:
+        cycles = settle + drift.AVERAGE_CYCLES + drift.SPARE_CYCLES
+        assert window * known[band] == pytest.approx(cycles / drift.KNOWN_MARGIN)
+    with pytest.raises(MeasureError, match="band 2"):
+        drift.plan(range(3), 0.7, 0.35, "tt", known={0: 2e9, 1: 2.1e9})
+    with pytest.raises(MeasureError):
+        drift.plan(range(3), 0.7, 0.35, "tt", known={**known, 1: math.nan})
 
 
 def test_max_step_resolves_the_fastest_band():
@@ -118,62 +139,117 @@ def test_frequencies_past_the_window_or_unsettled_give_none():
 # ratios
 
 def test_ratios_of_a_known_part():
-    result = drift.ratios(table(), 25.0, 0.7)
+    result = drift.ratios(tables(), 25.0, 0.7)
     assert result["temps_c"] == [-40, 25, 125] and result["supplies_v"] == [0.665, 0.7, 0.735]
-    assert result["vctrl_ratio"] == 0.5
+    assert result["vctrl_ratios"] == [0.275, 0.725]
     assert len(result["temp_ratio"]) == 16 and len(result["supply_ratio"]) == 16
     for band in (0, 15):
-        assert result["temp_ratio"][band] == pytest.approx([0.935, 1.0, 1.1])
-        assert result["supply_ratio"][band] == pytest.approx([1 - 0.0175 / 1.0, 1.0, 1.0175])
+        assert result["temp_ratio"][band][0] == pytest.approx([0.935, 1.0, 1.1])
+        assert result["temp_ratio"][band][1] == pytest.approx([0.87, 1.0, 1.2])
+        for control in range(2):
+            assert result["supply_ratio"][band][control] == pytest.approx([1 - 0.0175 / 1.0, 1.0, 1.0175])
 
 
 def test_ratios_at_a_corner_off_the_middle():
-    result = drift.ratios(table(125.0, 0.665), 125.0, 0.665)
-    own = synthetic(125, 0.665, 4)
-    assert result["temp_ratio"][4] == pytest.approx([synthetic(t, 0.665, 4) / own for t in (-40, 25, 125)])
-    assert result["supply_ratio"][4] == pytest.approx([1.0, 1 / 0.9825, 1.0175 / 0.9825])
+    result = drift.ratios(tables(125.0, 0.665), 125.0, 0.665)
+    for control in range(2):
+        own = synthetic(125, 0.665, 4, control)
+        assert result["temp_ratio"][4][control] == pytest.approx(
+            [synthetic(t, 0.665, 4, control) / own for t in (-40, 25, 125)])
+        assert result["supply_ratio"][4][control] == pytest.approx([1.0, 1 / 0.9825, 1.0175 / 0.9825])
 
 
 def test_ratios_do_not_depend_on_the_table_order():
-    forward = table()
-    backward = dict(reversed(list(forward.items())))
+    forward = tables()
+    backward = [dict(reversed(list(table.items()))) for table in forward]
     assert drift.ratios(backward, 25.0, 0.7) == drift.ratios(forward, 25.0, 0.7)
 
 
+def test_ratios_keep_the_control_voltages_apart():
+    forward = tables()
+    swapped = drift.ratios(forward[::-1], 25.0, 0.7)
+    assert swapped["temp_ratio"][3][0] == drift.ratios(forward, 25.0, 0.7)["temp_ratio"][3][1]
+
+
 def test_ratios_missing_or_garbled_fail():
-    missing = table()
-    del missing[(125, 0.7)]
+    with pytest.raises(MeasureError, match="one table"):
+        drift.ratios(tables()[:1], 25.0, 0.7)
+    with pytest.raises(MeasureError, match="one table"):
+        drift.ratios(tables()[0], 25.0, 0.7)
+    missing = tables()
+    del missing[1][(125, 0.7)]
     with pytest.raises(MeasureError, match="125 C"):
         drift.ratios(missing, 25.0, 0.7)
-    short = table()
-    short[(25, 0.665)] = short[(25, 0.665)][:15]
+    short = tables()
+    short[0][(25, 0.665)] = short[0][(25, 0.665)][:15]
     with pytest.raises(MeasureError, match="15 bands"):
         drift.ratios(short, 25.0, 0.7)
     for bad in (math.nan, 0.0, -1e9, None, "4e9"):
-        garbled = table()
-        garbled[(-40, 0.7)][3] = bad
+        garbled = tables()
+        garbled[1][(-40, 0.7)][3] = bad
         with pytest.raises(MeasureError):
             drift.ratios(garbled, 25.0, 0.7)
 
 
+# between the control voltages
+
+def test_at_control_interpolates_and_holds():
+    rows = [[0.9, 1.0, 1.1], [0.95, 1.0, 1.03]]
+    assert drift.at_control(rows, [0.275, 0.725], 0.1925, 0.7) == pytest.approx(rows[0])
+    assert drift.at_control(rows, [0.275, 0.725], 0.5075, 0.7) == pytest.approx(rows[1])
+    assert drift.at_control(rows, [0.275, 0.725], 0.35, 0.7) == pytest.approx([0.925, 1.0, 1.065])
+    assert drift.at_control(rows, [0.275, 0.725], 0.05, 0.7) == pytest.approx(rows[0])
+    assert drift.at_control(rows, [0.275, 0.725], 0.7, 0.7) == pytest.approx(rows[1])
+
+
+def test_at_control_bad_input_fails():
+    rows = [[0.9, 1.0, 1.1], [0.95, 1.0, 1.03]]
+    with pytest.raises(MeasureError, match="ascending"):
+        drift.at_control(rows, [0.725, 0.275], 0.35, 0.7)
+    with pytest.raises(MeasureError, match="ascending"):
+        drift.at_control(rows[:1], [0.275, 0.725], 0.35, 0.7)
+    with pytest.raises(MeasureError, match="length"):
+        drift.at_control([[0.9, 1.0], [0.95, 1.0, 1.03]], [0.275, 0.725], 0.35, 0.7)
+    with pytest.raises(MeasureError):
+        drift.at_control([[0.9, None, 1.1], [0.95, 1.0, 1.03]], [0.275, 0.725], 0.35, 0.7)
+    with pytest.raises(MeasureError):
+        drift.at_control(rows, [0.275, 0.725], math.nan, 0.7)
+
+
+def gain_parameters(row, upper=None):
+    return {"supplies_v": [0.665, 0.7, 0.735], "vctrl_ratios": [0.275, 0.725],
+            "supply_ratio": [[row, upper or row]] * 16}
+
+
 def test_supply_gain_across_the_neighbours_and_at_the_ends():
-    parameters = {"supplies_v": [0.665, 0.7, 0.735], "supply_ratio": [[0.97, 1.0, 1.02]] * 16}
-    assert drift.supply_gain(parameters, 4e9, 8, 0.7) == pytest.approx(4e9 * 0.05 / 0.07)
-    low = {"supplies_v": [0.665, 0.7, 0.735], "supply_ratio": [[1.0, 1.03, 1.05]] * 16}
-    assert drift.supply_gain(low, 4e9, 8, 0.665) == pytest.approx(4e9 * 0.03 / 0.035)
-    high = {"supplies_v": [0.665, 0.7, 0.735], "supply_ratio": [[0.95, 0.98, 1.0]] * 16}
-    assert drift.supply_gain(high, 4e9, 8, 0.735) == pytest.approx(4e9 * 0.02 / 0.035)
+    parameters = gain_parameters([0.97, 1.0, 1.02])
+    assert drift.supply_gain(parameters, 4e9, 8, 0.7, 0.35) == pytest.approx(4e9 * 0.05 / 0.07)
+    low = gain_parameters([1.0, 1.03, 1.05])
+    assert drift.supply_gain(low, 4e9, 8, 0.665, 0.3) == pytest.approx(4e9 * 0.03 / 0.035)
+    high = gain_parameters([0.95, 0.98, 1.0])
+    assert drift.supply_gain(high, 4e9, 8, 0.735, 0.4) == pytest.approx(4e9 * 0.02 / 0.035)
+
+
+def test_supply_gain_between_the_control_voltages():
+    parameters = gain_parameters([0.97, 1.0, 1.02], [0.99, 1.0, 1.01])
+    assert drift.supply_gain(parameters, 4e9, 8, 0.7, 0.1925) == pytest.approx(4e9 * 0.05 / 0.07)
+    assert drift.supply_gain(parameters, 4e9, 8, 0.7, 0.35) == pytest.approx(4e9 * 0.035 / 0.07)
+    assert drift.supply_gain(parameters, 4e9, 8, 0.7, 0.6) == pytest.approx(4e9 * 0.02 / 0.07)
 
 
 def test_supply_gain_bad_input_fails():
-    good = {"supplies_v": [0.665, 0.7, 0.735], "supply_ratio": [[0.97, 1.0, 1.02]] * 16}
+    good = gain_parameters([0.97, 1.0, 1.02])
     with pytest.raises(MeasureError, match="not one of"):
-        drift.supply_gain(good, 4e9, 8, 0.75)
+        drift.supply_gain(good, 4e9, 8, 0.75, 0.35)
     with pytest.raises(MeasureError, match="ascending"):
-        drift.supply_gain(dict(good, supplies_v=[0.735, 0.7, 0.665]), 4e9, 8, 0.7)
+        drift.supply_gain(dict(good, supplies_v=[0.735, 0.7, 0.665]), 4e9, 8, 0.7, 0.35)
     with pytest.raises(MeasureError, match="ascending"):
-        drift.supply_gain(dict(good, supply_ratio=[[0.97, 1.0]] * 16), 4e9, 8, 0.7)
+        drift.supply_gain(gain_parameters([0.97, 1.0]), 4e9, 8, 0.7, 0.35)
     with pytest.raises(MeasureError):
-        drift.supply_gain(dict(good, supply_ratio=[[0.97, math.nan, 1.02]] * 16), 4e9, 8, 0.7)
+        drift.supply_gain(gain_parameters([0.97, math.nan, 1.02]), 4e9, 8, 0.7, 0.35)
     with pytest.raises(MeasureError):
-        drift.supply_gain(good, math.nan, 8, 0.7)
+        drift.supply_gain(good, math.nan, 8, 0.7, 0.35)
+    with pytest.raises(MeasureError):
+        drift.supply_gain(dict(good, supply_ratio=[[0.97, 1.0, 1.02]] * 16), 4e9, 8, 0.7, 0.35)
+    with pytest.raises(MeasureError, match="one row"):
+        drift.at_control([0.97, 1.0, 1.02], [0.275, 0.725], 0.35, 0.7)

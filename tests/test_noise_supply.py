@@ -100,3 +100,14 @@ def test_run_needs_a_locked_start_at_n_20():
         supply.run({}, {}, {"n": 16, "locked": True}, "unused")
     with pytest.raises(NoiseError, match="N = 20"):
         supply.run({}, {}, {"n": 20, "locked": False}, "unused")
+
+
+def test_drift_gain_follows_the_lock_vctrl(monkeypatch):
+    monkeypatch.setattr(supply.model, "vco_frequency", lambda params, band, vctrl: 4e9)
+    drift_params = {"supplies_v": [0.665, 0.7, 0.735], "vctrl_ratios": [0.275, 0.725],
+                    "supply_ratio": [[[0.97, 1.0, 1.02], [0.99, 1.0, 1.01]]] * 16}
+    params = {"vdd": 0.7}
+    assert supply.drift_gain(params, drift_params, 8, 0.1925) == pytest.approx(4e9 * 0.05 / 0.07)
+    assert supply.drift_gain(params, drift_params, 8, 0.35) == pytest.approx(4e9 * 0.035 / 0.07)
+    with pytest.raises(MeasureError):
+        supply.drift_gain(params, dict(drift_params, supply_ratio=[[0.97, 1.0, 1.02]] * 16), 8, 0.35)
