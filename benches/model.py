@@ -206,6 +206,9 @@ def main():
     say(f"  {sum(1 for c in cases if c.get('fast'))} N changes took the fast path; bw_mhz and pm_deg are printed"
         " for each one that relocked, with the rescaled trim and the new lock voltage")
 
+    stored, drifts = model.continuous_lock(params, folder, starts)
+    failed += continuous_lock_figures(params, starts, cases, stored, drifts)
+
     if jitter is not None:
         try:
             jitter_figures(jitter.result())
@@ -213,11 +216,90 @@ def main():
             failed.append(f"jitter budget failed: {error}")
     jitter_pool.shutdown()
     runs = [chosen.get("cpu_s", 0.0)] + [start["cpu_s"] for start in starts]
-    runs += [case["cpu_s"] for case in cases]
+    runs += [case["cpu_s"] for case in cases] + [stored["cpu_s"]] + [case["cpu_s"] for case in drifts]
     say(f"model runs {sum(runs):.1f} CPU s over {len(runs)} runs")
     print(f"bench_cpu_s = {bench_cpu():.1f}")
     if failed:
         raise model.ModelError("; ".join(sorted(set(failed))))
+
+
+def continuous_lock_figures(params, starts, cases, stored, drifts):
+    """Prints drift_lock_losses, the tracking figures, retune_stored_ns and oe_error_pct; returns the failures."""
+    failed = []
+    corner_c, corner_v = model.corner(params)
+    far = model.far_temperature(corner_c)
+
+    # temperature ramps and supply steps after every cold start
+    say(f"drift_lock_losses: model cold starts at N 10 to 20 carried on through a temperature ramp from {corner_c:g}"
+        f" to {far:g} C and back ({model.TEMP_RAMP * 1e6:g} us each way) and supply steps to 0.735, 0.665, 0.735"
+        f" and {corner_v:g} V ({model.SUPPLY_RAMP * 1e6:g} us ramps): cases in which, after the first lock,"
+        " lost_lock or range_lost was set, a search ran or locked fell")
+    lossy = [start for start in starts if start["drift"]["losses"]]
+    for start in lossy:
+        say(f"  N {start['n']}: " + "; ".join(start["drift"]["losses"]))
+    print(f"drift_lock_losses = {len(lossy)}")
+
+    steps = [step for start in starts for step in start["drift"]["steps"]]
+    say("drift_tracking_steps and tracking_gap_ns: model band steps of tracking over those cases, and the longest"
+        " time oe was low around one")
+    for start in starts:
+        if start["drift"]["steps"]:
+            say(f"  N {start['n']}: {len(start['drift']['steps'])} steps, band {start['band']} at lock,"
+                f" {start['drift']['end_band']} at the end")
+    print(f"drift_tracking_steps = {len(steps)}")
+    if steps:
+        print(f"tracking_gap_ns = {max(gap for _, _, gap in steps) * 1e9:.1f}")
+    else:
+        say("  no tracking step, so no tracking_gap_ns")
+
+    # drift cases of the design review
+    for case in drifts:
+        gaps = [gap for _, _, gap in case["steps"]]
+        text = f"  drift {case['fraction'] * 100:+.1f}% at N {case['n']}: {len(gaps)} tracking steps"
+        if gaps:
+            text += f" (oe low {max(gaps) * 1e9:.0f} ns at most)"
+        if case["range"] is None:
+            say(text + ", " + ("; ".join(case["losses"]) or "no loss"))
+        else:
+            found = case["range"]
+            say(text + f", range_lost at {found['at'] * 1e6:.2f} us, locked fell {found['locked_cycles']:.1f}"
+                f" and oe {found['oe_cycles']:.1f} cycles after {found['vwin']} rose at the band end")
+    ranged = drifts[-1]
+    if ranged["range"] is None:
+        failed.append(f"the drift of {ranged['fraction'] * 100:+.1f}% at N {ranged['n']} never set range_lost")
+    for case in drifts[:-1]:
+        if case["losses"]:
+            failed.append(f"the drift of {case['fraction'] * 100:+.0f}% at N {case['n']}: " + "; ".join(case["losses"]))
+
+    # stored retunes
+    say("retune_stored_ns: model retunes to a calibrated N whose stored band differs from the band in use, from the"
+        " register write to 0.1% of N x 250 MHz (the relock measure), after every N was calibrated cold once;"
+        f" the last two retunes follow a temperature ramp across {model.TEMP_RANGE[0]:g} to"
+        f" {model.TEMP_RANGE[1]:g} C")
+    for retune in stored["retunes"]:
+        flag = "" if retune["settled"] else ", not within 0.1% at the end of the window"
+        say(f"  {retune['n_from']:2d} -> {retune['n_to']:2d}: band {retune['band_from']} to {retune['band_to']},"
+            f" {retune['path']} path, {retune['ns']:.0f} ns{flag}")
+        if retune["other_band"]:
+            print(f"retune_stored_ns = {retune['ns']:.2f}")
+    if not any(retune["other_band"] for retune in stored["retunes"]):
+        failed.append("no stored retune crossed a band")
+
+    # frequency error while oe is high
+    worst = [(case["oe_error"], f"cold start at N {case['n']}") for case in starts]
+    worst += [(case["oe_error"], f"relock {case['n_cal']} -> {case['n_new']}") for case in cases]
+    worst += [(stored["oe_error"], "stored retunes")]
+    worst += [(case["oe_error"], f"drift {case['fraction'] * 100:+.1f}% at N {case['n']}") for case in drifts]
+    worst = [(found, name) for found, name in worst if found is not None]
+    if not worst:
+        failed.append("oe was never high in any model case")
+        return failed
+    (error, at, frequency, target), name = max(worst, key=lambda item: item[0][0])
+    say(f"oe_error_pct: model, largest |f/f_target - 1| of a reference cycle with oe high throughout, over"
+        f" {len(worst)} cases (above the higher target only during an N change): {name} at {at * 1e6:.3f} us,"
+        f" {frequency / 1e9:.4f} GHz against {target / 1e9:.4f} GHz")
+    print(f"oe_error_pct = {error * 100:.4f}")
+    return failed
 
 
 def bench_cpu():

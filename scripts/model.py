@@ -35,12 +35,14 @@ STEPS_PER_PERIOD = 800
 # Cold starts and relock cases run at a 10 ps step, at half the CPU time of 5 ps. At tt, ss and ff every judged
 # figure of them came out the same as at 5 ps (see the model document).
 CASE_STEPS = 400
-POOL = 3
+POOL = 2
 
 # register map
-CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI = range(6)
+CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI, TRACK_COUNT, CAL_VALID = range(8)
 START = 1 << 8
-LOCKED, FAST = 1 << 1, 1 << 5
+LOCKED, LOST_LOCK, BUSY, FAST, TRACKING, STORED, RANGE_LOST = (1 << k for k in (1, 2, 4, 5, 6, 7, 8))
+N_MASK = 0x1F
+SNAPSHOT = (BAND, TRIM, GAIN_LO, GAIN_HI, STATUS)
 
 # case timing
 RESET_WIDTH = 20e-9
@@ -195,9 +197,19 @@ class Trace:
     violations: dict = field(default_factory=dict)
     step_s: float = 0.0
     cpu_s: float = 0.0
+    reads: list = field(default_factory=list)
 
     def event_times(self, name, value=None):
         return [t for t, n, v in self.events if n == name and (value is None or v == value)]
+
+    def changes(self, name):
+        return [(t, v) for t, n, v in self.events if n == name]
+
+    @property
+    def end_s(self):
+        stops = self.event_times("stop")
+        last = float(self.cycle_t[-1]) + PERIOD if self.cycle_t.size else 0.0
+        return max(stops + [last])
 
 
 def read_trace(path):
@@ -214,8 +226,12 @@ def read_trace(path):
             elif kind == "F":
                 fb.append(float(words[1]))
             elif kind == "C":
+                if len(words) != 4:
+                    raise ValueError(line)
                 cycles.append([float(w) for w in words[1:4]])
             elif kind == "E":
+                if len(words) != (5 if words[2] == "write" else 4):
+                    raise ValueError(line)
                 events.append((float(words[1]), words[2], tuple(int(w) for w in words[3:]) if len(words) > 4
                                else int(words[3])))
             elif kind == "G":
@@ -237,6 +253,22 @@ def read_trace(path):
                  violations, step)
 
 
+def read_replies(path):
+    """[(t, address, value)] of the model's read commands."""
+    replies = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] != "R" or len(words) != 4:
+                raise ValueError(line)
+            replies.append((float(words[1]), int(words[2]), int(words[3])))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: cannot read reply line {line!r}") from None
+    return replies
+
+
 def run(params, case_lines, folder, steps=STEPS_PER_PERIOD):
     """Run one case. case_lines are the model's case commands (see the model document)."""
     binary = check_binary()
@@ -245,13 +277,16 @@ def run(params, case_lines, folder, steps=STEPS_PER_PERIOD):
     (folder / "params.txt").write_text(params_text(params))
     (folder / "case.txt").write_text("\n".join(case_lines) + "\n")
     trace = folder / "trace.txt"
-    if trace.exists():
-        trace.unlink()
+    reply = folder / "reply.txt"
+    for old in (trace, reply):
+        if old.exists():
+            old.unlink()
     log = folder / "model.log"
     # rusage of this child alone, as spicerun takes it, so runs in parallel keep their own CPU time
     with spicerun.core_slot(), open(log, "w") as out:
         process = subprocess.Popen([str(binary), f"+params={folder / 'params.txt'}", f"+case={folder / 'case.txt'}",
-                                    f"+trace={trace}", f"+steps={steps}"], stdout=out, stderr=subprocess.STDOUT,
+                                    f"+trace={trace}", f"+reply={reply}", f"+steps={steps}"], stdout=out,
+                                   stderr=subprocess.STDOUT,
                                    cwd=folder)
         _, status, usage = os.wait4(process.pid, 0)
         code = process.returncode = os.waitstatus_to_exitcode(status)
@@ -262,6 +297,7 @@ def run(params, case_lines, folder, steps=STEPS_PER_PERIOD):
     if not trace.is_file():
         raise ModelError(f"model run in {folder} wrote no trace")
     result = read_trace(trace)
+    result.reads = read_replies(reply) if reply.is_file() else []
     result.cpu_s = usage.ru_utime + usage.ru_stime
     return result
 
@@ -455,29 +491,69 @@ def _start_lines(n):
             f"wait_locked 0 {LOCK_BUDGET:.6g}"]
 
 
-def _lock_summary(trace, params, n):
+def _snapshot_lines():
+    """Reads of the calibration registers SETTLE_AFTER_LOCK after wait_locked, where a plain cold start stops."""
+    return [f"read {SETTLE_AFTER_LOCK if k == 0 else 0:.6g} {address}" for k, address in enumerate(SNAPSHOT)]
+
+
+def _snapshot(trace, after):
+    """{address: value} of the first read of each snapshot register at or after the time after."""
+    values = {}
+    for t, address, value in trace.reads:
+        if t >= after - PERIOD / 4 and address not in values:
+            values[address] = value
+    missing = [address for address in SNAPSHOT if address not in values]
+    if missing:
+        raise ModelError(f"the trace has no read of register {missing[0]} after {after:g} s")
+    return values
+
+
+def _count_until(trace, name, until):
+    if name not in trace.violations:
+        return -1
+    return sum(1 for t in trace.event_times(name) if t <= until)
+
+
+def _lock_summary(trace, params, n, snapshot=False):
+    """Band, trim, gain counts, lock time and lock vctrl of a cold start. With snapshot, every figure stops
+    SETTLE_AFTER_LOCK after wait_locked, as the plain cold start did, and the registers come from the reads there,
+    so cases that carry on after it give the same figures."""
     writes = [t for t, name, value in trace.events if name == "write" and value[0] == CTRL]
-    locked = trace.event_times("wait_locked", 1)
-    band, trim = trace.registers.get(BAND), trace.registers.get(TRIM)
-    result = {"n": n, "band": band, "trim": trim, "locked": bool(locked), "status": trace.registers.get(STATUS),
-              "count_lo": trace.registers.get(GAIN_LO), "count_hi": trace.registers.get(GAIN_HI),
-              "compliance_violations": trace.violations.get("pump_below_compliance", -1),
-              "off_target_locks": trace.violations.get("locked_off_target", -1), "cpu_s": trace.cpu_s}
+    waits = trace.changes("wait_locked")
+    if not writes or not waits:
+        raise ModelError("the cold start's trace has no start write or no wait_locked")
+    locked = waits[0][1] == 1
+    until = waits[0][0] + SETTLE_AFTER_LOCK if snapshot else trace.end_s
+    registers = _snapshot(trace, until) if snapshot else trace.registers
+    result = {"n": n, "band": registers.get(BAND), "trim": registers.get(TRIM), "locked": locked,
+              "status": registers.get(STATUS), "count_lo": registers.get(GAIN_LO),
+              "count_hi": registers.get(GAIN_HI),
+              "compliance_violations": _count_until(trace, "pump_below_compliance", until),
+              "off_target_locks": _count_until(trace, "locked_off_target", until), "cpu_s": trace.cpu_s}
     if locked:
-        at = locked[0]
+        at = waits[0][0]
         tail = (trace.cycle_t >= at - LOCK_AVERAGE_CYCLES * PERIOD) & (trace.cycle_t < at)
+        ended = numpy.flatnonzero(trace.cycle_t + PERIOD <= until + PERIOD / 4)
+        result["lock_at_s"] = at
         result["lock_time_s"] = at - writes[0]
         result["lock_vctrl"] = float(numpy.mean(trace.cycle_vctrl[tail]))
-        result["freq_error"] = float(trace.cycle_freq_hz[-1] / (n * FREF) - 1)
+        result["freq_error"] = float(trace.cycle_freq_hz[ended[-1]] / (n * FREF) - 1)
     return result
 
 
-def cold_start(params, n, folder, steps=CASE_STEPS):
+def cold_start(params, n, folder, steps=CASE_STEPS, environment=False):
     """Reset, write n with start, run until locked (LOCK_BUDGET at most). Returns band, trim, lock vctrl,
-    lock time and final frequency error (the last two absent when it never locked)."""
-    lines = _start_lines(n) + [f"stop {SETTLE_AFTER_LOCK:.6g}"]
-    trace = run(params, lines, folder, steps)
-    return _lock_summary(trace, params, n)
+    lock time and final frequency error (the last two absent when it never locked). With environment, the case
+    carries on through the temperature ramps and supply steps, and "drift" holds their result."""
+    lines = _start_lines(n) + _snapshot_lines()
+    if environment:
+        lines += environment_lines(params)
+    trace = run(params, lines + ["stop 0"], folder, steps)
+    result = _lock_summary(trace, params, n, snapshot=True)
+    result["oe_error"] = oe_error(trace)
+    if environment:
+        result["drift"] = drift_result(trace)
+    return result
 
 
 # the logic's fast-path rule: the predicted lock position inside the guard, in tap units
@@ -500,7 +576,7 @@ def inside_guard(position):
 def relock_case(params, n_cal, n_new, folder, steps=CASE_STEPS):
     lines = _start_lines(n_cal) + [f"write {PERIOD * 16:.6g} {CTRL} {START | n_new}", f"stop {RELOCK_WINDOW:.6g}"]
     trace = run(params, lines, folder, steps)
-    result = {"n_cal": n_cal, "n_new": n_new, "cpu_s": trace.cpu_s}
+    result = {"n_cal": n_cal, "n_new": n_new, "cpu_s": trace.cpu_s, "oe_error": oe_error(trace)}
     summary = _lock_summary(trace, params, n_cal)
     result["calibrated_locked"] = summary["locked"]
     if not summary["locked"]:
@@ -540,16 +616,352 @@ def relock_cases(params, folder, starts, steps=CASE_STEPS):
         return [job.result() for job in jobs]
 
 
-def cold_starts(params, folder, steps=CASE_STEPS):
+def cold_starts(params, folder, steps=CASE_STEPS, environment=True):
+    """The cold start at every N, each carried on through the temperature ramps and supply steps."""
     folder = Path(folder)
     with concurrent.futures.ProcessPoolExecutor(POOL) as pool:
-        jobs = [pool.submit(cold_start, params, n, folder / f"cold_{n}", steps) for n in N_RANGE]
+        jobs = [pool.submit(cold_start, params, n, folder / f"cold_{n}", steps, environment) for n in N_RANGE]
         starts = [job.result() for job in jobs]
     for start in starts:
         if start["locked"]:
             start["fc_hz"], start["pm_deg"] = open_loop(params, start["band"], start["trim"], start["lock_vctrl"],
                                                         start["n"])
     return starts
+
+
+# continuous lock: case timing
+TEMP_RANGE = (-40.0, 125.0)
+TEMP_RAMP = 20e-6
+TEMP_HOLD = 2e-6
+SUPPLY_STEPS = (0.735, 0.665, 0.735)
+SUPPLY_RAMP = 1e-6
+SUPPLY_HOLD = 4e-6
+CALIBRATION_ORDER = (10, 15, 20, 14, 19, 13, 18, 12, 17, 11, 16)
+RETUNES = (10, 20, 13, 18, 11, 16, 17, 20, 19, 10)
+RETUNES_AFTER_RAMP = (11, 20)
+RETUNE_GAP = 3e-6
+WRITE_TO_WAIT = 100e-9
+R12_N = 16
+R12_DRIFTS = (-0.15, 0.20)
+R12_RAMP = 2e-6
+R12_HOLD = 8e-6
+RANGE_MARGIN = 0.05
+RANGE_RATE = 0.025e6
+RANGE_HOLD = 4e-6
+TIME_TOL = PERIOD / 100
+
+
+def corner(params):
+    try:
+        return _number(params.get("temp"), "temp", positive=False), _number(params.get("vdd"), "vdd")
+    except ModelError:
+        raise ModelError("the parameter file gives no corner temperature (temp) or supply (vdd)") from None
+
+
+def far_temperature(corner_c):
+    low, high = TEMP_RANGE
+    return low if abs(corner_c - low) > abs(corner_c - high) else high
+
+
+def environment_lines(params):
+    """Temperature to the far end of the range and back, then the supply steps, each command after the last
+    one's ramp and hold."""
+    corner_c, corner_v = corner(params)
+    lines = [f"temp 0 {far_temperature(corner_c):.6g} {TEMP_RAMP:.6g}",
+             f"temp {TEMP_RAMP + TEMP_HOLD:.6g} {corner_c:.6g} {TEMP_RAMP:.6g}"]
+    delay = TEMP_RAMP + TEMP_HOLD
+    for volts in SUPPLY_STEPS + (corner_v,):
+        lines.append(f"supply {delay:.6g} {volts:.6g} {SUPPLY_RAMP:.6g}")
+        delay = SUPPLY_RAMP + SUPPLY_HOLD
+    return lines + [f"stop {delay:.6g}"]
+
+
+# continuous lock: reading the trace
+
+def _levels(changes, initial=0):
+    times = numpy.array([t for t, _ in changes], dtype=float)
+    values = numpy.array([initial] + [int(v) for _, v in changes])
+    return times, values
+
+
+def high_intervals(changes, end_s, initial=0):
+    """[(start, stop)] where a logged 0/1 signal is high; one still high at the end stops at end_s."""
+    intervals, since, level = [], 0.0 if initial else None, initial
+    for t, value in changes:
+        if value and not level:
+            since = t
+        elif level and not value:
+            intervals.append((since, t))
+        level = value
+    if level:
+        intervals.append((since, end_s))
+    return intervals
+
+
+def low_intervals(changes, end_s, initial=0):
+    return high_intervals([(t, 0 if v else 1) for t, v in changes], end_s, 0 if initial else 1)
+
+
+def status_bit(trace, bit):
+    """The status bit's changes, from the status events."""
+    changes, level = [], 0
+    for t, value in trace.changes("status"):
+        now = 1 if value & bit else 0
+        if now != level:
+            changes.append((t, now))
+        level = now
+    return changes
+
+
+def oe_high_cycles(trace):
+    """Mask of the reference cycles with oe high from their start to their end."""
+    times, values = _levels(trace.changes("oe"))
+    start = numpy.searchsorted(times, trace.cycle_t + TIME_TOL, side="right")
+    stop = numpy.searchsorted(times, trace.cycle_t + PERIOD - TIME_TOL, side="right")
+    return (values[start] == 1) & (start == stop)
+
+
+def targets(trace):
+    """[(write time, N, exempt until)] of every start write: until locked rises after it, the N change is in
+    progress."""
+    rises = [t for t, v in status_bit(trace, LOCKED) if v]
+    result = []
+    for t, name, value in trace.events:
+        if name == "write" and value[0] == CTRL and value[1] & START:
+            later = [r for r in rises if r > t]
+            result.append((t, value[1] & N_MASK, later[0] if later else math.inf))
+    return result
+
+
+def oe_error(trace):
+    """(largest |f / f_target - 1|, cycle start, f, f_target) over the cycles with oe high throughout, None when
+    oe never was. During an N change, from the write until locked rises again, only the part above the higher of
+    the old and new targets counts."""
+    writes = targets(trace)
+    high = numpy.flatnonzero(oe_high_cycles(trace))
+    worst = None
+    for index in high:
+        t, f = float(trace.cycle_t[index]), float(trace.cycle_freq_hz[index])
+        before = [k for k, (at, _, _) in enumerate(writes) if at < t + PERIOD - TIME_TOL]
+        if not before:
+            raise ModelError(f"oe is high at {t:g} s, before any N was written")
+        k = before[-1]
+        at, n, until = writes[k]
+        changing = [j for j in before if t < writes[j][2] - TIME_TOL and t + PERIOD > writes[j][0] + TIME_TOL]
+        if changing:
+            j = changing[-1]
+            old = writes[j - 1][1] if j > 0 else writes[j][1]
+            target = max(old, writes[j][1]) * FREF
+            error = max(0.0, f / target - 1)
+        else:
+            target = n * FREF
+            error = abs(f / target - 1)
+        if worst is None or error > worst[0]:
+            worst = (error, t, f, target)
+    return worst
+
+
+def first_lock(trace):
+    waits = trace.event_times("wait_locked", 1)
+    return waits[0] if waits else None
+
+
+def lock_losses(trace, after_s):
+    """What went wrong after after_s: lost_lock or range_lost set, a search (busy or a force line), or locked
+    falling. An empty list is a clean run."""
+    reasons = []
+    for bit, what in ((LOST_LOCK, "lost_lock set"), (RANGE_LOST, "range_lost set"), (BUSY, "busy (a search)")):
+        rises = [t for t, v in status_bit(trace, bit) if v and t > after_s]
+        if rises:
+            reasons.append(f"{what} at {rises[0] * 1e6:.3f} us")
+    falls = [t for t, v in status_bit(trace, LOCKED) if not v and t > after_s]
+    if falls:
+        reasons.append(f"locked fell at {falls[0] * 1e6:.3f} us")
+    for line in ("force_mid", "force_lo", "force_hi"):
+        rises = [t for t, v in trace.changes(line) if v and t > after_s]
+        if rises:
+            reasons.append(f"{line} rose at {rises[0] * 1e6:.3f} us (a search)")
+    return reasons
+
+
+def tracking_steps(trace, after_s=0.0):
+    """[(start, stop, oe low)] of every tracking step: status.tracking high, and the oe-low gap around it."""
+    end = trace.end_s
+    gaps = low_intervals(trace.changes("oe"), end)
+    steps = []
+    for start, stop in high_intervals(status_bit(trace, TRACKING), end):
+        if start <= after_s:
+            continue
+        around = [b - a for a, b in gaps if a < stop + TIME_TOL and b > start - PERIOD]
+        if not around:
+            raise ModelError(f"the tracking step at {start:g} s has no oe-low gap")
+        steps.append((start, stop, max(around)))
+    return steps
+
+
+def drift_result(trace):
+    """Losses, tracking steps and their oe-low gaps after the first lock of a case."""
+    at = first_lock(trace)
+    if at is None:
+        return {"losses": ["never locked"], "steps": [], "end_band": None}
+    losses = lock_losses(trace, at)
+    steps = tracking_steps(trace, at)
+    if steps and steps[-1][1] >= trace.end_s:
+        losses.append(f"a tracking step from {steps[-1][0] * 1e6:.3f} us was still running at the end")
+    counted = trace.registers.get(TRACK_COUNT)
+    if counted is not None and counted != min(len(steps), 255):
+        raise ModelError(f"{len(steps)} tracking steps in the status events, track_count {counted}")
+    bands = trace.changes("band")
+    return {"losses": losses, "steps": steps, "end_band": bands[-1][1] if bands else None}
+
+
+# continuous lock: stored retunes
+
+def stored_lines(params):
+    """Every N calibrated cold, then retunes through the stored entries, a temperature ramp across the range,
+    and one retune in band and one out of band."""
+    corner_c, _ = corner(params)
+    low, high = TEMP_RANGE
+    near = low if far_temperature(corner_c) == high else high
+    lines = ["vctrl 0 0", f"reset 0 {RESET_WIDTH:.6g}"]
+    for k, n in enumerate(CALIBRATION_ORDER):
+        lines += [f"write {RESET_WIDTH if k == 0 else 0:.6g} {CTRL} {START | n}",
+                  f"wait_locked {WRITE_TO_WAIT:.6g} {LOCK_BUDGET:.6g}", f"read 0 {BAND}"]
+    for k, n in enumerate(RETUNES):
+        lines.append(f"write {SETTLE_AFTER_LOCK if k == 0 else RETUNE_GAP:.6g} {CTRL} {START | n}")
+
+    # to the near end of the range at the full ramp's rate, then across it
+    delay = RETUNE_GAP
+    if near != corner_c:
+        ramp = abs(near - corner_c) / (high - low) * TEMP_RAMP
+        lines.append(f"temp {delay:.6g} {near:.6g} {ramp:.6g}")
+        delay = ramp
+    lines.append(f"temp {delay:.6g} {far_temperature(near):.6g} {TEMP_RAMP:.6g}")
+    lines.append(f"write {TEMP_RAMP + TEMP_HOLD:.6g} {CTRL} {START | RETUNES_AFTER_RAMP[0]}")
+    lines.append(f"write {RETUNE_GAP:.6g} {CTRL} {START | RETUNES_AFTER_RAMP[1]}")
+    return lines + [f"stop {RETUNE_GAP:.6g}"]
+
+
+def calibrated_bands(trace):
+    """{N: band} from the band read after each calibration's wait_locked."""
+    waits = trace.changes("wait_locked")
+    if len(waits) != len(CALIBRATION_ORDER):
+        raise ModelError(f"{len(waits)} calibrations in the trace, {len(CALIBRATION_ORDER)} expected")
+    bands = {}
+    for n, (t, locked) in zip(CALIBRATION_ORDER, waits):
+        if locked != 1:
+            raise ModelError(f"the calibration of N {n} never locked")
+        reads = [value for at, address, value in trace.reads if address == BAND and at >= t]
+        if not reads:
+            raise ModelError(f"no band read after the calibration of N {n}")
+        bands[n] = reads[0]
+    return bands
+
+
+def _value_before(changes, t):
+    before = [v for at, v in changes if at <= t]
+    return before[-1] if before else None
+
+
+def retunes(trace, bands, window=RELOCK_WINDOW):
+    """Every start write after the calibrations: from and to N, the band in use and the calibrated band of the
+    target, the path the logic took and the time to within RELOCK_TOL of the new target."""
+    writes = targets(trace)[len(CALIBRATION_ORDER):]
+    previous = CALIBRATION_ORDER[-1]
+    status = trace.changes("status")
+    result = []
+    for at, n, _ in writes:
+        seen = 0
+        for t, value in status:
+            if at < t <= at + window:
+                seen |= value
+        path = "search" if seen & BUSY else "stored" if seen & STORED else "fast" if seen & FAST else "none"
+        seconds, settled = relock_time(trace.cycle_t, trace.cycle_freq_hz, n * FREF, at, window)
+        band = _value_before(trace.changes("band"), at)
+        kept = all(value == band for t, value in trace.changes("band") if at < t <= at + window)
+
+        # A change that the fast path takes stays in its band whatever band the target's entry holds.
+        other = bands[n] != band and not (path == "fast" and kept)
+        result.append({"at": at, "n_from": previous, "n_to": n, "band_from": band, "band_to": bands[n],
+                       "other_band": other, "path": path, "ns": seconds * 1e9, "settled": settled})
+        previous = n
+    return result
+
+
+def stored_case(params, folder, steps=CASE_STEPS):
+    trace = run(params, stored_lines(params), folder, steps)
+    bands = calibrated_bands(trace)
+    return {"bands": bands, "retunes": retunes(trace, bands), "oe_error": oe_error(trace),
+            "steps": tracking_steps(trace), "cpu_s": trace.cpu_s}
+
+
+# continuous lock: drift at N = 16 and running out of range
+
+def range_drift(params, starts):
+    """(N, fraction) that needs a band past an end: N 10 drifted up past band 0, or N 20 down past band 15,
+    whichever band end lies fewer bands from its cold start."""
+    corner_v = corner(params)[1]
+    try:
+        low, high = (params["vwin"][key] for key in ("lo_ratio", "hi_ratio"))
+    except (KeyError, TypeError):
+        raise ModelError("the parameter file has no vwin thresholds") from None
+    bands = {start["n"]: start["band"] for start in starts if start.get("locked")}
+    if 10 not in bands or 20 not in bands:
+        raise ModelError("the out-of-range case needs the cold starts at N 10 and 20")
+    if bands[10] <= BANDS - 1 - bands[20]:
+        edge = vco_frequency(params, 0, low * corner_v)
+        return 10, (1 + RANGE_MARGIN) * 10 * FREF / edge - 1
+    edge = vco_frequency(params, BANDS - 1, high * corner_v)
+    return 20, (1 - RANGE_MARGIN) * 20 * FREF / edge - 1
+
+
+def drift_case(params, n, fraction, ramp, hold, folder, steps=CASE_STEPS):
+    lines = _start_lines(n) + [f"drift {SETTLE_AFTER_LOCK:.6g} {fraction:.6g} {ramp:.6g}", f"stop {ramp + hold:.6g}"]
+    trace = run(params, lines, folder, steps)
+    result = {"n": n, "fraction": fraction, "oe_error": oe_error(trace), "cpu_s": trace.cpu_s}
+    result.update(drift_result(trace))
+    result["range"] = out_of_range(trace)
+    return result
+
+
+def out_of_range(trace):
+    """When range_lost rose, the vwin change at a band end before it, and the cycles from that change to the
+    fall of locked and of oe. None when range_lost never rose."""
+    rises = [t for t, v in status_bit(trace, RANGE_LOST) if v]
+    if not rises:
+        return None
+    lost = rises[0]
+    bands = trace.changes("band")
+    edges = [(t, name) for name in ("vwin_hi", "vwin_lo") for t, v in trace.changes(name) if v and t <= lost
+             and _value_before(bands, t) == (BANDS - 1 if name == "vwin_hi" else 0)]
+    if not edges:
+        raise ModelError(f"range_lost rose at {lost:g} s without vwin at a band end")
+    vwin_at, name = max(edges)
+
+    def cycles_to(changes):
+        falls = [t for t, v in changes if not v and t >= vwin_at - TIME_TOL]
+        return (falls[0] - vwin_at) / PERIOD if falls else math.inf
+
+    return {"at": lost, "vwin": name, "locked_cycles": cycles_to(status_bit(trace, LOCKED)),
+            "oe_cycles": cycles_to(trace.changes("oe"))}
+
+
+def r12_cases(params, starts):
+    """(N, fraction, ramp, hold, name) of the two drifts at N = 16 that tracking must follow and of the drift past
+    a band end, which ramps at RANGE_RATE so that each band step has time to finish."""
+    cases = [(R12_N, d, R12_RAMP, R12_HOLD, f"r12_{R12_N}_{d:+.2f}") for d in R12_DRIFTS]
+    n, fraction = range_drift(params, starts)
+    return cases + [(n, fraction, abs(fraction) / RANGE_RATE, RANGE_HOLD, f"r12_range_{n}")]
+
+
+def continuous_lock(params, folder, starts, steps=CASE_STEPS):
+    """(stored-retune run, [drift cases of the design review]), in a pool of POOL model processes."""
+    folder = Path(folder)
+    with concurrent.futures.ProcessPoolExecutor(POOL) as pool:
+        stored = pool.submit(stored_case, params, folder / "stored", steps)
+        jobs = [pool.submit(drift_case, params, n, fraction, ramp, hold, folder / name, steps)
+                for n, fraction, ramp, hold, name in r12_cases(params, starts)]
+        return stored.result(), [job.result() for job in jobs]
 
 
 def preset_case(params, folder, steps=STEPS_PER_PERIOD):
