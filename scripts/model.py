@@ -230,7 +230,7 @@ def read_trace(path):
                     raise ValueError(line)
                 cycles.append([float(w) for w in words[1:4]])
             elif kind == "E":
-                if len(words) != (5 if words[2] == "write" else 4):
+                if len(words) < 4 or (words[2] == "write" and len(words) != 5):
                     raise ValueError(line)
                 events.append((float(words[1]), words[2], tuple(int(w) for w in words[3:]) if len(words) > 4
                                else int(words[3])))
