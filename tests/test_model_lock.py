@@ -368,3 +368,55 @@ def test_range_drift_picks_the_nearer_band_end():
     del params["vwin"]
     with pytest.raises(model.ModelError):
         model.range_drift(params, near_top)
+
+
+# the bench's printing
+
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_inputs(first, second):
+    start = {"n": 16, "band": 8, "oe_error": (first, 1e-6, 4e9, 4e9),
+             "drift": {"losses": [], "steps": [(1e-6, 2e-6, 400e-9), (3e-6, 4e-6, 380e-9)], "end_band": 9}}
+    lossy = {"n": 17, "band": 9, "oe_error": None, "drift": {"losses": ["lost_lock set"], "steps": [], "end_band": 9}}
+    relock = {"n_cal": 16, "n_new": 17, "oe_error": (second, 2e-6, 4.3e9, 4.25e9)}
+    retune = {"n_from": 16, "n_to": 10, "band_from": 8, "band_to": 4, "path": "stored", "ns": 612.0, "settled": True}
+    stored = {"retunes": [dict(retune, other_band=True), dict(retune, other_band=False, ns=200.0, path="fast")],
+              "oe_error": None}
+    drifts = [{"n": 16, "fraction": -0.15, "oe_error": None, "steps": [], "losses": [], "range": None}]
+    return [start, lossy], [relock], stored, drifts
+
+
+@pytest.mark.parametrize("first,second", [(0.002, 0.004), (0.004, 0.002)])
+def test_bench_prints_the_figures(capsys, first, second):
+    bench = bench_module()
+    failed = bench.continuous_lock_figures({"temp": 25, "vdd": 0.7}, *bench_inputs(first, second))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if "retune" not in line)
+    assert failed == []
+    assert printed["drift_lock_losses"] == "1"
+    assert printed["drift_tracking_steps"] == "2"
+    assert printed["tracking_gap_ns"] == "400.0"
+    assert printed["oe_error_pct"] == "0.4000"
+
+
+def test_bench_prints_each_stored_retune_to_another_band(capsys):
+    bench = bench_module()
+    bench.continuous_lock_figures({"temp": 25, "vdd": 0.7}, *bench_inputs(0.001, 0.002))
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if line.startswith("retune_stored_ns")] == ["retune_stored_ns = 612.00"]
+
+
+def test_bench_without_figures_fails(capsys):
+    bench = bench_module()
+    starts, cases, stored, drifts = bench_inputs(0.001, 0.002)
+    starts[0]["oe_error"], cases[0]["oe_error"] = None, None
+    for retune in stored["retunes"]:
+        retune["other_band"] = False
+    failed = bench.continuous_lock_figures({"temp": 25, "vdd": 0.7}, starts, cases, stored, drifts)
+    assert len(failed) == 2
+    assert "oe_error_pct" not in capsys.readouterr().out
