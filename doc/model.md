@@ -83,6 +83,47 @@ The half step (1600 a period) was run against the normal step on the preset case
 
 The cold starts and relock cases were run at 800, 400, 200 and 100 steps a period on `model/params/tt.json`, `ss.json` and `ff.json` (working tree on top of bc36e0e). At 400 every judged figure came out the same as at 800 at all three corners: the band, trim code and gain counts of each N, every lock time, the fast-path N changes (21, 16 and 23) and their relock times, and bandwidth and phase margin to their printed digits (lock vctrl within 0.04 µV). At 200 the same held at tt and ss, but two relock times at ff moved by one reference cycle (160 to 156 ns and 152 to 148 ns), and at 100 three at ss did, so the cases run at 400. The model's CPU time follows the step count: 179, 92 and 43 s at 800, 400 and 200 for the 11 cold starts and 16 relock cases at ss, on a machine loaded with other runs. The settling run's case keeps 5 ps. It is short, and the loop bench sets it against the transistor settling run in its agreement rows, so we left it alone (its static phase moved by 0.6 fs at 400 steps).
 
+## Continuous lock cases
+
+These cases check that the loop stays locked while temperature and supply move, that a retune to a calibrated N goes straight to its stored band, and that oe never passes an output far from its target. They all run at the 10 ps step of the cold starts, two model processes at a time.
+
+### Temperature and supply after every cold start
+
+The cold start at each N from 10 to 20 does not stop 1 µs after lock any more. At that point it reads band, trim, the two gain counts and status with `read` commands, and every cold-start figure is taken from the trace up to there, so the band, trim, lock time, lock vctrl, gain counts and the two violation counts are those of the plain cold start. On the same binary (working tree on top of the merge of the new model commands) the plain and the carried-on cases gave identical values for all of these at tt, ss and ff. The case then goes on:
+
+| Step | Ramp | Hold |
+| --- | --- | --- |
+| temperature from the corner's to the far end of −40 to 125 °C (125 °C at tt and ff, −40 °C at ss) | 20 µs | 2 µs |
+| temperature back to the corner's | 20 µs | 2 µs |
+| supply to 0.735 V | 1 µs | 4 µs |
+| supply to 0.665 V | 1 µs | 4 µs |
+| supply to 0.735 V | 1 µs | 4 µs |
+| supply back to the corner's | 1 µs | 4 µs |
+
+A case counts in `drift_lock_losses` when, after its first lock, status shows lost_lock, range_lost or busy, a force line rises (the band search), locked falls, or a tracking step is still running when the case stops. A tracking step is the time status.tracking is high. Its oe-low gap runs from the fall of oe before it to the rise after it.
+
+### Stored retunes
+
+One run calibrates every N cold, one after another, in the order 10, 15, 20, 14, 19, 13, 18, 12, 17, 11, 16. Each N differs from the one before by at least 30%, more than the fast path's guard allows, so each write takes the cold path. The band is read after each lock. The run then writes 10, 20, 13, 18, 11, 16, 17, 20, 19 and 10, 3 µs apart. At tt, ss and ff these cross bands both ways and contain in-band changes (16 to 17 and 20 to 19 lie inside the guard at all three). Then the temperature goes to the near end of the range at 8.25 °C/µs (skipped at ss and ff, which sit at an end) and across the whole range in 20 µs. After a 2 µs hold the run retunes to 11 (in band or nearly) and 3 µs later to 20.
+
+`retune_stored_ns` is given for every retune whose target's calibrated band differs from the band in use at the write, unless the logic took the fast path and kept its band. It is measured like relock, from the write to the end of the last reference cycle more than 0.1% from N × 250 MHz inside a 2 µs window, and a run that is not within 0.1% for its last five cycles gives the whole window.
+
+### Drift cases of the design review
+
+At N = 16 the VCO is drifted by −15% and by +20% with the `drift` command, 1 µs after lock and ramped over 2 µs, with 8 µs to follow. A third case drifts past a band end. It takes N = 10 drifted up when band 0 lies fewer bands from the cold start at N = 10 than band 15 does from N = 20, and N = 20 drifted down otherwise. The drift puts the target 5% beyond the end band's frequency at the vwin threshold, (1.05 × 2.5 GHz / F(0, lo_ratio · VDD)) − 1 or (0.95 × 5 GHz / F(15, hi_ratio · VDD)) − 1, ramped at 2.5% per µs so that every band step on the way can finish. The bench reports their tracking steps, any loss, and for the last one when range_lost rose and how many cycles after vwin at the band end locked and oe fell. Their frequency error counts in `oe_error_pct`.
+
+### Figures
+
+| Figure | What it is |
+| --- | --- |
+| `drift_lock_losses` | cold starts carried through the temperature and supply steps that count a loss (above) |
+| `oe_error_pct` | the largest \|f/f_target − 1\| of any reference cycle with oe high from its start to its end, over every case the bench runs |
+| `retune_stored_ns` | one value per stored retune to another band (above) |
+| `drift_tracking_steps` | tracking steps over the cold starts carried through the temperature and supply steps |
+| `tracking_gap_ns` | the longest oe-low gap of those tracking steps |
+
+For `oe_error_pct`, f is the cycle's mean VCO frequency and f_target is N × 250 MHz of the last start write. From a start write until status.locked rises again (as the model logs status, on the falling reference edge), only the part above the higher of the old and new targets counts, so a fast-path change passing from 4.0 to 4.25 GHz adds nothing unless it overshoots 4.25 GHz. The cases are the cold starts, the fast-path relock cases, the stored-retune run and the drift cases. The settling run's case has no logic and is left out. A cycle with oe high before any N was written stops the bench.
+
 ## Mismatch seeds
 
 The model bench also measures the pump of each fixed mismatch seed (seeds 1 to 10, 10 mV sigma `delvtrand` on every device of every cell): `pump_seeds.code_currents` finds the up and down current of every code at VDD/2 from DC runs of bias, cp and ugb on the seeded netlist, which `netlists.seed_netlist` writes from the full netlist, because each parallel copy carries its own offset. Every other run of the bench uses the merged netlist. For each seed and each N from 10 to 20 it then takes the band, trim code and lock vctrl of the nominal cold start, puts in the seed's currents at that code, and prints bw_mhz and pm_deg from L(s) above, under the rows' own names. The trim sees only the oscillator's gain, so this is the bandwidth that a part with that pump would have.
