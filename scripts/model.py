@@ -984,7 +984,10 @@ def out_of_range(trace):
         raise ModelError(f"range_lost rose at {lost:g} s without vwin at a band end")
     vwin_at, name = max(edges)
 
+    # a signal already low when vwin changed counts as zero cycles
     def cycles_to(changes):
+        if not _value_before(changes, vwin_at - TIME_TOL):
+            return 0.0
         falls = [t for t, v in changes if not v and t >= vwin_at - TIME_TOL]
         return (falls[0] - vwin_at) / PERIOD if falls else math.inf
 

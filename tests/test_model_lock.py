@@ -205,6 +205,13 @@ def test_out_of_range_cycles(tmp_path):
     assert found["locked_cycles"] == pytest.approx(1.5)
 
 
+def test_out_of_range_with_oe_already_low(tmp_path):
+    events = range_events(2, 3)
+    events[2] = (140 * P, "oe", 0)
+    found = model.out_of_range(make_trace(tmp_path, *drift_run(events)))
+    assert found["oe_cycles"] == 0 and found["locked_cycles"] == pytest.approx(3.5)
+
+
 def test_out_of_range_needs_vwin_at_a_band_end(tmp_path):
     events = range_events(2, 1)
     events[0] = (100 * P, "band", 3)
