@@ -217,7 +217,8 @@ def main():
     jitter_pool.shutdown()
     runs = [chosen.get("cpu_s", 0.0)] + [start["cpu_s"] for start in starts]
     runs += [case["cpu_s"] for case in cases] + [stored["cpu_s"]] + [case["cpu_s"] for case in drifts]
-    say(f"model runs {sum(runs):.1f} CPU s over {len(runs)} runs")
+    say(f"model runs {sum(runs):.1f} CPU s over {len(runs)} runs, of which {stored['cpu_s']:.1f} s for the stored"
+        f" retunes and {sum(case['cpu_s'] for case in drifts):.1f} s for the drift cases of the design review")
     print(f"bench_cpu_s = {bench_cpu():.1f}")
     if failed:
         raise model.ModelError("; ".join(sorted(set(failed))))
