@@ -89,7 +89,7 @@ These cases check that the loop stays locked while temperature and supply move, 
 
 ### Temperature and supply after every cold start
 
-The cold start at each N from 10 to 20 does not stop 1 µs after lock any more. At that point it reads band, trim, the two gain counts and status with `read` commands, and every cold-start figure is taken from the trace up to there, so the band, trim, lock time, lock vctrl, gain counts and the two violation counts are those of the plain cold start. On the same binary (working tree on top of the merge of the new model commands) the plain and the carried-on cases gave identical values for all of these at tt, ss and ff. The case then goes on:
+The cold start at each N from 10 to 20 does not stop 1 µs after lock any more. At that point it reads band, trim, the two gain counts and status with `read` commands, and every cold-start figure is taken from the trace up to there, so the band, trim, lock time, lock vctrl, gain counts and the two violation counts are those of the plain cold start. We checked this on one binary at commit a25502c, which has the logic's stored calibration and tracking: the plain and the carried-on cases gave identical values for all of these at tt, ss and ff. The earlier bench figures at tt (preset run, cold starts, relock, bandwidth and phase margin) also came out the same as before the new logic was merged. The case then goes on:
 
 | Step | Ramp | Hold |
 | --- | --- | --- |
@@ -123,6 +123,28 @@ At N = 16 the VCO is drifted by −15% and by +20% with the `drift` command, 1 �
 | `tracking_gap_ns` | the longest oe-low gap of those tracking steps |
 
 For `oe_error_pct`, f is the cycle's mean VCO frequency and f_target is N × 250 MHz of the last start write. From a start write until status.locked rises again (as the model logs status, on the falling reference edge), only the part above the higher of the old and new targets counts, so a fast-path change passing from 4.0 to 4.25 GHz adds nothing unless it overshoots 4.25 GHz. The cases are the cold starts, the fast-path relock cases, the stored-retune run and the drift cases. The settling run's case has no logic and is left out. A cycle with oe high before any N was written stops the bench.
+
+### Results
+
+These figures come from the model, with `python3 benches/model.py --params model/params/C.json` at commit a25502c for C = tt, ss and ff. The parameter files hold design values for vwin, the preset DAC and the ring's temperature and supply gains (the band-8 gains applied to every band), not measured ones.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| drift_lock_losses | 0 | 0 | 0 |
+| drift_tracking_steps | 0 | 15 | 1 |
+| tracking_gap_ns | none | 1420 | 1420 |
+| retune_stored_ns (9 values) | 456 to 604 | 432 to 636 | 436 to 572 |
+| oe_error_pct | 1.918 | 1.427 | 2.226 |
+| Largest oe error of the drift cases alone (%) | 0.109 | 0.117 | 0.104 |
+| Drift past a band end | N 10, +73.7%, 4 steps | N 20, −39.1%, 3 steps | N 10, +17.8%, no step |
+| locked falls after vwin at the band end (cycles) | 1.0 | 1.0 | 1.0 |
+| oe falls after vwin at the band end (cycles) | 0.5 | already low | 0.5 |
+
+The −15% and +20% drifts at N = 16 took one tracking step each at every corner, with oe low for 1420 ns and no loss. At ss the drift past band 15 reached it during a tracking step, so oe was already low when range_lost was set.
+
+Note that `oe_error_pct` is over the project's limit of 1% at every corner, and the drifts do not cause it. The fast path keeps oe high through an N change, and the loop then overshoots the higher target. For 17 to 19 the VCO reaches 4.841 GHz against 4.75 GHz at tt (1.9%) and 4.856 GHz at ff (2.2%) about 80 ns after the write. At ss the worst is the in-band change from 10 to 11 in the stored-retune run (1.4%), and the relock cases reach 1.05%.
+
+The added cases cost 56 to 66 CPU s a corner on top of the bench before them. The carried-on cold starts take 35 to 42 s more than plain ones, the stored-retune run 14 to 18 s and the drift cases of the design review 4 to 7 s. The whole bench with `--params` took 113.5, 115.1 and 94.2 CPU s at tt, ss and ff.
 
 ## Mismatch seeds
 
