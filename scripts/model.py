@@ -1053,6 +1053,16 @@ def main():
     worst = max((case["relock_ns"] for case in fast), default=float("nan"))
     print(f"worst relock {worst:.1f} ns")
 
+    stored, drifts = continuous_lock(params, folder, starts)
+    losses = [start["n"] for start in starts if start["drift"]["losses"]]
+    steps = sum(len(start["drift"]["steps"]) for start in starts)
+    print(f"temperature and supply: {steps} tracking steps, losses at N {losses or 'none'}")
+    for retune in stored["retunes"]:
+        print(f"  retune {retune['n_from']:2d} -> {retune['n_to']:2d}: band {retune['band_from']} to"
+              f" {retune['band_to']}, {retune['path']}, {retune['ns']:.0f} ns")
+    errors = [case["oe_error"] for case in starts + cases + [stored] + drifts if case.get("oe_error")]
+    print(f"largest error with oe high {max(errors)[0] * 100:.3f}%" if errors else "oe never high")
+
 
 if __name__ == "__main__":
     try:
