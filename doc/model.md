@@ -60,6 +60,7 @@ A case file is a list of commands, one a line. The first number of each is a del
 | `temp` | delay celsius ramp | die temperature from its present value to celsius, linearly over ramp |
 | `supply` | delay volts ramp | supply from its present value to volts, linearly over ramp |
 | `wait_locked` | delay budget | waits until status.locked reads 1, or budget has passed |
+| `read` | delay address | one register, sampled 1 ps after the next rising ref edge, to the reply file (`+reply=FILE`) |
 | `stop` | delay | final registers to the trace, end of run |
 
 For example, a cold start at N = 16:
