@@ -814,13 +814,15 @@ def first_lock(trace):
 
 def lock_losses(trace, after_s):
     """What went wrong after after_s: lost_lock or range_lost set, a search (busy or a force line), or locked
-    falling. An empty list is a clean run."""
+    falling outside a tracking step. An empty list is a clean run."""
     reasons = []
     for bit, what in ((LOST_LOCK, "lost_lock set"), (RANGE_LOST, "range_lost set"), (BUSY, "busy (a search)")):
         rises = [t for t, v in status_bit(trace, bit) if v and t > after_s]
         if rises:
             reasons.append(f"{what} at {rises[0] * 1e6:.3f} us")
-    falls = [t for t, v in status_bit(trace, LOCKED) if not v and t > after_s]
+    # locked falls inside a tracking step by design, with status.tracking set in the same word
+    tracking = dict(trace.changes("status"))
+    falls = [t for t, v in status_bit(trace, LOCKED) if not v and t > after_s and not tracking[t] & TRACKING]
     if falls:
         reasons.append(f"locked fell at {falls[0] * 1e6:.3f} us")
     for line in ("force_mid", "force_lo", "force_hi"):

@@ -148,6 +148,16 @@ def test_lock_losses_after_the_first_lock_only(tmp_path):
         assert len(reasons) >= 1 and word in reasons[0]
 
 
+def test_locked_falling_inside_a_tracking_step_is_no_loss(tmp_path):
+    step = [(200.5 * P, "status", 1 | TRACKING), (300.5 * P, "status", 1), (400.5 * P, "status", 3)]
+    trace = make_trace(tmp_path, *drift_run(step))
+    assert model.lock_losses(trace, model.first_lock(trace)) == []
+
+    # the same fall without the tracking bit is a loss
+    trace = make_trace(tmp_path, *drift_run([(200.5 * P, "status", 1), (400.5 * P, "status", 3)]))
+    assert "locked fell" in model.lock_losses(trace, model.first_lock(trace))[0]
+
+
 def step_events(start, oe_low, tracking):
     """A tracking step: oe low for oe_low cycles from cycle start, tracking set for tracking cycles."""
     return [(start * P, "oe", 0), ((start + 1) * P, "band", 9), ((start + 0.5) * P, "status", 3 | TRACKING),
