@@ -60,6 +60,7 @@ A case file is a list of commands, one a line. The first number of each is a del
 | `temp` | delay celsius ramp | die temperature from its present value to celsius, linearly over ramp |
 | `supply` | delay volts ramp | supply from its present value to volts, linearly over ramp |
 | `wait_locked` | delay budget | waits until status.locked reads 1, or budget has passed |
+| `read` | delay address | one register, sampled 1 ps after the next rising ref edge, to the reply file (`+reply=FILE`) |
 | `stop` | delay | final registers to the trace, end of run |
 
 For example, a cold start at N = 16:
@@ -96,6 +97,69 @@ with Kvco in Hz/V as the local slope of the VCO table at the model's lock vctrl,
 The half step (1600 a period) was run against the normal step on the preset case with the synthetic parameters: the N 16 to 17 settling time agreed to better than 1e-6.
 
 The cold starts and relock cases were run at 800, 400, 200 and 100 steps a period on `model/params/tt.json`, `ss.json` and `ff.json` (working tree on top of bc36e0e). At 400 every judged figure came out the same as at 800 at all three corners: the band, trim code and gain counts of each N, every lock time, the fast-path N changes (21, 16 and 23) and their relock times, and bandwidth and phase margin to their printed digits (lock vctrl within 0.04 µV). At 200 the same held at tt and ss, but two relock times at ff moved by one reference cycle (160 to 156 ns and 152 to 148 ns), and at 100 three at ss did, so the cases run at 400. The model's CPU time follows the step count: 179, 92 and 43 s at 800, 400 and 200 for the 11 cold starts and 16 relock cases at ss, on a machine loaded with other runs. The settling run's case keeps 5 ps. It is short, and the loop bench sets it against the transistor settling run in its agreement rows, so we left it alone (its static phase moved by 0.6 fs at 400 steps).
+
+## Continuous lock cases
+
+These cases check that the loop stays locked while temperature and supply move, that a retune to a calibrated N goes straight to its stored band, and that oe never passes an output far from its target. They all run at the 10 ps step of the cold starts, two model processes at a time.
+
+### Temperature and supply after every cold start
+
+The cold start at each N from 10 to 20 does not stop 1 µs after lock any more. At that point it reads band, trim, the two gain counts and status with `read` commands, and every cold-start figure is taken from the trace up to there, so the band, trim, lock time, lock vctrl, gain counts and the two violation counts are those of the plain cold start. We checked this on one binary at commit a25502c, which has the logic's stored calibration and tracking: the plain and the carried-on cases gave identical values for all of these at tt, ss and ff. The earlier bench figures at tt (preset run, cold starts, relock, bandwidth and phase margin) also came out the same as before the new logic was merged. The case then goes on:
+
+| Step | Ramp | Hold |
+| --- | --- | --- |
+| temperature from the corner's to the far end of −40 to 125 °C (125 °C at tt and ff, −40 °C at ss) | 20 µs | 2 µs |
+| temperature back to the corner's | 20 µs | 2 µs |
+| supply to 0.735 V | 1 µs | 4 µs |
+| supply to 0.665 V | 1 µs | 4 µs |
+| supply to 0.735 V | 1 µs | 4 µs |
+| supply back to the corner's | 1 µs | 4 µs |
+
+A case counts in `drift_lock_losses` when, after its first lock, status shows lost_lock, range_lost or busy, a force line rises (the band search), locked falls, or a tracking step is still running when the case stops. A tracking step is the time status.tracking is high. Its oe-low gap runs from the fall of oe before it to the rise after it.
+
+### Stored retunes
+
+One run calibrates every N cold, one after another, in the order 10, 15, 20, 14, 19, 13, 18, 12, 17, 11, 16. Each N differs from the one before by at least 30%, more than the fast path's guard allows, so each write takes the cold path. The band is read after each lock. The run then writes 10, 20, 13, 18, 11, 16, 17, 20, 19 and 10, 3 µs apart. At tt, ss and ff these cross bands both ways and contain in-band changes (16 to 17 and 20 to 19 lie inside the guard at all three). Then the temperature goes to the near end of the range at 8.25 °C/µs (skipped at ss and ff, which sit at an end) and across the whole range in 20 µs. After a 2 µs hold the run retunes to 11 (in band or nearly) and 3 µs later to 20.
+
+`retune_stored_ns` is given for every retune whose target's calibrated band differs from the band in use at the write, unless the logic took the fast path and kept its band. It is measured like relock, from the write to the end of the last reference cycle more than 0.1% from N × 250 MHz inside a 2 µs window, and a run that is not within 0.1% for its last five cycles gives the whole window.
+
+### Drift cases of the design review
+
+At N = 16 the VCO is drifted by −15% and by +20% with the `drift` command, 1 µs after lock and ramped over 2 µs, with 8 µs to follow. A third case drifts past a band end. It takes N = 10 drifted up when band 0 lies fewer bands from the cold start at N = 10 than band 15 does from N = 20, and N = 20 drifted down otherwise. The drift puts the target 5% beyond the end band's frequency at the vwin threshold, (1.05 × 2.5 GHz / F(0, lo_ratio · VDD)) − 1 or (0.95 × 5 GHz / F(15, hi_ratio · VDD)) − 1, ramped at 2.5% per µs so that every band step on the way can finish. The bench reports their tracking steps, any loss, and for the last one when range_lost rose and how many cycles after vwin at the band end locked and oe fell. Their frequency error counts in `oe_error_pct`.
+
+### Figures
+
+| Figure | What it is |
+| --- | --- |
+| `drift_lock_losses` | cold starts carried through the temperature and supply steps that count a loss (above) |
+| `oe_error_pct` | the largest \|f/f_target − 1\| of any reference cycle with oe high from its start to its end, over every case the bench runs |
+| `retune_stored_ns` | one value per stored retune to another band (above) |
+| `drift_tracking_steps` | tracking steps over the cold starts carried through the temperature and supply steps |
+| `tracking_gap_ns` | the longest oe-low gap of those tracking steps |
+
+For `oe_error_pct`, f is the cycle's mean VCO frequency and f_target is N × 250 MHz of the last start write. From a start write until status.locked rises again (as the model logs status, on the falling reference edge), only the part above the higher of the old and new targets counts, so a fast-path change passing from 4.0 to 4.25 GHz adds nothing unless it overshoots 4.25 GHz. The cases are the cold starts, the fast-path relock cases, the stored-retune run and the drift cases. The settling run's case has no logic and is left out. A cycle with oe high before any N was written stops the bench.
+
+### Results
+
+These figures come from the model, with `python3 benches/model.py --params model/params/C.json` at commit a25502c for C = tt, ss and ff. The parameter files hold design values for vwin, the preset DAC and the ring's temperature and supply gains (the band-8 gains applied to every band), not measured ones.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| drift_lock_losses | 0 | 0 | 0 |
+| drift_tracking_steps | 0 | 15 | 1 |
+| tracking_gap_ns | none | 1420 | 1420 |
+| retune_stored_ns (9 values) | 456 to 604 | 432 to 636 | 436 to 572 |
+| oe_error_pct | 1.918 | 1.427 | 2.226 |
+| Largest oe error of the drift cases alone (%) | 0.109 | 0.117 | 0.104 |
+| Drift past a band end | N 10, +73.7%, 4 steps | N 20, −39.1%, 3 steps | N 10, +17.8%, no step |
+| locked falls after vwin at the band end (cycles) | 1.0 | 1.0 | 1.0 |
+| oe falls after vwin at the band end (cycles) | 0.5 | already low | 0.5 |
+
+The −15% and +20% drifts at N = 16 took one tracking step each at every corner, with oe low for 1420 ns and no loss. At ss the drift past band 15 reached it during a tracking step, so oe was already low when range_lost was set.
+
+Note that `oe_error_pct` is over the project's limit of 1% at every corner, and the drifts do not cause it. The fast path keeps oe high through an N change, and the loop then overshoots the higher target. For 17 to 19 the VCO reaches 4.841 GHz against 4.75 GHz at tt (1.9%) and 4.856 GHz at ff (2.2%) about 80 ns after the write. At ss the worst is the in-band change from 10 to 11 in the stored-retune run (1.4%), and the relock cases reach 1.05%.
+
+The added cases cost 56 to 66 CPU s a corner on top of the bench before them. The carried-on cold starts take 35 to 42 s more than plain ones, the stored-retune run 14 to 18 s and the drift cases of the design review 4 to 7 s. The whole bench with `--params` took 113.5, 115.1 and 94.2 CPU s at tt, ss and ff.
 
 ## Mismatch seeds
 
