@@ -81,12 +81,6 @@ STORED_PAIR = (10, 20)
 GUIDED_SHORT = 0.95
 GUIDED_LIMIT = 2
 CLEAR_HOLD = 3e-6
-# temperature: calibrated at the set's own, then ramped to the far end of the measured range
-TEMP_RAMP = 10e-6
-TEMP_HOLD = 2e-6
-WARM_HOLD = 8e-6
-# a lock point this far (in fractions of VDD) on either side of a threshold is taken as decided
-WINDOW_MARGIN = 0.01
 RETUNE_LIMIT = 1e-6
 RETUNE_WINDOW = 2e-6
 
@@ -726,8 +720,31 @@ def first_status(trace, at):
     return value_at(trace, "status", at + 1.5 * PERIOD)
 
 
+def guided_checks(trace, at, until, calibration, steps):
+    """A stored retune written at `at` to the N of calibration, whose entry's band has drifted too slow: the first
+    window fails, the band steps up under vwin_hi, each step with its own preset, and the loop locks at the target
+    after `steps` steps, or after GUIDED_LIMIT steps calibrates cold. Neither sets lost_lock."""
+    status = first_status(trace, at)
+    band = calibration["band"]
+    moves = [v for _, v in changes(trace, "band", at, until)]
+    presets = pulses(trace, "preset", at, until)
+    searched = [t for t in rises(trace, "status", BUSY) if at < t <= until]
+    lost = [t for t in rises(trace, "status", LOST_LOCK) if at < t <= until]
+    guided = list(range(band, band + min(steps, GUIDED_LIMIT) + 1))
+    cold = steps > GUIDED_LIMIT
+    error = frequency_error(trace, calibration["n"], before=until)
+    return [("guided_stored_first", status is not None and bool(status & STORED),
+             f"status {status:#05x}" if status is not None else "no status"),
+            ("guided_bands", moves == guided or (cold and moves[:len(guided) + 1] == guided + [0]),
+             f"{moves} (expected {guided}{' then the search from band 0' if cold else ''})"),
+            ("guided_presets", len(presets) == len(guided), f"{len(presets)} presets"),
+            ("guided_search", bool(searched) == cold, f"{len(searched)} searches"),
+            ("guided_no_lost_lock", not lost, f"{len(lost)} rises"),
+            ("guided_frequency", abs(error) <= FREQ_TOL, _pct(error))]
+
+
 def stored_checks(trace, calibrations):
-    """Cold starts at both N of STORED_PAIR, a stored retune, a recal, a failed count check and a cleared entry.
+    """Cold starts at both N of STORED_PAIR, a stored retune, a recal, a guided retune and a cleared entry.
 
     calibrations maps N to the facts of the cold start at N, which the first start of the run repeats exactly."""
     low, high = STORED_PAIR
@@ -738,7 +755,7 @@ def stored_checks(trace, calibrations):
     clears = write_times(trace, CAL_VALID)
     if len(clears) != 1:
         raise model.ModelError(f"stored run has {len(clears)} cal_valid writes")
-    (_, _, _), (_, _, _), retune, recal, fallback, cleared = found
+    (_, _, _), (_, _, _), retune, recal, guided, cleared = found
     calibration = calibrations[low]
     checks = []
 
@@ -775,22 +792,10 @@ def stored_checks(trace, calibrations):
                ("recal_frequency", abs(frequency_error(trace, high, before=until)) <= FREQ_TOL,
                 _pct(frequency_error(trace, high, before=until)))]
 
-    # a stored entry that no longer fits fails its first window and calibrates cold
-    at, _, until = fallback
-    status = first_status(trace, at)
-    presets = pulses(trace, "preset", at, until)
-    closes = [t for t in rises(trace, "cp_en") if at < t <= until]
-    opens = [t for t, v in changes(trace, "cp_en", at, until) if v == 0 and closes and t > closes[0]]
-    searched = [t for t in rises(trace, "status", BUSY) if at < t <= until]
-    window = (opens[0] - closes[0]) / PERIOD if closes and opens else float("nan")
-    lost = [t for t in rises(trace, "status", LOST_LOCK) if at < t <= until]
-    checks += [("fallback_stored_first", status is not None and status & STORED and len(presets) == 1,
-                f"status {status:#05x}, {len(presets)} presets" if status is not None else "no status"),
-               ("fallback_after_one_window", LOCK_WINDOW <= window <= LOCK_WINDOW + 4, f"{window:.0f} cycles"),
-               ("fallback_search", bool(searched), f"{len(searched)} searches"),
-               ("fallback_no_lost_lock", not lost, f"{len(lost)} rises"),
-               ("fallback_frequency", abs(frequency_error(trace, low, before=until)) <= FREQ_TOL,
-                _pct(frequency_error(trace, low, before=until)))]
+    # a stored entry whose band no longer reaches the target fails its first window with vwin_hi, and one guided
+    # step to the next band locks without a search
+    at, _, until = guided
+    checks += guided_checks(trace, at, until, calibration, 1)
 
     # a cleared entry: the next start at its N runs the search
     at, _, until = cleared
@@ -866,17 +871,32 @@ def range_lines(fraction):
                                    f"stop {RANGE_RAMP + RANGE_HOLD:.6g}"]
 
 
-def stored_lines(fallback_drift):
+def stored_lines(guided_drift):
     low, high = STORED_PAIR
     wait = f"wait_locked 0 {LOCK_BUDGET:.6g}"
-    # the drift comes during the fallback's preset, so the stored entry no longer fits when the pump returns
+    # the drift comes during the guided retune's preset, so the stored band no longer fits when the pump returns
     return start_lines(low) + [
         f"write {AFTER_LOCK:.6g} {CTRL} {START | high}", wait,
         f"write {AFTER_LOCK:.6g} {CTRL} {START | low}", wait,
         f"write {AFTER_LOCK:.6g} {CTRL} {START | RECAL | high}", wait,
-        f"write {AFTER_LOCK:.6g} {CTRL} {START | low}", f"drift 0 {fallback_drift:.9g} 1e-9", wait,
+        f"write {AFTER_LOCK:.6g} {CTRL} {START | low}", f"drift 0 {guided_drift:.9g} 1e-9", wait,
         f"write {AFTER_LOCK:.6g} {CAL_VALID} {1 << (high - N_LOW)}", f"write 0 {CTRL} {START | high}",
         f"stop {CLEAR_HOLD:.6g}"]
+
+
+def limit_lines(drift):
+    low, high = STORED_PAIR
+    wait = f"wait_locked 0 {LOCK_BUDGET:.6g}"
+    return start_lines(low) + [f"write {AFTER_LOCK:.6g} {CTRL} {START | high}", wait,
+                               f"write {AFTER_LOCK:.6g} {CTRL} {START | low}", f"drift 0 {drift:.9g} 1e-9", wait,
+                               f"stop {AFTER_LOCK:.6g}"]
+
+
+def guided_drift(params, calibration, steps):
+    """The drift that leaves the fastest table point of the band `steps` above calibration's GUIDED_SHORT of its
+    target."""
+    top = model.vco_frequency(params, calibration["band"] + steps, params["vco"]["vctrl_v"][-1])
+    return GUIDED_SHORT * calibration["n"] * FREF / top - 1
 
 
 def startup_lines():
@@ -948,10 +968,15 @@ def job(kind, params, argument, folder):
         fraction = drift_for(params, 0, RANGE_N, RANGE_EDGE)
         return range_checks(simulate(params, range_lines(fraction), folder)), None
     if kind == "stored":
-        low = argument[STORED_PAIR[0]]
-        top = model.vco_frequency(params, low["band"], params["vco"]["vctrl_v"][-1])
-        fraction = GUIDED_SHORT * low["n"] * FREF / top - 1
+        fraction = guided_drift(params, argument[STORED_PAIR[0]], 0)
         return stored_checks(simulate(params, stored_lines(fraction), folder), argument), None
+    if kind == "stored_limit":
+        low = argument[STORED_PAIR[0]]
+        trace = simulate(params, limit_lines(guided_drift(params, low, GUIDED_LIMIT)), folder)
+        writes = write_times(trace, CTRL)
+        if len(writes) != 3:
+            raise model.ModelError(f"guided limit run has {len(writes)} ctrl writes")
+        return guided_checks(trace, writes[2], end_time(trace), low, GUIDED_LIMIT + 1) + health_checks(trace), None
     if kind == "start_writes":
         n_in_band = in_band_target(argument)
         if n_in_band is None:
@@ -1049,6 +1074,9 @@ def run_bench(sets, folder, processes, tally):
                                               folder / name / f"tracking_{direction}")))
             pending.append((f"{name} stored", runner.submit("stored", params, {n: by_n[n] for n in STORED_PAIR},
                                                             folder / name / "stored")))
+            pending.append((f"{name} guided_limit", runner.submit("stored_limit", params,
+                                                                  {n: by_n[n] for n in STORED_PAIR},
+                                                                  folder / name / "guided_limit")))
             for n_cal, n_new in change_pairs(starts):
                 pending.append((f"{name} change_{n_cal}_to_{n_new}",
                                 runner.submit("change", params, (by_n[n_cal], n_new),

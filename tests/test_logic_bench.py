@@ -138,12 +138,15 @@ CALIBRATION = {"n": 16, "band": 8, "trim": 17, "count_lo": 941, "count_hi": 1045
 WRITE = LOCK + 16 * PERIOD
 
 
-def change_events(n_new, fast, oe_drop=False):
+def change_events(n_new, fast, oe_drop=False, upward_oe=(1, 258)):
     events = start_events() + [(0.0, "icp", 0), (CLOSE - 100 * PERIOD, "band", 8), (CLOSE - 200 * PERIOD, "icp", 17),
                                (WRITE, "write", (0, 256 + n_new)), (WRITE + 6e-9, "n_code", n_new)]
     events = [e for e in events if e[1] != "stop"] + [(STOP, "stop", 1)]
     if fast:
         events += [(WRITE + 6e-9, "status", 0x21), (WRITE + 200e-9, "status", 0x23)]
+        # an upward change: oe falls a cycle after the write and returns after the first lock window
+        if n_new > CALIBRATION["n"] and upward_oe:
+            events += [(WRITE + upward_oe[0] * PERIOD, "oe", 0), (WRITE + upward_oe[1] * PERIOD, "oe", 1)]
     else:
         events += [(WRITE + 6e-9, "status", 0x00), (WRITE + 6e-9, "oe", 0), (WRITE + 900e-9, "status", 0x03),
                    (WRITE + 902e-9, "oe", 1)]
@@ -173,6 +176,44 @@ def test_fast_path_must_keep_oe(tmp_path):
     trace = write_trace(tmp_path, change_events(15, True, oe_drop=True), cold_registers(trim=16, status=0x23),
                         freq_at=stepped(15))
     assert failed(logic.n_change_checks(trace, CALIBRATION, 15)) == ["oe_held"]
+
+
+# a wider band, in which N = 17 lies inside the guard (p = 0.94)
+UP_CALIBRATION = {"n": 16, "band": 8, "trim": 17, "count_lo": 900, "count_hi": 1100}
+
+
+def up_registers():
+    return cold_registers(trim=18, count_lo=900, count_hi=1100, status=0x23)
+
+
+def up_trace(tmp_path, freq_at, **changes):
+    """An upward change with the run stopped 600 cycles after the write."""
+    events = [e for e in change_events(17, True, **changes) if e[1] != "stop"] + [(WRITE + 600 * PERIOD, "stop", 1)]
+    return write_trace(tmp_path, events, up_registers(), cycles=1700, freq_at=freq_at)
+
+
+@pytest.mark.parametrize("upward_oe, expected", [
+    ((1, 258), []),
+    (None, ["oe_dropped_once"]),
+    ((1, 100), ["oe_after_first_window"]),
+    ((1, 300), ["oe_after_first_window"]),
+    ((4, 258), ["oe_drops_at_write"]),
+])
+def test_upward_fast_change_drops_oe_until_the_first_window(tmp_path, upward_oe, expected):
+    trace = up_trace(tmp_path, stepped(17), upward_oe=upward_oe)
+    assert failed(logic.n_change_checks(trace, UP_CALIBRATION, 17)) == expected
+
+
+@pytest.mark.parametrize("overshoot, expected", [(0.005, []), (0.02, ["oe_error"])])
+def test_upward_fast_change_overshoot_with_oe_high(tmp_path, overshoot, expected):
+    # the loop runs above the new target for 100 cycles after oe returns
+    back = WRITE + 258 * PERIOD
+    def freq(t):
+        if t < WRITE:
+            return 4e9
+        return 17 * 250e6 * (1 + overshoot if back <= t < back + 100 * PERIOD else 1)
+    trace = up_trace(tmp_path, freq)
+    assert failed(logic.n_change_checks(trace, UP_CALIBRATION, 17)) == expected
 
 
 def test_n_change_short_of_target_fails(tmp_path):
@@ -408,30 +449,36 @@ def test_preset_code_rule():
 def test_step_code_matches_the_logic():
     # the logic's own codes for the tt calibration at N = 16 (band 8, counts 958 and 1079) in the model
     calibration = {"n": 16, "band": 8, "count_lo": 958, "count_hi": 1079}
-    assert logic.step_code(calibration, "up") == 8 and logic.step_code(calibration, "down") == 7
+    assert logic.step_code(calibration, "up") == 9 and logic.step_code(calibration, "down") == 6
     assert logic.scaled_counts(1280, "up") == 1420 and logic.scaled_counts(1280, "down") == 1150
     assert logic.stored_code({"n": 10, "count_lo": 1000, "count_hi": 1100}, 10) == logic.preset_code(
         16 * 10240, 10000, 11000)
 
 
 TRACK_CALIBRATION = {"n": 16, "band": 8, "count_lo": 958, "count_hi": 1079}
+MOVED = 951.5
 
 
-def tracking_events(direction="up", band_to=None, code=None, oe_back=1303.5, band_at=951.5, extra=()):
+def tracking_events(direction="up", band_to=None, code=None, oe_fall=950.5, unlock=951.0, band_at=MOVED,
+                    oe_back=MOVED + 354, relock=MOVED + 354 + 256, extra=()):
+    """A band step in cycles: tracking and locked at 940.5, oe falls and locked is read low half a cycle later, the
+    band moves with the preset's start, the pump returns after 96 cycles, oe after the first window and locked one
+    window after oe."""
     events = [e for e in start_events(lock_at=LOCK) if e[1] != "stop"]
     band_to = band_to if band_to is not None else (9 if direction == "up" else 7)
-    code = code if code is not None else (8 if direction == "up" else 7)
+    code = code if code is not None else (9 if direction == "up" else 6)
     events += [(920 * PERIOD, "drift", (-0.1, 8e-6)), (940.5 * PERIOD, "status", 0x43),
-               (950.5 * PERIOD, "oe", 0), (950.5 * PERIOD, "preset_code", code),
-               (band_at * PERIOD, "band", band_to), (951.5 * PERIOD, "preset", 1), (951.5 * PERIOD, "cp_en", 0),
-               (1047.5 * PERIOD, "preset", 0), (1047.5 * PERIOD, "cp_en", 1),
-               (oe_back * PERIOD, "oe", 1), (oe_back * PERIOD + 2e-9, "status", 0x03), (1450 * PERIOD, "stop", 1)]
+               (oe_fall * PERIOD, "oe", 0), (unlock * PERIOD, "status", 0x41), (950.5 * PERIOD, "preset_code", code),
+               (band_at * PERIOD, "band", band_to), (band_at * PERIOD, "preset", 1), (band_at * PERIOD, "cp_en", 0),
+               ((band_at + 96) * PERIOD, "preset", 0), ((band_at + 96) * PERIOD, "cp_en", 1),
+               (oe_back * PERIOD, "oe", 1), ((oe_back + 0.5) * PERIOD, "status", 0x01),
+               ((relock + 0.5) * PERIOD, "status", 0x03), (1700 * PERIOD, "stop", 1)]
     return events + list(extra)
 
 
 def tracking_run(tmp_path, direction="up", registers=None, freq_at=None, **changes):
     registers = registers or {**cold_registers(band=9), 6: 1, 7: 64}
-    trace = write_trace(tmp_path, tracking_events(direction, **changes), registers, cycles=1500, freq_at=freq_at)
+    trace = write_trace(tmp_path, tracking_events(direction, **changes), registers, cycles=1800, freq_at=freq_at)
     return logic.tracking_checks(trace, TRACK_CALIBRATION, direction)
 
 
@@ -441,19 +488,24 @@ def test_tracking_step_passes(tmp_path, direction):
 
 
 @pytest.mark.parametrize("changes,expected", [
-    ({"band_to": 7}, ["band_step"]),
-    ({"code": 9}, ["preset_code"]),
-    ({"band_at": 950.5}, ["oe_before_band", "preset_at_band"]),
-    ({"oe_back": 1420.5}, ["oe_low_only_in_step"]),
-    ({"extra": [(1000 * PERIOD, "status", 0x47)]}, ["no_lost_lock"]),
-    ({"extra": [(1000 * PERIOD, "status", 0x51)]}, ["locked_held", "no_search"]),
+    ({"band_to": 7}, ["band_moves"]),
+    ({"code": 8}, ["preset_code"]),
+    ({"code": 10}, ["preset_code"]),
+    ({"oe_fall": MOVED, "unlock": MOVED + 0.5}, ["locked_consistent", "locked_with_oe", "oe_before_band"]),
+    ({"unlock": 953.0}, ["locked_consistent", "locked_with_oe"]),
+    ({"oe_back": MOVED + 96 + 100}, ["locked_second_window", "oe_after_first_window"]),
+    ({"oe_back": MOVED + 460}, ["locked_second_window", "oe_after_first_window"]),
+    ({"relock": MOVED + 354 + 512}, ["locked_second_window"]),
+    ({"extra": [(1000 * PERIOD, "status", 0x45)]}, ["no_lost_lock"]),
+    ({"extra": [(1000 * PERIOD, "status", 0x51)]}, ["no_search"]),
+    ({"extra": [(1400 * PERIOD, "status", 0x41)]}, ["tracking_shown"]),
 ])
 def test_tracking_faults_fail(tmp_path, changes, expected):
     assert failed(tracking_run(tmp_path, **changes)) == expected
 
 
 def test_tracking_wrong_way_down_fails(tmp_path):
-    assert "band_step" in failed(tracking_run(tmp_path, "down", band_to=9, code=7))
+    assert "band_moves" in failed(tracking_run(tmp_path, "down", band_to=9))
 
 
 def test_frequency_off_while_oe_high_fails(tmp_path):
@@ -462,11 +514,18 @@ def test_frequency_off_while_oe_high_fails(tmp_path):
     assert failed(tracking_run(tmp_path, freq_at=freq)) == ["oe_error"]
 
 
-def test_locked_with_the_pump_off_outside_a_step_fails(tmp_path):
-    events = [e for e in tracking_events() if not (e[1] == "status" and e[2] == 0x43)]
-    events.append((940.5 * PERIOD, "status", 0x03))
-    trace = write_trace(tmp_path, events, {**cold_registers(band=9), 6: 1, 7: 64}, cycles=1500)
+def test_frequency_off_while_oe_low_passes(tmp_path):
+    def freq(t):
+        return 4.1e9 if 1000 * PERIOD <= t < 1200 * PERIOD else 4e9
+    assert failed(tracking_run(tmp_path, freq_at=freq)) == []
+
+
+def test_locked_with_the_pump_off_fails(tmp_path):
+    events = tracking_events(unlock=1000.0)
+    trace = write_trace(tmp_path, events, {**cold_registers(band=9), 6: 1, 7: 64}, cycles=1800)
     assert not logic.lock_consistency(trace)[1]
+    assert logic.lock_consistency(write_trace(tmp_path, tracking_events(), {**cold_registers(band=9), 6: 1, 7: 64},
+                                              cycles=1800))[1]
 
 
 def range_events(unlock_at=1001.5, crossing=True):
@@ -491,7 +550,7 @@ def test_out_of_range_passes(tmp_path):
 
 def test_out_of_range_seen_late_fails(tmp_path):
     # locked also reads 1 with the pump off for those cycles
-    assert failed(range_run(tmp_path, unlock_at=1003.5)) == ["locked_consistent", "locked_falls"]
+    assert failed(range_run(tmp_path, unlock_at=1003.5)) == ["locked_consistent", "locked_falls", "same_edge"]
 
 
 def test_out_of_range_without_a_crossing_fails(tmp_path):
@@ -503,3 +562,59 @@ def test_stored_run_with_other_writes_fails_to_run(tmp_path):
     trace = write_trace(tmp_path, events, {**cold_registers(), 6: 0, 7: 1})
     with pytest.raises(model.ModelError):
         logic.stored_checks(trace, {})
+
+
+# guided retunes
+
+GUIDED_AT = LOCK + 20 * PERIOD
+
+
+def guided_events(bands=(8, 9), presets=2, search=False, lost=False):
+    """A stored retune to N = 16 written at GUIDED_AT: the band moves through bands, one preset for each guided
+    band, then the search if asked."""
+    events = [e for e in start_events(lock_at=LOCK) if e[1] != "stop"]
+    events += [(GUIDED_AT, "write", (0, 256 + 16)), (GUIDED_AT + PERIOD, "status", 0x80)]
+    t = GUIDED_AT + 2 * PERIOD
+    for index, band in enumerate(bands):
+        events.append((t, "band", band))
+        if index < presets:
+            events += [(t, "preset", 1), (t + 96 * PERIOD, "preset", 0)]
+        t += 400 * PERIOD
+    if search:
+        events += [(t, "status", 0x10), (t + 100 * PERIOD, "status", 0x00)]
+    if lost:
+        events.append((t + 150 * PERIOD, "status", 0x04))
+    events += [(t + 200 * PERIOD, "status", 0x03), (t + 400 * PERIOD, "stop", 1)]
+    return events, t + 400 * PERIOD
+
+
+def guided_run(tmp_path, steps=1, **changes):
+    events, stop = guided_events(**changes)
+    trace = write_trace(tmp_path, events, cold_registers(band=changes.get("bands", (8, 9))[-1]),
+                        cycles=int(round(stop / PERIOD)) + 10)
+    return logic.guided_checks(trace, GUIDED_AT, stop, {"n": 16, "band": 8}, steps)
+
+
+def test_guided_step_passes(tmp_path):
+    assert failed(guided_run(tmp_path)) == []
+
+
+def test_guided_limit_passes(tmp_path):
+    assert failed(guided_run(tmp_path, steps=3, bands=(8, 9, 10, 0, 5, 9), presets=3, search=True)) == []
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({"bands": (8, 7)}, ["guided_bands"]),
+    ({"bands": (8, 9, 10)}, ["guided_bands"]),
+    ({"presets": 1}, ["guided_presets"]),
+    ({"search": True}, ["guided_search"]),
+    ({"lost": True}, ["guided_no_lost_lock"]),
+])
+def test_guided_faults_fail(tmp_path, changes, expected):
+    assert failed(guided_run(tmp_path, **changes)) == expected
+
+
+def test_guided_limit_without_the_search_fails(tmp_path):
+    assert failed(guided_run(tmp_path, steps=3, bands=(8, 9, 10), presets=3)) == ["guided_search"]
+    assert failed(guided_run(tmp_path, steps=3, bands=(8, 9, 10, 11, 0), presets=4, search=True)) == [
+        "guided_bands", "guided_presets"]

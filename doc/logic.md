@@ -126,7 +126,7 @@ From `python3 benches/logic.py --processes 1` at commit 118f1fa, on the block pa
 
 The existing cases gave the same values as before the continuous-lock logic, except the err_range recovery, which now takes the stored path and relocks in 2.47 µs instead of 24.8 µs.
 
-With the fault `tests/faults/tracking_step_wrong_way.patch` applied to a copy (the band steps down on vwin_hi and up on vwin_lo), every tracking case loses lock and reruns the search, and the bench prints bench_failures = 42.
+With the fault `tests/faults/tracking_step_wrong_way.patch` applied to a copy (the band steps down on vwin_hi and up on vwin_lo), every tracking case loses lock and reruns the search, the guided retunes end in the search, and the bench prints bench_failures = 48.
 
 An earlier run on the synthetic set counted 27 failures, all of them pump_below_compliance. At that time the model
 counted every reference cycle in which vctrl sat under 2/7 VDD with the pump enabled, and the loop, closed from
