@@ -1,6 +1,6 @@
 # Control logic
 
-The logic (`rtl/pll_logic.sv` and the modules below it) runs on the 250 MHz reference. It chooses the VCO band, measures the band's gain, sets the pump trim, closes the loop and watches the lock. It keeps the calibration of every N, so a later retune goes straight to its band, and while locked it steps the band by one when the window comparators (vwin) report vctrl near the end of its range. Feedback edges are counted by a Gray counter clocked by fb, read into the reference domain through two-flop synchronisers. The divider codes m and s leave one register on the falling reference edge, so they change together half a cycle away from the divider's reload. The comparators decide on the falling edge as well and hold their outputs for a cycle, so vwin_hi and vwin_lo are sampled on the rising edge without a synchroniser.
+The logic (`rtl/pll_logic.sv` and the modules below it) runs on the 250 MHz reference. It chooses the VCO band, measures the band's gain, sets the pump trim, closes the loop and watches the lock. It keeps the calibration of every N, so a later retune goes straight to its band, and while locked it steps the band by one when the window comparators (vwin) report vctrl near the end of its range. Feedback edges are counted by a Gray counter clocked by fb, read into the reference domain through two-flop synchronisers. The divider codes m and s leave one register on the falling reference edge, so they change together half a cycle away from the divider's reload. The comparators decide on the falling edge as well and hold their outputs for a cycle, so one flop on the rising edge takes vwin_hi and vwin_lo without a synchroniser.
 
 ## Operation
 
@@ -33,7 +33,7 @@ Lock is judged on back-to-back windows of 256 cycles. Two windows in a row withi
 
 Every ctrl write with start clears locked on the edge that takes it and restarts the windows, so after any write the next lock takes two fresh windows (at least 513 cycles). The sequencer acts on the write one edge later, when calibrated, fast and err_range, the band, cp_en and force_mid move together. A read of status in the cycle after the write therefore already shows the path that the write took.
 
-An N change (ctrl written with start while calibrated) takes the fast path when p for the new N lies inside the guard. The fast path launches the new m and s, sets the trim to round(trim_cal · n_new / n_cal) clamped to 1..31, keeps the band and the pump, keeps oe high and sets status.fast. Any other N change is a cold calibration at the new n.
+An N change (ctrl written with start while calibrated) takes the fast path when p for the new N lies inside the guard. The fast path launches the new m and s, sets the trim to round(trim_cal · n_new / n_cal) clamped to 1..31, keeps the band and the pump and sets status.fast. A downward change keeps oe high, because the loop's overshoot then only runs below the old target. An upward change overshoots the new target by up to about 2% (19 to 20 at ss in the model), so oe falls on the edge that takes the write and comes back at the first good lock window, 258 cycles after the write. If the window after that one is bad before locked rises, the loss is reported as on a locked loop. Any other N change is a cold calibration at the new n.
 
 ## Stored calibration
 
@@ -45,21 +45,23 @@ Each cold calibration that closes the loop stores an entry for its N: the band, 
 
 Note that recal only bypasses the entry. A write with recal to an N that the fast path accepts still takes the fast path, so code that wants a fresh calibration of every N should park the loop first (a write of n = 9) or use the N order in which no fast path is taken.
 
-The stored path turns the pump and oe off, loads band and trim from the entry, launches the divider codes and computes the predicted lock position p = (1024 · N − F_lo) / (F_hi − F_lo). The preset DAC then drives vctrl to code round(8p + 4), clamped to 0..15, for 96 cycles (PRESET_CYCLES), after which the pump comes back and the lock windows restart. The first window is the count check. Within one count of 256 the loop carries on as after a cold close (locked after the second window and oe a cycle later), and otherwise the cold calibration runs. For example, the tt calibration at N = 10 stores F_lo = 9970 and F_hi = 11210 (counts 997 and 1121), which give p = 0.22 and code 6, and the tt set retunes from N = 20 to N = 10 within 0.1% in 492 ns.
+The stored path turns the pump and oe off, loads band and trim from the entry, launches the divider codes and computes the predicted lock position p = (1024 · N − F_lo) / (F_hi − F_lo). The preset DAC then drives vctrl to code round(8p + 4), clamped to 0..15, for 96 cycles (PRESET_CYCLES), after which the pump comes back and the lock windows restart. The first window is the count check. Within one count of 256 the loop carries on as after a cold close (locked after the second window and oe a cycle later).
 
-Status.stored shows that the loop runs on a stored entry. It is cleared by any cold calibration, including the fallback after a failed count check. Writing 1s to cal_valid clears those entries.
+A bad first window with vwin_hi or vwin_lo asserted means the entry's band has drifted since it was stored, for example after the die heated. The band then steps one way, as in tracking below, with the preset predicted from the comparator's threshold, and the next first window judges it. Two such guided steps are allowed, after which the cold calibration runs. A bad window with neither comparator asserted goes straight to the cold calibration. None of these sets lost_lock, since the loop was not locked at this N. For example, the tt calibration at N = 10 stores F_lo = 9970 and F_hi = 11210 (counts 997 and 1121), which give p = 0.22 and code 6, and the tt set retunes from N = 20 to N = 10 within 0.1% in 492 ns.
+
+Status.stored shows that the loop runs on a stored entry. It is cleared by any cold calibration, including the fallback after the guided steps. Writing 1s to cal_valid clears those entries.
 
 ## Tracking
 
-While locked in the closed loop, four reference cycles in a row of vwin_hi (vctrl above 0.6875 VDD, the ring too slow) step the band up by one, and four of vwin_lo (below 0.3125 VDD) step it down. vctrl then sits at the threshold, p = 23/16 or −7/16 in tap units, so the target is F_lo + p (F_hi − F_lo) from the active counts. The new band takes the counts of any entry that holds it (the one of lowest N) or, without one, the active counts scaled by 1 + 7/64 up or 1 − 13/128 down. The predicted position in the new band sets the preset code as in the stored path.
+The comparators act in the closed loop only once the lock detector has finished its first window since the last start, band step or restart. Before that the loop is still recovering its phase, and vctrl can swing past a threshold without any drift. Sixteen reference cycles in a row of vwin_hi (vctrl above 0.725 VDD, the ring too slow) step the band up by one, and sixteen of vwin_lo (below 0.275 VDD) step it down. vctrl then sits at the threshold, p = 26/16 or −10/16 in tap units, so the target is F_lo + p (F_hi − F_lo) from the active counts. The new band takes the counts of any entry that holds it (the one of lowest N) or, without one, the active counts scaled by 1 + 7/64 up or 1 − 13/128 down. The predicted position in the new band sets the preset code as in the stored path.
 
-The step lowers oe, and one cycle later changes the band, turns the pump off and raises preset for 96 cycles. The lock detector is held meanwhile, so locked stays high and no loss of lock is reported. When the pump returns, a good first window raises oe and clears status.tracking, and the active calibration and entry N take the new band, its counts and its trim. A borrowed entry's trim is rescaled from its own N (code · N / N_entry), and scaled counts keep the trim in force. A bad first window is a loss of lock and runs the cold calibration. track_count counts the steps.
+Status.tracking rises when the step is decided, and the code takes a few cycles to compute with the loop still closed and locked. Then oe and locked fall on the same edge, and one cycle later the band changes, the pump turns off and preset rises for 96 cycles. When the pump returns, the lock windows restart. A good first window raises oe and clears status.tracking, and the active calibration and entry N take the new band, its counts and its trim. Locked follows after the second good window. A borrowed entry's trim is rescaled from its own N (code · N / N_entry), and scaled counts keep the trim in force. A bad first window, or a bad second one before locked is back, is a loss of lock and runs the cold calibration. track_count counts the steps.
 
-A step takes a few cycles to predict, 1 with oe low before the band moves, 96 of preset and 256 for the first window, so oe is low for about 355 cycles (1.4 µs).
+A step takes 1 cycle with oe low before the band moves, 96 of preset and 256 for the first window, so oe is low for 355 cycles (1.4 µs), and locked for one window more. The model's lock-loss count takes locked falling with status.tracking set as part of the step.
 
 ## Out of range
 
-While locked, vwin_hi at band 15 or vwin_lo at band 0 means no band step can help. locked and oe fall on the next rising edge (half a cycle after the comparator's falling edge), lost_lock and range_lost are set and the cold calibration runs. range_lost is sticky like lost_lock.
+In the closed loop after the first window, vwin_hi at band 15 or vwin_lo at band 0 means no band step can help. While locked this acts on the first sample, and before lock after the usual sixteen. locked and oe fall on the next rising edge after the input flop, 1.5 cycles after the comparator's falling edge, lost_lock and range_lost are set and the cold calibration runs. range_lost is sticky like lost_lock.
 
 ## Errors
 
@@ -90,20 +92,21 @@ The fast path's position check uses the counts of the active calibration, which 
 
 `benches/logic.py` closes the logic's loops around the loop model (the Verilator build of `model/` with `rtl/`) on the parameter sets `model/params/tt.json`, `ss.json` and `ff.json`, and runs the Icarus reset test. It prints `bench_failures` (failed checks over every case and set) and `reset_unknown_bits`, and lists every check on stderr as PASS or FAIL with its measured value. A missing binary or parameter file, a crashed model run or an unreadable trace stops the bench with a non-zero exit instead.
 
-Every run is also checked for the model's two counted violations (pump_below_compliance, locked_off_target), for the frequency error at each rise of locked (0.4% at most), and at every falling reference edge for a locked bit with cp_en low outside a band step, calibrated clear or err_range set (locked_consistent).
+Every run is also checked for the model's two counted violations (pump_below_compliance, locked_off_target), for the frequency error at each rise of locked (0.4% at most), and at every falling reference edge for a locked bit with cp_en low, calibrated clear or err_range set (locked_consistent).
 
 | Case | Runs a set | Checks |
 | --- | --- | --- |
 | Cold start, N = 10 to 20 | 11 | locked and calibrated, frequency within 0.1% of N × 250 MHz, trim 2 to 30 and equal to the trim rule, p inside the guard, oe high, m/s = N, force_mid high 512 cycles before cp_en |
-| N change | 7 to 9 | N ± 1 from the N with the lowest, middle and highest p, then 10 to 11, 19 to 20 and 10 to 20: locked within 0.1% of the new target, fast path exactly when p_new is inside the guard, and on it the rescaled trim and oe held |
+| N change | 7 to 9 | N ± 1 from the N with the lowest, middle and highest p, then 10 to 11, 19 to 20 and 10 to 20: locked within 0.1% of the new target, fast path exactly when p_new is inside the guard, and on it the rescaled trim, oe held on a downward change, oe low from one cycle after an upward write to 256 to 260 cycles after it, and no cycle with oe high more than 1% above the higher target |
 | err_range | 1 | n = 9, 21 and 31 after lock at 16: err_range, band 0, cp_en 0, oe 0, force_mid 1, m/s unchanged; n = 16 with start clears it and the loop locks again |
 | Unreachable target | 1 | N = 20 with the VCO table scaled (a derived set) so that no table point reaches 4.5 GHz: err_range, never locked, oe never high, pump off and band 0 at the end |
 | Reset in the search | 1 | reset 6 µs after the start, during the search, then start again: cleared by the reset, then the same status, band and trim as a clean start (gain counts within one) and locked at the target |
 | Loss of lock | 3 | drift of −1%, +1% and −0.3% after lock, with the trim first written to 0 |
 | Start-up | 1 | vctrl from 0 V, 4 µs idle after reset before the start: nothing moves before the start, force_mid until the gain measurement, vctrl forced until the close, vctrl at the close above 2/7 VDD |
-| Tracking up and down | 2 | after lock at 16, a drift over 8 µs that asks the calibrated band for vctrl at 0.70 or 0.30 VDD: one band step the right way, preset code by the rule, oe falling one cycle before the band and low only for the step, preset 96 cycles from the band change, no lost_lock, no search, locked held, track_count 1, frequency error under 1% in every cycle with oe high |
-| Out of range | 1 | on a derived set with band 0 at 2.5 GHz at mid-supply, lock at N = 10 and a drift toward 0.28 VDD: no step, locked and oe fall within two cycles of vwin_lo rising, lost_lock and range_lost set, the search runs |
-| Stored | 1 | cold at 10 and 20, then stored retune to 10 (entry's band and trim, one 96-cycle preset with the rule's code, no search, within 0.1% in 1 µs, locked), recal of 20 (search), a stored start at 10 with a drift that leaves the entry's band 5% short (falls back after one window, search, no lost_lock, locked), then entry 20 cleared and a start at 20 (search, cal_valid 0x001) |
+| Tracking up and down | 2 | after lock at 16, a drift over 8 µs that asks the calibrated band for vctrl at 0.75 or 0.25 VDD: one band step the right way, preset code by the rule, oe and locked falling on one edge a cycle before the band moves, preset 96 cycles from the band change, oe back 351 to 356 cycles after the move and locked one window after oe, one rise of status.tracking, no lost_lock, no search, track_count 1, frequency error under 1% in every cycle with oe high |
+| Out of range | 1 | on a derived set with band 0 at 2.5 GHz at mid-supply, lock at N = 10 and a drift toward 0.25 VDD: no step, locked and oe fall on one edge within two cycles of vwin_lo rising, lost_lock and range_lost set, the search runs |
+| Stored | 1 | cold at 10 and 20, then stored retune to 10 (entry's band and trim, one 96-cycle preset with the rule's code, no search, within 0.1% in 1 µs, locked), recal of 20 (search), a stored start at 10 with a drift that leaves the entry's band 5% short (one guided step up with its own preset, no search, no lost_lock, locked at the target), then entry 20 cleared and a start at 20 (search, cal_valid 0x001) |
+| Guided limit | 1 | cold at 10 and 20, then a stored start at 10 with a drift that leaves the entry's band and the two above it 5% short: two guided steps, then the search from band 0, no lost_lock, locked at the target |
 | Start writes | 1 | after lock at 16: 16 again, the nearest N inside the guard, 10 followed two cycles later by 20, then 9. Status at every falling edge from the first the bus can read after each write: locked 0 for two lock windows, and the first read shows the path (fast, cold or park). The fast writes keep cp_en and oe high and relock no earlier than 512 cycles after the write, the pair ends locked at 20 and the park holds in every cycle |
 
 In the model the bus holds the ctrl address through the falling edge just after a write, so status is first sampled one cycle after the write. The development testbench (`tests/rtl/tb_logic_unit.sv`) covers that cycle too, and counts every rising edge within two lock windows of a start write at which locked is 1, over 15 start writes of every kind.
@@ -112,19 +115,18 @@ The loop follows a 1% drift easily with vctrl inside its range, so the loss-of-l
 
 ## Results
 
-From `python3 benches/logic.py --processes 1` at commit 118f1fa, on the block parameters that `make blocks` measured on the transistor schematics (`model/params/tt.json`, `ss.json`, `ff.json`, generated_by f4c91cf with changes) with the vwin, preset and drift sections at their design values (written by `scripts/design_values.py`, not measured), logic RTL in the model at 200 steps a reference period:
+From `python3 benches/logic.py --processes 6` on the logic of this revision, on the block parameters that `make blocks` measured on the transistor schematics (`model/params/tt.json`, `ss.json`, `ff.json`, generated_by f4c91cf with changes) with the vwin, preset and drift sections at their design values (written by `scripts/design_values.py`, not measured), logic RTL in the model at 200 steps a reference period:
 
 | Figure | Value |
 | --- | --- |
-| bench_failures | 0 of 1191 checks |
+| bench_failures | 0 of 1263 checks |
 | reset_unknown_bits | 0 |
-| Cases | 94 (30 a parameter set, and two on each set derived from it) |
-| CPU (bench_cpu_s) | 112.8 s on one process, on a shared machine |
+| Cases | 97 (31 a parameter set, and two on each set derived from it) |
+| CPU (bench_cpu_s) | 100 to 133 s on six processes, on a shared machine |
 | Stored retune, write to within 0.1% | 492, 544 and 552 ns at tt, ss and ff |
 | Band step, oe low | 355 cycles at every set |
-| Out of range, vwin_lo to locked low | 1 cycle (oe half a cycle) |
-
-The existing cases gave the same values as before the continuous-lock logic, except the err_range recovery, which now takes the stored path and relocks in 2.47 µs instead of 24.8 µs.
+| Upward in-band change, oe low | 257 cycles (oe back 258 cycles after the write) |
+| Out of range, vwin_lo to oe and locked low | 1.5 cycles (status read half a cycle later) |
 
 With the fault `tests/faults/tracking_step_wrong_way.patch` applied to a copy (the band steps down on vwin_hi and up on vwin_lo), every tracking case loses lock and reruns the search, the guided retunes end in the search, and the bench prints bench_failures = 48.
 
