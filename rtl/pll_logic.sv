@@ -105,12 +105,7 @@ module pll_logic #(
   logic [4:0]  entry_trim;
   logic [15:0] entry_f_lo;
   logic [15:0] entry_f_hi;
-  logic [3:0]  find_band;
-  logic        found;
-  logic [4:0]  found_n;
-  logic [4:0]  found_trim;
-  logic [15:0] found_f_lo;
-  logic [15:0] found_f_hi;
+  logic [4:0]  entry_n;
 
   logic        sequencer_band_load;
   logic [3:0]  sequencer_band_value;
@@ -189,18 +184,12 @@ module pll_logic #(
     .write_f_lo (f_lo_active),
     .write_f_hi (f_hi_active),
     .clear      (cal_clear),
-    .read_n     (n_target),
+    .read_n     (entry_n),
     .read_valid (entry_valid),
     .read_band  (entry_band),
     .read_trim  (entry_trim),
     .read_f_lo  (entry_f_lo),
     .read_f_hi  (entry_f_hi),
-    .find_band  (find_band),
-    .found      (found),
-    .found_n    (found_n),
-    .found_trim (found_trim),
-    .found_f_lo (found_f_lo),
-    .found_f_hi (found_f_hi),
     .valid      (cal_valid)
   );
 
@@ -227,12 +216,7 @@ module pll_logic #(
     .entry_trim           (entry_trim),
     .entry_f_lo           (entry_f_lo),
     .entry_f_hi           (entry_f_hi),
-    .find_band            (find_band),
-    .found                (found),
-    .found_n              (found_n),
-    .found_trim           (found_trim),
-    .found_f_lo           (found_f_lo),
-    .found_f_hi           (found_f_hi),
+    .entry_n              (entry_n),
     .store_write          (store_write),
     .f_lo_active          (f_lo_active),
     .f_hi_active          (f_hi_active),

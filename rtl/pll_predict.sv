@@ -26,7 +26,9 @@ module pll_predict (
   logic                    dividing;
   logic                    finishing;
 
-  assign numerator   = ({{(WIDTH-24){target[23]}}, target} << 1) + WIDTH'(18) * WIDTH'(f_hi) - WIDTH'(50) * WIDTH'(f_lo);
+  // 18 F_hi and 50 F_lo as shifts and adds
+  assign numerator   = ({{(WIDTH-24){target[23]}}, target} << 1) + (WIDTH'(f_hi) << 4) + (WIDTH'(f_hi) << 1)
+                       - (WIDTH'(f_lo) << 5) - (WIDTH'(f_lo) << 4) - (WIDTH'(f_lo) << 1);
   assign denominator = (WIDTH'(f_hi) - WIDTH'(f_lo)) << 2;
 
   always_ff @(posedge clk or negedge rst_n)

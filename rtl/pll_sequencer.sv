@@ -36,12 +36,7 @@ module pll_sequencer #(
   input  logic [4:0]  entry_trim,
   input  logic [15:0] entry_f_lo,
   input  logic [15:0] entry_f_hi,
-  output logic [3:0]  find_band,
-  input  logic        found,
-  input  logic [4:0]  found_n,
-  input  logic [4:0]  found_trim,
-  input  logic [15:0] found_f_lo,
-  input  logic [15:0] found_f_hi,
+  output logic [4:0]  entry_n,
   output logic        store_write,
   output logic [15:0] f_lo_active,
   output logic [15:0] f_hi_active,
@@ -155,15 +150,22 @@ module pll_sequencer #(
   logic                   reopen;
   logic                   window_open;
   logic                   track_up;
+  logic                   scanning;
+  logic                   scan_last;
+  logic [4:0]             scan_n;
+  logic                   scan_match;
+  logic                   track_predict;
+  logic [3:0]             find_band;
+  logic [15:0]            scale_in;
+  logic                   scale_up;
+  logic [23:0]            scale_wide;
+  logic [23:0]            scale_product;
+  logic [15:0]            scaled;
   logic                   track_borrow;
   logic [4:0]             borrow_n;
   logic [4:0]             borrow_trim;
   logic [15:0]            track_f_lo;
   logic [15:0]            track_f_hi;
-  logic [15:0]            scaled_f_lo;
-  logic [15:0]            scaled_f_hi;
-  logic [15:0]            next_f_lo;
-  logic [15:0]            next_f_hi;
   logic [15:0]            active_span;
   logic signed [23:0]     threshold_target;
 
@@ -225,20 +227,25 @@ module pll_sequencer #(
   // so 16 F_target = 16 F_lo + 26 D or 16 F_lo - 10 D with D = F_hi - F_lo of the active calibration. The new band
   // takes the counts of an entry that holds it, or the active counts scaled by 1 + 7/64 up or 1 - 13/128 down.
   assign active_span      = f_hi_active - f_lo_active;
-  assign threshold_target = vwin_hi ? (24'(f_lo_active) << 4) + 24'(26) * 24'(active_span)
-                                    : (24'(f_lo_active) << 4) - 24'(10) * 24'(active_span);
-  assign find_band        = vwin_hi ? band + 1'b1 : band - 1'b1;
+  assign threshold_target = track_up ? (24'(f_lo_active) << 4) + (24'(active_span) << 4) + (24'(active_span) << 3)
+                                       + (24'(active_span) << 1)
+                                     : (24'(f_lo_active) << 4) - (24'(active_span) << 3) - (24'(active_span) << 1);
+  assign find_band        = track_up ? band + 1'b1 : band - 1'b1;
 
-  function automatic logic [15:0] band_scaled(input logic [15:0] count, input logic up);
-    logic [23:0] product;
-    product = up ? 24'(count) * 24'd142 + 24'd64 : 24'(count) * 24'd115 + 24'd64;
-    return (product[23:7] > 17'hffff) ? 16'hffff : product[22:7];
-  endfunction
+  // One scaler serves both counts, F_lo on the step's first cycle and F_hi on the next: round(count x 142 / 128)
+  // up or round(count x 115 / 128) down, as shifts and adds.
+  assign scale_in = scanning ? f_hi_active : f_lo_active;
+  assign scale_up = scanning ? track_up : vwin_hi;
+  assign scale_wide = 24'(scale_in);
+  assign scale_product = scale_up ? (scale_wide << 7) + (scale_wide << 4) - (scale_wide << 1) + 24'd64
+                                  : (scale_wide << 7) - (scale_wide << 3) - (scale_wide << 2) - scale_wide + 24'd64;
+  assign scaled = scale_product[23] ? 16'hffff : scale_product[22:7];
 
-  assign scaled_f_lo = band_scaled(f_lo_active, vwin_hi);
-  assign scaled_f_hi = band_scaled(f_hi_active, vwin_hi);
-  assign next_f_lo   = found ? found_f_lo : scaled_f_lo;
-  assign next_f_hi   = found ? found_f_hi : scaled_f_hi;
+  // The step's scan reads the entries N = 10..20 through the store's one read port, one a cycle, and keeps the
+  // first that holds the new band. A start write takes the port back at once.
+  assign entry_n    = (scanning && !start_request) ? scan_n : n_target;
+  assign scan_match = scanning && !track_borrow && entry_valid && entry_band == find_band;
+  assign scan_last  = scan_n == 5'd20;
 
   // The comparators act only in the closed loop once the detector has finished its first window since the last
   // start, step or restart, so never during the phase recovery that follows one. Locked, a band end acts at once.
@@ -398,6 +405,11 @@ module pll_sequencer #(
             band_value   = track_up ? band + 1'b1 : band - 1'b1;
             track_step   = 1'b1;
             borrow_start = track_borrow;
+          end else if (track_predict) begin
+            predict_start  = 1'b1;
+            predict_target = threshold_target;
+            predict_f_lo   = track_f_lo;
+            predict_f_hi   = track_f_hi;
           end else if (predict_done) begin
             state_next = TRACK_DROP;
             track_drop = 1'b1;
@@ -434,13 +446,7 @@ module pll_sequencer #(
       endcase
     end
 
-    if (track_start) begin
-      state_next     = TRACK_PREDICT;
-      predict_start  = 1'b1;
-      predict_target = threshold_target;
-      predict_f_lo   = next_f_lo;
-      predict_f_hi   = next_f_hi;
-    end
+    if (track_start) state_next = TRACK_PREDICT;
 
     // cold calibration restarts from the slowest band
     if (go_cold) begin
@@ -501,6 +507,9 @@ module pll_sequencer #(
       confirming      <= 1'b0;
       reopen          <= 1'b0;
       track_up        <= 1'b0;
+      scanning        <= 1'b0;
+      scan_n          <= '0;
+      track_predict   <= 1'b0;
       track_borrow    <= 1'b0;
       borrow_n        <= '0;
       borrow_trim     <= '0;
@@ -573,13 +582,25 @@ module pll_sequencer #(
       if (go_fast)                                            reopen <= fast_up;
       else if (window_open || locked || cancel || track_start) reopen <= 1'b0;
 
+      // the step's counts: scaled F_lo, scaled F_hi, then an entry's counts if one holds the new band
+      track_predict <= scanning && scan_last && !cancel;
       if (track_start) begin
         track_up     <= vwin_hi;
-        track_borrow <= found;
-        borrow_n     <= found_n;
-        borrow_trim  <= found_trim;
-        track_f_lo   <= next_f_lo;
-        track_f_hi   <= next_f_hi;
+        track_borrow <= 1'b0;
+        track_f_lo   <= scaled;
+        scanning     <= 1'b1;
+        scan_n       <= 5'd10;
+      end else if (scanning) begin
+        if (scan_n == 5'd10) track_f_hi <= scaled;
+        if (scan_match) begin
+          track_borrow <= 1'b1;
+          borrow_n     <= scan_n;
+          borrow_trim  <= entry_trim;
+          track_f_lo   <= entry_f_lo;
+          track_f_hi   <= entry_f_hi;
+        end
+        scan_n   <= scan_n + 1'b1;
+        scanning <= !scan_last && !cancel;
       end
 
       if (start_request || locked) retries <= '0;

@@ -1,6 +1,5 @@
 // Stored calibration, one entry per N = 10..20: band, trim and the gain counts times N.
 // A count times N does not depend on N, so any entry's counts describe its band at every N.
-// The find port returns the entry of lowest N that holds a given band.
 module pll_store (
   input  logic        clk,
   input  logic        rst_n,
@@ -19,13 +18,6 @@ module pll_store (
   output logic [4:0]  read_trim,
   output logic [15:0] read_f_lo,
   output logic [15:0] read_f_hi,
-
-  input  logic [3:0]  find_band,
-  output logic        found,
-  output logic [4:0]  found_n,
-  output logic [4:0]  found_trim,
-  output logic [15:0] found_f_lo,
-  output logic [15:0] found_f_hi,
 
   output logic [10:0] valid
 );
@@ -71,22 +63,5 @@ module pll_store (
   assign read_trim   = trim[read_index[3:0]];
   assign read_f_lo   = f_lo[read_index[3:0]];
   assign read_f_hi   = f_hi[read_index[3:0]];
-
-  // lowest N holding find_band
-  always_comb begin
-    found      = 1'b0;
-    found_n    = '0;
-    found_trim = '0;
-    found_f_lo = '0;
-    found_f_hi = '0;
-    for (int k = ENTRIES - 1; k >= 0; k--)
-      if (valid[k] && band[k] == find_band) begin
-        found      = 1'b1;
-        found_n    = 5'(k + N_LOW);
-        found_trim = trim[k];
-        found_f_lo = f_lo[k];
-        found_f_hi = f_hi[k];
-      end
-  end
 
 endmodule
