@@ -218,8 +218,8 @@ Review of the calibrated loop
 
 The design at commit 50f4860 was reviewed as a whole: a clean-clone sign-off run, the netlists of the redesigned
 pump and ring bias, the noise budget against transient noise injection, the logic and model in cases their own
-benches did not hold, and the ring's drift on the landed cells. R12 and R13 ask for continuous lock through
-temperature and supply changes, which is later work and is not built yet.
+benches did not hold, and the ring's drift on the landed cells. R12 and R13 asked for continuous lock through
+temperature and supply changes, which the continuous-lock work below built.
 
 .. list-table::
    :header-rows: 1
@@ -255,14 +255,20 @@ temperature and supply changes, which is later work and is not built yet.
      - Running out of range is seen late, and not at all inside the rails: the ring drifted −15% or +20% at N = 16
        keeps locked and oe high for 1.3 to 1.4 µs up to 2.7% off target.
      - major
-     - A window monitor on vctrl read by the logic every reference cycle. Not built yet.
-     - Later work (continuous lock), with its own rows.
+     - A window monitor on vctrl (cell ``vwin``) read by the logic every reference cycle. At band 0 or 15 with
+       vctrl past a threshold, oe and locked fall on one edge 1.5 cycles after the comparator, and lost_lock and
+       range_lost are set.
+     - Bench ``logic`` case out_of_range at tt, ss and ff, and the model's drift cases of this row in bench
+       ``model`` (their error counts in row oe_error).
    * - R13
      - The ring's temperature and supply drift (8.3 to 8.8% from −40 to 125 °C, a supply gain of 2.3 to 3.9 GHz/V)
        are unmeasured, and the bring-up's supply steps are an assumed ±2%.
      - major
-     - Drift measured per band, band tracking while locked, the supply sensitivity in the datasheet. Not built yet.
-     - Later work (continuous lock), with its own rows.
+     - Drift measured per band at both window thresholds at every corner (``scripts/drift.py``), band tracking
+       while locked, stored calibration for every N, the supply sensitivity in the datasheet, and the bring-up's
+       supply steps from the measured gain.
+     - Rows drift_lock, oe_error and retune_stored of our own in bench ``model`` at every corner, bench ``logic``
+       cases tracking, stored and guided_limit, ``make bringup``.
    * - R14
      - The jitter budget referred the ring's vp-side bias devices to vctrl by a ratio of summed powers, 2.43 times
        too high in power, and took the pump's gated noise as white to 10 GHz. Its scope was unstated.
@@ -289,6 +295,91 @@ signoff runs are plain ngspice decks with their measurements in the control sect
 ``buffer_duty``); pfd, outbuf, pump, divider and startup stay Python benches outside signoff. The pending items that
 needed only a rerun were run again outside CI: the 100-seed duty runs at tt, ss and ff (all 100 seeds inside 45 to
 55% at each corner, ``doc/duty.md``), and the ring's crossing ss_cold (``doc/crossings.md``, section ss_cold on the present ring).
+
+Review of the continuous-lock plan
+----------------------------------
+
+The plan for continuous lock (window comparators on vctrl, band tracking, a calibration stored for every N, a preset
+DAC and the measured drift) was reviewed by reading it against the landed cells' measurements and the existing
+logic, before its cells and RTL were written. Each case was then checked in the logic bench, the model or the
+cell's own testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Tracking on four samples while locked can step straight back. After a band step or a start the loop
+       recovers its phase, and vctrl swings past a threshold with no drift at all.
+     - major
+     - The comparators act only in the closed loop after the lock detector's first window since the last start,
+       step or restart, and a step needs sixteen samples in a row.
+     - Bench ``logic`` cases tracking_up and tracking_down (exactly one band move), row drift_lock.
+   * - C2
+     - The fast path and the band step took their positions from gain_lo and gain_hi of the last cold
+       calibration, which are stale after a stored retune or a band step.
+     - major
+     - The active counts (times N) follow every cold calibration, stored retune and band step, and an entry is
+       rewritten when a step is confirmed.
+     - Bench ``logic`` case stored, model stored retunes (row retune_stored).
+   * - C3
+     - Locked was to be held through a band step's preset with the pump off, against the rule of R11 that locked
+       is never read with cp_en low.
+     - major
+     - Locked falls with oe before the band moves and comes back one window after oe. The model's lock-loss count
+       takes locked falling with status.tracking set as part of the step.
+     - Every logic bench run checks locked against cp_en at each edge, and the tracking cases check the step's
+       timing.
+   * - C4
+     - The drift measurement as planned (every band at three temperatures and three supplies at each corner)
+       would have cost more than the CPU left in the budget of R10.
+     - major
+     - One stepped run a point, windows of the other points sized from the corner's own point, and the first band
+       settled for two cycles. About 170 CPU s a corner.
+     - Datasheet, section CPU time.
+   * - C5
+     - A drift ratio per band, whatever vctrl, misses how the ring's temperature gain changes across the window.
+       At tt band 8 moves +10.7% from −40 to 125 °C at 0.275 VDD and +6.3% at 0.725 VDD.
+     - major
+     - Ratios measured at both thresholds and interpolated in vctrl / VDD in the model.
+     - Drift document, row drift_lock.
+   * - C6
+     - The preset DAC drives vctrl, but the filter's C1 sits behind R1 and settles only through it. At ss C1 is
+       still 11.6 mV from the preset level when the pump returns.
+     - minor
+     - The first lock window judges the result, and the model carries the DAC's resistance and the filter, so the
+       retune time includes the tail.
+     - Row retune_stored.
+   * - C7
+     - The planned thresholds (11/16 and 5/16 of VDD) were set before the pump's compliance was measured.
+     - major
+     - Thresholds at 0.725 and 0.275 VDD, 42.5 mV inside the range in which the pump's currents stay within 10% at
+       tt (0.15 to 0.55 V). The comparator offset is held to 17 mV against that guard.
+     - Bench ``vwin`` and the seeded offsets printed by bench ``model``.
+   * - C8
+     - A cold calibration keeps a band for a lock position up to 1.35 tap units, and the planned high threshold lay
+       at 1.4375, 12 mV away at 0.7 V. A lock placed there would step the band right after calibrating.
+     - major
+     - The same threshold move as C7 puts the window at −0.625 to 1.625 tap units, 38.5 mV outside the guard.
+     - Bench ``logic`` cold starts (no band step after any of them), row drift_lock.
+   * - C9
+     - vwin_hi and vwin_lo went from cells clocked on the falling edge straight into the sequencer's next-state
+       logic and on to many flops, a half-cycle path through the comparators' decision time that the logic's
+       timing checks do not see.
+     - minor
+     - The comparators hold their decision to the next falling edge, so one flop on the rising edge takes each of
+       them. oe and locked then fall on the same edge, 1.5 cycles after the comparator, inside the two cycles of
+       R12.
+     - Bench ``logic`` case out_of_range (locked_falls, oe_falls, same_edge).
+
+The model cases of the built design found one more: an upward in-band N change kept oe high while the loop
+overshot the new target by up to 2.23% (ff), so oe now falls on an upward change until the first good lock window
+(note "Logic: oe high through the overshoot of an upward N change").
 
 Second review of the plan
 -------------------------
