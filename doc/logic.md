@@ -33,7 +33,7 @@ Lock is judged on back-to-back windows of 256 cycles. Two windows in a row withi
 
 Every ctrl write with start clears locked on the edge that takes it and restarts the windows, so after any write the next lock takes two fresh windows (at least 513 cycles). The sequencer acts on the write one edge later, when calibrated, fast and err_range, the band, cp_en and force_mid move together. A read of status in the cycle after the write therefore already shows the path that the write took.
 
-An N change (ctrl written with start while calibrated) takes the fast path when p for the new N lies inside the guard. The fast path launches the new m and s, sets the trim to round(trim_cal · n_new / n_cal) clamped to 1..31, keeps the band and the pump and sets status.fast. A downward change keeps oe high, because the loop's overshoot then only runs below the old target. An upward change overshoots the new target by up to about 2% (19 to 20 at ss in the model), so oe falls on the edge that takes the write and comes back at the first good lock window, 258 cycles after the write. If the window after that one is bad before locked rises, the loss is reported as on a locked loop. Any other N change is a cold calibration at the new n.
+An N change (ctrl written with start while calibrated) takes the fast path when p for the new N lies inside the guard. The fast path launches the new m and s, sets the trim to round(trim_cal · n_new / n_cal) clamped to 1..31, keeps the band and the pump and sets status.fast. A downward change keeps oe high, because the loop's overshoot then only runs below the old target. An upward change overshoots the new target (by up to 2.23% at ff in the model on the design-value parameters), so oe falls on the edge that takes the write and comes back at the first good lock window, 258 cycles after the write. If the window after that one is bad before locked rises, the loss is reported as on a locked loop. Any other N change is a cold calibration at the new n.
 
 ## Stored calibration
 
