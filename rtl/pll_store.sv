@@ -32,28 +32,23 @@ module pll_store (
   logic [4:0]  read_index;
   logic        read_inside;
 
-  // a clear in the same cycle as a write wins
+  // Only the valid bits are reset. An entry's data is read only while its valid bit is set, so the data flops
+  // go without reset, which keeps them the kit's plain flip-flop. A clear in the same cycle as a write wins.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      valid <= '0;
-      for (int k = 0; k < ENTRIES; k++) begin
-        band[k] <= '0;
-        trim[k] <= '0;
-        f_lo[k] <= '0;
-        f_hi[k] <= '0;
-      end
-    end else begin
+    if (!rst_n) valid <= '0;
+    else
       for (int k = 0; k < ENTRIES; k++)
-        if (write && write_n == 5'(k + N_LOW)) begin
-          valid[k] <= !clear[k];
-          band[k]  <= write_band;
-          trim[k]  <= write_trim;
-          f_lo[k]  <= write_f_lo;
-          f_hi[k]  <= write_f_hi;
-        end else if (clear[k]) begin
-          valid[k] <= 1'b0;
-        end
-    end
+        if (write && write_n == 5'(k + N_LOW)) valid[k] <= !clear[k];
+        else if (clear[k])                     valid[k] <= 1'b0;
+
+  always_ff @(posedge clk)
+    for (int k = 0; k < ENTRIES; k++)
+      if (write && write_n == 5'(k + N_LOW)) begin
+        band[k] <= write_band;
+        trim[k] <= write_trim;
+        f_lo[k] <= write_f_lo;
+        f_hi[k] <= write_f_hi;
+      end
 
   // entry of the target N
   assign read_inside = read_n >= 5'(N_LOW) && read_n < 5'(N_LOW + ENTRIES);
