@@ -1,6 +1,6 @@
 # awake-tile PLL
 
-CELLS := refbuf pfd bias cp ugb lpf vforce vco outbuf prescaler mcounter scounter
+CELLS := refbuf pfd bias cp ugb lpf vforce vwin vco outbuf prescaler mcounter scounter
 CORNER ?= tt
 PYTHON ?= python3
 BUILD := build
