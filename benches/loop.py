@@ -30,7 +30,7 @@ C1, C2 = 20e-12, 0.5e-12
 NOMINAL_VDD = 0.7
 R1 = 4e3
 FC_AIM = 12e6
-BLOCKS = ["refbuf", "pfd", "bias", "cp", "ugb", "lpf", "vforce"]
+BLOCKS = ["refbuf", "pfd", "bias", "cp", "ugb", "lpf", "vforce", "vwin"]
 
 # settling run
 PHASE_ERROR = 200e-12
@@ -757,7 +757,7 @@ def main():
 
     say(f"settling run: CPU {settle_cpu:.0f} s, lock before and after the N step"
         f" {result['locked_first']} {result['locked_second']}, lock info {result['lock_info']}")
-    say("from the settling run (refbuf, pfd, bias, cp, ugb, lpf, vforce on transistors, fitted oscillator and"
+    say("from the settling run (refbuf, pfd, bias, cp, ugb, lpf, vforce, vwin on transistors, fitted oscillator and"
         " divider): static_phase_ps, spur_dbc, settle_phase_ns, settle_freq_ns")
     print(f"static_phase_ps = {result['static_phase_ps']:.3f}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")

@@ -1,6 +1,7 @@
 * awake-tile loop, above the leaf cells
 
-* Long nets (ref, fb, vctrl, osc) carry ten local wire loads. Codes arrive as static levels.
+* Long nets (ref, fb, vctrl, osc, and vhi and vlo to the logic) carry ten local wire loads. Codes arrive as
+* static levels.
 
 .subckt pll ref_in clk_out b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 i4 i3 i2 i1 i0 m3 m2 m1 m0 s
 + cp_en force_mid force_lo force_hi oe vdd vss
@@ -18,6 +19,11 @@ xlpf vctrl vss lpf
 xvforce vctrl force_mid force_lo force_hi vdd vss vforce
 cvctrl vctrl vss {10*cwire}
 
+* window monitor, its outputs running to the logic's flip-flops
+xvwin vctrl ref vhi vlo vdd vss vwin
+cvhi vhi vss {10*cwire}
+cvlo vlo vss {10*cwire}
+
 * oscillator
 xvco vctrl b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 osc vdd vss vco
 cosc osc vss {10*cwire}
@@ -33,7 +39,7 @@ xoutbuf osc oe clk_out vdd vss outbuf
 xstub clk_out vdd vss clock_stub
 .ends pll
 
-* The settling run: detector, pump, buffer, bias, filter and forcing switches on transistors, with the fitted
+* The settling run: detector, pump, buffer, bias, filter, forcing switches and window monitor on transistors, with the fitted
 * oscillator and divider in place of vco, prescaler, counters and output buffer.
 .subckt pll_settle ref_in i4 i3 i2 i1 i0 cp_en force_mid force_lo force_hi vdd vss f0=4e9 k1=3e9 k2=0 v0=0.35
 + vlow=0.15 vhigh=0.55 nfirst=16 nsecond=16 tstep=1 psi0=0
@@ -48,6 +54,9 @@ xugb vctrl dump vdd vss ugb
 xlpf vctrl vss lpf
 xvforce vctrl force_mid force_lo force_hi vdd vss vforce
 cvctrl vctrl vss {10*cwire}
+xvwin vctrl ref vhi vlo vdd vss vwin
+cvhi vhi vss {10*cwire}
+cvlo vlo vss {10*cwire}
 
 xosc vctrl fb vdd vss osc_div_fitted f0={f0} k1={k1} k2={k2} v0={v0} vlow={vlow} vhigh={vhigh}
 + nfirst={nfirst} nsecond={nsecond} tstep={tstep} psi0={psi0}
