@@ -1,6 +1,6 @@
 # awake-tile PLL
 
-CELLS := refbuf pfd bias cp ugb lpf vforce vwin vco outbuf prescaler mcounter scounter
+CELLS := refbuf pfd bias cp ugb lpf vforce vpreset vwin vco outbuf prescaler mcounter scounter
 CORNER ?= tt
 PYTHON ?= python3
 BUILD := build
@@ -46,7 +46,7 @@ $(BUILD)/model/Vpll_model: $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	verilator --binary --timing --assert -O2 --timescale 1ps/1fs --top-module pll_model -Mdir $(BUILD)/model \
 	  -o Vpll_model model/ring_vco.sv model/divider.sv model/pfd_pump.sv model/loop_filter.sv model/vforce.sv \
-	  model/pll_model.sv $(wildcard rtl/*.sv)
+	  model/vpreset.sv model/vwin.sv model/pll_model.sv $(wildcard rtl/*.sv)
 	@touch $@
 
 model: model-bin
@@ -93,8 +93,9 @@ $(BUILD)/sw/bringup: $(wildcard sw/*.c sw/*.h)
 
 bringup: model-bin $(BUILD)/sw/bringup
 	@mkdir -p $(BRINGUP_RUN)
-	$(PYTHON) sw/params_text.py model/params/$(CORNER).json $(BRINGUP_RUN)/params.txt
-	$(BUILD)/sw/bringup --model $(BUILD)/model/Vpll_model --params $(BRINGUP_RUN)/params.txt --folder $(BRINGUP_RUN)
+	$(PYTHON) sw/params_text.py model/params/$(CORNER).json $(BRINGUP_RUN)/params.txt $(BRINGUP_RUN)/gains.txt
+	$(BUILD)/sw/bringup --model $(BUILD)/model/Vpll_model --params $(BRINGUP_RUN)/params.txt \
+	  --gains $(BRINGUP_RUN)/gains.txt --folder $(BRINGUP_RUN)
 
 .PHONY: noise
 
