@@ -20,8 +20,8 @@ from measure import MeasureError  # noqa: E402
 PERIOD = 4e-9
 EDGE = 30e-12
 SOURCE_OHM = 200
-HI_RATIO = 0.6875
-LO_RATIO = 0.3125
+HI_RATIO = 0.725
+LO_RATIO = 0.275
 SIDES = ("hi", "lo")
 
 # trip runs: vctrl ramps up across the window and back down, a fixed step a reference cycle

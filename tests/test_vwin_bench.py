@@ -152,11 +152,11 @@ def test_decision_delay_known_and_direction():
 
 
 def test_offsets_and_worst_magnitude():
-    offsets, worst = vwin.offset_mv({"hi": 0.6875 * VDD + 0.004, "lo": 0.3125 * VDD - 0.009}, VDD)
+    offsets, worst = vwin.offset_mv({"hi": vwin.HI_RATIO * VDD + 0.004, "lo": vwin.LO_RATIO * VDD - 0.009}, VDD)
     assert offsets["hi"] == pytest.approx(4.0)
     assert offsets["lo"] == pytest.approx(-9.0)
     assert worst == pytest.approx(9.0)
-    _, worst = vwin.offset_mv({"hi": 0.6875 * VDD - 0.011, "lo": 0.3125 * VDD + 0.002}, VDD)
+    _, worst = vwin.offset_mv({"hi": vwin.HI_RATIO * VDD - 0.011, "lo": vwin.LO_RATIO * VDD + 0.002}, VDD)
     assert worst == pytest.approx(11.0)
     with pytest.raises(MeasureError):
         vwin.offset_mv({"hi": 0.48}, VDD)
