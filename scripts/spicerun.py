@@ -21,7 +21,8 @@ FAILURES = re.compile(r"^\s*(error\b.*|fatal.*|.*singular matrix.*|.*timestep to
 # self-heating, named NODE#t) from which gmin stepping then completes. Such a node is not a circuit node and can't
 # float, and at ss with doubled wire loads the ring's operating point passes through it from every start.
 RECOVERED_THERMAL = re.compile(r"^\s*warning: singular matrix:\s+check node \S+#t\s*\n"
-                               r"(?:\s*\n|\s*note: starting dynamic gmin stepping\s*\n)*"
+                               r"(?:\s*\n|\s*note: starting dynamic gmin stepping\s*\n"
+                               r"|\s*warning: singular matrix:\s+check node \S+#t\s*\n)*"
                                r"\s*note: dynamic gmin stepping completed\s*$",
                                re.IGNORECASE | re.MULTILINE)
 # The same at the divider's retry with spice3 gmin stepping: every singular matrix is at a thermal node, gmin

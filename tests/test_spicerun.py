@@ -32,6 +32,14 @@ def test_recovered_thermal_node_passes_only_when_asked():
         assert not failed(text, recovery=True)
 
 
+def test_several_thermal_nodes_in_one_stepping_pass():
+    text = STEPPING_FIRST.replace("n.xvco.nsp0_2#t\n", "n.xhi.n260#t\nWarning: singular matrix:  check node n.xlo.n260#t\n")
+    assert failed(text, recovery=False)
+    assert not failed(text, recovery=True)
+    mixed = text.replace("n.xlo.n260#t", "xlo.lo_qb")
+    assert failed(mixed, recovery=True)
+
+
 def test_circuit_node_or_branch_still_fails():
     circuit = STEPPING_FIRST.replace("n.xvco.nsp0_2#t", "xprescaler.n3")
     branch = STEPPING_FIRST.replace("check node n.xvco.nsp0_2#t", "check nodes n.xvff.n25#t and vpwr#branch")
