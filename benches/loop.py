@@ -30,7 +30,7 @@ C1, C2 = 20e-12, 0.5e-12
 NOMINAL_VDD = 0.7
 R1 = 4e3
 FC_AIM = 12e6
-BLOCKS = ["refbuf", "pfd", "bias", "cp", "ugb", "lpf", "vforce", "vwin"]
+BLOCKS = ["refbuf", "pfd", "bias", "cp", "ugb", "lpf", "vforce", "vpreset", "vwin"]
 
 # settling run
 PHASE_ERROR = 200e-12
@@ -288,6 +288,14 @@ def run_transistors(build, folder, name):
     return spicerun.run(build(True), folder, name)
 
 
+PRESET_PORTS = "preset pcode3 pcode2 pcode1 pcode0"
+
+
+def preset_off():
+    """The preset DAC's enable and code, held low."""
+    return [f"v{port} {port} 0 0" for port in PRESET_PORTS.split()]
+
+
 def settle_deck(env, fit, code, vlock, guard, behavioural=()):
     """The settling run. guard is the compiled step guard (step_guard), which the fitted oscillator holds."""
     low, high = codes(env)
@@ -303,9 +311,9 @@ def settle_deck(env, fit, code, vlock, guard, behavioural=()):
     for index, bit in zip(range(4, -1, -1), code_bits):
         body.append(f"vi{index} i{index} 0 {level(bit)}")
     body += ["vcp_en cp_en 0 {vdd}", "vforce_mid force_mid 0 0", "vforce_lo force_lo 0 0",
-             "vforce_hi force_hi 0 0"]
+             "vforce_hi force_hi 0 0"] + preset_off()
     top = "pll_settle"
-    body.append(f"xloop ref_in i4 i3 i2 i1 i0 cp_en force_mid force_lo force_hi vdd 0 {top}"
+    body.append(f"xloop ref_in i4 i3 i2 i1 i0 cp_en force_mid force_lo force_hi {PRESET_PORTS} vdd 0 {top}"
                 f" f0={fit['f0']:.8g} k1={fit['k1']:.8g} k2={fit['k2']:.8g} v0={fit['v0']:.6g}"
                 f" vlow={low - 0.1:.4g} vhigh={high + 0.1:.4g} nfirst={N_FIRST} nsecond={N_SECOND}"
                 f" tstep={STEP_AT:.6g} psi0={PHASE_ERROR * FREF:.6g}")
@@ -614,8 +622,9 @@ def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name, la
     else:
         body.append(f"vcp_en cp_en 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 20e-12:.6g} {{vdd}})")
     body += ["vforce_mid force_mid 0 0", "vforce_lo force_lo 0 0", "vforce_hi force_hi 0 0", "voe oe 0 {vdd}"]
+    body += preset_off()
     body.append("xloop ref_in clk_out b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 i4 i3 i2 i1 i0"
-                " m3 m2 m1 m0 s cp_en force_mid force_lo force_hi oe vdd 0 pll")
+                f" m3 m2 m1 m0 s cp_en force_mid force_lo force_hi {PRESET_PORTS} oe vdd 0 pll")
     body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f} {RING_START}"
                 + (f" {LATCH_START}" if latch else ""))
     body += [
@@ -757,8 +766,8 @@ def main():
 
     say(f"settling run: CPU {settle_cpu:.0f} s, lock before and after the N step"
         f" {result['locked_first']} {result['locked_second']}, lock info {result['lock_info']}")
-    say("from the settling run (refbuf, pfd, bias, cp, ugb, lpf, vforce, vwin on transistors, fitted oscillator and"
-        " divider): static_phase_ps, spur_dbc, settle_phase_ns, settle_freq_ns")
+    say("from the settling run (refbuf, pfd, bias, cp, ugb, lpf, vforce, vpreset, vwin on transistors, fitted oscillator"
+        " and divider): static_phase_ps, spur_dbc, settle_phase_ns, settle_freq_ns")
     print(f"static_phase_ps = {result['static_phase_ps']:.3f}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"settle_phase_ns = {result['settle_phase_ns']:.2f}")

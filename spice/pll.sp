@@ -1,10 +1,10 @@
 * awake-tile loop, above the leaf cells
 
-* Long nets (ref, fb, vctrl, osc, and vhi and vlo to the logic) carry ten local wire loads. Codes arrive as
-* static levels.
+* Long nets (ref, fb, vctrl, osc, and vhi and vlo to the logic) carry ten local wire loads. Codes, and the preset
+* DAC's enable and code, arrive as static levels.
 
 .subckt pll ref_in clk_out b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 i4 i3 i2 i1 i0 m3 m2 m1 m0 s
-+ cp_en force_mid force_lo force_hi oe vdd vss
++ cp_en force_mid force_lo force_hi preset pcode3 pcode2 pcode1 pcode0 oe vdd vss
 
 * reference and detector
 xrefbuf ref_in ref vdd vss refbuf
@@ -18,6 +18,7 @@ xugb vctrl dump vdd vss ugb
 xlpf vctrl vss lpf
 xvforce vctrl force_mid force_lo force_hi vdd vss vforce
 cvctrl vctrl vss {10*cwire}
+xvpreset vctrl preset pcode3 pcode2 pcode1 pcode0 vdd vss vpreset
 
 * window monitor, its outputs running to the logic's flip-flops
 xvwin vctrl ref vhi vlo vdd vss vwin
@@ -39,10 +40,10 @@ xoutbuf osc oe clk_out vdd vss outbuf
 xstub clk_out vdd vss clock_stub
 .ends pll
 
-* The settling run: detector, pump, buffer, bias, filter, forcing switches and window monitor on transistors, with the fitted
-* oscillator and divider in place of vco, prescaler, counters and output buffer.
-.subckt pll_settle ref_in i4 i3 i2 i1 i0 cp_en force_mid force_lo force_hi vdd vss f0=4e9 k1=3e9 k2=0 v0=0.35
-+ vlow=0.15 vhigh=0.55 nfirst=16 nsecond=16 tstep=1 psi0=0
+* The settling run: detector, pump, buffer, bias, filter, forcing switches, preset DAC and window monitor on
+* transistors, with the fitted oscillator and divider in place of vco, prescaler, counters and output buffer.
+.subckt pll_settle ref_in i4 i3 i2 i1 i0 cp_en force_mid force_lo force_hi preset pcode3 pcode2 pcode1 pcode0 vdd vss
++ f0=4e9 k1=3e9 k2=0 v0=0.35 vlow=0.15 vhigh=0.55 nfirst=16 nsecond=16 tstep=1 psi0=0
 
 xrefbuf ref_in ref vdd vss refbuf
 cref ref vss {10*cwire}
@@ -54,6 +55,7 @@ xugb vctrl dump vdd vss ugb
 xlpf vctrl vss lpf
 xvforce vctrl force_mid force_lo force_hi vdd vss vforce
 cvctrl vctrl vss {10*cwire}
+xvpreset vctrl preset pcode3 pcode2 pcode1 pcode0 vdd vss vpreset
 xvwin vctrl ref vhi vlo vdd vss vwin
 cvhi vhi vss {10*cwire}
 cvlo vlo vss {10*cwire}
