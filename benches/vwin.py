@@ -25,30 +25,39 @@ LO_RATIO = 0.275
 SIDES = ("hi", "lo")
 
 # trip runs: vctrl ramps up across the window and back down, a fixed step a reference cycle
-WINDOW = 0.015
+WINDOW = 0.010
 RAMP_STEP = 1e-3
 HOLD_CYCLES = 10
 KICK_CYCLES = 2
-MAX_STEP = 40e-12
+# At tt a 0.1 ns maximum step gave the 40 ps trips to the digit and the kick within 1%, at 0.6 of the CPU. A run
+# that stops goes again at 40 ps.
+TRIP_MAX_STEPS = (0.1e-9, 40e-12)
 # a latched output must sit within this fraction of VDD of a rail when it is sampled
 RAIL_MARGIN = 0.1
 SAMPLE_DELAY = 0.75 * PERIOD
 
-# bisection runs: each step one decision from the operating point, both sides at once
+# Seeded search: one run a seed, both trips of one cell found by successive approximation, one decision a
+# reference cycle. The bracket is shifted by a third of the last step, so that no level falls exactly on a nominal
+# tap.
 SEARCH_SPAN = 0.024
-SEARCH_STEPS = 8
-# The bracket is shifted by a third of the last step, so that no step sets vctrl exactly on the nominal tap, where
-# a nominal comparator balances and its decision stalls the time step.
+SEARCH_STEPS = 7
 SEARCH_SHIFT = SEARCH_SPAN / 2 ** SEARCH_STEPS / 3
-SEARCH_EDGE_AT = 0.2e-9
-SEARCH_READ_AFTER = 0.8e-9
-
-# The seeded netlist keeps every parallel copy, and its operating point fails at reltol 1e-4 and with a shunt, and
-# comes through source stepping at the defaults. The latches start balanced and the first decision sets them.
-SEARCH_OPTIONS = "method=gear chgtol=1e-16"
-# At these defaults a seeded decision now and then stops with a time step too small (seed 1 at tt, once in 16),
-# so the run is tried again at smaller maximum steps.
-SEARCH_STEPS_MAX = (MAX_STEP, 15e-12, 5e-12)
+SEARCH_FIRST_EDGE = 1e-9
+SEARCH_READ = 0.6e-9
+SEARCH_MOVE = (0.7e-9, 1.2e-9)
+SEARCH_MOVE_EDGE = 20e-12
+# Each comparator's input node is held on its level by a current into it, with vctrl at mid-supply. Between
+# decisions the node would take several cycles to follow a new level through the cell's own 100k and 100f, so the
+# current has a feedback term in the window below that closes on the node within a fraction of a nanosecond. Outside
+# the window the current is fixed by the level alone, and the node sees the cell's own filter.
+SEARCH_GAIN = 40
+SEARCH_DRIVE = (1.3e-9, 3.7e-9)
+SEARCH_DRIVE_EDGE = 50e-12
+SEARCH_SETTLED = 50e-6
+# A run that stops on a time step too small goes again at a fifth of the maximum step (ff, seed 3, at the last
+# decision), and a seed that fails both raises. Each seed's operating point starts from the nominal part's node
+# voltages.
+SEARCH_MAX_STEPS = (0.2e-9, 40e-12)
 
 # decision runs: each case held at a fixed overdrive past its measured trip, the latch preset the other way
 OVERDRIVES = (1e-3, 20e-3)
@@ -191,32 +200,38 @@ def trip_from_levels(levels, states):
     return float((below.max() + above.min()) / 2)
 
 
-SEARCH_LINE = re.compile(r"^search (hi|lo)\b(.*)$", re.MULTILINE)
+def search_edges(count=SEARCH_STEPS, first=SEARCH_FIRST_EDGE, period=PERIOD):
+    return first + period * numpy.arange(count)
 
 
-def search_readings(log, vdd):
-    """{side: (levels, states)} from the bisection's echo lines, state 1 meaning vctrl above the trip."""
-    found = {side: ([], []) for side in SIDES}
-    for side, rest in SEARCH_LINE.findall(log):
-        fields = rest.split()
-        if len(fields) != 2:
-            raise MeasureError(f"search step for {side} without its output (a failed run?): {rest.strip()!r}")
-        try:
-            level, output = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise MeasureError(f"unreadable search line for {side}: {rest.strip()!r}") from None
-        if not (math.isfinite(level) and math.isfinite(output)):
-            raise MeasureError(f"search line for {side} is not finite")
-        if RAIL_MARGIN * vdd <= output <= (1 - RAIL_MARGIN) * vdd:
-            raise MeasureError(f"{side} output at {output:.3f} V, off the rails, at vctrl {level:.6f} V")
-        high = int(output > vdd / 2)
-        # vlo is high below its trip
-        found[side][0].append(level)
-        found[side][1].append(high if side == "hi" else 1 - high)
-    for side in SIDES:
-        if len(found[side][0]) != SEARCH_STEPS:
-            raise MeasureError(f"{len(found[side][0])} search steps for {side}, expected {SEARCH_STEPS}")
-    return found
+def search_schedule(span=SEARCH_SPAN, count=SEARCH_STEPS, first=SEARCH_FIRST_EDGE, period=PERIOD):
+    """PWL points of the level's move rate (V/ns) and of the hold current's feedback enable. After decision k the
+    level moves by span / 2^(k+1), and the input node is pulled onto it in the window after that."""
+    move, drive = [(0.0, 0.0)], [(0.0, 0.0)]
+    width_ns = (SEARCH_MOVE[1] - SEARCH_MOVE[0] - SEARCH_MOVE_EDGE) * 1e9
+    for index, edge in enumerate(search_edges(count, first, period)[:-1]):
+        rate = span / 2 ** (index + 1) / width_ns
+        on, off = edge + SEARCH_MOVE[0], edge + SEARCH_MOVE[1]
+        move += [(on, 0.0), (on + SEARCH_MOVE_EDGE, rate), (off - SEARCH_MOVE_EDGE, rate), (off, 0.0)]
+        on, off = edge + SEARCH_DRIVE[0], edge + SEARCH_DRIVE[1]
+        drive += [(on, 0.0), (on + SEARCH_DRIVE_EDGE, 1.0), (off - SEARCH_DRIVE_EDGE, 1.0), (off, 0.0)]
+    return move, drive
+
+
+def search_trip(time, columns, side, vdd, edges):
+    """Trip of one side from a search run: the level and the decision at each edge. The input node must sit on the
+    level at every edge."""
+    time, level = measure._series(time, columns[f"level_{side}"])
+    seen = numpy.interp(edges, time, level)
+    held = numpy.interp(edges, time, columns[f"vin_{side}"])
+    worst = int(numpy.argmax(numpy.abs(held - seen)))
+    if abs(held[worst] - seen[worst]) > SEARCH_SETTLED:
+        raise MeasureError(f"{side} input {(held[worst] - seen[worst]) * 1e6:+.1f} uV off its level at the edge at"
+                           f" {edges[worst] * 1e9:.3f} ns")
+    high = sampled_states(time, columns[f"out_{side}"], edges, vdd, SEARCH_READ)
+    # vhi is high above its trip, vlo below
+    states = high if side == "hi" else 1 - high
+    return trip_from_levels(seen, states)
 
 
 def thresholds(vdd):
@@ -253,10 +268,13 @@ def vwin_params(trips, vdd, decision_s, kickback_c):
 
 # decks
 
-# reltol tighter than the default: at 1e-3 a decision now and then stops with a time step too small (tt, 40 ps
-# maximum step, and at 10 ps as well), and at 1e-4 none did. The shunt, under 1 pA a node, keeps the operating point
-# with the latches preset from a singular matrix at a seeded device's thermal node.
-def header(env, title, netlist, options="method=gear chgtol=1e-16 reltol=1e-4 rshunt=1e12", ref_delay=PERIOD / 4):
+# At the default trtol a decision now and then stops with a time step too small just after the reference edge,
+# reported at ref_in. trtol=1 clears it at the default reltol. reltol=1e-4 cleared it too, but its operating point
+# failed at ff (-40 C) and on seeded cells.
+OPTIONS = "method=gear maxord=2 chgtol=1e-16 trtol=1"
+
+
+def header(env, title, netlist, options=OPTIONS, ref_delay=PERIOD / 4):
     return [f"* {title}, corner {env['corner']}", f".include {env['header']}", f".include {Path(netlist).resolve()}",
             f".option {options}",
             "vdd vdd 0 {vdd}",
@@ -269,11 +287,14 @@ def header(env, title, netlist, options="method=gear chgtol=1e-16 reltol=1e-4 rs
 
 def latch_presets(instance, vdd, states=None):
     """.ic values that start both set-reset latches of a cell low (or as states gives, {side: 0 or 1}). Without them
-    the operating point rests on each latch's balanced point, which resolves on its own in the first 0.1 ns."""
+    the operating point rests on each latch's balanced point, which resolves on its own in the first 0.1 ns.
+
+    Only the node that starts at VDD is held. A node held at vss leaves its off NMOS at zero bias, and the operating
+    point then reports a singular matrix at that device (trip runs at ss and ff, seeded searches at ss)."""
     values = []
     for side in SIDES:
-        high = (states or {}).get(side, 0)
-        values += [f"v({instance}.{side}_q)={vdd if high else 0:.6g}", f"v({instance}.{side}_qb)={0 if high else vdd:.6g}"]
+        node = f"{side}_q" if (states or {}).get(side, 0) else f"{side}_qb"
+        values.append(f"v({instance}.{node})={vdd:.6g}")
     return values
 
 
@@ -281,7 +302,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
 
 
-def trip_deck(env, netlist, vdd):
+def trip_deck(env, netlist, vdd, max_step=TRIP_MAX_STEPS[0]):
     """One cell for each side, its vctrl ramped across that side's threshold by an ideal source, whose current
     gives the kickback."""
     lines = header(env, "vwin trip points", netlist)
@@ -298,44 +319,84 @@ def trip_deck(env, netlist, vdd):
         # the ramp starts below the hi trip (vhi low) and below the lo trip (vlo high)
         presets += latch_presets(f"x{side}", vdd, {"lo": 1})
     lines.append(".ic " + " ".join(presets))
-    lines += [".control", f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}", "wrdata trip.dat " + " ".join(saves), ".endc",
+    lines += [".control", f"tran 1p {stop:.6e} 0 {max_step:.3g}", "wrdata trip.dat " + " ".join(saves), ".endc",
               ".end"]
     return "\n".join(lines) + "\n", saves
 
 
-def search_deck(env, netlist, vdd, max_step=MAX_STEP):
-    """Bisection of both trips: each step is one decision from the operating point at the middle of the bracket.
-    The echo lines give the level and the output read after the decision."""
-    lines = header(env, "vwin trip search", netlist, SEARCH_OPTIONS, ref_delay=SEARCH_EDGE_AT)
+FILTER_RESISTOR = re.compile(r"^R\S*\s+vctrl\s+vin_(hi|lo)\s+\{([0-9.]+)(meg|[kmunpf]?)\*rspread\}",
+                             re.IGNORECASE | re.MULTILINE)
+SCALE = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def filter_ohms(netlist_text, rspread):
+    """{side: ohms} of the resistor from vctrl to each comparator's input node in the vwin cell."""
+    body = re.search(r"^\.subckt vwin .*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise MeasureError("no vwin subcircuit in the netlist")
+    found = {}
+    for side, value, unit in FILTER_RESISTOR.findall(body.group(0)):
+        if side.lower() in found:
+            raise MeasureError(f"two resistors from vctrl to vin_{side.lower()}")
+        found[side.lower()] = float(value) * SCALE[unit.lower()] * rspread
+    missing = [side for side in SIDES if side not in found]
+    if missing:
+        raise MeasureError(f"no resistor from vctrl to vin_{missing[0]} in the vwin cell")
+    return found
+
+
+SOLUTION_LINE = re.compile(r"^(\S+)\s+(\S+)\s*$")
+
+
+def initial_solution(log):
+    """{node: volts} of the circuit nodes in the initial transient solution that ngspice prints."""
+    head = log.find("Initial Transient Solution")
+    if head < 0:
+        raise MeasureError("the log has no initial transient solution")
+    found = {}
+    for line in log[head:].splitlines()[5:]:
+        match = SOLUTION_LINE.match(line.strip())
+        if not match or "#" in match.group(1):
+            break
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"unreadable initial solution line {line.strip()!r}") from None
+    if not found:
+        raise MeasureError("the initial transient solution lists no node")
+    return found
+
+
+def search_deck(env, netlist, vdd, max_step=SEARCH_MAX_STEPS[0], guess=None):
+    """Both trips of one cell by successive approximation in one run. A side's level is a capacitor that a current
+    source moves after each decision, down after a decision above the trip and up after one below. guess is
+    {node: volts} for the operating point."""
+    lines = header(env, "vwin seeded trip search", netlist, ref_delay=SEARCH_FIRST_EDGE - EDGE)
+    ohms = filter_ohms(Path(netlist).read_text(), env["rspread"])
+    move, drive = search_schedule()
+    lines += [f"vmove move 0 {pwl(move)}", f"vdrive drive 0 {pwl(drive)}", f"vc vc 0 {vdd / 2:.6g}",
+              "xwin vc ref out_hi out_lo vdd 0 vwin", "chi out_hi 0 {cwire}", "clo out_lo 0 {cwire}"]
     design = thresholds(vdd)
+    saves, presets = ["v(ref)"], latch_presets("xwin", vdd)
     for side in SIDES:
-        lines += [f"vc_{side} vc_{side} 0 {design[side]:.6f}",
-                  f"x{side} vc_{side} ref hi_{side} lo_{side} vdd 0 vwin",
-                  f"chi_{side} hi_{side} 0 {{cwire}}", f"clo_{side} lo_{side} 0 {{cwire}}"]
-    stop = SEARCH_EDGE_AT + SEARCH_READ_AFTER
-    lines.append(".control")
-    for side in SIDES:
-        lines += [f"let below_{side} = {design[side] - SEARCH_SPAN + SEARCH_SHIFT:.7f}",
-                  f"let above_{side} = {design[side] + SEARCH_SPAN + SEARCH_SHIFT:.7f}"]
-    lines.append(f"repeat {SEARCH_STEPS}")
-    for side in SIDES:
-        lines += [f"  let level_{side} = (below_{side} + above_{side}) / 2",
-                  f"  alter vc_{side} dc = $&level_{side}"]
-    lines += [f"  tran 1p {stop:.6e} 0 {max_step:.3g}"]
-    for side in SIDES:
-        out = f"v({side}_{side})"
-        # vhi high: above the hi trip; vlo high: below the lo trip
-        higher = "level_hi" if side == "hi" else "level_lo"
-        lines += [f"  let out_{side} = {out}[length({out}) - 1]",
-                  f"  echo search {side} $&level_{side} $&out_{side}"]
-        if side == "hi":
-            lines += [f"  if out_{side} > {vdd / 2:.6f}", f"    let above_{side} = {higher}", "  else",
-                      f"    let below_{side} = {higher}", "  end"]
-        else:
-            lines += [f"  if out_{side} > {vdd / 2:.6f}", f"    let below_{side} = {higher}", "  else",
-                      f"    let above_{side} = {higher}", "  end"]
-    lines += ["  destroy all", "end", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        # vhi high: above the hi trip, so the level moves down; vlo high: below the lo trip, so it moves up
+        sign = "-" if side == "hi" else ""
+        node = f"xwin.vin_{side}"
+        lines += [f"clevel_{side} level_{side} 0 1p", f"rlevel_{side} level_{side} 0 1e15",
+                  f"blevel_{side} 0 level_{side} i = {sign}1e-3 * v(move) * tanh(200 * (v(out_{side}) - {vdd / 2:.6g}))",
+                  f"bhold_{side} 0 {node} i = (v(level_{side}) - v(vc) + {SEARCH_GAIN} * v(drive)"
+                  f" * (v(level_{side}) - v({node}))) / {ohms[side]:.6g}"]
+        presets.append(f"v(level_{side})={design[side] + SEARCH_SHIFT:.7f}")
+        saves += [f"v(level_{side})", f"v(out_{side})", f"v({node})"]
+    stop = search_edges()[-1] + SEARCH_READ + 0.3e-9
+    lines.append(".ic " + " ".join(presets))
+    held = {preset.split("=")[0] for preset in presets}
+    guessed = [f"v({node})={volts:.6g}" for node, volts in sorted((guess or {}).items()) if f"v({node})" not in held]
+    for first in range(0, len(guessed), 8):
+        lines.append(".nodeset " + " ".join(guessed[first:first + 8]))
+    lines += [".control", f"tran 1p {stop:.6e} 0 {max_step:.3g}", "wrdata search.dat " + " ".join(saves), ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", saves
 
 
 def decision_cases(trips):
@@ -374,15 +435,43 @@ def _names(saves):
     return [save.replace("(", "_").replace(")", "").replace(".", "_") for save in saves]
 
 
+def run_starts(starts, make, folder, name, describe):
+    """(log, saves, CPU seconds of every start, failed starts) of the first start whose deck runs. make(start) gives
+    the deck and its saves, and describe(start) names the start. Any failed run moves on to the next start and is
+    kept in the list; a failure at the last start raises with all of them."""
+    folder = Path(folder)
+    failed, cpu = [], 0.0
+    for index, start in enumerate(starts):
+        text, saves = make(start)
+        try:
+            log, spent = spicerun.run(text, folder, name, thermal_recovery=True)
+        except spicerun.SimulationError as error:
+            cpu += run_cpu(folder, name)
+            failed.append(f"{describe(start)}: {error}")
+            if index == len(starts) - 1:
+                raise spicerun.SimulationError(f"every start of {folder / name} failed: " + "; ".join(failed)) from None
+            say(f"{failed[-1]}; trying {describe(starts[index + 1])}")
+            continue
+        return log, saves, cpu + spent, failed
+
+
+def run_cpu(folder, name):
+    """CPU seconds that spicerun wrote beside a run's log, also for a run that failed."""
+    try:
+        return float((Path(folder) / f"{name}.cpu").read_text())
+    except (OSError, ValueError):
+        raise MeasureError(f"no CPU time beside {Path(folder) / name}.log") from None
+
+
 def run_trips(env, netlist, folder, name="trip"):
-    """Trip points of both sides on one netlist, the kickback, and the run's CPU seconds."""
+    """Trip points of both sides on one netlist, the kickback, the CPU seconds and the failed starts."""
     vdd = env["vdd"]
-    text, saves = trip_deck(env, netlist, vdd)
-    _, cpu = spicerun.run(text, folder, name, thermal_recovery=True)
+    _, saves, cpu, failed = run_starts(TRIP_MAX_STEPS, lambda step: trip_deck(env, netlist, vdd, step), folder, name,
+                                       lambda step: f"trip run at a {step * 1e12:.0f} ps maximum step")
     time, columns = waves.read_unique(Path(folder) / "trip.dat", _names(saves))
     ref = columns["v_ref"]
     design = thresholds(vdd)
-    result = {"cpu_s": cpu}
+    result = {"cpu_s": cpu, "failed_starts": failed}
     for side in SIDES:
         _, turn, _ = ramp_points(design[side])
         result[side] = ramp_trip(time, columns[f"v_vc_{side}"], ref, columns[f"v_{side}_{side}"], vdd,
@@ -412,36 +501,59 @@ def nominal(env, folder):
     folder = Path(folder)
     env = netlists.nominal(env, folder)
     trips = run_trips(env, env["netlist"], folder / "trip")
-    delays, cpu = run_decisions(env, env["netlist"], folder / "decision",
-                                {side: trips[side]["trip_v"] for side in SIDES})
+    # The decision runs start from rest, as the search does, so their overdrives are taken from the search's trips.
+    # The ramp's trips sat up to 1.1 mV below them (ff, hi), where a 1 mV overdrive set from the ramp never rose.
+    search = search_guess(env, folder / "search")
+    delays, cpu = run_decisions(env, env["netlist"], folder / "decision", search["trips"])
     kick = max((trips[side]["kick_c"] for side in SIDES), key=abs)
     params = vwin_params({side: trips[side]["trip_v"] for side in SIDES}, env["vdd"], max(delays.values()), kick)
-    return params, {"trips": trips, "delays": delays}, trips["cpu_s"] + cpu
+    return params, {"trips": trips, "search": search, "delays": delays}, trips["cpu_s"] + search["cpu_s"] + cpu
 
 
-def run_search(env, netlist, folder, name="search"):
-    """{side: trip} of both sides by bisection, and the run's CPU seconds."""
-    log, cpu = spicerun.run_ladder(SEARCH_STEPS_MAX, lambda step: search_deck(env, netlist, env["vdd"], step), folder,
-                                   name, ("timestep too small",),
-                                   lambda step: f"again at a {step * 1e12:.0f} ps maximum step")
-    readings = search_readings(log, env["vdd"])
-    return {side: trip_from_levels(*readings[side]) for side in SIDES}, cpu
+def run_search(env, netlist, folder, guess=None, name="search"):
+    """Both trips by successive approximation. Returns ({side: trip}, CPU seconds of every start, the failed starts
+    and the log of the run that went through)."""
+    vdd = env["vdd"]
+    log, saves, cpu, failed = run_starts(SEARCH_MAX_STEPS, lambda step: search_deck(env, netlist, vdd, step, guess),
+                                         folder, name, lambda step: f"search at a {step * 1e12:.0f} ps maximum step")
+    time, columns = waves.read_unique(Path(folder) / "search.dat", _names(saves))
+    edges = falling_edges(time, columns["v_ref"], vdd)
+    if edges.size != SEARCH_STEPS:
+        raise MeasureError(f"{edges.size} falling reference edges in the search, expected {SEARCH_STEPS}")
+    trips = {}
+    for side in SIDES:
+        named = {f"level_{side}": columns[f"v_level_{side}"], f"vin_{side}": columns[f"v_xwin_vin_{side}"],
+                 f"out_{side}": columns[f"v_out_{side}"]}
+        trips[side] = search_trip(time, named, side, vdd, edges)
+    return trips, cpu, failed, log
 
 
-def seed_offset(env, seed, folder):
-    """Offsets in mV of both sides on the seeded netlist of one fixed seed: {'hi_mv', 'lo_mv', 'worst_mv', 'cpu_s'}."""
+def search_guess(env, folder):
+    """The search on the nominal part in folder: its trips, their offsets in mV, the node voltages from which the
+    seeds' operating points start, the CPU seconds and the failed starts."""
+    trips, cpu, failed, log = run_search(env, env["netlist"], folder)
+    offsets, _ = offset_mv(trips, env["vdd"])
+    return {"trips": trips, "offsets_mv": offsets, "guess": initial_solution(log), "cpu_s": cpu,
+            "failed_starts": failed}
+
+
+def seed_offset(env, seed, folder, guess=None):
+    """Offsets in mV of both sides on the seeded netlist of one fixed seed: {'hi_mv', 'lo_mv', 'worst_mv', 'cpu_s',
+    'failed_starts'}."""
     folder = Path(folder) / f"seed{seed:02d}"
     netlist = netlists.seed_netlist(env, seed, folder)
-    trips, cpu = run_search(env, netlist, folder)
+    trips, cpu, failed, _ = run_search(env, netlist, folder, guess)
     offsets, worst = offset_mv(trips, env["vdd"])
-    return {"hi_mv": offsets["hi"], "lo_mv": offsets["lo"], "worst_mv": worst, "cpu_s": cpu}
+    return {"hi_mv": offsets["hi"], "lo_mv": offsets["lo"], "worst_mv": worst, "cpu_s": cpu,
+            "failed_starts": failed}
 
 
 def seed_offsets(env, folder, seeds=mismatch.SEEDS, jobs=2):
-    """{seed: seed_offset} for the fixed seeds."""
+    """{seed: seed_offset} for the fixed seeds, and the nominal search (search_guess)."""
+    nominal = search_guess(env, Path(folder) / "nominal")
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = {seed: pool.submit(seed_offset, env, seed, folder) for seed in seeds}
-        return {seed: future.result() for seed, future in futures.items()}
+        futures = {seed: pool.submit(seed_offset, env, seed, folder, nominal["guess"]) for seed in seeds}
+        return {seed: future.result() for seed, future in futures.items()}, nominal
 
 
 def say(text):
@@ -467,9 +579,12 @@ def main():
     spicerun.figure("kickback_fc", params["kickback_c"] * 1e15)
 
     env = netlists.nominal(env, folder / "nominal")
-    results = seed_offsets(env, folder / "seeds")
+    results, reference = seed_offsets(env, folder / "seeds")
+    say(f"search on the nominal part: hi {reference['offsets_mv']['hi']:+.2f} mV, lo"
+        f" {reference['offsets_mv']['lo']:+.2f} mV, CPU {reference['cpu_s']:.1f} s")
     for seed, row in results.items():
-        say(f"  seed {seed}: hi {row['hi_mv']:+.2f} mV, lo {row['lo_mv']:+.2f} mV, CPU {row['cpu_s']:.1f} s")
+        retried = f", after {len(row['failed_starts'])} failed start(s)" if row["failed_starts"] else ""
+        say(f"  seed {seed}: hi {row['hi_mv']:+.2f} mV, lo {row['lo_mv']:+.2f} mV, CPU {row['cpu_s']:.1f} s{retried}")
     for row in results.values():
         spicerun.figure("vwin_offset_mv", row["worst_mv"])
     print(f"bench_cpu_s = {bench_cpu():.1f}")

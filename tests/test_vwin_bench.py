@@ -89,40 +89,163 @@ def test_trip_from_levels_brackets_and_orders():
         vwin.trip_from_levels([0.40, 0.45], [0, 2])
 
 
-def search_log(hi_trip, lo_trip, steps=vwin.SEARCH_STEPS):
-    lines = []
-    below = {"hi": 0.44, "lo": 0.18}
-    above = {"hi": 0.52, "lo": 0.26}
-    for _ in range(steps):
-        for side, trip in (("hi", hi_trip), ("lo", lo_trip)):
-            level = (below[side] + above[side]) / 2
-            over = level > trip
+# successive approximation
+
+def search_run(trips, vdd=VDD, swapped=False, settle_error=0.0, stuck=None):
+    """Waves of a search run on a comparator pair with known trips: after decision k the level moves by
+    SEARCH_SPAN / 2^(k+1), and each output lands on a rail 100 ps after its edge."""
+    edges = vwin.search_edges()
+    time = numpy.arange(0, edges[-1] + vwin.SEARCH_READ + 0.3e-9, 5e-12)
+    columns = {}
+    design = vwin.thresholds(vdd)
+    for side in vwin.SIDES:
+        level = numpy.full_like(time, design[side] + vwin.SEARCH_SHIFT)
+        output = numpy.zeros_like(time)
+        for index, edge in enumerate(edges):
+            seen = level[numpy.searchsorted(time, edge)]
             # vhi is high above its trip, vlo below
-            high = over if side == "hi" else not over
-            lines.append(f"search {side} {level:.7g} {VDD if high else 1e-6:g}")
-            if over:
-                above[side] = level
-            else:
-                below[side] = level
-    return "\n".join(lines) + "\n"
+            high = (seen > trips[side]) == (side == "hi")
+            if swapped:
+                high = not high
+            if stuck is not None and index >= 1:
+                high = stuck
+            output[time >= edge + 100e-12] = vdd if high else 0.0
+            down = high if side == "hi" else not high
+            level[time >= edge + vwin.SEARCH_MOVE[1]] += (-1 if down else 1) * vwin.SEARCH_SPAN / 2 ** (index + 1)
+        columns[f"level_{side}"] = level
+        columns[f"vin_{side}"] = level + settle_error
+        columns[f"out_{side}"] = output
+    return time, columns, edges
 
 
-def test_search_readings_give_both_trips():
-    readings = vwin.search_readings(search_log(0.4855, 0.2170), VDD)
-    assert vwin.trip_from_levels(*readings["hi"]) == pytest.approx(0.4855, abs=0.08 / 2 ** vwin.SEARCH_STEPS)
-    assert vwin.trip_from_levels(*readings["lo"]) == pytest.approx(0.2170, abs=0.08 / 2 ** vwin.SEARCH_STEPS)
+def test_search_schedule_halves_each_move():
+    move, drive = vwin.search_schedule()
+    knots = numpy.array(move)
+    moved = [numpy.trapezoid(knots[4 * k + 1:4 * k + 5, 1], knots[4 * k + 1:4 * k + 5, 0]) * 1e9
+             for k in range(vwin.SEARCH_STEPS - 1)]
+    assert moved == pytest.approx([vwin.SEARCH_SPAN / 2 ** (k + 1) for k in range(vwin.SEARCH_STEPS - 1)], rel=1e-6)
+    edges = vwin.search_edges()
+    for edge in edges[:-1]:
+        assert numpy.interp(edge + vwin.SEARCH_READ, *numpy.array(move).T) == 0.0
+        assert numpy.interp(edge + 1e-12, *numpy.array(drive).T) == 0.0
+        assert numpy.interp(edge + vwin.PERIOD / 2, *numpy.array(drive).T) == 1.0
 
 
-def test_search_readings_fail_on_missing_or_garbled_steps():
-    log = search_log(0.4855, 0.2170)
-    with pytest.raises(MeasureError, match="search steps"):
-        vwin.search_readings(log.replace("search lo", "skipped lo", 1), VDD)
-    with pytest.raises(MeasureError, match="without its output"):
-        vwin.search_readings(log.replace(f" {VDD:g}\n", "\n", 1), VDD)
-    with pytest.raises(MeasureError, match="unreadable"):
-        vwin.search_readings("search hi 0.48 nan?\n" + log, VDD)
+def test_search_finds_known_trips_within_the_last_step():
+    design = vwin.thresholds(VDD)
+    trips = {"hi": design["hi"] + 0.0071, "lo": design["lo"] - 0.0043}
+    time, columns, edges = search_run(trips)
+    last = vwin.SEARCH_SPAN / 2 ** (vwin.SEARCH_STEPS - 1)
+    for side in vwin.SIDES:
+        assert vwin.search_trip(time, columns, side, VDD, edges) == pytest.approx(trips[side], abs=last)
+
+
+def test_search_with_a_swapped_output_fails():
+    design = vwin.thresholds(VDD)
+    time, columns, edges = search_run({"hi": design["hi"] + 0.002, "lo": design["lo"] + 0.002}, swapped=True)
+    for side in vwin.SIDES:
+        with pytest.raises(MeasureError):
+            vwin.search_trip(time, columns, side, VDD, edges)
+
+
+def test_search_with_a_stuck_output_fails():
+    design = vwin.thresholds(VDD)
+    time, columns, edges = search_run({"hi": design["hi"], "lo": design["lo"]}, stuck=True)
+    with pytest.raises(MeasureError, match="bracket|read 0"):
+        vwin.search_trip(time, columns, "hi", VDD, edges)
+
+
+def test_search_input_off_its_level_or_output_off_the_rails_fails():
+    design = vwin.thresholds(VDD)
+    trips = {"hi": design["hi"] + 0.003, "lo": design["lo"]}
+    time, columns, edges = search_run(trips, settle_error=2 * vwin.SEARCH_SETTLED)
+    with pytest.raises(MeasureError, match="off its level"):
+        vwin.search_trip(time, columns, "hi", VDD, edges)
+    time, columns, edges = search_run(trips)
+    columns["out_lo"] = numpy.full_like(time, VDD / 2)
     with pytest.raises(MeasureError, match="off the rails"):
-        vwin.search_readings(log.replace(f" {VDD:g}\n", " 0.35\n", 1), VDD)
+        vwin.search_trip(time, columns, "lo", VDD, edges)
+
+
+LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xwin.vin_hi                           0.507531
+xwin.hi_q                          9.6016e-07
+vdd#branch                         -9.18791e-06
+"""
+
+
+def test_initial_solution_reads_the_nodes():
+    assert vwin.initial_solution("Circuit\n" + LOG) == {"vdd": 0.7, "xwin.vin_hi": 0.507531, "xwin.hi_q": 9.6016e-07}
+    with pytest.raises(MeasureError):
+        vwin.initial_solution("Circuit\nno solution\n")
+    with pytest.raises(MeasureError):
+        vwin.initial_solution(LOG.replace("0.507531", "0.50x"))
+    with pytest.raises(MeasureError):
+        vwin.initial_solution(LOG.split("vdd   ")[0])
+
+
+CELL = """.subckt vwin vctrl ref vhi vlo vdd vss
+R4 vctrl vin_hi {100k*rspread} m=1
+C1 vin_hi vss {100f*cspread} m=1
+R5 vctrl vin_lo {82k*rspread} m=1
+.ends
+"""
+
+
+def test_filter_ohms_at_the_spread():
+    assert vwin.filter_ohms(CELL, 1.2) == {"hi": pytest.approx(120e3), "lo": pytest.approx(98.4e3)}
+    with pytest.raises(MeasureError, match="vin_lo"):
+        vwin.filter_ohms(CELL.replace("R5 vctrl vin_lo", "R5 vctrl vin_mid"), 1.0)
+    with pytest.raises(MeasureError):
+        vwin.filter_ohms(CELL.replace(".subckt vwin", ".subckt other"), 1.0)
+
+
+def test_search_deck_holds_only_high_latch_nodes_and_guesses_the_rest(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELL)
+    env = {"corner": "tt", "header": tmp_path / "header.spice", "rspread": 1.0}
+    guess = {"xwin.hi_qb": 0.7, "xwin.hi_q": 1e-6, "xwin.vin_hi": 0.5075, "ref": 0.7}
+    text, saves = vwin.search_deck(env, netlist, VDD, 40e-12, guess)
+    held = [line for line in text.splitlines() if line.startswith(".ic ")][0]
+    assert "v(xwin.hi_qb)=0.7" in held and "v(xwin.lo_qb)=0.7" in held and "_q)=" not in held
+    guessed = " ".join(line for line in text.splitlines() if line.startswith(".nodeset "))
+    assert "v(xwin.hi_q)=1e-06" in guessed and "v(ref)=0.7" in guessed and "hi_qb" not in guessed
+    assert "tran 1p" in text and " 0 4e-11\n" in text
+    assert "/ 100000" in text and "v(xwin.vin_lo)" in saves
+    # the level moves down after a high vhi and up after a high vlo
+    assert "blevel_hi 0 level_hi i = -1e-3 * v(move) * tanh(200 * (v(out_hi)" in text
+    assert "blevel_lo 0 level_lo i = 1e-3 * v(move) * tanh(200 * (v(out_lo)" in text
+
+
+def test_latch_presets_hold_the_high_node_of_each_latch():
+    assert vwin.latch_presets("x1", VDD) == ["v(x1.hi_qb)=0.7", "v(x1.lo_qb)=0.7"]
+    assert vwin.latch_presets("x1", VDD, {"lo": 1}) == ["v(x1.hi_qb)=0.7", "v(x1.lo_q)=0.7"]
+
+
+def test_run_starts_falls_back_counts_every_cpu_and_raises_at_the_end(monkeypatch, tmp_path):
+    calls = []
+
+    def run(text, folder, name, thermal_recovery=False):
+        calls.append(text)
+        (folder / f"{name}.cpu").parent.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.cpu").write_text("2.50\n")
+        if "bad" in text:
+            raise vwin.spicerun.SimulationError(f"{name}.sp: Timestep too small")
+        return "log", 4.0
+
+    monkeypatch.setattr(vwin.spicerun, "run", run)
+    log, saves, cpu, failed = vwin.run_starts(["bad", "good"], lambda start: (start, ["v(x)"]), tmp_path, "r",
+                                              lambda start: f"start {start}")
+    assert (log, saves, cpu) == ("log", ["v(x)"], pytest.approx(6.5))
+    assert len(failed) == 1 and failed[0].startswith("start bad: ") and "too small" in failed[0]
+    with pytest.raises(vwin.spicerun.SimulationError, match="start bad: .*start bad2: "):
+        vwin.run_starts(["bad", "bad2"], lambda start: (start, []), tmp_path, "r", lambda start: f"start {start}")
+    assert calls == ["bad", "good", "bad", "bad2"]
 
 
 # charge, delay, offsets and parameters
