@@ -26,10 +26,11 @@ import pump as pump_bench  # noqa: E402
 import spicerun  # noqa: E402
 import vpreset  # noqa: E402
 import vco_sweep  # noqa: E402
+import vwin as vwin_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from waves import read_unique  # noqa: E402
 
-PARTS = ("vco", "pump", "filter", "vforce", "divider", "outbuf", "code_change", "drift", "preset")
+PARTS = ("vco", "pump", "filter", "vforce", "divider", "outbuf", "code_change", "drift", "preset", "vwin")
 CORNER_KEYS = ("RSPREAD", "CSPREAD", "CWIRE", "TEMP")
 
 # oscillator
@@ -626,6 +627,11 @@ def run_drift(env, folder):
     return drift.measure(env, folder, jobs=1)
 
 
+def run_vwin(env, folder):
+    params, _, cpu = vwin_bench.nominal(env, folder)
+    return params, cpu
+
+
 # all parts
 
 def measure_all(env, folder, workers=3):
@@ -635,7 +641,7 @@ def measure_all(env, folder, workers=3):
     env = netlists.nominal(env, folder)
     vdd = env["vdd"]
     vctrls = vco_points(vdd)
-    cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf", "drift", "preset")}
+    cpu = {part: 0.0 for part in ("vco", "pump", "divider", "code_change", "outbuf", "drift", "preset", "vwin")}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # longest first: the oscillator chains, then the runs that need nothing else
         # one folder a chain, because every run rewrites its folder's .spiceinit
@@ -650,6 +656,7 @@ def measure_all(env, folder, workers=3):
         outbuf_job = pool.submit(run_outbuf, env, folder / "outbuf")
         drift_job = pool.submit(run_drift, env, folder / "drift")
         preset_job = pool.submit(run_preset, env, folder / "vpreset")
+        vwin_job = pool.submit(run_vwin, env, folder / "vwin")
 
         # the divider's slowest input comes from band 0
         chains = []
@@ -704,6 +711,8 @@ def measure_all(env, folder, workers=3):
         cpu["drift"] += spent
         preset, spent = preset_job.result()
         cpu["preset"] += spent
+        window, spent = vwin_job.result()
+        cpu["vwin"] += spent
 
     netlist_text = Path(env["netlist"]).read_text()
     params = {
@@ -719,6 +728,7 @@ def measure_all(env, folder, workers=3):
         "code_change": code_change,
         "drift": ring_drift,
         "preset": preset,
+        "vwin": window,
         "cpu_s": {part: round(value, 1) for part, value in cpu.items()},
     }
     for part, value in cpu.items():

@@ -488,7 +488,12 @@ def fake_runs(monkeypatch, stepped):
     monkeypatch.setattr(blocks, "run_outbuf", lambda env, folder: ({"duty_pct": 50.0}, 1.0))
     monkeypatch.setattr(blocks, "run_preset", lambda env, folder: ({"r_ohm": 400.0}, 2.0))
     monkeypatch.setattr(blocks, "run_drift", lambda env, folder: ({"temps_c": [-40.0, 25.0, 125.0]}, 4.0))
+    monkeypatch.setattr(blocks, "run_vwin", lambda env, folder: (dict(WINDOW), 3.0))
     return single
+
+
+WINDOW = {"hi_v": 0.5069, "lo_v": 0.1927, "hi_ratio": 0.5069 / VDD, "lo_ratio": 0.1927 / VDD, "decision_s": 76e-12,
+          "kickback_c": 7e-20}
 
 
 def measure_env(tmp_path):
@@ -513,6 +518,8 @@ def test_measure_all_assembles_every_part(monkeypatch, tmp_path):
     assert params["cpu_s"]["drift"] == pytest.approx(4.0)
     assert params["preset"]["r_ohm"] == 400.0
     assert params["cpu_s"]["preset"] == pytest.approx(2.0)
+    assert params["vwin"] == WINDOW
+    assert params["cpu_s"]["vwin"] == pytest.approx(3.0)
     assert params["cpu_s"]["vco"] == pytest.approx(30.0)
     assert params["cpu_s"]["divider"] == pytest.approx(3 * 2.0 + 11 * 1.0)
     assert json.loads((tmp_path / "run" / "params.json").read_text())["corner"] == "tt"
@@ -525,3 +532,28 @@ def test_measure_all_runs_each_n_alone_after_a_misplaced_switch(monkeypatch, tmp
     params = blocks.measure_all(measure_env(tmp_path), tmp_path / "run", workers=2)
     assert sorted(single) == [(divide, 7e9) for divide in blocks.DIVIDES]
     assert params["divider"]["counts"]["11"] == [11, 11, 11]
+
+
+def test_measure_all_fails_with_the_window_run(monkeypatch, tmp_path):
+    right = {divide: divide for divide in blocks.DIVIDES}
+    fake_runs(monkeypatch, lambda frequency: (right, True))
+
+    def broken(env, folder):
+        raise MeasureError("the output changed 0 times over the pass, not once")
+
+    monkeypatch.setattr(blocks, "run_vwin", broken)
+    with pytest.raises(MeasureError, match="changed 0 times"):
+        blocks.measure_all(measure_env(tmp_path), tmp_path / "run", workers=2)
+    assert not (tmp_path / "run" / "params.json").exists()
+
+
+def test_run_vwin_gives_the_nominal_parameters_and_cpu(monkeypatch, tmp_path):
+    seen = []
+
+    def nominal(env, folder):
+        seen.append(folder)
+        return dict(WINDOW), {"trips": {}}, 31.5
+
+    monkeypatch.setattr(blocks.vwin_bench, "nominal", nominal)
+    assert blocks.run_vwin({"corner": "tt"}, tmp_path / "vwin") == (WINDOW, 31.5)
+    assert seen == [tmp_path / "vwin"]
