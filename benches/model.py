@@ -1,6 +1,7 @@
 """Model bench: measure every block at the corner, then run the loop model on those parameters."""
 import argparse
 import concurrent.futures
+import functools
 import math
 import resource
 import sys
@@ -25,6 +26,7 @@ def parameters(arguments):
     transistors, or read from --params while designing, without seeds or environment."""
     if arguments.params:
         say(f"parameters from {arguments.params} (no block measurement, so no mismatch seeds)")
+        say("no vwin_offset_mv: the seeded comparators need the corner's netlists, which --params does not give")
         return (model.load_params(arguments.params), Path(arguments.folder or ROOT / "build" / "run" / "model_bench"),
                 None, None)
     import blocks
@@ -34,17 +36,21 @@ def parameters(arguments):
     folder = env["dir"]
     env = netlists.nominal(env, folder)
 
-    # the start-up run and the seeded pumps beside the block measurements, one more ngspice process
+    # the start-up run, the seeded pumps and the seeded window comparators beside the block measurements, one more
+    # ngspice process
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         started = pool.submit(startup.measure, env, folder / "startup")
         seeded = pool.submit(seeded_pumps, env, folder / "seeds")
+        windows = pool.submit(seeded_windows, env, folder / "vwin_seeds")
         params = blocks.measure_all(env, folder)
         rise = started.result()
         tables = seeded.result()
+        offsets = windows.result()
     say(f"parameters measured at {env['corner']} and written to {folder / 'params.json'}")
     say(f"start-up run {rise['cpu_s']:.1f} CPU s, seeded pumps {sum(table['cpu_s'] for table in tables.values()):.1f}"
         f" CPU s over {len(tables)} seeds")
     block_figures(params, rise)
+    window_figures(offsets)
     return model.check_params(params), folder, tables, env
 
 
@@ -59,6 +65,44 @@ def seeded_pumps(env, folder):
         netlist = netlists.seed_netlist(env, seed, seed_folder)
         tables[seed] = pump_seeds.code_currents(env, netlist, seed_folder)
     return tables
+
+
+def seeded_windows(env, folder, measure_seed=None):
+    """{seed: vwin.seed_offset row} of the window comparators on every fixed mismatch seed, one run at a time. By
+    default each seed's operating point starts from the nominal part's, found by one more search first."""
+    import mismatch
+    import vwin
+    if measure_seed is None:
+        reference = vwin.search_guess(env, Path(folder) / "nominal")
+        say(f"vwin search on the nominal part: hi {reference['offsets_mv']['hi']:+.2f} mV, lo"
+            f" {reference['offsets_mv']['lo']:+.2f} mV, {reference['cpu_s']:.1f} CPU s")
+        measure_seed = functools.partial(vwin.seed_offset, guess=reference["guess"])
+    return {seed: measure_seed(env, seed, folder) for seed in mismatch.SEEDS}
+
+
+def worst_window_offset(rows):
+    """Largest abs(offset) in mV over the seeds and both sides."""
+    if not rows:
+        raise measure.MeasureError("no seeded window offsets")
+    worst = 0.0
+    for seed, row in rows.items():
+        for side in ("hi_mv", "lo_mv"):
+            value = row.get(side) if isinstance(row, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise measure.MeasureError(f"seed {seed}: vwin {side} offset is {value!r}")
+            worst = max(worst, abs(value))
+    return worst
+
+
+def window_figures(rows):
+    worst = worst_window_offset(rows)
+    say("vwin_offset_mv: worst abs(trip - design threshold) of the window comparators over the fixed mismatch seeds"
+        " (10 mV sigma threshold offset on every device) and both sides")
+    for seed, row in rows.items():
+        retried = "".join(f"; {failure}" for failure in row.get("failed_starts", []))
+        say(f"  seed {seed}: hi {row['hi_mv']:+.2f} mV, lo {row['lo_mv']:+.2f} mV, CPU {row['cpu_s']:.1f} s{retried}")
+    say(f"  seeded window comparators {sum(row['cpu_s'] for row in rows.values()):.1f} CPU s over {len(rows)} seeds")
+    print(f"vwin_offset_mv = {worst:.3f}")
 
 
 def jitter_budget(env, params, starts, folder):
