@@ -30,6 +30,8 @@ The code change runs the same chain at 4.0 GHz with M and S driven from the rail
 
 The output buffer is run once at 5 GHz with the clock-tree stub, giving the duty cycle at the sink and the buffer's supply power.
 
+The window monitor's nominal part is the vwin bench's (`run_vwin`, doc/vwin.md). Its trips come from a slow vctrl ramp across each threshold, its decision time from vctrl held 1 and 20 mV past the trip, and its kickback from the charge drawn from vctrl after each edge. It takes about 40 CPU s a corner.
+
 ## Parameters
 
 | Key | Contents |
@@ -47,6 +49,8 @@ The output buffer is run once at 5 GHz with the clock-tree stub, giving the duty
 | `divider.tested_hz`, `divider.counts`, `divider.fmax_hz` | input cycles per `fb` period for each N and frequency, and the chain's speed limit |
 | `outbuf` | duty (percent) at the stub's sink and buffer power at 5 GHz |
 | `code_change` | counts before and after each switch, its errors, and the time the codes took to cross mid-supply |
+| `vwin.hi_v`, `vwin.lo_v`, `vwin.hi_ratio`, `vwin.lo_ratio` | the window comparators' trips from the ramp, in volts and over VDD |
+| `vwin.decision_s`, `vwin.kickback_c` | slowest of the eight decision cases, and the larger kick onto vctrl in the half cycle after the edge |
 | `cpu_s` | CPU seconds of each part |
 
 ## Results
