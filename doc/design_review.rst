@@ -358,8 +358,9 @@ cell's own testbench.
    * - C7
      - The planned thresholds (11/16 and 5/16 of VDD) were set before the pump's compliance was measured.
      - major
-     - Thresholds at 0.725 and 0.275 VDD, 42.5 mV inside the range in which the pump's currents stay within 10% at
-       tt (0.15 to 0.55 V). The comparator offset is held to 17 mV against that guard.
+     - Thresholds at 0.725 and 0.275 VDD, inside the range in which the pump's code-17 currents stay within 10%
+       of their value at VDD/2. The lower threshold is the tight one, 47.7, 24.5 and 63.9 mV inside at tt, ss and
+       ff, and the comparator offset is held to 17 mV.
      - Bench ``vwin`` and the seeded offsets printed by bench ``model``.
    * - C8
      - A cold calibration keeps a band for a lock position up to 1.35 tap units, and the planned high threshold lay

@@ -12,7 +12,7 @@
 
 ## Thresholds
 
-The thresholds are fractions of VDD set by a resistor ladder, so they follow the supply the way the pump's range does. They sit inside the pump's compliance range (code 17 within 10% of its current at VDD/2, up and down) with room for the comparator's offset. The specification's limit on that offset is 17 mV. The table gives the range on a fine vctrl ramp (the code-17 ramp deck of `scripts/blocks.py`, 0 to VDD over 4 µs, schematic) and the guard left at each threshold.
+The thresholds are fractions of VDD set by a resistor ladder, so they follow the supply the way the pump's range does. They sit inside the pump's compliance range (code 17 within 10% of its current at VDD/2, up and down) with room for the comparator's offset, which our own row vwin_offset holds to 17 mV. The table gives the range on a fine vctrl ramp (the code-17 ramp deck of `scripts/blocks.py`, 0 to VDD over 4 µs, schematic) and the guard left at each threshold.
 
 | Corner | Compliance range (mV) | Thresholds (mV) | Guard below 0.275 VDD (mV) | Guard above 0.725 VDD (mV) |
 | --- | --- | --- | --- | --- |
@@ -118,6 +118,5 @@ The loop locked (frequency 3.99993 GHz). We have not traced the 2 ps move of the
 ## Limits and open points
 
 - At ss the lower threshold keeps only 24.5 mV from the edge of the pump's compliance range (Thresholds). At 0.30 VDD it would keep about 41 mV there, at the cost of a narrower window.
-- The model still reads the design values 0.6875 and 0.3125 VDD from `model/params/*.json` until `make blocks` is run at each corner, and the logic's band-step prediction uses those thresholds too (23/16 and −7/16 in tap units). For 0.725 and 0.275 VDD they become 26/16 and −10/16.
 - The lower threshold, 0.275 VDD, sits below the model's 2/7 VDD compliance rule, so a lock that tracks down to it runs the pump 7.5 mV below that rule at tt.
 - The offsets come from ten seeds, which give a sigma only to about ±25%.
