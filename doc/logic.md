@@ -115,15 +115,15 @@ The loop follows a 1% drift easily with vctrl inside its range, so the loss-of-l
 
 ## Results
 
-From `python3 benches/logic.py --processes 6` on the logic of this revision, on the block parameters that `make blocks` measured on the transistor schematics (`model/params/tt.json`, `ss.json`, `ff.json`, generated_by f4c91cf with changes) with the vwin, preset and drift sections at their design values (written by `scripts/design_values.py`, not measured), logic RTL in the model at 200 steps a reference period:
+From `python3 benches/logic.py --processes 6` at commit 3056e57, on the block parameters that `make blocks` measured on the transistor schematics at that commit (`model/params/tt.json`, `ss.json`, `ff.json`, the ring's drift, the preset DAC and the window comparators included), logic RTL in the model at 200 steps a reference period:
 
 | Figure | Value |
 | --- | --- |
-| bench_failures | 0 of 1263 checks |
+| bench_failures | 0 of 1254 checks |
 | reset_unknown_bits | 0 |
-| Cases | 97 (31 a parameter set, and two on each set derived from it) |
-| CPU (bench_cpu_s) | 100 to 133 s on six processes, on a shared machine |
-| Stored retune, write to within 0.1% | 492, 544 and 552 ns at tt, ss and ff |
+| Cases | 96 (31 or 30 a parameter set, since the N changes follow the lock positions, and two on each set derived from it) |
+| CPU (bench_cpu_s) | 139 s on six processes, on a shared machine |
+| Stored retune, write to within 0.1% | 544, 568 and 552 ns at tt, ss and ff |
 | Band step, oe low | 355 cycles at every set |
 | Upward in-band change, oe low | 257 cycles (oe back 258 cycles after the write) |
 | Out of range, vwin_lo to oe and locked low | 1.5 cycles (status read half a cycle later) |
