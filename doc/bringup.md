@@ -125,49 +125,49 @@ From the reset the walk boots the tile, which ends locked at N = 20, then reache
 
 ## Results at tt
 
-From `make bringup CORNER=tt` at commit c0f82e8: the model on `model/params/tt.json` as committed there, with the logic RTL. Its block parameters are those that `make blocks` measured on the transistor schematics (the generated_by entry names commit f4c91cf with changes), but its vwin, preset and drift sections are design values written by `scripts/design_values.py`, not measurements. In particular every band has the supply and temperature ratios that were measured on band 8 only. Every time comes from the model and is counted from the status read at the first edge after the write to the first poll that saw locked. In the boot rows p is the lock position of the calibration itself, and in the later rows it is the new N against the counts active before the write.
+From `make bringup CORNER=tt` at commit 3056e57: the model on `model/params/tt.json` as committed there, with the logic RTL. Every section of its block parameters, the ring's drift at both window thresholds, the preset DAC and the window comparators included, was measured by `make blocks` on the transistor schematics at that commit. Every time comes from the model and is counted from the status read at the first edge after the write to the first poll that saw locked. In the boot rows p is the lock position of the calibration itself, and in the later rows it is the new N against the counts active before the write.
 
 | Step | Action | Path | p | Band | Trim | Time to lock (µs) | Ring shift, tracking steps |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | boot, N = 10 | search | +0.22 | 4 | 14 | 23.77 |  |
+| 1 | boot, N = 10 | search | +0.23 | 4 | 14 | 23.77 |  |
 | 2 | boot, N = 11 | search | +0.12 | 5 | 14 | 24.83 |  |
-| 3 | boot, N = 12 | search | +0.85 | 5 | 15 | 25.88 |  |
-| 4 | boot, N = 13 | search | +0.64 | 6 | 15 | 26.94 |  |
-| 5 | boot, N = 14 | search | +0.34 | 7 | 14 | 26.94 |  |
-| 6 | boot, N = 15 | search | +0.93 | 7 | 15 | 28.00 |  |
-| 7 | boot, N = 16 | search | +0.55 | 8 | 15 | 29.05 |  |
-| 8 | boot, N = 17 | search | +0.21 | 9 | 14 | 29.05 |  |
-| 9 | boot, N = 18 | search | +0.69 | 9 | 15 | 30.11 |  |
-| 10 | boot, N = 19 | search | +0.21 | 10 | 14 | 30.11 |  |
-| 11 | boot, N = 20 | search | +0.64 | 10 | 15 | 31.16 |  |
+| 3 | boot, N = 12 | search | +0.86 | 5 | 15 | 25.88 |  |
+| 4 | boot, N = 13 | search | +0.66 | 6 | 15 | 26.94 |  |
+| 5 | boot, N = 14 | search | +0.35 | 7 | 14 | 26.94 |  |
+| 6 | boot, N = 15 | search | +0.94 | 7 | 15 | 28.00 |  |
+| 7 | boot, N = 16 | search | +0.56 | 8 | 15 | 29.05 |  |
+| 8 | boot, N = 17 | search | +0.23 | 9 | 14 | 29.05 |  |
+| 9 | boot, N = 18 | search | +0.71 | 9 | 15 | 30.11 |  |
+| 10 | boot, N = 19 | search | +0.24 | 10 | 14 | 30.11 |  |
+| 11 | boot, N = 20 | search | +0.67 | 10 | 15 | 31.16 |  |
 | 12 | cal_valid | read 0x7ff |  |  |  |  |  |
-| 13 | N = 16 | stored | −1.06 | 8 | 15 | 2.51 |  |
-| 14 | N = 17 | in-band | +1.08 | 8 | 16 | 2.12 |  |
-| 15 | N = 12 | stored | −1.56 | 5 | 15 | 2.51 |  |
-| 16 | N = 19 | stored | +6.05 | 10 | 14 | 2.51 |  |
-| 17 | N = 10 | stored | −3.61 | 4 | 14 | 2.51 |  |
-| 18 | N = 14 | stored | +3.55 | 7 | 14 | 2.51 |  |
-| 19 | N = 20 | stored | +3.88 | 10 | 15 | 2.51 |  |
+| 13 | N = 16 | stored | −1.04 | 8 | 15 | 2.51 |  |
+| 14 | N = 17 | in-band | +1.09 | 8 | 16 | 2.12 |  |
+| 15 | N = 12 | stored | −1.55 | 5 | 15 | 2.51 |  |
+| 16 | N = 19 | stored | +6.01 | 10 | 14 | 2.51 |  |
+| 17 | N = 10 | stored | −3.58 | 4 | 14 | 2.51 |  |
+| 18 | N = 14 | stored | +3.53 | 7 | 14 | 2.51 |  |
+| 19 | N = 20 | stored | +3.92 | 10 | 15 | 2.51 |  |
 | 20 | N = 11 | stored | −3.17 | 5 | 14 | 2.51 |  |
-| 21 | N = 18 | stored | +5.29 | 9 | 15 | 2.51 |  |
-| 22 | N = 13 | stored | −1.70 | 6 | 15 | 2.51 |  |
+| 21 | N = 18 | stored | +5.33 | 9 | 15 | 2.51 |  |
+| 22 | N = 13 | stored | −1.66 | 6 | 15 | 2.51 |  |
 | 23 | N = 15 | stored | +1.98 | 7 | 15 | 2.51 |  |
-| 24 | N = 12 | stored | −0.85 | 5 | 15 | 2.51 |  |
-| 25 | supply 0.700 to 0.665 V at N = 12 |  |  | 5 |  | held | −2.32%, 0 |
-| 26 | N = 10 | stored | −0.63 | 4 | 14 | 2.51 |  |
-| 27 | N = 14 | stored | +3.55 | 7 | 14 | 2.51 |  |
-| 28 | supply 0.665 to 0.700 V at N = 14 |  |  | 7 |  | held | +2.37%, 0 |
-| 29 | supply 0.700 to 0.735 V at N = 14 |  |  | 7 |  | held | +1.79%, 0 |
-| 30 | N = 20 | stored | +3.88 | 10 | 15 | 2.51 |  |
-| 31 | N = 17 | stored | −0.63 | 9 | 14 | 2.51 |  |
-| 32 | supply 0.735 to 0.665 V at N = 17 |  |  | 9 |  | held | −4.03%, 0 |
-| 33 | supply 0.665 to 0.700 V at N = 17 |  |  | 9 |  | held | +2.37%, 0 |
-| 34 | N = 15 | stored | −0.74 | 7 | 15 | 2.51 |  |
-| 35 | temperature 25 to 125 °C at N = 15 |  |  | 7 |  | held | +5.18%, 0 |
-| 36 | temperature 125 to −40 °C at N = 15 |  |  | 7 |  | held | −8.04%, 0 |
-| 37 | temperature −40 to 25 °C at N = 15 |  |  | 7 |  | held | +3.38%, 0 |
+| 24 | N = 12 | stored | −0.83 | 5 | 15 | 2.51 |  |
+| 25 | supply 0.700 to 0.665 V at N = 12 |  |  | 5 |  | held | −2.85%, 0 |
+| 26 | N = 10 | stored | −0.61 | 4 | 14 | 2.51 |  |
+| 27 | N = 14 | stored | +3.53 | 7 | 14 | 2.51 |  |
+| 28 | supply 0.665 to 0.700 V at N = 14 |  |  | 7 |  | held | +2.72%, 0 |
+| 29 | supply 0.700 to 0.735 V at N = 14 |  |  | 7 |  | held | +2.05%, 0 |
+| 30 | N = 20 | stored | +3.92 | 10 | 15 | 2.51 |  |
+| 31 | N = 17 | stored | −0.61 | 9 | 14 | 2.51 |  |
+| 32 | supply 0.735 to 0.665 V at N = 17 |  |  | 9 |  | held | −4.16%, 0 |
+| 33 | supply 0.665 to 0.700 V at N = 17 |  |  | 9 |  | held | +2.47%, 0 |
+| 34 | N = 15 | stored | −0.72 | 7 | 15 | 2.51 |  |
+| 35 | temperature 25 to 125 °C at N = 15 |  |  | 7 |  | held | +5.37%, 0 |
+| 36 | temperature 125 to −40 °C at N = 15 |  |  | 7 |  | held | −8.18%, 0 |
+| 37 | temperature −40 to 25 °C at N = 15 |  |  | 7 |  | held | +3.36%, 0 |
 
-All 37 steps passed. The 11 searches of the boot lock 23.8 to 31.2 µs after the write. Every stored retune locks 2.51 µs after the write, which is the 96 preset cycles and the lock detector's first window and two good windows. The in-band change from 16 to 17 locks in 2.12 µs. No stored retune fell back to a search, not even the two at 0.665 V on entries calibrated at 0.7 V. The supply steps move the ring by −4.03% to +2.37% and the temperature ramp by −8.04% to +5.18%, and the loop held lock through all of them without a tracking step, because at these design values no lock came within reach of vwin. The run covered 431 µs of model time and took 46 CPU s (45.6 s user), on a machine with 8 cores and a load of about 8 from other runs. The model counted no pump enable below compliance and no lock off target.
+All 37 steps passed. The 11 searches of the boot lock 23.8 to 31.2 µs after the write. Every stored retune locks 2.51 µs after the write, which is the 96 preset cycles and the lock detector's first window and two good windows. The in-band change from 16 to 17 locks in 2.12 µs. No stored retune fell back to a search, not even the two at 0.665 V on entries calibrated at 0.7 V. With the measured supply gains the supply steps move the ring by −4.16% to +2.72%, and the temperature ramp by −8.18% to +5.37%. The loop held lock through all of them without a tracking step, because no lock of this walk came within reach of vwin. The model counted no pump enable below compliance and no lock off target.
 
 Tracking and a lock run out of range are exercised by the tests below on the model's `drift` command. At N = 20, a −12% drift over 6 µs is followed by one tracking step from band 10 to 11 with lock held, and a −45% drift over 22.5 µs takes the band up five steps to 15, where range_lost and lost_lock are set, the search that follows ends in err_range and the tile is parked.
 
