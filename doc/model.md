@@ -41,7 +41,7 @@ The divider loads N = 2m + s at each fb edge, so a new code takes effect at the 
 | drift.temps_c, temp_ratio | f(T) / f(T_corner) of each band at the corner's supply |
 | drift.supplies_v, supply_ratio | f(V) / f(V_corner) of each band at the corner's temperature |
 
-Until `make blocks` measures vwin, preset and drift on the cells, the committed parameter files hold design values that `scripts/design_values.py` writes: thresholds at 0.725 and 0.275 VDD, taps at (0.300 + 0.025 k) VDD through 1 kOhm, and the temperature and supply ratios of the ring's band 8 on the landed cells (design review, "Review of the calibrated loop", R13) applied to every band. Each of those sections says so in its source entry.
+The committed parameter files hold the vwin, preset and drift sections that `make blocks` measured on the cells. For model work on a parameter file without them, `scripts/design_values.py` writes design values (thresholds at 0.725 and 0.275 VDD, taps at (0.300 + 0.025 k) VDD through 1 kOhm, and the temperature and supply ratios of the ring's band 8 on the landed cells, from the design review's "Review of the calibrated loop", R13, applied to every band), and each section it writes says so in its source entry.
 
 The driver checks every key and value of the JSON and writes the numbers to a plain text file in a fixed order, which the model reads with `$fscanf`. A missing or unreadable number stops the run.
 
