@@ -206,6 +206,13 @@ RING_START = "v(xloop.xvco.ring0)=0"
 LATCH_START = "v(xloop.xoutbuf.mb)=0"
 
 
+def vwin_start(vdd):
+    """.ic values that start both of vwin's latches with their output low, as vctrl sits inside the window. Left
+    to the operating point, each latch rests on its balanced point, and its resolution in the first tens of ps
+    stopped the tt settling run with a time step too small at ref_in."""
+    return f"v(xloop.xvwin.hi_qb)={vdd:.6g} v(xloop.xvwin.lo_qb)={vdd:.6g}"
+
+
 # The settling run's step guard. ngspice keeps every step of an OSDI device within its $bound_step, so the guard
 # holds the step at inside from before ahead of each edge to after_rise or after_fall behind it, and otherwise
 # lets the step reach the next window. The fb edges fall at whole and half cycles of fref*t + psi, the
@@ -296,6 +303,11 @@ def preset_off():
     return [f"v{port} {port} 0 0" for port in PRESET_PORTS.split()]
 
 
+# The settling deck stops now and then with a time step too small at ref_in, on a change as small as one cell
+# more on vctrl, and gear then runs where trap stopped. A run that needs gear says so on stderr.
+SETTLE_METHODS = ("trap", "gear")
+
+
 def settle_deck(env, fit, code, vlock, guard, behavioural=()):
     """The settling run. guard is the compiled step guard (step_guard), which the fitted oscillator holds."""
     low, high = codes(env)
@@ -318,7 +330,7 @@ def settle_deck(env, fit, code, vlock, guard, behavioural=()):
                 f" vlow={low - 0.1:.4g} vhigh={high + 0.1:.4g} nfirst={N_FIRST} nsecond={N_SECOND}"
                 f" tstep={STEP_AT:.6g} psi0={PHASE_ERROR * FREF:.6g}")
     body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f}"
-                f" v(xloop.xosc.psi)={PHASE_ERROR * FREF:.6g}")
+                f" v(xloop.xosc.psi)={PHASE_ERROR * FREF:.6g} {vwin_start(env['vdd'])}")
     body += [
         f".tran 1p {SETTLE_END:.6g} 0 {SETTLE_MAX_STEP:.6g}",
         ".control",
@@ -474,6 +486,21 @@ def divider_params(divided):
             "rule": f"counted on transistors in the loop bench for N = {N_FIRST} and {N_SECOND} only"}
 
 
+def neutral_sections(vdd, bands):
+    """The model's vwin, preset and drift sections for the preset run, which holds the corner's temperature and
+    supply, steps no band and never presets vctrl: the window at its design fractions of VDD, the DAC's design taps,
+    and unit drift ratios. This bench measures none of the three."""
+    hi, lo = 0.725, 0.275
+    return {"vwin": {"source": "design values, unused by the preset run", "hi_v": hi * vdd, "lo_v": lo * vdd,
+                     "hi_ratio": hi, "lo_ratio": lo, "decision_s": 100e-12, "kickback_c": 0.0},
+            "preset": {"source": "design values, unused by the preset run",
+                       "tap_v": [(0.300 + 0.025 * k) * vdd for k in range(16)], "r_ohm": 1000.0},
+            "drift": {"source": "unit ratios: the preset run holds temperature and supply",
+                      "vctrl_ratios": [lo, hi], "temps_c": [-40.0, 25.0, 125.0], "supplies_v": [0.665, 0.7, 0.735],
+                      "temp_ratio": [[[1.0] * 3 for _ in range(2)] for _ in range(bands)],
+                      "supply_ratio": [[[1.0] * 3 for _ in range(2)] for _ in range(bands)]}}
+
+
 def model_settling(env, band, code, vlock, phase_error, fit, bands, measured, divided, folder):
     """The model's preset run from the same start as the settling run, through settle_timing.
 
@@ -509,6 +536,7 @@ def model_settling(env, band, code, vlock, phase_error, fit, bands, measured, di
         "vforce": measured["vforce"],
         "divider": divider_params(divided),
     }
+    params.update(neutral_sections(env["vdd"], len(freq)))
     params = model.check_params(params)
     say(f"model preset: pump code {code} gives {params['pump']['code_up_a'][code] * 1e6:.2f} uA up and"
         f" {params['pump']['code_dn_a'][code] * 1e6:.2f} uA down at VDD/2, reset"
@@ -626,7 +654,7 @@ def transistor_deck(env, band, code, vlock, stop, ref_delay, enable_at, name, la
     body.append("xloop ref_in clk_out b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 i4 i3 i2 i1 i0"
                 f" m3 m2 m1 m0 s cp_en force_mid force_lo force_hi {PRESET_PORTS} oe vdd 0 pll")
     body.append(f".ic v(xloop.vctrl)={vlock:.6f} v(xloop.xlpf.{lpf_inner_node()})={vlock:.6f} {RING_START}"
-                + (f" {LATCH_START}" if latch else ""))
+                f" {vwin_start(env['vdd'])}" + (f" {LATCH_START}" if latch else ""))
     body += [
         f".tran 2p {stop:.6g} 0 2p",
         ".control",
@@ -739,7 +767,11 @@ def main():
 
     def settle():
         settle_folder = folder / "settle"
-        text, cpu = spicerun.run(settle_deck(env, fit, code, vlock, guard, behavioural), settle_folder, "settle")
+        deck = settle_deck(env, fit, code, vlock, guard, behavioural)
+        text, cpu = spicerun.run_ladder(SETTLE_METHODS, lambda method: deck.replace(".option method=trap",
+                                                                                    f".option method={method}"),
+                                        settle_folder, "settle", ("timestep too small",),
+                                        lambda method: f"again with method={method}")
         return analyse_settle(env, settle_folder, fit), cpu
 
     def ten_cycles():

@@ -824,3 +824,21 @@ def test_bench_cpu_counts_the_simulator_processes(capsys):
     loop.print_bench_cpu()
     name, value = capsys.readouterr().out.strip().split(" = ")
     assert name == "bench_cpu_s" and float(value) >= before
+
+
+def test_vwin_latches_start_with_both_outputs_low():
+    # vhi and vlo follow hi_q and lo_q, so their complements start high
+    assert loop.vwin_start(0.665) == "v(xloop.xvwin.hi_qb)=0.665 v(xloop.xvwin.lo_qb)=0.665"
+
+
+def test_settle_methods_start_at_trap_and_the_header_can_take_gear():
+    assert loop.SETTLE_METHODS[0] == "trap" and "gear" in loop.SETTLE_METHODS
+    header = loop.header({"header": "h.spice", "netlist": "n.spice", "corner": "tt"})
+    assert header.count(".option method=trap") == 1
+
+
+def test_neutral_sections_pass_the_model_checks():
+    sections = loop.neutral_sections(0.7, 16)
+    assert sections["vwin"]["hi_v"] == pytest.approx(0.5075) and sections["vwin"]["lo_v"] == pytest.approx(0.1925)
+    assert sections["preset"]["tap_v"][0] == pytest.approx(0.21) and sections["preset"]["tap_v"][15] == pytest.approx(0.4725)
+    assert all(value == 1.0 for band in sections["drift"]["temp_ratio"] for row in band for value in row)
