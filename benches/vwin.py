@@ -447,7 +447,7 @@ def run_starts(starts, make, folder, name, describe):
             log, spent = spicerun.run(text, folder, name, thermal_recovery=True)
         except spicerun.SimulationError as error:
             cpu += run_cpu(folder, name)
-            failed.append(f"{describe(start)}: {error}")
+            failed.append(f"{describe(start)}: {spicerun.stop_reason(error)}")
             if index == len(starts) - 1:
                 raise spicerun.SimulationError(f"every start of {folder / name} failed: " + "; ".join(failed)) from None
             say(f"{failed[-1]}; trying {describe(starts[index + 1])}")

@@ -132,6 +132,21 @@ def run(deck_text, folder, name, thermal_recovery=False):
     return text, cpu
 
 
+def stop_reason(error):
+    """A short account of a failed run for a log line that goes on to another start: what stopped it and where its
+    log is, without the simulator's own error line."""
+    text = str(error)
+    lowered = text.lower()
+    if "timestep too small" in lowered or "time step too small" in lowered:
+        kind = "a time step too small"
+    elif "singular matrix" in lowered:
+        kind = "a singular matrix"
+    else:
+        kind = "an error"
+    log = re.search(r"\(see (\S+?)\)$", text)
+    return f"stopped with {kind}" + (f" (log {log.group(1)})" if log else "")
+
+
 def run_ladder(starts, make, folder, name, failures, describe):
     """(log, CPU seconds) of the first of starts whose deck, make(start), runs. A failure whose message holds one of
     failures moves on to the next start, saying describe(next start); any other failure, or one at the last start,
@@ -142,7 +157,7 @@ def run_ladder(starts, make, folder, name, failures, describe):
         except SimulationError as error:
             if index == len(starts) - 1 or not any(failure in str(error).lower() for failure in failures):
                 raise
-            print(f"{name}: {error}; {describe(starts[index + 1])}", file=sys.stderr)
+            print(f"{name}: {stop_reason(error)}; {describe(starts[index + 1])}", file=sys.stderr)
 
 
 def figure(name, value):

@@ -81,3 +81,12 @@ def test_source_stepping_does_not_excuse_a_circuit_node_or_a_failed_step():
     assert failed(circuit, recovery=True)
     unfinished = SOURCE_STEPPED.replace("Note: Source stepping completed", "Warning: source stepping failed")
     assert failed(unfinished, recovery=True)
+
+
+def test_stop_reason_names_the_stop_and_the_log_only():
+    error = spicerun.SimulationError("/r/search.sp: doAnalyses: TRAN:  Timestep too small; time = 2.5e-08,"
+                                     " timestep = 2.5e-22: trouble with node \"ref_in\" (see /r/search.log)")
+    assert spicerun.stop_reason(error) == "stopped with a time step too small (log /r/search.log)"
+    singular = spicerun.SimulationError("/r/a.sp: Warning: singular matrix:  check node x.n1 (see /r/a.log)")
+    assert spicerun.stop_reason(singular) == "stopped with a singular matrix (log /r/a.log)"
+    assert spicerun.stop_reason(spicerun.SimulationError("no log here")) == "stopped with an error"
