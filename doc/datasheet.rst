@@ -1006,17 +1006,19 @@ Bring-up
 --------
 
 The bring-up code in ``sw/`` (C11, gcc) drives the model's register interface through two pipes (``bringup.md``).
-It refuses N outside 10 to 20 before writing, waits for calibration and lock with bounded poll counts (400 and 40
-polls of 132 ns), and leaves the tile parked with the error bit set when no band reaches the target. ``make
-bringup`` at tt walks every N from 10 to 20, then in-band and out-of-band N changes and three supply steps, which
-are modelled as a ±2% shift of the ring's frequency (an assumption, not a measured supply sensitivity). On the
-committed tt parameters all 23 steps locked, searches within 23.8 to 31.2 µs and in-band changes within 2.1 µs of
-the write, the time of the lock detector's two windows. ``make test`` runs it in CI.
+It refuses N outside 10 to 20 before writing, waits for calibration and lock with bounded poll counts, and leaves
+the tile parked with the error bit set when no band reaches the target. ``make bringup`` at tt boots by calibrating
+every N from 10 to 20 once, then retunes through the stored calibration in and out of band, steps the supply between
+0.665, 0.7 and 0.735 V with the ring moved by the measured supply gain of its band, and ramps the temperature to 125
+and −40 °C and back. On the committed tt parameters (all measured by ``make blocks`` at commit 3056e57) all 37 steps
+locked or held lock: searches within 23.8 to 31.2 µs, stored retunes within 2.51 µs and the in-band change within
+2.12 µs of the write (times to the status read that saw locked), and the supply and temperature steps (−4.16 to
++2.72% and −8.18 to +5.37% of the ring) with lock held and no tracking step. ``make test`` runs it in CI.
 
 Planted faults
 --------------
 
-Four faults are planted, each a patch that signoff applies to a copy and whose row must then fail.
+Five faults are planted, each a patch that signoff applies to a copy and whose row must then fail.
 
 .. list-table::
    :header-rows: 1
@@ -1036,6 +1038,9 @@ Four faults are planted, each a patch that signoff applies to a copy and whose r
    * - ref_period_in_ns
      - the reference period written in ns in the SDC that the flow reads in ps
      - logic_setup (flow)
+   * - tracking_step_wrong_way
+     - a band step under the window comparators moves the band down on vwin_hi and up on vwin_lo
+     - logic_bench (48 failed checks over the tracking, stored and guided-limit cases at tt, ss and ff)
 
 The two circuit faults are aimed at short decks that run in seconds, where they used to rerun bench ``model`` and
 bench ``duty`` at every corner. With the swallow counter's fault the deck counts 16 where 17 is due. With the output
@@ -1046,6 +1051,6 @@ Not measured yet
 ----------------
 
 The oscillator's mismatch seeds were not run at the crossings of the corners, and of the crossings only ss_cold was
-repeated on the present ring (``crossings.md``). The ring's drift with temperature and supply is not measured per
-band, and the bring-up's supply steps are still an assumed ±2% shift. The waveforms behind the figures of the run at
+repeated on the present ring (``crossings.md``). The ring's drift is measured at the two window thresholds only,
+and the model interpolates between them (``drift.md``). The waveforms behind the figures of the run at
 e656563 were not inspected beyond the benches' own checks.

@@ -11,13 +11,18 @@ and a one-bit swallow counter S, giving N = 2M + S.
                        ▲         │    │                     │
                        │      dump ◄ ugb   lpf   vforce     └──► prescaler ÷2/3 ──► mcounter (M) ──► fb
                        └─────────────────────────────────────────── fb ◄── scounter (S) ─► mc
- bias ─► icp_ref ─► cp
+ bias ─► icp_ref ─► cp          vctrl ──► vwin (window comparators) ──► vhi, vlo to the logic
+                                vctrl ◄── vpreset (16-tap DAC) ◄── preset, code from the logic
 ```
 
 Each leaf block is an xschem schematic in `xschem/`, netlisted at build time. The loop above them is written
 directly in SPICE, in `spice/pll.sp`. The logic in `rtl/` is SystemVerilog clocked by the reference: a register
 block, a start-up sequencer, a counting band search from the slowest band up, a two-point gain measurement that sets
-the pump trim, and lock and loss-of-lock detection (see `doc/logic.md`). The real-number model in `model/` wraps
+the pump trim, lock and loss-of-lock detection, a calibration stored for every N, and band tracking on the window
+comparators (see `doc/logic.md`). The loop holds lock while the tile's temperature and supply move: `vwin` watches
+vctrl against 0.725 and 0.275 VDD (`doc/vwin.md`), the logic steps the band by one when vctrl nears an edge, and a
+retune to a calibrated N presets vctrl through `vpreset` (`doc/vpreset.md`) to the point its stored counts predict.
+The ring's drift with temperature and supply is measured for every band (`doc/drift.md`). The real-number model in `model/` wraps
 that RTL in Verilator with each analog block as its equation, on parameters that `make blocks` measures on the
 transistor schematics at a corner (see `doc/model.md` and `doc/blocks.md`). The transistor loop runs from preset
 band and trim codes; cold start, calibration and relock run in the model.
@@ -75,12 +80,12 @@ installs the Python packages and checks that the rest is there.
 | Command | What it does |
 | --- | --- |
 | `make loop CORNER=tt` | the whole loop on transistors at N = 16 from a phase error: frequency, static phase error, reference spur (78 to 88 CPU minutes a corner in the runs recorded in the datasheet) |
-| `make blocks CORNER=ff` | benches the oscillator bands and gain, the pump, the detector, the forcing taps, the divider and the buffer, and writes `model/params/ff.json` |
-| `make model CORNER=ff` | the model on those parameters: the settling run's phase and frequency steps, a cold start at every N from 10 to 20, and every in-band N change |
+| `make blocks CORNER=ff` | benches the oscillator bands and gain, the ring's temperature and supply drift, the pump, the detector, the forcing taps, the preset DAC, the window comparators, the divider and the buffer, and writes `model/params/ff.json` |
+| `make model CORNER=ff` | the model on those parameters: the settling run's phase and frequency steps, a cold start at every N from 10 to 20, every in-band N change, temperature ramps and supply steps after each cold start, and the stored retunes |
 | `make logic` | the logic's self-checking bench around the model at tt, ss and ff, and the Icarus reset test |
 | `make rtl-check` | Yosys synthesis of `rtl/` with no latch |
 | `make flow` | the logic through the stock OpenROAD flow for ASAP7 into `build/flow`, then the setup and hold slack at the slow and fast libraries with a 5% derate and the route violations (558 CPU s in the CI run at e656563, see `doc/flow.md`) |
-| `make bringup CORNER=tt` | compiles the bring-up code in `sw/` with gcc and runs it against the model on `model/params/tt.json`: every N from 10 to 20, then a voltage and frequency sequence, one line a step (about 25 s, see `doc/bringup.md`) |
+| `make bringup CORNER=tt` | compiles the bring-up code in `sw/` with gcc and runs it against the model on `model/params/tt.json`: a boot that calibrates every N from 10 to 20, stored retunes, supply steps from the measured supply gain and a temperature ramp, one line a step (about 50 s, see `doc/bringup.md`) |
 | `make noise CORNER=tt` | the jitter budget outside sign-off: every source's jitter and the total at 5.0 GHz (a model estimate from .noise and the ring's impulse sensitivity) and `doc/phase_noise_tt.png`, about 7 CPU minutes (see `doc/noise.md`) |
 | `make test` | unit tests, `make rtl-check`, `make bringup`, then `signoff run signoff/pll.toml` on every corner |
 | `make sim BENCH=vco CORNER=ss` | one bench at one corner (vco, duty, loop, model, blocks, startup, pfd, pump, divider, outbuf), with its decks and logs in `build/run/` |
