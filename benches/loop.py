@@ -492,7 +492,7 @@ def neutral_sections(vdd, bands):
     and unit drift ratios. This bench measures none of the three."""
     hi, lo = 0.725, 0.275
     return {"vwin": {"source": "design values, unused by the preset run", "hi_v": hi * vdd, "lo_v": lo * vdd,
-                     "hi_ratio": hi, "lo_ratio": lo, "decision_s": 100e-12, "kickback_c": 0.0},
+                     "hi_ratio": hi, "lo_ratio": lo, "decision_s": 100e-12, "kickback_c": 1e-15},
             "preset": {"source": "design values, unused by the preset run",
                        "tap_v": [(0.300 + 0.025 * k) * vdd for k in range(16)], "r_ohm": 1000.0},
             "drift": {"source": "unit ratios: the preset run holds temperature and supply",

@@ -838,7 +838,13 @@ def test_settle_methods_start_at_trap_and_the_header_can_take_gear():
 
 
 def test_neutral_sections_pass_the_model_checks():
+    import json
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import model as real_model
     sections = loop.neutral_sections(0.7, 16)
     assert sections["vwin"]["hi_v"] == pytest.approx(0.5075) and sections["vwin"]["lo_v"] == pytest.approx(0.1925)
     assert sections["preset"]["tap_v"][0] == pytest.approx(0.21) and sections["preset"]["tap_v"][15] == pytest.approx(0.4725)
     assert all(value == 1.0 for band in sections["drift"]["temp_ratio"] for row in band for value in row)
+    params = json.loads((ROOT / "tests" / "cases" / "params_synthetic.json").read_text())
+    params.update(loop.neutral_sections(params["vdd"], 16))
+    real_model.check_params(params)
