@@ -248,14 +248,15 @@ module pll_sequencer #(
   assign scan_last  = scan_n == 5'd20;
 
   // The comparators act only in the closed loop once the detector has finished its first window since the last
-  // start, step or restart, so never during the phase recovery that follows one. Locked, a band end acts at once.
+  // start, step or restart, so never during the phase recovery that follows one. With locked or oe high, a band
+  // end acts at once, since oe returns after a step's first good window, one window before locked.
   assign watching     = armed && state == CLOSED;
   assign hi_full      = vwin_hi && hi_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
   assign lo_full      = vwin_lo && lo_run == RUN_WIDTH'(TRACK_SAMPLES - 1);
   assign side_up      = vwin_hi && band != 4'd15;
   assign side_down    = !vwin_hi && vwin_lo && band != 4'd0;
-  assign out_of_range = watching && ((vwin_hi && band == 4'd15 && (locked || hi_full))
-                                     || (vwin_lo && band == 4'd0 && (locked || lo_full)));
+  assign out_of_range = watching && ((vwin_hi && band == 4'd15 && (locked || oe || hi_full))
+                                     || (vwin_lo && band == 4'd0 && (locked || oe || lo_full)));
   assign step_up      = watching && side_up && hi_full;
   assign step_down    = watching && side_down && lo_full;
 
