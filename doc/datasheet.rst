@@ -55,17 +55,14 @@ Operating conditions
 Specification table
 -------------------
 
-Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone of commit e656563, with an
-empty HOME and a copy of the shared folder beside it. ``.ci/run`` passed its 937 unit tests, ``make rtl-check`` and
-``make bringup``, and the sign-off ended SIGNOFF PASS: lock 2 of 2, spec 30 of 30 and faults 4 of 4 items passed
-(exit 0, 18.9 minutes on 8 cores). Every value that the run judged is in ``signoff_figures.md``, generated from the
-run's values with ``make figures``, which also sets each one beside the sign-off run at commit 6613da6: every value
-judged at every row and corner is the same in the two runs. Where a row prints several values (one per band pair,
-per N, per N change or per mismatch seed), the table gives the worst, and where the fixed mismatch seeds 1 to 10 are
-judged too, the nominal part's figure comes first and the seeds' worst second. The last column gives the figure of
-the older sign-off run at c75f1c5 where it differs. That run judged no oscillator row,
-because its bench ``vco`` ran out of time at ss, so its oscillator figures are those the bench printed at tt and ff
-and a run of the next commit at ss outside sign-off.
+Figures from the sign-off run ``signoff run signoff/pll.toml`` in CI on a clean clone of commit 8b1f8f2, with an
+empty HOME and a copy of the shared folder beside it. ``.ci/run`` passed its 1203 unit tests, ``make rtl-check`` and
+``make bringup``, and the sign-off ended SIGNOFF PASS: lock 2 of 2, spec 34 of 34 and faults 5 of 5 items passed
+(exit 0, 53.3 minutes on 8 cores). Every value that the run judged is in ``signoff_figures.md``, generated from
+the run's values with ``make figures``, which also sets each one beside the sign-off run at commit e656563. Where a
+row prints several values (one per band pair, per N, per N change or per mismatch seed), the table gives the worst,
+and where the fixed mismatch seeds 1 to 10 are judged too, the nominal part's figure comes first and the seeds'
+worst second. The last column gives the figure of the run at e656563.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +73,7 @@ and a run of the next commit at ss outside sign-off.
      - ss
      - ff
      - Bench and source
-     - At c75f1c5 (tt, ss, ff)
+     - At e656563 (tt, ss, ff)
    * - band_low (GHz)
      - at most 2.5
      - 1.487; 1.582
@@ -90,43 +87,43 @@ and a run of the next commit at ss outside sign-off.
      - 7.763; 7.307
      - 10.391; 9.524
      - vco, schematic, nominal; seeds
-     - 9.051; 8.332, 7.906; 7.312, 10.423; 9.516
+     - same
    * - band_overlap, worst pair (%)
      - at least 8
      - 14.48; 12.60
      - 10.23; 9.16
      - 17.53; 15.15
      - vco, schematic, nominal; seeds
-     - 14.48; 12.58, 10.20; 9.13, 17.54; 15.14
+     - same
    * - relock, worst in-band N change (ns)
      - at most 500
      - 264
      - 316
      - 172
      - model, on blocks simulated at the corner
-     - 264, 340, 172
+     - same
    * - bandwidth_low, bandwidth_high (MHz)
      - 8 to 16
      - 10.02 to 14.20
      - 9.73 to 13.61
      - 9.93 to 14.66
      - model, each N from 10 to 20, each fast-path change, and each N with each seed's pump
-     - 10.01 to 14.19, 9.71 to 13.77, 9.93 to 14.68
+     - same
    * - phase_margin, worst (°)
      - at least 50
      - 61.90
      - 60.86
      - 60.89
      - model, same cases
-     - 61.90, 60.66, 60.88
+     - same
    * - jitter, 1 to 125 MHz at 5.0 GHz (ps rms)
      - at most 4
      - 2.19
      - 2.86
      - 1.73
      - model estimate from .noise and the ring's impulse sensitivity, device noise on an ideal supply (section
-       Jitter)
-     - 2.37, 3.16, 1.89
+       Jitter; supply ripple adds 6.2 to 6.8 ps per mV at 10 MHz, section Continuous lock)
+     - same
    * - lock_tt and lock
      - locked = 1
      - 1
@@ -136,53 +133,53 @@ and a run of the next commit at ss outside sign-off.
      - same
    * - spur (dBc)
      - at most −32
-     - −75.06; −62.16
-     - −67.53; −58.11
-     - −88.37; −69.37
-     - loop, settling run; zero-charge run of each seed; schematic
-     - −74.51; −62.32, −67.45; −58.18, −87.64; −70.02
+     - −69.07; −62.16
+     - −67.01; −58.11
+     - −65.67; −69.37
+     - loop, settling run with vwin and vpreset on vctrl; zero-charge run of each seed; schematic
+     - −75.06; −62.16, −67.53; −58.11, −88.37; −69.37
    * - static_phase (ps)
      - −30 to 30
-     - −1.70; +12.25
-     - +1.88; −10.36
-     - −2.04; +11.58
-     - loop, settling run; zero-charge offset of each seed; schematic
-     - −1.59; +11.99, +2.08; −10.32, −1.87; +11.84
+     - −1.95; +12.25
+     - +2.30; −10.36
+     - −2.39; +11.58
+     - loop, settling run with vwin and vpreset on vctrl; zero-charge offset of each seed; schematic
+     - −1.70; +12.25, +1.88; −10.36, −2.04; +11.58
    * - power (mW)
      - at most 20, tt
-     - 1.468
-     - (1.161)
-     - (1.987)
+     - 1.474
+     - (1.167)
+     - (1.995)
      - loop, ten-cycle run, schematic
-     - 1.467, 1.160, 1.987
+     - 1.468, 1.161, 1.987
    * - agree_phase (%)
      - at most 20
      - 8.83
      - 6.47
      - 7.15
      - loop, model against the settling run
-     - 6.07, 9.69, 3.71
+     - 8.83, 6.47, 7.15
    * - agree_frequency (%)
      - at most 20
-     - 2.00
+     - 0.01
      - 1.67
      - 0.01
      - loop, model against the settling run
-     - 0.01, 1.67, 0.01
+     - 2.00, 1.67, 0.01
    * - duty_low, duty_high (%)
      - 45 to 55
      - 47.56 to 52.24
      - 47.69 to 51.67
      - 47.41 to 52.58
      - duty, schematic, seeds 1 to 10 at 5.0 GHz
-     - 47.41 to 52.40, 47.43 to 51.96, 47.33 to 52.64
+     - same
    * - logic_bench, failed checks
      - 0
-     - 0 of 987
+     - 0 of 1254
      -
      -
      - logic, model around the RTL on the tt, ss and ff block parameters
-     - 0 of 839
+     - 0 of 987
    * - logic_reset, unknown output bits
      - 0
      - 0
@@ -192,11 +189,11 @@ and a run of the next commit at ss outside sign-off.
      - same
    * - logic_setup, logic_hold (ns)
      - at least 0
-     - +0.422, +0.018
+     - +0.609, +0.020
      -
      -
      - flow, routed logic with extracted parasitics at the slow and fast libraries, 5% derate
-     - +0.401, +0.018
+     - +0.422, +0.018
    * - logic_route, violations
      - 0
      - 0
@@ -205,29 +202,25 @@ and a run of the next commit at ss outside sign-off.
      - flow, detailed router
      - same
 
-Power is judged at tt only; the ss and ff values are given for reference. The stretch row jitter_3ps is now met at
-every corner (2.86 ps at ss, 2.84 ps at ss_wire2), where the run at c75f1c5 missed it at ss with 3.16 ps.
 
-Most figures moved within the run's accuracy. The larger moves have these causes:
+Power is judged at tt only; the ss and ff values are given for reference. The stretch row jitter_3ps is met at
+every corner (2.86 ps at ss, 2.84 ps at ss_wire2).
 
-- band_high at tt and ss fell 0.9 and 1.8% because the ring's stepped runs read every band with its off elements'
-  plates settled, where the older sweep read the upper bands before they had settled (note "vco: band edges read
-  before the off elements' plates settled"). The seeds were already read that way and barely moved.
-- jitter fell by 0.17 to 0.30 ps when the budget referred each bias element to vctrl through its own gains and
-  folded the pump's gated noise from its spectrum (notes "Noise budget: the ring's bias chain referred to vctrl by
-  summed powers" and "Noise budget: the pump's gated noise taken as white").
-- agree_frequency at tt went from 0.01 to 2.00%. The settling times are counted in reference cycles, and the
-  transistor run now settles within 0.1% one 4 ns cycle after the model (200.07 against 196.06 ns), which is the
-  figure's resolution. agree_phase rose by 2.8 points at tt and 3.4 at ff and fell by 3.2 at ss. Both sides of it
-  changed: the settling run is now under a step guard with a shorter pre-run, and the model is started from the
-  same new preset. The run does not separate the two.
-- relock at ss fell from 340 to 316 ns. The model's block parameters changed with the stepped ring table and the
-  merged netlists, and the run does not separate the two.
-- logic_bench counts 987 checks where it counted 839, since the cases for writes that start a calibration or park
-  the tile were added (section Logic implementation). The setup slack rose with the lock-position check built from
-  bit products (note "Logic: the lock-position check was two thirds of the cells").
+Against the sign-off run at commit e656563 every value of the oscillator, duty, model and jitter rows is the same,
+since those benches' cells and decks did not change. The rows that moved are the loop's, which now carries vwin and
+vpreset on vctrl, and the logic's:
 
-The configuration also holds seven rows of our own from the design reviews, each at every corner:
+- The nominal spur rose by 6.0 dB at tt, 0.5 dB at ss and 22.7 dB at ff (to −65.67 dBc, which is now the worst at ff
+  instead of seed 1). vwin's comparators sample vctrl through their own filters on every falling reference edge,
+  and their kick at the reference frequency is the likely cause, which we have not separated from vpreset's load. The nominal static phase moved by −0.25, +0.42 and
+  −0.35 ps. The seeds' zero-charge runs hold the detector and pump only, so their figures did not move.
+- At ss the settling run stopped with a time step too small under trap and ran under gear, its fallback (note
+  "Loop: the settling run stopped at its start with vwin on vctrl").
+- logic_bench counts 1254 checks where it counted 987, with the tracking, stored, guided and upward-change
+  cases of the continuous-lock logic. The logic grew from 3862 to 9127 standard cells, and the setup and hold
+  slack moved to +0.609 and +0.020 ns (note "Logic: the continuous-lock logic tripled the cell count").
+
+The configuration also holds eleven rows of our own from the design reviews, each at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +257,24 @@ The configuration also holds seven rows of our own from the design reviews, each
      - 45 to 55
      - 50.34, 50.28, 50.40, 49.89
      - deck ``buffer_duty``, schematic
+   * - drift_lock: cold starts at N = 10 to 20 carried through a temperature ramp to the far end of −40 to 125 °C
+       and back and supply steps between 0.665, 0.7 and 0.735 V, counting lost_lock, range_lost, a search or locked
+       falling outside a band step
+     - 0
+     - 0, 0, 0, 0
+     - model, on the ring's drift measured on the schematic (section Continuous lock)
+   * - oe_error: largest \|f/f_target − 1\| of a reference cycle with oe high, over every model case (%)
+     - at most 1
+     - 0.109, 0.117, 0.104, 0.118
+     - model
+   * - retune_stored: write to within 0.1% for a retune to a calibrated N in another band (ns)
+     - at most 1000
+     - 612, 676, 568, 624 (worst of each corner's retunes)
+     - model
+   * - vwin_offset: largest trip offset of the window comparators over seeds 1 to 10 (mV)
+     - at most 17
+     - 7, 8.125, 6.25, 8.125
+     - model bench's seeded comparator runs, schematic
 
 
 Calibration and the loop dynamics
@@ -277,8 +288,8 @@ lock voltage lies inside the band then takes the fast path (divider reload and t
 and its relock is the time from the register write to the last reference cycle more than 0.1% off the new target.
 Bandwidth and phase margin come from the open loop with Kvco as the local slope of the corner's table at the lock
 voltage, at the band and code that the logic chose, after each cold start and after each fast-path change. The
-figures below are those of bench ``model`` in the clean-clone sign-off run at commit e656563, on block parameters
-measured on the schematic in the same run.
+figures below are those of bench ``model`` in the clean-clone sign-off run at commit 8b1f8f2, on block parameters
+measured on the schematic in the same run. They are the same as in the run at commit e656563.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +348,8 @@ measured on the schematic in the same run.
 The cold start is longer than the plan's 30 µs budget at some N, because the search spends 264 reference cycles on
 each band below the chosen one. In the same run, bench ``logic`` (``doc/logic.md``) closed the same loops at tt, ss
 and ff on the committed block parameters, with N changes at the ends of bands, out-of-range and unreachable targets,
-a reset in mid-calibration and loss of lock at ±1%, and none of its 987 checks over 82 cases failed.
+a reset in mid-calibration, loss of lock at ±1%, band tracking both ways, stored and guided retunes and upward
+in-band changes, and none of its 1254 checks over 96 cases failed.
 
 Against the sign-off run at commit c75f1c5, bandwidth and phase margin at tt and ff moved by less than 0.2%, and their
 relock times are the same. At ss and ss_wire2 the figures moved with the ring's table, which the block measurements
@@ -352,6 +364,125 @@ only the oscillator's gain, so a seed's pump current moves its bandwidth in prop
 code-16 current has a sigma of 9.1%, 8.0% and 10.0% at tt, ss and ff, and every seed's bandwidth stays inside
 8 to 16 MHz. Each corner's bandwidths scaled by 1 ± 3 sigma of its pump current would reach about 7.2 and 16.4 MHz
 (ff), so the spread stays on the pending list (mismatch).
+
+Continuous lock
+---------------
+
+The tile's supply, frequency and temperature keep changing, so the loop must hold its lock through them and retune
+to any N without a search once calibrated. Four parts do that (``logic.md``):
+
+- ``vwin``, two clocked comparators on vctrl against 0.725 and 0.275 VDD, sampled on the falling reference edge and
+  read by the logic every cycle (``vwin.md``);
+- band tracking: while the loop is closed, sixteen cycles in a row of vwin_hi or vwin_lo step the band by one, with
+  vctrl preset to the point the calibration counts predict in the new band, and the loop closes again without a
+  search or lost_lock;
+- a stored calibration of every N (band, trim and the gain counts times N), so that a retune to a calibrated N in
+  another band loads its band and trim and presets vctrl through ``vpreset``, a 16-tap DAC (``vpreset.md``), and
+  the first lock window checks the result;
+- out of range: at band 0 or 15 with vctrl past a threshold, oe and locked fall on one edge, 1.5 reference cycles
+  after the comparator, and lost_lock and range_lost are set.
+
+The ring's drift is measured for every band at both thresholds at every corner (``drift.md``), and the model uses
+it for the temperature ramps and supply steps below.
+
+.. image:: vco_drift.png
+   :alt: The ring's frequency change from -40 to 125 °C and from 0.665 to 0.735 V, every band, at 0.275 and 0.725 VDD, tt, ss and ff
+
+The figures below are those of bench ``model`` in the clean-clone sign-off run at commit 8b1f8f2, on the ring's
+drift, the window comparators and the preset DAC measured on the schematic in the same run. Each cold start at N = 10
+to 20 is carried on through a temperature ramp from the corner's temperature to the far end of −40 to 125 °C and back
+(20 µs each way) and supply steps to 0.735, 0.665 and 0.735 V and back to the corner's (1 µs ramps). The stored
+retunes run after every N was calibrated once, the last two after a temperature ramp across the whole range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+     - ss_wire2
+   * - drift_lock: cases with lost_lock, range_lost, a search or locked falling outside a band step (of 11)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - band steps of tracking in those cases
+     - 0
+     - 5
+     - 1
+     - 3
+   * - oe low for one band step in the drift cases below (ns)
+     - 1420
+     - 1420
+     - 1420
+     - 1420
+   * - retune_stored, write to within 0.1% (ns)
+     - 420 to 612 (9 retunes)
+     - 432 to 676 (9 retunes)
+     - 452 to 568 (9 retunes)
+     - 448 to 624 (9 retunes)
+   * - oe_error, worst cycle with oe high (%)
+     - 0.109
+     - 0.117
+     - 0.104
+     - 0.118
+   * - drift of −15% and +20% at N = 16
+     - one band step each, no loss
+     - one band step each, no loss
+     - one band step each, no loss
+     - one band step each, no loss
+   * - drift past a band end, vwin to oe low (reference cycles)
+     - 1.5
+     - 1.5
+     - 1.5
+     - 1.5
+   * - vwin_offset, worst over seeds 1 to 10 and both sides (mV)
+     - 7
+     - 8.125
+     - 6.25
+     - 8.125
+
+The ring speeds up with temperature and supply at every corner, most at the low control voltage and in the low
+bands: at tt band 8 moves +10.7% from −40 to 125 °C at 0.275 VDD and +6.3% at 0.725 VDD, and +5.1% and +4.0% from
+0.665 to 0.735 V (``drift.md``, schematic). Every oe_error worst case is the +20% drift at N = 16, where oe is high
+with the loop 0.1% above its target while it follows the drift.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+
+The jitter row is device noise on an ideal supply. Ripple on the tile's supply moves the ring through its supply
+gain, and the loop passes that to the output by its transfer. ``python3 -m noise.supply`` locks the model at N = 20,
+measures the ring at the lock point at the corner's VDD and 10 mV either side on the schematic, and gives the peak
+edge-time deviation at 5.0 GHz for a 1 mV sine on the supply (``drift.md``, working tree of commit 691e183):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply gain at the lock (GHz/V)
+     - 1 MHz (ps/mV)
+     - 10 MHz (ps/mV)
+     - 100 MHz (ps/mV)
+   * - tt
+     - 2.48
+     - 3.07
+     - 6.62
+     - 0.84
+   * - ss
+     - 2.29
+     - 3.75
+     - 6.18
+     - 0.76
+   * - ff
+     - 2.41
+     - 2.09
+     - 6.77
+     - 0.84
+
+The deviation peaks near the loop's unity-gain frequency (about 12 MHz), where the loop no longer removes the ring's
+phase but does not yet filter it. Only the ring and its load see the ripple in these runs; the pump, filter, divider
+and reference sit on an ideal supply.
 
 Oscillator bands
 ----------------
@@ -787,7 +918,7 @@ Doubled wire loads
 
 Nothing analog is drawn, so the design's layout step is the slow corner with every wire load doubled (ss_wire2),
 the clock-tree stub's route included. Every row that the benches print at ss is printed there again as its stretch
-row. In the clean-clone sign-off run at commit e656563 every bench printed its stretch rows at ss_wire2 (schematic,
+row. In the clean-clone sign-off run at commit 8b1f8f2 every bench printed its stretch rows at ss_wire2 (schematic,
 and model where marked):
 
 .. list-table::
@@ -824,140 +955,70 @@ and model where marked):
      - 1
      - 1
    * - static phase error, settling run; seeds (ps, loop)
-     - +3.31; −11.61 to +8.23
-     - +1.88; −10.36 to +6.61
+     - +3.40; −11.61 to +8.23
+     - +2.30; −10.36 to +6.61
    * - reference spur, settling run; worst seed (dBc, loop)
-     - −67.42; −58.26
-     - −67.53; −58.11
+     - −66.37; −58.26
+     - −67.01; −58.11
    * - power, ten-cycle run (mW, loop)
-     - 1.217
-     - 1.161
+     - 1.223
+     - 1.167
    * - model against the settling run, phase and frequency (%, loop)
-     - 9.11, 1.65
+     - 9.11, 0.01
      - 6.47, 1.67
 
 Doubling the wires lowers band 15 by 3.7% and the seeds' duty by up to 0.4 point, and it moves no other margin by
-much. Against the figures at ss_wire2 from the sign-off run at commit c75f1c5 (duty and model) and from runs of
-benches ``vco`` and ``loop`` outside sign-off on the commit after it, band 15 fell from 7.605 to 7.477 GHz, as at ss
-(section Oscillator bands), the jitter estimate from 3.1 to 2.8 ps with the reworked budget (section Jitter), and the
-model's phase agreement from 12.14 to 9.11% with the settling run's step guard and the stepped presets (section The
-closed loop). The duty, relock, bandwidth and phase margin moved as given in sections Mismatch and Calibration and
-the loop dynamics, and the static phase and spur by at most 0.3 ps and 0.1 dB.
+much. Against the run at commit e656563 only the loop's figures moved at ss_wire2, with vwin and vpreset on vctrl:
+the static phase from +3.31 to +3.40 ps, the spur from −67.42 to −66.37 dBc and the power from 1.217 to
+1.223 mW.
 
 CPU time
 --------
 
 The whole ``.ci/run`` must stay within 200 CPU minutes, so that it ends inside CI's 120 minutes on a machine with
-2 cores. The clean-clone run at commit e656563 took 128 CPU minutes (7,601 s user and 77 s system, from
-``/usr/bin/time -v`` around ``.ci/run``) and 18.9 minutes on 8 cores, and ended SIGNOFF PASS. The three recorded
-attempts: 673 CPU minutes and 113 minutes at commit 50f4860, 488 CPU minutes and 91 minutes at 6613da6, and 128 CPU
-minutes and 18.9 minutes at e656563. The budget is met in this run.
+2 cores. **The budget is not met.** The clean-clone run at commit 8b1f8f2 took 255.6 CPU minutes (15,163 s user
+and 172 s system, from ``/usr/bin/time -v`` around ``.ci/run``) and 53.3 minutes on 8 cores. The run at commit
+e656563 took 128 CPU minutes before the continuous-lock work, on a faster machine: benches whose code did not change (vco
+and duty) took 1.20 to 1.54 times their CPU of that run here. For its first 16 minutes, the unit tests, this run
+shared the machine with a cancelled CI run, which slowed the tests to 934 s (119 s in the run at 4c6d44b). The item stays on the pending list (ci_cpu) with this
+figure.
 
-Each bench prints its own CPU time (``bench_cpu_s``: the bench process and every simulator it waited for), and
-every simulator run writes its own CPU time beside its log. ``doc/cpu_time.md`` gives every bench at every corner
-for this run, generated from its logs with ``make figures``. The benches add up to 124.4 CPU minutes. The remaining
-3.6 are the unit tests, ``make rtl-check``, ``make bringup``, the netlist and model builds, signoff itself and the
-four faults, which took 28 s of the run's 18.9 minutes.
-
-Most of the drop from 488 to 128 CPU minutes is the machine, not the work. A CPU second is not a fixed amount of
-work here: the machine was restarted between the two runs, and the benches whose code did not change between them
-took 0.24 to 0.31 of their CPU time at 6613da6, as the changed ones did (table below). In runs at tt on the earlier
-machine during this work, with a few benches side by side, bench ``vco`` took 1091 CPU s, against 418 s here. On a
-machine as slow as that one, the run at e656563 would take roughly 330 to 420 CPU minutes (128 times 2.6 to 3.3),
-which would not end inside 120 minutes on 2 cores. The budget is met on the machine that ran CI here, and its
-margin is set by that machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench (corners)
-     - 6613da6 (CPU s)
-     - e656563 (CPU s)
-     - Ratio
-     - Changed between the runs
-   * - model (tt, ss, ff, ss_wire2)
-     - 2684, 2016, 2606, 1868
-     - 634, 582, 787, 589
-     - 0.28
-     - the divider's first run kept at tt
-   * - loop (tt, ss, ff, ss_wire2)
-     - 1950, 1980, 2105, 1828
-     - 547, 559, 602, 536
-     - 0.29
-     - no
-   * - vco (tt, ss, ff, ss_wire2)
-     - 1364, 1336, 1576, 1321
-     - 418, 391, 452, 373
-     - 0.29
-     - no
-   * - flow
-     - 1830
-     - 558
-     - 0.30
-     - clocks checked after synthesis (the same flow)
-   * - duty (tt, ss, ff, ss_wire2)
-     - 290, 232, 320, 247
-     - 86, 82, 101, 71
-     - 0.31
-     - no
-   * - logic
-     - 202
-     - 49
-     - 0.24
-     - no
-   * - divide_ratio (tt, ss, ff, ss_wire2)
-     - 32, 30, 37, 28
-     - 8, 8, 9, 8
-     - 0.27
-     - no
-   * - buffer_duty (tt, ss, ff, ss_wire2)
-     - 12, 11, 11, 12
-     - 3, 3, 3, 3
-     - 0.28
-     - no
-
-The work itself changed in these parts over the three attempts:
+``doc/cpu_time.md`` gives every bench at every corner for this run, generated from its logs with ``make figures``.
+The continuous-lock work added these parts, per corner unless marked:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - 50f4860
-     - 6613da6
-     - e656563
-     - Change
-   * - bench vco, one corner
-     - 965 to 1477 s for the nominal sweep, then 80 to 170 s a seed
-     - 1321 to 1576 s for the whole bench
-     - 373 to 452 s for the whole bench, 364 to 389 of it the ten seeds' 31 runs
-     - nominal part on the merged netlist, bands in three stepped transients at a step of the fastest period
-       over 60
-   * - settling run in bench loop
-     - 1142 to 1374 s
-     - 435 to 470 s
-     - 115 to 131 s
-     - step guard with up to 200 ps between edges, merged netlist, shorter pre-run
-   * - ten-cycle run in bench loop
-     - 470 to 611 s
-     - 599 to 744 s
-     - 179 to 214 s
-     - merged netlist
-   * - divider in bench model
-     - 33 single runs
-     - 566 to 768 s (three stepped runs; at tt each needs its retry)
-     - 171 to 190 s at tt and ss (three stepped runs, none repeated)
-     - N stepped in one run an input; a thermal-node singular matrix from which gmin or source stepping recovers
-       no longer voids the first run
-   * - faults
-     - 28.5 minutes, bench model rerun at four corners
-     - 25 minutes, two faults on decks of 11 to 37 s, the flow rerun whole for the third
-     - 28 s, every fault on a short bench (the flow's stops after synthesis at its clock check, 18 CPU s)
-     - faults aimed at short benches
+     - CPU s (tt)
+     - What it runs
+   * - drift in bench model
+     - 190.4
+     - the ring at 10 temperature, supply and control-voltage points, three stepped runs each
+   * - vwin in bench model
+     - 77
+     - trips, decision time and kickback on the nominal part, and the ten seeds' trip searches
+   * - preset DAC in bench model
+     - 9.7
+     - taps, resistance, settling and leakage
+   * - continuous-lock model cases
+     - 132.1 (all model runs)
+     - temperature ramps and supply steps after every cold start, stored retunes, drift cases
+   * - vwin and vpreset in bench loop
+     - about 300
+     - the same settling and ten-cycle runs with the two cells on vctrl (1095 s at ff against 602 at e656563)
+   * - flow (once)
+     - 1888
+     - 9127 standard cells to route instead of 3862
+   * - logic bench and its new fault (once each)
+     - about 260
+     - 96 model cases instead of 82, and the tracking fault's rerun
 
-The largest parts left are bench model (43 CPU minutes; at tt the divider's three runs 190 s, the jitter budget's
-21 noise runs 145 s, the seeded pumps 117 s and the ring's chains 82 s), bench loop (37; at tt the ten-cycle run
-187 s, the settling run 115 s and the seeds' zero-charge runs 114 s), bench vco (27; the ten seeds 389 of its 418 s
-at tt) and the flow (9).
+The three recorded attempts at this budget during the continuous-lock work: 231.8 CPU minutes at commit 59263a8, in
+which the loop's settling run stopped at tt and ss so that two of its four corners ended early, 262.8 at 4c6d44b,
+and 255.6 at 8b1f8f2. The largest shares left are bench model (86.8 CPU minutes), bench loop (77.0), bench
+vco (36.3) and the flow (31.5). A saving needs a smaller logic for the router and cheaper runs of vwin on vctrl, which
+are the next work on this item.
 
 Jitter
 ------
@@ -972,8 +1033,8 @@ decks run on the netlists with parallel identical devices merged, every cell on 
 device noise only, and it is given to 0.1 ps. Bench ``model`` prints the total from 1 to 125 MHz as ``jitter_ps`` at
 every corner.
 
-In the clean-clone sign-off run at commit e656563, bench ``model`` printed 2.2 ps at tt, 2.9 ps at ss, 1.7 ps at ff
-and 2.8 ps at ss_wire2 (model estimate from sensitivities simulated on the schematic cells and device noise on an
+In the clean-clone sign-off run at commit 8b1f8f2, bench ``model`` printed 2.2 ps at tt, 2.9 ps at ss, 1.7 ps at ff
+and 2.8 ps at ss_wire2, as at commit e656563 (model estimate from sensitivities simulated on the schematic cells and device noise on an
 ideal supply, block parameters measured in the same run), against the specification's 4 ps. These are the figures
 that ``python3 -m noise`` gave at tt, ss and ff on the code of commit 28bfa51 (``make noise`` at tt). The budget meets
 the binding row at every corner with 1.1 ps to spare at the worst one, and the stretch bar of 3 ps at every corner.
@@ -991,16 +1052,17 @@ Logic implementation
 
 The logic goes through the stock OpenROAD flow scripts for ASAP7 with one configuration, one SDC and one short
 script (``flow.md``). Bench ``flow`` times the routed design with its extracted parasitics at the kit's slow and
-fast libraries, each loaded alone, with a 5% derate. In the sign-off run at commit e656563 it gave a setup slack of
-+0.422 ns (slow corner), a hold slack of +0.018 ns (fast corner, a register-bus input) and 0 route violations, on
-3862 standard cells (261 of them taps) in a die of 1053.6 µm². The lock-position check, built as 11 by 5 bit
-products, took the design from 4662 cells at c75f1c5 (note "Logic: the lock-position check was two thirds of the
-cells"). No LVS or DRC deck runs beyond the router's own check, because the flow's ``make lvs`` fails as installed.
+fast libraries, each loaded alone, with a 5% derate. In the sign-off run at commit 8b1f8f2 it gave a setup slack of
++0.609 ns, a hold slack of +0.020 ns and 0 route violations, on 9127 standard cells (423 of them taps) in a
+die of 2499.6 µm². The stored calibration and tracking took the logic from 3862 standard cells at e656563, and the
+flow's CPU from 558 to 1888 s (note "Logic: the continuous-lock logic tripled the cell count"). No LVS or DRC
+deck runs beyond the router's own check, because the flow's ``make lvs`` fails as installed.
 
-Bench ``logic`` ran 987 checks over 82 cases in the same run, with none failed. Among them, case start_writes reads
+Bench ``logic`` ran 1254 checks over 96 cases in the same run, with none failed. Case start_writes reads
 status on every reference edge after a cold calibration, a park, an in-band change and a repeated write at tt, ss
-and ff, and every case checks that locked is never set while cp_en is low or the tile is uncalibrated (note "Logic:
-locked read 1 after a write that opened the loop").
+and ff, and every case checks that locked is never set while cp_en is low or the tile is uncalibrated. The tracking
+cases check one band step each way with its preset code and timing, the stored and guided cases the retunes through
+the stored calibration, and the out-of-range case that oe and locked fall on one edge within two cycles.
 
 Bring-up
 --------

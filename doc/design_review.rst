@@ -340,8 +340,9 @@ cell's own testbench.
        would have cost more than the CPU left in the budget of R10.
      - major
      - One stepped run a point, windows of the other points sized from the corner's own point, and the first band
-       settled for two cycles. About 170 CPU s a corner.
-     - Datasheet, section CPU time.
+       settled for two cycles. About 170 to 240 CPU s a corner.
+     - Datasheet, section CPU time. The whole run is still over the budget with the other continuous-lock parts
+       (pending item ci_cpu).
    * - C5
      - A drift ratio per band, whatever vctrl, misses how the ring's temperature gain changes across the window.
        At tt band 8 moves +10.7% from −40 to 125 °C at 0.275 VDD and +6.3% at 0.725 VDD.

@@ -29,9 +29,9 @@ band and trim codes; cold start, calibration and relock run in the model.
 
 ## Results
 
-Figures from the sign-off run in CI on a clean clone of commit e656563 (`.ci/run` with an empty HOME), which ended
+Figures from the sign-off run in CI on a clean clone of commit 8b1f8f2 (`.ci/run` with an empty HOME), which ended
 SIGNOFF PASS: every specification row at tt, ss and ff with the fixed mismatch seeds, our own rows at every corner,
-and all four planted faults caught. The analog rows come from the transistor schematics in ngspice, the loop
+and all five planted faults caught. The analog rows come from the transistor schematics in ngspice, the loop
 dynamics and jitter from the real-number model and the noise budget on blocks simulated at the same corner. Where
 the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset on every device) are judged too, the nominal figure
 comes first and the worst seed second. Nothing is drawn or extracted. The datasheet in `doc/` gives every figure
@@ -47,27 +47,31 @@ with its run, `doc/signoff_figures.md` every judged value and `doc/cpu_time.md` 
 | phase margin, worst (°) | at least 50 | 61.9 | 60.9 | 60.9 | model |
 | jitter, 1 to 125 MHz at 5.0 GHz (ps rms) | at most 4 (stretch 3) | 2.2 | 2.9 | 1.7 | model estimate from .noise and the ring's impulse sensitivity, device noise on an ideal supply |
 | locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs and divider check, schematic |
-| static phase error (ps) | ±30 | −1.70; +12.25 | +1.88; −10.36 | −2.04; +11.58 | loop, settling run; zero-charge offset of each seed; schematic |
-| reference spur at 4.0 GHz (dBc) | at most −32 | −75.1; −62.2 | −67.5; −58.1 | −88.4; −69.4 | loop, schematic |
+| static phase error (ps) | ±30 | −1.95; +12.25 | +2.30; −10.36 | −2.39; +11.58 | loop, settling run with vwin and vpreset on vctrl; zero-charge offset of each seed; schematic |
+| reference spur at 4.0 GHz (dBc) | at most −32 | −69.1; −62.2 | −67.0; −58.1 | −65.7; −69.4 | loop, schematic |
 | duty at 5.0 GHz (%) | 45 to 55 | 47.56 to 52.24 | 47.69 to 51.67 | 47.41 to 52.58 | duty, seeds 1 to 10, schematic |
-| power at 4.0 GHz (mW) | at most 20 at tt | 1.47 | | | loop, ten-cycle run, schematic |
-| model against transistors, phase step (%) | at most 20 | 8.8 | 6.5 | 7.2 | loop |
-| model against transistors, frequency step (%) | at most 20 | 2.0 | 1.7 | 0.0 | loop |
-| logic bench failures, unknown bits after reset | 0, 0 | 0 of 987, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
-| logic setup and hold slack (ns), route violations | at least 0, at least 0, 0 | +0.422, +0.018, 0 | | | flow, routed logic with extracted parasitics, slow and fast libraries, 5% derate |
+| power at 4.0 GHz (mW) | at most 20 at tt | 1.474 | | | loop, ten-cycle run, schematic |
+| model against transistors, phase step (%) | at most 20 | 8.83 | 6.47 | 7.15 | loop |
+| model against transistors, frequency step (%) | at most 20 | 0.01 | 1.67 | 0.01 | loop |
+| logic bench failures, unknown bits after reset | 0, 0 | 0 of 1254, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
+| logic setup and hold slack (ns), route violations | at least 0, at least 0, 0 | +0.609, +0.020, 0 | | | flow, routed logic with extracted parasitics, slow and fast libraries, 5% derate |
 | divide ratio at N = 17 | 16.99 to 17.01 | 17 | 17 | 17 | deck divide_ratio, schematic (our own row) |
 | buffer duty at 5.0 GHz (%) | 45 to 55 | 50.34 | 50.28 | 50.40 | deck buffer_duty, schematic (our own row) |
+| lock lost or a search run through temperature ramps and supply steps, of 11 cold starts | 0 | 0 | 0 | 0 | model, on the ring's drift measured on the schematic (our own row drift_lock) |
+| worst frequency error with oe high (%) | at most 1 | 0.109 | 0.117 | 0.104 | model, every case (our own row oe_error) |
+| stored retune to another band, write to within 0.1% (ns) | at most 1000 | 612 | 676 | 568 | model (our own row retune_stored) |
+| vwin offset, worst seed (mV) | at most 17 | 7 | 8.125 | 6.25 | model bench's seeded comparator runs, schematic (our own row vwin_offset) |
 | whole loop on transistors | | locked, +0.05 ps, −76.9 dBc | locked, +4.29 ps, −52.4 dBc | locked, −0.03 ps, −82.9 dBc | `make loop` on a clean clone of 50f4860 with today's cells, outside CI, fitted static phase |
 
 At the slow corner with every wire load doubled (ss_wire2) the same run gave a least seeded overlap of 9.36%, band 15
 down to 7.04 GHz, duty 47.58 to 51.24%, relock 320 ns, bandwidth 9.67 to 13.29 MHz, phase margin 61.2°, jitter
-2.8 ps, lock, a static phase error of +3.31 ps (seeds −11.61 to +8.23 ps) and a spur of −58.3 dBc at worst. The
+2.8 ps, lock, a static phase error of +3.40 ps (seeds −11.61 to +8.23 ps) and a spur of −58.3 dBc at worst. The
 datasheet gives each margin at ss and ss_wire2.
 
-The whole `.ci/run` took 128 CPU minutes and 18.9 minutes on 8 cores, within the 200 CPU minutes that end inside
-CI's 120 minutes on 2 cores (488 CPU minutes at 6613da6 and 673 at 50f4860). Most of that drop is the machine: the
-benches whose code did not change took 0.24 to 0.31 of their CPU time at 6613da6, and on a machine as slow as that
-one the run would take roughly 330 to 420 CPU minutes (datasheet, section CPU time).
+The whole `.ci/run` took 255.6 CPU minutes and 53.3 minutes on 8 cores. That is over the 200 CPU minutes that end
+inside CI's 120 minutes on 2 cores, so the budget stays on the pending list (ci_cpu). The continuous-lock work added
+the ring's drift runs, the window comparators and the preset DAC to bench model, the two cells to every transistor
+run of bench loop, and a logic three times as large to the flow (datasheet, section CPU time).
 
 ## Getting started
 
@@ -84,7 +88,7 @@ installs the Python packages and checks that the rest is there.
 | `make model CORNER=ff` | the model on those parameters: the settling run's phase and frequency steps, a cold start at every N from 10 to 20, every in-band N change, temperature ramps and supply steps after each cold start, and the stored retunes |
 | `make logic` | the logic's self-checking bench around the model at tt, ss and ff, and the Icarus reset test |
 | `make rtl-check` | Yosys synthesis of `rtl/` with no latch |
-| `make flow` | the logic through the stock OpenROAD flow for ASAP7 into `build/flow`, then the setup and hold slack at the slow and fast libraries with a 5% derate and the route violations (558 CPU s in the CI run at e656563, see `doc/flow.md`) |
+| `make flow` | the logic through the stock OpenROAD flow for ASAP7 into `build/flow`, then the setup and hold slack at the slow and fast libraries with a 5% derate and the route violations (1888 CPU s in the CI run at 8b1f8f2, see `doc/flow.md`) |
 | `make bringup CORNER=tt` | compiles the bring-up code in `sw/` with gcc and runs it against the model on `model/params/tt.json`: a boot that calibrates every N from 10 to 20, stored retunes, supply steps from the measured supply gain and a temperature ramp, one line a step (about 50 s, see `doc/bringup.md`) |
 | `make noise CORNER=tt` | the jitter budget outside sign-off: every source's jitter and the total at 5.0 GHz (a model estimate from .noise and the ring's impulse sensitivity) and `doc/phase_noise_tt.png`, about 7 CPU minutes (see `doc/noise.md`) |
 | `make test` | unit tests, `make rtl-check`, `make bringup`, then `signoff run signoff/pll.toml` on every corner |

@@ -44,24 +44,22 @@ Route violations are the detailed router's own count after its last iteration, t
 
 ## Results
 
-From `make flow` (run folder `build/flow`, NUM_CORES = 2), working tree on top of commit bc36e0e, on the routed layout with extracted parasitics.
+From bench `flow` in the clean-clone sign-off run at commit 8b1f8f2 (NUM_CORES = 2), on the routed layout with extracted parasitics.
 
-| Corner | Setup slack (ns) | Hold slack (ns) | Worst setup endpoint | Worst hold endpoint |
-| --- | --- | --- | --- | --- |
-| slow (SS, 0.63 V, 100 °C) | +0.4224 | +0.0421 | gain_measure.start_count[10] | fb_counter.gray_sync[1] |
-| fast (FF, 0.77 V, 25 °C) | +0.8532 | +0.0177 | m[2] (output port) | regs.n_target[1] |
+| Corner | Setup slack (ns) | Hold slack (ns) |
+| --- | --- | --- |
+| slow (SS, 0.63 V, 100 °C) | +0.6088 | +0.0501 |
+| fast (FF, 0.77 V, 25 °C) | +0.8479 | +0.0199 |
 
 | Figure | Value |
 | --- | --- |
 | detailed-route violations | 0 |
-| standard cells (with 261 tap cells, without fill) | 3862 |
-| cell area | 436.1 µm² |
-| core and die area | 797.6 µm² in a die of 32.5 × 32.5 µm (1053.6 µm²) |
-| flow run time | 688 s wall and 1116 CPU s with the timing runs |
+| standard cells (with 423 tap cells, without fill) | 9127 |
+| cell area | 1117.4 µm² |
+| core and die area | 2094.4 µm² in a die of 2499.6 µm² |
+| flow run time | 1239 s wall and 1888 CPU s with the timing runs |
 
-The worst setup path at the slow corner runs from the sequencer's state register into the gain block's start count, which loads when a gain measurement starts. The worst hold paths are a register-bus input, whose minimum delay of 0 is met by the flow's hold buffers, and the feedback counter's synchroniser.
-
-Before the lock-bit fix, the shorter position check and the settings above, the same bench gave +0.6347 ns setup (slow) and +0.0217 ns hold (fast) on 4713 cells (288 taps, 526.6 µm²) in a die of 1255.8 µm².
+The stored calibration and band tracking made the logic about three times as large (note "Logic: the continuous-lock logic tripled the cell count"). At commit e656563 the same bench gave +0.4224 ns setup (slow) and +0.0177 ns hold (fast) on 3862 standard cells (261 taps, 436.1 µm²) in a die of 1053.6 µm², in 558 CPU s on a faster machine.
 
 ## Run time
 

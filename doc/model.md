@@ -141,26 +141,21 @@ For `oe_error_pct`, f is the cycle's mean VCO frequency and f_target is N × 250
 
 ### Results
 
-These figures come from the model, with `python3 benches/model.py --params model/params/C.json` at commit a25502c for C = tt, ss and ff. The parameter files hold design values for vwin, the preset DAC and the ring's temperature and supply gains (the band-8 gains applied to every band), not measured ones.
+These figures come from the model, in bench `model` of the clean-clone sign-off run at commit 8b1f8f2, on block parameters measured on the schematic in the same run (the ring's drift, the window comparators and the preset DAC included).
 
-| Figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| drift_lock_losses | 0 | 0 | 0 |
-| drift_tracking_steps | 0 | 15 | 1 |
-| tracking_gap_ns | none | 1420 | 1420 |
-| retune_stored_ns (9 values) | 456 to 604 | 432 to 636 | 436 to 572 |
-| oe_error_pct | 1.918 | 1.427 | 2.226 |
-| Largest oe error of the drift cases alone (%) | 0.109 | 0.117 | 0.104 |
-| Drift past a band end | N 10, +73.7%, 4 steps | N 20, −39.1%, 3 steps | N 10, +17.8%, no step |
-| locked falls after vwin at the band end (cycles) | 1.0 | 1.0 | 1.0 |
-| oe falls after vwin at the band end (cycles) | 0.5 | already low | 0.5 |
+| Figure | tt | ss | ff | ss_wire2 |
+| --- | --- | --- | --- | --- |
+| drift_lock_losses | 0 | 0 | 0 | 0 |
+| drift_tracking_steps | 0 | 5 | 1 | 3 |
+| tracking_gap_ns | none | 1420 | 1420 | 1420 |
+| retune_stored_ns | 420 to 612 (9 retunes) | 432 to 676 (9 retunes) | 452 to 568 (9 retunes) | 448 to 624 (9 retunes) |
+| oe_error_pct | 0.109 | 0.117 | 0.104 | 0.118 |
+| Drift past a band end | N 10, +77.5%, 4 steps | N 20, −39.0%, 3 steps | N 10, +20.5%, 0 steps | N 20, −36.6%, 3 steps |
+| vwin at the band end to oe low (cycles) | 1.5 | 1.5 | 1.5 | 1.5 |
 
-The −15% and +20% drifts at N = 16 took one tracking step each at every corner, with oe low for 1420 ns and no loss. At ss the drift past band 15 reached it during a tracking step, so oe was already low when range_lost was set.
+The −15% and +20% drifts at N = 16 took one tracking step each at every corner, with oe low for 1420 ns and no loss, and the worst oe error at every corner is the +20% drift at N = 16, where the loop runs about 0.1% above its target while it follows the drift with oe high.
 
-Note that `oe_error_pct` is over the project's limit of 1% at every corner, and the drifts do not cause it. The fast path keeps oe high through an N change, and the loop then overshoots the higher target. For 17 to 19 the VCO reaches 4.841 GHz against 4.75 GHz at tt (1.9%) and 4.856 GHz at ff (2.2%) about 80 ns after the write. At ss the worst is the in-band change from 10 to 11 in the stored-retune run (1.4%), and the relock cases reach 1.05%.
-
-The added cases cost 56 to 66 CPU s a corner on top of the bench before them. The carried-on cold starts take 35 to 42 s more than plain ones, the stored-retune run 14 to 18 s and the drift cases of the design review 4 to 7 s. The whole bench with `--params` took 113.5, 115.1 and 94.2 CPU s at tt, ss and ff.
-
+Earlier runs on design values for vwin, the DAC and the drift (`python3 benches/model.py --params`, commit a25502c) gave an oe error of 1.4 to 2.2%, all from in-band N changes upward, where the loop overshot the new target with oe high. The logic now drops oe on an upward change until its first good lock window (note "Logic: oe high through the overshoot of an upward N change").
 ## Mismatch seeds
 
 The model bench also measures the pump of each fixed mismatch seed (seeds 1 to 10, 10 mV sigma `delvtrand` on every device of every cell): `pump_seeds.code_currents` finds the up and down current of every code at VDD/2 from DC runs of bias, cp and ugb on the seeded netlist, which `netlists.seed_netlist` writes from the full netlist, because each parallel copy carries its own offset. Every other run of the bench uses the merged netlist. For each seed and each N from 10 to 20 it then takes the band, trim code and lock vctrl of the nominal cold start, puts in the seed's currents at that code, and prints bw_mhz and pm_deg from L(s) above, under the rows' own names. The trim sees only the oscillator's gain, so this is the bandwidth that a part with that pump would have.

@@ -104,16 +104,17 @@ Seed 3 at ff needed the second start (its CPU counts both). The nominal search a
 
 ## In the loop
 
-`make loop CORNER=tt` (the whole loop on transistors, with vwin and vpreset on vctrl, schematic) at commit 191e2be:
+vwin sits on vctrl in both transistor runs of bench `loop`. In the clean-clone sign-off run at commit 8b1f8f2 (schematic) the settling run gave:
 
-| Figure | This run | Earlier, with vwin at 0.6875 and 0.3125 VDD and no vpreset |
-| --- | --- | --- |
-| static_phase_ps | 0.017 | −1.974 |
-| spur_dbc | −67.77 | −68.97 |
-| power_mw | 1.473 | 1.475 |
-| bench CPU (s) | 1397 (whole run 1338) | 667 |
+| Figure | tt | ss | ff | ss_wire2 |
+| --- | --- | --- | --- | --- |
+| static phase (ps) | −1.95 | +2.30 | −2.39 | +3.40 |
+| reference spur (dBc) | −69.07 | −67.01 | −65.67 | −66.37 |
+| the same at commit e656563, without vwin and vpreset (ps, dBc) | −1.70, −75.06 | +1.88, −67.53 | −2.04, −88.37 | +3.31, −67.42 |
 
-The loop locked (frequency 3.99993 GHz). We have not traced the 2 ps move of the static phase. The cell's own net charge a cycle accounts for under 0.1 ps of it. The CPU doubled. On the same machine a 20 ns piece of the same deck took 118 s with vpreset and 103 s without, so the preset DAC adds about 15%. The rest we put down to the machine, which other jobs shared during the run (load 2.5 to 6 on 8 cores). The loop document records 2692 s for the same command on an earlier tree.
+The spur rose most at ff, by 22.7 dB, and stays 33 dB inside the specification's −32 dBc. We take the comparators' kick on every falling reference edge to be the cause but have not separated it from the load of the preset DAC, which sits on vctrl in the same runs. The settling run at ss needed its gear fallback (note "Loop: the settling run stopped at its start with vwin on vctrl").
+
+Apart from sign-off, `make loop CORNER=tt` (the whole loop on transistors from a phase error, with vwin and vpreset on vctrl) at commit 191e2be locked at 3.99993 GHz with a fitted static phase of 0.017 ps, a spur of −67.77 dBc and 1.473 mW, in 1397 CPU s on a machine shared with other runs. On the same machine a 20 ns piece of its deck took 118 s with vpreset and 103 s without.
 
 ## Limits and open points
 
