@@ -61,7 +61,7 @@ A step takes 1 cycle with oe low before the band moves, 96 of preset and 256 for
 
 ## Out of range
 
-In the closed loop after the first window, vwin_hi at band 15 or vwin_lo at band 0 means no band step can help. While locked this acts on the first sample, and before lock after the usual sixteen. locked and oe fall on the next rising edge after the input flop, 1.5 cycles after the comparator's falling edge, lost_lock and range_lost are set and the cold calibration runs. range_lost is sticky like lost_lock.
+In the closed loop after the first window, vwin_hi at band 15 or vwin_lo at band 0 means no band step can help. While locked or with oe high this acts on the first sample, and otherwise after the usual sixteen (note "Logic: out of range seen late between oe and locked"). locked and oe fall on the next rising edge after the input flop, 1.5 cycles after the comparator's falling edge, lost_lock and range_lost are set and the cold calibration runs. range_lost is sticky like lost_lock.
 
 ## Errors
 
