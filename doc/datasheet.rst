@@ -1115,4 +1115,6 @@ Not measured yet
 The oscillator's mismatch seeds were not run at the crossings of the corners, and of the crossings only ss_cold was
 repeated on the present ring (``crossings.md``). The ring's drift is measured at the two window thresholds only,
 and the model interpolates between them (``drift.md``). The waveforms behind the figures of the run at
-e656563 were not inspected beyond the benches' own checks.
+8b1f8f2 (lock, start-up from vctrl = 0, relock, the new band steps and retunes) were not inspected beyond the
+benches' own checks. The preset DAC's taps and the ring's drift are measured on the nominal part only, without the
+fixed mismatch seeds (pending item continuous_lock_seeds).
