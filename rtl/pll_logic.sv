@@ -68,8 +68,15 @@ module pll_logic #(
   logic [10:0] gain_hi_value;
   logic        trim_start_calibrate;
   logic        trim_start_rescale;
+  logic        trim_start_borrow;
+  logic        trim_start_counts;
+  logic        trim_from_entry;
   logic        trim_done;
+  logic        trim_busy;
   logic [4:0]  trim_code;
+  logic [10:0] step_count;
+  logic        step_count_lo_done;
+  logic        step_count_hi_done;
   logic        lock_restart;
   logic        locked;
   logic        lock_lost;
@@ -98,13 +105,14 @@ module pll_logic #(
   logic [10:0] cal_clear;
   logic [10:0] cal_valid;
   logic        store_write;
+  logic [10:0] store_count_lo;
+  logic [10:0] store_count_hi;
   logic [15:0] f_lo_active;
   logic [15:0] f_hi_active;
   logic        entry_valid;
   logic [3:0]  entry_band;
-  logic [4:0]  entry_trim;
-  logic [15:0] entry_f_lo;
-  logic [15:0] entry_f_hi;
+  logic [10:0] entry_count_lo;
+  logic [10:0] entry_count_hi;
   logic [4:0]  entry_n;
 
   logic        sequencer_band_load;
@@ -177,20 +185,18 @@ module pll_logic #(
   pll_store store (
     .clk        (ref_clk),
     .rst_n      (ref_rst_n),
-    .write      (store_write),
-    .write_n    (n_active),
-    .write_band (band),
-    .write_trim (trim_calibrated),
-    .write_f_lo (f_lo_active),
-    .write_f_hi (f_hi_active),
-    .clear      (cal_clear),
-    .read_n     (entry_n),
-    .read_valid (entry_valid),
-    .read_band  (entry_band),
-    .read_trim  (entry_trim),
-    .read_f_lo  (entry_f_lo),
-    .read_f_hi  (entry_f_hi),
-    .valid      (cal_valid)
+    .write          (store_write),
+    .write_n        (n_active),
+    .write_band     (band),
+    .write_count_lo (store_count_lo),
+    .write_count_hi (store_count_hi),
+    .clear          (cal_clear),
+    .read_n         (entry_n),
+    .read_valid     (entry_valid),
+    .read_band      (entry_band),
+    .read_count_lo  (entry_count_lo),
+    .read_count_hi  (entry_count_hi),
+    .valid          (cal_valid)
   );
 
   pll_sequencer #(
@@ -213,11 +219,12 @@ module pll_logic #(
     .vwin_lo              (vwin_lo_sampled),
     .entry_valid          (entry_valid),
     .entry_band           (entry_band),
-    .entry_trim           (entry_trim),
-    .entry_f_lo           (entry_f_lo),
-    .entry_f_hi           (entry_f_hi),
+    .entry_count_lo       (entry_count_lo),
+    .entry_count_hi       (entry_count_hi),
     .entry_n              (entry_n),
     .store_write          (store_write),
+    .store_count_lo       (store_count_lo),
+    .store_count_hi       (store_count_hi),
     .f_lo_active          (f_lo_active),
     .f_hi_active          (f_hi_active),
     .search_done          (search_done),
@@ -225,8 +232,14 @@ module pll_logic #(
     .gain_done            (gain_done),
     .gain_lo_value        (gain_lo_value),
     .gain_hi_value        (gain_hi_value),
+    .count_lo             (count_lo),
+    .count_hi             (count_hi),
     .trim_done            (trim_done),
     .trim_code            (trim_code),
+    .trim_busy            (trim_busy),
+    .step_count           (step_count),
+    .step_count_lo_done   (step_count_lo_done),
+    .step_count_hi_done   (step_count_hi_done),
     .predict_done         (predict_done),
     .predict_code         (predict_code),
     .locked               (locked),
@@ -240,6 +253,9 @@ module pll_logic #(
     .gain_start           (gain_start),
     .trim_start_calibrate (trim_start_calibrate),
     .trim_start_rescale   (trim_start_rescale),
+    .trim_start_borrow    (trim_start_borrow),
+    .trim_start_counts    (trim_start_counts),
+    .trim_from_entry      (trim_from_entry),
     .predict_start        (predict_start),
     .predict_target       (predict_target),
     .predict_f_lo         (predict_f_lo),
@@ -317,19 +333,28 @@ module pll_logic #(
     .done     (gain_done)
   );
 
+  // the stored path and a borrowed band take their trim from the entry's counts
   pll_trim #(.TRIM_K(TRIM_K)) trim_unit (
     .clk             (ref_clk),
     .rst_n           (ref_rst_n),
     .start_calibrate (trim_start_calibrate),
     .start_rescale   (trim_start_rescale),
-    .cancel          (cancel && !trim_start_rescale),
-    .count_lo        (count_lo),
-    .count_hi        (count_hi),
+    .start_borrow    (trim_start_borrow),
+    .start_counts    (trim_start_counts),
+    .cancel          (cancel && !trim_start_rescale && !trim_start_calibrate),
+    .count_lo        (trim_from_entry ? entry_count_lo : count_lo),
+    .count_hi        (trim_from_entry ? entry_count_hi : count_hi),
     .code_calibrated (rescale_code),
     .n_new           (rescale_n_new),
     .n_calibrated    (rescale_n_cal),
+    .f_lo            (f_lo_active),
+    .f_hi            (f_hi_active),
     .code            (trim_code),
-    .done            (trim_done)
+    .done            (trim_done),
+    .count           (step_count),
+    .count_lo_done   (step_count_lo_done),
+    .count_hi_done   (step_count_hi_done),
+    .busy            (trim_busy)
   );
 
   // A start write restarts the detector on the edge that takes it, so locked never reads 1 after a write that

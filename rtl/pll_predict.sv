@@ -15,19 +15,22 @@ module pll_predict (
   output logic               done
 );
 
-  localparam int WIDTH = 28;
+  // The numerator stays within 24 signed bits for every target and 16-bit F the sequencer gives, and it is
+  // divided only once it lies below 64 (F_hi - F_lo), which takes 22.
+  localparam int WIDTH        = 24;
+  localparam int DIVIDE_WIDTH = 22;
 
-  logic signed [WIDTH-1:0] numerator;
-  logic        [WIDTH-1:0] denominator;
-  logic        [WIDTH-1:0] remainder;
-  logic        [WIDTH-1:0] divisor;
+  logic signed [WIDTH-1:0]  numerator;
+  logic        [WIDTH-1:0]  denominator;
+  logic [DIVIDE_WIDTH-1:0]  remainder;
+  logic [DIVIDE_WIDTH-1:0]  divisor;
   logic        [4:0]       quotient;
   logic        [2:0]       bits_left;
   logic                    dividing;
   logic                    finishing;
 
   // 18 F_hi and 50 F_lo as shifts and adds
-  assign numerator   = ({{(WIDTH-24){target[23]}}, target} << 1) + (WIDTH'(f_hi) << 4) + (WIDTH'(f_hi) << 1)
+  assign numerator   = (target << 1) + (WIDTH'(f_hi) << 4) + (WIDTH'(f_hi) << 1)
                        - (WIDTH'(f_lo) << 5) - (WIDTH'(f_lo) << 4) - (WIDTH'(f_lo) << 1);
   assign denominator = (WIDTH'(f_hi) - WIDTH'(f_lo)) << 2;
 
@@ -58,8 +61,8 @@ module pll_predict (
           code <= 4'd15;
           done <= 1'b1;
         end else begin
-          remainder <= unsigned'(numerator);
-          divisor   <= denominator << 3;
+          remainder <= DIVIDE_WIDTH'(unsigned'(numerator));
+          divisor   <= DIVIDE_WIDTH'(denominator << 3);
           quotient  <= '0;
           bits_left <= 3'd4;
           dividing  <= 1'b1;

@@ -33,11 +33,12 @@ module pll_sequencer #(
   // stored calibration
   input  logic        entry_valid,
   input  logic [3:0]  entry_band,
-  input  logic [4:0]  entry_trim,
-  input  logic [15:0] entry_f_lo,
-  input  logic [15:0] entry_f_hi,
+  input  logic [10:0] entry_count_lo,
+  input  logic [10:0] entry_count_hi,
   output logic [4:0]  entry_n,
   output logic        store_write,
+  output logic [10:0] store_count_lo,
+  output logic [10:0] store_count_hi,
   output logic [15:0] f_lo_active,
   output logic [15:0] f_hi_active,
 
@@ -47,8 +48,14 @@ module pll_sequencer #(
   input  logic        gain_done,
   input  logic [10:0] gain_lo_value,
   input  logic [10:0] gain_hi_value,
+  input  logic [10:0] count_lo,
+  input  logic [10:0] count_hi,
   input  logic        trim_done,
   input  logic [4:0]  trim_code,
+  input  logic        trim_busy,
+  input  logic [10:0] step_count,
+  input  logic        step_count_lo_done,
+  input  logic        step_count_hi_done,
   input  logic        predict_done,
   input  logic [3:0]  predict_code,
   input  logic        locked,
@@ -62,6 +69,9 @@ module pll_sequencer #(
   output logic        gain_start,
   output logic        trim_start_calibrate,
   output logic        trim_start_rescale,
+  output logic        trim_start_borrow,
+  output logic        trim_start_counts,
+  output logic        trim_from_entry,
   output logic        predict_start,
   output logic signed [23:0] predict_target,
   output logic [15:0] predict_f_lo,
@@ -163,9 +173,14 @@ module pll_sequencer #(
   logic [15:0]            scaled;
   logic                   track_borrow;
   logic [4:0]             borrow_n;
-  logic [4:0]             borrow_trim;
   logic [15:0]            track_f_lo;
   logic [15:0]            track_f_hi;
+  logic                   product_gain;
+  logic [10:0]            product_count_lo;
+  logic [10:0]            product_count_hi;
+  logic [4:0]             product_n;
+  logic [15:0]            product_lo;
+  logic [15:0]            product_hi;
   logic [15:0]            active_span;
   logic signed [23:0]     threshold_target;
 
@@ -193,7 +208,8 @@ module pll_sequencer #(
   endfunction
 
   localparam int SCALE         = common_divisor(common_divisor(100, P_MIN_PERCENT), P_MAX_PERCENT);
-  localparam int PRODUCT_WIDTH = 28;
+  // 23 bits hold both margins for any 16-bit F and 5-bit N
+  localparam int PRODUCT_WIDTH = 23;
 
   logic [4:0]                       position_n_new;
   logic [15:0]                      lo_scaled;
@@ -241,9 +257,19 @@ module pll_sequencer #(
                                   : (scale_wide << 7) - (scale_wide << 3) - (scale_wide << 2) - scale_wide + 24'd64;
   assign scaled = scale_product[23] ? 16'hffff : scale_product[22:7];
 
+  // One count x N pair serves the gain measurement and every entry read. A start write takes it, since the
+  // stored path reads its entry on that edge.
+  assign product_gain     = gain_done && !start_request;
+  assign product_count_lo = product_gain ? gain_lo_value : entry_count_lo;
+  assign product_count_hi = product_gain ? gain_hi_value : entry_count_hi;
+  assign product_n        = product_gain ? n_active : entry_n;
+  assign product_lo       = product_count_lo * product_n;
+  assign product_hi       = product_count_hi * product_n;
+
   // The step's scan reads the entries N = 10..20 through the store's one read port, one a cycle, and keeps the
-  // first that holds the new band. A start write takes the port back at once.
-  assign entry_n    = (scanning && !start_request) ? scan_n : n_target;
+  // first that holds the new band. The band change reads the borrowed entry again for its trim. A start write
+  // takes the port back at once.
+  assign entry_n    = start_request ? n_target : scanning ? scan_n : (state == TRACK_DROP) ? borrow_n : n_target;
   assign scan_match = scanning && !track_borrow && entry_valid && entry_band == find_band;
   assign scan_last  = scan_n == 5'd20;
 
@@ -290,8 +316,8 @@ module pll_sequencer #(
     lost_lock_set        = 1'b0;
     predict_start        = 1'b0;
     predict_target       = 24'(n_target) << 14;
-    predict_f_lo         = entry_f_lo;
-    predict_f_hi         = entry_f_hi;
+    predict_f_lo         = product_lo;
+    predict_f_hi         = product_hi;
 
     if (start_request) begin
       n_launch = n_target;
@@ -377,15 +403,17 @@ module pll_sequencer #(
             track_start = 1'b1;
           end
 
-        // stored path: wait for the code, preset vctrl, close the loop, judge the first window
-        STORED_PREDICT:
-          if (predict_done) state_next = STORED_PRESET;
-
-        STORED_PRESET:
-          if (timer == TIMER_WIDTH'(PRESET_CYCLES - 1)) begin
+        // Stored path: wait for the code, preset vctrl, close the loop, judge the first window. The entry's trim
+        // is derived during the preset, while the pump is off.
+        STORED_PREDICT, STORED_PRESET: begin
+          if (trim_done) trim_load = 1'b1;
+          if (state == STORED_PREDICT && predict_done) begin
+            state_next = STORED_PRESET;
+          end else if (state == STORED_PRESET && timer >= TIMER_WIDTH'(PRESET_CYCLES - 1) && trim_ready) begin
             state_next   = STORED_CHECK;
             stored_close = 1'b1;
           end
+        end
 
         // a bad first window steps the band toward the side that vwin reports, at most twice
         STORED_CHECK:
@@ -421,7 +449,7 @@ module pll_sequencer #(
             trim_load  = 1'b1;
             trim_value = trim_code;
           end
-          if (timer >= TIMER_WIDTH'(PRESET_CYCLES - 1) && trim_ready) state_next = TRACK_CHECK;
+          if (timer >= TIMER_WIDTH'(PRESET_CYCLES - 1) && trim_ready && !trim_busy) state_next = TRACK_CHECK;
         end
 
         TRACK_CHECK:
@@ -464,29 +492,34 @@ module pll_sequencer #(
 
     // stored path: band and trim of the entry, and the code of its lock point at the new N
     if (go_stored) begin
-      state_next     = STORED_PREDICT;
-      band_load      = 1'b1;
-      band_value     = entry_band;
-      trim_load      = 1'b1;
-      trim_value     = entry_trim;
-      predict_start  = 1'b1;
-      predict_target = 24'(n_target) << 14;
-      predict_f_lo   = entry_f_lo;
-      predict_f_hi   = entry_f_hi;
+      state_next           = STORED_PREDICT;
+      band_load            = 1'b1;
+      band_value           = entry_band;
+      trim_start_calibrate = 1'b1;
+      predict_start        = 1'b1;
+      predict_target       = 24'(n_target) << 14;
+      predict_f_lo         = product_lo;
+      predict_f_hi         = product_hi;
     end
   end
 
   assign launch               = go_cold || go_fast || go_stored;
   assign cancel               = go_cold || go_error || go_fast || go_stored;
-  assign trim_start_rescale   = go_fast || borrow_start;
+  assign trim_start_rescale   = go_fast;
+  assign trim_start_borrow    = borrow_start;
+  assign trim_start_counts    = track_step;
+  assign trim_from_entry      = go_stored || borrow_start;
   assign lock_restart         = go_fast || out_of_range || track_drop;
   assign busy                 = (state == SEARCH) || (state == GAIN) || (state == CHECK);
   assign store_write          = close_loop || track_commit;
+  assign store_count_lo       = close_loop ? count_lo : track_f_lo[10:0];
+  assign store_count_hi       = close_loop ? count_hi : track_f_hi[10:0];
 
-  // A borrowed entry's trim is rescaled from its own N to n_active; the fast path rescales the calibration's.
-  assign rescale_code  = borrow_start ? borrow_trim : trim_calibrated;
-  assign rescale_n_new = borrow_start ? n_active : n_target;
-  assign rescale_n_cal = borrow_start ? borrow_n : n_calibrated;
+  // A borrowed entry's trim is rescaled from its own N to n_active, and the step's counts are taken at n_active.
+  // The fast path rescales the calibration's trim.
+  assign rescale_code  = trim_calibrated;
+  assign rescale_n_new = start_request ? n_target : n_active;
+  assign rescale_n_cal = start_request ? n_calibrated : borrow_n;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -513,7 +546,6 @@ module pll_sequencer #(
       track_predict   <= 1'b0;
       track_borrow    <= 1'b0;
       borrow_n        <= '0;
-      borrow_trim     <= '0;
       track_f_lo      <= '0;
       track_f_hi      <= '0;
       divider_code    <= {4'd8, 1'b0};
@@ -541,7 +573,8 @@ module pll_sequencer #(
       else if (state == CHECK && band_load) stepped <= 1'b1;
 
       if (trim_start_calibrate || borrow_start)    trim_ready <= 1'b0;
-      else if ((state == SETTLE_CLOSE || state == TRACK_PRESET) && trim_done) begin
+      else if ((state == SETTLE_CLOSE || state == STORED_PREDICT || state == STORED_PRESET
+                || state == TRACK_PRESET) && trim_done) begin
         trim_ready      <= 1'b1;
         trim_calibrated <= trim_code;
         n_calibrated    <= n_active;
@@ -553,14 +586,13 @@ module pll_sequencer #(
       end
 
       // active calibration as counts times N
-      if (gain_done) begin
-        f_lo_active <= gain_lo_value * n_active;
-        f_hi_active <= gain_hi_value * n_active;
-      end else if (go_stored) begin
-        f_lo_active     <= entry_f_lo;
-        f_hi_active     <= entry_f_hi;
-        n_calibrated    <= n_target;
-        trim_calibrated <= entry_trim;
+      if (go_stored) begin
+        f_lo_active  <= product_lo;
+        f_hi_active  <= product_hi;
+        n_calibrated <= n_target;
+      end else if (gain_done) begin
+        f_lo_active <= product_lo;
+        f_hi_active <= product_hi;
       end else if (track_step) begin
         f_lo_active <= track_f_lo;
         f_hi_active <= track_f_hi;
@@ -583,7 +615,8 @@ module pll_sequencer #(
       if (go_fast)                                            reopen <= fast_up;
       else if (window_open || locked || cancel || track_start) reopen <= 1'b0;
 
-      // the step's counts: scaled F_lo, scaled F_hi, then an entry's counts if one holds the new band
+      // The step's counts: scaled F_lo, scaled F_hi, then an entry's counts if one holds the new band. Once the
+      // band has moved, the two registers take the counts at n_active that the step's entry will store.
       track_predict <= scanning && scan_last && !cancel;
       if (track_start) begin
         track_up     <= vwin_hi;
@@ -596,12 +629,14 @@ module pll_sequencer #(
         if (scan_match) begin
           track_borrow <= 1'b1;
           borrow_n     <= scan_n;
-          borrow_trim  <= entry_trim;
-          track_f_lo   <= entry_f_lo;
-          track_f_hi   <= entry_f_hi;
+          track_f_lo   <= product_lo;
+          track_f_hi   <= product_hi;
         end
         scan_n   <= scan_n + 1'b1;
         scanning <= !scan_last && !cancel;
+      end else begin
+        if (step_count_lo_done) track_f_lo <= 16'(step_count);
+        if (step_count_hi_done) track_f_hi <= 16'(step_count);
       end
 
       if (start_request || locked) retries <= '0;

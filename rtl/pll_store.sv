@@ -1,5 +1,5 @@
-// Stored calibration, one entry per N = 10..20: band, trim and the gain counts times N.
-// A count times N does not depend on N, so any entry's counts describe its band at every N.
+// Stored calibration, one entry per N = 10..20: the band and its two gain counts at the entry's own N.
+// The trim and the counts times N are derived from these where an entry is read.
 module pll_store (
   input  logic        clk,
   input  logic        rst_n,
@@ -7,17 +7,15 @@ module pll_store (
   input  logic        write,
   input  logic [4:0]  write_n,
   input  logic [3:0]  write_band,
-  input  logic [4:0]  write_trim,
-  input  logic [15:0] write_f_lo,
-  input  logic [15:0] write_f_hi,
+  input  logic [10:0] write_count_lo,
+  input  logic [10:0] write_count_hi,
   input  logic [10:0] clear,
 
   input  logic [4:0]  read_n,
   output logic        read_valid,
   output logic [3:0]  read_band,
-  output logic [4:0]  read_trim,
-  output logic [15:0] read_f_lo,
-  output logic [15:0] read_f_hi,
+  output logic [10:0] read_count_lo,
+  output logic [10:0] read_count_hi,
 
   output logic [10:0] valid
 );
@@ -25,10 +23,9 @@ module pll_store (
   localparam int ENTRIES = 11;
   localparam int N_LOW   = 10;
 
-  logic [3:0]  band [ENTRIES];
-  logic [4:0]  trim [ENTRIES];
-  logic [15:0] f_lo [ENTRIES];
-  logic [15:0] f_hi [ENTRIES];
+  logic [3:0]  band     [ENTRIES];
+  logic [10:0] count_lo [ENTRIES];
+  logic [10:0] count_hi [ENTRIES];
   logic [4:0]  read_index;
   logic        read_inside;
 
@@ -44,19 +41,17 @@ module pll_store (
   always_ff @(posedge clk)
     for (int k = 0; k < ENTRIES; k++)
       if (write && write_n == 5'(k + N_LOW)) begin
-        band[k] <= write_band;
-        trim[k] <= write_trim;
-        f_lo[k] <= write_f_lo;
-        f_hi[k] <= write_f_hi;
+        band[k]     <= write_band;
+        count_lo[k] <= write_count_lo;
+        count_hi[k] <= write_count_hi;
       end
 
-  // entry of the target N
-  assign read_inside = read_n >= 5'(N_LOW) && read_n < 5'(N_LOW + ENTRIES);
-  assign read_index  = read_inside ? read_n - 5'(N_LOW) : '0;
-  assign read_valid  = read_inside && valid[read_index[3:0]];
-  assign read_band   = band[read_index[3:0]];
-  assign read_trim   = trim[read_index[3:0]];
-  assign read_f_lo   = f_lo[read_index[3:0]];
-  assign read_f_hi   = f_hi[read_index[3:0]];
+  // entry of the read N
+  assign read_inside   = read_n >= 5'(N_LOW) && read_n < 5'(N_LOW + ENTRIES);
+  assign read_index    = read_inside ? read_n - 5'(N_LOW) : '0;
+  assign read_valid    = read_inside && valid[read_index[3:0]];
+  assign read_band     = band[read_index[3:0]];
+  assign read_count_lo = count_lo[read_index[3:0]];
+  assign read_count_hi = count_hi[read_index[3:0]];
 
 endmodule

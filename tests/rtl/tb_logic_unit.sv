@@ -247,6 +247,7 @@ module tb_logic_unit;
     int waited;
     int trim_calibrated;
     int band_calibrated;
+    int trim_far;
     logic [15:0] status, value;
     logic [3:0] m_before;
     logic s_before;
@@ -284,6 +285,8 @@ module tb_logic_unit;
     expect_calibrated(20, "far N=20");
     read_register(3'd1, status);
     check(busy_seen && !status[FAST], "far N=20: search rerun");
+    read_register(3'd3, value);
+    trim_far = value;
     busy_seen = 1'b0;
     start(10);
     expect_calibrated(10, "far N=10");
@@ -297,8 +300,14 @@ module tb_logic_unit;
     check(waited >= 0 && status[FAST] && !busy_seen, "same N=10: relocked on the fast path");
 
     // stored entry of another band
+    // The entry keeps only the counts, so its trim is derived again during the preset. A test write of the trim
+    // first makes a missing load show.
+    write_register(3'd3, 16'(trim_far + 3));
     busy_seen = 1'b0;
     start(20);
+    for (int i = 0; i < 200 && !cp_en; i++) @(posedge ref_clk);
+    #1 check(cp_en && icp == 5'(trim_far), $sformatf("stored N=20: trim %0d of the entry as the pump returns (%0d)",
+                                                      icp, trim_far));
     expect_calibrated(20, "stored N=20");
     read_register(3'd1, status);
     check(status[STORED] && !status[FAST] && !busy_seen, "stored N=20: no search");
