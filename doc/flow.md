@@ -59,6 +59,20 @@ From bench `flow` in the clean-clone sign-off run at commit 8b1f8f2 (NUM_CORES =
 | core and die area | 2094.4 µm² in a die of 2499.6 µm² |
 | flow run time | 1239 s wall and 1888 CPU s with the timing runs |
 
+With the smaller store (design review, R24), the same bench was run once outside sign-off on branch store at commit 9979a7e (`python3 benches/flow.py --folder build/flow`, NUM_CORES = 2). The entries keep the band and the two gain counts, and the trim and the counts times N are derived where an entry is read (see the logic document, Size).
+
+| Figure | Sign-off run at 8b1f8f2 | Branch store at 9979a7e |
+| --- | --- | --- |
+| setup slack, slow / fast (ns) | +0.6088 / +0.8479 | +0.2174 / +0.8276 |
+| hold slack, slow / fast (ns) | +0.0501 / +0.0199 | +0.0522 / +0.0222 |
+| detailed-route violations | 0 | 0 |
+| standard cells (taps) | 9127 (423) | 8422 (401) |
+| cell area | 1117.4 µm² | 1005.1 µm² |
+| die area | 2499.6 µm² | 2259.3 µm² |
+| flow run time | 1239 s wall, 1888 CPU s | 1099 s wall, 1924 CPU s (1883 CPU s of steps) |
+
+The CPU did not fall with the cell count. The detailed router took 1398 CPU s of the 1883, against 1271 in the after run of the run-time table below, and the run shared the machine with other benches, so a difference of this size is within the spread that load alone gives. The worst setup path is now the start write through the store's read port and the count × N multiplier into the predictor's remainder (start_request to predict.remainder, +0.217 ns at the slow corner), where the predictor used to take F straight from the store. Registering F before the predictor would buy the slack back for one cycle more on a stored retune, and was not done.
+
 The stored calibration and band tracking made the logic about three times as large (note "Logic: the continuous-lock logic tripled the cell count"). At commit e656563 the same bench gave +0.4224 ns setup (slow) and +0.0177 ns hold (fast) on 3862 standard cells (261 taps, 436.1 µm²) in a die of 1053.6 µm², in 558 CPU s on a faster machine.
 
 ## Run time

@@ -37,7 +37,7 @@ An N change (ctrl written with start while calibrated) takes the fast path when 
 
 ## Stored calibration
 
-Each cold calibration that closes the loop stores an entry for its N: the band, the trim and the two gain counts times N (F_lo and F_hi). A count times N is the count of a 1024-cycle window at N = 1, so it describes the band at every N. A start write then takes one of three paths:
+Each cold calibration that closes the loop stores an entry for its N. The entry holds only what cannot be derived: the band and the two gain counts at the entry's own N (26 bits, and a valid bit). Where an entry is read, its counts are multiplied by its N to give F_lo and F_hi. A count times N is the count of a 1024-cycle window at N = 1, so it describes the band at every N. The trim is derived from the counts by the trim rule above. One count × N multiplier pair serves the gain measurement, the stored path and the band step's scan, and the trim divider does every division. A start write then takes one of three paths:
 
 1. the fast path as above, when the loop is closed and p for the new N lies inside the guard;
 2. the stored path, when N has an entry and ctrl.recal is 0;
@@ -45,9 +45,9 @@ Each cold calibration that closes the loop stores an entry for its N: the band, 
 
 Note that recal only bypasses the entry. A write with recal to an N that the fast path accepts still takes the fast path, so code that wants a fresh calibration of every N should park the loop first (a write of n = 9) or use the N order in which no fast path is taken.
 
-The stored path turns the pump and oe off, loads band and trim from the entry, launches the divider codes and computes the predicted lock position p = (1024 · N − F_lo) / (F_hi − F_lo). The preset DAC then drives vctrl to code round(8p + 4), clamped to 0..15, for 96 cycles (PRESET_CYCLES), after which the pump comes back and the lock windows restart. The first window is the count check. Within one count of 256 the loop carries on as after a cold close (locked after the second window and oe a cycle later).
+The stored path turns the pump and oe off, loads the band from the entry, launches the divider codes and computes the predicted lock position p = (1024 · N − F_lo) / (F_hi − F_lo). The trim is divided out of the entry's counts in 18 cycles and loaded while the preset runs, so the pump comes back on the entry's trim and the retune is no longer than with a stored trim. The trim register shows the old code for those 18 cycles. The preset DAC then drives vctrl to code round(8p + 4), clamped to 0..15, for 96 cycles (PRESET_CYCLES), after which the pump comes back and the lock windows restart. The first window is the count check. Within one count of 256 the loop carries on as after a cold close (locked after the second window and oe a cycle later).
 
-A bad first window with vwin_hi or vwin_lo asserted means the entry's band has drifted since it was stored, for example after the die heated. The band then steps one way, as in tracking below, with the preset predicted from the comparator's threshold, and the next first window judges it. Two such guided steps are allowed, after which the cold calibration runs. A bad window with neither comparator asserted goes straight to the cold calibration. None of these sets lost_lock, since the loop was not locked at this N. For example, the tt calibration at N = 10 stores F_lo = 9970 and F_hi = 11210 (counts 997 and 1121), which give p = 0.22 and code 6, and the tt set retunes from N = 20 to N = 10 within 0.1% in 492 ns.
+A bad first window with vwin_hi or vwin_lo asserted means the entry's band has drifted since it was stored, for example after the die heated. The band then steps one way, as in tracking below, with the preset predicted from the comparator's threshold, and the next first window judges it. Two such guided steps are allowed, after which the cold calibration runs. A bad window with neither comparator asserted goes straight to the cold calibration. None of these sets lost_lock, since the loop was not locked at this N. For example, the tt calibration at N = 10 stores counts 997 and 1121, read back as F_lo = 9970 and F_hi = 11210, which give p = 0.22 and code 6, and the tt set retunes from N = 20 to N = 10 within 0.1% in 492 ns.
 
 Status.stored shows that the loop runs on a stored entry. It is cleared by any cold calibration, including the fallback after the guided steps. Writing 1s to cal_valid clears those entries.
 
@@ -55,9 +55,23 @@ Status.stored shows that the loop runs on a stored entry. It is cleared by any c
 
 The comparators act in the closed loop only once the lock detector has finished its first window since the last start, band step or restart. Before that the loop is still recovering its phase, and vctrl can swing past a threshold without any drift. Sixteen reference cycles in a row of vwin_hi (vctrl above 0.725 VDD, the ring too slow) step the band up by one, and sixteen of vwin_lo (below 0.275 VDD) step it down. vctrl then sits at the threshold, p = 26/16 or −10/16 in tap units, so the target is F_lo + p (F_hi − F_lo) from the active counts. The new band takes the counts of any entry that holds it (the one of lowest N) or, without one, the active counts scaled by 1 + 7/64 up or 1 − 13/128 down. The predicted position in the new band sets the preset code as in the stored path.
 
-Status.tracking rises when the step is decided, and the code takes a few cycles to compute with the loop still closed and locked. Then oe and locked fall on the same edge, and one cycle later the band changes, the pump turns off and preset rises for 96 cycles. When the pump returns, the lock windows restart. A good first window raises oe and clears status.tracking, and the active calibration and entry N take the new band, its counts and its trim. Locked follows after the second good window. A borrowed entry's trim is rescaled from its own N (code · N / N_entry), and scaled counts keep the trim in force. A bad first window, or a bad second one before locked is back, is a loss of lock and runs the cold calibration. track_count counts the steps.
+Status.tracking rises when the step is decided, and the code takes a few cycles to compute with the loop still closed and locked. Then oe and locked fall on the same edge, and one cycle later the band changes, the pump turns off and preset rises for 96 cycles. When the pump returns, the lock windows restart. A good first window raises oe and clears status.tracking, and the active calibration and entry N take the new band, its counts and its trim. Locked follows after the second good window. A borrowed entry's trim is first derived from its counts and then rescaled from its own N (code · N / N_entry), and scaled counts keep the trim in force. A bad first window, or a bad second one before locked is back, is a loss of lock and runs the cold calibration. track_count counts the steps.
+
+The entry that a step stores holds the step's counts at the active N, round(F / N) clamped to 0..2047, which the trim divider computes during the preset after any trim (at most 72 cycles of the 96). For a borrowed band these are the borrowed counts moved to the active N. Note that a later read of this entry derives its trim from these counts like any other. With scaled counts that trim is the rule's value for the scaled gain, not the trim that was in force at the step, and F comes back within N/2 of the scaled value.
 
 A step takes 1 cycle with oe low before the band moves, 96 of preset and 256 for the first window, so oe is low for 355 cycles (1.4 µs), and locked for one window more. The model's lock-loss count takes locked falling with status.tracking set as part of the step.
+
+## Size
+
+The store was 11 entries of 41 bits (band, trim and two 16-bit counts × N), 451 of the logic's 997 flip-flops (design review, R24). It now keeps 26 bits an entry. The predictor's division registers were cut from 28 to 22 bits and its numerator to 24, which is exact for every 16-bit F and target that the sequencer gives. The position check went from 28 to 23 bits for the same reason.
+
+| Figure | Before (3d96908) | After (9979a7e) |
+| --- | --- | --- |
+| flip-flops, Yosys `synth -top pll_logic` | 997 | 832 |
+| Yosys cells | 6672 | 6610 |
+| standard cells placed by bench flow (taps included) | 9127 (423 taps) | 8422 (401 taps) |
+
+Logic moved as well as shrank. The store fell from 1058 to 714 Yosys cells and the predictor from 944 to 866, while the trim unit, which now also runs the borrowed trim and the step's two counts, grew from 530 to 686. The worst setup path is now the start write through the entry's count × N into the predictor (see the flow document).
 
 ## Out of range
 
@@ -129,6 +143,8 @@ From `python3 benches/logic.py --processes 6` at commit 3056e57, on the block pa
 | Out of range, vwin_lo to oe and locked low | 1.5 cycles (status read half a cycle later) |
 
 With the fault `tests/faults/tracking_step_wrong_way.patch` applied to a copy (the band steps down on vwin_hi and up on vwin_lo), every tracking case loses lock and reruns the search, the guided retunes end in the search, and the bench prints bench_failures = 48.
+
+On branch store, outside sign-off, with the 26-bit entries (commit 9979a7e, the bench run on the same RTL before a comment edit), `python3 benches/logic.py --processes 2` gave bench_failures = 0 of 1254 checks, reset_unknown_bits = 0 and exactly the same measured value for every check as at commit 3d96908, including the stored retunes of 544, 568 and 552 ns. The CPU was 147.3 s against 157.6 s for 3d96908 run the same way just before it. The two fault patches on copies of 9979a7e gave bench_failures = 12 (lock_loss_upper_bound_only, 156.8 CPU s) and 48 (tracking_step_wrong_way, 153.5 CPU s).
 
 An earlier run on the synthetic set counted 27 failures, all of them pump_below_compliance. At that time the model
 counted every reference cycle in which vctrl sat under 2/7 VDD with the pump enabled, and the loop, closed from
