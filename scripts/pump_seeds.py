@@ -44,17 +44,6 @@ def _number(value, what):
     return value
 
 
-def read_printed(log, names):
-    """Values that ngspice's print wrote as 'name = value', for every name asked for."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.IGNORECASE | re.MULTILINE)
-        if len(found) != 1:
-            raise MeasureError(f"{name} printed {len(found)} times")
-        values[name] = _number(found[0], name)
-    return values
-
-
 def read_columns(path, count):
     """wrdata file with a time column before each of count signals."""
     path = Path(path)
@@ -103,53 +92,82 @@ def _level(bit):
     return "{vdd}" if bit else "0"
 
 
-# Operating-point options, tried in order. At -40 C some seeds give a singular matrix at a device's internal node on
-# one of them and converge cleanly on the other. A shunt of 1e10 ohm leaks 35 pA at VDD/2, 6e-6 of one unit.
-DC_OPTIONS = ("rshunt=1e12", "noopiter rshunt=1e10")
+# Operating-point options, tried in order. The first skips the plain Newton start, which fails on the pump's
+# operating point and costs more than the gmin stepping that follows it. At -40 C some seeds give a singular matrix
+# at a device's internal node on one of the others and converge cleanly on the last. A shunt of 1e10 ohm leaks 35
+# pA at VDD/2, 6e-6 of one unit.
+DC_OPTIONS = ("noopiter rshunt=1e12", "rshunt=1e12", "noopiter rshunt=1e10")
+INPUTS = ("up", "upb", "dn", "dnb", "c4", "c3", "c2", "c1", "c0")
+
+
+def pump_states(codes):
+    """(code, up, down) of each operating point: every code with up on, then every code with down on."""
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes) or not all(0 <= code <= 31 for code in codes):
+        raise MeasureError(f"codes must be distinct and within 0 to 31, got {codes}")
+    return [(code, 1, 0) for code in codes] + [(code, 0, 1) for code in reversed(codes)]
+
+
+def input_levels(state):
+    """Levels (0 or 1) of INPUTS for one (code, up, down)."""
+    code, up, down = state
+    return [up, 1 - up, down, 1 - down] + [code >> bit & 1 for bit in range(4, -1, -1)]
 
 
 def currents_deck(env, netlist_path, codes, vctrl, options=DC_OPTIONS[0]):
-    """One copy of bias, cp and ugb per code and direction, vctrl held through an ammeter. The ammeter reads
-    minus the up current and plus the down current."""
+    """One copy of bias, cp and ugb with vctrl held through an ammeter, solved at one operating point for each of
+    pump_states in turn. The ammeter reads minus the up current and plus the down current.
+
+    One copy a state in a single operating point took ten times the CPU (27.7 s against 2.6 s at tt), and a DC
+    sweep of the inputs failed its Newton start at every point. Every copy of a seeded netlist has the same
+    offsets, because they sit in the subcircuits."""
+    states = pump_states(codes)
+    vdd = env["vdd"]
     lines = [f"* pump code currents, corner {env['corner']}", f".include {env['header']}",
              f".include {Path(netlist_path).resolve()}",
              f".option {options}",
              "vpwr vpwr 0 {vdd}", f"vhold hold 0 {vctrl:.6f}"]
-    names = []
-    for code in codes:
-        for sense, (up, down) in (("u", (1, 0)), ("d", (0, 1))):
-            tag = f"{sense}{code}"
-            bits = " ".join(f"c{tag}_{bit}" for bit in range(4, -1, -1))
-            lines += [f"vc{tag}_{bit} c{tag}_{bit} 0 {_level(code >> bit & 1)}" for bit in range(4, -1, -1)]
-            lines += [f"v{name}{tag} {name}{tag} 0 {_level(value)}"
-                      for name, value in (("up", up), ("upb", 1 - up), ("dn", down), ("dnb", 1 - down))]
-            lines += [f"xbias{tag} ref{tag} vpwr 0 bias",
-                      f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} vpwr {bits} ref{tag} vc{tag} dump{tag} vpwr 0 cp",
-                      f"xugb{tag} vc{tag} dump{tag} vpwr 0 ugb",
-                      f"vm{tag} hold vc{tag} 0"]
-            names.append(f"i(vm{tag})")
-    lines += [".control", "op", "print " + " ".join(names), ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+    lines += [f"v{name} {name} 0 0" for name in INPUTS]
+    bits = " ".join(f"c{bit}" for bit in range(4, -1, -1))
+    lines += ["xbias ref vpwr 0 bias",
+              f"xcp up upb dn dnb vpwr {bits} ref vc dump vpwr 0 cp",
+              "xugb vc dump vpwr 0 ugb",
+              "vm hold vc 0",
+              ".control", "set numdgt=10"]
+    for state in states:
+        lines += [f"alter v{name} dc = {level * vdd:g}" for name, level in zip(INPUTS, input_levels(state))]
+        lines += ["op", "print i(vm)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", states
+
+
+def read_readings(log, count):
+    """The values of every 'i(vm) = value' line that ngspice's print wrote, in order, exactly count of them."""
+    found = re.findall(r"^\s*i\(vm\)\s*=\s*(\S+)\s*$", log, re.IGNORECASE | re.MULTILINE)
+    if len(found) != count:
+        raise MeasureError(f"i(vm) printed {len(found)} times where {count} operating points were solved")
+    return [_number(value, f"reading {index + 1}") for index, value in enumerate(found)]
 
 
 def measure_codes(env, netlist_path, folder, codes, vctrl=None, name="codes"):
     """{code: (up_A, dn_A)} at the held vctrl for the codes given, and the run's CPU seconds."""
     vctrl = env["vdd"] / 2 if vctrl is None else _number(vctrl, "vctrl")
     for attempt, options in enumerate(DC_OPTIONS):
-        text, names = currents_deck(env, netlist_path, codes, vctrl, options)
+        text, states = currents_deck(env, netlist_path, codes, vctrl, options)
         try:
             log, cpu = spicerun.run(text, folder, name)
             break
         except spicerun.SimulationError:
             if attempt + 1 == len(DC_OPTIONS):
                 raise
-    values = read_printed(log, names)
+    readings = read_readings(log, len(states))
+    up = {code: -value for (code, on, _), value in zip(states, readings) if on}
+    down = {code: value for (code, on, _), value in zip(states, readings) if not on}
     result = {}
     for code in codes:
-        up, down = -values[f"i(vmu{code})"], values[f"i(vmd{code})"]
-        if code and not (up > 0 and down > 0):
-            raise MeasureError(f"code {code}: up {up:g} A, down {down:g} A")
-        result[code] = (up, down)
+        if code and not (up[code] > 0 and down[code] > 0):
+            raise MeasureError(f"code {code}: up {up[code]:g} A, down {down[code]:g} A")
+        result[code] = (up[code], down[code])
     return result, cpu
 
 

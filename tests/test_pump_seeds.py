@@ -60,20 +60,90 @@ def test_sum_rule_rejects_text():
 
 # reading the log
 
-def test_printed_values_are_read():
-    log = "i(vmu16) = -9.72442e-05\n  i(vmd16) = 9.728619e-05\n"
-    values = pump_seeds.read_printed(log, ["i(vmu16)", "i(vmd16)"])
-    assert values == {"i(vmu16)": pytest.approx(-9.72442e-05), "i(vmd16)": pytest.approx(9.728619e-05)}
+def test_readings_are_read_in_order():
+    log = "i(vm) = -9.72442e-05\n  i(vm) = 9.728619e-05\nother = 1\n"
+    assert pump_seeds.read_readings(log, 2) == [pytest.approx(-9.72442e-05), pytest.approx(9.728619e-05)]
 
 
-def test_missing_printed_value_fails():
+def test_missing_reading_fails():
     with pytest.raises(MeasureError):
-        pump_seeds.read_printed("i(vmu16) = -9.7e-05\n", ["i(vmu16)", "i(vmd16)"])
+        pump_seeds.read_readings("i(vm) = -9.7e-05\n", 2)
 
 
-def test_garbled_printed_value_fails():
+def test_garbled_reading_fails():
     with pytest.raises(MeasureError):
-        pump_seeds.read_printed("i(vmu16) = nan\n", ["i(vmu16)"])
+        pump_seeds.read_readings("i(vm) = nan\n", 1)
+
+
+# code currents
+
+ENV_TT = {"corner": "tt", "header": "h.spice", "vdd": 0.7}
+
+
+def deck_states(text):
+    """{input: level} after each op of a currents deck, from its alter lines."""
+    levels, states = {}, []
+    for line in text.splitlines():
+        if line.startswith("alter "):
+            name, value = line.split()[1], float(line.split("=")[1])
+            levels[name[1:]] = value
+        elif line == "op":
+            states.append(dict(levels))
+    return states
+
+
+def test_currents_deck_holds_one_copy_and_steps_every_state():
+    text, states = pump_seeds.currents_deck(ENV_TT, "cells.spice", (0, 1, 16), 0.35)
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("x")] == ["xbias", "xcp", "xugb"]
+    assert states == [(0, 1, 0), (1, 1, 0), (16, 1, 0), (16, 0, 1), (1, 0, 1), (0, 0, 1)]
+    stepped = deck_states(text)
+    assert len(stepped) == 6
+    assert stepped[2] == {"up": 0.7, "upb": 0.0, "dn": 0.0, "dnb": 0.7, "c4": 0.7, "c3": 0.0, "c2": 0.0,
+                          "c1": 0.0, "c0": 0.0}
+    assert stepped[4] == {"up": 0.0, "upb": 0.7, "dn": 0.7, "dnb": 0.0, "c4": 0.0, "c3": 0.0, "c2": 0.0,
+                          "c1": 0.0, "c0": 0.7}
+    assert text.count("print i(vm)") == 6
+
+
+def test_currents_deck_rejects_a_repeated_code():
+    with pytest.raises(MeasureError):
+        pump_seeds.currents_deck(ENV_TT, "cells.spice", (1, 1), 0.35)
+
+
+def scripted_code_run(monkeypatch, readings, failures=()):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        if len(decks) <= len(failures):
+            raise pump_seeds.spicerun.SimulationError(failures[len(decks) - 1])
+        return "".join(f"i(vm) = {value:.6e}\n" for value in readings), 2.5
+
+    monkeypatch.setattr(pump_seeds.spicerun, "run", fake_run)
+    return decks
+
+
+def test_code_readings_give_up_and_down_by_state(monkeypatch, tmp_path):
+    # up readings come negative and in code order, down readings positive and in reverse
+    scripted_code_run(monkeypatch, [-1e-8, -6e-6, -96e-6, 95e-6, 5e-6, 2e-8])
+    result, cpu = pump_seeds.measure_codes(ENV_TT, "cells.spice", tmp_path, (0, 1, 16))
+    assert cpu == 2.5
+    assert result[1] == pytest.approx((6e-6, 5e-6))
+    assert result[16] == pytest.approx((96e-6, 95e-6))
+    assert result[0] == pytest.approx((1e-8, 2e-8))
+
+
+def test_code_reading_of_the_wrong_sign_fails(monkeypatch, tmp_path):
+    scripted_code_run(monkeypatch, [-1e-8, 6e-6, -96e-6, 95e-6, 5e-6, 2e-8])
+    with pytest.raises(MeasureError, match="code 1"):
+        pump_seeds.measure_codes(ENV_TT, "cells.spice", tmp_path, (0, 1, 16))
+
+
+def test_failed_code_run_moves_to_the_next_start(monkeypatch, tmp_path):
+    decks = scripted_code_run(monkeypatch, [-6e-6, 5e-6], ["codes.sp: warning: singular matrix: check node x"])
+    result, _ = pump_seeds.measure_codes(ENV_TT, "cells.spice", tmp_path, (1,))
+    assert result[1] == pytest.approx((6e-6, 5e-6))
+    assert [option_line(deck) for deck in decks] == [".option noopiter rshunt=1e12", ".option rshunt=1e12"]
 
 
 def test_missing_data_file_fails(tmp_path):
