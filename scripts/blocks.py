@@ -162,20 +162,30 @@ def slowest_input(freq_hz, step=LOW_STEP_HZ):
 # pump
 
 def held_deck(env):
-    """Bits 1, 2, 4, 8, 16 and code 31 at vctrl = VDD/2, up and down apart, one copy of bias, cp, ugb and vforce
-    each, solved at the operating point. Returns the deck and the ammeters to print."""
+    """Bits 1, 2, 4, 8, 16 and code 31 at vctrl = VDD/2, up and down apart, on one copy of bias, cp, ugb and vforce
+    solved at one operating point a case. Returns the deck and the names it prints.
+
+    One copy a case in a single operating point cost three times the CPU, and every copy of a cell is the same
+    here, since nothing is seeded."""
     lines = pump_bench.header(env)
     lines += [".option rshunt=1e12", "vpwr vpwr 0 {vdd}", "vheld vheld 0 {vdd/2}"]
+    copy = [line.replace(" vsweep ", " vheld ") for line in pump_bench.pump_copy("h", 0, 0, 0)]
+    if not any(line.startswith("vmh vheld ") for line in copy):
+        raise MeasureError("the pump copy no longer ties its vctrl through vsweep")
+    sources = {line.split()[0]: line.split()[1] for line in copy if line.startswith("v")}
+    lines += copy + [".control", "set numdgt=10"]
     names = []
     for code in BIT_CODES + (CHECK_CODE,):
         for sense, (up, down) in (("u", (1, 0)), ("d", (0, 1))):
-            tag = f"{sense}{code}h"
-            lines += [line.replace(" vsweep ", " vheld ") for line in pump_bench.pump_copy(tag, code, up, down)]
-            names.append(f"i(vm{tag})")
-    held = [line for line in lines if line.startswith("vm")]
-    if len(held) != len(names) or not all(line.split()[1] == "vheld" for line in held):
-        raise MeasureError("the pump copy no longer ties its vctrl through vsweep")
-    lines += [".control", "set numdgt=10", "op", "print " + " ".join(names), ".endc", ".end"]
+            levels = {f"vch_{bit}": code >> bit & 1 for bit in range(4, -1, -1)}
+            levels.update(vuph=up, vupbh=1 - up, vdnh=down, vdnbh=1 - down)
+            if not set(levels) <= set(sources):
+                raise MeasureError(f"the pump copy has no sources {sorted(set(levels) - set(sources))}")
+            name = f"i{sense}{code}"
+            lines += [f"alter {source} dc = {level * env['vdd']:g}" for source, level in levels.items()]
+            lines += ["op", f"let {name} = i(vmh)", f"print {name}"]
+            names.append(name)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
@@ -493,8 +503,8 @@ def run_pump(env, folder):
     text, names = held_deck(env)
     log, cpu = spicerun.run(text, folder, "held")
     held = printed(log, names)
-    up = {code: -held[f"i(vmu{code}h)"] for code in BIT_CODES + (CHECK_CODE,)}
-    down = {code: held[f"i(vmd{code}h)"] for code in BIT_CODES + (CHECK_CODE,)}
+    up = {code: -held[f"iu{code}"] for code in BIT_CODES + (CHECK_CODE,)}
+    down = {code: held[f"id{code}"] for code in BIT_CODES + (CHECK_CODE,)}
 
     text, saves = ramp_deck(env)
     _, spent = spicerun.run(text, folder, "pump")

@@ -109,14 +109,31 @@ def test_code_table_missing_or_reversed_bit_fails():
 PUMP_ENV = {"corner": "tt", "vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
 
 
-def test_held_deck_ties_every_copy_to_mid_supply_and_prints_it():
+def test_held_deck_steps_one_copy_at_mid_supply_and_prints_every_case():
     text, names = blocks.held_deck(PUMP_ENV)
-    assert len(names) == 12 and "i(vmu16h)" in names and "i(vmd31h)" in names
+    assert len(names) == 12 and "iu16" in names and "id31" in names
     ammeters = [line for line in text.splitlines() if line.startswith("vm")]
-    assert len(ammeters) == 12 and all(line.split()[1] == "vheld" for line in ammeters)
+    assert ammeters == ["vmh vheld vch 0"]
+    assert len([line for line in text.splitlines() if line.startswith("xcp")]) == 1
     assert "vheld vheld 0 {vdd/2}" in text and "vsweep" not in text
-    assert "\nop\nprint " + " ".join(names) + "\n" in text
+    assert text.count("\nop\n") == 12
+    for name in names:
+        assert f"\nlet {name} = i(vmh)\nprint {name}\n" in text
     assert "tran" not in text
+
+
+def test_held_deck_sets_each_case_before_its_operating_point():
+    text, names = blocks.held_deck(PUMP_ENV)
+    levels, cases = {}, {}
+    for line in text.splitlines():
+        if line.startswith("alter "):
+            levels[line.split()[1]] = float(line.split("=")[1])
+        elif line.startswith("let "):
+            cases[line.split()[1]] = dict(levels)
+    assert cases["iu4"] == {"vch_4": 0.0, "vch_3": 0.0, "vch_2": VDD, "vch_1": 0.0, "vch_0": 0.0, "vuph": VDD,
+                            "vupbh": 0.0, "vdnh": 0.0, "vdnbh": VDD}
+    assert cases["id31"] == {"vch_4": VDD, "vch_3": VDD, "vch_2": VDD, "vch_1": VDD, "vch_0": VDD, "vuph": 0.0,
+                             "vupbh": VDD, "vdnh": VDD, "vdnbh": 0.0}
 
 
 def test_ramp_deck_holds_only_the_compliance_code():
