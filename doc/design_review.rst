@@ -426,3 +426,96 @@ it.
      - M and S are one register, launched on the falling reference edge, half a period from the reload.
      - The model checks that m and s move only on a falling edge. Bench ``model`` runs the transistor divider at
        4.0 GHz with the codes changing 15 to 16 and 16 to 15 at that time (row divider_code_change of our own).
+
+Review of continuous lock
+-------------------------
+
+The design at commit 3d96908 was reviewed as a whole: a clean-clone sign-off run (SIGNOFF PASS, 222 CPU-minutes),
+the netlists of ``vwin`` and ``vpreset`` simulated alone on the loop's filter, the ring's drift measured again, the
+logic and firmware driven through cases that their own benches do not hold, and the settling run's waveforms at ss.
+R24 is answered in the logic. The others name the work that must answer them, which is not built yet, and each is
+listed in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A 5% supply step in 10 ns puts the output 1.8 to 4.3% off target for 3 to 9 reference cycles with oe and
+       locked high. The ring's supply gain at the lock is 2.3 to 2.5 GHz/V, 6.2 to 6.8 ps per mV of 10 MHz ripple.
+     - major
+     - Not built yet. A regulator for the ring's supply (cell ``vreg``) with the bands re-centred on it, and the
+       model's supply steps in 10 ns beside the 1 µs ramps.
+     - Rows of our own supply_gain, supply_ripple_10mhz and oe_error over 10 ns steps at every corner (pending
+       items vreg and supply_rows).
+   * - R17
+     - oe stays high about 35 reference cycles after vwin asserts, and beyond a threshold the ring has 1.5 to 1.9%
+       of frequency left: a drift of −40% over 2 µs at ss, N = 20, gave 7 cycles with oe high at −1.05 to −1.60%.
+     - major
+     - Not built yet. oe falls as soon as the loop can no longer hold its target, apart from the 16-sample rule for
+       stepping, and the scan and prediction run with oe low.
+     - Model fast-drift cases at every corner counted in oe_error (pending item oe_fast_drift).
+   * - R18
+     - A band or trim test write on a locked loop moved the output 12% with oe and locked high for 24 cycles, and a
+       band write during a search broke the search.
+     - major
+     - Not built yet. The test registers act only with the pump off, or a write is taken as a start.
+     - A logic-bench case writing each test register in every state, reading status and oe every cycle (pending item
+       test_writes).
+   * - R19
+     - vwin_hi and vwin_lo have no input delay, preset and preset_code are not among the constrained outputs, the
+       Gray bus has no skew bound and fb is timed at 1.4 ns, so the printed slacks do not cover these paths.
+     - major
+     - Not built yet. Every port constrained, a datapath-only maximum delay on the Gray bus, fb timed at the fastest
+       fb the bands give.
+     - Flow bench figure unconstrained_endpoints, a row of our own at 0, and its planted fault (pending item
+       unconstrained_endpoints).
+   * - R20
+     - When the pump returns after a band step's preset, the phase built up while it was off kicks the output by
+       −13.3% (ss, N = 19), −15.3% with a supply ramp during the preset and +12.1% (tt). oe is low 1420 ns a step.
+     - major
+     - Not built yet. The divider and detector realign to the reference when the pump returns, C1 is preset with
+       vctrl, and the step is shortened.
+     - Rows of our own track_gap (at most 500 ns) and track_excursion (at most 2%) over every band step of bench
+       model (pending item band_step_rows).
+   * - R21
+     - The drift model has no temperature-by-supply term. Band 8 at vctrl 0.35 V moves 6.99% from 0.665 to 0.735 V
+       at ss and −40 °C and 3.24% at 125 °C, against the model's 3.51% at every temperature, and drift_lock steps
+       the supply only at the corner's temperature.
+     - major
+     - Not built yet. The supply ratios measured at the far temperatures too and interpolated in temperature and
+       supply together, and drift_lock's supply steps run at the far end of the temperature ramp as well.
+     - Rows drift_lock and oe_error over the added cases (pending item drift_cross_term).
+   * - R22
+     - vwin's kick makes the reference spur at ff (−65.7 dBc with the window cells on vctrl, −88.4 without), the
+       seeded static-phase and spur decks leave both window cells out, the model has neither vwin's load nor its
+       kick, and vpreset's off state leaks 16 to 47 nA out of vctrl at ff and ss, 125 °C.
+     - minor
+     - Not built yet. Both cells in the seeded decks, static phase and spur near both thresholds, more input
+       capacitance or a buffered sense point on vwin with its kick read as a current into the filter and carried
+       in the model, and vpreset's halves parked on the dump node while preset is low.
+     - Loop bench seeded rows; vpreset bench at fast and hot, at most 2 nA at both thresholds (pending item
+       window_cells).
+   * - R23
+     - The firmware expects the fast path where the logic takes another, and parks a healthy tile after a retune
+       during a band step; calibrated rises before the first window has checked a stored entry; a ctrl write
+       without start loads N; a same-N rewrite during a step takes the stale entry.
+     - minor
+     - Not built yet. The firmware waits for tracking to clear and trusts the path that status reports, calibrated
+       rises after a good window, N loads only with start, and an entry is rewritten when its step starts.
+     - Bring-up cases for a retune during a band step and after an unwatched one (pending item firmware_status).
+   * - R24
+     - The stored calibration held 11 entries of 41 bits, 451 of the logic's 997 flip-flops, where the trim can be
+       derived from the counts and F = count × N from the entry's own N.
+     - minor
+     - An entry keeps the band and the two 11-bit counts. F is formed where the entry is read by the multiplier
+       pair that the gain measurement uses, and the trim is divided out of the counts during the preset, so a
+       stored retune takes no longer. The predictor's paths were narrowed from 28 to 22 bits (logic document,
+       section Stored calibration).
+     - Bench ``logic`` (every check unchanged), row retune_stored, and the flow bench's cells and slack in the
+       clean-clone run recorded in the datasheet, section CPU time.
