@@ -263,7 +263,9 @@ The configuration also holds eleven rows of our own from the design reviews, eac
      - 0
      - 0, 0, 0, 0
      - model, on the ring's drift measured on the schematic (section Continuous lock)
-   * - oe_error: largest \|f/f_target − 1\| of a reference cycle with oe high, over every model case (%)
+   * - oe_error: largest \|f/f_target − 1\| of a reference cycle with oe high, over every model case; from a start
+       write until locked rises, only the part above the higher of the old and new targets counts (oe stays high
+       through a downward change) (%)
      - at most 1
      - 0.109, 0.117, 0.104, 0.118
      - model

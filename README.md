@@ -58,7 +58,7 @@ with its run, `doc/signoff_figures.md` every judged value and `doc/cpu_time.md` 
 | divide ratio at N = 17 | 16.99 to 17.01 | 17 | 17 | 17 | deck divide_ratio, schematic (our own row) |
 | buffer duty at 5.0 GHz (%) | 45 to 55 | 50.34 | 50.28 | 50.40 | deck buffer_duty, schematic (our own row) |
 | lock lost or a search run through temperature ramps and supply steps, of 11 cold starts | 0 | 0 | 0 | 0 | model, on the ring's drift measured on the schematic (our own row drift_lock) |
-| worst frequency error with oe high (%) | at most 1 | 0.109 | 0.117 | 0.104 | model, every case (our own row oe_error) |
+| worst frequency error with oe high (%); from a start write until locked rises, only the part above the higher of the old and new targets counts (oe stays high through a downward change) | at most 1 | 0.109 | 0.117 | 0.104 | model, every case (our own row oe_error) |
 | stored retune to another band, write to within 0.1% (ns) | at most 1000 | 612 | 676 | 568 | model (our own row retune_stored) |
 | vwin offset, worst seed (mV) | at most 17 | 7 | 8.125 | 6.25 | model bench's seeded comparator runs, schematic (our own row vwin_offset) |
 | whole loop on transistors | | locked, +0.05 ps, −76.9 dBc | locked, +4.29 ps, −52.4 dBc | locked, −0.03 ps, −82.9 dBc | `make loop` on a clean clone of 50f4860 with today's cells, outside CI, fitted static phase |
