@@ -44,7 +44,7 @@ POOL = 2
 CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI, TRACK_COUNT, CAL_VALID = range(8)
 START = 1 << 8
 RECAL = 1 << 9
-LOCKED, LOST_LOCK, BUSY, FAST, TRACKING, STORED, RANGE_LOST = (1 << k for k in (1, 2, 4, 5, 6, 7, 8))
+CALIBRATED, LOCKED, LOST_LOCK, ERR_RANGE, BUSY, FAST, TRACKING, STORED, RANGE_LOST = (1 << k for k in range(9))
 N_MASK = 0x1F
 SNAPSHOT = (BAND, TRIM, GAIN_LO, GAIN_HI, STATUS)
 
@@ -570,7 +570,8 @@ def _count_until(trace, name, until):
 
 
 def _lock_summary(trace, params, n, snapshot=False):
-    """Band, trim, gain counts, lock time and lock vctrl of a cold start. With snapshot, every figure stops
+    """Band, trim, gain counts, lock time and lock vctrl of a cold start, and the highest band it visited (band 0
+    from reset when the trace notes no change). With snapshot, every figure stops
     SETTLE_AFTER_LOCK after wait_locked, as the plain cold start did, and the registers come from the reads there,
     so cases that carry on after it give the same figures."""
     writes = [t for t, name, value in trace.events if name == "write" and value[0] == CTRL]
@@ -584,7 +585,8 @@ def _lock_summary(trace, params, n, snapshot=False):
               "status": registers.get(STATUS), "count_lo": registers.get(GAIN_LO),
               "count_hi": registers.get(GAIN_HI),
               "compliance_violations": _count_until(trace, "pump_below_compliance", until),
-              "off_target_locks": _count_until(trace, "locked_off_target", until), "cpu_s": trace.cpu_s}
+              "off_target_locks": _count_until(trace, "locked_off_target", until), "cpu_s": trace.cpu_s,
+              "highest_band": max((band for t, band in trace.changes("band") if t <= until), default=0)}
     if locked:
         at = waits[0][0]
         tail = (trace.cycle_t >= at - LOCK_AVERAGE_CYCLES * PERIOD) & (trace.cycle_t < at)
