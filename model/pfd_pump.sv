@@ -31,12 +31,14 @@ package pfd_pump;
     return low + x * (high - low);
   endfunction
 
-  // Current into vctrl. With the pump disabled both halves go to the dump node.
-  function automatic real current(int code, bit enable, real vctrl);
+  // Current into vctrl. With the pump disabled both halves go to the dump node. The source half's compliance is
+  // its headroom under the supply, so a supply below the corner's moves its curve down by supply_drop, and it
+  // never drives vctrl past the supply. The sink half works from ground and stays put.
+  function automatic real current(int code, bit enable, real vctrl, real supply_drop);
     real total;
     if (!enable) return 0.0;
     total = 0.0;
-    if (up) total += code_up_a[code] * interpolate(1, vctrl);
+    if (up) total += code_up_a[code] * interpolate(1, vctrl + supply_drop);
     if (dn) total -= code_dn_a[code] * interpolate(0, vctrl);
     return total;
   endfunction

@@ -267,7 +267,7 @@ module pll_model;
       end
       if (kind == NONE && ref_due) kind = REF_EDGE;
 
-      current = pfd_pump::current(code, enable, vctrl);
+      current = pfd_pump::current(code, enable, vctrl, vdd - supply(tc));
       v_before = vctrl;
       loop_filter::advance(vctrl, v_c1, current, g, vtap, te - tc);
       vctrl_integral += 0.5 * (v_before + vctrl) * (te - tc);
