@@ -30,7 +30,7 @@ PLATE_OFFSET_V = -0.088
 # once with every window doubled. The bands at ff step by less than 11%, so their upper windows would be too short.
 # A run that knows the nominal part's frequencies (the seeds) sizes its windows from them with KNOWN_MARGIN, which
 # holds the seeds' spread at ss (8% at band 15).
-SLOWEST_GHZ = {"tt": 1.45, "ss": 1.05, "ff": 2.15, "ss_wire2": 1.05}
+SLOWEST_GHZ = {"tt": 1.30, "ss": 0.95, "ff": 1.90, "ss_wire2": 0.95}
 BAND_RATIO = {"tt": 1.11, "ss": 1.11, "ff": 1.09, "ss_wire2": 1.11}
 BAND_SPAN = 1.2
 MARGIN = 0.85

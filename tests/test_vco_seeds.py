@@ -32,8 +32,8 @@ def two_bands(lower_top, upper_bottom):
 
 
 def ladder(band, vctrl):
-    """GHz of a made-up ring: 1.5 GHz in band 0 at the bottom, 11% a band, 25% over 0.2 to 0.5 V."""
-    return 1.5 * 1.11 ** band * (1 + 0.25 * (vctrl - LOW) / (HIGH - LOW))
+    """GHz of a made-up ring: 1.35 GHz in band 0 at the bottom, 11% a band, 25% over 0.2 to 0.5 V."""
+    return 1.35 * 1.11 ** band * (1 + 0.25 * (vctrl - LOW) / (HIGH - LOW))
 
 
 def log_for(plan, ghz, duty=0.5, span_scale=1.0):
@@ -148,14 +148,14 @@ def test_windows_cover_a_slower_part_and_stretch():
 
 def test_expected_frequency_rises_with_band_and_vctrl_and_falls_faster_below_the_range():
     low, high = vco_seeds.range_of(0.7)
-    assert vco_seeds.expected_hz(0, low, 0.7, "tt") == pytest.approx(1.45e9)
-    assert vco_seeds.expected_hz(1, low, 0.7, "tt") == pytest.approx(1.45e9 * 1.11)
-    assert vco_seeds.expected_hz(0, high, 0.7, "tt") == pytest.approx(1.45e9 * vco_seeds.BAND_SPAN)
+    assert vco_seeds.expected_hz(0, low, 0.7, "tt") == pytest.approx(1.30e9)
+    assert vco_seeds.expected_hz(1, low, 0.7, "tt") == pytest.approx(1.30e9 * 1.11)
+    assert vco_seeds.expected_hz(0, high, 0.7, "tt") == pytest.approx(1.30e9 * vco_seeds.BAND_SPAN)
     below = vco_seeds.expected_hz(0, low - 0.1, 0.7, "tt")
     above = vco_seeds.expected_hz(0, low + 0.1, 0.7, "tt")
-    assert below / 1.45e9 == pytest.approx((1.45e9 / above) ** 3)
+    assert below / 1.30e9 == pytest.approx((1.30e9 / above) ** 3)
     # a corner the table does not name takes its slowest entries
-    assert vco_seeds.expected_hz(0, low, 0.7, "ss_cold") == pytest.approx(1.05e9)
+    assert vco_seeds.expected_hz(0, low, 0.7, "ss_cold") == pytest.approx(0.95e9)
 
 
 def test_groups_split_by_band_and_drop_empty_ones():
@@ -215,8 +215,8 @@ def test_off_plates_start_at_their_settled_levels():
 def test_points_known_answer():
     plan = vco_seeds.schedule(EDGES, 0.7, "tt")
     result = vco_seeds.read_points(vco_seeds.parse(log_for(plan, ladder, duty=0.45), plan))
-    assert result["freq_hz"][(0, LOW)] == pytest.approx(1.5e9, rel=1e-5)
-    assert result["freq_hz"][(15, HIGH)] == pytest.approx(1.5e9 * 1.11 ** 15 * 1.25, rel=1e-5)
+    assert result["freq_hz"][(0, LOW)] == pytest.approx(1.35e9, rel=1e-5)
+    assert result["freq_hz"][(15, HIGH)] == pytest.approx(1.35e9 * 1.11 ** 15 * 1.25, rel=1e-5)
     assert result["duty_pct"][(7, LOW)] == pytest.approx(45.0, rel=1e-4)
 
 
@@ -324,8 +324,8 @@ def test_band_edges_returns_every_band_and_its_cpu(monkeypatch, tmp_path, cells)
     calls = scripted(monkeypatch, [1.0] * 3)
     edges = vco_seeds.band_edges(ENV, cells, tmp_path)
     assert sorted(edges["low"]) == list(range(16)) and sorted(edges["high"]) == list(range(16))
-    assert edges["low"][0] == pytest.approx(1.5, rel=1e-5)
-    assert edges["high"][15] == pytest.approx(1.5 * 1.11 ** 15 * 1.25, rel=1e-5)
+    assert edges["low"][0] == pytest.approx(1.35, rel=1e-5)
+    assert edges["high"][15] == pytest.approx(1.35 * 1.11 ** 15 * 1.25, rel=1e-5)
     assert edges["duty"]["high"][3] == pytest.approx(50.0, rel=1e-4)
     assert edges["cpu_s"] == 30.0 and len(calls) == 3
 

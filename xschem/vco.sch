@@ -9,87 +9,87 @@ C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=band[14:0]}
 C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=osc}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
-C {sym/nfet.sym} 0 0 0 0 {name=Nvti0 model=nmos_slvt l=20n nfin=256}
+C {sym/nfet.sym} 0 0 0 0 {name=Nvti0 model=nmos_slvt l=20n nfin=384}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vpv}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sv}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {256 fins slvt: low Vgs keeps the bottom of the range linear} 40 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 0 200 0 0 {name=Rrv value="\{1.6875k*rspread\}" m=1}
+T {384 fins slvt: low Vgs keeps the bottom of the range linear} 40 -60 0 0 0.2 0.2 {}
+C {devices/res.sym} 0 200 0 0 {name=Rrv value="\{1.125k*rspread\}" m=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l5 sig_type=std_logic lab=sv}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {13.5k/8: about 32 to 190 uA over the vctrl range. The whole bias chain runs at 8 times the current of the first cut, because its noise set the ring's phase noise} 40 140 0 0 0.2 0.2 {}
-C {devices/res.sym} -200 400 0 0 {name=Rsd0 value="\{500*rspread\}" m=1}
+T {13.5k/12: about 60 to 280 uA over the vctrl range at tt. The whole bias chain runs at 12 times the current of the first cut, because its noise sets the ring's phase noise} 40 140 0 0 0.2 0.2 {}
+C {devices/res.sym} -200 400 0 0 {name=Rsd0 value="\{333.3*rspread\}" m=1}
 C {devices/lab_pin.sym} -200 370 0 0 {name=l319 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 430 0 0 {name=l320 sig_type=std_logic lab=vsd}
-T {500 ohm sources: a mirror offset moves the span 5 to 8 times less} -560 440 0 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 400 0 0 {name=Npvd0 model=pmos_slvt l=40n nfin=512}
+T {333 ohm sources: a mirror offset moves the span 5 to 8 times less} -560 440 0 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 400 0 0 {name=Npvd0 model=pmos_slvt l=40n nfin=768}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l321 sig_type=std_logic lab=vpv}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l322 sig_type=std_logic lab=vpv}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l323 sig_type=std_logic lab=vsd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l324 sig_type=std_logic lab=vdd}
-T {512 fins, 40n: low Vsg leaves room for the source drop and the V-to-I drain} 40 340 0 0 0 0.2 0.2 {}
-C {devices/res.sym} -200 600 0 0 {name=Rsm0 value="\{500*rspread\}" m=1}
+T {768 fins, 40n: low Vsg leaves room for the source drop and the V-to-I drain} 40 340 0 0 0 0.2 0.2 {}
+C {devices/res.sym} -200 600 0 0 {name=Rsm0 value="\{333.3*rspread\}" m=1}
 C {devices/lab_pin.sym} -200 570 0 0 {name=l325 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 630 0 0 {name=l326 sig_type=std_logic lab=vsm}
-C {sym/pfet.sym} 0 600 0 0 {name=Npvm0 model=pmos_slvt l=40n nfin=512}
+C {sym/pfet.sym} 0 600 0 0 {name=Npvm0 model=pmos_slvt l=40n nfin=768}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l327 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l328 sig_type=std_logic lab=vpv}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l329 sig_type=std_logic lab=vsm}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l330 sig_type=std_logic lab=vdd}
-C {devices/res.sym} 0 800 0 0 {name=Rrf value="\{1.125k*rspread\}" m=1}
+C {devices/res.sym} 0 800 0 0 {name=Rrf value="\{750*rspread\}" m=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l16 sig_type=std_logic lab=vn}
-T {9k/8: fixed part, about 360 uA, sets the span near 1.27} 40 740 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1000 0 0 {name=Nnnd_0 model=nmos_slvt l=40n nfin=16}
+T {9k/12: fixed part, about 500 uA at tt, sets the span near 1.27} 40 740 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 1000 0 0 {name=Nnnd_0 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l331 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l332 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l333 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l334 sig_type=std_logic lab=vss}
-T {4 x 16 fins: 1 to 1 into the starving devices, offsets averaged over four} 40 940 0 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 160 1000 0 0 {name=Nnnd_1 model=nmos_slvt l=40n nfin=16}
+T {4 x 47 fins at 80n, offsets averaged over four. The long channel cuts the chain's flicker noise, and against the 40n starving devices the diode copies about half its current, which keeps band 0 under 2.5 GHz on every seed at ff, 0.735 V, 125 C} 40 940 0 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 160 1000 0 0 {name=Nnnd_1 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 180 970 0 0 {name=l335 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 140 1000 0 0 {name=l336 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 180 1030 0 0 {name=l337 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l338 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 320 1000 0 0 {name=Nnnd_2 model=nmos_slvt l=40n nfin=16}
+C {sym/nfet.sym} 320 1000 0 0 {name=Nnnd_2 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 340 970 0 0 {name=l339 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 300 1000 0 0 {name=l340 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 340 1030 0 0 {name=l341 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l342 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 480 1000 0 0 {name=Nnnd_3 model=nmos_slvt l=40n nfin=16}
+C {sym/nfet.sym} 480 1000 0 0 {name=Nnnd_3 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 500 970 0 0 {name=l343 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l344 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 500 1030 0 0 {name=l345 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l346 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 0 1200 0 0 {name=Nnm_0 model=nmos_slvt l=40n nfin=16}
+C {sym/nfet.sym} 0 1200 0 0 {name=Nnm_0 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l347 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l348 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l349 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l350 sig_type=std_logic lab=vss}
-T {4 x 16 fins, as Nnnd} 40 1140 0 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 160 1200 0 0 {name=Nnm_1 model=nmos_slvt l=40n nfin=16}
+T {4 x 47 fins at 80n, as Nnnd} 40 1140 0 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 160 1200 0 0 {name=Nnm_1 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 180 1170 0 0 {name=l351 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 140 1200 0 0 {name=l352 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 180 1230 0 0 {name=l353 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l354 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 320 1200 0 0 {name=Nnm_2 model=nmos_slvt l=40n nfin=16}
+C {sym/nfet.sym} 320 1200 0 0 {name=Nnm_2 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 340 1170 0 0 {name=l355 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l356 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 340 1230 0 0 {name=l357 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 1200 0 0 {name=l358 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 480 1200 0 0 {name=Nnm_3 model=nmos_slvt l=40n nfin=16}
+C {sym/nfet.sym} 480 1200 0 0 {name=Nnm_3 model=nmos_slvt l=80n nfin=47}
 C {devices/lab_pin.sym} 500 1170 0 0 {name=l359 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l360 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l361 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l362 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 0 1400 0 0 {name=Nppd_0 model=pmos_slvt l=40n nfin=32}
+C {sym/pfet.sym} 0 1400 0 0 {name=Nppd_0 model=pmos_slvt l=80n nfin=94}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l363 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l364 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l365 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l366 sig_type=std_logic lab=vdd}
-T {2 x 32 fins: offsets averaged over two} 40 1340 0 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 160 1400 0 0 {name=Nppd_1 model=pmos_slvt l=40n nfin=32}
+T {2 x 94 fins at 80n, as Nnnd, offsets averaged over two} 40 1340 0 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 160 1400 0 0 {name=Nppd_1 model=pmos_slvt l=80n nfin=94}
 C {devices/lab_pin.sym} 180 1370 0 0 {name=l367 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 140 1400 0 0 {name=l368 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 180 1430 0 0 {name=l369 sig_type=std_logic lab=vdd}
