@@ -114,10 +114,10 @@ def test_boot_calibrates_every_n_and_retunes_stored(program, binary, tmp_path):
     found = steps(ran.stdout)
     boot, cal_valid, retunes = found[:11], found[11], found[12:]
 
-    # every N cold, with the band rising with N from 4 at N = 10 to 10 at N = 20
+    # every N cold, with the band rising with N from 5 at N = 10 to 11 at N = 20
     assert [step["n"] for step in boot] == list(range(10, 21))
     assert all(step["path"] == "search" and step["lock_us"] is not None for step in boot)
-    assert boot[0]["band"] == 4 and boot[6]["band"] == 8 and boot[10]["band"] == 10
+    assert boot[0]["band"] == 5 and boot[6]["band"] == 9 and boot[10]["band"] == 11
     assert all(b["band"] >= a["band"] for a, b in zip(boot, boot[1:]))
     assert cal_valid["value"] == 0x7ff
 
@@ -208,16 +208,16 @@ def test_slow_drift_is_tracked_by_band_steps(program, binary, tmp_path):
 
     # a slower ring takes a higher band, one tracking step a band, with lock held
     assert drift["held"] and drift["tracking"] == 1
-    assert (cold["band"], drift["band"]) == (10, 11)
+    assert (cold["band"], drift["band"]) == (11, 12)
     assert not drift["status"] & (LOST_LOCK | RANGE_LOST)
 
 
 def test_running_out_of_range_is_reported_and_parks(program, binary, tmp_path):
-    # -45% over 22.5 us: tracking takes band 10 up to 15, which cannot follow, and no band reaches 5 GHz after it
+    # -45% over 22.5 us: tracking takes band 11 up to 15, which cannot follow, and no band reaches 5 GHz after it
     ran = bringup(program, tmp_path, params_file(tmp_path, TT), "--n", "20", "--drift", "-45")
     assert ran.returncode == 1, ran.stdout + ran.stderr
     cold, drift = steps(ran.stdout)
-    assert drift["result"] == "LOST" and drift["tracking"] == 5
+    assert drift["result"] == "LOST" and drift["tracking"] == 4
     assert "lock lost (range_lost, lost_lock)" in ran.stderr
     assert "out of the bands' reach" in ran.stderr and "tile parked" in ran.stderr
 
@@ -408,7 +408,7 @@ def test_model_answers_reads(binary, tmp_path):
     replies = [line.split() for line in reply.read_text().splitlines()]
     assert [r[0] for r in replies] == ["R"] * 5
     # cal_valid holds N = 16 alone after its cold start
-    assert [(int(r[2]), int(r[3])) for r in replies] == [(1, 0), (0, 16), (1, 3), (2, 8), (7, 1 << 6)]
+    assert [(int(r[2]), int(r[3])) for r in replies] == [(1, 0), (0, 16), (1, 3), (2, 9), (7, 1 << 6)]
 
     # each read on the rising edge after its delay, 2 ps in
     times = [float(r[1]) for r in replies]
