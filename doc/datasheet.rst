@@ -557,7 +557,8 @@ note, that left every seed's overlaps within 0.1 point of those before.
 
 The tuning curves at tt are in ``vco_tuning_tt.png``, drawn by ``scripts/plot_vco.py`` from the ``vco_table.csv``
 of ``vco --nominal``, which reads every band from 2/7 to 5/7 of VDD every 25 mV in the same stepped transients. That
-run was made at tt outside sign-off for commit 34a803b.
+run was made at tt outside sign-off for commit fc91696 (band 0 from 1.335 GHz, band 15 to 7.980 GHz, least overlap
+13.68%, local gain 0.90 to 1.04 of each band's secant).
 
 The closed loop
 ---------------

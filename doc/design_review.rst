@@ -519,3 +519,21 @@ listed in ``signoff/pending`` until it is.
        section Stored calibration).
      - Bench ``logic`` (every check unchanged), row retune_stored, and the flow bench's cells and slack in the
        clean-clone run recorded in the datasheet, section CPU time.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ff devices, 0.735 V, 125 °C: calibration at N = 10 ended in err_range on seeds 2, 3, 6 and 9.
+     - major
+     - 80n bias diodes copying half the chain's current lower every band.
+     - Rows band_low_hot, calibration_n10_hot.

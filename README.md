@@ -92,7 +92,8 @@ installs the Python packages and checks that the rest is there.
 | `make bringup CORNER=tt` | compiles the bring-up code in `sw/` with gcc and runs it against the model on `model/params/tt.json`: a boot that calibrates every N from 10 to 20, stored retunes, supply steps from the measured supply gain and a temperature ramp, one line a step (about 50 s, see `doc/bringup.md`) |
 | `make noise CORNER=tt` | the jitter budget outside sign-off: every source's jitter and the total at 5.0 GHz (a model estimate from .noise and the ring's impulse sensitivity) and `doc/phase_noise_tt.png`, about 7 CPU minutes (see `doc/noise.md`) |
 | `make test` | unit tests, `make rtl-check`, `make bringup`, then `signoff run signoff/pll.toml` on every corner |
-| `make sim BENCH=vco CORNER=ss` | one bench at one corner (vco, duty, loop, model, blocks, startup, pfd, pump, divider, outbuf), with its decks and logs in `build/run/` |
+| `make sim BENCH=vco CORNER=ss` | one bench at one corner (vco, duty, calibration, loop, model, blocks, startup, pfd, pump, divider, outbuf), with its decks and logs in `build/run/` |
+| `signoff sim signoff/pll.toml calibration --corner ff --at temp=125` | band 0 and the logic's cold calibration at N = 10 on the nominal part and seeds 1 to 10 with ff devices at 0.735 V and 125 °C, where the ring is fastest (about 6 CPU minutes) |
 | `make crossings BENCH=pump` | one bench at the four crossings of the corners (slow and cold, fast and hot at low supply, passives against the devices), outside sign-off; `doc/crossings.md` has the results |
 | `python3 scripts/run_local.py duty tt --seeds 100` | the duty bench over seeds 1 to 100 instead of the ten sign-off seeds (18 CPU minutes a corner in the runs at tt and ss, see `doc/duty.md`) |
 | `make figures` | `doc/signoff_figures.md` and `doc/cpu_time.md` from the last sign-off run (`RUN=`, `COMMIT=`, `BEFORE=` to name its folder, its commit and an earlier figures document) |
