@@ -216,7 +216,9 @@ def vwin_start(vdd):
 # The settling run's step guard. ngspice keeps every step of an OSDI device within its $bound_step, so the guard
 # holds the step at inside from before ahead of each edge to after_rise or after_fall behind it, and otherwise
 # lets the step reach the next window. The fb edges fall at whole and half cycles of fref*t + psi, the
-# reference's at whole and half periods of t - tref, with rate the fb frequency in GHz.
+# reference's at whole and half periods of t - tref, with rate the fb frequency in GHz. vwin's comparators decide
+# on the reference's falling edge, so that edge keeps the step for after_ref_fall: with 60 ps the tt run stopped
+# with a time step too small at ref_in 75 ps after the second falling edge.
 STEP_GUARD_VA = """`include "disciplines.vams"
 
 module step_guard(psi, rate);
@@ -230,17 +232,18 @@ module step_guard(psi, rate);
     parameter real before = 60e-12;
     parameter real after_rise = 250e-12;
     parameter real after_fall = 60e-12;
+    parameter real after_ref_fall = 250e-12;
     real t, step;
 
     analog function real window;
-        input halves, frequency, step;
-        real halves, frequency, step, frac, since, until, rising;
+        input halves, frequency, step, hold_fall;
+        real halves, frequency, step, hold_fall, frac, since, until, rising;
         begin
             frac = halves - floor(halves);
             rising = (floor(halves) - 2 * floor(halves / 2)) < 0.5;
             since = frac / (2 * frequency);
             until = (1 - frac) / (2 * frequency);
-            if (since < (rising ? after_rise : after_fall))
+            if (since < (rising ? after_rise : hold_fall))
                 window = rising ? inside : inside_fall;
             else if (until < before)
                 window = rising ? inside_fall : inside;
@@ -251,8 +254,8 @@ module step_guard(psi, rate);
 
     analog begin
         t = $abstime;
-        step = window(2 * (fref * t + V(psi)), max(1e9 * V(rate), 0.1 * fref), 1);
-        step = window(2 * fref * (t - tref), fref, step);
+        step = window(2 * (fref * t + V(psi)), max(1e9 * V(rate), 0.1 * fref), 1, after_fall);
+        step = window(2 * fref * (t - tref), fref, step, after_ref_fall);
         if (abs(t - tstep) < before)
             step = inside;
         else if (t < tstep)

@@ -673,9 +673,10 @@ def test_step_guard_holds_the_step_around_every_edge(tmp_path):
     time = guard_steps(tmp_path)
     steps = numpy.diff(time)
     rising = [0.0, 3e-9, 4e-9, 7e-9, 8e-9]
-    falling = [1e-9, 2e-9, 5e-9, 6e-9]
-    windows = ([(edge - 60e-12, edge + 250e-12) for edge in rising]
-               + [(edge - 60e-12, edge + 60e-12) for edge in falling] + [(5.44e-9, 5.56e-9)])
+    fb_falling = [1e-9, 5e-9]
+    ref_falling = [2e-9, 6e-9]
+    windows = ([(edge - 60e-12, edge + 250e-12) for edge in rising + ref_falling]
+               + [(edge - 60e-12, edge + 60e-12) for edge in fb_falling] + [(5.44e-9, 5.56e-9)])
     held = [step for start, step in zip(time[:-1], steps) if inside(start, windows)]
     assert held and max(held) <= 4.001e-12
     # no step runs into a window from outside by more than the held step
@@ -693,6 +694,16 @@ def test_step_guard_keeps_the_rising_window_longer(tmp_path):
     after_rise = steps[numpy.searchsorted(time, 3.15e-9)]
     after_fall = steps[numpy.searchsorted(time, 1.15e-9)]
     assert after_rise <= 4.001e-12 < after_fall
+
+
+def test_step_guard_keeps_the_reference_falling_window_longer_than_fb_s(tmp_path):
+    import numpy
+    time = guard_steps(tmp_path)
+    steps = numpy.diff(time)
+    # vwin decides on the reference's falling edge at 2 ns: held 150 ps after it, not after fb's at 5 ns
+    after_ref = steps[numpy.searchsorted(time, 2.15e-9)]
+    after_fb = steps[numpy.searchsorted(time, 5.15e-9)]
+    assert after_ref <= 4.001e-12 < after_fb
 
 
 def test_step_guard_follows_psi_and_the_rate(tmp_path):
