@@ -686,24 +686,14 @@ def test_step_guard_holds_the_step_around_every_edge(tmp_path):
     assert steps.max() >= 150e-12
 
 
-def test_step_guard_keeps_the_rising_window_longer(tmp_path):
+# 150 ps after the rising fb edge at 3 ns the step is still held, 150 ps after the falling one at 1 ns not; vwin
+# decides on the reference's falling edge at 2 ns, so that one is held as long as a rising edge, unlike fb's at 5 ns
+@pytest.mark.parametrize("held_at, free_at", [(3.15e-9, 1.15e-9), (2.15e-9, 5.15e-9)])
+def test_step_guard_windows_after_falling_edges(tmp_path, held_at, free_at):
     import numpy
     time = guard_steps(tmp_path)
     steps = numpy.diff(time)
-    # 150 ps after the rising fb edge at 3 ns the step is still held, 150 ps after the falling one at 1 ns not
-    after_rise = steps[numpy.searchsorted(time, 3.15e-9)]
-    after_fall = steps[numpy.searchsorted(time, 1.15e-9)]
-    assert after_rise <= 4.001e-12 < after_fall
-
-
-def test_step_guard_keeps_the_reference_falling_window_longer_than_fb_s(tmp_path):
-    import numpy
-    time = guard_steps(tmp_path)
-    steps = numpy.diff(time)
-    # vwin decides on the reference's falling edge at 2 ns: held 150 ps after it, not after fb's at 5 ns
-    after_ref = steps[numpy.searchsorted(time, 2.15e-9)]
-    after_fb = steps[numpy.searchsorted(time, 5.15e-9)]
-    assert after_ref <= 4.001e-12 < after_fb
+    assert steps[numpy.searchsorted(time, held_at)] <= 4.001e-12 < steps[numpy.searchsorted(time, free_at)]
 
 
 def test_step_guard_follows_psi_and_the_rate(tmp_path):

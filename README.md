@@ -29,49 +29,50 @@ band and trim codes; cold start, calibration and relock run in the model.
 
 ## Results
 
-Figures from the sign-off run in CI on a clean clone of commit 8b1f8f2 (`.ci/run` with an empty HOME), which ended
+Figures from the sign-off run in CI on a clean clone of commit b017e0b (`.ci/run` with an empty HOME), which ended
 SIGNOFF PASS: every specification row at tt, ss and ff with the fixed mismatch seeds, our own rows at every corner,
 and all five planted faults caught. The analog rows come from the transistor schematics in ngspice, the loop
 dynamics and jitter from the real-number model and the noise budget on blocks simulated at the same corner. Where
 the fixed mismatch seeds 1 to 10 (10 mV sigma threshold offset on every device) are judged too, the nominal figure
-comes first and the worst seed second. Nothing is drawn or extracted. The datasheet in `doc/` gives every figure
-with its run, `doc/signoff_figures.md` every judged value and `doc/cpu_time.md` each bench's CPU time.
+comes first and the worst seed second. Nothing is drawn or extracted. `doc/signoff_figures.md` gives every judged
+value of the run and `doc/cpu_time.md` each bench's CPU time. The datasheet in `doc/` names the run behind each of
+its figures.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 | --- | --- | --- | --- | --- | --- |
-| lowest band (GHz) | at most 2.5 | 1.487; 1.582 | 1.089; 1.142 | 2.190; 2.356 | vco, schematic |
-| highest band (GHz) | at least 5.0 | 8.968; 8.336 | 7.763; 7.307 | 10.391; 9.524 | vco, schematic |
-| worst adjacent overlap (%) | at least 8 | 14.48; 12.60 | 10.23; 9.16 | 17.53; 15.15 | vco, schematic |
-| relock, worst in-band N change (ns) | at most 500 | 264 | 316 | 172 | model |
-| bandwidth (MHz) | 8 to 16 | 10.02 to 14.20 | 9.73 to 13.61 | 9.93 to 14.66 | model, every N, in-band change and seed's pump |
-| phase margin, worst (°) | at least 50 | 61.9 | 60.9 | 60.9 | model |
-| jitter, 1 to 125 MHz at 5.0 GHz (ps rms) | at most 4 (stretch 3) | 2.2 | 2.9 | 1.7 | model estimate from .noise and the ring's impulse sensitivity, device noise on an ideal supply |
+| lowest band (GHz) | at most 2.5 | 1.335; 1.425 | 0.988; 1.039 | 1.922; 2.078 | vco, schematic |
+| highest band (GHz) | at least 5.0 | 7.983; 7.353 | 7.031; 6.567 | 8.978; 8.131 | vco, schematic |
+| worst adjacent overlap (%) | at least 8 | 13.67; 11.84 | 9.88; 8.73 | 16.23; 13.97 | vco, schematic |
+| relock, worst in-band N change (ns) | at most 500 | 256 | 328 | 176 | model |
+| bandwidth (MHz) | 8 to 16 | 9.96 to 13.92 | 9.78 to 13.52 | 10.22 to 14.68 | model, every N, in-band change and seed's pump |
+| phase margin, worst (°) | at least 50 | 62.1 | 61.0 | 60.9 | model |
+| jitter, 1 to 125 MHz at 5.0 GHz (ps rms) | at most 4 (stretch 3) | 2.1 | 2.8 | 1.7 | model estimate from .noise and the ring's impulse sensitivity, device noise on an ideal supply |
 | locked | 1 | 1 | 1 | 1 | loop, settling and ten-cycle runs and divider check, schematic |
-| static phase error (ps) | ±30 | −1.95; +12.25 | +2.30; −10.36 | −2.39; +11.58 | loop, settling run with vwin and vpreset on vctrl; zero-charge offset of each seed; schematic |
-| reference spur at 4.0 GHz (dBc) | at most −32 | −69.1; −62.2 | −67.0; −58.1 | −65.7; −69.4 | loop, schematic |
-| duty at 5.0 GHz (%) | 45 to 55 | 47.56 to 52.24 | 47.69 to 51.67 | 47.41 to 52.58 | duty, seeds 1 to 10, schematic |
-| power at 4.0 GHz (mW) | at most 20 at tt | 1.474 | | | loop, ten-cycle run, schematic |
-| model against transistors, phase step (%) | at most 20 | 8.83 | 6.47 | 7.15 | loop |
+| static phase error (ps) | ±30 | +0.73; +14.09 | +2.51; −10.03 | −1.76; +12.36 | loop, settling run with vwin and vpreset on vctrl; zero-charge offset of each seed; schematic |
+| reference spur at 4.0 GHz (dBc) | at most −32 | −73.3; −62.0 | −67.1; −58.3 | −68.9; −68.2 | loop, schematic |
+| duty at 5.0 GHz (%) | 45 to 55 | 47.32 to 52.47 | 47.93 to 52.38 | 47.72 to 53.31 | duty, seeds 1 to 10, schematic |
+| power at 4.0 GHz (mW) | at most 20 at tt | 1.640 | | | loop, ten-cycle run, schematic |
+| model against transistors, phase step (%) | at most 20 | 3.14 | 9.39 | 6.91 | loop |
 | model against transistors, frequency step (%) | at most 20 | 0.01 | 1.67 | 0.01 | loop |
-| logic bench failures, unknown bits after reset | 0, 0 | 0 of 1254, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
-| logic setup and hold slack (ns), route violations | at least 0, at least 0, 0 | +0.609, +0.020, 0 | | | flow, routed logic with extracted parasitics, slow and fast libraries, 5% derate |
+| logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
+| logic setup and hold slack (ns), route violations | at least 0, at least 0, 0 | +0.217, +0.022, 0 | | | flow, routed logic with extracted parasitics, slow and fast libraries, 5% derate |
 | divide ratio at N = 17 | 16.99 to 17.01 | 17 | 17 | 17 | deck divide_ratio, schematic (our own row) |
 | buffer duty at 5.0 GHz (%) | 45 to 55 | 50.34 | 50.28 | 50.40 | deck buffer_duty, schematic (our own row) |
 | lock lost or a search run through temperature ramps and supply steps, of 11 cold starts | 0 | 0 | 0 | 0 | model, on the ring's drift measured on the schematic (our own row drift_lock) |
-| worst frequency error with oe high (%); from a start write until locked rises, only the part above the higher of the old and new targets counts (oe stays high through a downward change) | at most 1 | 0.109 | 0.117 | 0.104 | model, every case (our own row oe_error) |
-| stored retune to another band, write to within 0.1% (ns) | at most 1000 | 612 | 676 | 568 | model (our own row retune_stored) |
+| worst frequency error with oe high (%); from a start write until locked rises, only the part above the higher of the old and new targets counts (oe stays high through a downward change) | at most 1 | 0.114 | 0.120 | 0.104 | model, every case (our own row oe_error) |
+| stored retune to another band, write to within 0.1% (ns) | at most 1000 | 572 | 604 | 600 | model (our own row retune_stored) |
 | vwin offset, worst seed (mV) | at most 17 | 7 | 8.125 | 6.25 | model bench's seeded comparator runs, schematic (our own row vwin_offset) |
-| whole loop on transistors | | locked, +0.05 ps, −76.9 dBc | locked, +4.29 ps, −52.4 dBc | locked, −0.03 ps, −82.9 dBc | `make loop` on a clean clone of 50f4860 with today's cells, outside CI, fitted static phase |
+| band 0 at 2/7 VDD with ff devices, 0.735 V, 125 °C (GHz) | at most 2.5 | | | 2.132; 2.241 | calibration, schematic (our own row band_low_hot) |
+| cold calibration at N = 10 with ff devices, 0.735 V, 125 °C | locked, no err_range | | | every part (band 0 or 1, p = 0.16 to 0.98) | calibration, bands 0 to 2 on the schematic in the model with the logic RTL (our own row calibration_n10_hot) |
+| whole loop on transistors | | locked, +0.05 ps, −76.9 dBc | locked, +4.29 ps, −52.4 dBc | locked, −0.03 ps, −82.9 dBc | `make loop` on a clean clone of 50f4860, outside CI, fitted static phase; that commit's ring, before the bias change at cad218c |
 
-At the slow corner with every wire load doubled (ss_wire2) the same run gave a least seeded overlap of 9.36%, band 15
-down to 7.04 GHz, duty 47.58 to 51.24%, relock 320 ns, bandwidth 9.67 to 13.29 MHz, phase margin 61.2°, jitter
-2.8 ps, lock, a static phase error of +3.40 ps (seeds −11.61 to +8.23 ps) and a spur of −58.3 dBc at worst. The
-datasheet gives each margin at ss and ss_wire2.
+At the slow corner with every wire load doubled (ss_wire2) the same run gave a least seeded overlap of 9.03%, band 15
+down to 6.33 GHz, duty 47.85 to 51.93%, relock 304 ns, bandwidth 9.67 to 13.76 MHz, phase margin 60.6°, jitter
+2.7 ps, lock, a static phase error of +3.88 ps (seeds −11.39 to +8.04 ps) and a spur of −58.2 dBc at worst.
 
-The whole `.ci/run` took 255.6 CPU minutes and 53.3 minutes on 8 cores. That is over the 200 CPU minutes that end
-inside CI's 120 minutes on 2 cores, so the budget stays on the pending list (ci_cpu). The continuous-lock work added
-the ring's drift runs, the window comparators and the preset DAC to bench model, the two cells to every transistor
-run of bench loop, and a logic three times as large to the flow (datasheet, section CPU time).
+The whole `.ci/run` took 244.5 CPU minutes (14,500 s user and 170 s system) and 35.2 minutes on 8 cores. That is
+over the 150 CPU minutes that leave room inside CI's 120 minutes on 2 cores, so the budget stays on the pending list
+(ci_cpu). Bench model took 77.6 CPU minutes, bench loop 69.8, bench vco 38.6 and the flow 29.7.
 
 ## Getting started
 

@@ -116,7 +116,7 @@ Every crossing starts, and the slowest takes 3.4 ns against the 200 ns bound. Th
 
 ### Oscillator
 
-Bench `vco --nominal` gives the nominal part's whole tuning curves, every band from 2/7 to 5/7 of VDD every 25 mV, and leaves out the mismatch seeds. The table below was run on the ring before its bias chain went to eight times its current, with the earlier band sweep, which started every band from its operating point and read it before the off elements' plates had settled (note "vco: band edges read before the off elements' plates settled"). ss_cold was run again on the present ring with the stepped runs (section ss_cold on the present ring). The targets are those of the datasheet, section Specification table: band 0 at its lowest vctrl at most 2.5 GHz, band 15 at its highest at least 5.0 GHz, and every adjacent overlap at least 8%. The sign-off run gave 1.087 to 2.201 GHz, 7.846 to 10.278 GHz and a worst overlap of 9.83 to 16.17% over tt, ss and ff (datasheet, section Oscillator bands).
+Bench `vco --nominal` gives the nominal part's whole tuning curves, every band from 2/7 to 5/7 of VDD every 25 mV, and leaves out the mismatch seeds. The table below was run on the ring before its bias chain went to eight times its current, with the earlier band sweep, which started every band from its operating point and read it before the off elements' plates had settled (note "vco: band edges read before the off elements' plates settled"). ss_cold was run again with the stepped runs on the ring of vco netlist fde3eca5 and on the present ring with its 80n bias diodes (sections below). The targets are those of the datasheet, section Specification table: band 0 at its lowest vctrl at most 2.5 GHz, band 15 at its highest at least 5.0 GHz, and every adjacent overlap at least 8%. The sign-off run gave 1.087 to 2.201 GHz, 7.846 to 10.278 GHz and a worst overlap of 9.83 to 16.17% over tt, ss and ff (datasheet, section Oscillator bands).
 
 | Crossing | band_low_ghz (2.5 or less) | band_high_ghz (5.0 or more) | overlap_pct, worst pair (8 or more) | overlap_pct, best pair | local gain over secant, every band | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -156,7 +156,7 @@ The local gain was then the bench's kvco_bNN_vMMM_ghz_per_v, the slope of the ba
 
 At ff_rc_high the lowest point (0.21 V) gives 1.00 GHz/V in band 0 to 5.11 GHz/V in band 15, 0.86 to 0.90 of the frequency per volt. At ss_rc_low the gain bends the other way and is lowest at the top of the range, and at 0.19 V it is 1.32 to 5.47 GHz/V (0.68 to 0.71 per volt).
 
-#### ss_cold on the present ring
+#### ss_cold on the ring of vco netlist fde3eca5
 
 `python3 scripts/crossings.py vco ss_cold --nominal` on the working tree on top of bc36e0e (vco netlist fde3eca5, the same prescaler, buffer and stub files as in Netlists below), schematic. The tuning curves come from the stepped runs of `scripts/vco_seeds.py`, in which each band is read one cycle after a step down in band or 0.25 ns after a vctrl step, with the off plates preset to their settled level (notes "vco: band edges read before the off elements' plates settled" and "vco: stepped runs at a larger time step"). The bench prints the least and greatest local gain over the secant as `gain_over_secant_min` and `gain_over_secant_max`, and every band's on stderr. It took 618 CPU s of ngspice (620 s for the whole bench).
 
@@ -172,6 +172,20 @@ At ff_rc_high the lowest point (0.21 V) gives 1.00 GHz/V in band 0 to 5.11 GHz/V
 The ring still covers 2.5 to 5.0 GHz at ss_cold, and the least overlap is two points higher than the sweep gave, because at −40 °C the off plates of the sweep's runs had moved even less of the way to their settled level than at 125 °C. A held run of band 15 from the preset plates gave the same period to 0.03% over 480 cycles, and a preset 30 mV higher gave the same periods to 0.01%.
 
 The local gain at the bottom of the range, 0.815 to 0.844 of the secant, is still outside the V-to-I's planned linearity of ±15%. As before, it is lowest at 0.19 V in every band and highest between 0.37 and 0.44 V. Each point is read over one cycle, and alternate cycles differ by up to 0.03% under the prescaler's load, so each local gain over 25 mV carries about ±0.015 of the secant from that alone. The ring tunes at 0.83 to 0.89 of its frequency per volt at 0.19 V, against the 0.75 per volt the loop is planned around.
+
+#### ss_cold on the present ring
+
+`python3 scripts/crossings.py vco ss_cold --nominal` at commit fc91696, with the ring's bias diodes at 80n and the bias chain at 1.5 times its former current (commit cad218c), schematic, the same stepped runs. It took 349 CPU s for the whole bench.
+
+| Figure at ss_cold | Present ring | Ring of fde3eca5 |
+| --- | --- | --- |
+| band_low_ghz (2.5 or less) | 0.852 | 0.945 |
+| band_high_ghz (5.0 or more) | 6.784 | 7.567 |
+| overlap_pct, worst pair (8 or more) | 11.92 | 13.23 |
+| local gain over secant, every band | 0.827 to 1.060 | 0.815 to 1.062 |
+| local gain over secant at 0.190 V | 0.83 (bands 9 to 13) to 0.845 (band 15) | 0.815 to 0.844 |
+
+Every band moved down by about 10%, the ring still covers 2.5 to 5.0 GHz at ss_cold with every overlap above 11.9%, and the local gain at the bottom of the range stays just outside ±15%, as before (pending item vco_linearity).
 
 | Band | Frequency at 0.190 V (GHz) | Local gain at 0.190, 0.215, 0.240 V (GHz/V) | Secant (GHz/V) | Local gain over secant, min to max |
 | --- | --- | --- | --- | --- |

@@ -142,6 +142,8 @@ From `python3 benches/logic.py --processes 6` at commit 3056e57, on the block pa
 | Upward in-band change, oe low | 257 cycles (oe back 258 cycles after the write) |
 | Out of range, vwin_lo to oe and locked low | 1.5 cycles (status read half a cycle later) |
 
+On the block parameters of the ring's bias change (commit cad218c), the clean-clone sign-off run at commit b017e0b gave bench_failures = 0 of 1284 checks over 99 cases, since the N changes follow the new lock positions, and reset_unknown_bits = 0.
+
 With the fault `tests/faults/tracking_step_wrong_way.patch` applied to a copy (the band steps down on vwin_hi and up on vwin_lo), every tracking case loses lock and reruns the search, the guided retunes end in the search, and the bench prints bench_failures = 48.
 
 On branch store, outside sign-off, with the 26-bit entries (commit 9979a7e, the bench run on the same RTL before a comment edit), `python3 benches/logic.py --processes 2` gave bench_failures = 0 of 1254 checks, reset_unknown_bits = 0 and exactly the same measured value for every check as at commit 3d96908, including the stored retunes of 544, 568 and 552 ns. The CPU was 147.3 s against 157.6 s for 3d96908 run the same way just before it. The two fault patches on copies of 9979a7e gave bench_failures = 12 (lock_loss_upper_bound_only, 156.8 CPU s) and 48 (tracking_step_wrong_way, 153.5 CPU s).

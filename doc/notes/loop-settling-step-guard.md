@@ -42,3 +42,7 @@ fref·t + ψ, so the windows follow fb through the phase step and the N step.
 On the working tree on top of bc36e0e, with the merged netlist, the run took 46,711 points at tt and 48,655 at ss
 instead of 223,103, and 450 and 470 CPU seconds against 3013 and 2986 for today's deck on the same loaded machine.
 Every fb edge stayed within 0.32 ps of today's run at tt. The figures are in the loop document, section CPU time.
+
+## Falling reference edges
+
+On the ring's 80n bias (commit cad218c) the tt settling run of the clean-clone sign-off run at 52c7e4d stopped with a time step too small at ref_in, under trap 75 ps after the second falling reference edge (6.06 ns) and under gear 21 ps into the run, so the loop rows had no value at tt. vwin's comparators decide on the reference's falling edge, and their latches regenerate after the guard's 60 ps window had already let the step grow. The guard now holds the step for 250 ps after each falling reference edge, as after a rising one, and keeps 60 ps after fb's falling edges. With it the tt deck ran to the end under trap (56,373 points), and in the sign-off run at b017e0b no corner needed the gear fallback.

@@ -21,7 +21,7 @@ Each attempt was measured first with a short probe at ff, 0.735 V, 125 °C (band
 
 Attempt 4 with 47 fins (commit cad218c): Nnnd and Nnm 4 × 47 fins and Nppd 2 × 94 fins at 80n, Nvti0 384 fins, Rrv 13.5k/12, Rrf 9k/12, the V-to-I mirror 768 fins with 333 Ω sources. At tt the diode copies 0.52 of its current into the starving devices (DC run of the pair) and the stage current falls by about a sixth at the bottom of the range. Device count and order are unchanged, so the seeds draw the same offsets.
 
-On it, bench `calibration` at ff, 0.735 V, 125 °C gave band 0 at 2/7 VDD of 1.972 to 2.241 GHz, and every part calibrated and locked at N = 10, band 0 or 1, with p = 0.16 to 0.98. The model bench on the new parameters passed every row at tt, ss and ff (stored retunes 448 to 604 ns, no drift loss, oe error 0.10 to 0.12%, bandwidth 10.0 to 12.3 MHz, phase margin 61.2° or more), and the jitter budget gave 2.09 ps at tt and 2.81 ps at ss. The sign-off figures of the commit are in the datasheet.
+On it, bench `calibration` at ff, 0.735 V, 125 °C gave band 0 at 2/7 VDD of 1.972 to 2.241 GHz, and every part calibrated and locked at N = 10, band 0 or 1, with p = 0.16 to 0.98. The model bench on the new parameters passed every row at tt, ss and ff (stored retunes 448 to 604 ns, no drift loss, oe error 0.10 to 0.12%, bandwidth 10.0 to 12.3 MHz, phase margin 61.2° or more), and the jitter budget gave 2.09 ps at tt and 2.81 ps at ss. The clean-clone sign-off run at commit b017e0b ended SIGNOFF PASS with these rows and every other at tt, ss, ff and ss_wire2, once the loop bench's step guard held the step after falling reference edges (note "loop: settling run stops at the first fb edge with a longer time step"). The datasheet gives its figures.
 
 ## Left open
 
