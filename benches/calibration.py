@@ -89,7 +89,7 @@ def verdict(start, n=N_LOWEST):
 
 
 def measure_part(env, netlist, folder, known=None, guess=None):
-    points_vctrls, points, _ = band_points(env["vdd"])
+    _, points, _ = band_points(env["vdd"])
     return vco_seeds.measure_points(env, netlist, points, folder, "bands", guess, known)
 
 
