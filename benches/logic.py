@@ -22,12 +22,11 @@ SETS = ("tt", "ss", "ff")
 PARAMS_DIR = ROOT / "model" / "params"
 PERIOD = model.PERIOD
 FREF = model.FREF
-CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI, TRACK_COUNT, CAL_VALID = range(8)
-START = model.START
-RECAL = model.RECAL
+from model import CTRL, STATUS, BAND, TRIM, GAIN_LO, GAIN_HI, TRACK_COUNT, CAL_VALID, START, RECAL  # noqa: E402
 
 # status bits
-CALIBRATED, LOCKED, LOST_LOCK, ERR_RANGE, BUSY, FAST, TRACKING, STORED, RANGE_LOST = (1 << k for k in range(9))
+from model import (CALIBRATED, LOCKED, LOST_LOCK, ERR_RANGE, BUSY, FAST, TRACKING, STORED,  # noqa: E402
+                   RANGE_LOST)
 
 # the logic's parameters, as pll_logic sets them
 SETTLE = 512
