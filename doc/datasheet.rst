@@ -156,7 +156,9 @@ worst second. The last column gives the figure of the run at 8b1f8f2, before the
      - 1.640
      - (1.412)
      - (2.347)
-     - loop, ten-cycle run, schematic
+     - loop, ten-cycle run in the loop bench's preset band (10, 11, 7), schematic; a part calibrated at N = 16
+       runs band 9 at tt and 6 at ff at a higher vctrl and draws more (1.861 and 2.613 mW in the same run with
+       that band set, at commit 708e621 outside CI); at ss both give band 11
      - 1.474, 1.167, 1.995
    * - agree_phase (%)
      - at most 20

@@ -537,3 +537,8 @@ Later findings
      - major
      - 80n bias diodes copying half the chain's current lower every band.
      - Rows band_low_hot, calibration_n10_hot.
+   * - L2
+     - The power row at 4.0 GHz read as the tile's, but came from the loop bench's preset band; N = 16 calibrates one band lower.
+     - minor
+     - The row names its band and the lower band's power.
+     - Documents only.

@@ -51,7 +51,7 @@ its figures.
 | static phase error (ps) | ±30 | +0.73; +14.09 | +2.51; −10.03 | −1.76; +12.36 | loop, settling run with vwin and vpreset on vctrl; zero-charge offset of each seed; schematic |
 | reference spur at 4.0 GHz (dBc) | at most −32 | −73.3; −62.0 | −67.1; −58.3 | −68.9; −68.2 | loop, schematic |
 | duty at 5.0 GHz (%) | 45 to 55 | 47.32 to 52.47 | 47.93 to 52.38 | 47.72 to 53.31 | duty, seeds 1 to 10, schematic |
-| power at 4.0 GHz (mW) | at most 20 at tt | 1.640 | | | loop, ten-cycle run, schematic |
+| power at 4.0 GHz (mW) | at most 20 at tt | 1.640 | | | loop, ten-cycle run in band 10, the loop bench's preset, schematic; a part calibrated at N = 16 runs band 9 at a higher vctrl and draws more (1.861 mW in the same run with band 9 set, at 708e621 outside CI) |
 | model against transistors, phase step (%) | at most 20 | 3.14 | 9.39 | 6.91 | loop |
 | model against transistors, frequency step (%) | at most 20 | 0.01 | 1.67 | 0.01 | loop |
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | logic, model at tt, ss and ff parameters, Icarus |
